@@ -1,0 +1,46 @@
+# txpll: make check runs what CI runs; make loop runs the typical lock and plots it.
+PY      := .venv/bin/python
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: venv tools build test signoff pending check loop tune tables plots
+
+venv: .venv/ok
+.venv/ok: requirements.txt
+	python3 -m venv .venv
+	.venv/bin/pip install -q -r requirements.txt
+	touch $@
+
+# The machine's EDA tools; a missing one fails here rather than skipping a check later.
+tools:
+	@for t in ngspice iverilog vvp yosys signoff patch; do \
+	  command -v $$t >/dev/null || { echo "missing tool: $$t"; exit 1; }; done
+	@test -d "$$PDK_ROOT/sky130A" || { echo "PDK_ROOT has no sky130A"; exit 1; }
+
+# What is built from source: the logic, compiled by Icarus and read by Yosys.
+build: tools
+	mkdir -p build/rtl
+	iverilog -g2012 -o build/rtl/txpll_logic.vvp rtl/*.sv
+	yosys -q -p "read_slang rtl/*.sv; hierarchy -top txpll_logic; proc; check -assert"
+
+test: venv build
+	$(PY) -m pytest -q tests
+
+signoff: venv build
+	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
+
+pending:
+	@echo "== signoff/pending (open rows)"; cat signoff/pending
+
+check: test signoff pending
+
+# The typical lock alone, with its plot (docs/plots/lock_tt.png).
+loop: venv build
+	signoff sim signoff/txpll.toml loop --corner tt
+	cp build/signoff/txpll.sim.loop/spec/loop/tt/lock.png docs/plots/lock_tt.png
+
+tune: venv
+	signoff sim signoff/txpll.toml tune --corner tt
+
+# Sizing tables (generated, committed with their generator).
+tables: venv
+	for c in tt ss_hot ff_cold; do $(PY) tools/sizing.py --corner $$c || exit 1; done
