@@ -1,0 +1,244 @@
+"""The logic block of the transistor loop deck: rtl/txpll_logic.sv in d_cosim.
+
+The logic runs as its own RTL under Icarus (ngspice's d_cosim, simulation
+"ivlng"), compiled by iverilog into a .vvp in the run folder. Around it:
+
+  ref  --adc_bridge-->--d_buffer (clock gate and tree estimate)--> clk
+  sign --adc_bridge--> sign
+  d_source (vector file in the run folder) --> rst_n, cfg_we, cfg_addr, cfg_wdata
+  en pen div_rst r0 r1 band[4:0] code[10:0] --dac_bridge--> kit buf_2 --> analog nets
+
+The register writes preset BAND and CODE and then write CTRL with restart = 1,
+whose capturing ref edge is t_start_ns (see rtl/txpll_logic.sv for the sequence
+that follows: en on that edge, div_rst low 2 edges later, pen on the falling edge after the next,
+integration from the 5th edge after pen). Vectors change half a reference period
+before the edge that takes them, so they tolerate a ref phase error of up to a
+quarter period either way.
+
+What the deck around logic_block() must provide:
+  - the corner header (models, .param vdd), and analog nets named by ref_net,
+    sign_net, vdd_net and vss_net (defaults ref, sign, vdd, vss);
+  - the kit's standard-cell SPICE, unless include_cells=True (the default) lets
+    the block include it;
+  - a ref clock whose rising edges (50% point) fall on t_start_ns minus whole
+    periods, the first of them after 1 ns (the logic's reset falls at 0.5 ns),
+    and a maximum time step well below the delays given here (~20 ps).
+Before 0.85 ns (reset plus the logic's output delay) the outputs are low.
+It drives the analog nets band0..band4, code0..code10, en, pen, div_rst, r0, r1,
+each from a sky130_fd_sc_hd__buf_2 of transistors.
+"""
+
+from __future__ import annotations
+
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+RTL_FILES = ("txpll_sdm.sv", "txpll_integ.sv", "txpll_logic.sv")
+TOP = "txpll_logic"
+VVP_NAME = "txpll_logic.vvp"
+
+# Delays of the XSPICE parts. Each is given, none is left at XSPICE's 1 ns default.
+ADC_DELAY_NS = 0.010   # adc_bridge: threshold crossing to event, small; the rest of
+                       # the clock insertion delay is in the d_buffer
+COSIM_DELAY_NS = 0.35  # clock to output of the logic's flops, estimate for kit flops
+DAC_EDGE_NS = 0.050    # dac_bridge rise/fall into the buf_2 input; buf_2 makes the
+                       # real edge on the analog net
+
+OUT_NETS = (["en", "pen", "div_rst", "r0", "r1"]
+            + [f"band{i}" for i in range(4, -1, -1)]
+            + [f"code{i}" for i in range(10, -1, -1)])
+
+# Nodes written by wrdata_line() and read back by read_trace(), in this order.
+TRACE_NETS = ([f"band{i}" for i in range(5)] + [f"code{i}" for i in range(11)]
+              + ["en", "pen", "div_rst"])
+
+
+def stdcell_spice() -> Path:
+    """The kit's sky130_fd_sc_hd SPICE (needs $PDK_ROOT)."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise RuntimeError("PDK_ROOT is not set: the kit's standard cells are needed")
+    path = Path(root) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    if not path.is_file():
+        raise FileNotFoundError(path)
+    return path
+
+
+def compile_logic(run_dir, root) -> Path:
+    """Compile rtl/ with iverilog -g2012 into run_dir/txpll_logic.vvp and return its path."""
+    iverilog = shutil.which("iverilog")
+    if iverilog is None:
+        raise RuntimeError("iverilog is not on PATH: the logic cannot be compiled")
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    srcs = [str(Path(root) / "rtl" / f) for f in RTL_FILES]
+    out = run_dir / VVP_NAME
+    res = subprocess.run([iverilog, "-g2012", "-s", TOP, "-o", str(out), *srcs],
+                         capture_output=True, text=True)
+    if res.returncode != 0 or not out.is_file():
+        raise RuntimeError(f"iverilog failed ({res.returncode}):\n{res.stdout}{res.stderr}")
+    return out
+
+
+def write_stimulus(path, band: int, code: int, ratio: int, t_start_ns: float,
+                   period_ns: float = 20.0) -> None:
+    """Write the d_source vector file: reset, then BAND, CODE, CTRL(restart) writes.
+
+    Columns: rst_n cfg_we cfg_addr[1] cfg_addr[0] cfg_wdata[15] .. cfg_wdata[0].
+    The CTRL write is taken by the ref edge at t_start_ns.
+    """
+    if not 0 <= band <= 31:
+        raise ValueError(f"band {band} outside 0..31")
+    if not 0 <= code <= 2047:
+        raise ValueError(f"code {code} outside 0..2047")
+    if not 0 <= ratio <= 3:
+        raise ValueError(f"ratio {ratio} outside 0..3")
+    T = period_ns
+    if t_start_ns - 3.5 * T <= 0:
+        raise ValueError(f"t_start_ns must exceed {3.5 * T} ns (reset and three writes)")
+
+    def row(t_ns, rst_n, we, addr, wdata):
+        bits = [rst_n, we, (addr >> 1) & 1, addr & 1] + [(wdata >> i) & 1 for i in range(15, -1, -1)]
+        return f"{t_ns * 1e-9:.6e} " + " ".join(f"{b}s" for b in bits)
+
+    ctrl = (1 << 3) | ratio  # restart, standby 0, ratio
+    rows = [
+        "* txpll_logic register writes, generated by model/cosim.py",
+        # rst_n starts high and falls 0.5 ns later, before any clock edge: a real
+        # falling edge, so the asynchronous reset acts at once (a constant low
+        # from time 0 reaches the logic only with its first clock edge). A d_source
+        # event 0.1 ns after time 0 was lost, with every one after it; 0.2 ns and
+        # later were kept (ngspice 45, .tran steps of 5 to 20 ps).
+        row(0.0, 1, 0, 0, 0),
+        row(0.5, 0, 0, 0, 0),
+        row(t_start_ns - 3.5 * T, 1, 0, 0, 0),
+        row(t_start_ns - 2.5 * T, 1, 1, 1, band),
+        row(t_start_ns - 1.5 * T, 1, 1, 2, code),
+        row(t_start_ns - 0.5 * T, 1, 1, 0, ctrl),
+        row(t_start_ns + 0.5 * T, 1, 0, 0, 0),
+    ]
+    Path(path).write_text("\n".join(rows) + "\n")
+
+
+def sequence_times(t_start_ns: float, period_ns: float = 20.0) -> dict:
+    """Ref edges (ns) of the start sequence, from the edge that takes the restart."""
+    T = period_ns
+    return {"en": t_start_ns, "div_rst_low": t_start_ns + 2 * T, "pen": t_start_ns + 3.5 * T,
+            "first_integration": t_start_ns + 8 * T}
+
+
+def logic_block(run_dir, root, band: int, code: int, ratio: int = 2,
+                clk_delay_ns: float = 0.6, t_start_ns: float = 100.0,
+                period_ns: float = 20.0, ref_net: str = "ref", sign_net: str = "sign",
+                vdd_net: str = "vdd", vss_net: str = "vss",
+                include_cells: bool = True) -> str:
+    """SPICE text of the logic block; compiles the RTL and writes the vector file in run_dir.
+
+    band, code: the preset written to BAND and CODE; ratio: N = 10 + ratio.
+    clk_delay_ns: the logic clock's delay after ref (clock gate and tree estimate).
+    t_start_ns: the ref rising edge (50% point) that takes the CTRL restart write.
+    The deck must define .param vdd (the corner headers do).
+    """
+    if clk_delay_ns <= ADC_DELAY_NS:
+        raise ValueError(f"clk_delay_ns must exceed the adc_bridge's {ADC_DELAY_NS} ns")
+    run_dir = Path(run_dir).resolve()
+    vvp = compile_logic(run_dir, root)
+    stim = run_dir / "txpll_logic_writes.txt"
+    write_stimulus(stim, band, code, ratio, t_start_ns, period_ns)
+
+    wd = " ".join(f"lg_wd{i}" for i in range(15, -1, -1))
+    rd = " ".join(f"lg_rd{i}" for i in range(15, -1, -1))
+    outs_d = " ".join(f"lg_{n}" for n in OUT_NETS)
+    outs_a = " ".join(f"lga_{n}" for n in OUT_NETS)
+    bufs = "\n".join(
+        f"Xlgbuf_{n} lga_{n} {vss_net} {vss_net} {vdd_net} {vdd_net} {n} sky130_fd_sc_hd__buf_2"
+        for n in OUT_NETS)
+    buf_delay = clk_delay_ns - ADC_DELAY_NS
+    lines = [
+        "* ---- txpll_logic: rtl/txpll_logic.sv in d_cosim (Icarus), generated by model/cosim.py ----",
+    ]
+    if include_cells:
+        lines.append(f".include {stdcell_spice()}")
+    lines += [
+        "* ref and sign into the logic: threshold at vdd/2",
+        f"Alg_adc [{ref_net} {sign_net}] [lg_ref lg_sign] lg_adc",
+        f".model lg_adc adc_bridge in_low={{vdd/2}} in_high={{vdd/2}}"
+        f" rise_delay={ADC_DELAY_NS}n fall_delay={ADC_DELAY_NS}n",
+        f"* logic clock: ref delayed by the clock gate and tree, {clk_delay_ns} ns in all (estimate)",
+        "Alg_clk lg_ref lg_clk lg_clkdly",
+        f".model lg_clkdly d_buffer rise_delay={buf_delay:.4f}n fall_delay={buf_delay:.4f}n input_load=0",
+        "* register writes: reset, BAND, CODE, CTRL restart (vector file in the run folder)",
+        f"Alg_src [lg_rst_n lg_we lg_a1 lg_a0 {wd}] lg_src",
+        f".model lg_src d_source input_file=\"{stim}\"",
+        "* the logic: ports in txpll_logic's order, buses MSB first",
+        f"Alg_dut [lg_clk lg_rst_n lg_sign lg_we lg_a1 lg_a0 {wd}]",
+        f"+ [{rd} {outs_d} lg_lock lg_search_fail] lg_cosim",
+        f".model lg_cosim d_cosim simulation=\"ivlng\" sim_args=[\"{vvp}\"] delay={COSIM_DELAY_NS}n",
+        "* outputs: to vss/vdd levels, then each through a kit buf_2",
+        f"Alg_dac [{outs_d}] [{outs_a}] lg_dac",
+        f".model lg_dac dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}}"
+        f" input_load=0 t_rise={DAC_EDGE_NS}n t_fall={DAC_EDGE_NS}n",
+        bufs,
+        "* ---- end txpll_logic ----",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def wrdata_line(path) -> str:
+    """The wrdata command that writes what read_trace() reads, in TRACE_NETS order."""
+    return f"wrdata {path} " + " ".join(f"v({n})" for n in TRACE_NETS)
+
+
+def read_trace(path, times_ns, vdd: float) -> list[dict]:
+    """Read band, code, en, pen, div_rst at times_ns from a file written by wrdata_line().
+
+    Takes both wrdata layouts (a time column per vector, or one with wr_singlescale)
+    and an optional header line of names. Each level is judged against vdd/2; a
+    level within 10% of vdd from vdd/2 is neither and raises ValueError, as does a
+    time outside the run or a file with the wrong column count.
+    """
+    path = Path(path)
+    lines = [ln for ln in path.read_text().splitlines() if ln.strip()]
+    if not lines:
+        raise ValueError(f"{path}: empty")
+    try:
+        float(lines[0].split()[0])
+    except ValueError:
+        lines = lines[1:]  # header of names (wr_vecnames)
+    data = np.array([[float(x) for x in ln.split()] for ln in lines])
+    n = len(TRACE_NETS)
+    if data.ndim != 2:
+        raise ValueError(f"{path}: ragged rows")
+    if data.shape[1] == 2 * n:
+        t, vals = data[:, 0], data[:, 1::2]
+    elif data.shape[1] == n + 1:
+        t, vals = data[:, 0], data[:, 1:]
+    else:
+        raise ValueError(f"{path}: {data.shape[1]} columns, expected {2 * n} or {n + 1}")
+    out = []
+    for tn in times_ns:
+        ts = tn * 1e-9
+        if ts < t[0] or ts > t[-1]:
+            raise ValueError(f"{path}: time {tn} ns outside the run")
+        bits = {}
+        for j, name in enumerate(TRACE_NETS):
+            v = float(np.interp(ts, t, vals[:, j]))
+            if abs(v - vdd / 2) < 0.1 * vdd:
+                raise ValueError(f"{path}: {name} at {tn} ns is {v:.3f} V, not a level")
+            bits[name] = int(v > vdd / 2)
+        out.append({
+            "t_ns": tn,
+            "band": sum(bits[f"band{i}"] << i for i in range(5)),
+            "code": sum(bits[f"code{i}"] << i for i in range(11)),
+            "en": bits["en"], "pen": bits["pen"], "div_rst": bits["div_rst"],
+        })
+    return out
+
+
+def cycle_times(t_first_ns: float, n: int, period_ns: float = 20.0) -> list[float]:
+    """Mid-cycle times after n ref edges from t_first_ns: where outputs have settled."""
+    return [t_first_ns + (k + 0.5) * period_ns for k in range(n)]

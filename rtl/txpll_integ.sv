@@ -1,0 +1,81 @@
+`timescale 1ns/1ps
+// txpll_integ: the bang-bang integral path (the architecture's Loop section).
+//
+// The accumulator holds the DAC code with 3 fractional bits, in units of 1/8 LSB,
+// 0 .. 2047.000 (16376). On each edge with run high it moves by the gear towards
+// the sign: sign high (fb late) raises it. The gear is a power of two,
+//   step = 2^g eighths of an LSB, g = 9 (64 LSB) .. 0 (1/8 LSB),
+// set to 64 LSB by start (entering tracking) and halved at each sign reversal;
+// the halved step is the one taken on the reversal's edge. The sum saturates at
+// both rails instead of wrapping. txpll_sdm turns the value into the dithered code.
+module txpll_integ (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic        load,       // preset: acc <= load_code + 0/8
+  input  logic [10:0] load_code,
+  input  logic        start,      // entering tracking: gear 64 LSB, no sign history
+  input  logic        run,        // integrate the sign on this edge
+  input  logic        sign,       // high = fb late = raise the code
+  output logic [10:0] code,       // dithered DAC code (registered)
+  output logic [10:0] code_int,   // integer part of the accumulator
+  output logic [3:0]  gear        // g: step = 2^g / 8 LSB
+);
+  localparam logic [14:0] ACC_MAX = 15'd16376;  // 2047.000 in 1/8 LSB
+  localparam logic [3:0]  G_TOP   = 4'd9;       // 64 LSB
+  localparam logic [10:0] CODE_MID = 11'd1024;  // reset value: mid-scale
+
+  logic [13:0] acc, acc_d;
+  logic        last, have_last;
+  logic        rev;
+  logic [3:0]  g_eff;
+  logic [14:0] step, up, dn;
+  logic [13:0] up_sat, dn_sat;
+
+  assign rev   = run && have_last && (sign != last);
+  assign g_eff = (rev && gear != 4'd0) ? gear - 4'd1 : gear;
+  assign step  = 15'd1 << g_eff;
+  assign up    = {1'b0, acc} + step;
+  assign dn    = {1'b0, acc} - step;           // borrow shows in bit 14
+  assign up_sat = (up > ACC_MAX) ? ACC_MAX[13:0] : up[13:0];
+  assign dn_sat = dn[14] ? 14'd0 : dn[13:0];
+
+  always_comb begin
+    if (load)
+      acc_d = {load_code, 3'b000};
+    else if (!run)
+      acc_d = acc;
+    else if (sign)
+      acc_d = up_sat;
+    else
+      acc_d = dn_sat;
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      acc       <= {CODE_MID, 3'b000};
+      gear      <= G_TOP;
+      last      <= 1'b0;
+      have_last <= 1'b0;
+    end else begin
+      acc <= acc_d;
+      if (start) begin
+        gear      <= G_TOP;
+        have_last <= 1'b0;
+      end else if (run) begin
+        gear      <= g_eff;
+        last      <= sign;
+        have_last <= 1'b1;
+      end
+    end
+  end
+
+  assign code_int = acc[13:3];
+
+  txpll_sdm #(.CODE_RST(CODE_MID)) u_sdm (
+    .clk   (clk),
+    .rst_n (rst_n),
+    .clr   (load),
+    .acc_d (acc_d),
+    .code  (code)
+  );
+endmodule

@@ -1,0 +1,57 @@
+`timescale 1ns/1ps
+// Gear: 64 LSB on entering tracking, not halved by sign reversals in the 4 frozen
+// cycles after pen, halved at each reversal after them (the halved step taken on
+// the reversal's edge), floor 1/8 LSB. Steps are read from the accumulator
+// (1/8 LSB units) and, while they are whole LSBs, from the code output.
+module tb_gear;
+`include "tb_common.svh"
+  integer acc_prev, acc_now, k;
+  // 3 late, then alternating: 64 64 64 | 32 16 8 4 2 1 | 1/2 1/4 1/8 | 1/8 1/8
+  // (steps in 1/8 LSB)
+  function automatic integer exp_step(input integer i);
+    integer steps [0:13];
+    steps[0] = 512; steps[1] = 512; steps[2] = 512; steps[3] = 256; steps[4] = 128;
+    steps[5] = 64;  steps[6] = 32;  steps[7] = 16;  steps[8] = 8;   steps[9] = 4;
+    steps[10] = 2;  steps[11] = 1;  steps[12] = 1;  steps[13] = 1;
+    return steps[i];
+  endfunction
+
+  function automatic logic exp_sign(input integer i);
+    return (i < 3) ? 1'b1 : ~i[0];
+  endfunction
+
+  initial begin
+    #0.5 rst_n = 1'b0;
+    #40 rst_n = 1'b1;
+    write_reg(2'd1, 16'd12);
+    write_reg(2'd2, 16'd1000);
+    start(2'd2);                                   // k
+    repeat (3) begin @(posedge clk); #1; end       // k+1..k+3: tracking
+    check(pen == 0, "pen still low on k+3");
+    check(dut.u_integ.gear == 4'd9, "gear 64 LSB on entering tracking");
+    // frozen cycles k+4..k+7 with the sign toggling every cycle
+    for (k = 0; k < 4; k++) begin
+      step(k[0]);
+      check(code == 11'd1000, "code frozen");
+      check(dut.u_integ.gear == 4'd9, "gear not halved while frozen");
+    end
+    acc_prev = dut.u_integ.acc;
+    check(acc_prev == 8000, "accumulator at the preset");
+    for (k = 0; k < 14; k++) begin
+      step(exp_sign(k));
+      acc_now = dut.u_integ.acc;
+      if (exp_sign(k)) check(acc_now - acc_prev == exp_step(k), $sformatf("step %0d up by %0d/8", k, exp_step(k)));
+      else             check(acc_prev - acc_now == exp_step(k), $sformatf("step %0d down by %0d/8", k, exp_step(k)));
+      if (exp_step(k) >= 8)
+        check(code == acc_now / 8, $sformatf("code follows whole-LSB step %0d", k));
+      else
+        check(code == acc_now / 8 || code == acc_now / 8 + 1, $sformatf("code dithers at step %0d", k));
+      acc_prev = acc_now;
+    end
+    check(dut.u_integ.gear == 4'd0, "gear at its 1/8 LSB floor");
+    // a long run of reversals keeps the floor
+    for (k = 0; k < 8; k++) step(k[0]);
+    check(dut.u_integ.gear == 4'd0, "gear stays at 1/8 LSB");
+    finish("tb_gear");
+  end
+endmodule

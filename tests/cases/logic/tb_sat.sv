@@ -1,0 +1,64 @@
+`timescale 1ns/1ps
+// Saturation: the accumulator stops at 2047.000 and at 0, the code never wraps,
+// including with the dither running near the top rail.
+module tb_sat;
+`include "tb_common.svh"
+  integer k, top_seen;
+  logic [10:0] prev;
+
+  // A reset first: in tracking, the loop would integrate away a preset
+  // written before the restart.
+  task automatic track_from(input integer c);
+    @(negedge clk) rst_n = 1'b0;
+    @(negedge clk) rst_n = 1'b1;
+    write_reg(2'd2, c[15:0]);
+    start(2'd2);
+    repeat (7) begin @(posedge clk); #1; end      // to k+7: the freeze is over
+  endtask
+
+  initial begin
+
+    // top rail at 64 LSB steps
+    track_from(2000);
+    for (k = 0; k < 20; k++) begin
+      step(1'b1);
+      check(code == 11'd2047, "top rail held at 2047");
+      check(dut.u_integ.acc == 14'd16376, "accumulator at 2047.000");
+    end
+
+    // bottom rail
+    track_from(30);
+    for (k = 0; k < 20; k++) begin
+      step(1'b0);
+      check(code == 11'd0, "bottom rail held at 0");
+      check(dut.u_integ.acc == 14'd0, "accumulator at 0");
+    end
+
+    // bring the gear to 1/8 LSB near the top, then climb into the rail:
+    // the fraction dithers all the way and the code never passes 2047
+    track_from(2046);
+    for (k = 0; k < 10; k++) step(k[0] ? 1'b0 : 1'b1);
+    check(dut.u_integ.gear == 4'd0, "gear at 1/8 LSB before the climb");
+    prev = code;
+    top_seen = 0;
+    for (k = 0; k < 400; k++) begin
+      step(1'b1);
+      check(code <= 11'd2047 && code >= prev - 11'd1, "code climbs without wrapping");
+      if (code == 11'd2047) top_seen++;
+      prev = code;
+    end
+    check(dut.u_integ.acc == 14'd16376, "fine climb ends at 2047.000");
+    check(top_seen > 0 && code == 11'd2047, "code reaches and holds 2047");
+
+    // and down to the bottom at 1/8 LSB from near 0
+    track_from(1);
+    for (k = 0; k < 10; k++) step(k[0] ? 1'b1 : 1'b0);
+    check(dut.u_integ.gear == 4'd0, "gear at 1/8 LSB before the descent");
+    for (k = 0; k < 200; k++) begin
+      step(1'b0);
+      check(code <= 11'd40, "code descends without wrapping");
+    end
+    check(dut.u_integ.acc == 14'd0 && code == 11'd0, "fine descent ends at 0");
+    finish("tb_sat");
+  end
+endmodule

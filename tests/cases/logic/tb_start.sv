@@ -1,0 +1,53 @@
+`timescale 1ns/1ps
+// Reset, preset by register writes, read-back, and the start sequence:
+// en on the edge that takes restart (k), div_rst low on k+2, pen high on the fall after k+3,
+// code and gear frozen on k+4..k+7, first integration on k+8 (R2).
+module tb_start;
+`include "tb_common.svh"
+  logic [15:0] rd;
+
+  initial begin
+    #0.5 rst_n = 1'b0;
+    #0.5;
+    check(outputs_known(),
+          "an output is unknown in reset");
+    check(en == 0 && pen == 0 && div_rst == 1, "reset levels of en, pen, div_rst");
+    #40 rst_n = 1'b1;
+    #1;
+    check(outputs_known(),
+          "an output is unknown after reset");
+
+    write_reg(2'd1, 16'd20);
+    write_reg(2'd2, 16'd1000);
+    check(band == 5'd20, "band preset");
+    check(code == 11'd1000, "code preset");
+    read_reg(2'd1, rd); check(rd == 16'd20, "BAND read-back");
+    read_reg(2'd2, rd); check(rd == 16'd1000, "CODE read-back");
+    read_reg(2'd3, rd); check(rd[3:0] == 4'd0, "STATUS state RESET before start");
+    check(en == 0 && pen == 0 && div_rst == 1, "nothing starts on preset writes");
+
+    sign = 1'b1;                       // late throughout: any integration shows
+    start(2'd1);                       // edge k
+    check(en == 1 && div_rst == 1 && pen == 0, "edge k: en high only");
+    check(r0 == 1 && r1 == 0, "ratio 1 on r1 r0");
+    @(posedge clk); #1;                // k+1
+    check(en == 1 && div_rst == 1 && pen == 0, "edge k+1: div_rst still high");
+    @(posedge clk); #1;                // k+2
+    check(div_rst == 0 && pen == 0, "edge k+2: div_rst released, pen low");
+    @(posedge clk); #1;                // k+3
+    check(div_rst == 0 && pen == 0, "edge k+3: pen still low (it rises on the fall)");
+    read_reg(2'd3, rd); check(rd[3:0] == 4'd3, "STATUS state TRACK after k+3");
+    // read_reg waited for the falling edge after k+3 (k+3.5)
+    check(pen == 1, "pen high on the falling edge after k+3");
+    repeat (4) begin                   // k+4 .. k+7
+      @(posedge clk); #1;
+      check(code == 11'd1000, "code frozen for 4 cycles after pen");
+    end
+    @(posedge clk); #1;                // k+8
+    check(code == 11'd1064, "first integration on k+8 at 64 LSB");
+    check(en == 1 && pen == 1 && div_rst == 0, "levels held in tracking");
+    check(band == 5'd20, "band kept");
+    check(lock == 0 && search_fail == 0, "flags low");
+    finish("tb_start");
+  end
+endmodule
