@@ -1,0 +1,123 @@
+* txpll_dac: PMOS current DAC sourcing the ring's tail current into itail.
+* Ports: vdd vss en ib band0 band1 band2 band3 band4 code0 code1 code2 code3 code4 code5
+*        code6 code7 code8 code9 code10 itail ip_ref
+*   ib      10 uA sunk by txpll_bias from the PMOS diode XMD (on in standby)
+*   itail   i_base + i_band + i_code, sourced (PMOS drains) into the ring's NMOS diode
+*   ip_ref  k x (i_base + i_band + i_code[10:9]), k = 1/16, sourced into the pump's NMOS diode
+*           (the code bits below 9 are left out of ip_ref: at most 1/8 of the code span,
+*           under 1.5% of the tail current)
+* Currents at tt (bias ib = 9.9 uA, into an nfet W=4 L=0.5 diode): band step Ib = 3.85 uA;
+*   i_base = 8 Ib = 30.7 uA; i_band = band x Ib; i_code = code x 3.77 nA (full scale 2.0 Ib);
+*   30.7 to 157 uA over band 0 code 0 .. band 31 code 2047 (ss_hot 32.8 to 165, ff_cold 31.2
+*   to 161). ip_ref/i_dac = 1/15.6 at tt, 1/20.6 at ss_hot, 1/13.4 at ff_cold.
+* Filter: the diode's gate reaches the mirror gate gp through XRF and XCF (pole about 100 kHz),
+*   so the diode's and the bias's noise is not multiplied onto the tail; gp stays charged in
+*   standby (ib keeps flowing); en low turns every output switch off instead.
+* Code mirror: a 1/16 band unit feeds an NMOS 1:1 mirror into the code diode XMCD (64 code units),
+*   whose gate gc drives the binary code array; its own gate capacitance (about 25 pF of unit
+*   gates) filters gc well below 100 kHz. It stays on in standby for the same reason as gp.
+* Switches: PMOS in each output's drain, gate = NAND(bit, en) from a kit nand2_1 (low = on).
+.subckt txpll_dac vdd vss en ib band0 band1 band2 band3 band4 code0 code1 code2 code3 code4
++ code5 code6 code7 code8 code9 code10 itail ip_ref
+
+* ---- reference and its filter ----
+* XMD diode W=9 L=2 (band unit W=3 is 1/3 of it; the units sit at Vsd ~ 1 V against the
+* diode's 0.7 V, so CLM makes a unit 3.8 uA at tt, measured): 10 uA at |Vov| ~ 0.25 V (strong inversion, low current noise per uA); L=2 for matching
+XMD ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=2 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 m=1
+* XRF xhigh poly 200 kOhm (w=0.35, l=27), XCF MIM 63x63 um = 8.0 pF to vdd (2.01 fF/um2 measured): pole 1/(2 pi R C) ~ 100 kHz
+XRF ib gp vss sky130_fd_pr__res_xhigh_po_0p35 l=27
+XCF gp vdd sky130_fd_pr__cap_mim_m3_1 w=63 l=63
+
+* ---- output switch drives: NAND(bit, en), low = on ----
+* enb drives the base and ip_ref base switches (low = on while en is high)
+XIEN en vss vss vdd vdd enb sky130_fd_sc_hd__inv_1
+XNB0 band0 en vss vss vdd vdd sb0 sky130_fd_sc_hd__nand2_1
+XNB1 band1 en vss vss vdd vdd sb1 sky130_fd_sc_hd__nand2_1
+XNB2 band2 en vss vss vdd vdd sb2 sky130_fd_sc_hd__nand2_1
+XNB3 band3 en vss vss vdd vdd sb3 sky130_fd_sc_hd__nand2_1
+XNB4 band4 en vss vss vdd vdd sb4 sky130_fd_sc_hd__nand2_1
+XNC0 code0 en vss vss vdd vdd sc0 sky130_fd_sc_hd__nand2_1
+XNC1 code1 en vss vss vdd vdd sc1 sky130_fd_sc_hd__nand2_1
+XNC2 code2 en vss vss vdd vdd sc2 sky130_fd_sc_hd__nand2_1
+XNC3 code3 en vss vss vdd vdd sc3 sky130_fd_sc_hd__nand2_1
+XNC4 code4 en vss vss vdd vdd sc4 sky130_fd_sc_hd__nand2_1
+XNC5 code5 en vss vss vdd vdd sc5 sky130_fd_sc_hd__nand2_1
+XNC6 code6 en vss vss vdd vdd sc6 sky130_fd_sc_hd__nand2_1
+XNC7 code7 en vss vss vdd vdd sc7 sky130_fd_sc_hd__nand2_1
+XNC8 code8 en vss vss vdd vdd sc8 sky130_fd_sc_hd__nand2_1
+XNC9 code9 en vss vss vdd vdd sc9 sky130_fd_sc_hd__nand2_1
+XNC10 code10 en vss vss vdd vdd sc10 sky130_fd_sc_hd__nand2_1
+
+* ---- base and band segments: band unit W=3 L=2 = 1/3 of XMD, 3.85 uA at tt ----
+* base: 8 units = 30 uA, on whenever en is high (sets the lowest ring frequency)
+XMB0 db gp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=8
+XSB0 itail enb db vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
+* band0: 1 unit(s) = n x 3.85 uA; switch W=2 L=0.15 (Vds < 20 mV)
+XMB1 d0 gp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=1
+XSB1 itail sb0 d0 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
+* band1: 2 unit(s) = n x 3.85 uA; switch W=2 L=0.15 (Vds < 20 mV)
+XMB2 d1 gp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=2
+XSB2 itail sb1 d1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
+* band2: 4 unit(s) = n x 3.85 uA; switch W=2 L=0.15 (Vds < 20 mV)
+XMB3 d2 gp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=4
+XSB3 itail sb2 d2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
+* band3: 8 unit(s) = n x 3.85 uA; switch W=4 L=0.15 (Vds < 20 mV)
+XMB4 d3 gp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=8
+XSB4 itail sb3 d3 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
+* band4: 16 unit(s) = n x 3.85 uA; switch W=4 L=0.15 (Vds < 20 mV)
+XMB5 d4 gp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=16
+XSB5 itail sb4 d4 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
+
+* ---- ip_ref: k = 1/16 copies; ip unit W=0.42 L=8 (L=4.5 gave 1/8.8 of a band unit: the narrow
+* pfet conducts more than its W/L says; L=8 gives 1/15.6 at tt) ----
+XMK0 kb gp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8
+XSK0 ip_ref enb kb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
+XMK1 k0 gp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
+XSK1 ip_ref sb0 k0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
+XMK2 k1 gp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2
+XSK2 ip_ref sb1 k1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
+XMK3 k2 gp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4
+XSK3 ip_ref sb2 k2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
+XMK4 k3 gp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8
+XSK4 ip_ref sb3 k3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
+XMK5 k4 gp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16
+XSK5 ip_ref sb4 k4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
+* code10 (1024 LSB = Ib) and code9 (Ib/2, L doubled)
+XMK6 kc10 gp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
+XSK6 ip_ref sc10 kc10 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
+XMK7 kc9 gp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
+XSK7 ip_ref sc9 kc9 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
+
+* ---- code reference: Ib/16 = 234 nA through an NMOS 1:1 mirror into the code diode ----
+* XMCR L=8.6 (an ip unit lengthened 7.5%): code span 2.0 band steps, LSB 3.75 nA at tt
+XMCR cr gp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8.6 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
+* NMOS W=1 L=2: 234 nA, weak inversion, L=2 for matching
+XMCN cr cr vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XMCM gc cr vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+* code diode: 64 code units, so one unit carries Ib/1024 = 3.66 nA (weak inversion)
+XMCD gc gc vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=64
+
+* ---- code array: unit W=0.42 L=4 (3.66 nA); a wider long pfet fails the kit's parameter check at ss ----
+XMC0 c0 gc vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
+XSC0 itail sc0 c0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
+XMC1 c1 gc vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2
+XSC1 itail sc1 c1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
+XMC2 c2 gc vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4
+XSC2 itail sc2 c2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
+XMC3 c3 gc vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8
+XSC3 itail sc3 c3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
+XMC4 c4 gc vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16
+XSC4 itail sc4 c4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
+XMC5 c5 gc vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=32
+XSC5 itail sc5 c5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
+XMC6 c6 gc vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=64
+XSC6 itail sc6 c6 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
+XMC7 c7 gc vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=128
+XSC7 itail sc7 c7 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
+XMC8 c8 gc vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=256
+XSC8 itail sc8 c8 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XMC9 c9 gc vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=512
+XSC9 itail sc9 c9 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XMC10 c10 gc vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1024
+XSC10 itail sc10 c10 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+.ends txpll_dac
