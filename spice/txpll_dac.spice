@@ -26,6 +26,8 @@
 * ---- reference and its filter ----
 * XMD diode W=9 L=2 (band unit W=3 is 1/3 of it; the units sit at Vsd ~ 1 V against the
 * diode's 0.7 V, so CLM makes a unit 3.8 uA at tt, measured): 10 uA at |Vov| ~ 0.25 V (strong inversion, low current noise per uA); L=2 for matching
+* (no L 2 rows in the tables; at the same current per square, 2.2 uA/um, pfet_01v8_tt.csv, L 1.0
+* gives gm/ID 7.5 at VSG 1.19 V: strong inversion, and 2/(gm/ID) = 0.27 V fits the |Vov| above)
 XMD ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=2 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 m=1
 * XRF xhigh poly 200 kOhm (w=0.35, l=27), XCF MIM 63x63 um = 8.0 pF to vdd (2.01 fF/um2 measured): pole 1/(2 pi R C) ~ 100 kHz
 XRF ib gp vss sky130_fd_pr__res_xhigh_po_0p35 l=27
@@ -74,40 +76,42 @@ XOC8 code8 enb vss vss vdd vdd dc8 sky130_fd_sc_hd__nor2_1
 XOC9 code9 enb vss vss vdd vdd dc9 sky130_fd_sc_hd__nor2_1
 XOC10 code10 enb vss vss vdd vdd dc10 sky130_fd_sc_hd__nor2_1
 * dump: a diode-connected NMOS as the ring's tail input (txpll_ring XMD), so a steered unit
-* sees the drain voltage it has when on (itail)
+* sees the drain voltage it has when on (itail); a copy, so its size follows txpll_ring XMD
 XMDD dump dump vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32 m=1
 * dumpk: the ip_ref copies are steered too (their gates, 3.4 um2 a unit, kicked gp as much as
-* the band units did); a diode-connected NMOS as the pump's ip_ref input (txpll_pump XMNR)
+* the band units did); a diode-connected NMOS as the pump's ip_ref input (txpll_pump XMNR), a copy
 XMDK dumpk dumpk vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
 
 * ---- base and band segments: band unit W=3 L=2 = 1/3 of XMD, 3.85 uA at tt ----
+* (a ratio to XMD; 3.85 uA is 2.6 uA per square: pfet_01v8_tt.csv, L 1.0, gm/ID 7.0, VSG 1.21 V)
 * base: 16 units = 62 uA, on whenever en is high: with the standing i_prop and the bias floor
 * the ring gets about 74 uA at band 0, code 0, above the 60 to 80 uA it needs to start (txpll_ring)
 XMB0 db gp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=16
 XSB0 itail enb db vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
-* band0: 1 unit(s) = n x 3.85 uA; switch W=2 L=0.15 (Vds < 20 mV)
+* band0: 1 unit(s) = n x 3.85 uA; switch W=2 L=0.15 (Vds < 20 mV; a switch, no table basis)
 XMB1 d0 gp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=1
 XSB1 itail sb0 d0 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
 XDB1 dump db0 d0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
-* band1: 2 unit(s) = n x 3.85 uA; switch W=2 L=0.15 (Vds < 20 mV)
+* band1: 2 unit(s) = n x 3.85 uA; switch W=2 L=0.15 (Vds < 20 mV; a switch, no table basis)
 XMB2 d1 gp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=2
 XSB2 itail sb1 d1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
 XDB2 dump db1 d1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
-* band2: 4 unit(s) = n x 3.85 uA; switch W=2 L=0.15 (Vds < 20 mV)
+* band2: 4 unit(s) = n x 3.85 uA; switch W=2 L=0.15 (Vds < 20 mV; a switch, no table basis)
 XMB3 d2 gp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=4
 XSB3 itail sb2 d2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
 XDB3 dump db2 d2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
-* band3: 8 unit(s) = n x 3.85 uA; switch W=4 L=0.15 (Vds < 20 mV)
+* band3: 8 unit(s) = n x 3.85 uA; switch W=4 L=0.15 (Vds < 20 mV; a switch, no table basis)
 XMB4 d3 gp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=8
 XSB4 itail sb3 d3 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
 XDB4 dump db3 d3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
-* band4: 16 unit(s) = n x 3.85 uA; switch W=4 L=0.15 (Vds < 20 mV)
+* band4: 16 unit(s) = n x 3.85 uA; switch W=4 L=0.15 (Vds < 20 mV; a switch, no table basis)
 XMB5 d4 gp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=16
 XSB5 itail sb4 d4 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
 XDB5 dump db4 d4 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
 
 * ---- ip_ref: k = 1/16 copies; ip unit W=0.42 L=8 (L=4.5 gave 1/8.8 of a band unit: the narrow
-* pfet conducts more than its W/L says; L=8 gives 1/15.6 at tt) ----
+* pfet conducts more than its W/L says; L=8 gives 1/15.6 at tt; a ratio set by simulation, no
+* table basis: W 0.42 and L 8 lie outside the tables' W 1, L 0.15 to 1.0) ----
 XMK0 kb gp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16
 XSK0 ip_ref enb kb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
 XMK1 k0 gp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
@@ -134,15 +138,22 @@ XSK7 ip_ref sc9 kc9 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=
 XDK7 dumpk dc9 kc9 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
 
 * ---- code reference: Ib/16 = 234 nA through an NMOS 1:1 mirror into the code diode ----
-* XMCR L=8.6 (an ip unit lengthened 7.5%): code span 2.0 band steps, LSB 3.75 nA at tt
+* XMCR L=8.6 (an ip unit lengthened 7.5%): code span 2.0 band steps, LSB 3.75 nA at tt (set by
+* simulation, no table basis)
 XMCR cr gp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8.6 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
-* NMOS W=1 L=2: 234 nA, weak inversion, L=2 for matching
+* NMOS W=1 L=2: 234 nA, weak inversion, L=2 for matching. Table: no L 2 rows; at the same current
+* per square (0.47 uA/um) nfet_01v8_tt.csv, L 1.0 gives gm/ID 18.3 at VGS 0.62 V, moderate
+* inversion (the table reaches its weak-inversion 22 to 26 /V only below about 0.1 uA/um)
 XMCN cr cr vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
 XMCM gc cr vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-* code diode: 64 code units, so one unit carries Ib/1024 = 3.66 nA (weak inversion)
+* code diode: 64 code units, so one unit carries Ib/1024 = 3.66 nA (weak inversion; table: 0.035 uA
+* per square, pfet_01v8_tt.csv, L 1.0 gives gm/ID 17 at 0.035 uA/um, near its weak-inversion
+* plateau, but below the 0.1 uA/um floor under which leakage, not the channel, sets the tables'
+* gm/ID; W 0.42 and L 4 lie outside the tables)
 XMCD gc gc vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=64
 
-* ---- code array: unit W=0.42 L=4 (3.66 nA); a wider long pfet fails the kit's parameter check at ss ----
+* ---- code array: unit W=0.42 L=4 (3.66 nA, as the XMCD unit); a wider long pfet fails the kit's parameter check at ss
+* (a kit model limit, no table basis); the code switches are switches, no table basis ----
 XMC0 c0 gc vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
 XSC0 itail sc0 c0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
 XDC0 dump dc0 c0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1

@@ -9,14 +9,20 @@
 * that matches the complement inverter's delay; without it the high pulses alternated
 * 42%/54% (design note osc-xor-skew).
 * Junction areas: ad = as = W x 0.29 um, pd = ps = 2 (W + 0.29 um).
+* Gate loads in the comments: table cgg = gm/(2 pi ft) at |VGS| 1.8 V, L 0.15, tt (nfet_01v8_tt.csv
+* 0.86 fF/um, pfet_01v8_tt.csv 1.02 fF/um), so one inverter copy of the table's row wn 0.5 / 1 / 2
+* (wp = 2.2 wn) is 1.6 / 3.1 / 6.2 fF; gate only, no junction or wire. Delays: inverter_tt.csv,
+* linear between its fanout rows; schematic level, kit models.
+* Gate sizes (half stacks at 0.5, PMOS 2x NMOS) are a logic sizing rule and the delay match is set
+* by simulation: no table row; the inverter tables balance edges at wp = 2.2 wn, not 2:1.
 .subckt txpll_halfadder vdd vss s1 s2 xo ao
-XMT1N s1t vdd s1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ pass gate NMOS, always on: delay of the complement inverter
+XMT1N s1t vdd s1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ pass gate NMOS, always on: delay of the complement inverter; set by simulation, no table basis
 XMT1P s1t vss s1 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ pass gate PMOS, always on
-XMI1P s1b s1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ complement inverter, 2:1
+XMI1P s1b s1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ complement inverter, 2:1; near the row wn 0.5 (wp 1.1); s1b's load 2.9 fF, about 1.9 copies: inverter_tt.csv, wn 0.5, about 41 ps (fanout 2: 43.0 ps)
 XMI1N s1b s1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ complement inverter
-XMT2N s2t vdd s2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ pass gate NMOS, always on: delay of the complement inverter
+XMT2N s2t vdd s2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ pass gate NMOS, always on: delay of the complement inverter; set by simulation, no table basis
 XMT2P s2t vss s2 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ pass gate PMOS, always on
-XMI2P s2b s2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ complement inverter, 2:1
+XMI2P s2b s2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ complement inverter, 2:1; as XMI1P
 XMI2N s2b s2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ complement inverter
 * XOR pull-down (xo low when s1 = s2): s1.s2 and s1b.s2b, each as two swapped half stacks
 XMXN1 xo s1t xa1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ half stack, near minimum: xo only drives the outbuf's first gate
@@ -43,6 +49,6 @@ XMAN3 nd s2 aa2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 
 XMAN4 aa2 s1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMAP1 nd s1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ NAND pull-up
 XMAP2 nd s2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ NAND pull-up
-XMAIP ao nd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ AND output inverter, drives the outbuf's first gate
+XMAIP ao nd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ AND output inverter, drives the outbuf's first gate (4.3 fF of gate, about 2.8 copies of the row wn 0.5: inverter_tt.csv, wn 0.5, about 56 ps, between fanout 2 at 43.0 and 4 at 75.6 ps)
 XMAIN ao nd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 .ends txpll_halfadder

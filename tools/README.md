@@ -66,8 +66,8 @@ maximum step), the second period is measured.
 
 A cell cites the table file, the length and the figure used, beside the device:
 
-    XMtail ... w=8 l=0.5 ...   * 40 uA at gm/ID 12: nfet_01v8_tt.csv, L 0.5, gm/ID 12 (5.1 uA/um)
-    XMinv  ... w=1 l=0.15 ...  * inverter_tt.csv, wn 1, fanout 4: 71 ps
+    XMtail ... w=8 l=0.5 ...   $ 40 uA at gm/ID 12: nfet_01v8_tt.csv, L 0.5, gm/ID 12 (5.1 uA/um)
+    XMinv  ... w=1 l=0.15 ...  $ inverter_tt.csv, wn 1, fanout 4: 71 ps
 
 Key rows at tt (from `--lookup`, interpolated, schematic level, kit models):
 
