@@ -2,7 +2,7 @@
 PY      := .venv/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: venv tools build test signoff pending check loop tune tables plots
+.PHONY: venv tools build test signoff pending check loop tune tables
 
 venv: .venv/ok
 .venv/ok: requirements.txt
@@ -40,6 +40,7 @@ loop: venv build
 
 tune: venv
 	signoff sim signoff/txpll.toml tune --corner tt
+	$(PY) tools/plot_tune.py build/signoff/txpll.sim.tune/spec/tune/tt/run.log docs/plots/tune_tt.png
 
 # Sizing tables (generated, committed with their generator).
 tables: venv

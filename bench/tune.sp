@@ -8,15 +8,17 @@ txpll tune: clk_out frequency at every band, codes 0 and 2047; pump at rest (R4)
 * Two transient passes, code 0 and code 2047 (set before each pass, so the code array is at
 * its operating point from t = 0). In each pass the band counts up from 0 to 31, one band
 * every Ts = 12 ns after a first 10 ns for the ring to start: the band bits are square waves
-* of period 2^(k+1) Ts. The frequency of each band is taken over six clk_out periods that
-* start 3 ns after its band edge (the tail node settles within 1 ns of a band switch; the
+* of period 2^(k+1) Ts. The frequency of each band is taken over 5, 7, 9 or 11 clk_out
+* periods (bands 0-7, 8-15, 16-23, 24-31: as many as fit in a step) from 2 ns after its edge (the tail node settles within 1 ns of a band switch; the
 * DAC's units are steered, so a band switch does not disturb its mirror gates).
-* A measure that fails, or six periods that run into the next band, leave no figure.
+* A measure that fails, or periods that run into the next band, leave no figure.
 .include $ROOT/spice/txpll_osc.spice
 .include $ROOT/bench/tune_fixture.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 * The pump's output current into the tail node (simulator current probe, R4).
 .probe i(xpump,9)
+* Only what the measures read is kept (the run is several times faster in memory).
+.save v(clk_out) v(vdd)
 
 * Band counter: bit k high from 10 ns + 2^k Ts, for 2^k Ts, every 2^(k+1) Ts (Ts = 12 ns).
 vband0 band0_l 0 PULSE(0 {vdd} 21.95n  100p 100p 11.9n  24n)
@@ -70,21 +72,24 @@ while c < 2
   let badp = 0
   let b = 0
   while b < 32
-    let tw = 10e-9 + 12e-9*b + 3e-9
+    let tw = 10e-9 + 12e-9*b + 2e-9
     let tend = 10e-9 + 12e-9*(b + 1) - 0.1e-9
+    let np = 5 + 2*floor(b/8)
+    let npr = np + 1
     set tws = "$&tw"
+    set nprs = "$&npr"
     meas tran ta when v(clk_out)=$vms rise=1 td=$tws
-    meas tran tb when v(clk_out)=$vms rise=7 td=$tws
+    meas tran tb when v(clk_out)=$vms rise=$nprs td=$tws
     set sa = "$&ta"
     set sb = "$&tb"
     let xa = $sa
     let xb = $sb
     if (xa > 0) & (xb > xa) & (xb < tend)
-      let f = 6/(xb - xa)/1e9
+      let f = np/(xb - xa)/1e9
     else
       let f = 0
       let badp = badp + 1
-      echo "band $&b code pass $&c: no six clk_out periods within the band's step"
+      echo "band $&b code pass $&c: not enough clk_out periods within the band's step"
     end
     let fp[b] = f
     echo "band $&b code_pass $&c ghz = $&f"

@@ -144,8 +144,8 @@ def values(text, prefix):
 
 # ---------------------------------------------------------------- ring per band
 
-T_PHASE_STEP = 0.5e-6  # the 1 ns phase step of the reference, after the loop has tracked
-T_END = 2.2e-6         # the lock window is the last 20 reference cycles
+T_PHASE_STEP = 0.3e-6  # the 1 ns phase step: on the second integration edge after the freeze
+T_END = 1.7e-6         # the lock window is the last 20 reference cycles
 T0_STEP, T_STEP = 10e-9, 12e-9  # first step (ring start-up), then one setting every 12 ns
 
 
@@ -168,21 +168,22 @@ def step_sources(settings, vdd, edge=100e-12):
 
 def ring_points(c, settings, name):
     """clk_out frequency (Hz) at each (band, code), pump at rest, from the tune fixture, in
-    one transient: a setting every T_STEP, six clk_out periods from 3 ns after its edge."""
+    one transient: a setting every T_STEP, five clk_out periods from 2 ns after its edge."""
     t_end = T0_STEP + len(settings) * T_STEP
     lines = [deck_head(c, "ring per band"),
              f".include {ROOT}/bench/tune_fixture.spice",
              step_sources(settings, c["vdd"]),
+             ".save v(clk_out)",
              ".control", "set num_threads=1", f"tran 5p {t_end:.5e} 0 33p"]
     vm = c["vdd"] / 2
     for i, (band, code) in enumerate(settings):
-        tw = T0_STEP + i * T_STEP + 3e-9
+        tw = T0_STEP + i * T_STEP + 2e-9
         lines += [f"meas tran ta when v(clk_out)={vm} rise=1 td={tw:.5e}",
-                  f"meas tran tb when v(clk_out)={vm} rise=7 td={tw:.5e}",
-                  f"if tb > {tw - 3e-9 + T_STEP - 1e-10:.5e}",
-                  f"  echo \"error: six periods of band {band} code {code} ran past its step\"",
+                  f"meas tran tb when v(clk_out)={vm} rise=6 td={tw:.5e}",
+                  f"if tb > {tw - 2e-9 + T_STEP - 1e-10:.5e}",
+                  f"  echo \"error: five periods of band {band} code {code} ran past its step\"",
                   "end",
-                  "let f = 6/(tb - ta)",
+                  "let f = 5/(tb - ta)",
                   f"echo \"fclk {band} {code} = $&f\""]
     lines += [".endc", ".end"]
     out, minutes = ngspice(c, name, "\n".join(lines) + "\n", timeout_min=20)
@@ -248,6 +249,7 @@ def loop_deck(c, band, code, t_end, t_step, step_s):
         "* The serializer's inputs (specification: 50 fF each).",
         "Cser1 clk_out 0 50f",
         "Cser2 strobe 0 50f",
+        ".save v(ref) v(fb) v(clk_out) i(vdd) " + " ".join(f"v(code{k})" for k in range(CODE_BITS)),
         ".control",
         "set num_threads=1",
         f"tran 5p {t_end:.4e} 0 33p",
@@ -269,9 +271,12 @@ def analyse(c, wave, t_end, vdd):
     if ref_w.size < 19:
         raise BenchError(f"only {ref_w.size} reference edges in the last 20 cycles")
     pe = measure.edge_phase_error(ref_w, t_fb)
-    fb_w = t_fb[t_fb > t_lo - 0.5 / F_REF]
-    # no slip: exactly one fb edge for each ref edge in the window
-    slips = abs(fb_w[fb_w <= t_end].size - ref_w.size)
+    # no slip: exactly one fb edge in each reference period of the window, the periods
+    # taken from half a period before each ref edge (so fb may lead or lag by up to T/2)
+    half = 0.5 / F_REF
+    bounds = np.append(ref_w - half, ref_w[-1] + half)
+    per_cycle = np.histogram(t_fb, bins=bounds)[0]
+    slips = int(np.sum(per_cycle != 1))
     codes = np.zeros_like(t)
     for k in range(CODE_BITS):
         codes += (wave[f"v(code{k})"] > vm) * (1 << k)
