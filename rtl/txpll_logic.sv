@@ -72,6 +72,8 @@ module txpll_logic (
   logic        integ_start, integ_run;
   logic        pen_arm;      // set on the rising edge k+3; pen follows on ref's fall
   logic [10:0] code_int;
+  logic [4:0]  band_q;       // the kept band (register)
+  logic [10:0] code_q;       // the integral path's code
   logic [3:0]  gear;
 
   // ---- register block (its clock gate on cfg_we comes with standby) ----
@@ -84,14 +86,14 @@ module txpll_logic (
     if (!rst_n) begin
       ratio   <= 2'd2;
       standby <= 1'b0;
-      band    <= 5'd16;
+      band_q  <= 5'd16;
     end else begin
       if (wr_ctrl) begin
         ratio   <= cfg_wdata[1:0];
         standby <= cfg_wdata[2];
       end
       if (wr_band)
-        band <= cfg_wdata[4:0];
+        band_q <= cfg_wdata[4:0];
       // band search writes band here when it is built
     end
   end
@@ -102,7 +104,7 @@ module txpll_logic (
   always_comb begin
     case (cfg_addr)
       A_CTRL:   cfg_rdata = {12'd0, 1'b0, standby, ratio};
-      A_BAND:   cfg_rdata = {11'd0, band};
+      A_BAND:   cfg_rdata = {11'd0, band_q};
       A_CODE:   cfg_rdata = {5'd0, code_int};
       default:  cfg_rdata = {10'd0, lock, search_fail, state};
     endcase
@@ -174,6 +176,13 @@ module txpll_logic (
     end
   end
 
+  // ---- the DAC's inputs ----
+  // While en is low the DAC's band and code inputs are held at zero (the registers keep
+  // band and code): the DAC steers every unit to its dump with its bit low and cuts the
+  // dump with en, so zero inputs and en low switch all of its outputs off.
+  assign band = en ? band_q : 5'd0;
+  assign code = en ? code_q : 11'd0;
+
   // ---- integral path ----
   txpll_integ u_integ (
     .clk       (clk),
@@ -183,7 +192,7 @@ module txpll_logic (
     .start     (integ_start),
     .run       (integ_run),
     .sign      (sign),
-    .code      (code),
+    .code      (code_q),
     .code_int  (code_int),
     .gear      (gear)
   );

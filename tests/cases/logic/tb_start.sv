@@ -19,8 +19,7 @@ module tb_start;
 
     write_reg(2'd1, 16'd20);
     write_reg(2'd2, 16'd1000);
-    check(band == 5'd20, "band preset");
-    check(code == 11'd1000, "code preset");
+    check(band == 5'd0 && code == 11'd0, "DAC inputs held at zero while en is low");
     read_reg(2'd1, rd); check(rd == 16'd20, "BAND read-back");
     read_reg(2'd2, rd); check(rd == 16'd1000, "CODE read-back");
     read_reg(2'd3, rd); check(rd[3:0] == 4'd0, "STATUS state RESET before start");
@@ -29,6 +28,7 @@ module tb_start;
     sign = 1'b1;                       // late throughout: any integration shows
     start(2'd1);                       // edge k
     check(en == 1 && div_rst == 1 && pen == 0, "edge k: en high only");
+    check(band == 5'd20 && code == 11'd1000, "edge k: preset band and code on the DAC's inputs");
     check(r0 == 1 && r1 == 0, "ratio 1 on r1 r0");
     @(posedge clk); #1;                // k+1
     check(en == 1 && div_rst == 1 && pen == 0, "edge k+1: div_rst still high");
