@@ -6,11 +6,11 @@ $SIGNOFF_HEADER (models, corner, temperature, vdd), $SIGNOFF_NETLIST (the listed
 and $SIGNOFF_DIR (this corner's run folder). Every deck it writes and every log stays there.
 
 --loop, the steps:
- 1. ring per band at the corner: oscillator core, DAC, pump at rest (pen low) and bias, in
-    the tune fixture (bench/tune_fixture.spice); bands by bisection at mid code, then the
-    chosen band at two codes around the target (R4: the pump's standing current is in);
- 2. the preset: the band whose mid code lies nearest the target, and the code interpolated
-    to N x 50 MHz at the output's half (the ring);
+ 1. ring per band at the corner: oscillator core, DAC, pump at rest and bias, in the tune
+    fixture (bench/tune_fixture.spice): every band at mid code, then the chosen band at two
+    codes (R4: the pump's standing current is in);
+ 2. the preset: the band whose mid code lies nearest the target (clk_out 1.2 GHz), and the
+    code interpolated to it;
  3. the whole transistor deck: txpll_core, the logic's RTL under d_cosim (Icarus) behind kit
     buffers, preset through the register port, a 50 MHz reference through a kit buffer with a
     1 ns phase step after the loop has settled once;
@@ -199,20 +199,23 @@ def ring_points(c, settings, name):
 
 def preset(c, target_hz):
     """The band whose mid code lies nearest the target clk_out, from one pass over every band
-    at mid code; the code from the local gain: adjacent bands at mid code are one band step
-    (half the code span, 1024 LSB) apart."""
+    at mid code; then that band at codes 512 and 1536 for the local gain, and the code
+    interpolated to the target."""
     mid = 2 ** (CODE_BITS - 1)
     f, minutes = ring_points(c, [(b, mid) for b in range(2 ** BAND_BITS)], "ring_bands")
     fb = [f[(b, mid)] for b in range(2 ** BAND_BITS)]
     if any(b >= a for a, b in zip(fb[1:], fb[:-1])):
         raise BenchError(f"the frequency does not rise with the band: {fb}")
     band = min(range(len(fb)), key=lambda b: abs(fb[b] - target_hz))
-    lo, hi = max(band - 1, 0), min(band + 1, len(fb) - 1)
-    slope = (fb[hi] - fb[lo]) / ((hi - lo) * mid)        # Hz of clk_out per LSB
+    c0, c1 = 512, 1536
+    f2, m2 = ring_points(c, [(band, c0), (band, c1)], "ring_codes")
+    slope = (f2[(band, c1)] - f2[(band, c0)]) / (c1 - c0)     # Hz of clk_out per LSB
+    if not slope > 0:
+        raise BenchError(f"band {band}: clk_out does not rise with the code ({slope:g} Hz/LSB)")
     code = int(round(mid + (target_hz - fb[band]) / slope))
     if not 0 <= code < 2 ** CODE_BITS:
         raise BenchError(f"band {band}: the target needs code {code}, off the DAC")
-    return band, code, slope, minutes
+    return band, code, slope, minutes + m2
 
 
 # ---------------------------------------------------------------- the whole loop
