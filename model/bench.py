@@ -338,7 +338,7 @@ def run_loop(c):
     print(f"ring_khz_per_lsb = {slope / 2 / 1e3:.4g}")
     t_step, t_end = c.get("t_step", T_PHASE_STEP), c.get("t_end", T_END)
     text = loop_deck(c, band, code, t_end, t_step, 1e-9)
-    _, m_loop = ngspice(c, "loop", text, timeout_min=55)
+    _, m_loop = ngspice(c, "loop", text, timeout_min=80)
     names = ["v(ref)", "v(fb)", "v(clk_out)", "i(vdd)"] + [f"v(code{k})" for k in range(CODE_BITS)]
     wave = measure.read_wrdata(c["dir"] / "loop.dat", names)
     res = analyse(c, wave, t_end, c["vdd"])

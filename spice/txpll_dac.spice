@@ -7,8 +7,8 @@
 *           (the code bits below 9 are left out of ip_ref: at most 1/8 of the code span,
 *           under 1.5% of the tail current)
 * Currents at tt (bias ib = 9.9 uA, into an nfet W=4 L=0.5 diode): band step Ib = 3.85 uA;
-*   i_base = 16 Ib = 61.6 uA; i_band = band x Ib; i_code = code x about 4.7 nA (full scale
-*   about 2.5 Ib at tt; 3.77 nA and 2.0 Ib before XMCR was shortened);
+*   i_base = 16 Ib = 61.6 uA; i_band = band x Ib; i_code = code x about 5.6 nA (full scale
+*   about 3.0 Ib at tt; 3.77 nA and 2.0 Ib before XMCR was shortened);
 *   about 61.6 to 188 uA over band 0 code 0 .. band 31 code 2047 at tt (before the base was
 *   doubled: 30.7 to 157 uA at tt, 32.8 to 165 at ss_hot, 31.2 to 161 at ff_cold, measured).
 *   ip_ref/i_dac = 1/15.6 at tt, 1/20.6 at ss_hot, 1/13.4 at ff_cold (measured, base of 8).
@@ -146,13 +146,15 @@ XSK7 ip_ref nc9 kc9 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=
 XDK7 dumpk nc9 kc9 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
 
 * ---- code reference: Ib/16 = 234 nA through an NMOS 1:1 mirror into the code diode ----
-* XMCR L=6.9 (1.25x the current of L=8.6, which gave a code span of 2.0 band steps at tt but
+* XMCR L=5.75 (1.5x the current of L=8.6, which gave a code span of 2.0 band steps at tt but
 * only 1.5 at ss_hot and 2.4 at ff_cold: the code units run in weak inversion, the band units in
-* strong, so their ratio moves with temperature; the tune bench at ss_hot then read 13% overlap
-* at one band pair). L=6.9 aims at about 2.5, 1.9 and 3.0 band steps at tt, ss_hot and ff_cold
-* (LSB about 4.7 nA at tt, under 60 ppm of the ring at the lowest band of ff_cold); set by
-* simulation, no table basis
-XMCR cr gp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=6.9 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
+* strong, so their ratio moves with temperature; at L=6.9 the tune bench at ss_hot still read
+* 28% overlap across the band carry 15 to 16, whose step reads larger in the stepped run than at
+* the operating point). L=5.75 gives about 3.0, 2.3 and 3.6 band steps at tt, ss_hot and
+* ff_cold (LSB about 5.6 nA at tt; about 70 ppm of the ring at ff_cold's lowest band, over the
+* 60 ppm of the plan's DAC budget there, under it at the bands that reach 1.0 to 1.2 GHz);
+* set by simulation, no table basis
+XMCR cr gp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.75 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
 * NMOS W=1 L=2: 234 nA, weak inversion, L=2 for matching. Table: no L 2 rows; at the same current
 * per square (0.47 uA/um) nfet_01v8_tt.csv, L 1.0 gives gm/ID 18.3 at VGS 0.62 V, moderate
 * inversion (the table reaches its weak-inversion 22 to 26 /V only below about 0.1 uA/um)
