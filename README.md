@@ -34,7 +34,15 @@ docs/review.md.
 
 ## Results
 
-RESULTS_TABLE
+Every row of the specification (the locked limits), with its limit, the figure, the corner
+where it is worst, the source and the run that made it. "pending" means no run makes the
+figure yet; signoff/pending says why. Figures are from the CI run of this tree (`make check`,
+`signoff run signoff/txpll.toml`, RESULTS_RUN); "schematic" means the transistor netlists of
+spice/ with junction areas and estimated wire loads, no layout.
+
+RESULTS_ROWS
+
+Run time: RESULTS_TIME
 
 ## Sign-off
 
