@@ -34,16 +34,20 @@ State: the lock flag and SEARCH are not built yet; on signoff/pending as
 3. Switching the DAC's outputs on at wake disturbs the filtered mirror gate
 ---------------------------------------------------------------------------
 
-Held, by simulation of txpll_bias and txpll_dac alone (band 16, code 1024, output into a
-diode-connected NMOS standing for the ring's tail input; en low for 1 us, then high): the
-mirror gate moved 18 mV when the outputs switched off and came back with the filter's time
-constant. The output current, 95.9 uA before standby, was 101.6 uA 0.3 us after wake (+6%,
-about 1,500 LSB), 97.7 uA after 2 us and 96.7 uA after 3 us (+0.8%). A wake relock within
-3 us cannot follow that with the gear's last steps.
+Held, by simulation of txpll_bias and txpll_dac alone (tt; band 16, code 1024, the bits held
+at zero while en is low as the logic holds them; output into a diode-connected NMOS standing
+for the ring's tail input; en low for 1 us, then high; trap, 0.1 ns steps): the output
+current was 128.2 uA before standby and 136.5 uA 0.1 us after wake (+6.5%, about 1,500 LSB),
+134.3 uA after 1 us and 130.7 uA after 3 us (+1.9%). The mirror gate moved by about 30 mV
+in standby and came back with the filter's time constant. A wake relock within 3 us cannot
+follow that with the gear's last steps. (A first run of the earlier DAC, whose units were
+switched off rather than steered, gave +6% and +0.8% at the same times.)
 
-Cause: with en low, each unit's drain rises to vdd, and the charge of the units' gate
-capacitance (which changes as they leave saturation) and their drain overlap goes into the
-filtered gate, whose resistor lets it return only with a 1.6 us time constant.
+Cause: with en low, every unit stops and its drain moves (towards vdd or to a floating
+dump), and the charge of the units' gate capacitance (which changes as they leave
+saturation) and their drain overlap goes into the filtered gate, whose resistor lets it
+return only with a 1.6 us time constant. Steering the units, which keeps code changes from
+kicking the gate while running, does not help here: in standby they must stop.
 
 State: still open. The fix belongs in txpll_dac (for example a switch that bypasses the
 filter resistor from wake until the gate has settled, driven by the logic) and the wake bench

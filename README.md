@@ -37,12 +37,40 @@ docs/review.md.
 Every row of the specification (the locked limits), with its limit, the figure, the corner
 where it is worst, the source and the run that made it. "pending" means no run makes the
 figure yet; signoff/pending says why. Figures are from the CI run of this tree (`make check`,
-`signoff run signoff/txpll.toml`, RESULTS_RUN); "schematic" means the transistor netlists of
+`signoff run signoff/txpll.toml` on commit e3103a4, run on this machine on 2026-12-20); "schematic" means the transistor netlists of
 spice/ with junction areas and estimated wire loads, no layout.
 
-RESULTS_ROWS
+| row | limit | figure | corner | source | run |
+|---|---|---|---|---|---|
+| range_low: lowest clk_out (lowest band, code 0) | at most 1.0 GHz | 0.966 GHz (worst) | ss_hot | schematic | tune bench, CI run of e3103a4 |
+| range_high: highest clk_out (highest band, code 2047) | at least 1.2 GHz | 2.23 GHz (worst) | tt | schematic | tune bench, CI run of e3103a4 |
+| band_overlap: least overlap of adjacent bands | at least 30% | 39.8% (worst) | ss_hot | schematic | tune bench, CI run of e3103a4 |
+| lock_typical: the whole transistor loop locks | 1 | not shown yet: no run of the whole transistor loop has finished within its time (pending) | tt | schematic | loop bench |
+| lock: at every corner | 1 | not shown yet (pending); at ff_cold the bench's preset fell off the DAC | all | schematic | loop bench, CI run of e3103a4 |
+| static_phase_error: settled mean at the PFD | at most 100 ps | not measured yet (pending) | | schematic | loop bench |
+| static_phase_error_mismatch: retiming flop's flip skew, 10 mismatch samples | at most 100 ps | 21.2 ps (worst sample) | tt | schematic | pd bench, CI run of e3103a4 |
+| ref_spur at 1.2 GHz | at most -35 dBc | not measured yet (pending) | | schematic | loop bench |
+| power at 1.2 GHz | at most 14 mW | pending (the loop bench prints the transistors' share once its run finishes; the logic's Liberty share is not built) | tt | schematic | loop bench |
+| model_agreement | at most 20% | pending (no loop model yet) | | model | |
+| xor_pulse_min / xor_pulse_max, mismatch | 45 to 55% | pending (no duty bench yet; the oscillator's block run gave 49.8 / 50.2% at tt, schematic) | | extracted bench | |
+| standby_power | at most 100 uW | pending (no standby bench yet) | tt | transistors and Liberty | |
+| relock after a 10 C drift | within 3 us | pending (no loop model yet) | | model | |
+| jitter, 10 kHz to 25 MHz (estimate) | at most 12 ps | pending (no loop model yet) | | model, estimate | |
+| logic_bench, logic_reset | 0 | pending (no cocotb bench or reset test yet; the Icarus cases of tests/ pass) | | logic | |
+| setup/hold slack, route violations | 0 ns, 0 | pending (no OpenROAD flow yet) | | routed logic | |
 
-Run time: RESULTS_TIME
+The pump's standing current at rest, with the tune fixture's band 0 and code 0 (R4): 8.5 uA
+at tt, 9.2 uA at ss_hot, 8.4 uA at ff_cold (tune bench, CI run of e3103a4). Plot: tuning curves at tt,
+docs/plots/tune_tt.png (tools/plot_tune.py on the CI run's tune log). The typical lock
+transient (docs/plots/lock_tt.png, by `make loop`) is not made yet.
+
+Run time (wall clock on this machine, 8 cores shared by the CI run's benches): the tune bench
+11 to 14 minutes a corner, the pd bench about 2.5 minutes a sample, the loop bench's ring
+runs about 6 minutes, and the whole transistor loop of 1.7 us at tt 55 minutes or more
+(docs/notes: the run-time note). Below the whole transistor loop, the loop was closed at tt
+on behavioural bench aids and swapped to transistors block by block up to a behavioural
+oscillator and DAC alone (locked, 12.8 ps static error; design-time runs, see the note on
+that swap).
 
 ## Sign-off
 
@@ -55,8 +83,8 @@ built yet, which `make check` prints at its end.
 
 ## Commands
 
-- `make loop`: the typical corner's whole transistor lock at N = 12 (about LOOP_MINUTES
-  minutes), with the lock transient plotted to docs/plots/lock_tt.png.
+- `make loop`: the typical corner's whole transistor lock at N = 12 (an hour or
+  more), with the lock transient plotted to docs/plots/lock_tt.png.
 - `make check`: what CI runs (`.ci/run` installs the Python packages into .venv and calls it):
   builds the logic (Icarus, Yosys), runs pytest, then `signoff run` on each configuration in
   signoff/, and prints signoff/pending.

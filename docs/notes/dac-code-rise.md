@@ -1,0 +1,27 @@
+# Steered code units rise slowly: the loop bench's code gain read low at tt and ff_cold
+
+Seen: in the first whole signoff run, the loop bench's preset step (the chosen band at codes
+512 and 1536, one 12 ns step each) read a clk_out change of 9 MHz at tt and 4 MHz at
+ff_cold over 1024 codes, against about 80 MHz at ss_hot and about 40 to 50 MHz expected
+from the tune bench, where each code is held from the operating point. At ff_cold the
+interpolated preset then fell off the DAC (code -1957) and the loop was not run.
+
+Cause: since the DAC's units are
+steered (a unit whose bit is low runs into a dump diode near 0.78 V), a code unit whose bit
+rises must lift its own drain node from the dump's voltage to the tail node's (about 0.2 V
+higher) before its current reaches itail, and only its own current charges that node. The
+code units carry 5.6 nA each (weak inversion), so a node of a few fF takes tens of
+nanoseconds; a bit that falls is pulled down at once through its NMOS switch. A run of bias
+and DAC alone at tt (code10 stepped with code9 held, output into a diode-connected NMOS
+standing for the ring's tail input, 0.05 ns steps) shows it: the rising step of 5.7 uA was
+30% there 2 ns after the edge, 85% after 10 ns and whole after 30 ns, while the falling step
+was whole within 2 ns. Before the
+units were steered, a unit switched off floated to vdd and was pulled down at once when
+switched on, in both directions fast.
+
+Fix: not made yet (on signoff/pending as dac-code-rise). The band units (3.85 uA each) and
+the ip_ref copies settle within a nanosecond and keep their steering; the code units need
+either plain switching (their gate kick on gc is smaller: the code diode's own gates hold
+gc), a precharge of each drain node towards the tail node's voltage, or a dump held at the
+tail node's voltage by a replica. The loop bench's code-gain step must then be checked
+against the tune bench at all three corners.
