@@ -13,11 +13,11 @@ and $SIGNOFF_DIR (this corner's run folder). Every deck it writes and every log 
     code interpolated to it;
  3. the whole transistor deck: txpll_core, the logic's RTL under d_cosim (Icarus) behind kit
     buffers, preset through the register port, a 50 MHz reference through a kit buffer with a
-    1 ns phase step after the loop has settled once;
+    1 ns phase step at 0.3 us (the second integration edge after the freeze), run to 1.7 us;
  4. the figures, from the waveforms at the PFD's inputs, the DAC's code inputs and clk_out.
 
 Printed figures (name = number): locked, phase_error_ps, spur_dbc, power_analog_mw, with
-preset_band, preset_code, ring_mhz_per_lsb and the run's minutes. A simulation that fails,
+preset_band, preset_code, ring_khz_per_lsb and the run's minutes. A simulation that fails,
 or a waveform that cannot be measured, exits non-zero with the reason: never a figure.
 The loop model and its comparison (model_error_pct), and the logic's Liberty power, are not
 built yet: the loop bench does not print model_error_pct or power_mw.
