@@ -25,3 +25,11 @@ either plain switching (their gate kick on gc is smaller: the code diode's own g
 gc), a precharge of each drain node towards the tail node's voltage, or a dump held at the
 tail node's voltage by a replica. The loop bench's code-gain step must then be checked
 against the tune bench at all three corners.
+
+Also seen in the same signoff run (CI form of commit e3103a4), loop bench at ss_hot: preset
+band 4, code 855; after the freeze the code climbed at the gear's rate to 2047 and stayed
+there while fb stayed 4 to 6 ns late and clk_out settled at 1.1955 GHz (N = 12 measured):
+the code's rise moved the frequency far less than the tune bench's code span says. Whether
+this is the slow rise of the steered code units alone, or something more in the closed loop,
+is not yet shown (no waveform of the DAC's output was saved in that run); locked = 0, 66.8
+minutes of loop simulation.
