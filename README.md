@@ -45,7 +45,7 @@ spice/ with junction areas and estimated wire loads, no layout.
 | range_low: lowest clk_out (lowest band, code 0) | at most 1.0 GHz | 0.966 GHz (worst) | ss_hot | schematic | tune bench, CI run of e3103a4 |
 | range_high: highest clk_out (highest band, code 2047) | at least 1.2 GHz | 2.23 GHz (worst) | tt | schematic | tune bench, CI run of e3103a4 |
 | band_overlap: least overlap of adjacent bands | at least 30% | 39.8% (worst) | ss_hot | schematic | tune bench, CI run of e3103a4 |
-| lock_typical: the whole transistor loop locks | 1 | not shown yet: no run of the whole transistor loop has finished within its time (pending) | tt | schematic | loop bench |
+| lock_typical: the whole transistor loop locks | 1 | 0: not locked (fb 9.2 ns from ref, the code held still in the last 20 cycles; 78 minutes of loop simulation) (pending) | tt | schematic | loop bench, CI run of e3103a4 |
 | lock: at every corner | 1 | 0 at ss_hot (the code ran to 2047 with fb 5 ns late, clk_out 1.1955 GHz); at ff_cold the bench's preset fell off the DAC (pending) | ss_hot, ff_cold | schematic | loop bench, CI run of e3103a4 |
 | static_phase_error: settled mean at the PFD | at most 100 ps | not measured yet (pending) | | schematic | loop bench |
 | static_phase_error_mismatch: retiming flop's flip skew, 10 mismatch samples | at most 100 ps | 21.2 ps (worst sample) | tt | schematic | pd bench, CI run of e3103a4 |
