@@ -66,7 +66,8 @@ transient (docs/plots/lock_tt.png, by `make loop`) is not made yet.
 
 Run time (wall clock on this machine, 8 cores shared by the CI run's benches): the tune bench
 11 to 14 minutes a corner, the pd bench about 2.5 minutes a sample, the loop bench's ring
-runs about 6 minutes, and the whole transistor loop of 1.7 us at tt 55 minutes or more
+runs about 6 minutes, and the whole transistor loop of 1.7 us 78 minutes at tt and 67 at
+ss_hot
 (docs/notes: the run-time note). Below the whole transistor loop, the loop was closed at tt
 on behavioural bench aids and swapped to transistors block by block up to a behavioural
 oscillator and DAC alone (locked, 12.8 ps static error; design-time runs, see the note on

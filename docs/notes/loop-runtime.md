@@ -20,3 +20,7 @@ record is the one printed by the loop bench itself in CI (`loop_minutes`).
   inverter a bit (32), with the logic holding the DAC's inputs at zero while en is low.
 - A behavioural oscillator with every other block on transistors ran past 55 minutes for
   2.4 us: the oscillator is not the larger part of the cost.
+- The CI form of commit e3103a4 (signoff run, eight cores shared at first with the tune and
+  pd benches, then by the two loops alone): 1.7 us took 78.2 minutes at tt and 66.8 at
+  ss_hot, after about 5.5 minutes of ring runs each. The bench's limit of 80 minutes for the
+  loop deck is therefore close at tt: the deck must get faster before it can serve.
