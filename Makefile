@@ -33,14 +33,14 @@ pending:
 
 check: test signoff pending
 
-# The typical lock alone, with its plot (docs/plots/lock_tt.png).
+# The typical lock alone, with its plot (doc/plots/lock_tt.png).
 loop: venv build
 	signoff sim signoff/txpll.toml loop --corner tt
-	cp build/signoff/txpll.sim.loop/spec/loop/tt/lock.png docs/plots/lock_tt.png
+	cp build/signoff/txpll.sim.loop/spec/loop/tt/lock.png doc/plots/lock_tt.png
 
 tune: venv
 	signoff sim signoff/txpll.toml tune --corner tt
-	$(PY) tools/plot_tune.py build/signoff/txpll.sim.tune/spec/tune/tt/run.log docs/plots/tune_tt.png
+	$(PY) tools/plot_tune.py build/signoff/txpll.sim.tune/spec/tune/tt/run.log doc/plots/tune_tt.png
 
 # Sizing tables (generated, committed with their generator).
 tables: venv

@@ -58,7 +58,7 @@ xdac  vdd 0 en ib_dac lo lo lo lo hi lo lo lo lo lo lo
 +     lo lo lo lo hi itail ip_ref txpll_dac
 xpump vdd 0 en ib_pump ip_ref up dn vref itail txpll_pump
 xpfd  vdd 0 pen ref fb up dn txpll_pfd
-xbbpd vdd 0 ref fb sign txpll_bbpd
+xbbpd vdd 0 pen ref up dn sign valid txpll_bbpd
 
 * Stands for the ring's tail input (txpll_ring is not yet in the project): its
 * diode-connected NMOS, W=4 L=0.5, which puts itail 0.6 to 1.0 V above vss at about 100 uA.

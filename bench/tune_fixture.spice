@@ -1,5 +1,5 @@
 * txpll tune fixture: oscillator core, DAC, pump at rest and bias, with their real loads.
-* Included by bench/tune.sp and by the ring-gain decks of model/bench.py. The blocks stand
+* Included by bench/tune.sp and by the ring-gain decks of bench/loop.py. The blocks stand
 * as in txpll_core, at the top level so that the pump's output pin can be probed (R4); the
 * pump is at rest (up and dn low, as the PFD holds them with pen low), the divider's input
 * capacitance loads ckdiv, and the output buffers drive the serializer's 50 fF.

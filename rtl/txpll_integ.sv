@@ -16,6 +16,7 @@ module txpll_integ (
   input  logic        start,      // entering tracking: gear 64 LSB, no sign history
   input  logic        run,        // integrate the sign on this edge
   input  logic        sign,       // high = fb late = raise the code
+  input  logic        valid,      // sign is a decision made since pen rose
   output logic [10:0] code,       // dithered DAC code (registered)
   output logic [10:0] code_int,   // integer part of the accumulator
   output logic [3:0]  gear        // g: step = 2^g / 8 LSB
@@ -26,12 +27,14 @@ module txpll_integ (
 
   logic [13:0] acc, acc_d;
   logic        last, have_last;
-  logic        rev;
+  logic        move, rev;
   logic [3:0]  g_eff;
   logic [14:0] step, up, dn;
   logic [13:0] up_sat, dn_sat;
 
-  assign rev   = run && have_last && (sign != last);
+  // A sign without a decision behind it (after power-up, SEARCH or standby) is not taken.
+  assign move  = run && valid;
+  assign rev   = move && have_last && (sign != last);
   assign g_eff = (rev && gear != 4'd0) ? gear - 4'd1 : gear;
   assign step  = 15'd1 << g_eff;
   assign up    = {1'b0, acc} + step;
@@ -42,7 +45,7 @@ module txpll_integ (
   always_comb begin
     if (load)
       acc_d = {load_code, 3'b000};
-    else if (!run)
+    else if (!move)
       acc_d = acc;
     else if (sign)
       acc_d = up_sat;
@@ -61,7 +64,7 @@ module txpll_integ (
       if (start) begin
         gear      <= G_TOP;
         have_last <= 1'b0;
-      end else if (run) begin
+      end else if (move) begin
         gear      <= g_eff;
         last      <= sign;
         have_last <= 1'b1;

@@ -31,6 +31,7 @@ module txpll_logic (
   input  logic        clk,          // ref, delayed by the clock gate and tree
   input  logic        rst_n,        // asynchronous, active low
   input  logic        sign,         // retiming flop: high = fb late = raise the code
+  input  logic        valid,        // sign holds a decision made since pen rose
   input  logic        cfg_we,
   input  logic [1:0]  cfg_addr,
   input  logic [15:0] cfg_wdata,
@@ -192,6 +193,7 @@ module txpll_logic (
     .start     (integ_start),
     .run       (integ_run),
     .sign      (sign),
+    .valid     (valid),
     .code      (code_q),
     .code_int  (code_int),
     .gear      (gear)

@@ -8,7 +8,7 @@
 * 50 fF, outside), and fb and sign to the logic.
 .subckt txpll_core vdd vss en pen div_rst ref r0 r1 band0 band1 band2 band3 band4
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10
-+ clk_out strobe fb sign
++ clk_out strobe fb sign valid
 * Bias: beta multiplier; ib_ring is a floor current straight into the ring's tail node.
 xbias vdd vss en ib_dac ib_pump ib_buf itail vref txpll_bias
 * Integral path: band and code set i_band + i_code into itail, and ip_ref for the pump (R9).
@@ -20,7 +20,7 @@ xpump vdd vss en ib_pump ip_ref up dn vref itail txpll_pump
 xosc  vdd vss en itail ib_buf xo ao ckdiv txpll_osc
 xdiv  vdd vss en div_rst ckdiv r0 r1 fb txpll_div
 xpfd  vdd vss pen ref fb up dn txpll_pfd
-xbbpd vdd vss ref fb sign txpll_bbpd
+xbbpd vdd vss pen ref up dn sign valid txpll_bbpd
 xob1  vdd vss en xo clk_out txpll_outbuf
 xob2  vdd vss en ao strobe  txpll_outbuf
 * Wire loads (estimates).

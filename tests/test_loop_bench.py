@@ -1,4 +1,4 @@
-"""The loop bench's own measurements (model/bench.py: analyse, ref_pwl, step_sources) on
+"""The loop bench's own measurements (bench/loop.py: analyse, ref_pwl, step_sources) on
 synthetic waveforms with known answers, and its refusal of a run it cannot judge."""
 
 import sys
@@ -10,7 +10,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model import bench  # noqa: E402
+from bench import loop as bench  # noqa: E402
 from tools import measure  # noqa: E402
 
 VDD = 1.8

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Plot the tuning curves of a tune bench run (docs/plots/tune_tt.png is made by this script).
+"""Plot the tuning curves of a tune bench run (doc/plots/tune_tt.png is made by this script).
 
 Reads the run log of bench/tune.sp (signoff keeps it as
 build/signoff/<run>/spec/tune/<corner>/run.log), whose lines 'band B code_pass C ghz = F'

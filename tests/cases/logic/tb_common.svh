@@ -3,6 +3,7 @@
   logic        clk = 1'b0;
   logic        rst_n = 1'b1;  // falls at 0.5 ns: a real edge for the asynchronous reset
   logic        sign = 1'b0;
+  logic        valid = 1'b1;
   logic        cfg_we = 1'b0;
   logic [1:0]  cfg_addr = 2'd0;
   logic [15:0] cfg_wdata = 16'd0;

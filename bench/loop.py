@@ -38,7 +38,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from tools import measure  # noqa: E402
-from model import cosim  # noqa: E402
+from bench import cosim  # noqa: E402
 
 F_REF = 50e6           # reference (specification)
 N_DIV = 12             # the loop row's ratio: 1.2 GHz at clk_out
@@ -248,7 +248,7 @@ def loop_deck(c, band, code, t_end, t_step, step_s):
         logic,
         "xcore vdd 0 en pen div_rst ref r0 r1 band0 band1 band2 band3 band4",
         "+ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10",
-        "+ clk_out strobe fb sign txpll_core",
+        "+ clk_out strobe fb sign valid txpll_core",
         "* The serializer's inputs (specification: 50 fF each).",
         "Cser1 clk_out 0 50f",
         "Cser2 strobe 0 50f",

@@ -29,7 +29,7 @@ BIAS (beta multiplier) ──> DAC, pump, buffers, ring floor               stag
 ```
 
 Ports, current directions and polarities: docs/blocks.md. Design failures met on the way,
-each with cause and fix: docs/notes/. The review findings R1 to R10 and their tests:
+each with cause and fix: doc/notes/. The review findings R1 to R10 and their tests:
 docs/review.md.
 
 ## Results
@@ -61,14 +61,14 @@ spice/ with junction areas and estimated wire loads, no layout.
 
 The pump's standing current at rest, with the tune fixture's band 0 and code 0 (R4): 8.5 uA
 at tt, 9.2 uA at ss_hot, 8.4 uA at ff_cold (tune bench, CI run of e3103a4). Plot: tuning curves at tt,
-docs/plots/tune_tt.png (tools/plot_tune.py on the CI run's tune log). The typical lock
-transient (docs/plots/lock_tt.png, by `make loop`) is not made yet.
+doc/plots/tune_tt.png (tools/plot_tune.py on the CI run's tune log). The typical lock
+transient (doc/plots/lock_tt.png, by `make loop`) is not made yet.
 
 Run time (wall clock on this machine, 8 cores shared by the CI run's benches): the tune bench
 11 to 14 minutes a corner, the pd bench about 2.5 minutes a sample, the loop bench's ring
 runs about 6 minutes, and the whole transistor loop of 1.7 us 78 minutes at tt and 67 at
 ss_hot
-(docs/notes: the run-time note). Below the whole transistor loop, the loop was closed at tt
+(doc/notes: the run-time note). Below the whole transistor loop, the loop was closed at tt
 on behavioural bench aids and swapped to transistors block by block up to a behavioural
 oscillator and DAC alone (locked, 12.8 ps static error; design-time runs, see the note on
 that swap).
@@ -85,13 +85,13 @@ built yet, which `make check` prints at its end.
 ## Commands
 
 - `make loop`: the typical corner's whole transistor lock at N = 12 (an hour or
-  more), with the lock transient plotted to docs/plots/lock_tt.png.
+  more), with the lock transient plotted to doc/plots/lock_tt.png.
 - `make check`: what CI runs (`.ci/run` installs the Python packages into .venv and calls it):
   builds the logic (Icarus, Yosys), runs pytest, then `signoff run` on each configuration in
   signoff/, and prints signoff/pending.
 
 Design-time runs outside signoff: `make tune` (the tune bench at tt), `make tables` (the sizing
-tables), and `.venv/bin/python model/bench.py --loop --corner tt [--behav ring,dac,pump,div,pfd,bbpd]`
+tables), and `.venv/bin/python bench/loop.py --loop --corner tt [--behav ring,dac,pump,div,pfd,bbpd]`
 (the loop with any of those blocks replaced by its behavioural bench aid in bench/behav/; these
 aids never stand in a signoff row's deck).
 

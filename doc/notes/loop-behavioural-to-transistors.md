@@ -1,6 +1,6 @@
 # The loop closed on behavioural blocks, then swapped to transistors block by block
 
-Runs at tt, design-time form of the loop bench (`model/bench.py --loop --corner tt --behav
+Runs at tt, design-time form of the loop bench (`bench/loop.py --loop --corner tt --behav
 ...`, schematic cells, the logic's RTL under d_cosim, preset band and code given), each with
 a 1 ns reference phase step at 0.3 us and 2.4 us in all. Behavioural blocks are the bench
 aids in bench/behav/ (never in a signoff row's deck), fitted by hand at tt to the first-cut

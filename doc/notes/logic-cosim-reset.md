@@ -9,7 +9,7 @@ Cause: the flops reset on a falling edge of rst_n (asynchronous reset). A level
 that is low from time 0 is no edge in the event simulation, so the reset branch
 ran only when the clock edge woke the process.
 
-Fix: the vector file that model/cosim.py writes starts rst_n high and drops it
+Fix: the vector file that bench/cosim.py writes starts rst_n high and drops it
 0.5 ns later, a real falling edge before any clock edge. A first attempt at 0.1 ns
 failed: ngspice dropped that d_source event and every one after it (reset never
 applied, no register writes). Events at 0.2 ns and later were kept with .tran

@@ -4,7 +4,7 @@ Seen: in the first whole signoff run, the loop bench failed at every corner with
 ngspice stopped on "unknown subckt ... txpll_bias" in the ring-per-band deck.
 
 Cause: a command bench gets in $SIGNOFF_NETLIST only the cells named by its `cell` key, and
-the configuration named one cell (txpll_ring). The design-time runs of model/bench.py build
+the configuration named one cell (txpll_ring). The design-time runs of bench/loop.py build
 their netlist from every leaf cell in spice/, so they never showed it.
 
 Fix: the loop bench's `cell` lists every leaf cell (signoff/txpll.toml); a design-time

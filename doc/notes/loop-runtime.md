@@ -1,6 +1,6 @@
 # Run time of the whole transistor loop at tt
 
-The whole transistor loop (model/bench.py --loop: txpll_core on the kit's devices, the
+The whole transistor loop (bench/loop.py --loop: txpll_core on the kit's devices, the
 logic's RTL under d_cosim behind 21 kit buffers, a kit buffer on the reference) is the
 slowest deck of the project. Figures here are wall-clock minutes of one ngspice thread on
 this machine (8 cores) while four to six other ngspice runs shared it; the run-time figure of
