@@ -1,68 +1,234 @@
-Design review: cases of the second reading of the plan
-======================================================
+.. ---------------------------------------------------------------------------
+.. design_review.rst: the design review's cases and their state
+.. ---------------------------------------------------------------------------
 
-Four cases from a second reading of the plan and the specification (nothing was simulated in
-that reading). Each was checked here by the shortest run or reading that shows it; the ones
-that held are entered below, with what was done. Runs are schematic (transistor) runs at the
-typical corner unless a line says otherwise.
+Design review
+=============
 
-1. Tracking eats the rail margin that a wake relies on
-------------------------------------------------------
+1. Cases
+--------
 
-Held, by reading: the plan leaves the code at least 2.5% from a rail after search and lets
-tracking move it freely, so a warm-up while locked (about 21 C at 1.2% per 10 C) plus a 10 C
-drift in standby rails the code on wake; LOST then costs a full search (about 17 us against
-3 us). The relock run, started only from codes that search can leave, would not see it.
+The table below holds every case found in the reviews of the plan (R1 to R10), of the first
+landing (D1 to D7), of its revision (V1 to V5) and of the D7 change (W1 to W3), and the four
+cases of the project's own second reading of the plan (P1 to P4, in section 2). Severity is
+"blocking" where the case stops lock or a binding row, "major" where it costs a row's
+margin, and "minor" otherwise. The state names the run or test that shows it and what it
+gave; "open" means that run or test does not show it fixed yet, and such a case stands on
+signoff/pending.
 
-Rule for the logic (its tracking state is not built yet): before the code comes within a
-10 C drift of a rail, step the band by one and shift the code by the band step's equivalent
-in the same cycle, keeping lock; the model's relock run starts from the worst code that
-tracking can leave. State: not built yet; on signoff/pending as ``review-tracking-rail``.
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 24 20 15
 
-2. A ratio change while locked leaves lock high with a large static error
---------------------------------------------------------------------------
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run that covers it
+     - state
+   * - R1
+     - Band search with the pump live pulls a wrong band to the target: livelock.
+     - blocking
+     - pen low (PFD in reset, pump at rest) through SEARCH; nearest band wins.
+     - cocotb case two bands from the target (logic bench).
+     - open: band search is later work (the logic).
+   * - R2
+     - Wake with the PFD live while the divider is in reset latches a stale up.
+     - blocking
+     - div_rst released on a ref edge, pen on ref's fall after the next; 4 frozen cycles.
+     - Icarus case tb_start; wake bench on transistors at every corner.
+     - partly: tb_start passes; the wake bench is later work.
+   * - R3
+     - The search-failure case (N = 13) lies inside the bands.
+     - major
+     - Failure targets beyond the fitted band table by 5% at both ends.
+     - cocotb cases above the top and below the bottom band.
+     - open: later work (the logic bench).
+   * - R4
+     - The tune bench leaves out the pump's standing current.
+     - major
+     - Tune and the loop bench's ring runs include the pump at rest.
+     - tune bench prints iprop_standing_ua.
+     - fixed: bench/tune.sp and the loop bench's ring runs use the tune fixture.
+   * - R5
+     - XOR pulses: buffer offsets and the divider's tap skew the 90 degrees.
+     - major
+     - H2 budget; identical dummy buffer on stage 4.
+     - duty bench, ten mismatch samples at three corners.
+     - partly: the dummy is in txpll_osc; the duty bench is later work.
+   * - R6
+     - Bang-bang limit cycle of +-4 LSB makes the lock test read 0.
+     - major
+     - 3 fractional bits and first-order sigma-delta; lock thresholds from the model.
+     - model's limit-cycle rms; Icarus cases tb_sdm, tb_gear.
+     - partly: RTL and model built (tests/test_model.py); the model bench is later work.
+   * - R7
+     - The sign meets the logic's clock on the same edge.
+     - major
+     - Resync on ref's fall inside txpll_bbpd; flow constraint on ref's fall.
+     - pd and pdsweep benches; the loop deck's delayed logic clock; flow slack.
+     - partly: resync built; the flow is later work.
+   * - R8
+     - Standby power with ungated registers exceeds 100 uW.
+     - major
+     - Clock gates on every register; bias keeps only its core and the DAC reference.
+     - standby bench.
+     - open: later work.
+   * - R9
+     - Jitter: f_c falls with the tail current; the DAC mirror multiplies its noise.
+     - major
+     - I_p a fixed share of the tail current; DAC mirror gate filtered below 100 kHz.
+     - jitter budget by source in the model bench.
+     - partly: ip_ref and the filter are built; the budget is later work.
+   * - R10
+     - Bands and code margin too small for a 10 C drift.
+     - major
+     - Band step <= 6%, nearest band by a 256-cycle count, code >= 2.5% from the rails.
+     - tune bench's overlap; model relock from the worst kept code.
+     - partly: overlap met (tune bench); relock is later work.
+   * - D1
+     - The DAC's nA code units rise in 10 to 30 ns; a 1023/1024 toggle reads 350 LSB low.
+     - blocking
+     - Units that keep their nodes still when steered.
+     - dac bench (settle_ns, toggle_error_lsb, glitch_lsb_ns, history_error_lsb).
+     - see section 3.
+   * - D2
+     - A 64 LSB gear on every entry to tracking relocks too slowly.
+     - major
+     - Gear start and lock window from the model.
+     - tests/test_model.py; the model's settling study (doc/notes/model-gear.md).
+     - see section 3.
+   * - D3
+     - en kicks the DAC's filtered gates at wake; the ring runs 30% fast for microseconds.
+     - blocking
+     - Gates back within 30 LSB by 0.5 us of wake.
+     - dac bench wake_error_lsb at three corners.
+     - see section 3.
+   * - D4
+     - The whole transistor loop takes 67 to 78 minutes a corner.
+     - blocking
+     - The specification's two runs in CI; the whole lock at tt by ``make loop``.
+     - loop bench at three corners; ``make loop`` recorded in the README.
+     - see section 3.
+   * - D5
+     - The ring's tail is a plain mirror with a slow mode below 60 to 80 uA.
+     - major
+     - Replica-biased tail with a start-up check.
+     - tune bench start_ns at three corners.
+     - see section 3.
+   * - D6
+     - Reference spur -34 dBc from the pump's own charge a cycle.
+     - blocking
+     - Pump balanced to a net charge under I_p x 100 ps at the flip point.
+     - pd bench charge_skew_ps at three corners; spur from the settling run.
+     - see section 3.
+   * - D7
+     - The retiming flop and the PFD disagree beyond half a period; the paths fight.
+     - blocking
+     - The sign from the PFD's own decision (up sampled at dn's rise).
+     - pdsweep bench disagree_ps; the settling run with fb 15 ns late locks.
+     - see section 3.
+   * - V1
+     - The ten-cycle transistor run cannot start in lock through WAKE.
+     - blocking
+     - A bench wrapper deposits the settling run's logic state; divider and v_p by .ic.
+     - the transistor run's log (tracking at the floor gear, no en or div_rst edge).
+     - see section 3.
+   * - V2
+     - Ten cycles from 200 ps late are a transient: static error and spur read there are not.
+     - major
+     - Static error and spur from the settling run; count, sign and power from the transistor run.
+     - both traces at every corner; tests/test_model.py (30% ring gain error reads above 20).
+     - see section 3.
+   * - V3
+     - The ring fit over every band at two temperatures takes about two hours a corner.
+     - major
+     - CI fits the preset band and its neighbours at three codes; the full table is a make target.
+     - loop bench prints its minutes.
+     - see section 3.
+   * - V4
+     - A ratio write in standby enters SEARCH with en low and fails.
+     - major
+     - Write in STANDBY marks band and code stale; WAKE enters SEARCH.
+     - cocotb case (logic bench).
+     - open: later work (the logic).
+   * - V5
+     - The extracted ring runs at 0.45 to 0.8 of its schematic speed.
+     - major
+     - Floorplan loads in the schematic before drawing; extracted within 10% of it.
+     - range rows and power on the extracted oscillator.
+     - open: later work (the layout).
+   * - W1
+     - A kit flop clocked by dn's 90 ps pulse keeps a stale sign.
+     - blocking
+     - One-shot sampling clock, high for twice the flop's minimum; matched data path.
+     - pdsweep bench (clock_high_ps, each point from the opposite sign).
+     - see section 3.
+   * - W2
+     - A sign kept through SEARCH or standby (or unknown after power-up) is integrated.
+     - major
+     - valid bit set by each decision, cleared while pen is low; accumulator moves on valid only.
+     - Icarus case tb_valid; cocotb case leaving SEARCH and STANDBY (later work).
+     - partly: valid in the RTL and in txpll_bbpd.
+   * - W3
+     - The block diagram and the static error split still named the old sampler.
+     - minor
+     - Diagram fed by up and dn; split names the PFD's ref-to-up against fb-to-dn delay.
+     - the README's block diagram read against spice/txpll_bbpd.spice.
+     - fixed: README block diagram.
+   * - P1
+     - Tracking uses up the rail margin that a wake relies on.
+     - major
+     - Tracking steps a band before the code comes within a 10 C drift of a rail.
+     - relock from the worst tracked code (model bench).
+     - open: later work (the logic); section 2.
+   * - P2
+     - A ratio change while locked leaves lock high with a large static error.
+     - major
+     - A ratio write clears lock and enters SEARCH.
+     - cocotb case (logic bench).
+     - open: later work (the logic); section 2.
+   * - P3
+     - Switching the DAC on at wake disturbs the filtered mirror gate.
+     - blocking
+     - As D3.
+     - dac bench wake_error_lsb.
+     - as D3.
+   * - P4
+     - The PFD can be enabled just as the first fb edge arrives.
+     - major
+     - pen rises on ref's fall after the divider's release.
+     - Icarus case tb_start; wake bench with several ring phases (later work).
+     - partly: fixed in the logic; the wake bench is later work.
 
-Held, by reading: no transition leaves LOCKED on a ratio write, the proportional path holds
-most of the 10% step by itself (about 8 ns of static error) and the code takes about 8,200
-cycles to reach a rail, so lock stays high meanwhile.
+2. The project's second reading
+-------------------------------
 
-Rule for the logic: any write that changes the ratio clears lock and enters SEARCH (or marks
-a search for the wake when written in standby); a cocotb case changes the ratio while locked.
-State: the lock flag and SEARCH are not built yet; on signoff/pending as
-``review-ratio-write``.
+P1. Tracking eats the rail margin that a wake relies on. The plan leaves the code at least
+2.5% from a rail after search and lets tracking move it freely, so a warm-up while locked
+(about 21 C at 1.2% per 10 C) plus a 10 C drift in standby rails the code on wake, and LOST
+then costs a full search (about 17 us against 3 us). Before the code comes within a 10 C drift
+of a rail, the logic must step the band by one and shift the code by the band step's
+equivalent in the same cycle, keeping lock; the model's relock run starts from the worst code
+that tracking can leave.
 
-3. Switching the DAC's outputs on at wake disturbs the filtered mirror gate
----------------------------------------------------------------------------
+P2. A ratio change while locked leaves lock high. No transition leaves LOCKED on a ratio
+write, the proportional path holds most of the 10% step by itself (about 8 ns of static error)
+and the code takes about 8,200 cycles to reach a rail. Any write that changes the ratio must
+clear lock and enter SEARCH, or mark a search for the wake when written in standby.
 
-Held, by simulation of txpll_bias and txpll_dac alone (tt; band 16, code 1024, the bits held
-at zero while en is low as the logic holds them; output into a diode-connected NMOS standing
-for the ring's tail input; en low for 1 us, then high; trap, 0.1 ns steps): the output
-current was 128.2 uA before standby and 136.5 uA 0.1 us after wake (+6.5%, about 1,500 LSB),
-134.3 uA after 1 us and 130.7 uA after 3 us (+1.9%). The mirror gate moved by about 30 mV
-in standby and came back with the filter's time constant. A wake relock within 3 us cannot
-follow that with the gear's last steps. (A first run of the earlier DAC, whose units were
-switched off rather than steered, gave +6% and +0.8% at the same times.)
+P3. Switching the DAC's outputs on at wake disturbs the filtered mirror gate. A run of
+txpll_bias and txpll_dac alone (tt, band 16, code 1024, en low for 1 us) gave 128.2 uA before
+standby, 136.5 uA 0.1 us after wake (+6.5%) and 130.7 uA after 3 us (schematic, the DAC before
+its repair). D3 is the same case seen in the whole loop.
 
-Cause: with en low, every unit stops and its drain moves (towards vdd or to a floating
-dump), and the charge of the units' gate capacitance (which changes as they leave
-saturation) and their drain overlap goes into the filtered gate, whose resistor lets it
-return only with a 1.6 us time constant. Steering the units, which keeps code changes from
-kicking the gate while running, does not help here: in standby they must stop.
+P4. The PFD can be enabled just as the first fb edge arrives. The divider's first fb edge
+comes about one reference period after its release, near the edge where pen rose, and a PFD
+that missed that ref edge but saw the fb edge would drive dn for nearly a period. pen now
+rises on ref's falling edge, 10 ns from either rising edge (rtl/txpll_logic.sv; Icarus case
+tb_start).
 
-State: still open. The fix belongs in txpll_dac (for example a switch that bypasses the
-filter resistor from wake until the gate has settled, driven by the logic) and the wake bench
-must run the ring's frequency for 3 us after wake; on signoff/pending as ``review-dac-wake``
-with the figures above.
+3. Results of this revision
+---------------------------
 
-4. The PFD can be enabled just as the first fb edge arrives
------------------------------------------------------------
-
-Held, by reading the start sequence: the divider's first fb edge comes about N ring cycles,
-one reference period, after its release on edge k+2, that is near edge k+3, where pen rose.
-A PFD that missed ref k+3 but saw that fb edge would drive dn for nearly a period.
-
-Fixed in the logic: pen now rises on ref's falling edge after k+3, 10 ns from either rising
-edge, so the PFD's first pair is ref k+4 and fb's second edge (rtl/txpll_logic.sv; the Icarus
-case tests/cases/logic/tb_start.sv checks that pen is low on edge k+3 and high after the fall).
-The wake bench with several ring phases at the divider's release is not built yet; on
-signoff/pending as ``review-wake-phases``.
+To be entered from the runs of this revision.
