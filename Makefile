@@ -1,4 +1,6 @@
-# txpll: make check runs what CI runs; make loop runs the typical lock and plots it.
+# ---------------------------------------------------------------------------
+# Makefile: build, tests and signoff runs of txpll
+# ---------------------------------------------------------------------------
 PY      := .venv/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 

@@ -1,13 +1,7 @@
 `timescale 1ns/1ps
-// txpll_integ: the bang-bang integral path (the architecture's Loop section).
-//
-// The accumulator holds the DAC code with 3 fractional bits, in units of 1/8 LSB,
-// 0 .. 2047.000 (16376). On each edge with run high it moves by the gear towards
-// the sign: sign high (fb late) raises it. The gear is a power of two,
-//   step = 2^g eighths of an LSB, g = 9 (64 LSB) .. 0 (1/8 LSB),
-// set to 64 LSB by start (entering tracking) and halved at each sign reversal;
-// the halved step is the one taken on the reversal's edge. The sum saturates at
-// both rails instead of wrapping. txpll_sdm turns the value into the dithered code.
+// ---------------------------------------------------------------------------
+// txpll_integ.sv: bang-bang integral path with gear shifting
+// ---------------------------------------------------------------------------
 module txpll_integ (
   input  logic        clk,
   input  logic        rst_n,
@@ -21,6 +15,7 @@ module txpll_integ (
   output logic [10:0] code_int,   // integer part of the accumulator
   output logic [3:0]  gear        // g: step = 2^g / 8 LSB
 );
+  // accumulator in 1/8 LSB, saturating at both rails
   localparam logic [14:0] ACC_MAX = 15'd16376;  // 2047.000 in 1/8 LSB
   localparam logic [3:0]  G_TOP   = 4'd9;       // 64 LSB
   localparam logic [10:0] CODE_MID = 11'd1024;  // reset value: mid-scale
@@ -34,9 +29,13 @@ module txpll_integ (
 
   // A sign without a decision behind it (after power-up, SEARCH or standby) is not taken.
   assign move  = run && valid;
+
+  // gear: step = 2^g / 8 LSB, halved at each sign reversal and taken on the reversal's edge
   assign rev   = move && have_last && (sign != last);
   assign g_eff = (rev && gear != 4'd0) ? gear - 4'd1 : gear;
   assign step  = 15'd1 << g_eff;
+
+  // saturating sum
   assign up    = {1'b0, acc} + step;
   assign dn    = {1'b0, acc} - step;           // borrow shows in bit 14
   assign up_sat = (up > ACC_MAX) ? ACC_MAX[13:0] : up[13:0];

@@ -1,32 +1,7 @@
 `timescale 1ns/1ps
-// txpll_logic: the loop's logic at 50 MHz, clocked by ref through its clock gate
-// and tree (the architecture's Logic section).
-//
-// Built: the register block, the start sequence (WAKE) and tracking with the
-// bang-bang integral path (txpll_integ, txpll_sdm). Not built yet: band search,
-// the lock and loss-of-lock checks, standby with its clock gates, the fb count.
-// Their states are encoded below and their places are marked in the code.
-//
-// Registers (cfg_addr), written on a clock edge with cfg_we high:
-//   0 CTRL   [1:0] ratio (N = 10 + ratio, reset 2), [2] standby (stored; standby
-//            is not built yet), [3] restart: writing 1 starts the loop (reads 0)
-//   1 BAND   [4:0]  rw; a write presets the band
-//   2 CODE   [10:0] rw; a write presets the accumulator to code + 0/8;
-//            reads the accumulator's integer part
-//   3 STATUS [3:0] state, [4] search_fail, [5] lock; read only
-// cfg_rdata is combinational from cfg_addr.
-//
-// Start (a write of CTRL with restart = 1, edge k captures it), the
-// architecture's WAKE:
-//   edge k    en high, div_rst high, pen low
-//   edge k+2  div_rst low (the divider starts)
-//   edge k+3  TRACK from the kept code, gear 64 LSB; pen high on the falling
-//             edge that follows (k+3.5), away from fb's first edge
-//   edge k+4 .. k+7  frozen (R2): neither the code nor the gear moves, so the
-//            signs made while the divider was starting are not integrated
-//   edge k+8  first integration, of the sign the retiming flop decided on
-//            edge k+7 and resynchronised on ref's falling edge (R7)
-// Benches preset the loop by writing BAND and CODE, then CTRL with restart = 1.
+// ---------------------------------------------------------------------------
+// txpll_logic.sv: the loop's logic at 50 MHz
+// ---------------------------------------------------------------------------
 module txpll_logic (
   input  logic        clk,          // ref, delayed by the clock gate and tree
   input  logic        rst_n,        // asynchronous, active low
@@ -46,7 +21,7 @@ module txpll_logic (
   output logic        lock,
   output logic        search_fail
 );
-  // State encoding (STATUS[3:0]); the architecture's state list.
+  // state encoding, read in STATUS[3:0]
   localparam logic [3:0] ST_RESET     = 4'd0;
   localparam logic [3:0] ST_BIAS_WAIT = 4'd1;  // not built yet
   localparam logic [3:0] ST_SEARCH    = 4'd2;  // not built yet
@@ -57,8 +32,9 @@ module txpll_logic (
   localparam logic [3:0] ST_STANDBY   = 4'd7;  // not built yet
   localparam logic [3:0] ST_WAKE      = 4'd8;
 
-  localparam logic [2:0] FREEZE_CYCLES = 3'd4;  // R2
+  localparam logic [2:0] FREEZE_CYCLES = 3'd4;
 
+  // register addresses
   localparam logic [1:0] A_CTRL   = 2'd0;
   localparam logic [1:0] A_BAND   = 2'd1;
   localparam logic [1:0] A_CODE   = 2'd2;
@@ -77,7 +53,12 @@ module txpll_logic (
   logic [10:0] code_q;       // the integral path's code
   logic [3:0]  gear;
 
-  // ---- register block (its clock gate on cfg_we comes with standby) ----
+  // ---- register block ----
+  //   0 CTRL    [1:0] ratio (N = 10 + ratio), [2] standby, [3] restart (reads 0)
+  //   1 BAND    [4:0] band preset
+  //   2 CODE    [10:0] code preset, reads the accumulator's integer part
+  //   3 STATUS  [3:0] state, [4] search_fail, [5] lock
+  // Standby is stored only, and the clock gate on cfg_we comes with it.
   assign wr_ctrl = cfg_we && (cfg_addr == A_CTRL);
   assign wr_band = cfg_we && (cfg_addr == A_BAND);
   assign wr_code = cfg_we && (cfg_addr == A_CODE);
@@ -111,7 +92,14 @@ module txpll_logic (
     endcase
   end
 
-  // ---- sequence ----
+  // ---- start sequence ----
+  //   k        restart taken: en high, div_rst high, pen low
+  //   k+2      div_rst low, the divider starts
+  //   k+3      TRACK at 64 LSB, pen high on the next falling edge
+  //   k+4..k+7 code and gear frozen
+  //   k+8      first integration
+  // The freeze keeps the signs made while the divider was starting out of the integral.
+  // The sign taken on k+8 was decided on k+7 and resynchronised on ref's falling edge.
   assign integ_start = (state == ST_WAKE) && (wcnt == 2'd2) && !restart;
   assign integ_run   = (state == ST_TRACK) && (frz == 3'd0) && !restart;
 
@@ -166,7 +154,8 @@ module txpll_logic (
       pen <= pen_arm;
   end
 
-  // ---- flags, set by the lock and search checks when they are built ----
+  // ---- flags ----
+  // set by the lock and search checks when they are built
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       lock        <= 1'b0;
@@ -177,7 +166,7 @@ module txpll_logic (
     end
   end
 
-  // ---- the DAC's inputs ----
+  // ---- DAC inputs ----
   // While en is low the DAC's band and code inputs are held at zero (the registers keep
   // band and code): the DAC steers every unit to its dump with its bit low and cuts the
   // dump with en, so zero inputs and en low switch all of its outputs off.

@@ -1,8 +1,6 @@
-"""The logic's RTL under Icarus: each tests/cases/logic/tb_*.sv is a self-checking
-bench that prints "PASS <name>" when every check held and "FAIL ..." for each miss.
-
-A missing iverilog or vvp fails these tests; nothing here is skipped.
-"""
+# ---------------------------------------------------------------------------
+# tests/test_logic_rtl.py: the logic's RTL cases under Icarus
+# ---------------------------------------------------------------------------
 
 import shutil
 import subprocess

@@ -1,4 +1,6 @@
-"""Known answers for tools/measure.py on synthetic signals, and its refusals of bad files."""
+# ---------------------------------------------------------------------------
+# tests/test_measure.py: known answers and refusals of tools/measure.py
+# ---------------------------------------------------------------------------
 
 import math
 import sys

@@ -1,5 +1,6 @@
-"""Tests of tools/sizing.py: a known answer from a square-law device run through the same
-sweep-and-parse code as the kit's devices, and the parser's refusals of bad output."""
+# ---------------------------------------------------------------------------
+# tests/test_sizing.py: known answers and refusals of tools/sizing.py
+# ---------------------------------------------------------------------------
 
 import shutil
 import sys

@@ -1,14 +1,6 @@
-"""Waveform measurements for txpll's benches, on ngspice `wrdata` ASCII output.
-
-ngspice's `wrdata file v1 v2 ...` writes one row per point. By default every vector
-comes with its own copy of the scale (time, or the swept source in a DC sweep), so a
-row is `t v1 t v2 ...` (2 columns per vector). With `set wr_singlescale` the scale is
-written once, `t v1 v2 ...` (1 + n columns). With `set wr_vecnames` the first line
-holds the names. read_wrdata accepts all four forms and checks them.
-
-Every reader and measurement fails with MeasureError (a ValueError) and a message that
-names the file or the quantity, never with a silent zero.
-"""
+# ---------------------------------------------------------------------------
+# tools/measure.py: waveform measurements for the benches
+# ---------------------------------------------------------------------------
 
 from __future__ import annotations
 
@@ -42,6 +34,10 @@ def _is_number(tok: str) -> bool:
 
 def read_wrdata(path, names):
     """Read an ngspice wrdata file holding the vectors `names`, in that order.
+
+    ngspice writes a scale column before every vector (2n columns), or one scale column
+    with `set wr_singlescale` (n + 1), and a line of names first with `set wr_vecnames`.
+    All four forms are accepted.
 
     Returns a dict: 'scale' (the time or sweep column) and one numpy array per name.
     Raises MeasureError on a missing or empty file, a header whose names differ, a

@@ -1,11 +1,8 @@
 #!/usr/bin/env python3
-"""Plot the tuning curves of a tune bench run (doc/plots/tune_tt.png is made by this script).
-
-Reads the run log of bench/tune.sp (signoff keeps it as
-build/signoff/<run>/spec/tune/<corner>/run.log), whose lines 'band B code_pass C ghz = F'
-give clk_out at every band for code 0 (pass 0) and code 2047 (pass 1). A log with a band
-missing, or a line that does not parse, fails: no partial plot is written.
-"""
+# ---------------------------------------------------------------------------
+# tools/plot_tune.py: tuning curves from a tune bench log
+# ---------------------------------------------------------------------------
+"""Plot clk_out against code for every band from a tune bench log."""
 
 import argparse
 import re

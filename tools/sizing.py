@@ -1,28 +1,8 @@
 #!/usr/bin/env python3
-"""Sizing tables for txpll: MOSFET gm/ID sweeps and loaded-inverter delays on SKY130.
-
-Usage: python tools/sizing.py --corner tt|ss_hot|ff_cold [--out tools/tables]
-                              [--only fets|inverter] [--workdir DIR]
-       python tools/sizing.py --lookup TABLE L_UM GM_ID
-
-For each corner it writes, in --out:
-  nfet_01v8_<corner>.csv, pfet_01v8_<corner>.csv
-      l_um,vgs_v,id_ua_per_um,gm_id_per_v,ft_ghz,gm_gds
-      W = 1 um, nf = 1, VDS = vdd/2, VGS (source-gate for the p-device) from 0 to vdd
-      in 10 mV steps, at L = 0.15, 0.3, 0.5, 1.0 um; read from ngspice's DC operating
-      point vectors of the device inside the kit's subcircuit (@m.xmK.m<model>[...]).
-      ft = gm / (2 pi cgg).
-  inverter_<corner>.csv
-      wn_um,wp_um,fanout,tpd_ps,slew_ps
-      a kit-device inverter (L 0.15, wp = 2.2 wn) driving 1, 2, 4 or 8 copies of itself,
-      its input driven by a copy with the same fanout; tpd is the mean of the 50%-50%
-      rise and fall delays, slew the mean of the 20-80% rise and fall times.
-
-The corner's model lines, temperature and vdd are built here from
-$PDK_ROOT/sky130A/libs.tech/combined/, following the tt, ss and ff sections of its
-sky130.lib.spice. Every parse of ngspice output checks what it reads and stops with
-SizingError (exit status 1) naming the file and what is wrong.
-"""
+# ---------------------------------------------------------------------------
+# tools/sizing.py: gm/ID and inverter delay tables on SKY130
+# ---------------------------------------------------------------------------
+"""Sizing tables for txpll: MOSFET gm/ID sweeps and loaded-inverter delays on SKY130."""
 
 from __future__ import annotations
 
@@ -76,7 +56,10 @@ def pdk_combined(pdk_root=None) -> Path:
 
 
 def corner_header(corner: str, pdk_root=None) -> tuple[str, float]:
-    """The model include lines, .temp and .param vdd of a corner; returns (text, vdd)."""
+    """The model include lines, .temp and .param vdd of a corner; returns (text, vdd).
+
+    The lines follow the tt, ss and ff sections of the kit's sky130.lib.spice.
+    """
     if corner not in CORNERS:
         raise SizingError(f"unknown corner {corner!r}; one of {', '.join(CORNERS)}")
     fet, rc, stem, temp, vdd = CORNERS[corner]

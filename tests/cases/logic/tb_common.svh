@@ -1,5 +1,8 @@
-// Shared clock, reset and register-port tasks for the txpll_logic cases.
-// Included inside each case's module; the case declares the DUT ports below.
+// ---------------------------------------------------------------------------
+// tb_common.svh: clock, reset and register tasks for the logic cases
+// ---------------------------------------------------------------------------
+
+  // DUT ports and stimulus
   logic        clk = 1'b0;
   logic        rst_n = 1'b1;  // falls at 0.5 ns: a real edge for the asynchronous reset
   logic        sign = 1'b0;

@@ -1,13 +1,12 @@
 `timescale 1ns/1ps
-// Gear: 64 LSB on entering tracking, not halved by sign reversals in the 4 frozen
-// cycles after pen, halved at each reversal after them (the halved step taken on
-// the reversal's edge), floor 1/8 LSB. Steps are read from the accumulator
-// (1/8 LSB units) and, while they are whole LSBs, from the code output.
+// ---------------------------------------------------------------------------
+// tb_gear.sv: gear from entering tracking down to its floor
+// ---------------------------------------------------------------------------
 module tb_gear;
 `include "tb_common.svh"
   integer acc_prev, acc_now, k;
-  // 3 late, then alternating: 64 64 64 | 32 16 8 4 2 1 | 1/2 1/4 1/8 | 1/8 1/8
-  // (steps in 1/8 LSB)
+  // 3 late, then alternating, steps in LSB:
+  //   64 64 64 | 32 16 8 4 2 1 | 1/2 1/4 1/8 | 1/8 1/8
   function automatic integer exp_step(input integer i);
     integer steps [0:13];
     steps[0] = 512; steps[1] = 512; steps[2] = 512; steps[3] = 256; steps[4] = 128;

@@ -1,6 +1,7 @@
 `timescale 1ns/1ps
-// Saturation: the accumulator stops at 2047.000 and at 0, the code never wraps,
-// including with the dither running near the top rail.
+// ---------------------------------------------------------------------------
+// tb_sat.sv: the accumulator saturates at both rails
+// ---------------------------------------------------------------------------
 module tb_sat;
 `include "tb_common.svh"
   integer k, top_seen;

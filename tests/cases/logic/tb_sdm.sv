@@ -1,7 +1,7 @@
 `timescale 1ns/1ps
-// First-order dither of txpll_sdm: with a constant accumulator, every window of
-// 8 consecutive codes sums to 8 x integer part + fraction (the mean is the
-// accumulator's value), and each code is the integer part or one above it.
+// ---------------------------------------------------------------------------
+// tb_sdm.sv: dither of txpll_sdm on a constant accumulator
+// ---------------------------------------------------------------------------
 module tb_sdm;
   logic        clk = 1'b0, rst_n = 1'b1, clr = 1'b0;
   logic [13:0] acc_d = 14'd0;

@@ -1,7 +1,7 @@
 `timescale 1ns/1ps
-// Reset, preset by register writes, read-back, and the start sequence:
-// en on the edge that takes restart (k), div_rst low on k+2, pen high on the fall after k+3,
-// code and gear frozen on k+4..k+7, first integration on k+8 (R2).
+// ---------------------------------------------------------------------------
+// tb_start.sv: reset, presets, read-back and the start sequence
+// ---------------------------------------------------------------------------
 module tb_start;
 `include "tb_common.svh"
   logic [15:0] rd;

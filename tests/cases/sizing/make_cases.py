@@ -1,16 +1,7 @@
-"""Generator of the recorded sweep outputs in this folder (run from the repository root:
-.venv/bin/python tests/cases/sizing/make_cases.py).
-
-sqlaw_good.txt     ngspice wrdata output of the square-law device (sqlaw.spice) swept by
-                   tools/sizing.py: VGS 0..1.8 V in 50 mV steps, VDS 0.9 V, L 1 um.
-sqlaw_swapped.txt  the same rows with the VGS (sweep) and ID columns swapped.
-sqlaw_sign.txt     the same rows with ID negated (a sign error).
-sqlaw_gm_id.txt    the same rows with the ID and gm columns swapped.
-sqlaw_garbled.txt  the same file with one field overwritten by text.
-sqlaw_short.txt    the same file with the last column cut from every row.
-error.log          an ngspice log holding the error line ngspice prints for a vector
-                   that does not exist (copied from such a run, with its path removed).
-"""
+# ---------------------------------------------------------------------------
+# tests/cases/sizing/make_cases.py: generator of the recorded sweep outputs
+# ---------------------------------------------------------------------------
+"""Regenerate the recorded sweep outputs and ngspice log in tests/cases/sizing."""
 
 import sys
 import tempfile
@@ -27,6 +18,7 @@ SQLAW = sizing.Device(name="sqlaw_n", polarity="n", instance="XM{i} d g 0 0 sqla
 def main():
     bad = sizing.Device(name="sqlaw_n", polarity="n", instance=SQLAW.instance,
                         op_path="m.xm{i}.mnothere", cap_vectors=())
+    # error.log, the log of a sweep asking for a vector that does not exist
     with tempfile.TemporaryDirectory() as tmp:
         try:
             sizing.sweep_device(bad, f".include {HERE / 'sqlaw.spice'}\n", 1.8, (1.0,),
@@ -37,6 +29,8 @@ def main():
             raise SystemExit("a sweep of a missing device vector did not fail")
         log = (Path(tmp) / "sqlaw_n_sweep.log").read_text()
         (HERE / "error.log").write_text(log.replace(str(HERE), "tests/cases/sizing"))
+
+    # sqlaw_good.txt, the square-law sweep at VDS 0.9 V and L 1 um
     with tempfile.TemporaryDirectory() as tmp:
         sizing.sweep_device(SQLAW, f".include {HERE / 'sqlaw.spice'}\n", 1.8, (1.0,),
                             Path(tmp), step=0.05)
@@ -48,10 +42,15 @@ def main():
         out = [header] + [" ".join(fn(r.split())) for r in rows]
         (HERE / name).write_text("\n".join(out) + "\n")
 
+    # VGS and ID swapped
     variant("sqlaw_swapped.txt", lambda c: [c[1], c[0], c[2], c[3]])
+    # ID negated
     variant("sqlaw_sign.txt", lambda c: [c[0], f"{-float(c[1]):.8e}", c[2], c[3]])
+    # ID and gm swapped
     variant("sqlaw_gm_id.txt", lambda c: [c[0], c[2], c[1], c[3]])
+    # last column cut
     variant("sqlaw_short.txt", lambda c: c[:3])
+    # one field overwritten by text
     garbled = text.splitlines()
     garbled[20] = garbled[20].replace("e-0", "e-O", 1)
     (HERE / "sqlaw_garbled.txt").write_text("\n".join(garbled) + "\n")
