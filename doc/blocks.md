@@ -46,7 +46,9 @@ txpll_dutybuf input pair, so the four stages are loaded alike (R5):
 - `en` high runs a block; low powers it down (standby). `pen` high lets the PFD run; low
   holds it in reset. `rst` (div_rst) high holds the divider in reset.
 - `up` high speeds the ring (fb late), `dn` high slows it.
-- `sign` high means fb was late at ref's rising edge: the logic raises the code.
+- `sign` high means the PFD's up led its dn in the last pair (fb late): the logic raises the
+  code. `valid` high means sign holds a decision made since pen last rose; the logic moves the
+  code only on a valid sign. Both change on ref's falling edge.
 - band[4:0] and code[10:0] are binary, bit 0 the least; a higher value runs the ring faster.
 - r1 r0 = ratio: N = 10 + ratio.
 
@@ -55,5 +57,5 @@ txpll_dutybuf input pair, so the four stages are loaded alike (R5):
 - `txpll_osc vdd vss en itail ib_buf xo ao ckdiv`: ring, the four dutybufs, half adder,
   divider clock (from the stage-2 dutybuf) and the wire loads between them.
 - `txpll_core vdd vss en pen div_rst ref r0 r1 band0..band4 code0..code10 clk_out strobe fb
-  sign`: bias, DAC, pump, osc, divider, PFD, retiming flop and the two output buffers with
+  sign valid`: bias, DAC, pump, osc, divider, PFD, retiming flop and the two output buffers with
   50 fF each.
