@@ -37,7 +37,7 @@ def local_corner(name, run_dir, behav):
     cells from spice/, and any of BEHAVIOURAL swapped for its bench aid in bench/behav/.
     The behavioural blocks are bench aids only; signoff's rows never run this form."""
     from tools import sizing
-    run_dir = Path(run_dir)
+    run_dir = Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
     header, vdd = sizing.corner_header(name)
     (run_dir / "header.spice").write_text(header)

@@ -7,7 +7,7 @@ module txpll_integ (
   input  logic        rst_n,
   input  logic        load,       // preset: acc <= load_code + 0/8
   input  logic [10:0] load_code,
-  input  logic        start,      // entering tracking: gear 64 LSB, no sign history
+  input  logic        start,      // entering tracking: gear 16 LSB, no sign history
   input  logic        run,        // integrate the sign on this edge
   input  logic        sign,       // high = fb late = raise the code
   input  logic        valid,      // sign is a decision made since pen rose
@@ -17,7 +17,7 @@ module txpll_integ (
 );
   // accumulator in 1/8 LSB, saturating at both rails
   localparam logic [14:0] ACC_MAX = 15'd16376;  // 2047.000 in 1/8 LSB
-  localparam logic [3:0]  G_TOP   = 4'd9;       // 64 LSB
+  localparam logic [3:0]  G_TOP   = 4'd7;       // 16 LSB, from the loop model's relock study
   localparam logic [10:0] CODE_MID = 11'd1024;  // reset value: mid-scale
 
   logic [13:0] acc, acc_d;

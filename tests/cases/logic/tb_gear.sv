@@ -6,12 +6,12 @@ module tb_gear;
 `include "tb_common.svh"
   integer acc_prev, acc_now, k;
   // 3 late, then alternating, steps in LSB:
-  //   64 64 64 | 32 16 8 4 2 1 | 1/2 1/4 1/8 | 1/8 1/8
+  //   16 16 16 | 8 4 2 1 | 1/2 1/4 1/8 | 1/8 1/8 1/8 1/8
   function automatic integer exp_step(input integer i);
     integer steps [0:13];
-    steps[0] = 512; steps[1] = 512; steps[2] = 512; steps[3] = 256; steps[4] = 128;
-    steps[5] = 64;  steps[6] = 32;  steps[7] = 16;  steps[8] = 8;   steps[9] = 4;
-    steps[10] = 2;  steps[11] = 1;  steps[12] = 1;  steps[13] = 1;
+    steps[0] = 128; steps[1] = 128; steps[2] = 128; steps[3] = 64;  steps[4] = 32;
+    steps[5] = 16;  steps[6] = 8;   steps[7] = 4;   steps[8] = 2;   steps[9] = 1;
+    steps[10] = 1;  steps[11] = 1;  steps[12] = 1;  steps[13] = 1;
     return steps[i];
   endfunction
 
@@ -27,12 +27,12 @@ module tb_gear;
     start(2'd2);                                   // k
     repeat (3) begin @(posedge clk); #1; end       // k+1..k+3: tracking
     check(pen == 0, "pen still low on k+3");
-    check(dut.u_integ.gear == 4'd9, "gear 64 LSB on entering tracking");
+    check(dut.u_integ.gear == 4'd7, "gear 16 LSB on entering tracking");
     // frozen cycles k+4..k+7 with the sign toggling every cycle
     for (k = 0; k < 4; k++) begin
       step(k[0]);
       check(code == 11'd1000, "code frozen");
-      check(dut.u_integ.gear == 4'd9, "gear not halved while frozen");
+      check(dut.u_integ.gear == 4'd7, "gear not halved while frozen");
     end
     acc_prev = dut.u_integ.acc;
     check(acc_prev == 8000, "accumulator at the preset");

@@ -19,8 +19,8 @@ module tb_sat;
 
   initial begin
 
-    // top rail at 64 LSB steps
-    track_from(2000);
+    // top rail at 16 LSB steps
+    track_from(2040);
     for (k = 0; k < 20; k++) begin
       step(1'b1);
       check(code == 11'd2047, "top rail held at 2047");
@@ -28,7 +28,7 @@ module tb_sat;
     end
 
     // bottom rail
-    track_from(30);
+    track_from(10);
     for (k = 0; k < 20; k++) begin
       step(1'b0);
       check(code == 11'd0, "bottom rail held at 0");

@@ -44,7 +44,7 @@ module tb_start;
       check(code == 11'd1000, "code frozen for 4 cycles after pen");
     end
     @(posedge clk); #1;                // k+8
-    check(code == 11'd1064, "first integration on k+8 at 64 LSB");
+    check(code == 11'd1016, "first integration on k+8 at 16 LSB");
     check(en == 1 && pen == 1 && div_rst == 0, "levels held in tracking");
     check(band == 5'd20, "band kept");
     check(lock == 0 && search_fail == 0, "flags low");

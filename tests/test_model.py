@@ -1,0 +1,233 @@
+# ---------------------------------------------------------------------------
+# tests/test_model.py: known answers of the loop model and its fit
+# ---------------------------------------------------------------------------
+
+import copy
+import math
+import sys
+import types
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "model"
+sys.path.insert(0, str(ROOT))
+
+from model import loop  # noqa: E402
+from model.fit import FitError, fit, lock_code, summary  # noqa: E402
+
+F_REF, N_DIV = 50e6, 12
+LSB_A, I_STANDING, BAND = 5.6e-9, 12e-6, 9
+
+
+# ---------------------------------------------------------------- a typed-in corner
+
+def measurements():
+    """Block figures typed in near the tt corner: the ring on f = 600 MHz (I / 112 uA)^0.95,
+    1.05% slower 10 C inward; the DAC's step a 0.5 ns delay and a 1 ns lag."""
+    ring = []
+    for temp, scale in ((27.0, 1.0), (37.0, 0.9895)):
+        for band in (8, 9, 10):
+            for code in (256, 1024, 1792):
+                i = I_STANDING + 94.27e-6 + (band - BAND) * 3.85e-6 + code * LSB_A
+                ring.append({"band": band, "code": code, "temp": temp, "itail": i,
+                             "f_ring": scale * 600e6 * (i / 112e-6) ** 0.95})
+    t = np.linspace(-2e-9, 20e-9, 221)
+    i = 100e-6 + 64 * LSB_A * np.where(t < 0.5e-9, 0.0, 1 - np.exp(-(t - 0.5e-9) / 1e-9))
+    return {"corner": "tt", "n_div": N_DIV, "f_ref": F_REF, "ring": ring,
+            "dac": {"lsb_a": LSB_A, "band_a": 3.85e-6, "i_code0_a": 94.27e-6, "band": BAND,
+                    "step": {"t": list(t), "i": list(i), "from_code": 1000, "to_code": 1064}},
+            "pump": {"i_p": 7e-6, "r": 21.9e3, "c_p": 0.8e-12, "g_prop": 192e-6,
+                     "i_standing": I_STANDING}}
+
+
+@pytest.fixture(scope="module")
+def params():
+    p = fit(measurements())
+    # the DAC's code 0 moved so that the loop rests exactly on code 1200 at 27 C
+    p["dac"]["i_code0_a"] += (lock_code(p) - 1200) * LSB_A
+    return p
+
+
+def step_trace(params, n=60, step_s=1e-9):
+    return loop.simulate(params, {"band": BAND, "code": 1200, "gear": 0}, n,
+                         step_cycle=5, step_s=step_s)
+
+
+# ---------------------------------------------------------------- fit
+
+def test_fit_reads_the_blocks(params):
+    d = params["derived"]
+    assert params["temp"] == 27.0
+    assert params["ring"]["single"]
+    assert params["dac"]["delay_s"] == pytest.approx(0.5e-9, abs=0.1e-9)
+    assert params["dac"]["tau_s"] == pytest.approx(1e-9, rel=0.1)
+    assert d["k_ring_hz_per_a"] == pytest.approx(0.95 * 600e6 / 112e-6, rel=0.02)
+    assert d["alpha"] == pytest.approx(0.25, rel=0.03)
+    assert d["drift_lsb_10c"] == pytest.approx(0.0105 / 0.95 * 112e-6 / LSB_A, rel=0.05)
+    assert "alpha" in summary(params)
+
+
+@pytest.mark.parametrize("path", [("pump", "g_prop"), ("dac", "step", "from_code"), ("ring",)])
+def test_fit_missing_input_fails(path):
+    m = measurements()
+    node = m
+    for key in path[:-1]:
+        node = node[key]
+    del node[path[-1]]
+    with pytest.raises(FitError, match=path[-1]):
+        fit(m)
+
+
+@pytest.mark.parametrize("where, key, value", [
+    (("ring", 2), "f_ring", "600 MHz"),
+    (("ring", 4), "itail", -1e-6),
+    (("pump",), "r", float("nan")),
+    (("dac", "step"), "i", [1e-6, 2e-6]),
+])
+def test_fit_garbled_input_fails(where, key, value):
+    m = measurements()
+    node = m
+    for k in where:
+        node = node[k]
+    node[key] = value
+    with pytest.raises(FitError, match=key):
+        fit(m)
+
+
+# ---------------------------------------------------------------- the logic, bit-exact
+
+def test_accumulator_and_dither_follow_the_rtl():
+    rows = [ln.split() for ln in (CASES / "integ_cycles.txt").read_text().splitlines()
+            if ln.strip() and not ln.startswith("#")]
+    assert len(rows) == 8
+    acc, gear, last, err = 8000, 3, None, 0
+    for edge, move, sign, want_acc, want_gear, want_code, want_err in (map(int, r) for r in rows):
+        acc, gear, last = loop.integ_step(acc, gear, last, bool(move), sign)
+        code, err = loop.sdm_step(acc, err)
+        assert (acc, gear, code, err) == (want_acc, want_gear, want_code, want_err), f"edge {edge}"
+
+
+def test_accumulator_saturates_at_both_rails():
+    assert loop.integ_step(16370, 3, 1, True, 1)[0] == loop.ACC_MAX
+    assert loop.sdm_step(loop.ACC_MAX, 7) == (2047, 7)
+    assert loop.integ_step(5, 3, 0, True, 0)[0] == 0
+
+
+def test_dither_mean_is_the_fraction():
+    codes, err = [], 0
+    for _ in range(64):
+        code, err = loop.sdm_step(8 * 1000 + 3, err)
+        codes.append(code)
+    assert np.mean(codes) == pytest.approx(1000.375)
+    assert set(codes) == {1000, 1001}
+
+
+# ---------------------------------------------------------------- linear loop
+
+def test_proportional_step_matches_its_closed_form(params):
+    """Integral frozen, a 20 ps step: each cycle's pulse I_p |e| charges C_p, so the ring's
+    extra phase over the next cycles sums to alpha e, a share 1 - r of it in the first
+    (r = exp(-T / R C_p)): e[n+1] = e[n] - alpha (1 - r) y[n], y[n] = r y[n-1] + e[n]."""
+    n, step_at, step_s = 30, 3, 20e-12
+    trace = loop.simulate(params, {"band": BAND, "code": 1200, "freeze": n}, n,
+                          step_cycle=step_at, step_s=step_s)
+    alpha = params["derived"]["alpha"]
+    r = math.exp(-1 / (F_REF * params["pump"]["r"] * params["pump"]["c_p"]))
+    t_fb, y, want = 0.0, 0.0, []
+    for k in range(n):
+        want.append(t_fb - (step_s if k >= step_at else 0.0))
+        y = r * y + want[-1]
+        t_fb -= alpha * (1 - r) * y
+    want = np.array(want)
+    assert np.max(np.abs(trace["phase_s"] - want)) < 0.05 * step_s
+    assert np.all(trace["code"] == 1200)
+
+
+# ---------------------------------------------------------------- the bang-bang loop
+
+def test_preset_off_locks(params):
+    trace = loop.simulate(params, {"band": BAND, "code": 1195, "gear": 3}, 200,
+                          step_cycle=40, step_s=1e-9)
+    assert loop.locked(trace)
+    assert loop.lock_cycle(trace) < 150
+
+
+def swapped_sign_model():
+    """A copy of the model with the retiming flop's sign reversed (a planted fault)."""
+    src = (ROOT / "model" / "loop.py").read_text()
+    good = 'flop["sign"] = 1 if loop.pfd == 1 else 0'
+    assert src.count(good) == 1
+    bad = types.ModuleType("loop_swapped")
+    exec(compile(src.replace(good, 'flop["sign"] = 0 if loop.pfd == 1 else 1'),
+                 "loop_swapped", "exec"), bad.__dict__)
+    return bad
+
+
+def test_swapped_sign_does_not_lock(params):
+    bad = swapped_sign_model()
+    trace = bad.simulate(params, {"band": BAND, "code": 1195, "gear": 3}, 200,
+                         step_cycle=40, step_s=1e-9)
+    assert not bad.locked(trace)
+
+
+def test_lock_needs_every_condition():
+    n = 30
+    good = {"phase_s": np.full(n, 50e-12), "slips": np.zeros(n), "code_int": np.full(n, 1000.0)}
+    assert loop.locked(good)
+    for key, value in (("phase_s", 150e-12), ("slips", 1), ("code_int", 1009.0)):
+        bad = copy.deepcopy(good)
+        bad[key][-5] = value
+        assert not loop.locked(bad), key
+    with pytest.raises(loop.ModelError):
+        loop.locked({k: v[:10] for k, v in good.items()})
+
+
+# ---------------------------------------------------------------- comparison
+
+def ring_gain_scaled(params, factor):
+    """The fit with the ring's gain (d ln f / d ln I) scaled about the lock current."""
+    p = copy.deepcopy(params)
+    ln_i0 = math.log(params["derived"]["i_lock_a"])
+    for coeffs in p["ring"]["coeffs"]:
+        c = np.array(coeffs)
+        at = np.polyval(c, ln_i0)
+        c = factor * c
+        c[-1] += (1 - factor) * at
+        coeffs[:] = list(c)
+    return p
+
+
+def test_model_error_reads_a_ring_gain_error(params):
+    true = step_trace(params)
+    off = step_trace(ring_gain_scaled(params, 1.3))
+    assert loop.model_error_pct(true["phase_s"][5:], true["phase_s"][5:]) == 0
+    assert loop.model_error_pct(off["phase_s"][5:], true["phase_s"][5:]) > 20
+    assert loop.model_error_pct(true["phase_s"][5:], off["phase_s"][5:]) > 20
+
+
+def test_model_error_known_answer():
+    run = np.array([-1e-9, -0.5e-9, -0.2e-9, -0.05e-9] + [0.0] * 36)
+    assert loop.settling_cycles(run) == 3
+    late = np.array([-1e-9, -0.5e-9, -0.2e-9, -0.15e-9, -0.05e-9] + [0.0] * 35)
+    rms_run = math.sqrt(np.mean(run ** 2))
+    rms_diff = math.sqrt(np.mean((late - run) ** 2))
+    want = 100 * max(1 / 3, rms_diff / rms_run)
+    assert loop.model_error_pct(late, run) == pytest.approx(want)
+    assert loop.model_error_pct({"phase_s": late}, {"phase_s": run}) == pytest.approx(want)
+
+
+@pytest.mark.parametrize("bad", [[], [float("nan")] * 40, None, [[1e-9, 0.0]]])
+def test_model_error_refuses_a_garbled_trace(bad):
+    good = np.linspace(-1e-9, 0.0, 40)
+    with pytest.raises(loop.ModelError):
+        loop.model_error_pct(good, bad)
+    with pytest.raises(loop.ModelError):
+        loop.model_error_pct(bad, good)
+
+
+def test_ring_noise_figure():
+    sigma = loop.ring_noise_s(-95, 1e6, 600e6, 50e6)
+    assert sigma == pytest.approx(4.19e-12, rel=0.01)
