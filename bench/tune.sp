@@ -1,16 +1,26 @@
-txpll tune: clk_out frequency at every band, codes 0 and 2047; pump at rest (R4)
+txpll tune: clk_out frequency at every band, codes 0 and 2047; start from en; pump at rest (R4)
+* ------------------------------------------------------------------------------
+* tune.sp: tuning range, band overlap and start time of the oscillator
+* ------------------------------------------------------------------------------
 * Oscillator core, DAC, pump at rest (up = dn = 0) and bias, with the divider's input and
 * the output buffers into 50 fF as loads (bench/tune_fixture.spice). Prints
 * fout_min_ghz (lowest band, code 0), fout_max_ghz (highest band, code 2047), overlap_pct
-* (least overlap of adjacent bands, as a share of the narrower band) and the pump's standing
-* current at band 0, code 0, from the first operating point (iprop_standing_ua).
+* (least overlap of adjacent bands, as a share of the narrower band), the pump's standing
+* current at band 0, code 0, from the first operating point (iprop_standing_ua), and start_ns.
 *
-* Two transient passes, code 0 and code 2047 (set before each pass, so the code array is at
-* its operating point from t = 0). In each pass the band counts up from 0 to 31, one band
+* start_ns is taken first, in its own transient at band 0, code 0: en's source steps at 2 ns
+* and the run ends 44 ns later. The settled period is the mean of 10 clk_out periods from
+* 30 ns after en's buffer output crosses 50%. start_ns runs from that crossing to the end of
+* the first clk_out period that is within 5% of the settled one and is followed by three
+* more that are. The band counter's sources are held low during this run.
+*
+* Two transient passes follow, code 0 and code 2047 (set before each pass, so the code array
+* is at its operating point from t = 0). In each pass the band counts up from 0 to 31, one band
 * every Ts = 12 ns after a first 10 ns for the ring to start: the band bits are square waves
 * of period 2^(k+1) Ts. The frequency of each band is taken over 5, 7, 9 or 11 clk_out
-* periods (bands 0-7, 8-15, 16-23, 24-31: as many as fit in a step) from 2 ns after its edge (the tail node settles within 1 ns of a band switch; the
-* DAC's units are steered, so a band switch does not disturb its mirror gates).
+* periods (bands 0-7, 8-15, 16-23, 24-31: as many as fit in a step) from 2 ns after its edge
+* (the tail node settles within 1 ns of a band switch; the DAC's units are steered, so a band
+* switch does not disturb its mirror gates).
 * A measure that fails, or periods that run into the next band, leave no figure.
 .include $ROOT/spice/txpll_osc.spice
 .include $ROOT/bench/tune_fixture.spice
@@ -18,7 +28,7 @@ txpll tune: clk_out frequency at every band, codes 0 and 2047; pump at rest (R4)
 * The pump's output current into the tail node (simulator current probe, R4).
 .probe i(xpump,9)
 * Only what the measures read is kept (the run is several times faster in memory).
-.save v(clk_out) v(vdd)
+.save v(clk_out) v(vdd) v(en)
 
 * Band counter: bit k high from 10 ns + 2^k Ts, for 2^k Ts, every 2^(k+1) Ts (Ts = 12 ns).
 vband0 band0_l 0 PULSE(0 {vdd} 21.95n  100p 100p 11.9n  24n)
@@ -50,6 +60,94 @@ let iprop = $sp
 let vhi = op1.v(vdd)
 let vm = vhi/2
 set vms = "$&vm"
+* ---- start from en, band 0 code 0 ----
+let enstep = vector(7)
+let enstep[1] = vhi
+let enstep[2] = 2e-9
+let enstep[3] = 100e-12
+let enstep[4] = 100e-12
+let enstep[5] = 1
+let enstep[6] = 2
+let enhigh = enstep
+let enhigh[0] = vhi
+let enhigh[2] = 0
+let hold = vector(7)
+let hold[5] = 1
+let hold[6] = 2
+alter @ven[pulse] = enstep
+alter @vband0[pulse] = hold
+alter @vband1[pulse] = hold
+alter @vband2[pulse] = hold
+alter @vband3[pulse] = hold
+alter @vband4[pulse] = hold
+tran 5p 46n 0 10p
+let ten = -1
+meas tran ten when v(en)=$vms rise=1
+set sen = "$&ten"
+let ten0 = $sen
+let tset = -1
+if ten0 > 0
+  let tw = ten0 + 30e-9
+  set tws = "$&tw"
+  let ta = -1
+  let tb = -1
+  meas tran ta when v(clk_out)=$vms rise=1 td=$tws
+  meas tran tb when v(clk_out)=$vms rise=11 td=$tws
+  set sa = "$&ta"
+  set sb = "$&tb"
+  let xa = $sa
+  let xb = $sb
+  if (xa > tw) & (xb > xa)
+    let tset = (xb - xa)/10
+  end
+end
+let start = -1
+if tset > 0
+  set tens = "$&ten0"
+  let tprev = -1
+  meas tran tprev when v(clk_out)=$vms rise=1 td=$tens
+  set sp0 = "$&tprev"
+  let tp = $sp0
+  let good = 0
+  let tfirst = -1
+  let k = 2
+  while (tp > ten0) & (tp < tw) & (good < 4)
+    set ks = "$&k"
+    let tk = -1
+    meas tran tk when v(clk_out)=$vms rise=$ks td=$tens
+    set sk = "$&tk"
+    let tn = $sk
+    if tn > tp
+      if abs(tn - tp - tset) < 0.05*tset
+        if good = 0
+          let tfirst = tn
+        end
+        let good = good + 1
+      else
+        let good = 0
+      end
+    end
+    if tn > tp
+      let tp = tn
+    else
+      let tp = -1
+    end
+    let k = k + 1
+  end
+  if good = 4
+    let start = (tfirst - ten0)*1e9
+  end
+end
+set sst = "$&start"
+setplot const
+let startns = $sst
+alter @ven[pulse] = enhigh
+alter @vband0[pulse] = [ 0 $&vhi 21.95e-9  100e-12 100e-12 11.9e-9  24e-9 ]
+alter @vband1[pulse] = [ 0 $&vhi 33.95e-9  100e-12 100e-12 23.9e-9  48e-9 ]
+alter @vband2[pulse] = [ 0 $&vhi 57.95e-9  100e-12 100e-12 47.9e-9  96e-9 ]
+alter @vband3[pulse] = [ 0 $&vhi 105.95e-9 100e-12 100e-12 95.9e-9  192e-9 ]
+alter @vband4[pulse] = [ 0 $&vhi 201.95e-9 100e-12 100e-12 191.9e-9 384e-9 ]
+
 * A failed measure leaves no vector in its own plot: these sentinels (in const) are read.
 let ta = -1
 let tb = -1
@@ -78,13 +176,15 @@ while c < 2
     let npr = np + 1
     set tws = "$&tw"
     set nprs = "$&npr"
+    let ta = -1
+    let tb = -1
     meas tran ta when v(clk_out)=$vms rise=1 td=$tws
     meas tran tb when v(clk_out)=$vms rise=$nprs td=$tws
     set sa = "$&ta"
     set sb = "$&tb"
     let xa = $sa
     let xb = $sb
-    if (xa > 0) & (xb > xa) & (xb < tend)
+    if (xa > tw) & (xb > xa) & (xb < tend)
       let f = np/(xb - xa)/1e9
     else
       let f = 0
@@ -99,10 +199,10 @@ while c < 2
   let c = c + 1
 end
 
-* The passes' plots: op1 (the operating point), tran1 (code 0), tran2 (code 2047).
-let fmin = tran1.fp
-let fmax = tran2.fp
-let bad = tran1.badp + tran2.badp
+* The plots: op1 (the operating point), tran1 (start), tran2 (code 0), tran3 (code 2047).
+let fmin = tran2.fp
+let fmax = tran3.fp
+let bad = tran2.badp + tran3.badp
 
 * Least overlap of adjacent bands, as a share of the narrower band.
 let ov = vector(31)
@@ -125,6 +225,12 @@ if bad = 0
   print fout_min_ghz fout_max_ghz overlap_pct iprop_standing_ua
 else
   echo "tune: $&bad band settings gave no frequency; no figure is printed"
+end
+if startns > 0
+  let start_ns = startns
+  print start_ns
+else
+  echo "tune: clk_out did not settle after en; no start_ns is printed"
 end
 .endc
 .end

@@ -10,7 +10,8 @@ Vdd vdd 0 {vdd}
 
 * Logic levels, each through a kit buffer standing for the logic's output cell; up and dn
 * through kit buffers held low stand for the PFD's outputs with pen low (pump at rest).
-ven     en_l     0 {vdd}
+* en is high from t = 0; the tune bench steps it for its start run by altering the pulse.
+ven     en_l     0 DC {vdd} PULSE({vdd} {vdd} 0 100p 100p 1 2)
 vup     up_l     0 0
 vdn     dn_l     0 0
 xben     en_l     0 0 vdd vdd en      sky130_fd_sc_hd__buf_2

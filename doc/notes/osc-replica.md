@@ -7,7 +7,10 @@ current, lowers the replica's gate and starves the series device. The operating 
 had V(itail) at 42 V (ideal source) and the tails at their maximum; with a real PMOS source
 it would sit at vdd with the ring stuck.
 
-Fix in this cut: a plain diode reference (XMD) and mirrored tails. The replica-biased tail of
-the specification is still owed: a replica that holds the reference's drain at the tails'
-drain voltage needs a sink that does not depend on itail (or an amplifier), and a start-up
-check at every corner.
+Fix: the reference XMD keeps its gate on itail, and its drain is held at the replica's
+pair-tail voltage by a follower (XMC) whose gate is the replica stage's output. The replica
+is a whole stage at its balance point, biased from the tail gate line like the four ring
+stages, so its current does not depend on the follower. A higher replica current only lowers
+XMD's drain a little, which changes XMD's current through its output conductance alone, so
+there is one operating point. At wake the replica is off, its output sits near vdd and XMC
+is fully on, so itail is a diode from the first instant.
