@@ -14,3 +14,7 @@ Fix: a5/a6 to 2 um and a3 to 0.42 um. Flip point now between +11 and +16 ps at t
 the skew at which the PFD's up and dn widths are equal at each corner.
 
 Not yet run: the flip point under mismatch (the locked detector-offset row).
+
+Superseded: the TSPC decision flop was replaced by a sampler of the PFD's up at dn's rise
+(note "Retiming flop against the PFD's branch"). The flip figures above belong to the old
+cell only.
