@@ -19,12 +19,16 @@ was whole within 2 ns. Before the
 units were steered, a unit switched off floated to vdd and was pulled down at once when
 switched on, in both directions fast.
 
-Fix: not made yet (on signoff/pending as dac-code-rise). The band units (3.85 uA each) and
-the ip_ref copies settle within a nanosecond and keep their steering; the code units need
-either plain switching (their gate kick on gc is smaller: the code diode's own gates hold
-gc), a precharge of each drain node towards the tail node's voltage, or a dump held at the
-tail node's voltage by a replica. The loop bench's code-gain step must then be checked
-against the tune bench at all three corners.
+Fix: each code bit now has a cascode (gate vcas) between its unit array and a pair of
+PMOS switches whose gates swing between vdd and a low rail vl (about 0.6 V) rather than to
+ground (txpll_dac). The switch that conducts stays in saturation, so its source sits at vl
+plus its own gate-source voltage, the same whichever side (itail or the code's own dump
+diode) takes the current, and the node does not follow itail. The cascode keeps the array's
+large drain capacitance (up to 1024 units a bit) off that node, so the little that moves is
+a few femtofarads charged by the bit's whole current. The code reference and the array run
+in standby too (code at zero steers everything to the dump), so gc never moves. See the dac
+bench for the figures (bench dac, schematic). The loop bench's code-gain step must still
+be checked against the tune bench at all three corners.
 
 Also seen in the same signoff run (CI form of commit e3103a4), loop bench at ss_hot: preset
 band 4, code 855; after the freeze the code climbed at the gear's rate to 2047 and stayed

@@ -17,5 +17,14 @@ its current into a dump diode sized as the ring's tail input, so each unit stays
 drain voltage and current whatever the code, and only the switches' own charge moves. The
 stepped tune run then gives steps of 3.8 to 4.7% at tt with no carry pattern. Cost: the DAC
 draws its full scale (about 190 uA at tt) whenever en is high. In standby both switches of
-every unit are off, so the wake still kicks the gate (open: the second reading of the plan,
-case 3, in the design review cases).
+every unit are off, so the wake still kicks the gate.
+
+Wake: the band, base and ip_ref units must stop in standby (their current is far over the
+standby budget), and a unit that stops or starts moves its gate charge, so en always kicks
+gp. The filter is now bypassed by a self-timed one-shot inside the cell (txpll_dac, XRD and
+XCD with an exclusive or, about 0.3 us after either edge of en): XSF lifts XCF off gp and
+XSW ties gp to the diode, so the kick lands on the units' gates alone and the diode brings
+them back, while XCF keeps the settled voltage. The code array and its reference run in
+standby instead (about 12 uA at tt, all steered to the code dump), so gc is never moved by
+en. The first dac bench run at tt did not yet show the wake within 30 LSB (see the dac
+bench's wake_error_lsb); the residual is open (the note on the wake error).
