@@ -2,7 +2,7 @@ txpll pd: the ref-fb skew at which the retiming flop's decision flips, PFD and p
 * PFD, pump and retiming flop (txpll_pfd, txpll_pump, txpll_bbpd) joined as in txpll_core,
 * with their real loads: the pump's gm output into the ring's tail input, the bias and the
 * DAC (band 16, code 1024) feeding ib and ip_ref, the wire loads Cw_* of txpll_core, and the
-* logic's input flop (a kit dfxtp_1, clocked by ref) on sign.
+* logic's input flops (kit dfxtp_1 cells, clocked by ref) on sign and valid.
 * ref and fb: two 50 MHz sources with 100 ps edges, each through a kit buf_2 (the reference
 * input's and the divider's output stage); fb's source lags ref's by the parameter skew.
 * Within one run (one mismatch sample) the skew is bisected from -200/+200 ps down to a
@@ -22,6 +22,13 @@ txpll pd: the ref-fb skew at which the retiming flop's decision flips, PFD and p
 *   flip_skew_ps  fb after ref at the PFD's ports (ref and fb nets) at the flip, signed
 *   src_skew_ps   the source skew at the flip (the ports add the buffers' unequal loads)
 *   up_ps, dn_ps  the PFD's up and dn pulse widths at the flip (vdd/2 crossings)
+*   charge_skew_ps  the pump's net charge into v_p from the second ref/fb pair at the flip,
+*                 over I_p, in ps
+* The sources stop after the second pair, so v_p returns to vref through R. The charge is
+* the integral of (v_p - vref)/R, and I_p R is the step of v_p - vref with up held (fb held
+* low in a third run), so charge_skew_ps = integral(v_p - vref) dt / step and needs neither R
+* nor C_p. The first pair's remainder at 21.9 ns is taken out as v(21.9 ns) tau, with tau
+* read from the same decay after 40 ns.
 * If the decision at -200 ps is not "early" or at +200 ps not "late", no figure is printed
 * and the run fails.
 
@@ -32,10 +39,11 @@ txpll pd: the ref-fb skew at which the retiming flop's decision flips, PFD and p
 Vdd vdd 0 {vdd}
 
 * ---- reference and divider output: 50 MHz, 100 ps edges, through kit buf_2 cells ----
-* ref rises at 2 ns and 22 ns; fb at the same times plus skew. pw = 10 ns less one edge, so
-* both are 50% at vdd/2.
-Vrefl ref_l 0 PULSE(0 {vdd} 2n 100p 100p 9.9n 20n)
-Vfbl  fb_l  0 PULSE(0 {vdd} {2n+skew} 100p 100p 9.9n 20n)
+* ref rises at 2 ns and 22 ns; fb at the same times plus skew. Each pulse is 10 ns at vdd/2.
+* Both stay low after the second pair.
+Vrefl ref_l 0 PWL(0 0 2n 0 2.1n {vdd} 12n {vdd} 12.1n 0 22n 0 22.1n {vdd} 32n {vdd} 32.1n 0)
+Vfbl  fb_l  0 PWL(0 0 {2n+skew} 0 {2.1n+skew} {vdd} {12n+skew} {vdd} {12.1n+skew} 0
++                 {22n+skew} 0 {22.1n+skew} {vdd} {32n+skew} {vdd} {32.1n+skew} 0)
 xbref ref_l 0 0 vdd vdd ref sky130_fd_sc_hd__buf_2
 xbfb  fb_l  0 0 vdd vdd fb  sky130_fd_sc_hd__buf_2
 
@@ -68,8 +76,9 @@ XMTAIL itail itail 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd
 * that the bias's ib_buf output sinks 20 uA from vdd as in the core rather than floating.
 XMBUF ib_buf ib_buf vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
 
-* The logic's input flop: sign into a kit dfxtp_1 clocked by ref (the logic's clock).
+* The logic's input flops: sign and valid into kit dfxtp_1 cells clocked by ref (the logic's clock).
 xlff ref sign 0 0 vdd vdd lq sky130_fd_sc_hd__dfxtp_1
+xlfv ref valid 0 0 vdd vdd lv sky130_fd_sc_hd__dfxtp_1
 
 * Wire loads: the same estimates as in txpll_core.
 Cw_itail  itail  0 8f
@@ -79,7 +88,7 @@ Cw_up     up     0 3f
 Cw_dn     dn     0 3f
 Cw_ipref  ip_ref 0 5f
 
-.save v(ref) v(fb) v(up) v(dn) v(sign) v(vdd)
+.save v(ref) v(fb) v(up) v(dn) v(sign) v(vdd) v(xpump.vp) v(vref)
 
 .control
 set num_threads=1
@@ -202,6 +211,29 @@ if const.okdn = 1
   meas tran dnw trig v(dn) val=$vm td=20n rise=1 targ v(dn) val=$vm td=20n fall=1
   set sdw = "$&dnw"
 end
+* Net charge of the second pair at the same skew: integral of v_p - vref from 21.9 ns, less
+* the first pair's rest. On to 140 ns (6 R C_p after the pair); a max step of 50 ps
+* reads within 1 ps of 10 ps (tt, skew 0) in half the time.
+reset
+tran 5p 140n 0 50p
+let ep = v(xpump.vp) - v(vref)
+meas tran qa integ ep from=21.9n to=140n
+meas tran qb integ ep from=40n to=140n
+meas tran ea find ep at=21.9n
+meas tran eb find ep at=40n
+set sqa = "$&qa"
+set sqb = "$&qb"
+set sea = "$&ea"
+set seb = "$&eb"
+* full-pulse step: fb held low, so up stays high from ref's first rise; settled at 140 ns
+alterparam skew = 1u
+reset
+tran 20p 140n 0 100p
+let ep = v(xpump.vp) - v(vref)
+meas tran stp find ep at=139n
+meas tran stpm find ep at=130n
+set sst = "$&stp"
+set sstm = "$&stpm"
 setplot const
 if bad = 0
   let flip_skew_ps = 1e12*$spk
@@ -221,6 +253,17 @@ if bad = 0
     print dn_ps
   else
     echo "pd: no whole dn pulse in the second cycle; dn_ps not printed"
+  end
+  let tau = $sqb/$seb
+  let qr = $sqa - $sea*tau
+  let step_v = $sst
+  let settle = abs($sst - $sstm)/step_v
+  if (step_v > 0.02) & (settle < 0.01) & (tau > 5e-9) & (tau < 50e-9)
+    let charge_skew_ps = 1e12*abs(qr)/step_v
+    let tau_ns = 1e9*tau
+    print charge_skew_ps step_v tau_ns
+  else
+    echo "pd: step $&step_v V, settling $&settle, tau $&tau s out of range; charge_skew_ps not printed"
   end
 else
   echo "pd: no flip inside +-200 ps; no figure is printed"
