@@ -37,3 +37,6 @@ the code's rise moved the frequency far less than the tune bench's code span say
 this is the slow rise of the steered code units alone, or something more in the closed loop,
 is not yet shown (no waveform of the DAC's output was saved in that run); locked = 0, 66.8
 minutes of loop simulation.
+
+Later: the low rail vl was removed again, and the switch gates now swing rail to rail (the
+note on the drives' low rail).

@@ -29,4 +29,15 @@ bit on is short at 1 ns (0 to 2047: 2,058 LSB short, 1023 to 1024: 1,184 LSB sho
 within 200 LSB after 2 ns, and then rises 20 to 75 LSB above its final value between 10
 and 20 ns before coming back within 1 LSB only after about 40 ns.
 
-Status: open. vl is the NMOS diode as before.
+Fix (attempt 3): vl is gone. Every switch gate swings from vss to vdd through plain
+inverters, so no rail of the cell takes the gate charge. Each bit has the same driver chain
+and the same gate load (dummy gates bring every node to code10's), so the gates of a code
+step move within about 30 ps of each other at tt. vcas runs a band unit into its diode
+with a 3.2 pF capacitor and moves by under 40 uV at an edge. The cascodes are
+pfet_01v8_lvt at L 0.5 (at L 0.15 a seventh of each switch-node step reached the array
+drains, which settled with about 5 ns; a pfet_01v8 at L 0.5 left the array 0.1 V). A band
+unit stands in the code dump so it stays within 60 mV of itail at every code and band, and
+a half-size dummy on itail, driven by gd, takes back the itail switch's gate charge.
+
+Result (bench dac, schematic, attempt 3): the settle and glitch rows are still missed
+(the note on the code glitch); history is within 0.2 LSB at every corner run.

@@ -13,5 +13,12 @@ is the bias's ib_dac after wake (ib moves by 0.9 mV with the DAC's units already
 which the DAC's filter cannot correct. A second run kept XCF on gp and bypassed only XRF
 during the pulse; XCF then followed the dip and the error 0.5 us after wake was 3,450 LSB.
 
-Status: open. The one-shot must last until ib is back within 0.2 mV (30 LSB), and the
-bias's ib_dac must itself settle that closely within 0.5 us of en; neither is shown yet.
+Fix (attempt 3): the bias no longer moves ib_dac at en (the note on the bias outputs'
+kick). In the DAC each edge of en has its own one-shot of about 0.35 us (an RC per edge,
+emptied while its edge is not running, so any standby length gets a whole pulse). The units
+start about 0.5 ns after en (ena, six slow inverters, also gating the band drives), after
+XSF has lifted XCF off gp, so the start kick never reaches XCF. XCF then holds the value
+from before standby, and gp, tied to the diode, is back within tens of uV before XCF is
+joined again. Half-size dummies driven the other way take back the charge of XSF and XSW.
+A wake run at tt (2 ns step) then shows XCF unmoved at wake, the one-shot ending 356 ns
+after en, and the tail current within 2 LSB of its level before standby at 0.5 us.
