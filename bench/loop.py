@@ -1,33 +1,20 @@
 #!/usr/bin/env python3
-"""The loop and model bench of txpll (architecture: Benches, the loop and model rows).
+# ---------------------------------------------------------------------------
+# bench/loop.py: the loop bench of txpll, two-run form
+# ---------------------------------------------------------------------------
+"""The loop bench of txpll in the specification's two-run form.
 
-signoff runs it as a command bench once per corner, from the project's root, with
-$SIGNOFF_HEADER (models, corner, temperature, vdd), $SIGNOFF_NETLIST (the listed leaf cells)
-and $SIGNOFF_DIR (this corner's run folder). Every deck it writes and every log stays there.
-
---loop, the steps:
- 1. ring per band at the corner: oscillator core, DAC, pump at rest and bias, in the tune
-    fixture (bench/tune_fixture.spice): every band at mid code, then the chosen band at two
-    codes (R4: the pump's standing current is in);
- 2. the preset: the band whose mid code lies nearest the target (clk_out 1.2 GHz), and the
-    code interpolated to it;
- 3. the whole transistor deck: txpll_core, the logic's RTL under d_cosim (Icarus) behind kit
-    buffers, preset through the register port, a 50 MHz reference through a kit buffer with a
-    1 ns phase step at 0.3 us (the second integration edge after the freeze), run to 1.7 us;
- 4. the figures, from the waveforms at the PFD's inputs, the DAC's code inputs and clk_out.
-
-Printed figures (name = number): locked, phase_error_ps, spur_dbc, power_analog_mw, with
-preset_band, preset_code, ring_khz_per_lsb and the run's minutes. A simulation that fails,
-or a waveform that cannot be measured, exits non-zero with the reason: never a figure.
-The loop model and its comparison (model_error_pct), and the logic's Liberty power, are not
-built yet: the loop bench does not print model_error_pct or power_mw.
+signoff runs it once per corner with $SIGNOFF_HEADER, $SIGNOFF_NETLIST and $SIGNOFF_DIR; the
+design-time form takes --corner and --dir. Every deck and log stays in the run folder.
+Each figure is printed as "name = number" with a note naming the run that made it. A
+simulation that fails, or a waveform that cannot be measured, exits non-zero with the
+reason and never prints a figure.
 """
 
 from __future__ import annotations
 
 import argparse
-import os
-import subprocess
+import math
 import sys
 import time
 from pathlib import Path
@@ -41,15 +28,36 @@ from tools import measure  # noqa: E402
 from bench import cosim  # noqa: E402
 
 from bench.run import (BAND_BITS, CODE_BITS, F_REF, N_DIV, BEHAVIOURAL,  # noqa: E402
-                       BenchError, corner, deck_head, local_corner, ngspice, values)
+                       BenchError, corner, deck_head, local_corner, ngspice)
 
 
-# ---------------------------------------------------------------- ring per band
+# ---------------------------------------------------------------- constants
 
-T_PHASE_STEP = 0.3e-6  # the 1 ns phase step: on the second integration edge after the freeze
-T_END = 1.7e-6         # the lock window is the last 20 reference cycles
-T0_STEP, T_STEP = 10e-9, 12e-9  # first step (ring start-up), then one setting every 12 ns
+T0_STEP, T_STEP = 10e-9, 12e-9   # ring runs: first step (ring start-up), then one setting every 12 ns
+BAND_STRIDE = 4                  # the band pass takes every fourth band and the top one
+MIN_PERIODS = 5                  # clk_out periods a ring point needs
+RING_CODES = (512, 1024, 1536)
+TEMP_INWARD = 10.0
 
+T_START_NS = 100.0               # the ref edge that takes the restart write
+T_PHASE_STEP = 0.3e-6            # the 1 ns reference phase step, after the freeze
+STEP_S = 1e-9
+T_END = 1.7e-6                   # whole transistor loop (--whole)
+T_SETTLE_END = 2.4e-6            # settling run, until the model gives the lock window
+SETTLE_MAX_STEP = 200e-12        # no 600 MHz waveform in the settling run: edges set the steps
+LOCK_WINDOW = 20                 # cycles
+FREEZE_CYCLES = 4                # the logic's frozen edges after TRACK's entry
+DIV_LEAD = 5.5                   # ring cycles from the divider's release to its first fb edge
+
+RUN_NOTES = {
+    "ring": "note: preset_band, preset_code, ring_khz_per_lsb and code_gain_error_pct from the ring runs",
+    "settle": "note: phase_error_ps and spur_dbc from the settling run",
+    "transistor": "note: power_analog_mw and ring_error_pct from the transistor run",
+    "both": "note: locked and model_error_pct from the settling run and the transistor run",
+}
+
+
+# ---------------------------------------------------------------- ring runs
 
 def step_sources(settings, vdd, edge=100e-12):
     """PWL sources on the buffers' inputs band*_l and code*_l: settings[i] from
@@ -61,66 +69,157 @@ def step_sources(settings, vdd, edge=100e-12):
             pts = [(0.0, level[0])]
             for i in range(1, len(settings)):
                 if level[i] != level[i - 1]:
-                    t = T0_STEP + (i - 1) * T_STEP + T_STEP
+                    t = T0_STEP + i * T_STEP
                     pts += [(t - edge / 2, level[i - 1]), (t + edge / 2, level[i])]
             pwl = " ".join(f"{t:.5e} {vdd if v else 0}" for t, v in pts)
             out.append(f"v{name}{k} {name}{k}_l 0 PWL({pwl})")
     return "\n".join(out)
 
 
-def ring_points(c, settings, name):
-    """clk_out frequency (Hz) at each (band, code), pump at rest, from the tune fixture, in
-    one transient: a setting every T_STEP, five clk_out periods from 2 ns after its edge."""
-    t_end = T0_STEP + len(settings) * T_STEP
-    lines = [deck_head(c, "ring per band"),
+def inward_temp(temp):
+    """10 C towards the inside of the temperature range (towards tt's 27 C)."""
+    mid = 27.0
+    if abs(temp - mid) < 1e-9:
+        return temp + TEMP_INWARD
+    return temp - TEMP_INWARD if temp > mid else temp + TEMP_INWARD
+
+
+def ring_point(t, clk, itail, t_lo, t_hi, vdd):
+    """f_ring and the mean tail current over the whole clk_out periods in [t_lo, t_hi]."""
+    edges = measure.crossings(t, clk, vdd / 2, "rise")
+    edges = edges[(edges >= t_lo) & (edges <= t_hi)]
+    if edges.size < MIN_PERIODS + 1:
+        raise BenchError(f"ring point {t_lo * 1e9:.1f} to {t_hi * 1e9:.1f} ns: "
+                         f"{max(edges.size - 1, 0)} clk_out periods, need {MIN_PERIODS}")
+    f_clk = (edges.size - 1) / (edges[-1] - edges[0])
+    sel = (t >= edges[0]) & (t <= edges[-1])
+    if np.count_nonzero(sel) < 2:
+        raise BenchError("ring point: no tail current samples in its window")
+    i_mean = float(np.trapezoid(itail[sel], t[sel]) / (t[sel][-1] - t[sel][0]))
+    return f_clk / 2, i_mean
+
+
+def ring_runs(c, runs, name):
+    """runs: [(temp, settings)], each one transient in the tune fixture stepping its
+    settings from the operating point of the first. Returns one dict a run,
+    {(band, code): (f_ring, itail)}."""
+    sources = [step_sources(settings, c["vdd"]).splitlines() for _, settings in runs]
+    # the first run's sources stand in the netlist, and every run alters them to its own
+    lines = [deck_head(c, "ring runs"),
              f".include {ROOT}/bench/tune_fixture.spice",
-             step_sources(settings, c["vdd"]),
+             *sources[0],
+             ".probe i(xosc,4)",
              ".save v(clk_out)",
-             ".control", "set num_threads=1", f"tran 5p {t_end:.5e} 0 33p"]
-    vm = c["vdd"] / 2
-    for i, (band, code) in enumerate(settings):
-        tw = T0_STEP + i * T_STEP + 2e-9
-        lines += [f"meas tran ta when v(clk_out)={vm} rise=1 td={tw:.5e}",
-                  f"meas tran tb when v(clk_out)={vm} rise=6 td={tw:.5e}",
-                  f"if tb > {tw - 2e-9 + T_STEP - 1e-10:.5e}",
-                  f"  echo \"error: five periods of band {band} code {code} ran past its step\"",
-                  "end",
-                  "let f = 5/(tb - ta)",
-                  f"echo \"fclk {band} {code} = $&f\""]
+             ".control", "set num_threads=1"]
+    for k, ((temp, settings), src) in enumerate(zip(runs, sources)):
+        t_end = T0_STEP + len(settings) * T_STEP
+        lines.append(f"option temp={temp:g}")
+        for ln in src:
+            name_src, _, _, pwl = ln.split(None, 3)
+            lines.append(f"alter @{name_src}[pwl] = [ {pwl[4:-1]} ]")
+        lines += [f"tran 5p {t_end:.5e} 0 33p",
+                  f"wrdata {name}_{k}.dat v(clk_out) i(xosc:itail)",
+                  "destroy all"]
     lines += [".endc", ".end"]
-    out, minutes = ngspice(c, name, "\n".join(lines) + "\n", timeout_min=20)
-    bad = [ln for ln in out.splitlines() if ln.startswith("error:")]
-    if bad:
-        raise BenchError(f"{name}: {bad[0]}")
-    f = values(out, "fclk ")
-    missing = [s for s in settings if s not in f or not f[s] > 0]
-    if missing:
-        raise BenchError(f"{name}: no frequency at (band, code) {missing}")
-    return {s: f[s] for s in settings}, minutes
+    _, minutes = ngspice(c, name, "\n".join(lines) + "\n", timeout_min=25)
+    out = []
+    for k, (temp, settings) in enumerate(runs):
+        wave = measure.read_wrdata(c["dir"] / f"{name}_{k}.dat", ["v(clk_out)", "i(xosc:itail)"])
+        pts = {}
+        for i, s in enumerate(settings):
+            t_lo = T0_STEP + i * T_STEP + 2e-9
+            t_hi = T0_STEP + (i + 1) * T_STEP - 0.1e-9
+            pts[s] = ring_point(wave["scale"], wave["v(clk_out)"], wave["i(xosc:itail)"],
+                                t_lo, t_hi, c["vdd"])
+        out.append(pts)
+    return out, minutes
 
 
-def preset(c, target_hz):
-    """The band whose mid code lies nearest the target clk_out, from one pass over every band
-    at mid code; then that band at codes 512 and 1536 for the local gain, and the code
-    interpolated to the target."""
-    mid = 2 ** (CODE_BITS - 1)
-    f, minutes = ring_points(c, [(b, mid) for b in range(2 ** BAND_BITS)], "ring_bands")
-    fb = [f[(b, mid)] for b in range(2 ** BAND_BITS)]
-    if any(b >= a for a, b in zip(fb[1:], fb[:-1])):
-        raise BenchError(f"the frequency does not rise with the band: {fb}")
-    band = min(range(len(fb)), key=lambda b: abs(fb[b] - target_hz))
-    c0, c1 = 512, 1536
-    f2, m2 = ring_points(c, [(band, c0), (band, c1)], "ring_codes")
-    slope = (f2[(band, c1)] - f2[(band, c0)]) / (c1 - c0)     # Hz of clk_out per LSB
-    if not slope > 0:
-        raise BenchError(f"band {band}: clk_out does not rise with the code ({slope:g} Hz/LSB)")
-    code = int(round(mid + (target_hz - fb[band]) / slope))
+def fit_ring(points, i0, f_nom):
+    """f_ring(I) - f_nom as a0 + a1 (I - i0) + a2 (I - i0)^2, least squares over points
+    [(itail, f_ring)]; with fewer than four points, a straight line."""
+    i = np.array([p[0] for p in points]) - i0
+    f = np.array([p[1] for p in points]) - f_nom
+    if i.size < 2 or np.ptp(i) <= 0:
+        raise BenchError("ring fit: the points do not span any tail current")
+    deg = 2 if i.size >= 4 else 1
+    coef = np.polyfit(i, f, deg)[::-1]
+    a = [float(x) for x in coef] + [0.0] * (3 - coef.size)
+    if not a[1] > 0:
+        raise BenchError(f"ring fit: the frequency does not rise with the current ({a[1]:g} Hz/A)")
+    resid = f - (a[0] + a[1] * i + a[2] * i * i)
+    return {"i0": i0, "a0": a[0], "a1": a[1], "a2": a[2],
+            "worst_pct": float(np.max(np.abs(resid) / (f + f_nom)) * 100)}
+
+
+def code_for(points, band, target):
+    """The code of band that gives target (f_ring), from its three ring points: linear
+    between the two that bracket it (or the nearer pair)."""
+    pts = sorted((code, f) for (b, code), (f, _) in points.items() if b == band)
+    codes = np.array([p[0] for p in pts], dtype=float)
+    freqs = np.array([p[1] for p in pts])
+    if codes.size < 2 or np.any(np.diff(freqs) <= 0):
+        raise BenchError(f"band {band}: the frequency does not rise with the code: {pts}")
+    j = int(np.clip(np.searchsorted(freqs, target), 1, codes.size - 1))
+    slope = (freqs[j] - freqs[j - 1]) / (codes[j] - codes[j - 1])
+    code = int(round(codes[j - 1] + (target - freqs[j - 1]) / slope))
     if not 0 <= code < 2 ** CODE_BITS:
         raise BenchError(f"band {band}: the target needs code {code}, off the DAC")
-    return band, code, slope, minutes + m2
+    return code
 
 
-# ---------------------------------------------------------------- the whole loop
+def preset_band(bands, freqs, target):
+    """The band whose mid code lies nearest target, interpolated in log f between the
+    bands measured (the band steps are close to geometric)."""
+    f = np.log(np.asarray(freqs, dtype=float))
+    if np.any(np.diff(f) <= 0):
+        raise BenchError(f"the frequency does not rise with the band: {list(zip(bands, freqs))}")
+    x = math.log(target)
+    if not f[0] <= x <= f[-1]:
+        raise BenchError(f"the target {target:g} Hz lies outside the bands "
+                         f"({freqs[0]:g} to {freqs[-1]:g} Hz at mid code)")
+    return int(round(float(np.interp(x, f, bands))))
+
+
+def ring_step(c, target):
+    """Step 1: the preset band (every band at mid code), then that band and its two
+    neighbours at three codes, stepped, at the corner's temperature and 10 C inward, and
+    the preset band's outer codes each from its own operating point. The preset code comes
+    from the operating points, because a stepped code reads whatever the DAC has reached
+    by then; the stepped points still lie on the ring's f(I), since each pairs its own
+    current with its own frequency."""
+    mid = 2 ** (CODE_BITS - 1)
+    coarse = list(range(0, 2 ** BAND_BITS, BAND_STRIDE)) + [2 ** BAND_BITS - 1]
+    bands_pass, m1 = ring_runs(c, [(c["temp"], [(b, mid) for b in coarse])], "ring_bands")
+    fb = [bands_pass[0][(b, mid)][0] for b in coarse]
+    band = preset_band(coarse, fb, target)
+    bands = [b for b in (band - 1, band, band + 1) if 0 <= b < 2 ** BAND_BITS]
+    grid = [(b, code) for b in bands for code in RING_CODES]
+    lo, hi = (band, RING_CODES[0]), (band, RING_CODES[-1])
+    temp_in = inward_temp(c["temp"])
+    runs = [(c["temp"], grid), (temp_in, grid), (c["temp"], [lo]), (c["temp"], [hi])]
+    res, m2 = ring_runs(c, runs, "ring_codes")
+    stepped, inward, op = res[0], res[1], {**res[2], **res[3]}
+    code = code_for(op, band, target)
+    gain_step = (stepped[hi][0] - stepped[lo][0]) / (hi[1] - lo[1])
+    gain_op = (op[hi][0] - op[lo][0]) / (hi[1] - lo[1])
+    if not gain_op > 0:
+        raise BenchError(f"band {band}: no code gain from the operating points ({gain_op:g} Hz/LSB)")
+    i_preset = float(np.interp(code, [lo[1], hi[1]], [op[lo][1], op[hi][1]]))
+    ring = [{"band": b, "code": k, "temp": temp, "itail": i, "f_ring": f, "form": form}
+            for temp, pts, form in ((c["temp"], stepped, "stepped"), (temp_in, inward, "stepped"),
+                                    (c["temp"], op, "operating point"))
+            for (b, k), (f, i) in pts.items()]
+    fit_pts = [(i, f) for (f, i) in list(stepped.values()) + list(op.values())]
+    return {"band": band, "code": code, "gain_step": gain_step, "gain_op": gain_op,
+            "code_gain_error_pct": abs(gain_step / gain_op - 1) * 100,
+            "ring": ring, "fit": fit_ring(fit_pts, i_preset, target),
+            "minutes": m1 + m2, "band_pass": dict(zip(coarse, fb))}
+
+
+# ---------------------------------------------------------------- the other parts
+
+# ---------------------------------------------------------------- the settling run
 
 def ref_pwl(t_end, t_step, step_s, edge=100e-12):
     """A 50 MHz square wave, rising (50% point) at whole periods from 20 ns, falling half a
@@ -136,22 +235,191 @@ def ref_pwl(t_end, t_step, step_s, edge=100e-12):
     return " ".join(f"{a:.6e} {'{vdd}' if b else 0}" for a, b in pts)
 
 
-def loop_deck(c, band, code, t_end, t_step, step_s):
+def release_time(t_start_ns=T_START_NS, clk_delay_ns=0.6):
+    """When div_rst falls at the divider: two ref edges after the restart, plus the logic's
+    clock, output and buffer delays (estimates)."""
+    seq = cosim.sequence_times(t_start_ns)
+    return (seq["div_rst_low"] + clk_delay_ns + cosim.COSIM_DELAY_NS + cosim.DAC_EDGE_NS
+            + 0.1) * 1e-9
+
+
+SETTLE_SAVE = (["v(ref)", "v(fb)", "v(xvco.dphi)", "i(vtail)", "v(itail)", "v(up)", "v(dn)",
+                "v(sign)", "v(valid)", "v(xpump.vp)", "v(vref)"]
+               + [f"v(code{k})" for k in range(CODE_BITS)])
+
+
+def settle_deck(c, band, code, fit, t_end, t_step, step_s, dump):
     logic = cosim.logic_block(run_dir=c["dir"], root=ROOT, band=band, code=code,
-                              ratio=N_DIV - 10, t_start_ns=100.0, vss_net="0",
+                              ratio=N_DIV - 10, t_start_ns=T_START_NS, vss_net="0",
+                              include_cells=False, dump=dump)
+    f_nom = N_DIV * F_REF
+    vco = (f"Xvco vdd 0 en div_rst itail_o fb txpll_oscdiv n={N_DIV} fnom={f_nom:.6e}"
+           f" i0={fit['i0']:.6e} a0={fit['a0']:.6e} a1={fit['a1']:.6e} a2={fit['a2']:.6e}"
+           f" trel={release_time():.6e} lead={DIV_LEAD}")
+    return "\n".join([
+        deck_head(c, "settling run"),
+        f".include {ROOT}/bench/behav/txpll_oscdiv.spice",
+        "Vdd vdd 0 {vdd}",
+        "* reference: 50 MHz with 100 ps edges through a kit buffer",
+        f"Vrefsrc ref_l 0 PWL({ref_pwl(t_end, t_step, step_s)})",
+        "xbref ref_l 0 0 vdd vdd ref sky130_fd_sc_hd__buf_2",
+        logic,
+        "* the blocks as in txpll_core, oscillator and divider behavioural",
+        "xbias vdd 0 en ib_dac ib_pump ib_buf itail vref txpll_bias",
+        "xdac  vdd 0 en ib_dac band0 band1 band2 band3 band4 code0 code1 code2 code3 code4 code5",
+        "+     code6 code7 code8 code9 code10 itail ip_ref txpll_dac",
+        "xpump vdd 0 en ib_pump ip_ref up dn vref itail txpll_pump",
+        "Vtail itail itail_o 0",
+        vco,
+        "xpfd  vdd 0 pen ref fb up dn txpll_pfd",
+        "xbbpd vdd 0 pen ref up dn sign valid txpll_bbpd",
+        "* the duty buffers' bias loads, inputs held",
+        "xdb1 vdd 0 en ib_buf vdd 0 db1 txpll_dutybuf",
+        "xdb2 vdd 0 en ib_buf vdd 0 db2 txpll_dutybuf",
+        "xdb3 vdd 0 en ib_buf vdd 0 db3 txpll_dutybuf",
+        "xdb4 vdd 0 en ib_buf vdd 0 db4 txpll_dutybuf",
+        "* wire loads as in txpll_core",
+        "Cw_itail itail 0 8f",
+        "Cw_fb    fb    0 10f",
+        "Cw_ref   ref   0 6f",
+        "Cw_up    up    0 3f",
+        "Cw_dn    dn    0 3f",
+        "Cw_ipref ip_ref 0 5f",
+        ".save " + " ".join(SETTLE_SAVE),
+        ".control",
+        "set num_threads=1",
+        f"tran 10p {t_end:.4e} 0 {SETTLE_MAX_STEP * 1e12:g}p",
+        "wrdata settle.dat " + " ".join(SETTLE_SAVE),
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def codes_from_bits(wave, vdd):
+    codes = np.zeros_like(wave["scale"])
+    for k in range(CODE_BITS):
+        codes += (wave[f"v(code{k})"] > vdd / 2) * (1 << k)
+    return codes
+
+
+def lock_figures(t, ref, fb, codes, t_end, vdd):
+    """Lock over the last LOCK_WINDOW reference cycles before t_end: every phase error
+    within 100 ps, one fb edge in every cycle, the code's integer part within 8 LSB."""
+    t_ref = measure.crossings(t, ref, vdd / 2, "rise")
+    t_fb = measure.crossings(t, fb, vdd / 2, "rise")
+    t_lo = t_end - LOCK_WINDOW / F_REF
+    ref_w = t_ref[t_ref > t_lo]
+    if ref_w.size < LOCK_WINDOW - 1:
+        raise BenchError(f"only {ref_w.size} reference edges in the last {LOCK_WINDOW} cycles")
+    pe = measure.edge_phase_error(ref_w, t_fb)
+    half = 0.5 / F_REF
+    bounds = np.append(ref_w - half, ref_w[-1] + half)
+    slips = int(np.sum(np.histogram(t_fb, bins=bounds)[0] != 1))
+    # the code sampled a quarter period after each ref edge, away from the bits' edges
+    code_w = np.interp(ref_w + 0.25 / F_REF, t, codes)
+    span = float(code_w.max() - code_w.min())
+    locked = int(np.all(np.abs(pe) <= 100e-12) and slips == 0 and span <= 8)
+    return {"locked": locked, "phase_error_ps": abs(float(np.mean(pe))) * 1e12,
+            "phase_error_peak_ps": float(np.max(np.abs(pe))) * 1e12, "slips": slips,
+            "code_span_lsb": span, "code_end": int(round(code_w[-1])),
+            "t_ref": t_ref, "t_fb": t_fb, "t_lo": t_lo}
+
+
+def phase_spur_dbc(t, dphi_cycles, t_from, t_to, f_offset=F_REF, samples=4096):
+    """The f_offset sideband of clk_out from the ring's phase deviation (in ring cycles):
+    clk_out's phase is twice the ring's, and a phase modulation of peak theta at f_offset
+    gives sidebands of theta/2 (narrow band). A whole number of offset periods is taken,
+    ending at t_to; a straight-line trend (a frequency offset) is removed first."""
+    if t_to <= t_from or t_from < t[0] or t_to > t[-1] * (1 + 1e-12):
+        raise BenchError(f"spur: {t_from:g} to {t_to:g} s lies outside the run")
+    k = int(math.floor((t_to - t_from) * f_offset + 1e-9))
+    if k < 4:
+        raise BenchError(f"spur: {k} offset periods in the window, need 4")
+    t0 = t_to - k / f_offset
+    tu = t0 + (np.arange(samples) + 0.5) * (k / f_offset / samples)
+    theta = 2 * 2 * math.pi * np.interp(tu, t, dphi_cycles)
+    theta = theta - np.polyval(np.polyfit(tu - t0, theta, 1), tu - t0)
+    amp = 2 * abs(np.mean(theta * np.exp(-2j * math.pi * f_offset * (tu - t0))))
+    if amp <= 0:
+        return -math.inf
+    return 20 * math.log10(amp / 2)
+
+
+def settle_run(c, band, code, fit, t_end, t_step):
+    state_file = c["dir"] / "settle_state.txt"
+    text = settle_deck(c, band, code, fit, t_end, t_step, STEP_S, dump=state_file)
+    _, minutes = ngspice(c, "settle", text, timeout_min=40)
+    wave = measure.read_wrdata(c["dir"] / "settle.dat", list(SETTLE_SAVE))
+    t = wave["scale"]
+    if t[-1] < t_end * (1 - 1e-6):
+        raise BenchError(f"settling run ended at {t[-1]:g} s, short of {t_end:g} s")
+    codes = codes_from_bits(wave, c["vdd"])
+    res = lock_figures(t, wave["v(ref)"], wave["v(fb)"], codes, t_end, c["vdd"])
+    res["spur_dbc"] = phase_spur_dbc(t, wave["v(xvco.dphi)"], res["t_lo"], t_end)
+    res["codes"] = codes
+    res["wave"] = wave
+    res["minutes"] = minutes
+    # v_p and vref where the transistor run starts, before the last ref edge
+    from bench import transistor
+    t_vp = res["t_ref"][-1] - transistor.START_BEFORE_REF
+    res["t_vp"] = t_vp
+    res["v_p"] = float(np.interp(t_vp, t, wave["v(xpump.vp)"]))
+    res["vref"] = float(np.interp(t_vp, t, wave["v(vref)"]))
+    res["state_file"] = state_file
+    return res
+
+
+# ---------------------------------------------------------------- the model on the same runs
+
+def model_vs_settle(loop_model, params, settle, band, code, t_step):
+    """The model from the settling run's start: edge 0 is the ref edge after TRACK's entry
+    (k+4), the four frozen edges, pen half a period before, fb's first edge where the run
+    had it, and the same phase step. Compared from the step's cycle on."""
+    t_ref = settle["t_ref"]
+    seq = cosim.sequence_times(T_START_NS)
+    first = int(np.searchsorted(t_ref, (seq["en"] + 4 * 1e9 / F_REF - 2.0) * 1e-9))
+    edges = t_ref[first:]
+    pe = measure.edge_phase_error(edges, settle["t_fb"])
+    step_cycle = int(np.searchsorted(edges, t_step))
+    if step_cycle >= edges.size - LOCK_WINDOW:
+        raise BenchError("the settling run has too few cycles after its phase step")
+    start = {"band": band, "code": code, "freeze": FREEZE_CYCLES, "phase_s": float(pe[0]),
+             "pen_s": -0.5 / F_REF}
+    trace = loop_model.simulate(params, start, edges.size, step_cycle=step_cycle, step_s=STEP_S)
+    return loop_model.model_error_pct(trace["phase_s"][step_cycle:], pe[step_cycle:]), trace, pe
+
+
+def model_vs_transistor(loop_model, params, state, trun, settle):
+    """The model from the transistor run's start: the deposited state, v_p as deposited,
+    fb 200 ps late, no step."""
+    start = {"band": int(state["band"]), "code": int(state["code"]),
+             "acc_eighths": int(state["acc"]), "gear": int(state["gear"]),
+             "err": int(state["err"]), "last": int(state["last"]) if int(state["have_last"]) else None,
+             "v_p": settle["v_p"] - settle["vref"], "phase_s": trun["phase_error_ps"][0] * 1e-12,
+             "freeze": 0, "sign": int(state["sign"]), "valid": bool(int(state["valid"]))}
+    run_pe = np.array(trun["phase_error_ps"]) * 1e-12
+    trace = loop_model.simulate(params, start, run_pe.size)
+    return loop_model.model_error_pct(trace["phase_s"], run_pe, n_cycles=run_pe.size), trace
+
+
+# ---------------------------------------------------------------- the whole transistor loop
+
+def whole_deck(c, band, code, t_end, t_step, step_s):
+    logic = cosim.logic_block(run_dir=c["dir"], root=ROOT, band=band, code=code,
+                              ratio=N_DIV - 10, t_start_ns=T_START_NS, vss_net="0",
                               include_cells=False)
     return "\n".join([
         deck_head(c, "whole transistor loop"),
         f".include {ROOT}/spice/txpll_core.spice",
         "Vdd vdd 0 {vdd}",
-        "* The reference: a 50 MHz source with 100 ps edges through a kit buffer.",
+        "* reference: 50 MHz with 100 ps edges through a kit buffer",
         f"Vrefsrc ref_l 0 PWL({ref_pwl(t_end, t_step, step_s)})",
         "xbref ref_l 0 0 vdd vdd ref sky130_fd_sc_hd__buf_2",
         logic,
         "xcore vdd 0 en pen div_rst ref r0 r1 band0 band1 band2 band3 band4",
         "+ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10",
         "+ clk_out strobe fb sign valid txpll_core",
-        "* The serializer's inputs (specification: 50 fF each).",
+        "* serializer inputs",
         "Cser1 clk_out 0 50f",
         "Cser2 strobe 0 50f",
         ".save v(ref) v(fb) v(clk_out) i(vdd) " + " ".join(f"v(code{k})" for k in range(CODE_BITS)),
@@ -166,54 +434,43 @@ def loop_deck(c, band, code, t_end, t_step, step_s):
 
 
 def analyse(c, wave, t_end, vdd):
+    """Lock, phase error, spur and supply power of a whole transistor run."""
     t = wave["scale"]
-    vm = vdd / 2
-    t_ref = measure.crossings(t, wave["v(ref)"], vm, "rise")
-    t_fb = measure.crossings(t, wave["v(fb)"], vm, "rise")
-    window = 20 / F_REF
-    t_lo = t_end - window
-    ref_w = t_ref[t_ref > t_lo]
-    if ref_w.size < 19:
-        raise BenchError(f"only {ref_w.size} reference edges in the last 20 cycles")
-    pe = measure.edge_phase_error(ref_w, t_fb)
-    # no slip: exactly one fb edge in each reference period of the window, the periods
-    # taken from half a period before each ref edge (so fb may lead or lag by up to T/2)
-    half = 0.5 / F_REF
-    bounds = np.append(ref_w - half, ref_w[-1] + half)
-    per_cycle = np.histogram(t_fb, bins=bounds)[0]
-    slips = int(np.sum(per_cycle != 1))
-    codes = np.zeros_like(t)
-    for k in range(CODE_BITS):
-        codes += (wave[f"v(code{k})"] > vm) * (1 << k)
-    # the code at each ref edge of the window (sampled mid-cycle, away from the bits' edges)
-    code_w = np.interp(ref_w + 0.25 / F_REF, t, codes)
-    span = float(code_w.max() - code_w.min())
-    locked = int(np.all(np.abs(pe) <= 100e-12) and slips == 0 and span <= 8)
-    sel = t > t_lo
-    power_mw = float(-np.trapezoid(wave["i(vdd)"][sel], t[sel]) / (t[sel][-1] - t[sel][0]) * vdd * 1e3)
-    spur = measure.spur_dbc(t, wave["v(clk_out)"], N_DIV * 2 * F_REF, F_REF, t_from=t_lo)
-    return {
-        "locked": locked,
-        "phase_error_ps": abs(float(np.mean(pe))) * 1e12,
-        "phase_error_peak_ps": float(np.max(np.abs(pe))) * 1e12,
-        "slips": slips,
-        "code_span_lsb": span,
-        "spur_dbc": spur,
-        "power_analog_mw": power_mw,
-        "t_ref": t_ref, "t_fb": t_fb, "codes": codes,
-    }
+    codes = codes_from_bits(wave, vdd)
+    res = lock_figures(t, wave["v(ref)"], wave["v(fb)"], codes, t_end, vdd)
+    sel = t > res["t_lo"]
+    res["power_analog_mw"] = float(-np.trapezoid(wave["i(vdd)"][sel], t[sel])
+                                   / (t[sel][-1] - t[sel][0]) * vdd * 1e3)
+    res["spur_dbc"] = measure.spur_dbc(t, wave["v(clk_out)"], N_DIV * 2 * F_REF, F_REF,
+                                       t_from=res["t_lo"])
+    res["codes"] = codes
+    return res
 
 
-def plot(c, wave, res, t_step, path):
+def run_whole(c, band, code):
+    t_step, t_end = c.get("t_step", T_PHASE_STEP), c.get("t_end", T_END)
+    _, minutes = ngspice(c, "loop", whole_deck(c, band, code, t_end, t_step, STEP_S),
+                         timeout_min=100)
+    names = ["v(ref)", "v(fb)", "v(clk_out)", "i(vdd)"] + [f"v(code{k})" for k in range(CODE_BITS)]
+    wave = measure.read_wrdata(c["dir"] / "loop.dat", names)
+    res = analyse(c, wave, t_end, c["vdd"])
+    plot(c, wave["scale"], res, t_step, c["dir"] / "lock.png",
+         c.get("form", "whole transistor loop (schematic)"))
+    for k in ["locked", "phase_error_ps", "phase_error_peak_ps", "slips", "code_span_lsb",
+              "spur_dbc", "power_analog_mw"]:
+        print(f"{k} = {res[k]:.6g}")
+    print("note: every figure above from the whole transistor loop")
+    print(f"loop_minutes = {minutes:.3g}")
+
+
+# ---------------------------------------------------------------- plot
+
+def plot(c, t, res, t_step, path, run):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    t = wave["scale"]
     pe = measure.edge_phase_error(res["t_ref"], res["t_fb"])
-    run = c.get("form", "transistors (schematic)")
-    t0 = 0.15e-6                      # from the divider's release on
-    sel_e = res["t_ref"] > t0
-    sel_t = t > t0
+    sel_e = res["t_ref"] > 0.15e-6
     fig, ax = plt.subplots(2, 1, figsize=(7, 5), sharex=True)
     ax[0].plot(res["t_ref"][sel_e] * 1e6, pe[sel_e] * 1e12, ".-", ms=3)
     for y in (100, -100):
@@ -221,49 +478,169 @@ def plot(c, wave, res, t_step, path):
     ax[0].axvline(t_step * 1e6, color="red", lw=0.5)
     ax[0].set_ylabel("fb - ref at the PFD (ps)")
     ax[0].set_title(f"txpll lock at {c['name']}, N = {N_DIV}: {run}")
-    ax[1].plot(t[sel_t] * 1e6, res["codes"][sel_t], lw=0.8)
+    # the code a quarter period after each ref edge, away from the bits' own edges
+    code_e = np.interp(res["t_ref"] + 0.25 / F_REF, t, res["codes"])
+    ax[1].step(res["t_ref"][sel_e] * 1e6, code_e[sel_e], where="post", lw=0.8)
     ax[1].set_ylabel("DAC code (buffer outputs)")
     ax[1].set_xlabel("time (us); red: 1 ns reference phase step")
     fig.tight_layout()
     fig.savefig(path, dpi=80)
+    plt.close(fig)
 
 
-def run_loop(c):
+# ---------------------------------------------------------------- the bench
+
+def run_bench(c, settle_only=False):
     t_start = time.time()
-    target = N_DIV * F_REF * 2               # clk_out
+    target = N_DIV * F_REF
+    minutes = {}
+
+    # ring runs and preset
     if c.get("preset"):
-        (band, code), slope, m_ring = c["preset"], float("nan"), 0.0
-    else:
-        band, code, slope, m_ring = preset(c, target)
+        raise BenchError("--band skips the ring runs the settling run is fitted from: use it with --whole")
+    ring = ring_step(c, target)
+    minutes["ring"] = ring["minutes"]
+    band, code, fit = ring["band"], ring["code"], ring["fit"]
     print(f"preset_band = {band}")
     print(f"preset_code = {code}")
-    print(f"ring_khz_per_lsb = {slope / 2 / 1e3:.4g}")
-    t_step, t_end = c.get("t_step", T_PHASE_STEP), c.get("t_end", T_END)
-    text = loop_deck(c, band, code, t_end, t_step, 1e-9)
-    _, m_loop = ngspice(c, "loop", text, timeout_min=80)
-    names = ["v(ref)", "v(fb)", "v(clk_out)", "i(vdd)"] + [f"v(code{k})" for k in range(CODE_BITS)]
-    wave = measure.read_wrdata(c["dir"] / "loop.dat", names)
-    res = analyse(c, wave, t_end, c["vdd"])
-    plot(c, wave, res, t_step, c["dir"] / "lock.png")
-    for k in ["locked", "phase_error_ps", "phase_error_peak_ps", "slips", "code_span_lsb",
-              "spur_dbc", "power_analog_mw"]:
-        print(f"{k} = {res[k]:.6g}")
-    print(f"ring_minutes = {m_ring:.3g}")
-    print(f"loop_minutes = {m_loop:.3g}")
+    print(f"ring_khz_per_lsb = {ring['gain_op'] / 1e3:.4g}")
+    print(f"code_gain_error_pct = {ring['code_gain_error_pct']:.3g}")
+    print(f"ring_fit_error_pct = {fit['worst_pct']:.3g}")
+    print(RUN_NOTES["ring"])
+
+    # block runs and the model's fit
+    from bench import blocks
+    from model import fit as model_fit, loop as loop_model
+    t_end = c.get("t_end", T_SETTLE_END)
+    tb = time.time()
+    meas = {"corner": c["name"], "n_div": N_DIV, "f_ref": F_REF, "temp": c["temp"],
+            "ring": [{k: p[k] for k in ("band", "code", "temp", "itail", "f_ring")}
+                     for p in ring["ring"]],
+            "dac": blocks.dac(c, band), "pump": blocks.pump(c, band, code)}
+    try:
+        params = model_fit.fit(meas)
+    except ValueError as e:
+        raise BenchError(f"model fit: {e}") from None
+    minutes["blocks"] = (time.time() - tb) / 60
+    if "t_end" not in c:
+        t_end = settle_end(loop_model, params, band, code)
+
+    # the settling run
+    t_step = c.get("t_step", T_PHASE_STEP)
+    settle = settle_run(c, band, code, fit, t_end, t_step)
+    minutes["settle"] = settle["minutes"]
+    plot(c, settle["wave"]["scale"], settle, t_step, c["dir"] / "settle.png",
+         "settling run (behavioural oscillator and divider)")
+    for k in ["phase_error_ps", "spur_dbc"]:
+        print(f"{k} = {settle[k]:.6g}")
+    print(RUN_NOTES["settle"])
+    print(f"settle_locked = {settle['locked']}")
+    print(f"settle_phase_error_peak_ps = {settle['phase_error_peak_ps']:.4g}")
+    print(f"settle_slips = {settle['slips']}")
+    print(f"settle_code_span_lsb = {settle['code_span_lsb']:.3g}")
+    print(f"settle_code_end = {settle['code_end']}")
+    print(f"settle_end_us = {t_end * 1e6:.4g}")
+    print("note: settle_* from the settling run")
+
+    errors = []
+    err, _, pe = model_vs_settle(loop_model, params, settle, band, code, t_step)
+    errors.append(err)
+    print(f"model_error_settle_pct = {err:.4g}")
+    print("note: model_error_settle_pct: the model against the settling run")
+
+    # the transistor run
+    if settle_only:
+        print("note: design-time run without the transistor run: locked and model_error_pct "
+              "are not printed")
+    else:
+        from bench import transistor
+        if not settle["state_file"].is_file():
+            raise BenchError("the logic's state was not dumped in the settling run")
+        state = transistor.read_state(settle["state_file"], before_ns=settle["t_vp"] * 1e9)
+        trun = transistor.run(c, band, code, state, {"v_p": settle["v_p"]}, params)
+        minutes["transistor"] = trun["minutes"]
+        for line in transistor.report(trun):
+            if not line.startswith("minutes ="):
+                print(line)
+        for k in ["power_analog_mw", "ring_error_pct"]:
+            if k not in trun:
+                raise BenchError(f"the transistor run gave no {k}")
+        print(RUN_NOTES["transistor"])
+        err, mtrace = model_vs_transistor(loop_model, params, state, trun, settle)
+        errors.append(err)
+        for k, e in enumerate(mtrace["phase_s"]):
+            print(f"model_transistor_phase_error_ps_{k} = {e * 1e12:.6g}")
+        print(f"model_error_transistor_pct = {err:.4g}")
+        print("note: model_transistor_phase_error_ps_* and model_error_transistor_pct: the model "
+              "from the transistor run's start")
+        print(f"locked = {int(settle['locked'] and trun['locked_transistor'])}")
+        print(f"model_error_pct = {max(errors):.4g}")
+        print(RUN_NOTES["both"])
+
+    for k, m in minutes.items():
+        print(f"{k}_minutes = {m:.3g}")
     print(f"bench_minutes = {(time.time() - t_start) / 60:.3g}")
 
 
+def ring_table(c):
+    """Every band at the three codes, stepped, at the corner's temperature and 10 C inward
+    (a make target, not CI); its gain at the preset band against the CI ring runs'."""
+    t_start = time.time()
+    ring = ring_step(c, N_DIV * F_REF)
+    grid = [(b, code) for b in range(2 ** BAND_BITS) for code in RING_CODES]
+    temps = (c["temp"], inward_temp(c["temp"]))
+    res, minutes = ring_runs(c, [(temp, grid) for temp in temps], "ring_table")
+    for temp, pts in zip(temps, res):
+        for (b, code), (f, i) in sorted(pts.items()):
+            print(f"ring {b} {code} {temp:g} = {f:.6e} {i:.6e}")
+    band = ring["band"]
+    lo, hi = (band, RING_CODES[0]), (band, RING_CODES[-1])
+    gain = (res[0][hi][0] - res[0][lo][0]) / (hi[1] - lo[1])
+    step = [p for p in ring["ring"] if p["form"] == "stepped" and p["temp"] == c["temp"]
+            and p["band"] == band and p["code"] in (lo[1], hi[1])]
+    step = sorted(step, key=lambda p: p["code"])
+    gain_ci = (step[1]["f_ring"] - step[0]["f_ring"]) / (hi[1] - lo[1])
+    print(f"table_gain_error_pct = {abs(gain / gain_ci - 1) * 100:.3g}")
+    print("note: table_gain_error_pct: the table's stepped gain at the preset band against "
+          "the CI ring runs' stepped gain")
+    print(f"table_minutes = {minutes:.3g}")
+    print(f"bench_minutes = {(time.time() - t_start) / 60:.3g}")
+
+
+def settle_end(loop_model, params, band, code):
+    """The settling run's end: the model's lock from the same start and step, plus the lock
+    window, a tenth for margin, and never shorter than the default."""
+    n = int(T_SETTLE_END * 3 * F_REF)
+    step_cycle = int(round((T_PHASE_STEP - (T_START_NS * 1e-9 + 4 / F_REF)) * F_REF))
+    trace = loop_model.simulate(params, {"band": band, "code": code, "freeze": FREEZE_CYCLES,
+                                         "pen_s": -0.5 / F_REF}, n, step_cycle=step_cycle,
+                                step_s=STEP_S)
+    k = loop_model.lock_cycle(trace)
+    if k is None:
+        raise BenchError(f"the model does not lock within {n} cycles from band {band} code {code}")
+    cycles = (k + LOCK_WINDOW) * 1.1
+    return max(T_SETTLE_END, T_START_NS * 1e-9 + 4 / F_REF + cycles / F_REF)
+
+
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    ap.add_argument("--loop", action="store_true", help="run the whole transistor loop")
+    ap = argparse.ArgumentParser(description="the loop bench of txpll")
+    ap.add_argument("--loop", action="store_true", help="the two-run loop bench")
+    ap.add_argument("--whole", action="store_true",
+                    help="the whole transistor loop from the preset instead (make loop)")
     ap.add_argument("--corner", help="design-time run at this corner, outside signoff")
     ap.add_argument("--dir", default="build/aid", help="design-time run folder")
     ap.add_argument("--behav", default="", help="design-time: comma list of blocks to run "
                     "behavioural (bench aids): " + ",".join(b[6:] for b in BEHAVIOURAL))
-    ap.add_argument("--band", type=int, help="design-time: preset band (skips the search)")
-    ap.add_argument("--code", type=int, help="design-time: preset code (with --band)")
+    ap.add_argument("--cell", action="append", default=[],
+                    help="design-time: CELL=FILE takes that cell from another file")
+    ap.add_argument("--band", type=int, help="design-time, --whole: preset band")
+    ap.add_argument("--code", type=int, help="design-time, --whole: preset code")
     ap.add_argument("--t-step", type=float, help="design-time: phase step time (s)")
     ap.add_argument("--t-end", type=float, help="design-time: end of the run (s)")
+    ap.add_argument("--table", action="store_true",
+                    help="the ring table over every band (a make target, not CI)")
+    ap.add_argument("--settle-only", action="store_true",
+                    help="design-time: stop after the settling run")
     args = ap.parse_args(argv)
     try:
         if args.corner:
@@ -271,25 +648,55 @@ def main(argv=None):
             unknown = [b for b in behav if b not in BEHAVIOURAL]
             if unknown:
                 raise BenchError(f"no behavioural form of {unknown}")
-            c = local_corner(args.corner, Path(args.dir) / args.corner, behav)
-            if behav:
-                c["form"] = "behavioural " + ", ".join(b[6:] for b in behav) + " (bench aids)"
+            c = local_corner(args.corner, Path(args.dir).resolve() / args.corner, behav)
+            for item in args.cell:
+                swap_cell(c, *item.split("=", 1))
+            if behav or args.cell:
+                c["form"] = "design-time aids: " + ", ".join(
+                    [b[6:] for b in behav] + [i.split("=")[0] for i in args.cell])
             c["preset"] = (args.band, args.code) if args.band is not None else None
             if args.t_step:
                 c["t_step"] = args.t_step
             if args.t_end:
                 c["t_end"] = args.t_end
         else:
-            if args.behav or args.band is not None:
-                raise BenchError("--behav and --band are design-time options (with --corner)")
+            if args.behav or args.band is not None or args.cell or args.settle_only:
+                raise BenchError("--behav, --cell, --band and --settle-only are design-time "
+                                 "options (with --corner)")
             c = corner()
+        if args.table:
+            ring_table(c)
+            return 0
         if not args.loop:
-            raise BenchError("the model alone (bench model) is not built yet")
-        run_loop(c)
+            raise BenchError("give --loop")
+        if args.whole:
+            if c.get("preset"):
+                band, code = c["preset"]
+            else:
+                ring = ring_step(c, N_DIV * F_REF)
+                band, code = ring["band"], ring["code"]
+            print(f"preset_band = {band}")
+            print(f"preset_code = {code}")
+            run_whole(c, band, code)
+        else:
+            run_bench(c, settle_only=args.settle_only)
     except (BenchError, measure.MeasureError) as e:
         print(f"bench failed: {e}", file=sys.stderr)
         return 1
     return 0
+
+
+def swap_cell(c, cell, path):
+    """Design-time: replace cell's definition in the run's netlist with the one in path."""
+    text = Path(c["netlist"]).read_text()
+    lines = text.splitlines()
+    try:
+        i0 = next(i for i, ln in enumerate(lines) if ln.lower().startswith(f".subckt {cell} "))
+        i1 = next(i for i in range(i0, len(lines)) if lines[i].lower().startswith(".ends"))
+    except StopIteration:
+        raise BenchError(f"no subcircuit {cell} in {c['netlist']}") from None
+    new = Path(path).read_text().splitlines()
+    Path(c["netlist"]).write_text("\n".join(lines[:i0] + new + lines[i1 + 1:]) + "\n")
 
 
 if __name__ == "__main__":

@@ -1,5 +1,6 @@
-"""The loop bench's own measurements (bench/loop.py: analyse, ref_pwl, step_sources) on
-synthetic waveforms with known answers, and its refusal of a run it cannot judge."""
+# ---------------------------------------------------------------------------
+# tests/test_loop_bench.py: the loop bench's own measurements, known answers
+# ---------------------------------------------------------------------------
 
 import sys
 from pathlib import Path
@@ -109,3 +110,121 @@ def test_step_sources_bits():
 def test_missing_waveform_file_fails(tmp_path):
     with pytest.raises(measure.MeasureError):
         measure.read_wrdata(tmp_path / "loop.dat", ["v(ref)"])
+
+
+# ---------------------------------------------------------------- ring runs
+
+def test_ring_point_known_frequency_and_current():
+    t = np.linspace(0, 40e-9, 400001)
+    clk = square(t, 1 / 1.2e9, 0.3e-9)
+    itail = 100e-6 + 10e-6 * (t > 20e-9)
+    f, i = bench.ring_point(t, clk, itail, 22e-9, 39e-9, VDD)
+    assert f == pytest.approx(600e6, rel=1e-4)          # the ring is half of clk_out
+    assert i == pytest.approx(110e-6, rel=1e-6)
+    f, i = bench.ring_point(t, clk, itail, 2e-9, 38e-9, VDD)
+    assert 100e-6 < i < 110e-6
+
+
+def test_ring_point_too_few_periods_fails():
+    t = np.linspace(0, 40e-9, 40001)
+    clk = square(t, 1 / 1.2e9, 0.3e-9)
+    with pytest.raises(bench.BenchError):
+        bench.ring_point(t, clk, np.full_like(t, 1e-4), 10e-9, 13e-9, VDD)
+    with pytest.raises(bench.BenchError):
+        bench.ring_point(t, np.zeros_like(t), np.full_like(t, 1e-4), 0, 40e-9, VDD)
+
+
+def test_fit_ring_known_curve():
+    i = np.linspace(90e-6, 130e-6, 9)
+    f = 600e6 + 4e12 * (i - 110e-6) + 2e16 * (i - 110e-6) ** 2
+    fit = bench.fit_ring(list(zip(i, f)), 110e-6, 600e6)
+    assert fit["a0"] == pytest.approx(0, abs=10)
+    assert fit["a1"] == pytest.approx(4e12, rel=1e-6)
+    assert fit["a2"] == pytest.approx(2e16, rel=1e-6)
+    fit = bench.fit_ring(list(zip(i, f)), 110e-6, 590e6)
+    assert fit["a0"] == pytest.approx(10e6, rel=1e-6)      # the offset's sign
+
+
+def test_fit_ring_falling_or_flat_fails():
+    i = np.linspace(90e-6, 130e-6, 9)
+    with pytest.raises(bench.BenchError):
+        bench.fit_ring(list(zip(i, 700e6 - 4e12 * (i - 90e-6))), 110e-6, 600e6)
+    with pytest.raises(bench.BenchError):
+        bench.fit_ring([(1e-4, 6e8), (1e-4, 6.1e8)], 1e-4, 6e8)
+
+
+def test_code_for_interpolates_and_refuses():
+    pts = {(9, 512): (590e6, 0), (9, 1024): (600e6, 0), (9, 1536): (610e6, 0),
+           (10, 1024): (640e6, 0)}
+    assert bench.code_for(pts, 9, 605e6) == 1280
+    assert bench.code_for(pts, 9, 595e6) == 768
+    with pytest.raises(bench.BenchError):
+        bench.code_for(pts, 9, 700e6)                    # off the DAC
+    bad = dict(pts)
+    bad[(9, 1536)] = (595e6, 0)
+    with pytest.raises(bench.BenchError):
+        bench.code_for(bad, 9, 600e6)                    # not monotonic
+
+
+def test_inward_temp():
+    assert bench.inward_temp(125.0) == 115.0
+    assert bench.inward_temp(-40.0) == -30.0
+    assert bench.inward_temp(27.0) == 37.0
+
+
+def test_step_sources_change_times():
+    text = bench.step_sources([(0, 0), (1, 0), (0, 0)], 1.8)
+    line = next(ln for ln in text.splitlines() if ln.startswith("vband0 "))
+    times = [float(x) for x in line[line.index("(") + 1:-1].split()[0::2]]
+    assert times[1:3] == pytest.approx([bench.T0_STEP + bench.T_STEP - 50e-12,
+                                        bench.T0_STEP + bench.T_STEP + 50e-12])
+    assert times[3] == pytest.approx(bench.T0_STEP + 2 * bench.T_STEP - 50e-12)
+
+
+# ---------------------------------------------------------------- settling run
+
+def test_phase_spur_known_modulation():
+    t = np.linspace(0, 1e-6, 200001)
+    amp = 1e-3                                          # ring cycles, peak
+    dphi = 3.0 + amp * np.sin(2 * np.pi * 50e6 * t + 0.3)
+    spur = bench.phase_spur_dbc(t, dphi, 0.6e-6, 1e-6)
+    # clk_out: theta = 2 * 2 pi * amp rad, each sideband theta / 2
+    assert spur == pytest.approx(20 * np.log10(2 * np.pi * amp), abs=0.05)
+    drift = dphi + 2e5 * t                              # a frequency offset is not a spur
+    assert bench.phase_spur_dbc(t, drift, 0.6e-6, 1e-6) == pytest.approx(spur, abs=0.05)
+    other = 3.0 + amp * np.sin(2 * np.pi * 100e6 * t)   # a 100 MHz line is not the 50 MHz one
+    assert bench.phase_spur_dbc(t, other, 0.6e-6, 1e-6) < spur - 40
+
+
+def test_phase_spur_outside_run_fails():
+    t = np.linspace(0, 1e-6, 1001)
+    with pytest.raises(bench.BenchError):
+        bench.phase_spur_dbc(t, np.zeros_like(t), 0.6e-6, 1.2e-6)
+    with pytest.raises(bench.BenchError):
+        bench.phase_spur_dbc(t, np.zeros_like(t), 0.95e-6, 1e-6)
+
+
+def test_swap_cell(tmp_path):
+    net = tmp_path / "cells.spice"
+    net.write_text(".subckt a x y\nR1 x y 1\n.ends a\n.subckt txpll_bbpd vdd vss ref fb sign\n"
+                   "R2 ref fb 1\n.ends txpll_bbpd\n.subckt b x\n.ends b\n")
+    new = tmp_path / "new.spice"
+    new.write_text(".subckt txpll_bbpd vdd vss pen ref up dn sign valid\nR9 up dn 1\n.ends\n")
+    c = {"netlist": str(net)}
+    bench.swap_cell(c, "txpll_bbpd", new)
+    text = net.read_text()
+    assert "R9 up dn" in text and "R2" not in text and "R1 x y" in text and ".subckt b x" in text
+    with pytest.raises(bench.BenchError):
+        bench.swap_cell(c, "txpll_nothere", new)
+
+
+def test_preset_band_interpolates_and_refuses():
+    bands = [0, 4, 8, 12, 16, 20, 24, 28, 31]
+    freqs = [430e6 * 1.035 ** b for b in bands]
+    assert bench.preset_band(bands, freqs, 430e6 * 1.035 ** 9) == 9
+    assert bench.preset_band(bands, freqs, 430e6 * 1.035 ** 9.4) == 9
+    assert bench.preset_band(bands, freqs, 430e6 * 1.035 ** 9.6) == 10
+    with pytest.raises(bench.BenchError):
+        bench.preset_band(bands, freqs, 2e9)                 # above every band
+    with pytest.raises(bench.BenchError):
+        bench.preset_band(bands, freqs[::-1], 600e6)         # falling with the band

@@ -24,3 +24,31 @@ record is the one printed by the loop bench itself in CI (`loop_minutes`).
   pd benches, then by the two loops alone): 1.7 us took 78.2 minutes at tt and 66.8 at
   ss_hot, after about 5.5 minutes of ring runs each. The bench's limit of 80 minutes for the
   loop deck is therefore close at tt: the deck must get faster before it can serve.
+
+## The two-run form
+
+The loop bench now serves CI in the specification's two-run form (ring runs, block runs and
+the model's fit, the settling run, ten transistor cycles). Design-time runs of
+bench/loop.py at tt and ss_hot, with six to nine other ngspice runs sharing the eight
+cores, gave these wall-clock minutes:
+
+| part | simulated | minutes |
+|---|---|---|
+| ring runs, every band at mid code, then 3 bands x 3 codes at two temperatures and 2 operating points | 674 ns of the tune fixture | 9.3 (tt) |
+| ring runs, every fourth band at mid code, the rest as above | 398 ns | 5.1 (ss_hot), 6.9 (ff_cold) |
+| settling run, 50 ps maximum step | 3 us | 18.9 (tt) |
+| settling run, 200 ps maximum step | 3 us | 9.1 (tt) |
+| whole bench: ring runs 4.1, block runs and fit 1.4, settling run 8.9 (2.4 us), transistor run 13 | | 27.5 (tt) |
+
+In the settling run with a 50 ps maximum step, 400 of the 455 time points a reference cycle
+were taken at that maximum, away from every edge: with no 600 MHz waveform in the deck the
+step is set by the edges of ref, fb, up, dn and the code, so the bench now uses 200 ps. The
+band pass takes every fourth band and the top one and interpolates the preset band in log f,
+since the band steps are close to geometric.
+
+The two maximum steps were compared on the same cells at tt (band 9, code 693, 3 us, same
+fit). Over the last 20 cycles the 50 ps run gave a mean phase error of 13.3 ps, a peak of
+28.6 ps, a code span of 20 LSB and a spur of -61.6 dBc; the 200 ps run gave 0.0 ps, 28.0 ps,
+7 LSB and -58.3 dBc. Both runs were still tracking a drifting tail current (loop-settle-wake),
+so part of the difference is where each stopped in that drift; a check of fb's edge timing
+at 200 ps against a finer step, with the drift gone, is still to be made.
