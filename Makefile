@@ -4,7 +4,7 @@
 PY      := .venv/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: venv tools build test signoff pending check loop tune tables
+.PHONY: venv tools build test signoff pending check loop ring-table tune tables
 
 venv: .venv/ok
 .venv/ok: requirements.txt
@@ -35,10 +35,18 @@ pending:
 
 check: test signoff pending
 
-# The typical lock alone, with its plot (doc/plots/lock_tt.png).
+# The whole transistor lock at tt from the preset with the 1 ns step, as long as the model
+# says (outside CI), with its plot.
 loop: venv build
-	signoff sim signoff/txpll.toml loop --corner tt
-	cp build/signoff/txpll.sim.loop/spec/loop/tt/lock.png doc/plots/lock_tt.png
+	mkdir -p build/loop
+	$(PY) bench/loop.py --loop --whole --corner tt --dir build/loop | tee build/loop/tt.log
+	cp build/loop/tt/lock.png doc/plots/lock_tt.png
+
+# The ring over every band at three codes and two temperatures, at each corner (outside CI).
+ring-table: venv
+	mkdir -p build/ring_table
+	for c in tt ss_hot ff_cold; do \
+	  $(PY) bench/loop.py --table --corner $$c --dir build/ring_table | tee build/ring_table/$$c.log || exit 1; done
 
 tune: venv
 	signoff sim signoff/txpll.toml tune --corner tt

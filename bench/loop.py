@@ -449,8 +449,9 @@ def analyse(c, wave, t_end, vdd):
 
 def run_whole(c, band, code):
     t_step, t_end = c.get("t_step", T_PHASE_STEP), c.get("t_end", T_END)
+    # about 45 minutes a microsecond of the whole deck at tt, doubled
     _, minutes = ngspice(c, "loop", whole_deck(c, band, code, t_end, t_step, STEP_S),
-                         timeout_min=100)
+                         timeout_min=max(100, int(90 * t_end * 1e6)))
     names = ["v(ref)", "v(fb)", "v(clk_out)", "i(vdd)"] + [f"v(code{k})" for k in range(CODE_BITS)]
     wave = measure.read_wrdata(c["dir"] / "loop.dat", names)
     res = analyse(c, wave, t_end, c["vdd"])
@@ -509,18 +510,10 @@ def run_bench(c, settle_only=False):
     print(RUN_NOTES["ring"])
 
     # block runs and the model's fit
-    from bench import blocks
-    from model import fit as model_fit, loop as loop_model
+    from model import loop as loop_model
     t_end = c.get("t_end", T_SETTLE_END)
     tb = time.time()
-    meas = {"corner": c["name"], "n_div": N_DIV, "f_ref": F_REF, "temp": c["temp"],
-            "ring": [{k: p[k] for k in ("band", "code", "temp", "itail", "f_ring")}
-                     for p in ring["ring"]],
-            "dac": blocks.dac(c, band), "pump": blocks.pump(c, band, code)}
-    try:
-        params = model_fit.fit(meas)
-    except ValueError as e:
-        raise BenchError(f"model fit: {e}") from None
+    params = fit_model(c, ring, band, code)
     minutes["blocks"] = (time.time() - tb) / 60
     if "t_end" not in c:
         t_end = settle_end(loop_model, params, band, code)
@@ -607,9 +600,23 @@ def ring_table(c):
     print(f"bench_minutes = {(time.time() - t_start) / 60:.3g}")
 
 
-def settle_end(loop_model, params, band, code):
-    """The settling run's end: the model's lock from the same start and step, plus the lock
-    window, a tenth for margin, and never shorter than the default."""
+def fit_model(c, ring, band, code):
+    """The loop model fitted to this corner's ring runs and block runs."""
+    from bench import blocks
+    from model import fit as model_fit
+    meas = {"corner": c["name"], "n_div": N_DIV, "f_ref": F_REF, "temp": c["temp"],
+            "ring": [{k: p[k] for k in ("band", "code", "temp", "itail", "f_ring")}
+                     for p in ring["ring"]],
+            "dac": blocks.dac(c, band), "pump": blocks.pump(c, band, code)}
+    try:
+        return model_fit.fit(meas)
+    except ValueError as e:
+        raise BenchError(f"model fit: {e}") from None
+
+
+def settle_end(loop_model, params, band, code, floor=T_SETTLE_END):
+    """The run's end: the model's lock from the same start and step, plus the lock window and
+    a tenth for margin, and never shorter than floor."""
     n = int(T_SETTLE_END * 3 * F_REF)
     step_cycle = int(round((T_PHASE_STEP - (T_START_NS * 1e-9 + 4 / F_REF)) * F_REF))
     trace = loop_model.simulate(params, {"band": band, "code": code, "freeze": FREEZE_CYCLES,
@@ -619,7 +626,7 @@ def settle_end(loop_model, params, band, code):
     if k is None:
         raise BenchError(f"the model does not lock within {n} cycles from band {band} code {code}")
     cycles = (k + LOCK_WINDOW) * 1.1
-    return max(T_SETTLE_END, T_START_NS * 1e-9 + 4 / F_REF + cycles / F_REF)
+    return max(floor, T_START_NS * 1e-9 + 4 / F_REF + cycles / F_REF)
 
 
 def main(argv=None):
@@ -675,8 +682,13 @@ def main(argv=None):
             else:
                 ring = ring_step(c, N_DIV * F_REF)
                 band, code = ring["band"], ring["code"]
+                if "t_end" not in c:
+                    from model import loop as loop_model
+                    params = fit_model(c, ring, band, code)
+                    c["t_end"] = settle_end(loop_model, params, band, code, floor=0.0)
             print(f"preset_band = {band}")
             print(f"preset_code = {code}")
+            print(f"whole_end_us = {c.get('t_end', T_END) * 1e6:.4g}")
             run_whole(c, band, code)
         else:
             run_bench(c, settle_only=args.settle_only)
