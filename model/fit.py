@@ -16,8 +16,12 @@ temperatures, or of two the one farther from the middle of -40 to 125 C (the oth
 inward).
 
 The ring: ln f_ring is fitted as a quadratic in ln I over every band at each temperature
-(one curve, since the ring sees only its tail current), and as a line in ln I per band; the
-single curve is used when it holds every point within RING_SINGLE_PCT, else each band's own.
+(one curve, since the ring sees only its tail current), and as a line in ln I per band. A
+band with its own line runs on it; the single curve serves the other bands when it holds
+every point within RING_SINGLE_PCT, else the nearest band's line does.
+The DAC's static current is read where the ring takes it: the ring runs' tail current (pump
+at rest) against code at the corner's temperature gives the LSB, the band step and code 0,
+and the DAC block run keeps the step's shape.
 The DAC step (t = 0 at the code's edge at the DAC's buffer inputs) is fitted as a delay and
 two first-order lags; one lag is the case share_fast = 1.
 """
@@ -157,6 +161,38 @@ def fit_ring(points):
             "single_resid_pct": 100 * worst_single, "band_resid_pct": 100 * worst_band}
 
 
+# ---------------------------------------------------------------- DAC into the ring's tail
+
+def fit_tail(points, dac, i_standing, temp):
+    """The DAC's LSB, band step and code-0 current (at its band) from the ring runs' tail
+    current at temp, less the pump's standing current; the block run's figures where the
+    ring runs give no line at that band."""
+    lines = {}
+    for band in sorted({int(p["band"]) for p in points}):
+        pts = [p for p in points if int(p["band"]) == band and float(p["temp"]) == temp]
+        codes = np.array([p["code"] for p in pts], dtype=float)
+        if codes.size < 2 or np.ptp(codes) <= 0:
+            continue
+        lines[band] = np.polyfit(codes, [p["itail"] for p in pts], 1)
+    out = {"source": "block run", "lsb_a": dac["lsb_a"], "band_a": dac["band_a"],
+           "i_code0_a": dac["i_code0_a"]}
+    band = dac["band"]
+    if band not in lines or not lines[band][0] > 0:
+        return out
+    out.update(source="ring runs", lsb_a=float(lines[band][0]),
+               i_code0_a=float(lines[band][1]) - i_standing)
+    mid = 1024.0
+    below, above = lines.get(band - 1), lines.get(band + 1)
+    if below is not None and above is not None:
+        out["band_a"] = float(np.polyval(above, mid) - np.polyval(below, mid)) / 2
+    elif below is not None or above is not None:
+        other, sign = (above, 1) if above is not None else (below, -1)
+        out["band_a"] = sign * float(np.polyval(other, mid) - np.polyval(lines[band], mid))
+    if not out["band_a"] > 0:
+        raise FitError(f"measurements.ring: the tail current falls with the band at {temp:g} C")
+    return out
+
+
 # ---------------------------------------------------------------- DAC step
 
 def fit_dac_step(step):
@@ -216,8 +252,11 @@ def fit(measurements):
     ring = fit_ring(m["ring"])
     temp = _corner_temp(m, ring["temps"])
     step = fit_dac_step(m["dac"]["step"])
-    dac = {k: (int(m["dac"][k]) if k == "band" else float(m["dac"][k]))
-           for k in ("lsb_a", "band_a", "i_code0_a", "band")}
+    block = {k: (int(m["dac"][k]) if k == "band" else float(m["dac"][k]))
+             for k in ("lsb_a", "band_a", "i_code0_a", "band")}
+    tail = fit_tail(m["ring"], block, float(m["pump"]["i_standing"]), temp)
+    dac = {"band": block["band"], "lsb_a": tail["lsb_a"], "band_a": tail["band_a"],
+           "i_code0_a": tail["i_code0_a"], "source": tail["source"], "block": block}
     dac.update(delay_s=step["delay_s"], tau_s=step["tau_s"], tau_slow_s=step["tau_slow_s"],
                share_fast=step["share_fast"], step_fit=step)
     pump = {k: float(m["pump"][k]) for k in ("i_p", "r", "c_p", "g_prop", "i_standing")}
@@ -281,13 +320,16 @@ def summary(params):
     lines = [
         f"model fit at {params['corner']}, N = {params['n_div']}, "
         f"f_ref = {params['f_ref'] / 1e6:g} MHz, ring at {params['temp']:g} C",
-        f"  ring          {'one curve over I' if r['single'] else 'a curve a band'}: "
+        f"  ring          each fitted band on its own line, "
+        f"{'one curve over I' if r['single'] else 'the nearest band'} elsewhere: "
         f"single-curve residual {r['single_resid_pct']:.3f}%, per-band {r['band_resid_pct']:.3f}%, "
         f"temperatures {', '.join(f'{t:g}' for t in r['temps'])} C",
         f"  ring gain     {x['k_ring_hz_per_a'] / 1e12:.4g} MHz/uA at I = {x['i_lock_a'] * 1e6:.2f} uA "
         f"(N f_ref)",
         f"  DAC           LSB {d['lsb_a'] * 1e9:.3f} nA ({x['lsb_ppm']:.1f} ppm of f), band step "
-        f"{d['band_a'] * 1e6:.3f} uA, code 0 at band {d['band']}: {d['i_code0_a'] * 1e6:.3f} uA",
+        f"{d['band_a'] * 1e6:.3f} uA, code 0 at band {d['band']}: {d['i_code0_a'] * 1e6:.3f} uA "
+        f"(from the {d['source']}; block run {d['block']['lsb_a'] * 1e9:.3f} nA, "
+        f"{d['block']['band_a'] * 1e6:.3f} uA, {d['block']['i_code0_a'] * 1e6:.3f} uA)",
         f"  DAC step      delay {d['delay_s'] * 1e9:.3f} ns, lags {d['tau_s'] * 1e9:.3f} ns "
         f"({100 * d['share_fast']:.0f}%) and {d['tau_slow_s'] * 1e9:.3f} ns, fit rms "
         f"{100 * sf['resid_rms']:.1f}% of the step ({100 * sf['resid_rms_one_lag']:.1f}% with one "

@@ -84,13 +84,16 @@ def sdm_step(acc_d, err):
 
 def ring_frequency(params, current, temp, band=None):
     """The ring's frequency (Hz) at a tail current (A) and temperature (C), from the fit:
-    ln f a polynomial in ln I (the single curve, or the band's own when the bands lie off
-    one), interpolated linearly in temperature between the fitted ones."""
+    ln f a polynomial in ln I (the band's own line where it was fitted, else the single
+    curve, or the nearest band's line when the bands lie off one), interpolated linearly in
+    temperature between the fitted ones."""
     ring = params["ring"]
+    fitted = ring["band_coeffs"]
     curves = ring["coeffs"]
-    if not ring["single"]:
-        fitted = ring["band_coeffs"]
-        curves = fitted[band if band in fitted else min(fitted, key=lambda b: abs(b - band))]
+    if band in fitted:
+        curves = fitted[band]
+    elif not ring["single"]:
+        curves = fitted[min(fitted, key=lambda b: abs(b - (band or 0)))]
     lni = math.log(max(current, 1e-9))
     logs = []
     for coeffs in curves:

@@ -70,6 +70,35 @@ def test_fit_reads_the_blocks(params):
     assert "alpha" in summary(params)
 
 
+def test_fit_takes_the_dac_as_the_ring_takes_it():
+    """Ring runs whose tail current is 2% under the block run's LSB and band step, 0.2 uA
+    over at code 0: the fit reads those, and the block run's figures are kept beside them."""
+    m = measurements()
+    for pt in m["ring"]:
+        pt["itail"] = (I_STANDING + 94.47e-6 + (pt["band"] - BAND) * 0.98 * 3.85e-6
+                       + pt["code"] * 0.98 * LSB_A)
+    d = fit(m)["dac"]
+    assert d["source"] == "ring runs"
+    assert d["lsb_a"] == pytest.approx(0.98 * LSB_A, rel=1e-6)
+    assert d["band_a"] == pytest.approx(0.98 * 3.85e-6, rel=1e-6)
+    assert d["i_code0_a"] == pytest.approx(94.47e-6, rel=1e-6)
+    assert d["block"]["lsb_a"] == LSB_A
+
+
+def test_a_band_off_the_curve_runs_on_its_own_line():
+    """Band 9 0.3% fast at every current: within the single-curve rule, yet the model runs
+    that band on its own points."""
+    m = measurements()
+    for pt in m["ring"]:
+        if pt["band"] == BAND:
+            pt["f_ring"] *= 1.003
+    p = fit(m)
+    assert p["ring"]["single"]
+    pt = next(q for q in m["ring"] if q["band"] == BAND and q["temp"] == 27.0)
+    f = loop.ring_frequency(p, pt["itail"], 27.0, BAND)
+    assert f == pytest.approx(pt["f_ring"], rel=1e-4)
+
+
 @pytest.mark.parametrize("path", [("pump", "g_prop"), ("dac", "step", "from_code"), ("ring",)])
 def test_fit_missing_input_fails(path):
     m = measurements()
@@ -188,10 +217,12 @@ def test_lock_needs_every_condition():
 # ---------------------------------------------------------------- comparison
 
 def ring_gain_scaled(params, factor):
-    """The fit with the ring's gain (d ln f / d ln I) scaled about the lock current."""
+    """The fit with the ring's gain (d ln f / d ln I) scaled about the lock current, on the
+    single curve and on every band's own line."""
     p = copy.deepcopy(params)
     ln_i0 = math.log(params["derived"]["i_lock_a"])
-    for coeffs in p["ring"]["coeffs"]:
+    curves = p["ring"]["coeffs"] + [c for band in p["ring"]["band_coeffs"].values() for c in band]
+    for coeffs in curves:
         c = np.array(coeffs)
         at = np.polyval(c, ln_i0)
         c = factor * c
