@@ -20,7 +20,9 @@ txpll pdsweep: retiming flop against the PFD's branch over a whole reference per
 *   disagree_ps     widest |lag - flip| among points outside +-50 ps of the flip where sign
 *                   disagrees with the PFD; 0 when none
 *   clock_high_ps   the sampling clock's shortest high time (prep and measured decisions)
-*   flip_ps         flip estimate: midpoint of the closest early and late points (sources)
+*   flip_ps         the PFD's flip: midpoint of the closest lags within +-1 ns that the
+*                   PFD reads early and late; sign is not used, so a disagreeing point
+*                   cannot move it
 *   sign_settle_ps  the longest delay from ref's fall to sign's change (vdd/2 crossings)
 *   points, disagree_count, valid_errors, prep_errors, logic_errors (counts)
 
@@ -247,13 +249,13 @@ while k < npt
   let k = k + 1
 end
 
-* ---- flip: the closest early and late points within +-1 ns
+* ---- flip: the PFD's closest early and late points within +-1 ns
 let lo = -1e-9
 let hi = 1e-9
 let k = 0
 while k < npt
   if abs(lagv[k]) <= 1e-9
-    if signv[k] = 1
+    if pfdv[k] = 1
       let hi = min(hi, lagv[k])
     else
       let lo = max(lo, lagv[k])

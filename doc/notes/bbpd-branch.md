@@ -14,7 +14,7 @@ own zero, and only one of them with the PFD's memory of which edge came first.
 Fix: the sign is now the PFD's up sampled at dn's rise, so both paths follow the same event
 order at every skew. dn lasts only the reset pulse whenever up leads (90 to 165 ps over the
 corners), shorter than the kit's dfxtp_1 needs as clock-high (0.38 ns at the ss_100C_1v60
-table), so the sampling clock is a one-shot that dn's rise sets and two dlygate4sd3_1 cells clear,
-and up reaches the flop through the same a21o input as dn, held high while the clock is
+table), so the sampling clock is a one-shot that dn's rise sets and three dlygate4sd3_1 cells clear,
+and up reaches the flop through the same maj3 input as dn, held high while the clock is
 high. A valid bit is set by every decision and cleared while pen is low. Both are resynced
 on ref's fall.
