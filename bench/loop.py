@@ -195,12 +195,27 @@ def ring_step(c, target):
     band = preset_band(coarse, fb, target)
     bands = [b for b in (band - 1, band, band + 1) if 0 <= b < 2 ** BAND_BITS]
     grid = [(b, code) for b in bands for code in RING_CODES]
-    lo, hi = (band, RING_CODES[0]), (band, RING_CODES[-1])
     temp_in = inward_temp(c["temp"])
-    runs = [(c["temp"], grid), (temp_in, grid), (c["temp"], [lo]), (c["temp"], [hi])]
+    outer = [(b, k) for b in bands for k in (RING_CODES[0], RING_CODES[-1])]
+    runs = [(c["temp"], grid), (temp_in, grid)] + [(c["temp"], [s]) for s in outer]
     res, m2 = ring_runs(c, runs, "ring_codes")
-    stepped, inward, op = res[0], res[1], {**res[2], **res[3]}
-    code = code_for(op, band, target)
+    stepped, inward = res[0], res[1]
+    op = {k: v for r in res[2:] for k, v in r.items()}
+
+    # The coarse pass's interpolation can miss by a band: of the three bands measured, the
+    # one whose code for the target lies on the DAC and nearest mid code is taken.
+    codes, misses = {}, []
+    for b in bands:
+        try:
+            codes[b] = code_for(op, b, target)
+        except BenchError as e:
+            misses.append(str(e))
+    if not codes:
+        raise BenchError("no band of " + ", ".join(map(str, bands)) + " reaches the target: "
+                         + "; ".join(misses))
+    band = min(codes, key=lambda b: abs(codes[b] - mid))
+    code = codes[band]
+    lo, hi = (band, RING_CODES[0]), (band, RING_CODES[-1])
     gain_step = (stepped[hi][0] - stepped[lo][0]) / (hi[1] - lo[1])
     gain_op = (op[hi][0] - op[lo][0]) / (hi[1] - lo[1])
     if not gain_op > 0:

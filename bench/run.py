@@ -39,6 +39,10 @@ def local_corner(name, run_dir, behav):
     from tools import sizing
     run_dir = Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
+    # the start-up file signoff's own runs use: the kit's hvt pfet fails ngspice's model
+    # check at ss and 125 C unless it is off
+    (run_dir / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\n"
+                                        "set numdgt=10\nset ngbehavior=hsa\n")
     header, vdd = sizing.corner_header(name)
     (run_dir / "header.spice").write_text(header)
     cells = []

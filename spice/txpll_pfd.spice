@@ -7,9 +7,12 @@
 * ---- up side, clocked by ref ----
 * Each side is a D = 1 flop of two dynamic nodes. p is armed while the clock is low, z
 * discharges on the clock's rise, and the output is NOT z. A reset while the clock is
-* still high leaves p empty until the clock falls, so no second pulse follows.
-XMu1 ua ref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ arms pu while ref is low
-XMu2 pu rst ua vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ no arming while rst is high
+* still high leaves p empty until the clock falls, so no second pulse follows. The clock
+* device sits next to p: with the reset device there, the node between them charged to vdd
+* while the clock was low and shared that charge into the empty p when the reset ended,
+* enough at ff_cold to fire a second pulse pair about 320 ps after the reset.
+XMu1 ua rst vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ no arming while rst is high
+XMu2 pu ref ua vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ arms pu while ref is low
 XMu3 pu rst vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ empties pu on reset, sets the reset pulse
 XMu4 zu ref ub vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ discharges zu on ref's rise
 XMu5 ub pu vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
@@ -20,8 +23,8 @@ XMu9 up zu vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.
 
 * ---- dn side, clocked by fb ----
 * a copy of the up side, so both edges see the same path
-XMd1 da fb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMd2 pd rst da vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMd1 da rst vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMd2 pd fb da vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMd3 pd rst vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMd4 zd fb db vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMd5 db pd vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
