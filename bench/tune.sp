@@ -8,13 +8,7 @@ txpll tune: clk_out frequency at every band, codes 0 and 2047; start from en; pu
 * (least overlap of adjacent bands, as a share of the narrower band), the pump's standing
 * current at band 0, code 0, from the first operating point (iprop_standing_ua), and start_ns.
 *
-* start_ns is taken first, in its own transient at band 0, code 0: en's source steps at 2 ns
-* and the run ends 44 ns later. The settled period is the mean of 10 clk_out periods from
-* 30 ns after en's buffer output crosses 50%. start_ns runs from that crossing to the end of
-* the first clk_out period that is within 5% of the settled one and is followed by three
-* more that are. The band counter's sources are held low during this run.
-*
-* Two transient passes follow, code 0 and code 2047 (set before each pass, so the code array
+* Two transient passes come first, code 0 and code 2047 (set before each pass, so the code array
 * is at its operating point from t = 0). In each pass the band counts up from 0 to 31, one band
 * every Ts = 12 ns after a first 10 ns for the ring to start: the band bits are square waves
 * of period 2^(k+1) Ts. The frequency of each band is taken over 5, 7, 9 or 11 clk_out
@@ -22,6 +16,14 @@ txpll tune: clk_out frequency at every band, codes 0 and 2047; start from en; pu
 * (the tail node settles within 1 ns of a band switch; the DAC's units are steered, so a band
 * switch does not disturb its mirror gates).
 * A measure that fails, or periods that run into the next band, leave no figure.
+*
+* start_ns is taken last, in its own transient at band 0, code 0, with the band counter held
+* low: en's source steps at 2 ns from standby and the run ends 100 ns later. The settled
+* period is band 0's in the code 0 pass, where en is high from the operating point. A period
+* taken 30 ns after en is not settled, because the ring still runs fast and drifts while the
+* DAC's wake one-shot (about 0.35 us after en's edge) is on. start_ns runs from en's buffer
+* output crossing 50% to the end of the first clk_out period within 5% of the settled one that
+* is followed by three more that are.
 .include $ROOT/spice/txpll_osc.spice
 .include $ROOT/bench/tune_fixture.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -60,94 +62,6 @@ let iprop = $sp
 let vhi = op1.v(vdd)
 let vm = vhi/2
 set vms = "$&vm"
-* ---- start from en, band 0 code 0 ----
-let enstep = vector(7)
-let enstep[1] = vhi
-let enstep[2] = 2e-9
-let enstep[3] = 100e-12
-let enstep[4] = 100e-12
-let enstep[5] = 1
-let enstep[6] = 2
-let enhigh = enstep
-let enhigh[0] = vhi
-let enhigh[2] = 0
-let hold = vector(7)
-let hold[5] = 1
-let hold[6] = 2
-alter @ven[pulse] = enstep
-alter @vband0[pulse] = hold
-alter @vband1[pulse] = hold
-alter @vband2[pulse] = hold
-alter @vband3[pulse] = hold
-alter @vband4[pulse] = hold
-tran 5p 46n 0 10p
-let ten = -1
-meas tran ten when v(en)=$vms rise=1
-set sen = "$&ten"
-let ten0 = $sen
-let tset = -1
-if ten0 > 0
-  let tw = ten0 + 30e-9
-  set tws = "$&tw"
-  let ta = -1
-  let tb = -1
-  meas tran ta when v(clk_out)=$vms rise=1 td=$tws
-  meas tran tb when v(clk_out)=$vms rise=11 td=$tws
-  set sa = "$&ta"
-  set sb = "$&tb"
-  let xa = $sa
-  let xb = $sb
-  if (xa > tw) & (xb > xa)
-    let tset = (xb - xa)/10
-  end
-end
-let start = -1
-if tset > 0
-  set tens = "$&ten0"
-  let tprev = -1
-  meas tran tprev when v(clk_out)=$vms rise=1 td=$tens
-  set sp0 = "$&tprev"
-  let tp = $sp0
-  let good = 0
-  let tfirst = -1
-  let k = 2
-  while (tp > ten0) & (tp < tw) & (good < 4)
-    set ks = "$&k"
-    let tk = -1
-    meas tran tk when v(clk_out)=$vms rise=$ks td=$tens
-    set sk = "$&tk"
-    let tn = $sk
-    if tn > tp
-      if abs(tn - tp - tset) < 0.05*tset
-        if good = 0
-          let tfirst = tn
-        end
-        let good = good + 1
-      else
-        let good = 0
-      end
-    end
-    if tn > tp
-      let tp = tn
-    else
-      let tp = -1
-    end
-    let k = k + 1
-  end
-  if good = 4
-    let start = (tfirst - ten0)*1e9
-  end
-end
-set sst = "$&start"
-setplot const
-let startns = $sst
-alter @ven[pulse] = enhigh
-alter @vband0[pulse] = [ 0 $&vhi 21.95e-9  100e-12 100e-12 11.9e-9  24e-9 ]
-alter @vband1[pulse] = [ 0 $&vhi 33.95e-9  100e-12 100e-12 23.9e-9  48e-9 ]
-alter @vband2[pulse] = [ 0 $&vhi 57.95e-9  100e-12 100e-12 47.9e-9  96e-9 ]
-alter @vband3[pulse] = [ 0 $&vhi 105.95e-9 100e-12 100e-12 95.9e-9  192e-9 ]
-alter @vband4[pulse] = [ 0 $&vhi 201.95e-9 100e-12 100e-12 191.9e-9 384e-9 ]
-
 * A failed measure leaves no vector in its own plot: these sentinels (in const) are read.
 let ta = -1
 let tb = -1
@@ -174,6 +88,7 @@ while c < 2
     let tend = 10e-9 + 12e-9*(b + 1) - 0.1e-9
     let np = 5 + 2*floor(b/8)
     let npr = np + 1
+    let twlow = tw - 0.1e-9
     set tws = "$&tw"
     set nprs = "$&npr"
     let ta = -1
@@ -184,7 +99,9 @@ while c < 2
     set sb = "$&tb"
     let xa = $sa
     let xb = $sb
-    if (xa > tw) & (xb > xa) & (xb < tend)
+    * A crossing inside the time step that straddles td is interpolated to just before td
+    * (ss_hot, band 28: 42 ps early), so the first edge is accepted from tw - 0.1 ns.
+    if (xa > twlow) & (xb > xa) & (xb < tend)
       let f = np/(xb - xa)/1e9
     else
       let f = 0
@@ -199,10 +116,95 @@ while c < 2
   let c = c + 1
 end
 
-* The plots: op1 (the operating point), tran1 (start), tran2 (code 0), tran3 (code 2047).
-let fmin = tran2.fp
-let fmax = tran3.fp
-let bad = tran2.badp + tran3.badp
+* ---- start from en, band 0 code 0 ----
+* The code array goes back to 0 and the band counter's sources are held low.
+let vc = 0
+alter vcode0 dc = $&vc
+alter vcode1 dc = $&vc
+alter vcode2 dc = $&vc
+alter vcode3 dc = $&vc
+alter vcode4 dc = $&vc
+alter vcode5 dc = $&vc
+alter vcode6 dc = $&vc
+alter vcode7 dc = $&vc
+alter vcode8 dc = $&vc
+alter vcode9 dc = $&vc
+alter vcode10 dc = $&vc
+let enstep = vector(7)
+let enstep[1] = vhi
+let enstep[2] = 2e-9
+let enstep[3] = 100e-12
+let enstep[4] = 100e-12
+let enstep[5] = 1
+let enstep[6] = 2
+let hold = vector(7)
+let hold[5] = 1
+let hold[6] = 2
+alter @ven[pulse] = enstep
+alter @vband0[pulse] = hold
+alter @vband1[pulse] = hold
+alter @vband2[pulse] = hold
+alter @vband3[pulse] = hold
+alter @vband4[pulse] = hold
+* The settled period is band 0's at code 0 in the code 0 pass, whose operating point has
+* en high: the DAC's wake one-shot (about 0.35 us) cannot reach it.
+let tset = -1
+if tran1.fp[0] > 0
+  let tset = 1e-9/tran1.fp[0]
+end
+set ssp = "$&tset"
+* The passes' own maximum step, so that this run's periods compare with the settled one.
+tran 5p 102n 0 33p
+let tsetl = $ssp
+let ten = -1
+meas tran ten when v(en)=$vms rise=1
+set sen = "$&ten"
+let ten0 = $sen
+let start = -1
+if (tsetl > 0) & (ten0 > 0)
+  set tens = "$&ten0"
+  let tprev = -1
+  meas tran tprev when v(clk_out)=$vms rise=1 td=$tens
+  set sp0 = "$&tprev"
+  let tp = $sp0
+  let good = 0
+  let tfirst = -1
+  let k = 2
+  while (tp > ten0) & (good < 4)
+    set ks = "$&k"
+    let tk = -1
+    meas tran tk when v(clk_out)=$vms rise=$ks td=$tens
+    set sk = "$&tk"
+    let tn = $sk
+    if tn > tp
+      if abs(tn - tp - tsetl) < 0.05*tsetl
+        if good = 0
+          let tfirst = tn
+        end
+        let good = good + 1
+      else
+        let good = 0
+      end
+    end
+    if tn > tp
+      let tp = tn
+    else
+      let tp = -1
+    end
+    let k = k + 1
+  end
+  if good = 4
+    let start = (tfirst - ten0)*1e9
+  end
+end
+set sst = "$&start"
+setplot const
+let startns = $sst
+
+* The plots: op1 (the operating point), tran1 (code 0), tran2 (code 2047), tran3 (start).
+let fmin = tran1.fp
+let fmax = tran2.fp
+let bad = tran1.badp + tran2.badp
 
 * Least overlap of adjacent bands, as a share of the narrower band.
 let ov = vector(31)

@@ -11,3 +11,10 @@ between 8 and 39 ns after en, and the period rises from 0.73 to 0.82 ns.
 
 Fix: none in the ring. Its start is fast and has one operating point at every corner. The
 row closes once the DAC's gate is back within a few percent by 10 ns after wake.
+
+With the DAC's wake one-shot the kick is smaller but slower. In the tune bench at tt
+(schematic, band 0, code 0) the period was 0.88 ns 12 ns after en and 1.04 ns 30 ns after
+en, against a settled 1.43 ns, and at ss_hot 0.81 ns and 0.85 ns against 1.155 ns. The
+tune bench now measures start_ns against the settled period itself (the note on the tune
+start reference), so the row stays open until the DAC's gate is back on its settled
+value within the start time.
