@@ -386,22 +386,30 @@ def settle_run(c, band, code, fit, t_end, t_step):
 
 # ---------------------------------------------------------------- the model on the same runs
 
-def model_vs_settle(loop_model, params, settle, band, code, t_step):
-    """The model from the settling run's start: edge 0 is the ref edge after TRACK's entry
-    (k+4), the four frozen edges, pen half a period before, fb's first edge where the run
-    had it, and the same phase step. Compared from the step's cycle on."""
+def model_vs_settle(loop_model, params, settle, band, code, t_step, lead=2):
+    """The model from the settling run's own state lead cycles before the phase step: the
+    logic's dumped state, v_p and the phase error there, then the same step. The start
+    sequence before it (the wake of the DAC and ring) is the run's, not the model's.
+    Compared from the step's cycle on."""
+    from bench import transistor
     t_ref = settle["t_ref"]
-    seq = cosim.sequence_times(T_START_NS)
-    first = int(np.searchsorted(t_ref, (seq["en"] + 4 * 1e9 / F_REF - 2.0) * 1e-9))
-    edges = t_ref[first:]
-    pe = measure.edge_phase_error(edges, settle["t_fb"])
-    step_cycle = int(np.searchsorted(edges, t_step))
-    if step_cycle >= edges.size - LOCK_WINDOW:
-        raise BenchError("the settling run has too few cycles after its phase step")
-    start = {"band": band, "code": code, "freeze": FREEZE_CYCLES, "phase_s": float(pe[0]),
-             "pen_s": -0.5 / F_REF}
-    trace = loop_model.simulate(params, start, edges.size, step_cycle=step_cycle, step_s=STEP_S)
-    return loop_model.model_error_pct(trace["phase_s"][step_cycle:], pe[step_cycle:]), trace, pe
+    pe = measure.edge_phase_error(t_ref, settle["t_fb"])
+    k_step = int(np.searchsorted(t_ref, t_step))
+    k0 = k_step - lead
+    if k0 < 1 or k_step >= t_ref.size - LOCK_WINDOW:
+        raise BenchError("the settling run has too few cycles around its phase step")
+    t0 = t_ref[k0] - transistor.START_BEFORE_REF
+    state = transistor.read_state(settle["state_file"], before_ns=t0 * 1e9)
+    wave = settle["wave"]
+    v_p = float(np.interp(t0, wave["scale"], wave["v(xpump.vp)"] - wave["v(vref)"]))
+    start = {"band": int(state["band"]), "code": int(state["code"]),
+             "acc_eighths": int(state["acc"]), "gear": int(state["gear"]),
+             "err": int(state["err"]), "last": int(state["last"]) if int(state["have_last"]) else None,
+             "v_p": v_p, "phase_s": float(pe[k0]), "freeze": 0,
+             "sign": int(state["sign"]), "valid": bool(int(state["valid"]))}
+    trace = loop_model.simulate(params, start, t_ref.size - k0, step_cycle=lead, step_s=STEP_S)
+    return (loop_model.model_error_pct(trace["phase_s"][lead:], pe[k_step:]), trace,
+            pe[k0:])
 
 
 def model_vs_transistor(loop_model, params, state, trun, settle):
