@@ -399,14 +399,14 @@ def model_vs_settle(loop_model, params, settle, band, code, t_step, lead=2):
     if k0 < 1 or k_step >= t_ref.size - LOCK_WINDOW:
         raise BenchError("the settling run has too few cycles around its phase step")
     t0 = t_ref[k0] - transistor.START_BEFORE_REF
-    state = transistor.read_state(settle["state_file"], before_ns=t0 * 1e9)
+    states = transistor.read_states(settle["state_file"])
+    held = transistor.read_state(settle["state_file"], before_ns=t0 * 1e9)
+    after = [s for s in states if s["time_ns"] > t0 * 1e9]
+    if not after:
+        raise BenchError("the logic's state dump ends before the model's start")
     wave = settle["wave"]
     v_p = float(np.interp(t0, wave["scale"], wave["v(xpump.vp)"] - wave["v(vref)"]))
-    start = {"band": int(state["band"]), "code": int(state["code"]),
-             "acc_eighths": int(state["acc"]), "gear": int(state["gear"]),
-             "err": int(state["err"]), "last": int(state["last"]) if int(state["have_last"]) else None,
-             "v_p": v_p, "phase_s": float(pe[k0]), "freeze": 0,
-             "sign": int(state["sign"]), "valid": bool(int(state["valid"]))}
+    start = loop_model.start_from_dump(held, after[0], v_p, float(pe[k0]))
     trace = loop_model.simulate(params, start, t_ref.size - k0, step_cycle=lead, step_s=STEP_S)
     return (loop_model.model_error_pct(trace["phase_s"][lead:], pe[k_step:]), trace,
             pe[k0:])

@@ -15,6 +15,7 @@ simulate(params, start, n_cycles, step_cycle=None, step_s=0.0, noise=False, seed
               code (the DAC code after edge n), code_int, acc_eighths, gear, sign, valid,
               v_p (v_p - vref at edge n, V), i_tail (A), f_ring (Hz), slips (per cycle)
 
+start_from_dump(held, edge0, v_p, phase_s) -> a start from a run's logic state dump
 locked(trace) -> bool, the loop bench's definition over the last 20 cycles.
 lock_cycle(trace) -> the first cycle from which every later 20-cycle window is locked.
 settling_cycles(phase_s, band_s) -> cycles until |e| stays within band_s.
@@ -299,6 +300,23 @@ def simulate(params, start, n_cycles, step_cycle=None, step_s=0.0, noise=False, 
     out["slips"] = slip_count(out["t_ref"], np.array(fb_edges), period)
     out["fb_edges"] = np.array(fb_edges)
     return out
+
+
+def start_from_dump(held, edge0, v_p, phase_s):
+    """A start from two lines of the logic's state dump of a run: held, the last edge
+    before the model's start, whose registers edge 0 begins from, and edge0, the line of
+    edge 0 itself. v_p (v_p - vref, V) and phase_s are the run's at the start."""
+    if not edge0["time_ns"] > held["time_ns"]:
+        raise ModelError("the dump's edge 0 does not come after the held edge")
+
+    # A dump line's sign and valid are those its own edge read, so the held line holds
+    # edge -1's decision. Edge 0 reads the one resynchronised after it, from its own line.
+    return {"band": int(held["band"]), "code": int(held["code"]),
+            "acc_eighths": int(held["acc"]), "gear": int(held["gear"]),
+            "err": int(held["err"]),
+            "last": int(held["last"]) if int(held["have_last"]) else None,
+            "v_p": float(v_p), "phase_s": float(phase_s), "freeze": int(held["frz"]),
+            "sign": int(edge0["sign"]), "valid": bool(int(edge0["valid"]))}
 
 
 # ---------------------------------------------------------------- what is read from a trace

@@ -154,6 +154,26 @@ def test_dither_mean_is_the_fraction():
     assert set(codes) == {1000, 1001}
 
 
+def test_start_from_a_dump_reads_edge_zeros_own_sign(params):
+    """The ff_cold settling run's edge 0 read sign 0 after the held edge had read sign 1,
+    and took 16 LSB off the code at gear 7 with no sign history."""
+    lines = [ln.split() for ln in (CASES / "dump_edge0.txt").read_text().splitlines()
+             if ln.strip() and not ln.startswith("#")]
+    names = lines[0]
+    held, edge0 = ({k: float(v) if k == "time_ns" else int(v) for k, v in zip(names, row)}
+                   for row in lines[1:])
+    start = loop.start_from_dump(held, edge0, -3.4e-3, -461e-12)
+    assert (start["sign"], start["valid"], start["last"]) == (0, True, None)
+    assert held["sign"] == 1
+
+    trace = loop.simulate(params, start, 2)
+    assert (trace["acc_eighths"][0], trace["gear"][0], trace["code"][0]) == \
+        (edge0["acc"], edge0["gear"], edge0["code"])
+
+    with pytest.raises(loop.ModelError, match="edge 0"):
+        loop.start_from_dump(edge0, held, 0.0, 0.0)
+
+
 # ---------------------------------------------------------------- linear loop
 
 def test_proportional_step_matches_its_closed_form(params):
