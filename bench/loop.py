@@ -40,7 +40,8 @@ RING_CODES = (512, 1024, 1536)
 TEMP_INWARD = 10.0
 
 T_START_NS = 100.0               # the ref edge that takes the restart write
-T_PHASE_STEP = 0.3e-6            # the 1 ns reference phase step, after the freeze
+T_PHASE_STEP = 0.3e-6            # the 1 ns reference phase step of the whole loop (--whole)
+T_SETTLE_STEP = 0.8e-6           # the settling run's step, once the wake of bias and DAC has passed
 STEP_S = 1e-9
 T_END = 1.7e-6                   # whole transistor loop (--whole)
 T_SETTLE_END = 2.4e-6            # settling run, until the model gives the lock window
@@ -539,10 +540,10 @@ def run_bench(c, settle_only=False):
     params = fit_model(c, ring, band, code)
     minutes["blocks"] = (time.time() - tb) / 60
     if "t_end" not in c:
-        t_end = settle_end(loop_model, params, band, code)
+        t_end = settle_end(loop_model, params, band, code, t_step=c.get("t_step", T_SETTLE_STEP))
 
     # the settling run
-    t_step = c.get("t_step", T_PHASE_STEP)
+    t_step = c.get("t_step", T_SETTLE_STEP)
     settle = settle_run(c, band, code, fit, t_end, t_step)
     minutes["settle"] = settle["minutes"]
     plot(c, settle["wave"]["scale"], settle, t_step, c["dir"] / "settle.png",
@@ -637,11 +638,11 @@ def fit_model(c, ring, band, code):
         raise BenchError(f"model fit: {e}") from None
 
 
-def settle_end(loop_model, params, band, code, floor=T_SETTLE_END):
+def settle_end(loop_model, params, band, code, floor=T_SETTLE_END, t_step=T_SETTLE_STEP):
     """The run's end: the model's lock from the same start and step, plus the lock window and
     a tenth for margin, and never shorter than floor."""
     n = int(T_SETTLE_END * 3 * F_REF)
-    step_cycle = int(round((T_PHASE_STEP - (T_START_NS * 1e-9 + 4 / F_REF)) * F_REF))
+    step_cycle = int(round((t_step - (T_START_NS * 1e-9 + 4 / F_REF)) * F_REF))
     trace = loop_model.simulate(params, {"band": band, "code": code, "freeze": FREEZE_CYCLES,
                                          "pen_s": -0.5 / F_REF}, n, step_cycle=step_cycle,
                                 step_s=STEP_S)
@@ -708,7 +709,8 @@ def main(argv=None):
                 if "t_end" not in c:
                     from model import loop as loop_model
                     params = fit_model(c, ring, band, code)
-                    c["t_end"] = settle_end(loop_model, params, band, code, floor=0.0)
+                    c["t_end"] = settle_end(loop_model, params, band, code, floor=0.0,
+                                            t_step=c.get("t_step", T_PHASE_STEP))
             print(f"preset_band = {band}")
             print(f"preset_code = {code}")
             print(f"whole_end_us = {c.get('t_end', T_END) * 1e6:.4g}")
