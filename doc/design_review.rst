@@ -231,4 +231,47 @@ tb_start).
 3. Results of this revision
 ---------------------------
 
-To be entered from the runs of this revision.
+The cases of the first landing's review were taken up in this revision. Each line gives the
+run that shows the state (schematic, ``signoff sim`` runs of the benches on this machine).
+
+D1. The code units now sit below a stiff cascode, and each bit's switch pair is driven rail
+to rail by matched drivers into a dump held within 60 mV of itail, with dummies for the
+switches' charge. The dac bench reads history_error_lsb 0.09, 0.09 and 0.12 (met) and
+toggle_error_lsb 0.04, 3.21 and 0.28 at tt, ss_hot and ff_cold, but settle_ns 13.2, 17.2 and
+9.5 and glitch_lsb_ns 124, 139 and 64 stay over their limits of 5 ns and 32 LSB ns after three
+recorded attempts (doc/notes/dac-d1-d3-attempts.md). The loop bench's stepped code gain agrees
+with the operating-point gain within 2.3% at tt but not at ss_hot (26%). Open.
+
+D2. The model's relock study set the gear's start to 16 LSB (rtl/txpll_integ.sv); the logic's
+lock window is later work. The study also found that a 10 C rise moves the ring by about
+1,300 LSB at tt, far beyond the plan's 200 to 250 LSB (doc/notes/model-drift-10c.md), which the
+relock row must meet with the logic's band step. Partly fixed.
+
+D3. The bias's other outputs now hang on their own diodes, so en no longer moves the DAC's
+reference, and a one-shot at each edge of en bypasses the mirror filter. wake_error_lsb reads
+3.7, 0.34 and 2.8 (met). The ring still runs 30 to 40% fast for the first tens of
+nanoseconds after en, so the ring's start row is not met (doc/notes/ring-start-wake.md).
+
+D4. The loop bench runs the specification's two runs at each corner (bench/loop.py); the
+whole transistor lock at tt is ``make loop``. See the README for the figures.
+
+D5. The ring's tail is replica-biased: a replica stage and a follower hold the reference
+device's drain at the tails' voltage, and the mirror ratio holds within 2% (doc/notes/
+osc-replica.md). The tune bench prints start_ns, which the DAC's wake still holds over 20 ns.
+
+D6. The pump's sources run all the time and are steered between v_p and vref. The pd bench
+reads charge_skew_ps 36.5, 45.2 and 1.8 at tt, ss_hot and ff_cold (met).
+
+D7, W1, W2. txpll_bbpd samples the PFD's up at dn's rise with a majority-gate one-shot (high
+1,481, 1,440 and 1,061 ps against a kit minimum of 300, 570 and 210 ps), and a valid bit
+cleared while pen is low travels with the sign through the resync. The pdsweep bench (54
+points over a whole period, both branches, each from the opposite sign) reads disagree_ps 0
+at every corner; the logic moves the code only on a valid sign (Icarus case tb_valid). The
+PFD's arming stack was reordered after the sweep found a second pulse pair at ff_cold
+(doc/notes/bbpd-ff-disagreement.md). Fixed.
+
+V1, V2, V3. The transistor run deposits the settling run's logic state through a bench
+wrapper (bench/txpll_logic_bench.sv), starts from a pre-run's node voltages with fb 200 ps
+late, and shows no en or div_rst edge in its ten cycles; static error and spur come from the
+settling run; the ring runs cover the preset band and its two neighbours. The planted 30%
+ring-gain error reads above 20 (tests/test_model.py).

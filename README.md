@@ -2,103 +2,159 @@
 
 txpll is a transmit clock IP for the half-rate serial transmitter of a SKY130 1.8 V
 mixed-signal chip. A hybrid PLL locks a four-stage differential latch-load ring to N x 50 MHz
-(N = 10, 11, 12: 500, 550 or 600 MHz) from a 50 MHz reference; two duty-correcting buffers
-take ring taps 90 degrees apart into a half adder, whose XOR gives clk_out at twice the ring
-rate (1.0, 1.1 or 1.2 GHz, for 2.0 to 2.4 Gb/s) and whose AND gives a 25% strobe at the ring
-rate for the serializer's parallel load. An analog proportional path (tri-state PFD, a
-switched-current pump into a resistor, a gm stage into the ring's tail) acts at once; a
-bang-bang integral path (retiming flop, accumulator in logic, binary current DAC) holds the
-mean. Band and code are kept through standby, so a wake relocks without a search.
+(N = 10, 11 or 12, so 500, 550 or 600 MHz) from a 50 MHz reference. Two duty-correcting
+buffers take ring taps 90 degrees apart into a half adder, whose XOR gives clk_out at twice
+the ring rate (1.0, 1.1 or 1.2 GHz, for 2.0 to 2.4 Gb/s) and whose AND gives a 25% strobe at
+the ring rate for the serializer's parallel load. An analog proportional path (tri-state PFD,
+a steered current pump into a resistor, a gm stage into the ring's tail) acts at once, and a
+bang-bang integral path (a retiming flop, an accumulator in logic, a binary current DAC)
+holds the mean. Band and code are kept through standby, so a wake relocks without a search.
 
 Every circuit is hand-written SPICE on the kit's devices (spice/), sized from gm/ID and delay
-tables that tools/sizing.py sweeps from the kit's models; the logic is synthesisable
-SystemVerilog (rtl/), run in the transistor loop as its own RTL under ngspice's d_cosim.
+tables that tools/sizing.py sweeps from the kit's models. The logic is synthesisable
+SystemVerilog (rtl/), run in the transistor decks as its own RTL under ngspice's d_cosim. The
+sampled loop model (model/) is fitted at each corner to the loop bench's own block runs.
 
-## Block diagram
+## 1. Block diagram
+
+The retiming flop takes the integral's sign from the PFD's own decision (up sampled at dn's
+rise), so the proportional and integral paths push the same way at every skew.
 
 ```
-ref 50 MHz ─┬─> PFD ──up/dn──> PUMP: I_p into R || C_p ──v_p──> gm ──> i_prop ─┐
-            │    ^ pen                    ^ I_p = k · i_tail                  v
-            ├─> BBPD (ref↑ decides, ref↓ resyncs) ──sign──> LOGIC ──band, code──> DAC ──> itail ──> RING
-            │    ^                                          │                                  (4 stages)
-            │    └── fb <── DIV ÷N (TSPC) <── dutybuf <── stage 2      stage 4 ──> dutybuf (dummy)
-            └─> LOGIC clock          en, pen, div_rst, ratio           stage 1 ──> dutybuf ── s1 ─┐
-BIAS (beta multiplier) ──> DAC, pump, buffers, ring floor               stage 3 ──> dutybuf ── s2 ─┤
-                                                      HALF ADDER: XOR ──> OUTBUF ──> clk_out (50 fF)
-                                                                  AND ──> OUTBUF ──> strobe  (50 fF)
+ref 50 MHz ─┬─> PFD ──up/dn──> PUMP: I_p steered into R || C_p ──v_p──> gm ──> i_prop ─┐
+            │    ^ pen  │                  ^ I_p = k · i_tail                          v
+            │    │      └──up/dn──> BBPD (up at dn↑, resync on ref↓) ──sign, valid──> LOGIC
+            │    │                                                                   │ band, code
+            │    │                                      DAC ──> i_base + i_band + i_code ──> itail
+            │    └── fb <── DIV ÷N (TSPC) <── dutybuf <── stage 2 ─ RING (4 stages, replica tail)
+            └─> LOGIC clock                stage 4 ──> dutybuf (dummy)
+BIAS (beta multiplier) ──> DAC, pump, buffers, ring floor   stage 1 ──> dutybuf ── s1 ─┐
+                                                            stage 3 ──> dutybuf ── s2 ─┤
+                                                HALF ADDER: XOR ──> OUTBUF ──> clk_out (50 fF)
+                                                            AND ──> OUTBUF ──> strobe  (50 fF)
 ```
 
-Ports, current directions and polarities: docs/blocks.md. Design failures met on the way,
-each with cause and fix: doc/notes/. The review findings R1 to R10 and their tests:
-docs/review.md.
+Ports, current directions and polarities are in doc/blocks.md. Each design failure met on the
+way has a note with its cause and fix in doc/notes/, and the review's cases with their tests
+and states are in doc/design_review.rst.
 
-## Results
+## 2. Sign-off
 
-Every row of the specification (the locked limits), with its limit, the figure, the corner
-where it is worst, the source and the run that made it. "pending" means no run makes the
-figure yet; signoff/pending says why. Figures are from the CI run of this tree (`make check`,
-`signoff run signoff/txpll.toml` on commit e3103a4, run on this machine on 2026-12-20); "schematic" means the transistor netlists of
-spice/ with junction areas and estimated wire loads, no layout.
+`signoff` is a tool this project needs; it is installed on the machine and is not part of
+this repository. `signoff run signoff/txpll.toml` runs every bench at the typical, slow-hot
+and fast-cold corners and holds each figure to the specification's locked rows
+(signoff/txpll.limits.toml) and to the project's own rows (signoff/txpll.toml). Its last line
+is the verdict, and only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything
+that failed stands on signoff/pending, the one list of what is not met or not built yet,
+which `make check` prints at its end.
 
-| row | limit | figure | corner | source | run |
-|---|---|---|---|---|---|
-| range_low: lowest clk_out (lowest band, code 0) | at most 1.0 GHz | 0.966 GHz (worst) | ss_hot | schematic | tune bench, CI run of e3103a4 |
-| range_high: highest clk_out (highest band, code 2047) | at least 1.2 GHz | 2.23 GHz (worst) | tt | schematic | tune bench, CI run of e3103a4 |
-| band_overlap: least overlap of adjacent bands | at least 30% | 39.8% (worst) | ss_hot | schematic | tune bench, CI run of e3103a4 |
-| lock_typical: the whole transistor loop locks | 1 | 0: not locked (fb 9.2 ns from ref, the code held still in the last 20 cycles; 78 minutes of loop simulation) (pending) | tt | schematic | loop bench, CI run of e3103a4 |
-| lock: at every corner | 1 | 0 at ss_hot (the code ran to 2047 with fb 5 ns late, clk_out 1.1955 GHz); at ff_cold the bench's preset fell off the DAC (pending) | ss_hot, ff_cold | schematic | loop bench, CI run of e3103a4 |
-| static_phase_error: settled mean at the PFD | at most 100 ps | not measured yet (pending) | | schematic | loop bench |
-| static_phase_error_mismatch: retiming flop's flip skew, 10 mismatch samples | at most 100 ps | 21.2 ps (worst sample) | tt | schematic | pd bench, CI run of e3103a4 |
-| ref_spur at 1.2 GHz | at most -35 dBc | not measured yet (pending) | | schematic | loop bench |
-| power at 1.2 GHz | at most 14 mW | pending (the loop bench prints the transistors' share once its run finishes; the logic's Liberty share is not built) | tt | schematic | loop bench |
-| model_agreement | at most 20% | pending (no loop model yet) | | model | |
-| xor_pulse_min / xor_pulse_max, mismatch | 45 to 55% | pending (no duty bench yet; the oscillator's block run gave 49.8 / 50.2% at tt, schematic) | | extracted bench | |
-| standby_power | at most 100 uW | pending (no standby bench yet) | tt | transistors and Liberty | |
-| relock after a 10 C drift | within 3 us | pending (no loop model yet) | | model | |
-| jitter, 10 kHz to 25 MHz (estimate) | at most 12 ps | pending (no loop model yet) | | model, estimate | |
-| logic_bench, logic_reset | 0 | pending (no cocotb bench or reset test yet; the Icarus cases of tests/ pass) | | logic | |
-| setup/hold slack, route violations | 0 ns, 0 | pending (no OpenROAD flow yet) | | routed logic | |
+## 3. Results
 
-The pump's standing current at rest, with the tune fixture's band 0 and code 0 (R4): 8.5 uA
-at tt, 9.2 uA at ss_hot, 8.4 uA at ff_cold (tune bench, CI run of e3103a4). Plot: tuning curves at tt,
-doc/plots/tune_tt.png (tools/plot_tune.py on the CI run's tune log). The typical lock
-transient (doc/plots/lock_tt.png, by `make loop`) is not made yet.
+The table below gives every row with its limit, the figure at its worst corner, the source
+and the run that made it. "Schematic" means the transistor netlists of spice/ with junction
+areas and estimated wire loads, and no layout. The runs are `signoff sim` runs of the benches
+of this tree on this machine (2026-12-21), the design-time form of what CI runs; the clean
+CI run's own figures are in its log. A row marked pending stands on signoff/pending.
 
-Run time (wall clock on this machine, 8 cores shared by the CI run's benches): the tune bench
-11 to 14 minutes a corner, the pd bench about 2.5 minutes a sample, the loop bench's ring
-runs about 6 minutes, and the whole transistor loop of 1.7 us 78 minutes at tt and 67 at
-ss_hot
-(doc/notes: the run-time note). Below the whole transistor loop, the loop was closed at tt
-on behavioural bench aids and swapped to transistors block by block up to a behavioural
-oscillator and DAC alone (locked, 12.8 ps static error; design-time runs, see the note on
-that swap).
+| row | limit | figure (worst corner) | source | run |
+|---|---|---|---|---|
+| range_low: lowest clk_out | at most 1.0 GHz | 0.866 GHz (ss_hot); 0.699 tt, 0.687 ff_cold | schematic | tune bench |
+| range_high: highest clk_out | at least 1.2 GHz | 2.303 GHz (ff_cold); 2.587 tt, 2.556 ss_hot | schematic | tune bench |
+| band_overlap | at least 30% | 39.4% (ss_hot); 60.6 tt, 64.4 ff_cold | schematic | tune bench |
+| lock_typical, lock | 1 | 1 at tt, ss_hot and ff_cold, both runs | schematic, behavioural oscillator in the settling run | loop bench, settling and transistor runs |
+| static_phase_error: settled mean | at most 100 ps | 27.7 ps (ff_cold); 24.2 tt, 20.2 ss_hot | schematic, behavioural oscillator | loop bench, settling run |
+| static_phase_error_mismatch: flip skew, 10 samples | at most 100 ps | 19.6 ps nominal (ff_cold); 19.5 tt, 17.6 ss_hot; samples in CI | schematic | pd bench |
+| ref_spur at 1.2 GHz | at most -35 dBc | -45.4 dBc (ff_cold); -51.4 tt, -60.0 ss_hot | schematic, behavioural oscillator | loop bench, settling run |
+| power at 1.2 GHz, tt | at most 14 mW | 4.54 mW analog (pending: the logic's Liberty share is not built) | schematic | loop bench, transistor run |
+| model_agreement | at most 20% | 166.7% (ff_cold, transistor run); transistor run 33.7 tt, 150 ss_hot; settling run 17.7 tt, 70 ss_hot, 25 ff_cold (pending) | model against schematic | loop bench |
+| xor_pulse_min, xor_pulse_max | 45 to 55% | pending (no duty bench yet) | extracted bench | |
+| standby_power | at most 100 uW | pending (no standby bench yet) | transistors and Liberty | |
+| relock after 10 C | within 3 us | pending (no model bench yet) | model | |
+| jitter, 10 kHz to 25 MHz (estimate) | at most 12 ps | pending (no jitter budget yet) | model, estimate | |
+| logic_bench, logic_reset | 0 | pending (no cocotb bench or reset test yet) | logic | |
+| setup and hold slack, route violations | 0 ns, 0 | pending (no OpenROAD flow yet) | routed logic | |
 
-## Sign-off
+The project's own rows follow, each at tt, ss_hot and ff_cold.
 
-`signoff` is a tool this project needs (installed on the machine as `signoff`; it is not part
-of this repository). `signoff run signoff/txpll.toml` runs every bench at the typical, slow-hot
-and fast-cold corners and holds each figure to the locked rows in signoff/txpll.limits.toml.
-Its last line is the verdict: only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that
-everything that failed stands on signoff/pending, the one list of what is not met or not
-built yet, which `make check` prints at its end.
+| row | limit | figures tt, ss_hot, ff_cold | source | run |
+|---|---|---|---|---|
+| dac_settle: any code step to 1 LSB | at most 5 ns | 13.2, 17.2, 9.5 (pending) | schematic | dac bench |
+| dac_toggle: 1023/1024 mean error | at most 2 LSB | 0.04, 3.21, 0.28 (pending at ss_hot) | schematic | dac bench |
+| dac_glitch: area at each toggle edge | at most 32 LSB ns | 124, 139, 64 (pending) | schematic | dac bench |
+| dac_history: 20 ns after a ramp | at most 2 LSB | 0.09, 0.09, 0.12 | schematic | dac bench |
+| dac_wake: 0.5 us after en | at most 30 LSB | 3.7, 0.34, 2.8 | schematic | dac bench |
+| ring_start: band 0 code 0 from en | at most 20 ns | 92, none within 100 ns, 87 (pending) | schematic | tune bench |
+| sign_agreement: sign against the PFD | 0 ps | 0, 0, 0 | schematic | pdsweep bench |
+| pump_charge: net charge over I_p | at most 100 ps | 36.5, 45.2, 1.8 | schematic | pd bench |
 
-## Commands
+The DAC's figures come from its third recorded attempt, run by the dac bench at each corner
+(doc/notes/dac-d1-d3-attempts.md). The settling run's lock transient at tt is
+doc/plots/settle_tt.png, and the tuning curves at tt are doc/plots/tune_tt.png.
 
-- `make loop`: the typical corner's whole transistor lock at N = 12 (an hour or
-  more), with the lock transient plotted to doc/plots/lock_tt.png.
-- `make check`: what CI runs (`.ci/run` installs the Python packages into .venv and calls it):
-  builds the logic (Icarus, Yosys), runs pytest, then `signoff run` on each configuration in
-  signoff/, and prints signoff/pending.
+The loop bench works in the specification's two-run form. The settling run has transistor
+bias, DAC, pump, PFD and retiming flop, the logic's RTL, and a behavioural oscillator and
+divider that read the tail current through a copy of the ring's input device and integrate
+the ring's f(I), fitted from that corner's ring runs. It starts from the preset through the
+logic's own wake sequence and takes a 1 ns reference phase step at 0.8 us. The transistor run
+is ten reference cycles of the whole transistor deck, started in lock from the settling run's
+final logic state with fb 200 ps late.
 
-Design-time runs outside signoff: `make tune` (the tune bench at tt), `make tables` (the sizing
-tables), and `.venv/bin/python bench/loop.py --loop --corner tt [--behav ring,dac,pump,div,pfd,bbpd]`
-(the loop with any of those blocks replaced by its behavioural bench aid in bench/behav/; these
-aids never stand in a signoff row's deck).
+Both runs locked at all three corners (loop bench, schematic). Over the settling run's last
+20 cycles the phase error stayed within 44 ps, no cycle slipped, and the code's integer part
+spanned 2 to 3 LSB. The transistor run showed 12 ring cycles in every counted reference
+cycle and a correction of the right sign, with no en or div_rst edge in the counted cycles
+and the logic in TRACK at the floor gear on its first edge. Its ring with v_p at vref ran
+within 0.07% (tt), 0.23% (ss_hot) and 0.40% (ff_cold) of the tune fixture at the same band
+and code. The analog power in the transistor run was 4.54 mW at tt (4.09 at
+ss_hot, 4.99 at ff_cold). The bench took 48 to 59 minutes a corner on a machine shared
+with eight other simulations, against the aim of 30 (ring runs 8 to 11, settling run 15 to 17,
+transistor run 22 to 27).
 
-## Layout of the repository
+## 4. The whole transistor lock
 
-`spice/` cells (one subcircuit a file; txpll_osc and txpll_core are the levels above);
-`bench/` decks and the tune fixture, `bench/behav/` behavioural bench aids; `rtl/` logic;
-`model/` the loop bench script and the logic's co-simulation block; `tools/` sizing sweeps and
-waveform measurements; `signoff/` the configuration, the locked limits and the pending list;
-`tests/` pytest, `cases/` own inputs, `faults/` planted faults; `docs/` notes, plots, review.
+`make loop` runs the whole transistor loop at tt (every block on transistors, the logic's
+RTL) from the preset with the 1 ns phase step, for as long as the model says the lock window
+needs, and plots its lock transient to doc/plots/lock_tt.png.
+
+The run of this tree was started from the loop bench's preset (band 12, code 753), with a
+length of 1.85 us from the model, and was stopped unfinished after 52 minutes to leave the
+machine to CI. Its result is therefore not recorded yet, and doc/plots/lock_tt.png is not
+made (doc/notes/loop-whole-tt.md).
+
+## 5. Commands
+
+The README's test command is `make check`, which `.ci/run` calls after installing the
+Python packages into .venv. It builds the logic (Icarus, Yosys), runs pytest, then `signoff
+run` on each configuration in signoff/, and prints signoff/pending.
+
+| command | what it runs |
+|---|---|
+| `make check` | what CI runs |
+| `make loop` | the whole transistor lock at tt, with its plot (outside CI) |
+| `make ring-table` | the ring over every band at three codes and two temperatures, each corner (outside CI) |
+| `make tune` | the tune bench at tt and its tuning-curve plot |
+| `make tables` | the sizing tables (generated, committed with their generator) |
+
+Design-time runs outside signoff: `.venv/bin/python bench/loop.py --loop --corner tt` (the
+loop bench with the corner's header from tools/sizing.py), with `--settle-only`, `--whole`,
+`--table`, or `--behav ring,dac,pump,div,pfd,bbpd` (blocks replaced by bench aids in
+bench/behav/, which never stand in a signoff row's deck).
+
+CI runs the benches in parallel on the machine's cores; the loop bench is the longest, at
+about 50 minutes a corner with the others sharing the machine, so a CI run takes about an
+hour on 8 cores, over the 30 minutes aimed at. The time of each CI run is in its log.
+
+## 6. Repository
+
+The repository is laid out as follows.
+
+| folder | contents |
+|---|---|
+| spice/ | one subcircuit a file; txpll_osc and txpll_core are the levels above |
+| bench/ | decks, the tune fixture, the loop bench's scripts and the logic's co-simulation block; bench/behav/ bench aids |
+| rtl/ | the logic |
+| model/ | the sampled loop model and its fit |
+| tools/ | sizing sweeps and waveform measurements |
+| signoff/ | the configuration, the locked limits and the pending list |
+| tests/ | pytest, own inputs in cases/, planted faults in faults/ |
+| doc/ | design notes, plots, the review table, the blocks page |
