@@ -216,12 +216,14 @@ def logic_block(run_dir, root, band: int, code: int, ratio: int = 2,
         "Alg_clk lg_ref lg_clk lg_clkdly",
         f".model lg_clkdly d_buffer rise_delay={buf_delay:.4f}n fall_delay={buf_delay:.4f}n input_load=0",
         "* register writes: reset, BAND, CODE, CTRL restart (vector file in the run folder)",
+        "* The logic's files are named from the run folder, ngspice's working folder, because",
+        "* ngspice lowercases a path in a .model line and a folder with capitals is then lost.",
         f"Alg_src [lg_rst_n lg_we lg_a1 lg_a0 {wd}] lg_src",
-        f".model lg_src d_source input_file=\"{stim}\"",
+        f".model lg_src d_source input_file=\"{stim.name}\"",
         "* the logic: ports in txpll_logic's order, buses MSB first",
         f"Alg_dut [lg_clk lg_rst_n lg_sign lg_valid lg_we lg_a1 lg_a0 {wd}]",
         f"+ [{rd} {outs_d} lg_lock lg_search_fail] lg_cosim",
-        f".model lg_cosim d_cosim simulation=\"ivlng\" sim_args=[\"{vvp}\"] delay={COSIM_DELAY_NS}n",
+        f".model lg_cosim d_cosim simulation=\"ivlng\" sim_args=[\"{vvp.name}\"] delay={COSIM_DELAY_NS}n",
     ]
     if deposit is not None:
         outs_d = hold_outputs(lines, run_dir, deposit, pen)
@@ -263,7 +265,7 @@ def hold_outputs(lines, run_dir, deposit, pen) -> str:
     lines += [
         f"* outputs held at the deposited state until {HOLD_NS} ns (operating point)",
         f"Alg_hold [{' '.join(f'lgh_{n}' for n in OUT_NETS)}] lg_hold",
-        f".model lg_hold d_source input_file=\"{hold}\"",
+        f".model lg_hold d_source input_file=\"{hold.name}\"",
         f".model lg_or d_or rise_delay={OR_DELAY_NS}n fall_delay={OR_DELAY_NS}n input_load=0",
     ]
     lines += [f"Alg_or_{n} [lg_{n} lgh_{n}] lgo_{n} lg_or" for n in OUT_NETS]
