@@ -8,8 +8,8 @@ dac(c, band) -> {"lsb_a", "band_a", "i_code0_a", "band", "step": {"t", "i", "fro
 pump(c, band, code) -> {"i_p", "r", "c_p", "g_prop", "i_standing"}
 
 c is bench/run.py's corner dict (signoff's corner() or the design-time local_corner()).
-Each is one short deck: bias, DAC and pump as in txpll_core, the tail node loaded with a copy
-of the ring's input device (txpll_ring XMD) and its wire, every digital input through a kit
+Each is one short deck: bias, DAC and pump as in txpll_core, the tail node loaded with the
+ring's input (bench/behav/txpll_ring_input.spice) and its wire, every digital input through a kit
 buf_2 after a PWL source. Currents are read at the cells' pins with .probe.
 """
 
@@ -68,9 +68,9 @@ def _deck(c, title, settings, up, dn, t_end, tstep):
         "xbias vdd 0 en ib_dac ib_pump ib_buf itail vref txpll_bias",
         f"xdac vdd 0 en ib_dac {bands} {codes} itail ip_ref txpll_dac",
         "xpump vdd 0 en ib_pump ip_ref up dn vref itail txpll_pump",
-        "* ring's tail input: a copy of txpll_ring XMD",
-        "XMDL itail itail 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.3 nf=4 ad=2.32 as=2.32 "
-        "pd=18.32 ps=18.32",
+        "* ring's tail input, as txpll_ring has it",
+        f".include {ROOT}/bench/behav/txpll_ring_input.spice",
+        "xringin vdd 0 en itail txpll_ring_input",
         "* four duty buffers' bias diodes (txpll_dutybuf XMPB, w=2 l=1 each)",
         "XMBL ib_buf ib_buf vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 "
         "pd=16.58 ps=16.58",

@@ -1,4 +1,4 @@
-txpll dac: code settling, toggle, ramp history and wake of the tail DAC
+txpll dac: code settling, toggle, ramp history, wake and band steps of the tail DAC
 * ------------------------------------------------------------------------------
 * dac.sp: bias and DAC into the ring's and the pump's inputs
 * ------------------------------------------------------------------------------
@@ -29,11 +29,11 @@ Cw_ipref ip_ref 0 5f
 * Each bit is the sum of a PWL source (the transient) and a DC source (set only for the
 * operating points that give the static levels, zero in the transient).
 xben  en_l     0 0 vdd vdd en     sky130_fd_sc_hd__buf_2
-xbb0  0        0 0 vdd vdd band0  sky130_fd_sc_hd__buf_2
+xbb0  band0_l  0 0 vdd vdd band0  sky130_fd_sc_hd__buf_2
 xbb1  band1_l  0 0 vdd vdd band1  sky130_fd_sc_hd__buf_2
-xbb2  0        0 0 vdd vdd band2  sky130_fd_sc_hd__buf_2
+xbb2  band2_l  0 0 vdd vdd band2  sky130_fd_sc_hd__buf_2
 xbb3  band3_l  0 0 vdd vdd band3  sky130_fd_sc_hd__buf_2
-xbb4  0        0 0 vdd vdd band4  sky130_fd_sc_hd__buf_2
+xbb4  band4_l  0 0 vdd vdd band4  sky130_fd_sc_hd__buf_2
 xbc0  code0_l  0 0 vdd vdd code0  sky130_fd_sc_hd__buf_2
 xbc1  code1_l  0 0 vdd vdd code1  sky130_fd_sc_hd__buf_2
 xbc2  code2_l  0 0 vdd vdd code2  sky130_fd_sc_hd__buf_2
@@ -57,8 +57,11 @@ vd8  code8_l  code8_p  0
 vd9  code9_l  code9_p  0
 vd10 code10_l code10_p 0
 vde  en_l     en_p     0
+vdb0 band0_l  0        0
 vdb1 band1_l  band1_p  0
+vdb2 band2_l  0        0
 vdb3 band3_l  band3_p  0
+vdb4 band4_l  0        0
 
 * ---- stimulus ----
 * Steps every 40 ns from 0: 1023, 1024, 1023, 0, 2047, 0, 1024, 1088, 1024, 960, 1024.
@@ -185,6 +188,76 @@ let i1088 = $ist4
 let i960  = $ist5
 let lsb = (i2047 - i0)/2047
 set slsb = "$&lsb"
+
+* ---- band steps: operating points at code 0, band 0 and each band bit alone ----
+* d_k is bit k's current; the mean band step u is their sum over 31. The step into band
+* 2^k from 2^k - 1 is d_k less the lower bits' sum; band_dnl is the largest |step/u - 1| (in
+* band steps). Half a step keeps the adjacent bands' overlap over 30% wherever the code spans
+* more than about 2.1 band steps, as at every corner (tune bench). The counters live in the
+* const plot, which every operating point's plot can read.
+setplot const
+let k = 0
+while k < 11
+  let bref = floor(1023/2^k) - 2*floor(1023/2^(k+1))
+  let dv = -bref*vh
+  alter vd$&k dc = $&dv
+  let k = k + 1
+end
+let bands = vector(6)
+compose bands values 0 1 2 4 8 16
+let j = 0
+while j < 6
+  let bd = bands[j]
+  let k = 0
+  while k < 5
+    let bit = floor(bd/2^k) - 2*floor(bd/2^(k+1))
+    let bref = floor(10/2^k) - 2*floor(10/2^(k+1))
+    let dv = (bit - bref)*vh
+    alter vdb$&k dc = $&dv
+    let k = k + 1
+  end
+  op
+  let ix = 1e9*@m.xmrd.msky130_fd_pr__nfet_01v8[id]
+  set sx = "$&ix"
+  set ib$&j = $sx
+  let j = j + 1
+end
+let ib = vector(6)
+let ib[0] = $ib0
+let ib[1] = $ib1
+let ib[2] = $ib2
+let ib[3] = $ib3
+let ib[4] = $ib4
+let ib[5] = $ib5
+let d = vector(5)
+let k = 0
+while k < 5
+  let d[k] = ib[k+1] - ib[0]
+  let k = k + 1
+end
+let u = (d[0] + d[1] + d[2] + d[3] + d[4])/31
+if u <= 0
+  echo "dac: the band bits add no current; no figure is printed"
+  quit 1
+end
+let band_dnl = abs(d[0]/u - 1)
+let below = d[0]
+let k = 1
+while k < 5
+  let e = abs((d[k] - below)/u - 1)
+  if e > band_dnl
+    let band_dnl = e
+  end
+  let below = below + d[k]
+  let k = k + 1
+end
+set sbdnl = "$&band_dnl"
+set sbu = "$&u"
+let k = 0
+while k < 5
+  alter vdb$&k dc = 0
+  let k = k + 1
+end
 
 * standby: en low, band and code at zero
 let k = 0
@@ -334,7 +407,10 @@ let history_error_lsb = $shis
 let lsb_na = $slsb
 let supply_fs_ua = $supfs
 let supply_standby_ua = $supsb
+let band_dnl = $sbdnl
+let band_step_na = $sbu
 print settle_ns toggle_error_lsb glitch_lsb_ns history_error_lsb wake_error_lsb lsb_na
+print band_dnl band_step_na
 print supply_fs_ua supply_standby_ua
 .endc
 .end

@@ -28,13 +28,15 @@ from tools import measure  # noqa: E402
 from bench import cosim  # noqa: E402
 
 from bench.run import (BAND_BITS, CODE_BITS, F_REF, N_DIV, BEHAVIOURAL,  # noqa: E402
-                       BenchError, corner, deck_head, local_corner, ngspice)
+                       BenchError, XTRTOL, corner, deck_head, local_corner,
+                       ngspice, together)
 
 
 # ---------------------------------------------------------------- constants
 
 T0_STEP, T_STEP = 10e-9, 12e-9   # ring runs: first step (ring start-up), then one setting every 12 ns
 BAND_STRIDE = 4                  # the band pass takes every fourth band and the top one
+BAND_PIECE = 3                   # ... in runs of three bands side by side
 MIN_PERIODS = 5                  # clk_out periods a ring point needs
 RING_CODES = (512, 1024, 1536)
 TEMP_INWARD = 10.0
@@ -100,40 +102,43 @@ def ring_point(t, clk, itail, t_lo, t_hi, vdd):
     return f_clk / 2, i_mean
 
 
+def ring_deck(c, temp, settings):
+    """One ring run: the tune fixture at temp, stepping settings from the operating point
+    of the first."""
+    t_end = T0_STEP + len(settings) * T_STEP
+    return "\n".join([deck_head(c, "ring run"),
+                      f".include {ROOT}/bench/tune_fixture.spice",
+                      step_sources(settings, c["vdd"]),
+                      ".probe i(xosc,4)",
+                      ".save v(clk_out)",
+                      ".control", "set num_threads=1",
+                      f"option temp={temp:g}",
+                      f"tran 5p {t_end:.5e} 0 33p",
+                      "wrdata ring.dat v(clk_out) i(xosc:itail)",
+                      ".endc", ".end"]) + "\n"
+
+
 def ring_runs(c, runs, name):
     """runs: [(temp, settings)], each one transient in the tune fixture stepping its
-    settings from the operating point of the first. Returns one dict a run,
-    {(band, code): (f_ring, itail)}."""
-    sources = [step_sources(settings, c["vdd"]).splitlines() for _, settings in runs]
-    # the first run's sources stand in the netlist, and every run alters them to its own
-    lines = [deck_head(c, "ring runs"),
-             f".include {ROOT}/bench/tune_fixture.spice",
-             *sources[0],
-             ".probe i(xosc,4)",
-             ".save v(clk_out)",
-             ".control", "set num_threads=1"]
-    for k, ((temp, settings), src) in enumerate(zip(runs, sources)):
-        t_end = T0_STEP + len(settings) * T_STEP
-        lines.append(f"option temp={temp:g}")
-        for ln in src:
-            name_src, _, _, pwl = ln.split(None, 3)
-            lines.append(f"alter @{name_src}[pwl] = [ {pwl[4:-1]} ]")
-        lines += [f"tran 5p {t_end:.5e} 0 33p",
-                  f"wrdata {name}_{k}.dat v(clk_out) i(xosc:itail)",
-                  "destroy all"]
-    lines += [".endc", ".end"]
-    _, minutes = ngspice(c, name, "\n".join(lines) + "\n", timeout_min=25)
-    out = []
-    for k, (temp, settings) in enumerate(runs):
-        wave = measure.read_wrdata(c["dir"] / f"{name}_{k}.dat", ["v(clk_out)", "i(xosc:itail)"])
+    settings from the operating point of the first, run side by side (bench/run.py
+    WORKERS). Returns one dict a run, {(band, code): (f_ring, itail)}, and the minutes."""
+    t0 = time.time()
+
+    def one(k, temp, settings):
+        run = f"{name}_{k}"
+        ngspice(c, run, ring_deck(c, temp, settings).replace("ring.dat", f"{run}.dat"),
+                timeout_min=25)
+        wave = measure.read_wrdata(c["dir"] / f"{run}.dat", ["v(clk_out)", "i(xosc:itail)"])
         pts = {}
         for i, s in enumerate(settings):
             t_lo = T0_STEP + i * T_STEP + 2e-9
             t_hi = T0_STEP + (i + 1) * T_STEP - 0.1e-9
             pts[s] = ring_point(wave["scale"], wave["v(clk_out)"], wave["i(xosc:itail)"],
                                 t_lo, t_hi, c["vdd"])
-        out.append(pts)
-    return out, minutes
+        return pts
+
+    out = together([lambda k=k, r=r: one(k, *r) for k, r in enumerate(runs)])
+    return out, (time.time() - t0) / 60
 
 
 def fit_ring(points, i0, f_nom):
@@ -191,17 +196,22 @@ def ring_step(c, target):
     current with its own frequency."""
     mid = 2 ** (CODE_BITS - 1)
     coarse = list(range(0, 2 ** BAND_BITS, BAND_STRIDE)) + [2 ** BAND_BITS - 1]
-    bands_pass, m1 = ring_runs(c, [(c["temp"], [(b, mid) for b in coarse])], "ring_bands")
-    fb = [bands_pass[0][(b, mid)][0] for b in coarse]
+    pieces = [coarse[k:k + BAND_PIECE] for k in range(0, len(coarse), BAND_PIECE)]
+    bands_pass, m1 = ring_runs(c, [(c["temp"], [(b, mid) for b in p]) for p in pieces],
+                               "ring_bands")
+    passed = {k: v for r in bands_pass for k, v in r.items()}
+    fb = [passed[(b, mid)][0] for b in coarse]
     band = preset_band(coarse, fb, target)
     bands = [b for b in (band - 1, band, band + 1) if 0 <= b < 2 ** BAND_BITS]
-    grid = [(b, code) for b in bands for code in RING_CODES]
     temp_in = inward_temp(c["temp"])
     outer = [(b, k) for b in bands for k in (RING_CODES[0], RING_CODES[-1])]
-    runs = [(c["temp"], grid), (temp_in, grid)] + [(c["temp"], [s]) for s in outer]
+    runs = ([(temp, [(b, code) for code in RING_CODES]) for temp in (c["temp"], temp_in)
+             for b in bands] + [(c["temp"], [s]) for s in outer])
     res, m2 = ring_runs(c, runs, "ring_codes")
-    stepped, inward = res[0], res[1]
-    op = {k: v for r in res[2:] for k, v in r.items()}
+    nb = len(bands)
+    stepped = {k: v for r in res[:nb] for k, v in r.items()}
+    inward = {k: v for r in res[nb:2 * nb] for k, v in r.items()}
+    op = {k: v for r in res[2 * nb:] for k, v in r.items()}
 
     # The coarse pass's interpolation can miss by a band: of the three bands measured, the
     # one whose code for the target lies on the DAC and nearest mid code is taken.
@@ -275,6 +285,7 @@ def settle_deck(c, band, code, fit, t_end, t_step, step_s, dump):
     return "\n".join([
         deck_head(c, "settling run"),
         f".include {ROOT}/bench/behav/txpll_oscdiv.spice",
+        f".include {ROOT}/bench/behav/txpll_ring_input.spice",
         "Vdd vdd 0 {vdd}",
         "* reference: 50 MHz with 100 ps edges through a kit buffer",
         f"Vrefsrc ref_l 0 PWL({ref_pwl(t_end, t_step, step_s)})",
@@ -304,6 +315,8 @@ def settle_deck(c, band, code, fit, t_end, t_step, step_s, dump):
         ".save " + " ".join(SETTLE_SAVE),
         ".control",
         "set num_threads=1",
+        # ngspice's trtol of 1 for XSPICE decks, not XTRTOL: at 7 the 200 ps steps let the
+        # DAC ring after a code carry (doc/notes/loop-xspice-trtol.md)
         f"tran 10p {t_end:.4e} 0 {SETTLE_MAX_STEP * 1e12:g}p",
         "wrdata settle.dat " + " ".join(SETTLE_SAVE),
         ".endc",
@@ -449,6 +462,9 @@ def whole_deck(c, band, code, t_end, t_step, step_s):
         ".save v(ref) v(fb) v(clk_out) i(vdd) " + " ".join(f"v(code{k})" for k in range(CODE_BITS)),
         ".control",
         "set num_threads=1",
+        # trtol 7 (XTRTOL): 2.4 times faster, the ring about 0.15% slow against a 5 ps step
+        # (doc/notes/loop-xspice-trtol.md); the two-run form keeps trtol 1
+        XTRTOL,
         f"tran 5p {t_end:.4e} 0 33p",
         "wrdata loop.dat v(ref) v(fb) v(clk_out) i(vdd) "
         + " ".join(f"v(code{k})" for k in range(CODE_BITS)),
@@ -628,10 +644,11 @@ def fit_model(c, ring, band, code):
     """The loop model fitted to this corner's ring runs and block runs."""
     from bench import blocks
     from model import fit as model_fit
+    dac, pump = together([lambda: blocks.dac(c, band), lambda: blocks.pump(c, band, code)])
     meas = {"corner": c["name"], "n_div": N_DIV, "f_ref": F_REF, "temp": c["temp"],
             "ring": [{k: p[k] for k in ("band", "code", "temp", "itail", "f_ring")}
                      for p in ring["ring"]],
-            "dac": blocks.dac(c, band), "pump": blocks.pump(c, band, code)}
+            "dac": dac, "pump": pump}
     try:
         return model_fit.fit(meas)
     except ValueError as e:

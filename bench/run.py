@@ -9,6 +9,7 @@ import os
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -18,6 +19,11 @@ F_REF = 50e6           # reference
 N_DIV = 12             # the loop rows' ratio: 1.2 GHz at clk_out
 STDCELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 BAND_BITS, CODE_BITS = 5, 11
+WORKERS = 4            # ngspice runs of one bench at once, each on one thread
+# With an XSPICE device in a deck (the logic's d_cosim and bridges) ngspice cuts trtol from 7
+# to 1 for the whole circuit. `make loop`'s whole deck keeps 7 with this, for time; the
+# two-run form does not (doc/notes/loop-xspice-trtol.md).
+XTRTOL = "set xtrtol=7"
 
 
 class BenchError(RuntimeError):
@@ -108,6 +114,24 @@ def ngspice(c, name, text, timeout_min):
         raise BenchError(f"{deck}: ngspice failed (exit {done.returncode}): "
                          f"{'; '.join(bad[:3]) or 'see ' + str(log)}")
     return done.stdout, (time.time() - t0) / 60
+
+
+def together(calls, workers=WORKERS):
+    """Run independent calls (functions of no argument, each one or more ngspice runs) at
+    most workers at a time; their results in order. The first failure is raised once all
+    have ended."""
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(f) for f in calls]
+        results, errors = [], []
+        for fut in futures:
+            try:
+                results.append(fut.result())
+            except BaseException as e:  # noqa: BLE001 - re-raised below
+                results.append(None)
+                errors.append(e)
+    if errors:
+        raise errors[0]
+    return results
 
 
 def values(text, prefix):

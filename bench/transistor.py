@@ -19,7 +19,7 @@ sys.path.insert(0, str(ROOT))
 from tools import measure  # noqa: E402
 from bench import cosim  # noqa: E402
 from bench.run import (BAND_BITS, CODE_BITS, F_REF, BenchError, deck_head,  # noqa: E402
-                       local_corner, ngspice)
+                       local_corner, ngspice, together)
 
 # ---------------------------------------------------------------- timing
 
@@ -369,9 +369,10 @@ def run(c, band, code, state, settle, model_params=None) -> dict:
     n_div = 10 + int(state["ratio"])
     c["dir"].mkdir(parents=True, exist_ok=True)
 
-    wave, raw, m_pre = pre_run(c, state)
+    # the pre-run and the tune fixture's point side by side
+    (wave, raw, m_pre), (f_fix, m_fix) = together(
+        [lambda: pre_run(c, state), lambda: fixture_point(c, int(band), int(state["code"]))])
     pre = pre_analysis(wave, c["vdd"], PRE_SAVE + 5e-9)
-    f_fix, m_fix = fixture_point(c, int(band), int(state["code"]))
     ring_err = 100 * (pre["f_clk_out"] - f_fix) / f_fix
 
     t_ref_l = measure.crossings(wave["scale"], wave["v(ref_l)"], c["vdd"] / 2, "rise")

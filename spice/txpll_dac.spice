@@ -115,30 +115,30 @@ XENK sk ena vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2
 * the ring gets about 74 uA at band 0, code 0, above the 60 to 80 uA it needs to start (txpll_ring)
 XMB0 db gp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=16
 XSB0 itail enab db vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
-* band0: 1 unit(s) = n x 3.85 uA; switch W=2 L=0.15 (Vds < 20 mV; a switch, no table basis)
+* band0: 1 unit(s) = n x 3.85 uA; switch W=2 L=0.15, Vds under 20 mV
 XMB1 d0 gp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=1
 XSB1 itail nb0 d0 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
 XDB1 dump nb0 d0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
-* band1: 2 unit(s) = n x 3.85 uA; switch W=2 L=0.15 (Vds < 20 mV; a switch, no table basis)
+* band1: 2 unit(s) = n x 3.85 uA; switch W=2 L=0.15, Vds under 20 mV
 XMB2 d1 gp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=2
 XSB2 itail nb1 d1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
 XDB2 dump nb1 d1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
-* band2: 4 unit(s) = n x 3.85 uA; switch W=2 L=0.15 (Vds < 20 mV; a switch, no table basis)
+* band2: 4 unit(s) = n x 3.85 uA; switch W=2 L=0.15, Vds under 20 mV
 XMB3 d2 gp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=4
 XSB3 itail nb2 d2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
 XDB3 dump nb2 d2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
-* band3: 8 unit(s) = n x 3.85 uA; switch W=4 L=0.15 (Vds < 20 mV; a switch, no table basis)
+* band3: 8 unit(s) = n x 3.85 uA; switch W=4 L=0.15, Vds under 20 mV
 XMB4 d3 gp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=8
 XSB4 itail nb3 d3 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
 XDB4 dump nb3 d3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
-* band4: 16 unit(s) = n x 3.85 uA; switch W=4 L=0.15 (Vds < 20 mV; a switch, no table basis)
+* band4: 16 unit(s) = n x 3.85 uA; switch W=4 L=0.15, Vds under 20 mV
 XMB5 d4 gp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=16
 XSB5 itail nb4 d4 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
 XDB5 dump nb4 d4 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
 
 * ---- ip_ref: k = 1/16 copies; ip unit W=0.42 L=8 (L=4.5 gave 1/8.8 of a band unit: the narrow
-* pfet conducts more than its W/L says; L=8 gives 1/15.6 at tt; a ratio set by simulation, no
-* table basis: W 0.42 and L 8 lie outside the tables' W 1, L 0.15 to 1.0) ----
+* pfet conducts more than its W/L says; L=8 gives 1/15.6 at tt, by simulation, since
+* W 0.42 and L 8 lie outside the tables' W 1, L 0.15 to 1.0) ----
 XMK0 kb gp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16
 XSK0 ip_ref enab kb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
 XMK1 k0 gp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
@@ -173,7 +173,7 @@ XDK7 dumpk nc9 kc9 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0
 * the operating point). L=5.75 gives about 3.0, 2.3 and 3.6 band steps at tt, ss_hot and
 * ff_cold (LSB about 5.6 nA at tt; about 70 ppm of the ring at ff_cold's lowest band, over the
 * 60 ppm of the plan's DAC budget there, under it at the bands that reach 1.0 to 1.2 GHz);
-* set by simulation, no table basis
+* set by simulation
 XMCR cr gp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.75 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
 * NMOS W=1 L=2: 234 nA, weak inversion, L=2 for matching. Table: no L 2 rows; at the same current
 * per square (0.47 uA/um) nfet_01v8_tt.csv, L 1.0 gives gm/ID 18.3 at VGS 0.62 V, moderate

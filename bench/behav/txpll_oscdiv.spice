@@ -14,20 +14,10 @@
 .subckt txpll_oscdiv vdd vss en div_rst itail fb
 + n=12 fnom=600e6 i0=100e-6 a0=0 a1=4e12 a2=0 trel=140e-9 lead=5.5 sharp=40
 
-* input network: txpll_ring's XMD, XMSW and the eight tails' gates
+* input network: txpll_ring's own (bench/behav/txpll_ring_input.spice), with the tail
+* current read by Vsense
 Vsense itail isense 0
-XMD  isense isense vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32
-XMSW vbn en isense vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* The tails' drains sit on vdd, so their gates load vbn as in saturation; their current
-* is drawn from vdd, never from itail.
-XMT1 vdd vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.3 nf=5 ad=2.9 as=2.9 pd=22.9 ps=22.9
-XMT2 vdd vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.3 nf=5 ad=2.9 as=2.9 pd=22.9 ps=22.9
-XMT3 vdd vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.3 nf=5 ad=2.9 as=2.9 pd=22.9 ps=22.9
-XMT4 vdd vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.3 nf=5 ad=2.9 as=2.9 pd=22.9 ps=22.9
-XML1 vdd vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.3 nf=3 ad=1.74 as=1.74 pd=13.74 ps=13.74
-XML2 vdd vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.3 nf=3 ad=1.74 as=1.74 pd=13.74 ps=13.74
-XML3 vdd vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.3 nf=3 ad=1.74 as=1.74 pd=13.74 ps=13.74
-XML4 vdd vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.3 nf=3 ad=1.74 as=1.74 pd=13.74 ps=13.74
+Xin vdd vss en isense txpll_ring_input
 
 * running: en high and the divider out of reset
 Brun run vss V = (V(en,vss) > V(vdd,vss)/2) * (V(div_rst,vss) < V(vdd,vss)/2)

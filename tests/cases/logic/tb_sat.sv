@@ -17,23 +17,21 @@ module tb_sat;
     repeat (7) begin @(posedge clk); #1; end      // to k+7: the freeze is over
   endtask
 
+  // 20 steps one way from a start near a rail: code and accumulator stay on it.
+  task automatic hold_rail(input integer c, input logic s, input logic [10:0] c_rail,
+                           input logic [13:0] acc_rail, input string what);
+    track_from(c);
+    for (k = 0; k < 20; k++) begin
+      step(s);
+      check(code == c_rail && dut.u_integ.acc == acc_rail, what);
+    end
+  endtask
+
   initial begin
 
-    // top rail at 16 LSB steps
-    track_from(2040);
-    for (k = 0; k < 20; k++) begin
-      step(1'b1);
-      check(code == 11'd2047, "top rail held at 2047");
-      check(dut.u_integ.acc == 14'd16376, "accumulator at 2047.000");
-    end
-
-    // bottom rail
-    track_from(10);
-    for (k = 0; k < 20; k++) begin
-      step(1'b0);
-      check(code == 11'd0, "bottom rail held at 0");
-      check(dut.u_integ.acc == 14'd0, "accumulator at 0");
-    end
+    // top rail at 16 LSB steps, then the bottom rail
+    hold_rail(2040, 1'b1, 11'd2047, 14'd16376, "top rail held at 2047.000");
+    hold_rail(10, 1'b0, 11'd0, 14'd0, "bottom rail held at 0.000");
 
     // bring the gear to 1/8 LSB near the top, then climb into the rail:
     // the fraction dithers all the way and the code never passes 2047

@@ -83,12 +83,17 @@ The project's own rows follow, each at tt, ss_hot and ff_cold.
 | dac_glitch: area at each toggle edge | at most 32 LSB ns | 124, 139, 64 (pending) | schematic | dac bench |
 | dac_history: 20 ns after a ramp | at most 2 LSB | 0.09, 0.09, 0.12 | schematic | dac bench |
 | dac_wake: 0.5 us after en | at most 30 LSB | 3.7, 0.34, 2.8 | schematic | dac bench |
+| dac_band_step: each band carry against the mean band step | at most 0.5 band step | 0.033, 0.051, 0.025 | schematic | dac bench |
 | ring_start: band 0 code 0 from en | at most 20 ns | 92, none within 100 ns, 87 (pending) | schematic | tune bench |
 | sign_agreement: sign against the PFD | 0 ps | 0, 0, 0 | schematic | pdsweep bench |
 | pump_charge: net charge over I_p | at most 100 ps | 36.5, 45.2, 1.8 | schematic | pd bench |
 
 The DAC's figures come from its third recorded attempt, run by the dac bench at each corner
-(doc/notes/dac-d1-d3-attempts.md). The settling run's lock transient at tt is
+(doc/notes/dac-d1-d3-attempts.md). The dac bench also reads each band bit's current from
+operating points at code 0 (band step 3.84, 4.10 and 3.90 uA at tt, ss_hot and ff_cold), and
+the planted fault tests/faults/dac_band1_ratio.patch (band 1 mirrored at four units instead
+of two) reads 1.97 band steps there at tt (design-time run of the patched copy), so its row
+fails, as `signoff run` checks at every corner. The settling run's lock transient at tt is
 doc/plots/settle_tt.png, and the tuning curves at tt are doc/plots/tune_tt.png.
 
 The loop bench works in the specification's two-run form. The settling run has transistor
