@@ -52,21 +52,22 @@ which `make check` prints at its end.
 
 The table below gives every row with its limit, the figure at its worst corner, the source
 and the run that made it. "Schematic" means the transistor netlists of spice/ with junction
-areas and estimated wire loads, and no layout. The runs are `signoff sim` runs of the benches
-of this tree on this machine (2026-12-21), the design-time form of what CI runs; the clean
-CI run's own figures are in its log. A row marked pending stands on signoff/pending.
+areas and estimated wire loads, and no layout. The figures come from the `signoff run` of
+this tree's benches in a clean clone of commit b08bad4 (`.ci/run`, 2026-12-21), except where
+a row names another run; the loop bench's transistor run at ff_cold did not finish there
+(section 5). A row marked pending stands on signoff/pending.
 
 | row | limit | figure (worst corner) | source | run |
 |---|---|---|---|---|
 | range_low: lowest clk_out | at most 1.0 GHz | 0.866 GHz (ss_hot); 0.699 tt, 0.687 ff_cold | schematic | tune bench |
 | range_high: highest clk_out | at least 1.2 GHz | 2.303 GHz (ff_cold); 2.587 tt, 2.556 ss_hot | schematic | tune bench |
 | band_overlap | at least 30% | 39.4% (ss_hot); 60.6 tt, 64.4 ff_cold | schematic | tune bench |
-| lock_typical, lock | 1 | 1 at tt, ss_hot and ff_cold, both runs | schematic, behavioural oscillator in the settling run | loop bench, settling and transistor runs |
-| static_phase_error: settled mean | at most 100 ps | 27.7 ps (ff_cold); 24.2 tt, 20.2 ss_hot | schematic, behavioural oscillator | loop bench, settling run |
-| static_phase_error_mismatch: flip skew, 10 samples | at most 100 ps | 19.6 ps nominal (ff_cold); 19.5 tt, 17.6 ss_hot; samples in CI | schematic | pd bench |
-| ref_spur at 1.2 GHz | at most -35 dBc | -45.4 dBc (ff_cold); -51.4 tt, -60.0 ss_hot | schematic, behavioural oscillator | loop bench, settling run |
+| lock_typical, lock | 1 | 1 at tt and ss_hot, both runs; ff_cold: settling run locked, transistor run not finished in CI | schematic, behavioural oscillator in the settling run | loop bench, settling and transistor runs |
+| static_phase_error: settled mean | at most 100 ps | 25.0 ps (ff_cold); 24.4 tt, 20.9 ss_hot | schematic, behavioural oscillator | loop bench, settling run |
+| static_phase_error_mismatch: flip skew, 10 samples at tt | at most 100 ps | 41.0 ps (sample 10); samples 8.7 to 41.0 | schematic | pd bench |
+| ref_spur at 1.2 GHz | at most -35 dBc | -46.3 dBc (ff_cold); -52.3 tt, -60.7 ss_hot | schematic, behavioural oscillator | loop bench, settling run |
 | power at 1.2 GHz, tt | at most 14 mW | 4.54 mW analog (pending: the logic's Liberty share is not built) | schematic | loop bench, transistor run |
-| model_agreement | at most 20% | 166.7% (ff_cold, transistor run); transistor run 33.7 tt, 150 ss_hot; settling run 17.7 tt, 70 ss_hot, 25 ff_cold (pending) | model against schematic | loop bench |
+| model_agreement | at most 20% | 216.7% (ss_hot, settling run); settling run 7.5 tt, 13.1 ff_cold; transistor run 28.1 tt, 67.2 ss_hot, none at ff_cold (pending) | model against schematic | loop bench |
 | xor_pulse_min, xor_pulse_max | 45 to 55% | pending (no duty bench yet) | extracted bench | |
 | standby_power | at most 100 uW | pending (no standby bench yet) | transistors and Liberty | |
 | relock after 10 C | within 3 us | pending (no model bench yet) | model | |
@@ -93,27 +94,31 @@ The DAC's figures come from its third recorded attempt, run by the dac bench at 
 operating points at code 0 (band step 3.84, 4.10 and 3.90 uA at tt, ss_hot and ff_cold), and
 the planted fault tests/faults/dac_band1_ratio.patch (band 1 mirrored at four units instead
 of two) reads 1.97 band steps there at tt (design-time run of the patched copy), so its row
-fails, as `signoff run` checks at every corner. The settling run's lock transient at tt is
-doc/plots/settle_tt.png, and the tuning curves at tt are doc/plots/tune_tt.png.
+fails, as `signoff run` checks at every corner. The settling run's lock transient at tt (the
+CI run of b08bad4) is doc/plots/settle_tt.png, and the tuning curves at tt are
+doc/plots/tune_tt.png.
 
 The loop bench works in the specification's two-run form. The settling run has transistor
 bias, DAC, pump, PFD and retiming flop, the logic's RTL, and a behavioural oscillator and
-divider that read the tail current through a copy of the ring's input device and integrate
-the ring's f(I), fitted from that corner's ring runs. It starts from the preset through the
+divider that read the tail current through the ring's own tail input
+(bench/behav/txpll_ring_input.spice) and integrate the ring's f(I), fitted from that
+corner's ring runs. It starts from the preset through the
 logic's own wake sequence and takes a 1 ns reference phase step at 0.8 us. The transistor run
 is ten reference cycles of the whole transistor deck, started in lock from the settling run's
 final logic state with fb 200 ps late.
 
-Both runs locked at all three corners (loop bench, schematic). Over the settling run's last
-20 cycles the phase error stayed within 44 ps, no cycle slipped, and the code's integer part
-spanned 2 to 3 LSB. The transistor run showed 12 ring cycles in every counted reference
-cycle and a correction of the right sign, with no en or div_rst edge in the counted cycles
-and the logic in TRACK at the floor gear on its first edge. Its ring with v_p at vref ran
-within 0.07% (tt), 0.23% (ss_hot) and 0.40% (ff_cold) of the tune fixture at the same band
-and code. The analog power in the transistor run was 4.54 mW at tt (4.09 at
-ss_hot, 4.99 at ff_cold). The bench took 48 to 59 minutes a corner on a machine shared
-with eight other simulations, against the aim of 30 (ring runs 8 to 11, settling run 15 to 17,
-transistor run 22 to 27).
+In the CI run both runs locked at tt and ss_hot, and the settling run at ff_cold (loop bench,
+schematic). Over the settling run's last 20 cycles the phase error peaked at 30.7 ps (tt),
+23.3 ps (ss_hot) and 28.5 ps (ff_cold), no cycle slipped, and the code's integer part spanned
+2 LSB. The transistor run showed 12 ring cycles in every counted reference cycle and a
+correction of the right sign, with no en or div_rst edge in the counted cycles and the logic
+in TRACK at the floor gear on its first edge. Its ring with v_p at vref ran within 0.06% (tt)
+and 0.22% (ss_hot) of the tune fixture at the same band and code. The analog power in the
+transistor run was 4.54 mW at tt and 4.09 mW at ss_hot. The bench took 52.1 minutes at tt
+(ring runs 7.0, block runs 2.7, settling run 18.8, transistor run 23.6) and 46.9 at ss_hot,
+against the aim of 30. At ff_cold the transistor run's pre-run had run 27 minutes when it was
+stopped: the whole deck's operating point does not converge there and ngspice falls back to
+a transient operating point (doc/notes/loop-transistor-ff-cold-runtime.md).
 
 ## 4. The whole transistor lock
 
@@ -121,10 +126,27 @@ transistor run 22 to 27).
 RTL) from the preset with the 1 ns phase step, for as long as the model says the lock window
 needs, and plots its lock transient to doc/plots/lock_tt.png.
 
-The run of this tree was started from the loop bench's preset (band 12, code 753), with a
-length of 1.85 us from the model, and was stopped unfinished after 52 minutes to leave the
-machine to CI. Its result is therefore not recorded yet, and doc/plots/lock_tt.png is not
-made (doc/notes/loop-whole-tt.md).
+The run of this tree (`make loop`, design-time corner header, schematic, 2026-12-21) chose
+band 12 and code 753 from its ring runs, took 1.852 us from the model, and locked:
+
+| figure, last 20 cycles | whole transistor loop at tt |
+|---|---|
+| locked | 1 |
+| mean phase error | 9.3 ps |
+| peak phase error | 23.4 ps |
+| cycle slips | 0 |
+| code span | 2 LSB |
+| reference spur at clk_out | -58.6 dBc |
+| analog power | 4.55 mW |
+
+The deck ran 78.4 minutes of one ngspice thread (about 93 minutes with its ring and block
+runs) while other simulations shared the machine. The 1 ns step at 0.3 us came while the loop was
+still pulling in from the preset (fb 1.8 ns early at 0.24 us), so the transient shows the
+pull-in and the step together; the phase error stayed within 100 ps from 0.54 us on and the code
+ended between 758 and 760. This deck runs at ngspice's default trtol of 7 instead of the 1 that
+XSPICE devices impose, which made it 2.4 times faster and its ring about 0.15% slow against
+a 5 ps step, an offset the loop corrects like any other (doc/notes/loop-xspice-trtol.md).
+The lock transient is doc/plots/lock_tt.png.
 
 ## 5. Commands
 
@@ -145,9 +167,14 @@ loop bench with the corner's header from tools/sizing.py), with `--settle-only`,
 `--table`, or `--behav ring,dac,pump,div,pfd,bbpd` (blocks replaced by bench aids in
 bench/behav/, which never stand in a signoff row's deck).
 
-CI runs the benches in parallel on the machine's cores; the loop bench is the longest, at
-about 50 minutes a corner with the others sharing the machine, so a CI run takes about an
-hour on 8 cores, over the 30 minutes aimed at. The time of each CI run is in its log.
+CI runs the benches in parallel on the machine's cores, eight at a time, the loop bench first
+since it is the longest chain: 47 to 52 minutes a corner at tt and ss_hot, and longer at
+ff_cold while its transistor run's operating point falls back to a transient one. `.ci/run`
+of commit 42f97bc passed in 4,470 s (74.5 minutes). `.ci/run` of commit b08bad4 in a clean
+clone ran 3,802 s and failed only at the loop bench's ff_cold run, whose pre-run was stopped
+after 27 minutes by a kill from outside the run, meant for a scratch copy of the same deck;
+every other check of that run passed or stood on signoff/pending. Both are over the 30
+minutes aimed at and the 60 allowed.
 
 ## 6. Repository
 

@@ -1,14 +1,16 @@
-# The whole transistor lock at tt was not finished in this revision
+# The whole transistor lock at tt did not finish in a session
 
-`make loop` (bench/loop.py --loop --whole, design-time corner header, schematic) chose band 12
-code 753 from its ring runs, took 1.85 us from the model's lock time, and started the whole
-transistor deck: every analog block on transistors and the logic's RTL under d_cosim. It was
-stopped after 52 minutes of one ngspice thread, unfinished, so that CI could have the
-machine; eight other simulations shared the machine for most of that time.
+What failed: `make loop` (bench/loop.py --loop --whole, design-time corner header,
+schematic: every analog block on transistors and the logic's RTL under d_cosim) chose band
+12 code 753 from its ring runs and took 1.85 us from the model. An earlier revision's run was
+stopped after 52 minutes unfinished; in this revision a run at the deck's first settings
+reached only about 7.5 ns of simulated time a minute, so 1.85 us would have taken about four
+hours.
 
-Cause: the first landing measured 67 to 78 minutes for 1.7 us of this deck, and the repaired
-DAC and the steered pump add devices. On a quiet machine the run needs about 80 to 100
-minutes.
+Cause: with the logic's XSPICE devices in the deck ngspice cuts trtol from 7 to 1 for the
+whole circuit (doc/notes/loop-xspice-trtol.md), which more than doubles the time points.
 
-Fix: none yet. The run is to be made on a quiet machine, and its result, its minutes and
-doc/plots/lock_tt.png recorded in the README.
+Fix: the whole deck sets `xtrtol=7`, 2.4 times faster, with its ring about 0.15% slow
+against a 5 ps step. The run then locked at tt in 78.4 minutes of one ngspice thread (mean
+phase error 9.3 ps, peak 23.4 ps over the last 20 cycles, no slip, code span 2 LSB, spur
+-58.6 dBc, 4.55 mW analog; README, section 4; doc/plots/lock_tt.png).
