@@ -428,7 +428,11 @@ def model_vs_settle(loop_model, params, settle, band, code, t_step, lead=2):
 
 def model_vs_transistor(loop_model, params, state, trun, settle):
     """The model from the transistor run's start: the deposited state, v_p as deposited,
-    fb 200 ps late, no step."""
+    fb 200 ps late, no step. Its ring is anchored at the pre-run's ring frequency (the same
+    deck at the same band and code, v_p at vref): over ten cycles the fit's 0.1 to 0.4%
+    offset from that deck would alone move fb by tens of ps a cycle."""
+    params = loop_model.anchored(params, int(state["band"]), int(state["code"]),
+                                 trun["f_clk_out_pre_hz"] / 2)
     start = {"band": int(state["band"]), "code": int(state["code"]),
              "acc_eighths": int(state["acc"]), "gear": int(state["gear"]),
              "err": int(state["err"]), "last": int(state["last"]) if int(state["have_last"]) else None,
@@ -605,7 +609,7 @@ def run_bench(c, settle_only=False):
             print(f"model_transistor_phase_error_ps_{k} = {e * 1e12:.6g}")
         print(f"model_error_transistor_pct = {err:.4g}")
         print("note: model_transistor_phase_error_ps_* and model_error_transistor_pct: the model "
-              "from the transistor run's start")
+              "from the transistor run's start, its ring anchored at the pre-run's frequency")
         print(f"locked = {int(settle['locked'] and trun['locked_transistor'])}")
         print(f"model_error_pct = {max(errors):.4g}")
         print(RUN_NOTES["both"])

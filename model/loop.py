@@ -15,6 +15,7 @@ simulate(params, start, n_cycles, step_cycle=None, step_s=0.0, noise=False, seed
               code (the DAC code after edge n), code_int, acc_eighths, gear, sign, valid,
               v_p (v_p - vref at edge n, V), i_tail (A), f_ring (Hz), slips (per cycle)
 
+anchored(params, band, code, f_ring) -> params with the ring at f_ring at that point, at rest
 start_from_dump(held, edge0, v_p, phase_s) -> a start from a run's logic state dump
 locked(trace) -> bool, the loop bench's definition over the last 20 cycles.
 lock_cycle(trace) -> the first cycle from which every later 20-cycle window is locked.
@@ -103,13 +104,27 @@ def ring_frequency(params, current, temp, band=None):
             acc = acc * lni + c
         logs.append(acc)
     temps = ring["temps"]
+    scale = ring.get("scale", 1.0)
     if len(temps) == 1:
-        return math.exp(logs[0])
+        return scale * math.exp(logs[0])
     k = 0
     while k < len(temps) - 2 and temp > temps[k + 1]:
         k += 1
     w = (temp - temps[k]) / (temps[k + 1] - temps[k])
-    return math.exp(logs[k] + w * (logs[k + 1] - logs[k]))
+    return scale * math.exp(logs[k] + w * (logs[k + 1] - logs[k]))
+
+
+def anchored(params, band, code, f_ring):
+    """params with the ring's curve scaled so that, at band and code with the pump at rest
+    (v_p at vref), the ring runs at f_ring (Hz), a frequency measured on the deck the model
+    is compared with; the curve's shape, and so its gain, keeps its fit."""
+    if not f_ring > 0:
+        raise ModelError(f"anchor frequency {f_ring!r} is not a positive number")
+    i_rest = dac_current(params, band, code) + params["pump"]["i_standing"]
+    out = dict(params)
+    out["ring"] = dict(params["ring"], scale=1.0)
+    out["ring"]["scale"] = f_ring / ring_frequency(out, i_rest, params["temp"], band)
+    return out
 
 
 def dac_current(params, band, code):

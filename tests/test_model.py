@@ -259,6 +259,30 @@ def test_model_error_reads_a_ring_gain_error(params):
     assert loop.model_error_pct(true["phase_s"][5:], off["phase_s"][5:]) > 20
 
 
+def test_anchor_sets_the_point_and_keeps_the_gain(params):
+    i_rest = loop.dac_current(params, BAND, 1200) + params["pump"]["i_standing"]
+    f0 = loop.ring_frequency(params, i_rest, params["temp"], BAND)
+    moved = loop.anchored(params, BAND, 1200, 1.003 * f0)
+    assert math.isclose(loop.ring_frequency(moved, i_rest, params["temp"], BAND), 1.003 * f0,
+                        rel_tol=1e-12)
+    i_hi = i_rest + 2e-6
+    ratio = (loop.ring_frequency(moved, i_hi, params["temp"], BAND)
+             / loop.ring_frequency(params, i_hi, params["temp"], BAND))
+    assert math.isclose(ratio, 1.003, rel_tol=1e-12)
+    assert params["ring"].get("scale", 1.0) == 1.0
+    for bad in (0.0, -1.0, float("nan")):
+        with pytest.raises(loop.ModelError):
+            loop.anchored(params, BAND, 1200, bad)
+
+
+def test_anchor_does_not_hide_a_ring_gain_error(params):
+    true = step_trace(params)
+    i_rest = loop.dac_current(params, BAND, 1200) + params["pump"]["i_standing"]
+    f_true = loop.ring_frequency(params, i_rest, params["temp"], BAND)
+    off = loop.anchored(ring_gain_scaled(params, 1.3), BAND, 1200, f_true)
+    assert loop.model_error_pct(step_trace(off)["phase_s"][5:], true["phase_s"][5:]) > 20
+
+
 def test_model_error_known_answer():
     run = np.array([-1e-9, -0.5e-9, -0.2e-9, -0.05e-9] + [0.0] * 36)
     assert loop.settling_cycles(run) == 3
