@@ -4,7 +4,9 @@ What failed: the transistor run's 58 ns pre-run at ff_cold takes far longer than
 an earlier revision a design-time run (band 14, code 1024, hand-made state) had not finished
 after 13.5 minutes; in the clean-clone CI run of commit b08bad4 (band 14, code 1114 from the
 settling run) it had run 27 minutes, against 4 to 5 minutes at tt and ss_hot, when it was
-stopped (by a mistaken kill from outside the run, not by its own limit of 30 minutes).
+stopped (by a mistaken kill from outside the run, not by its own limit of 30 minutes). A
+`signoff sim ... loop --corner ff_cold` of the same commit in another clean clone, on a
+quiet machine, then ran the pre-run past its limit of 30 minutes, and the bench failed.
 
 Cause: the whole transistor deck's operating point does not converge at ff_cold. A copy of
 that pre-run deck cut to 0.1 ns printed "Dynamic gmin stepping failed", "True gmin stepping
