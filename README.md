@@ -62,7 +62,7 @@ a row names another run; the loop bench's transistor run at ff_cold did not fini
 | range_low: lowest clk_out | at most 1.0 GHz | 0.866 GHz (ss_hot); 0.699 tt, 0.687 ff_cold | schematic | tune bench |
 | range_high: highest clk_out | at least 1.2 GHz | 2.303 GHz (ff_cold); 2.587 tt, 2.556 ss_hot | schematic | tune bench |
 | band_overlap | at least 30% | 39.4% (ss_hot); 60.6 tt, 64.4 ff_cold | schematic | tune bench |
-| lock_typical, lock | 1 | 1 at tt and ss_hot, both runs; ff_cold: settling run locked, transistor run not finished in CI | schematic, behavioural oscillator in the settling run | loop bench, settling and transistor runs |
+| lock_typical, lock | 1 | 1 at tt and ss_hot, both runs; ff_cold: settling run locked, transistor run not finished (pending) | schematic, behavioural oscillator in the settling run | loop bench, settling and transistor runs |
 | static_phase_error: settled mean | at most 100 ps | 25.0 ps (ff_cold); 24.4 tt, 20.9 ss_hot | schematic, behavioural oscillator | loop bench, settling run |
 | static_phase_error_mismatch: flip skew, 10 samples at tt | at most 100 ps | 41.0 ps (sample 10); samples 8.7 to 41.0 | schematic | pd bench |
 | ref_spur at 1.2 GHz | at most -35 dBc | -46.3 dBc (ff_cold); -52.3 tt, -60.7 ss_hot | schematic, behavioural oscillator | loop bench, settling run |
@@ -173,8 +173,10 @@ ff_cold while its transistor run's operating point falls back to a transient one
 of commit 42f97bc passed in 4,470 s (74.5 minutes). `.ci/run` of commit b08bad4 in a clean
 clone ran 3,802 s and failed only at the loop bench's ff_cold run, whose pre-run was stopped
 after 27 minutes by a kill from outside the run, meant for a scratch copy of the same deck;
-every other check of that run passed or stood on signoff/pending. Both are over the 30
-minutes aimed at and the 60 allowed.
+every other check of that run passed or stood on signoff/pending. A `signoff sim` of the
+loop bench at ff_cold in another clean clone of b08bad4, on a quiet machine, then ran that
+pre-run past its own 30 minutes, so the loop rows at ff_cold stand on signoff/pending
+(loop-ff-cold-op). Both CI runs are over the 30 minutes aimed at and the 60 allowed.
 
 ## 6. Repository
 
