@@ -67,7 +67,7 @@ a row names another run; the loop bench's transistor run at ff_cold did not fini
 | static_phase_error_mismatch: flip skew, 10 samples at tt | at most 100 ps | 41.0 ps (sample 10); samples 8.7 to 41.0 | schematic | pd bench |
 | ref_spur at 1.2 GHz | at most -35 dBc | -46.3 dBc (ff_cold); -52.3 tt, -60.7 ss_hot | schematic, behavioural oscillator | loop bench, settling run |
 | power at 1.2 GHz, tt | at most 14 mW | 4.54 mW analog (pending: the logic's Liberty share is not built) | schematic | loop bench, transistor run |
-| model_agreement | at most 20% | 216.7% (ss_hot, settling run); settling run 7.5 tt, 13.1 ff_cold; transistor run 28.1 tt, 67.2 ss_hot, none at ff_cold; with the model's ring anchored at the pre-run, 9.6 tt and 14.9 ss_hot against the transistor run (replay of that run's waveforms, doc/notes/model-transistor-anchor.md) (pending) | model against schematic | loop bench |
+| model_agreement | at most 20% | 216.7% (ss_hot, settling run); settling run 7.5 tt, 13.1 ff_cold; transistor run 28.1 tt, 67.2 ss_hot, none at ff_cold; with the model's ring anchored at the pre-run, 9.6 tt and 14.9 ss_hot against the transistor run (replay of that run's waveforms), and 9.6% at tt in the loop bench of f1a0067 (clean clone, `signoff sim`; doc/notes/model-transistor-anchor.md) (pending) | model against schematic | loop bench |
 | xor_pulse_min, xor_pulse_max | 45 to 55% | pending (no duty bench yet) | extracted bench | |
 | standby_power | at most 100 uW | pending (no standby bench yet) | transistors and Liberty | |
 | relock after 10 C | within 3 us | pending (no model bench yet) | model | |

@@ -16,7 +16,8 @@ curve is scaled at that point and keeps its fitted gain. A 30% ring-gain error s
 above 20% after anchoring (tests/test_model.py). Replaying the CI run's own waveforms and logic
 dumps through the bench's comparison (no new simulation; before the change the replay gave
 the CI's 28.1% and 67.2% exactly) gave 9.6% at tt and 14.9% at ss_hot; the run at ff_cold had
-no transistor run to replay.
+no transistor run to replay. The loop bench of commit f1a0067 at tt in a clean clone
+(`signoff sim`) then read model_error_transistor_pct 9.634 and model_agreement 9.634% (met).
 
 Still open: against the settling run at ss_hot the model reads 216.7%. After the 1 ns step
 the run's phase error crossed zero and peaked at 82 ps, inside the 100 ps band from cycle 6,
