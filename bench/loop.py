@@ -467,7 +467,7 @@ def whole_deck(c, band, code, t_end, t_step, step_s):
         ".control",
         "set num_threads=1",
         # trtol 7 (XTRTOL): 2.4 times faster, the ring about 0.15% slow against a 5 ps step
-        # (doc/notes/loop-xspice-trtol.md); the two-run form keeps trtol 1
+        # (doc/notes/loop-xspice-trtol.md); the settling run keeps trtol 1
         XTRTOL,
         f"tran 5p {t_end:.4e} 0 33p",
         "wrdata loop.dat v(ref) v(fb) v(clk_out) i(vdd) "

@@ -21,8 +21,9 @@ STDCELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spi
 BAND_BITS, CODE_BITS = 5, 11
 WORKERS = 4            # ngspice runs of one bench at once, each on one thread
 # With an XSPICE device in a deck (the logic's d_cosim and bridges) ngspice cuts trtol from 7
-# to 1 for the whole circuit. `make loop`'s whole deck keeps 7 with this, for time; the
-# two-run form does not (doc/notes/loop-xspice-trtol.md).
+# to 1 for the whole circuit. `make loop`'s whole deck and the transistor run's two decks keep
+# 7 with this, as every deck without the logic has it; the settling run does not
+# (doc/notes/loop-xspice-trtol.md).
 XTRTOL = "set xtrtol=7"
 
 

@@ -18,8 +18,8 @@ sys.path.insert(0, str(ROOT))
 
 from tools import measure  # noqa: E402
 from bench import cosim  # noqa: E402
-from bench.run import (BAND_BITS, CODE_BITS, F_REF, BenchError, deck_head,  # noqa: E402
-                       local_corner, ngspice, together)
+from bench.run import (BAND_BITS, CODE_BITS, F_REF, BenchError, XTRTOL,  # noqa: E402
+                       deck_head, local_corner, ngspice, together)
 
 # ---------------------------------------------------------------- timing
 
@@ -40,6 +40,12 @@ EDGE = 100e-12             # the reference source's edges
 NO_IC = re.compile(r"^(pen|lga_pen|lgo_pen|vdd|vddl|ref_l|xcore\.xpump\.vp|xcore\.xpfd\..*)$")
 VP_NODE = "xcore.xpump.vp"
 RING_KICK = {"xcore.xosc.o1p": 1.5, "xcore.xosc.o1n": 0.3}
+# Pre-run: the divider's TSPC output nodes in the reset state (count 000, prescaler 01,
+# rsb high), as a fraction of vdd. With the ring still at the operating point these nodes
+# hold only by leakage; at ff_cold the operating point then fails to converge and ngspice
+# falls back to a transient one of more than 30 minutes (doc/notes/loop-transistor-ff-cold-runtime.md).
+DIV_RESET = {"xcore.xdiv.p0": 0, "xcore.xdiv.p1b": 1, "xcore.xdiv.p2": 0,
+             "xcore.xdiv.pa": 0, "xcore.xdiv.pb": 1, "xcore.xdiv.rsb": 1}
 
 # ---------------------------------------------------------------- the logic's state
 
@@ -192,14 +198,17 @@ def pre_run(c, state):
     reference pulse at PRE_KICK for the buffer's delay. Returns its waves and the raw file.
 
     Its nodes shortly before an fb edge start the counted run, which then needs no start-up
-    of its own: the divider's count and the ring's phase are set by those voltages."""
+    of its own: the divider's count and the ring's phase are set by those voltages. Both
+    decks run at trtol 7 (XTRTOL), as the tune fixture they are compared with does."""
     held = dict(state, acc=int(state["code"]) * 8, err=0)
     pwl = ref_source([PRE_KICK], PRE_KICK + PERIOD / 2 + 1e-9)  # one pulse, then low
     text = core_deck(c, "transistor run: pre-run", held, 0, pwl, None)
     text += "\n".join([
         ".ic " + " ".join(f"v({n})={v}" for n, v in RING_KICK.items()),
+        "+ " + " ".join(f"v({n})={v * c['vdd']:.4g}" for n, v in DIV_RESET.items()),
         ".control",
         "set num_threads=1",
+        XTRTOL,
         f"tran 5p {PRE_END:.4e} {PRE_SAVE:.4e} 33p",
         "write trun_pre.raw",
         "wrdata trun_pre.dat " + " ".join(PRE_WAVES),
@@ -221,6 +230,7 @@ def counted_deck(c, state, snap, v_p, t_ref1, t_end, dump):
     return text + "\n".join(lines + [
         ".control",
         "set num_threads=1",
+        XTRTOL,
         f"tran 5p {t_end:.4e} 0 33p",
         "wrdata trun.dat " + " ".join(RUN_WAVES),
         ".endc", ".end"]) + "\n"

@@ -254,9 +254,11 @@ nanoseconds after en, so the ring's start row is not met (doc/notes/ring-start-w
 
 D4. The loop bench runs the specification's two runs at each corner (bench/loop.py); the
 whole transistor lock at tt is ``make loop``, which locked in 78 minutes of one ngspice thread
-(README, section 4; doc/plots/lock_tt.png). The loop bench still takes 47 to 52 minutes a
-corner at tt and ss_hot, and longer at ff_cold, where the transistor run's operating point
-falls back to a transient one (doc/notes/loop-transistor-ff-cold-runtime.md). Partly fixed.
+(README, section 4; doc/plots/lock_tt.png). The loop bench took 47 to 52 minutes a corner at
+tt and ss_hot in CI; the transistor run's operating point at ff_cold now converges (the
+divider's TSPC nodes start in their reset state, doc/notes/loop-transistor-ff-cold-runtime.md)
+and its decks run at trtol 7, and a design-time loop bench at ff_cold locked in 41.8 minutes.
+CI's wall time is still over the 60 minutes allowed in the runs recorded. Partly fixed.
 
 D5. The ring's tail is replica-biased: a replica stage and a follower hold the reference
 device's drain at the tails' voltage, and the mirror ratio holds within 2% (doc/notes/

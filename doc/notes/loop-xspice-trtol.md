@@ -23,7 +23,21 @@ What trtol 7 does to these decks (the control variable `xtrtol=7` keeps it):
   and no lock. The transistor run at 33 ps and trtol 7 from the same code showed no such
   excursion.
 
-Fix: the two-run form keeps ngspice's trtol of 1 in its co-simulated decks (the settling run
-and both decks of the transistor run), for their accuracy. Only `make loop`'s whole deck,
-outside CI, sets `xtrtol=7` (bench/run.py XTRTOL), so that 1.85 us fits in a session; its
-ring runs about 0.15% slow, which the loop corrects as it would a ring that is 0.15% slow.
+Fix: the settling run keeps ngspice's trtol of 1, for the reason above. `make loop`'s whole
+deck, outside CI, sets `xtrtol=7` (bench/run.py XTRTOL), so that 1.85 us fits in a session;
+its ring runs about 0.15% slow, which the loop corrects as it would a ring that is 0.15% slow.
+
+The transistor run's two decks (pre-run and ten counted cycles) now set `xtrtol=7` as well.
+Two design-time runs at tt from the same start (bench/transistor.py: band 12, code 753, v_p
+at vref, fb 200 ps late; schematic; the two side by side on a loaded machine):
+
+| trtol | pre-run ring against the tune fixture | phase error, cycles 0 to 9 (ps) | power | minutes (pre-run, counted) |
+|---|---|---|---|---|
+| 1 | +0.061% | 198 147 85 42 16 8 7 10 12 16 | 4.533 mW | 25.4 (6.9, 18.6) |
+| 7 | -0.0004% | 199 149 91 57 50 32 25 29 33 38 | 4.538 mW | 13.6 (3.1, 10.4) |
+
+At trtol 7 the whole deck's ring agrees with the tune fixture (itself at 7, as are the ring
+runs that the model and the settling run's oscillator are fitted from) to 0.0004%; at 1 it
+runs 0.06% fast against it, which alone moves fb about 12 ps a cycle. Both runs show 12 ring
+cycles in every reference cycle, the same codes and a correction of the right sign. The
+model is anchored at the pre-run's frequency, so it follows whichever ring the deck has.

@@ -21,8 +21,22 @@ no transistor run to replay. The loop bench of commit f1a0067 at tt in a clean c
 
 Still open: against the settling run at ss_hot the model reads 216.7%. After the 1 ns step
 the run's phase error crossed zero and peaked at 82 ps, inside the 100 ps band from cycle 6,
-while the model's peaked at 142 ps and stayed outside until cycle 19. The settling run's
-oscillator integrates a quadratic fit of f(I) whose worst residual at ss_hot is 0.95%
-(ring_fit_error_pct), and the model uses its own curve of the same points, so the two rings
-differ there as the model and the transistor deck did; an anchor at the settling run's own
-oscillator is the next thing to try.
+while the model's peaked at 142 ps and stayed outside until cycle 19.
+
+A design-time loop bench at ss_hot (`bench/loop.py --loop --corner ss_hot --settle-only`,
+schematic; preset band 6, code 616; settling run locked, 20.9 ps, -60.7 dBc, model error
+216.7% again), replayed against the model from its own logs, shows two causes:
+- The tail current still drifts after the wake. At the step (0.8 us) the run's tail current
+  was 106.24 uA at code 632 to 640, and 1.6 us later 106.12 uA at code 657 to 660: the
+  integral path tracks a fall of about 0.12 uA (27 LSB) that the model, with a static DAC,
+  does not have (loop-settle-wake). Over cycles 9 to 13 after the step the run's frequency
+  error fell faster than the model's, and the model's phase error ran 18 to 56 ps above the
+  run's with the two codes equal cycle for cycle.
+- The retiming flop flips about 20 ps from zero skew (the run settled at a mean of -20.9 ps),
+  and the model's sign flips at zero. A trial model with a flip offset of -20 ps reproduced
+  the run's codes exactly through cycle 27 and its settled mean (-19.8 ps), and read 166.7%:
+  the drift above remains. Scaling the model's ring to the settling run's own oscillator at
+  the preset (a0 of its fit) read 150%.
+Neither change was kept: the flip offset needs a measurement of its own in the block runs,
+and the drift needs the DAC's wake transient in the model, which the relock figure needs
+as well.
