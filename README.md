@@ -53,22 +53,20 @@ which `make check` prints at its end.
 The table below gives every row with its limit, the figure at its worst corner, the source
 and the run that made it. "Schematic" means the transistor netlists of spice/ with junction
 areas and estimated wire loads, and no layout. The figures come from the `signoff run` of
-this tree's benches in a clean clone of commit b08bad4 (`.ci/run`, 2026-12-21), except where
-a row names another run; the loop bench's transistor run at ff_cold did not finish there
-(section 5), and its ff_cold figures come from a design-time loop bench of this tree. A row
-marked pending stands on signoff/pending.
+this tree's benches in a clean clone of commit 9ed9411 (`.ci/run`, 2026-12-21), except where
+a row names another run. A row marked pending stands on signoff/pending.
 
 | row | limit | figure (worst corner) | source | run |
 |---|---|---|---|---|
 | range_low: lowest clk_out | at most 1.0 GHz | 0.866 GHz (ss_hot); 0.699 tt, 0.687 ff_cold | schematic | tune bench |
 | range_high: highest clk_out | at least 1.2 GHz | 2.303 GHz (ff_cold); 2.587 tt, 2.556 ss_hot | schematic | tune bench |
 | band_overlap | at least 30% | 39.4% (ss_hot); 60.6 tt, 64.4 ff_cold | schematic | tune bench |
-| lock_typical, lock | 1 | 1 at tt and ss_hot, both runs; 1 at ff_cold, both runs (design-time loop bench of this tree) | schematic, behavioural oscillator in the settling run | loop bench, settling and transistor runs |
+| lock_typical, lock | 1 | 1 at tt, ss_hot and ff_cold, both runs | schematic, behavioural oscillator in the settling run | loop bench, settling and transistor runs |
 | static_phase_error: settled mean | at most 100 ps | 25.0 ps (ff_cold); 24.4 tt, 20.9 ss_hot | schematic, behavioural oscillator | loop bench, settling run |
 | static_phase_error_mismatch: flip skew, 10 samples at tt | at most 100 ps | 41.0 ps (sample 10); samples 8.7 to 41.0 | schematic | pd bench |
 | ref_spur at 1.2 GHz | at most -35 dBc | -46.3 dBc (ff_cold); -52.3 tt, -60.7 ss_hot | schematic, behavioural oscillator | loop bench, settling run |
-| power at 1.2 GHz, tt | at most 14 mW | 4.54 mW analog (pending: the logic's Liberty share is not built) | schematic | loop bench, transistor run |
-| model_agreement | at most 20% | 216.7% (ss_hot, settling run); settling run 7.5 tt, 13.1 ff_cold; transistor run 28.1 tt, 67.2 ss_hot, none at ff_cold; with the model's ring anchored at the pre-run, 9.6 tt and 14.9 ss_hot against the transistor run (replay of that run's waveforms), 9.6% at tt in the loop bench of f1a0067 (clean clone, `signoff sim`), and 16.2% at ff_cold (design-time loop bench of this tree); the ss_hot settling run's causes are in doc/notes/model-transistor-anchor.md (pending) | model against schematic | loop bench |
+| power at 1.2 GHz, tt | at most 14 mW | 4.54 mW analog (4.10 ss_hot, 4.99 ff_cold; pending: the logic's Liberty share is not built) | schematic | loop bench, transistor run |
+| model_agreement | at most 20% | 216.7% (ss_hot, settling run); settling run 7.5 tt, 13.05 ff_cold; transistor run, the model's ring anchored at the pre-run, 23.7 tt, 14.3 ss_hot, 16.2 ff_cold (9.6 at tt with the run's decks at trtol 1, clean clone of f1a0067); causes in doc/notes/model-transistor-anchor.md and doc/notes/loop-xspice-trtol.md (pending) | model against schematic | loop bench |
 | xor_pulse_min, xor_pulse_max | 45 to 55% | pending (no duty bench yet) | extracted bench | |
 | standby_power | at most 100 uW | pending (no standby bench yet) | transistors and Liberty | |
 | relock after 10 C | within 3 us | pending (no model bench yet) | model | |
@@ -96,7 +94,7 @@ operating points at code 0 (band step 3.84, 4.10 and 3.90 uA at tt, ss_hot and f
 the planted fault tests/faults/dac_band1_ratio.patch (band 1 mirrored at four units instead
 of two) reads 1.97 band steps there at tt (design-time run of the patched copy), so its row
 fails, as `signoff run` checks at every corner. The settling run's lock transient at tt (the
-CI run of b08bad4) is doc/plots/settle_tt.png, and the tuning curves at tt are
+CI run of b08bad4, with the same cells and settling run) is doc/plots/settle_tt.png, and the tuning curves at tt are
 doc/plots/tune_tt.png.
 
 The loop bench works in the specification's two-run form. The settling run has transistor
@@ -108,25 +106,24 @@ logic's own wake sequence and takes a 1 ns reference phase step at 0.8 us. The t
 is ten reference cycles of the whole transistor deck, started in lock from the settling run's
 final logic state with fb 200 ps late.
 
-In the CI run both runs locked at tt and ss_hot, and the settling run at ff_cold (loop bench,
-schematic). Over the settling run's last 20 cycles the phase error peaked at 30.7 ps (tt),
-23.3 ps (ss_hot) and 28.5 ps (ff_cold), no cycle slipped, and the code's integer part spanned
-2 LSB. The transistor run showed 12 ring cycles in every counted reference cycle and a
-correction of the right sign, with no en or div_rst edge in the counted cycles and the logic
-in TRACK at the floor gear on its first edge. Its ring with v_p at vref ran within 0.06% (tt)
-and 0.22% (ss_hot) of the tune fixture at the same band and code. The analog power in the
-transistor run was 4.54 mW at tt and 4.09 mW at ss_hot. The bench took 52.1 minutes at tt
-(ring runs 7.0, block runs 2.7, settling run 18.8, transistor run 23.6) and 46.9 at ss_hot,
-against the aim of 30. At ff_cold the transistor run's pre-run had run 27 minutes when it was
-stopped: the whole deck's operating point did not converge there, because the divider's TSPC
-nodes hold only by leakage while the ring stands at the operating point, and ngspice fell
-back to a transient operating point. The pre-run now starts those nodes in the divider's
-reset state (doc/notes/loop-transistor-ff-cold-runtime.md), and the transistor run's two
-decks run at trtol 7, as the tune fixture does (doc/notes/loop-xspice-trtol.md). A
-design-time loop bench of this tree at ff_cold then locked in both runs (settling run 25.0
-ps, -46.3 dBc; transistor run 12 ring cycles a reference cycle, ring within 0.0002% of the
-tune fixture, 4.99 mW) in 41.8 minutes (ring runs 5.3, block runs 2.0, settling run 19.6,
-transistor run 14.8).
+In the CI run both runs locked at all three corners (loop bench, schematic). Over the settling
+run's last 20 cycles the phase error peaked at 30.7 ps (tt), 23.3 ps (ss_hot) and 28.5 ps
+(ff_cold), no cycle slipped, and the code's integer part spanned 2 LSB. The transistor run
+showed 12 ring cycles in every counted reference cycle and a correction of the right sign,
+with no en or div_rst edge in the counted cycles and the logic in TRACK at the floor gear on
+its first edge. Its ring with v_p at vref ran within 0.010% (tt), 0.22% (ss_hot) and 0.0002%
+(ff_cold) of the tune fixture at the same band and code. The analog power in the transistor
+run was 4.54 mW at tt, 4.10 mW at ss_hot and 4.99 mW at ff_cold. The bench took 43.8 minutes
+at tt (ring runs 7.5, block runs 2.8, settling run 19.4, transistor run 14.1), 40.6 at ss_hot
+and 51.0 at ff_cold, against the aim of 30.
+
+Two changes made the ff_cold run finish. The whole transistor deck's operating point did not
+converge at ff_cold, because the divider's TSPC nodes hold only by leakage while the ring
+stands at the operating point, and ngspice fell back to a transient operating point of more
+than 30 minutes; the pre-run now starts those nodes in the divider's reset state
+(doc/notes/loop-transistor-ff-cold-runtime.md). And the transistor run's two decks run at
+trtol 7, as the tune fixture does, which roughly halves their time; at tt the run then parts
+from the model by more than at trtol 1 (doc/notes/loop-xspice-trtol.md).
 
 ## 4. The whole transistor lock
 
@@ -182,9 +179,12 @@ ff_cold run, whose pre-run was stopped after 27 minutes by a kill from outside t
 for a scratch copy of the same deck. `.ci/run` of commit be99223, with the loop rows at
 ff_cold on signoff/pending, passed in 3,996 s (66.6 minutes). All three are over the 30
 minutes aimed at and the 60 allowed; the loop bench then took 47 to 52 minutes a corner at tt
-and ss_hot. Since then the transistor run's operating point at ff_cold converges and its two
-decks run at trtol 7, so the loop bench took 41.8 minutes at ff_cold in a design-time run
-(section 3).
+and ss_hot. `.ci/run` of commit 9ed9411 in a clean clone (HOME empty) passed, with every loop
+row met at all three corners, in 4,074 s (67.9 minutes): the spec check took 3,749 s and the
+planted fault 274 s after it. Its loop bench took 43.8, 40.6 and 51.0 minutes at tt, ss_hot
+and ff_cold, while the pd bench's ten mismatch samples (about 100 minutes of ngspice in all)
+ran beside it; pdsweep, whose row stood behind the dac rows, started 40 minutes in and ended
+last. Its row now comes before them (signoff/txpll.toml).
 
 ## 6. Repository
 

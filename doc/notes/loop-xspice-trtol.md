@@ -41,3 +41,14 @@ runs that the model and the settling run's oscillator are fitted from) to 0.0004
 runs 0.06% fast against it, which alone moves fb about 12 ps a cycle. Both runs show 12 ring
 cycles in every reference cycle, the same codes and a correction of the right sign. The
 model is anchored at the pre-run's frequency, so it follows whichever ring the deck has.
+
+In the CI run of commit 9ed9411 (loop bench at each corner, the transistor run's decks at
+trtol 7) the transistor runs locked at all three corners, the loop bench took 43.8, 40.6 and
+51.0 minutes at tt, ss_hot and ff_cold, and the model against the transistor run read 23.7%
+at tt (9.6% in the clean-clone run of f1a0067 at trtol 1), 14.3% at ss_hot and 16.2% at
+ff_cold. At tt the run's phase error went 198, 108, 24, -38, -78, -70, -51 ps over the first
+cycles and the model's 196, 120, 44, -7, -35, -47, -49: the run overshoots further than the
+model. In the design-time pair above the two trtol settings also parted by tens of ps after
+the first cycles, there with the run at 7 settling more slowly (25 to 38 ps against 7 to 16
+ps over cycles 6 to 9). Whether trtol 7 misreads the pump's short pulses is not yet known; a
+run of the counted deck at trtol 1 with a 5 ps maximum step from the same start would tell.
