@@ -258,7 +258,8 @@ whole transistor lock at tt is ``make loop``, which locked in 78 minutes of one 
 tt and ss_hot in CI; the transistor run's operating point at ff_cold now converges (the
 divider's TSPC nodes start in their reset state, doc/notes/loop-transistor-ff-cold-runtime.md)
 and its decks run at trtol 7, and a design-time loop bench at ff_cold locked in 41.8 minutes.
-CI's wall time is still over the 60 minutes allowed in the runs recorded. Partly fixed.
+`.ci/run` of commit 26242df took 3,597 s, at the 60 minutes allowed with no margin and twice
+the 30 aimed at (README, section 5). Partly fixed.
 
 D5. The ring's tail is replica-biased: a replica stage and a follower hold the reference
 device's drain at the tails' voltage, and the mirror ratio holds within 2% (doc/notes/

@@ -184,7 +184,12 @@ row met at all three corners, in 4,074 s (67.9 minutes): the spec check took 3,7
 planted fault 274 s after it. Its loop bench took 43.8, 40.6 and 51.0 minutes at tt, ss_hot
 and ff_cold, while the pd bench's ten mismatch samples (about 100 minutes of ngspice in all)
 ran beside it; pdsweep, whose row stood behind the dac rows, started 40 minutes in and ended
-last. Its row now comes before them (signoff/txpll.toml).
+last. With its row and pd's now before the dac rows (signoff/txpll.toml), `.ci/run` of
+commit 26242df in a clean clone (HOME empty) passed in 3,597 s (60.0 minutes, the spec check
+3,272 s and the planted fault 270 s): at the 60 allowed, with no margin, and twice the 30
+aimed at. Its loop bench took 41.7, 39.3 and 48.4 minutes at tt, ss_hot and ff_cold (ring
+runs 9.4, block runs 2.2, settling run 21.0, transistor run 15.7 at ff_cold) and printed the
+same figures as the run of 9ed9411 (section 3).
 
 ## 6. Repository
 
