@@ -50,5 +50,22 @@ ff_cold. At tt the run's phase error went 198, 108, 24, -38, -78, -70, -51 ps ov
 cycles and the model's 196, 120, 44, -7, -35, -47, -49: the run overshoots further than the
 model. In the design-time pair above the two trtol settings also parted by tens of ps after
 the first cycles, there with the run at 7 settling more slowly (25 to 38 ps against 7 to 16
-ps over cycles 6 to 9). Whether trtol 7 misreads the pump's short pulses is not yet known; a
-run of the counted deck at trtol 1 with a 5 ps maximum step from the same start would tell.
+ps over cycles 6 to 9).
+
+The CI run's tt transistor run was then made again from the same start (the CI folder's
+settling run and logic state, replayed; both decks at trtol 1, 33 ps maximum step, design-time,
+16.6 minutes on a quiet machine). Phase error (ps), run against the model anchored at that
+run's own pre-run:
+
+| cycle | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| run, trtol 1 | 200 | 106 | 10 | -51 | -83 | -90 | -91 | -81 | -71 | -72 |
+| model | 199 | 107 | 21 | -36 | -67 | -79 | -81 | -80 | -76 | -74 |
+| CI run, trtol 7 | 198 | 108 | 24 | -38 | -78 | -70 | -51 | -37 | -46 | -56 |
+
+At trtol 1 the model reads 9.6% (the ring within 0.061% of the tune fixture); the run at
+trtol 7 parts from it by up to 40 ps from cycle 5 on. Since trtol 1 at 33 ps agreed with a 5
+ps step within 2.2 ps (above), the counted run at trtol 7 is the less accurate one: it buys
+the CI's time with tens of ps of error in the loop's trajectory over ten cycles, though not
+in lock, cycle count, sign or power. Open: a setting that is both fast and accurate (trtol 7
+with a finer maximum step, or an intermediate trtol) is to be measured against this table.
