@@ -122,8 +122,11 @@ converge at ff_cold, because the divider's TSPC nodes hold only by leakage while
 stands at the operating point, and ngspice fell back to a transient operating point of more
 than 30 minutes; the pre-run now starts those nodes in the divider's reset state
 (doc/notes/loop-transistor-ff-cold-runtime.md). And the transistor run's two decks run at
-trtol 7, as the tune fixture does, which roughly halves their time; at tt the run then parts
-from the model by more than at trtol 1 (doc/notes/loop-xspice-trtol.md).
+trtol 7, as the tune fixture does, which roughly halves their time. That costs accuracy: the
+CI run's tt transistor run made again from the same start at trtol 1 (design-time) parts from
+it by up to 40 ps of phase error over the ten cycles, and the model follows the trtol 1 run
+within 9.6% against 23.7% for the trtol 7 one (doc/notes/loop-xspice-trtol.md; signoff/pending
+trun-trtol).
 
 ## 4. The whole transistor lock
 
