@@ -32,8 +32,9 @@ schematic; preset band 6, code 616; settling run locked, 20.9 ps, -60.7 dBc, mod
   does not have (loop-settle-wake). Over cycles 9 to 13 after the step the run's frequency
   error fell faster than the model's, and the model's phase error ran 18 to 56 ps above the
   run's with the two codes equal cycle for cycle.
-- The retiming flop flips about 20 ps from zero skew (the run settled at a mean of -20.9 ps),
-  and the model's sign flips at zero. A trial model with a flip offset of -20 ps reproduced
+- The retiming flop flips about 20 ps from zero skew (the run settled at a mean of -20.9 ps;
+  the pd bench's flip skew in the CI run of 26242df was -17.6 ps at ss_hot, -19.5 ps at tt
+  and -19.6 ps at ff_cold), and the model's sign flips at zero. A trial model with a flip offset of -20 ps reproduced
   the run's codes exactly through cycle 27 and its settled mean (-19.8 ps), and read 166.7%:
   the drift above remains. Scaling the model's ring to the settling run's own oscillator at
   the preset (a0 of its fit) read 150%.
