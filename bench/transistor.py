@@ -199,7 +199,9 @@ def pre_run(c, state):
 
     Its nodes shortly before an fb edge start the counted run, which then needs no start-up
     of its own: the divider's count and the ring's phase are set by those voltages. Both
-    decks run at trtol 7 (XTRTOL), as the tune fixture they are compared with does."""
+    decks run at trtol 7 (XTRTOL), as the tune fixture they are compared with does, for
+    time; against trtol 1 that moves fb by up to 40 ps over the ten cycles at tt
+    (doc/notes/loop-xspice-trtol.md)."""
     held = dict(state, acc=int(state["code"]) * 8, err=0)
     pwl = ref_source([PRE_KICK], PRE_KICK + PERIOD / 2 + 1e-9)  # one pulse, then low
     text = core_deck(c, "transistor run: pre-run", held, 0, pwl, None)
