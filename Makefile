@@ -2,9 +2,10 @@
 # Makefile: build, tests and signoff runs of txpll
 # ---------------------------------------------------------------------------
 PY      := .venv/bin/python
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# Every sign-off configuration, named: a missing one fails `make configs`.
+CONFIGS := signoff/txpll.toml
 
-.PHONY: venv tools build test signoff pending check loop ring-table tune tables
+.PHONY: venv tools build test configs signoff pending check loop ring-table tune tables
 
 venv: .venv/ok
 .venv/ok: requirements.txt
@@ -27,8 +28,15 @@ build: tools
 test: venv build
 	$(PY) -m pytest -q tests
 
-signoff: venv build
-	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
+configs:
+	@test -n "$(strip $(CONFIGS))" || { echo "no sign-off configuration named"; exit 1; }
+	@for c in $(CONFIGS); do test -f $$c || { echo "missing configuration: $$c"; exit 1; }; done
+
+# Each run's wall time and the CPU minutes its benches printed, summed from its report.
+signoff: configs venv build
+	@for c in $(CONFIGS); do echo "== signoff run $$c"; t0=$$(date +%s); \
+	  signoff run $$c || exit 1; \
+	  $(PY) tools/cpu_report.py build/signoff/$$(basename $$c .toml)/report.json $$(( $$(date +%s) - t0 )) || exit 1; done
 
 pending:
 	@echo "== signoff/pending (open rows)"; cat signoff/pending
