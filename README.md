@@ -152,8 +152,10 @@ runs) while other simulations shared the machine. The 1 ns step at 0.3 us came w
 still pulling in from the preset (fb 1.8 ns early at 0.24 us), so the transient shows the
 pull-in and the step together; the phase error stayed within 100 ps from 0.54 us on and the code
 ended between 758 and 760. This deck runs at ngspice's default trtol of 7 instead of the 1 that
-XSPICE devices impose, which made it 2.4 times faster and its ring about 0.15% slow against
-a 5 ps step, an offset the loop corrects like any other (doc/notes/loop-xspice-trtol.md).
+XSPICE devices impose. On a 12 ns piece of the transistor run's counted deck (not on this
+deck) trtol 7 ran 2.4 times faster and left the ring about 0.15% slow against a 5 ps step,
+an offset the loop corrects like any other (doc/notes/loop-xspice-trtol.md); this deck was
+not timed at both settings.
 The lock transient is doc/plots/lock_tt.png.
 
 ## 5. Commands
