@@ -1,24 +1,25 @@
-txpll dac: code settling, toggle, ramp history, wake and band steps of the tail DAC
+txpll dac: code steps, toggles at four bands, ramp history, band carry and wake of the tail DAC
 * ------------------------------------------------------------------------------
 * dac.sp: bias and DAC into the ring's and the pump's inputs
 * ------------------------------------------------------------------------------
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.save v(itail) v(en) i(vdd) @m.xmrd.msky130_fd_pr__nfet_01v8[id]
+.include $ROOT/bench/behav/txpll_ring_input.spice
+.save v(itail) v(en) i(vdd) @m.xringin.xmd.msky130_fd_pr__nfet_01v8[id]
 
 * ---- blocks ----
-* Band 10 (bits 1 and 3) throughout, a middle band near the one that gives 1.2 GHz at tt.
-* itail drives a copy of the ring's tail input (txpll_ring XMD) and the gates of its five
-* tail pairs (XMT and XML, 16 um each at L 0.3), ip_ref a copy of the pump's input diode
-* (txpll_pump XMNR); ib_ring of the bias feeds itail as in the core.
-* The current is read as XMRD's drain current, not at the DAC's terminal: the terminal
-* current carries the trapezoidal method's step-to-step alternation of the switches'
-* capacitive currents, which the ring's tail never sees.
-Vdd vdd 0 {vdd}
-xbias vdd 0 en ib_dac ib_pump ib_buf itail vref txpll_bias
-xdac  vdd 0 en ib_dac band0 band1 band2 band3 band4 code0 code1 code2 code3 code4 code5
-+     code6 code7 code8 code9 code10 itail ip_ref txpll_dac
-XMRD itail itail 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.3 nf=5 ad=2.9 as=2.9 pd=22.9 ps=22.9
-XMTG 0    itail 0 0 sky130_fd_pr__nfet_01v8 w=80 l=0.3 nf=40 ad=11.6 as=11.6 pd=92 ps=92
+* itail drives txpll_ring's own tail input (reference, follower, replica stage, enable and
+* the gates of the eight tails), ip_ref a copy of the pump's input diode (txpll_pump XMNR);
+* ib_ring of the bias feeds itail as in the core. The ring's input has its own supply, so
+* that the supply figures hold bias, DAC and buffers alone.
+* The current is read as the ring reference XMD's drain current, not at the DAC's terminal:
+* the terminal current carries the trapezoidal method's step-to-step alternation of the
+* switches' capacitive currents, which the ring's tails never see.
+Vdd  vdd  0 {vdd}
+Vddr vddr 0 {vdd}
+xbias   vdd 0 en ib_dac ib_pump ib_buf itail vref txpll_bias
+xdac    vdd 0 en ib_dac band0 band1 band2 band3 band4 code0 code1 code2 code3 code4 code5
++       code6 code7 code8 code9 code10 itail ip_ref txpll_dac
+xringin vddr 0 en itail txpll_ring_input
 XMNR ip_ref ip_ref 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPP ib_pump ib_pump vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMPB ib_buf ib_buf vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -27,7 +28,7 @@ Cw_ipref ip_ref 0 5f
 
 * ---- logic levels through kit buffers ----
 * Each bit is the sum of a PWL source (the transient) and a DC source (set only for the
-* operating points that give the static levels, zero in the transient).
+* operating points that give the static levels, zero in the transients).
 xben  en_l     0 0 vdd vdd en     sky130_fd_sc_hd__buf_2
 xbb0  band0_l  0 0 vdd vdd band0  sky130_fd_sc_hd__buf_2
 xbb1  band1_l  0 0 vdd vdd band1  sky130_fd_sc_hd__buf_2
@@ -57,47 +58,47 @@ vd8  code8_l  code8_p  0
 vd9  code9_l  code9_p  0
 vd10 code10_l code10_p 0
 vde  en_l     en_p     0
-vdb0 band0_l  0        0
+vdb0 band0_l  band0_p  0
 vdb1 band1_l  band1_p  0
-vdb2 band2_l  0        0
+vdb2 band2_l  band2_p  0
 vdb3 band3_l  band3_p  0
-vdb4 band4_l  0        0
+vdb4 band4_l  band4_p  0
 
-* ---- stimulus ----
-* Steps every 40 ns from 0: 1023, 1024, 1023, 0, 2047, 0, 1024, 1088, 1024, 960, 1024.
-* Toggle 1023/1024 every 20 ns from 440 ns to 640 ns. Ramp from 0 at 640 ns by 64 every
-* 20 ns to 1984, then 2047 at 1280 ns. The wake is a second transient (sources altered):
-* band 10, code 1024, standby from 20 ns to 1020 ns with band and code at zero.
+* ---- stimulus of the first transient ----
+* Band 10 throughout. Code steps every 40 ns from 0: 1023, 1024, 1023, 0, 2047, 0, 1024,
+* 1088, 1024, 960, 1024. Toggle 1023/1024 every 20 ns from 440 ns to 640 ns. Ramp from 0 at
+* 640 ns by 64 every 20 ns to 1984, then 2047 at 1280 ns. The other transients alter these
+* sources.
 vc0 code0_p 0 PWL(0 {vdd} 40n {vdd} 40.1n 0 80n 0 80.1n {vdd} 120n {vdd} 120.1n 0 
 + 160n 0 160.1n {vdd} 200n {vdd} 200.1n 0 440n 0 440.1n {vdd} 460n {vdd} 460.1n 0 
 + 480n 0 480.1n {vdd} 500n {vdd} 500.1n 0 520n 0 520.1n {vdd} 540n {vdd} 540.1n 0 
 + 560n 0 560.1n {vdd} 580n {vdd} 580.1n 0 600n 0 600.1n {vdd} 620n {vdd} 620.1n 0 
-+ 1280n 0 1280.1n {vdd} 1340n {vdd} 1340.1n 0)
++ 1280n 0 1280.1n {vdd})
 vc1 code1_p 0 PWL(0 {vdd} 40n {vdd} 40.1n 0 80n 0 80.1n {vdd} 120n {vdd} 120.1n 0 
 + 160n 0 160.1n {vdd} 200n {vdd} 200.1n 0 440n 0 440.1n {vdd} 460n {vdd} 460.1n 0 
 + 480n 0 480.1n {vdd} 500n {vdd} 500.1n 0 520n 0 520.1n {vdd} 540n {vdd} 540.1n 0 
 + 560n 0 560.1n {vdd} 580n {vdd} 580.1n 0 600n 0 600.1n {vdd} 620n {vdd} 620.1n 0 
-+ 1280n 0 1280.1n {vdd} 1340n {vdd} 1340.1n 0)
++ 1280n 0 1280.1n {vdd})
 vc2 code2_p 0 PWL(0 {vdd} 40n {vdd} 40.1n 0 80n 0 80.1n {vdd} 120n {vdd} 120.1n 0 
 + 160n 0 160.1n {vdd} 200n {vdd} 200.1n 0 440n 0 440.1n {vdd} 460n {vdd} 460.1n 0 
 + 480n 0 480.1n {vdd} 500n {vdd} 500.1n 0 520n 0 520.1n {vdd} 540n {vdd} 540.1n 0 
 + 560n 0 560.1n {vdd} 580n {vdd} 580.1n 0 600n 0 600.1n {vdd} 620n {vdd} 620.1n 0 
-+ 1280n 0 1280.1n {vdd} 1340n {vdd} 1340.1n 0)
++ 1280n 0 1280.1n {vdd})
 vc3 code3_p 0 PWL(0 {vdd} 40n {vdd} 40.1n 0 80n 0 80.1n {vdd} 120n {vdd} 120.1n 0 
 + 160n 0 160.1n {vdd} 200n {vdd} 200.1n 0 440n 0 440.1n {vdd} 460n {vdd} 460.1n 0 
 + 480n 0 480.1n {vdd} 500n {vdd} 500.1n 0 520n 0 520.1n {vdd} 540n {vdd} 540.1n 0 
 + 560n 0 560.1n {vdd} 580n {vdd} 580.1n 0 600n 0 600.1n {vdd} 620n {vdd} 620.1n 0 
-+ 1280n 0 1280.1n {vdd} 1340n {vdd} 1340.1n 0)
++ 1280n 0 1280.1n {vdd})
 vc4 code4_p 0 PWL(0 {vdd} 40n {vdd} 40.1n 0 80n 0 80.1n {vdd} 120n {vdd} 120.1n 0 
 + 160n 0 160.1n {vdd} 200n {vdd} 200.1n 0 440n 0 440.1n {vdd} 460n {vdd} 460.1n 0 
 + 480n 0 480.1n {vdd} 500n {vdd} 500.1n 0 520n 0 520.1n {vdd} 540n {vdd} 540.1n 0 
 + 560n 0 560.1n {vdd} 580n {vdd} 580.1n 0 600n 0 600.1n {vdd} 620n {vdd} 620.1n 0 
-+ 1280n 0 1280.1n {vdd} 1340n {vdd} 1340.1n 0)
++ 1280n 0 1280.1n {vdd})
 vc5 code5_p 0 PWL(0 {vdd} 40n {vdd} 40.1n 0 80n 0 80.1n {vdd} 120n {vdd} 120.1n 0 
 + 160n 0 160.1n {vdd} 200n {vdd} 200.1n 0 440n 0 440.1n {vdd} 460n {vdd} 460.1n 0 
 + 480n 0 480.1n {vdd} 500n {vdd} 500.1n 0 520n 0 520.1n {vdd} 540n {vdd} 540.1n 0 
 + 560n 0 560.1n {vdd} 580n {vdd} 580.1n 0 600n 0 600.1n {vdd} 620n {vdd} 620.1n 0 
-+ 1280n 0 1280.1n {vdd} 1340n {vdd} 1340.1n 0)
++ 1280n 0 1280.1n {vdd})
 vc6 code6_p 0 PWL(0 {vdd} 40n {vdd} 40.1n 0 80n 0 80.1n {vdd} 120n {vdd} 120.1n 0 
 + 160n 0 160.1n {vdd} 200n {vdd} 200.1n 0 280n 0 280.1n {vdd} 320n {vdd} 320.1n 0 
 + 360n 0 360.1n {vdd} 400n {vdd} 400.1n 0 440n 0 440.1n {vdd} 460n {vdd} 460.1n 0 
@@ -110,7 +111,7 @@ vc6 code6_p 0 PWL(0 {vdd} 40n {vdd} 40.1n 0 80n 0 80.1n {vdd} 120n {vdd} 120.1n 
 + 980n 0 980.1n {vdd} 1000n {vdd} 1000.1n 0 1020n 0 1020.1n {vdd} 1040n {vdd} 1040.1n 0 
 + 1060n 0 1060.1n {vdd} 1080n {vdd} 1080.1n 0 1100n 0 1100.1n {vdd} 1120n {vdd} 1120.1n 0 
 + 1140n 0 1140.1n {vdd} 1160n {vdd} 1160.1n 0 1180n 0 1180.1n {vdd} 1200n {vdd} 1200.1n 0 
-+ 1220n 0 1220.1n {vdd} 1240n {vdd} 1240.1n 0 1260n 0 1260.1n {vdd} 1340n {vdd} 1340.1n 0)
++ 1220n 0 1220.1n {vdd} 1240n {vdd} 1240.1n 0 1260n 0 1260.1n {vdd})
 vc7 code7_p 0 PWL(0 {vdd} 40n {vdd} 40.1n 0 80n 0 80.1n {vdd} 120n {vdd} 120.1n 0 
 + 160n 0 160.1n {vdd} 200n {vdd} 200.1n 0 360n 0 360.1n {vdd} 400n {vdd} 400.1n 0 
 + 440n 0 440.1n {vdd} 460n {vdd} 460.1n 0 480n 0 480.1n {vdd} 500n {vdd} 500.1n 0 
@@ -119,48 +120,77 @@ vc7 code7_p 0 PWL(0 {vdd} 40n {vdd} 40.1n 0 80n 0 80.1n {vdd} 120n {vdd} 120.1n 
 + 760n 0 760.1n {vdd} 800n {vdd} 800.1n 0 840n 0 840.1n {vdd} 880n {vdd} 880.1n 0 
 + 920n 0 920.1n {vdd} 960n {vdd} 960.1n 0 1000n 0 1000.1n {vdd} 1040n {vdd} 1040.1n 0 
 + 1080n 0 1080.1n {vdd} 1120n {vdd} 1120.1n 0 1160n 0 1160.1n {vdd} 1200n {vdd} 1200.1n 0 
-+ 1240n 0 1240.1n {vdd} 1340n {vdd} 1340.1n 0)
++ 1240n 0 1240.1n {vdd})
 vc8 code8_p 0 PWL(0 {vdd} 40n {vdd} 40.1n 0 80n 0 80.1n {vdd} 120n {vdd} 120.1n 0 
 + 160n 0 160.1n {vdd} 200n {vdd} 200.1n 0 360n 0 360.1n {vdd} 400n {vdd} 400.1n 0 
 + 440n 0 440.1n {vdd} 460n {vdd} 460.1n 0 480n 0 480.1n {vdd} 500n {vdd} 500.1n 0 
 + 520n 0 520.1n {vdd} 540n {vdd} 540.1n 0 560n 0 560.1n {vdd} 580n {vdd} 580.1n 0 
 + 600n 0 600.1n {vdd} 620n {vdd} 620.1n 0 720n 0 720.1n {vdd} 800n {vdd} 800.1n 0 
 + 880n 0 880.1n {vdd} 960n {vdd} 960.1n 0 1040n 0 1040.1n {vdd} 1120n {vdd} 1120.1n 0 
-+ 1200n 0 1200.1n {vdd} 1340n {vdd} 1340.1n 0)
++ 1200n 0 1200.1n {vdd})
 vc9 code9_p 0 PWL(0 {vdd} 40n {vdd} 40.1n 0 80n 0 80.1n {vdd} 120n {vdd} 120.1n 0 
 + 160n 0 160.1n {vdd} 200n {vdd} 200.1n 0 360n 0 360.1n {vdd} 400n {vdd} 400.1n 0 
 + 440n 0 440.1n {vdd} 460n {vdd} 460.1n 0 480n 0 480.1n {vdd} 500n {vdd} 500.1n 0 
 + 520n 0 520.1n {vdd} 540n {vdd} 540.1n 0 560n 0 560.1n {vdd} 580n {vdd} 580.1n 0 
 + 600n 0 600.1n {vdd} 620n {vdd} 620.1n 0 800n 0 800.1n {vdd} 960n {vdd} 960.1n 0 
-+ 1120n 0 1120.1n {vdd} 1340n {vdd} 1340.1n 0)
++ 1120n 0 1120.1n {vdd})
 vc10 code10_p 0 PWL(0 0 40n 0 40.1n {vdd} 80n {vdd} 80.1n 0 160n 0 160.1n {vdd} 
 + 200n {vdd} 200.1n 0 240n 0 240.1n {vdd} 360n {vdd} 360.1n 0 400n 0 400.1n {vdd} 
 + 440n {vdd} 440.1n 0 460n 0 460.1n {vdd} 480n {vdd} 480.1n 0 500n 0 500.1n {vdd} 
 + 520n {vdd} 520.1n 0 540n 0 540.1n {vdd} 560n {vdd} 560.1n 0 580n 0 580.1n {vdd} 
-+ 600n {vdd} 600.1n 0 620n 0 620.1n {vdd} 640n {vdd} 640.1n 0 960n 0 960.1n {vdd} 
-+ 1340n {vdd} 1340.1n 0 2340n 0 2340.1n {vdd})
-vben1 band1_p 0 PWL(0 {vdd} 1340n {vdd} 1340.1n 0 2340n 0 2340.1n {vdd})
-vben3 band3_p 0 PWL(0 {vdd} 1340n {vdd} 1340.1n 0 2340n 0 2340.1n {vdd})
-ven   en_p    0 PWL(0 {vdd} 1340n {vdd} 1340.1n 0 2340n 0 2340.1n {vdd})
++ 600n {vdd} 600.1n 0 620n 0 620.1n {vdd} 640n {vdd} 640.1n 0 960n 0 960.1n {vdd})
+vbd0 band0_p 0 PWL(0 0 1n 0)
+vbd1 band1_p 0 PWL(0 {vdd} 1n {vdd})
+vbd2 band2_p 0 PWL(0 0 1n 0)
+vbd3 band3_p 0 PWL(0 {vdd} 1n {vdd})
+vbd4 band4_p 0 PWL(0 0 1n 0)
+ven  en_p    0 PWL(0 {vdd} 1n {vdd})
 
 .control
 set num_threads=1
 let vh = @vdd[dc]
-let n_ok = 0
 
-* ---- static levels: operating points at the codes of the steps ----
-* The PWL sources stand at code 1023 at t = 0; a DC source adds the difference. Each level
-* is kept in a shell variable, so that it outlives the plot of its operating point.
-let codes = vector(6)
-let codes[0] = 0
-let codes[1] = 2047
-let codes[2] = 1023
-let codes[3] = 1024
-let codes[4] = 1088
-let codes[5] = 960
+* ---- static levels: operating points at each band and code that a figure needs ----
+* The PWL sources stand at band 10, code 1023 at t = 0; the DC sources add the difference.
+* The levels and figures live in the const plot, which every later plot can read. At each
+* point the band units' headroom |VDS| - |VDSAT| is read, the least of the dumped ones and of
+* the steered ones.
+let opband = vector(20)
+let opcode = vector(20)
+compose opband values 10 10 10 10 10 10 6 6 6 6 12 12 12 12 14 14 14 14 15 16
+compose opcode values 0 2047 1023 1024 1088 960 0 2047 1023 1024 0 2047 1023 1024 0 2047 1023 1024 1024 1024
+let ist = vector(20)
+let headroom = vector(2)
+let headroom[0] = 10
+let headroom[1] = 10
+let supply_fs_ua = 0
+let supply_standby_ua = 0
+let lsb_na = 0
+let settle_ns = 0
+let history_error_lsb = 0
+let wake_error_lsb = 0
+let band_carry_up_lsb = 0
+let band_carry_down_lsb = 0
+let tog = vector(4)
+let gli = vector(4)
+let tog[0] = 0
+let gli[0] = 0
+let tog[1] = 0
+let gli[1] = 0
+let tbands = vector(4)
+let tfirst = vector(4)
+compose tbands values 6 10 12 14
+compose tfirst values 6 0 10 14
+let tb = 0
+let f = 0
+let edges = vector(10)
+let fidx = vector(10)
+compose edges values 40n 80n 120n 160n 200n 240n 280n 320n 360n 400n
+compose fidx values 3 2 0 1 0 3 4 3 5 3
 let j = 0
-while j < 6
-  let cd = codes[j]
+while j < 20
+  let cd = opcode[j]
+  let bd = opband[j]
   let k = 0
   while k < 11
     let bit = floor(cd/2^k) - 2*floor(cd/2^(k+1))
@@ -169,45 +199,6 @@ while j < 6
     alter vd$&k dc = $&dv
     let k = k + 1
   end
-  op
-  let ix = 1e9*@m.xmrd.msky130_fd_pr__nfet_01v8[id]
-  let isup = -1e6*vdd#branch
-  set sx = "$&ix"
-  set sy = "$&isup"
-  set ist$&j = $sx
-  if j = 1
-    set supfs = $sy
-  end
-  let j = j + 1
-end
-let i0    = $ist0
-let i2047 = $ist1
-let i1023 = $ist2
-let i1024 = $ist3
-let i1088 = $ist4
-let i960  = $ist5
-let lsb = (i2047 - i0)/2047
-set slsb = "$&lsb"
-
-* ---- band steps: operating points at code 0, band 0 and each band bit alone ----
-* d_k is bit k's current; the mean band step u is their sum over 31. The step into band
-* 2^k from 2^k - 1 is d_k less the lower bits' sum; band_dnl is the largest |step/u - 1| (in
-* band steps). Half a step keeps the adjacent bands' overlap over 30% wherever the code spans
-* more than about 2.1 band steps, as at every corner (tune bench). The counters live in the
-* const plot, which every operating point's plot can read.
-setplot const
-let k = 0
-while k < 11
-  let bref = floor(1023/2^k) - 2*floor(1023/2^(k+1))
-  let dv = -bref*vh
-  alter vd$&k dc = $&dv
-  let k = k + 1
-end
-let bands = vector(6)
-compose bands values 0 1 2 4 8 16
-let j = 0
-while j < 6
-  let bd = bands[j]
   let k = 0
   while k < 5
     let bit = floor(bd/2^k) - 2*floor(bd/2^(k+1))
@@ -217,47 +208,28 @@ while j < 6
     let k = k + 1
   end
   op
-  let ix = 1e9*@m.xmrd.msky130_fd_pr__nfet_01v8[id]
-  set sx = "$&ix"
-  set ib$&j = $sx
+  let ist[j] = 1e9*@m.xringin.xmd.msky130_fd_pr__nfet_01v8[id]
+  if j = 1
+    let supply_fs_ua = -1e6*vdd#branch
+  end
+  let hv = vector(5)
+  let hv[0] = abs(@m.xdac.xmb1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdac.xmb1.msky130_fd_pr__pfet_01v8[vdsat])
+  let hv[1] = abs(@m.xdac.xmb2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdac.xmb2.msky130_fd_pr__pfet_01v8[vdsat])
+  let hv[2] = abs(@m.xdac.xmb3.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdac.xmb3.msky130_fd_pr__pfet_01v8[vdsat])
+  let hv[3] = abs(@m.xdac.xmb4.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdac.xmb4.msky130_fd_pr__pfet_01v8[vdsat])
+  let hv[4] = abs(@m.xdac.xmb5.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdac.xmb5.msky130_fd_pr__pfet_01v8[vdsat])
+  let k = 0
+  while k < 5
+    let bit = floor(bd/2^k) - 2*floor(bd/2^(k+1))
+    let p = 1 - bit
+    if hv[k] < headroom[p]
+      let headroom[p] = hv[k]
+    end
+    let k = k + 1
+  end
   let j = j + 1
 end
-let ib = vector(6)
-let ib[0] = $ib0
-let ib[1] = $ib1
-let ib[2] = $ib2
-let ib[3] = $ib3
-let ib[4] = $ib4
-let ib[5] = $ib5
-let d = vector(5)
-let k = 0
-while k < 5
-  let d[k] = ib[k+1] - ib[0]
-  let k = k + 1
-end
-let u = (d[0] + d[1] + d[2] + d[3] + d[4])/31
-if u <= 0
-  echo "dac: the band bits add no current; no figure is printed"
-  quit 1
-end
-let band_dnl = abs(d[0]/u - 1)
-let below = d[0]
-let k = 1
-while k < 5
-  let e = abs((d[k] - below)/u - 1)
-  if e > band_dnl
-    let band_dnl = e
-  end
-  let below = below + d[k]
-  let k = k + 1
-end
-set sbdnl = "$&band_dnl"
-set sbu = "$&u"
-let k = 0
-while k < 5
-  alter vdb$&k dc = 0
-  let k = k + 1
-end
+let lsb_na = (ist[1] - ist[0])/2047
 
 * standby: en low, band and code at zero
 let k = 0
@@ -267,46 +239,40 @@ while k < 11
   alter vd$&k dc = $&dv
   let k = k + 1
 end
+let k = 0
+while k < 5
+  let bref = floor(10/2^k) - 2*floor(10/2^(k+1))
+  let dv = -bref*vh
+  alter vdb$&k dc = $&dv
+  let k = k + 1
+end
 let dv = -vh
 alter vde dc = $&dv
-alter vdb1 dc = $&dv
-alter vdb3 dc = $&dv
 op
-let isup = -1e6*vdd#branch
-set supsb = "$&isup"
-
-* ---- transient: steps, toggle and ramp ----
-* A maximum step of 50 ps: the code edges are breakpoints, and 25 ps moved no figure.
+let supply_standby_ua = -1e6*vdd#branch
 let k = 0
 while k < 11
   alter vd$&k dc = 0
   let k = k + 1
 end
+let k = 0
+while k < 5
+  alter vdb$&k dc = 0
+  let k = k + 1
+end
 alter vde dc = 0
-alter vdb1 dc = 0
-alter vdb3 dc = 0
+
+* ---- transient: steps, toggle at band 10 and ramp ----
+* A maximum step of 50 ps: the code edges are breakpoints, and 25 ps moved no figure.
 tran 10p 1340n 0 50p
-let iout = 1e9*@m.xmrd.msky130_fd_pr__nfet_01v8[id]
-let lsb = $slsb
-let ist = vector(6)
-let ist[0] = $ist0
-let ist[1] = $ist1
-let ist[2] = $ist2
-let ist[3] = $ist3
-let ist[4] = $ist4
-let ist[5] = $ist5
+let iout = 1e9*@m.xringin.xmd.msky130_fd_pr__nfet_01v8[id]
 
 * settle: last time in each 40 ns step that the current lies beyond 1 LSB of its static value
-let edges = vector(10)
-let fidx = vector(10)
-compose edges values 40n 80n 120n 160n 200n 240n 280n 320n 360n 400n
-compose fidx values 3 2 0 1 0 3 4 3 5 3
-let settle_ns = 0
 let j = 0
 while j < 10
   let te = edges[j]
   let fv = ist[fidx[j]]
-  let out = (time gt te)*(time lt te + 39.9e-9)*(abs(iout - fv) gt lsb)
+  let out = (time gt te)*(time lt te + 39.9e-9)*(abs(iout - fv) gt lsb_na)
   let tl = vecmax(out*time)
   let s = 0
   if tl > te
@@ -333,8 +299,7 @@ if itavg < 0
   echo "dac: the toggle mean did not measure; no figure is printed"
   quit 1
 end
-let toggle_error_lsb = abs(itavg - mid)/lsb
-let glitch_lsb_ns = 0
+let tog[1] = abs(itavg - mid)/lsb_na
 let j = 0
 while j < 9
   let ga = -1
@@ -345,9 +310,9 @@ while j < 9
     echo "dac: a glitch area did not measure; no figure is printed"
     quit 1
   end
-  let g = ga*1e9/lsb
-  if g > glitch_lsb_ns
-    let glitch_lsb_ns = g
+  let g = ga*1e9/lsb_na
+  if g > gli[1]
+    let gli[1] = g
   end
   let j = j + 1
 end
@@ -359,33 +324,126 @@ if ih < 0
   echo "dac: the history level did not measure; no figure is printed"
   quit 1
 end
-let history_error_lsb = abs(ih - ist[1])/lsb
-set sset = "$&settle_ns"
-set stog = "$&toggle_error_lsb"
-set sgli = "$&glitch_lsb_ns"
-set shis = "$&history_error_lsb"
+let history_error_lsb = abs(ih - ist[1])/lsb_na
+
+* ---- transients: the toggle at bands 6, 12 and 14 ----
+* A deck cannot read the band its corner's loop locks in, so every corner toggles at bands
+* 6, 12 and 14 (where the loop locked at ss_hot, tt and ff_cold in the last CI run) as well
+* as 10. Each run starts at code 1024 from its operating point and toggles every 20 ns from
+* 20 ns to 200 ns; the mean is taken over 60 ns to 220 ns and the glitch in each 20 ns from
+* 40 ns, in that band's own LSB.
+alter @vc0[pwl] = [ 0 0 20n 0 20.1n $&vh 40n $&vh 40.1n 0 60n 0 60.1n $&vh 80n $&vh 80.1n 0 100n 0 100.1n $&vh 120n $&vh 120.1n 0 140n 0 140.1n $&vh 160n $&vh 160.1n 0 180n 0 180.1n $&vh 200n $&vh 200.1n 0 ]
+alter @vc1[pwl] = [ 0 0 20n 0 20.1n $&vh 40n $&vh 40.1n 0 60n 0 60.1n $&vh 80n $&vh 80.1n 0 100n 0 100.1n $&vh 120n $&vh 120.1n 0 140n 0 140.1n $&vh 160n $&vh 160.1n 0 180n 0 180.1n $&vh 200n $&vh 200.1n 0 ]
+alter @vc2[pwl] = [ 0 0 20n 0 20.1n $&vh 40n $&vh 40.1n 0 60n 0 60.1n $&vh 80n $&vh 80.1n 0 100n 0 100.1n $&vh 120n $&vh 120.1n 0 140n 0 140.1n $&vh 160n $&vh 160.1n 0 180n 0 180.1n $&vh 200n $&vh 200.1n 0 ]
+alter @vc3[pwl] = [ 0 0 20n 0 20.1n $&vh 40n $&vh 40.1n 0 60n 0 60.1n $&vh 80n $&vh 80.1n 0 100n 0 100.1n $&vh 120n $&vh 120.1n 0 140n 0 140.1n $&vh 160n $&vh 160.1n 0 180n 0 180.1n $&vh 200n $&vh 200.1n 0 ]
+alter @vc4[pwl] = [ 0 0 20n 0 20.1n $&vh 40n $&vh 40.1n 0 60n 0 60.1n $&vh 80n $&vh 80.1n 0 100n 0 100.1n $&vh 120n $&vh 120.1n 0 140n 0 140.1n $&vh 160n $&vh 160.1n 0 180n 0 180.1n $&vh 200n $&vh 200.1n 0 ]
+alter @vc5[pwl] = [ 0 0 20n 0 20.1n $&vh 40n $&vh 40.1n 0 60n 0 60.1n $&vh 80n $&vh 80.1n 0 100n 0 100.1n $&vh 120n $&vh 120.1n 0 140n 0 140.1n $&vh 160n $&vh 160.1n 0 180n 0 180.1n $&vh 200n $&vh 200.1n 0 ]
+alter @vc6[pwl] = [ 0 0 20n 0 20.1n $&vh 40n $&vh 40.1n 0 60n 0 60.1n $&vh 80n $&vh 80.1n 0 100n 0 100.1n $&vh 120n $&vh 120.1n 0 140n 0 140.1n $&vh 160n $&vh 160.1n 0 180n 0 180.1n $&vh 200n $&vh 200.1n 0 ]
+alter @vc7[pwl] = [ 0 0 20n 0 20.1n $&vh 40n $&vh 40.1n 0 60n 0 60.1n $&vh 80n $&vh 80.1n 0 100n 0 100.1n $&vh 120n $&vh 120.1n 0 140n 0 140.1n $&vh 160n $&vh 160.1n 0 180n 0 180.1n $&vh 200n $&vh 200.1n 0 ]
+alter @vc8[pwl] = [ 0 0 20n 0 20.1n $&vh 40n $&vh 40.1n 0 60n 0 60.1n $&vh 80n $&vh 80.1n 0 100n 0 100.1n $&vh 120n $&vh 120.1n 0 140n 0 140.1n $&vh 160n $&vh 160.1n 0 180n 0 180.1n $&vh 200n $&vh 200.1n 0 ]
+alter @vc9[pwl] = [ 0 0 20n 0 20.1n $&vh 40n $&vh 40.1n 0 60n 0 60.1n $&vh 80n $&vh 80.1n 0 100n 0 100.1n $&vh 120n $&vh 120.1n 0 140n 0 140.1n $&vh 160n $&vh 160.1n 0 180n 0 180.1n $&vh 200n $&vh 200.1n 0 ]
+alter @vc10[pwl] = [ 0 $&vh 20n $&vh 20.1n 0 40n 0 40.1n $&vh 60n $&vh 60.1n 0 80n 0 80.1n $&vh 100n $&vh 100.1n 0 120n 0 120.1n $&vh 140n $&vh 140.1n 0 160n 0 160.1n $&vh 180n $&vh 180.1n 0 200n 0 200.1n $&vh ]
+let tb = 0
+while tb < 4
+  if tb = 1
+    let tb = 2
+  end
+  let bd = tbands[tb]
+  let f = tfirst[tb]
+  let bv0 = (floor(bd/1) - 2*floor(bd/2))*vh
+  let bv1 = (floor(bd/2) - 2*floor(bd/4))*vh
+  let bv2 = (floor(bd/4) - 2*floor(bd/8))*vh
+  let bv3 = (floor(bd/8) - 2*floor(bd/16))*vh
+  let bv4 = (floor(bd/16) - 2*floor(bd/32))*vh
+  alter @vbd0[pwl] = [ 0 $&bv0 1n $&bv0 ]
+  alter @vbd1[pwl] = [ 0 $&bv1 1n $&bv1 ]
+  alter @vbd2[pwl] = [ 0 $&bv2 1n $&bv2 ]
+  alter @vbd3[pwl] = [ 0 $&bv3 1n $&bv3 ]
+  alter @vbd4[pwl] = [ 0 $&bv4 1n $&bv4 ]
+  tran 10p 220n 0 50p
+  let iout = 1e9*@m.xringin.xmd.msky130_fd_pr__nfet_01v8[id]
+  let lsbb = (ist[f+1] - ist[f])/2047
+  let ihi = ist[f+3]
+  let ilo = ist[f+2]
+  if ist[f+2] > ist[f+3]
+    let ihi = ist[f+2]
+    let ilo = ist[f+3]
+  end
+  let mid = (ist[f+2] + ist[f+3])/2
+  let ex = (iout gt ihi)*(iout - ihi) + (iout lt ilo)*(ilo - iout)
+  let itavg = -1
+  meas tran itavg avg iout from=60n to=220n
+  if itavg < 0
+    echo "dac: a toggle mean did not measure; no figure is printed"
+    quit 1
+  end
+  let tog[tb] = abs(itavg - mid)/lsbb
+  let j = 0
+  while j < 9
+    let ga = -1
+    let t1 = 40e-9 + 20e-9*j
+    let t2 = t1 + 20e-9
+    meas tran ga integ ex from=$&t1 to=$&t2
+    if ga < 0
+      echo "dac: a glitch area did not measure; no figure is printed"
+      quit 1
+    end
+    let g = ga*1e9/lsbb
+    if g > gli[tb]
+      let gli[tb] = g
+    end
+    let j = j + 1
+  end
+  let tb = tb + 1
+end
+
+* ---- transient: band carry 15 to 16 and back ----
+* Code 1024; band 16 at 20 ns, 15 again at 2040 ns. The error is read from 20 ns to 2 us
+* after each edge against the static level of the new band, in band 10's LSB. The slow part
+* is the mirror gate's recovery through its filter, so a maximum step of 1 ns serves.
+alter @vc0[pwl] = [ 0 0 4040n 0 ]
+alter @vc1[pwl] = [ 0 0 4040n 0 ]
+alter @vc2[pwl] = [ 0 0 4040n 0 ]
+alter @vc3[pwl] = [ 0 0 4040n 0 ]
+alter @vc4[pwl] = [ 0 0 4040n 0 ]
+alter @vc5[pwl] = [ 0 0 4040n 0 ]
+alter @vc6[pwl] = [ 0 0 4040n 0 ]
+alter @vc7[pwl] = [ 0 0 4040n 0 ]
+alter @vc8[pwl] = [ 0 0 4040n 0 ]
+alter @vc9[pwl] = [ 0 0 4040n 0 ]
+alter @vc10[pwl] = [ 0 $&vh 4040n $&vh ]
+alter @vbd0[pwl] = [ 0 $&vh 20n $&vh 20.1n 0 2040n 0 2040.1n $&vh ]
+alter @vbd1[pwl] = [ 0 $&vh 20n $&vh 20.1n 0 2040n 0 2040.1n $&vh ]
+alter @vbd2[pwl] = [ 0 $&vh 20n $&vh 20.1n 0 2040n 0 2040.1n $&vh ]
+alter @vbd3[pwl] = [ 0 $&vh 20n $&vh 20.1n 0 2040n 0 2040.1n $&vh ]
+alter @vbd4[pwl] = [ 0 0 20n 0 20.1n $&vh 2040n $&vh 2040.1n 0 ]
+tran 100p 4040n 0 1n
+let iout = 1e9*@m.xringin.xmd.msky130_fd_pr__nfet_01v8[id]
+let ic0 = -1
+meas tran ic0 find iout at=19n
+if ic0 < 0
+  echo "dac: the carry run's start did not measure; no figure is printed"
+  quit 1
+end
+if abs(ic0 - ist[18]) > lsb_na
+  echo "dac: the carry run did not start at band 15; no figure is printed"
+  quit 1
+end
+let band_carry_up_lsb = vecmax((time ge 40e-9)*(time le 2020e-9)*abs(iout - ist[19]))/lsb_na
+let band_carry_down_lsb = vecmax((time ge 2060e-9)*abs(iout - ist[18]))/lsb_na
 
 * ---- transient: wake ----
 * Band 10, code 1024 from its operating point; en, band and code low from 20 ns to
 * 1020 ns; the level is read 0.5 us after en rises.
-alter @vc0[pwl] = [ 0 0 1540n 0 ]
-alter @vc1[pwl] = [ 0 0 1540n 0 ]
-alter @vc2[pwl] = [ 0 0 1540n 0 ]
-alter @vc3[pwl] = [ 0 0 1540n 0 ]
-alter @vc4[pwl] = [ 0 0 1540n 0 ]
-alter @vc5[pwl] = [ 0 0 1540n 0 ]
-alter @vc6[pwl] = [ 0 0 1540n 0 ]
-alter @vc7[pwl] = [ 0 0 1540n 0 ]
-alter @vc8[pwl] = [ 0 0 1540n 0 ]
-alter @vc9[pwl] = [ 0 0 1540n 0 ]
-alter @vc10[pwl]  = [ 0 $&vh 20n $&vh 20.1n 0 1020n 0 1020.1n $&vh ]
-alter @vben1[pwl] = [ 0 $&vh 20n $&vh 20.1n 0 1020n 0 1020.1n $&vh ]
-alter @vben3[pwl] = [ 0 $&vh 20n $&vh 20.1n 0 1020n 0 1020.1n $&vh ]
-alter @ven[pwl]   = [ 0 $&vh 20n $&vh 20.1n 0 1020n 0 1020.1n $&vh ]
+alter @vc10[pwl] = [ 0 $&vh 20n $&vh 20.1n 0 1020n 0 1020.1n $&vh ]
+alter @vbd0[pwl] = [ 0 0 1540n 0 ]
+alter @vbd1[pwl] = [ 0 $&vh 20n $&vh 20.1n 0 1020n 0 1020.1n $&vh ]
+alter @vbd2[pwl] = [ 0 0 1540n 0 ]
+alter @vbd3[pwl] = [ 0 $&vh 20n $&vh 20.1n 0 1020n 0 1020.1n $&vh ]
+alter @vbd4[pwl] = [ 0 0 1540n 0 ]
+alter @ven[pwl]  = [ 0 $&vh 20n $&vh 20.1n 0 1020n 0 1020.1n $&vh ]
 tran 100p 1540n 0 2n
-let iout = 1e9*@m.xmrd.msky130_fd_pr__nfet_01v8[id]
-let lsb = $slsb
-let i1024 = $ist3
+let iout = 1e9*@m.xringin.xmd.msky130_fd_pr__nfet_01v8[id]
 let iw0 = -1
 meas tran iw0 find iout at=19n
 let iw = -1
@@ -394,23 +452,37 @@ if (iw < 0) | (iw0 < 0)
   echo "dac: the wake level did not measure; no figure is printed"
   quit 1
 end
-if abs(iw0 - i1024) > lsb
+if abs(iw0 - ist[3]) > lsb_na
   echo "dac: the wake run did not start at code 1024; no figure is printed"
   quit 1
 end
-let wake_error_lsb = abs(iw - i1024)/lsb
+let wake_error_lsb = abs(iw - ist[3])/lsb_na
 
-let settle_ns = $sset
-let toggle_error_lsb = $stog
-let glitch_lsb_ns = $sgli
-let history_error_lsb = $shis
-let lsb_na = $slsb
-let supply_fs_ua = $supfs
-let supply_standby_ua = $supsb
-let band_dnl = $sbdnl
-let band_step_na = $sbu
-print settle_ns toggle_error_lsb glitch_lsb_ns history_error_lsb wake_error_lsb lsb_na
-print band_dnl band_step_na
+* ---- figures ----
+* The toggle and glitch rows take the worst of the four bands.
+setplot const
+let toggle_error_lsb_band6 = tog[0]
+let toggle_error_lsb_band10 = tog[1]
+let toggle_error_lsb_band12 = tog[2]
+let toggle_error_lsb_band14 = tog[3]
+let glitch_lsb_ns_band6 = gli[0]
+let glitch_lsb_ns_band10 = gli[1]
+let glitch_lsb_ns_band12 = gli[2]
+let glitch_lsb_ns_band14 = gli[3]
+let toggle_error_lsb = vecmax(tog)
+let glitch_lsb_ns = vecmax(gli)
+let band_carry_lsb = band_carry_up_lsb
+if band_carry_down_lsb > band_carry_lsb
+  let band_carry_lsb = band_carry_down_lsb
+end
+let band_dump_headroom_mv = 1e3*headroom[0]
+let band_steer_headroom_mv = 1e3*headroom[1]
+print settle_ns history_error_lsb wake_error_lsb lsb_na
+print toggle_error_lsb toggle_error_lsb_band6 toggle_error_lsb_band10 toggle_error_lsb_band12 toggle_error_lsb_band14
+print glitch_lsb_ns glitch_lsb_ns_band6 glitch_lsb_ns_band10 glitch_lsb_ns_band12 glitch_lsb_ns_band14
+print band_carry_lsb band_carry_up_lsb band_carry_down_lsb
+print band_dump_headroom_mv band_steer_headroom_mv
 print supply_fs_ua supply_standby_ua
+shell python3 $ROOT/tools/cpu_minutes.py
 .endc
 .end
