@@ -5,6 +5,7 @@ txpll dac: code steps, toggles at four bands, ramp history, band carry and wake 
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/bench/behav/txpll_ring_input.spice
 .save v(itail) v(en) i(vdd) @m.xringin.xmd.msky130_fd_pr__nfet_01v8[id]
++ @m.xringin.xmt1.msky130_fd_pr__nfet_01v8[id]
 
 * ---- blocks ----
 * itail drives txpll_ring's own tail input (reference, follower, replica stage, enable and
@@ -13,7 +14,9 @@ txpll dac: code steps, toggles at four bands, ramp history, band carry and wake 
 * that the supply figures hold bias, DAC and buffers alone.
 * The current is read as the ring reference XMD's drain current, not at the DAC's terminal:
 * the terminal current carries the trapezoidal method's step-to-step alternation of the
-* switches' capacitive currents, which the ring's tails never see.
+* switches' capacitive currents, which the ring's tails never see. The code rows take XMD;
+* their figures are also printed from a stage tail (XMT1, behind the enable switch on vbn),
+* whose current is the one that sets the ring's frequency. The band carry reads the tail.
 Vdd  vdd  0 {vdd}
 Vddr vddr 0 {vdd}
 xbias   vdd 0 en ib_dac ib_pump ib_buf itail vref txpll_bias
@@ -152,37 +155,32 @@ let vh = @vdd[dc]
 
 * ---- static levels: operating points at each band and code that a figure needs ----
 * The PWL sources stand at band 10, code 1023 at t = 0; the DC sources add the difference.
-* The levels and figures live in the const plot, which every later plot can read. At each
-* point the band units' headroom |VDS| - |VDSAT| is read, the least of the dumped ones and of
-* the steered ones.
+* Levels and figures live in the const plot, which every later plot can read. Index 0 of a
+* figure's pair is XMD's, index 1 the tail's. At each point the band units' headroom
+* |VDS| - |VDSAT| is read, the least of the dumped ones (headroom 0) and of the steered ones
+* (headroom 1).
 let opband = vector(20)
 let opcode = vector(20)
 compose opband values 10 10 10 10 10 10 6 6 6 6 12 12 12 12 14 14 14 14 15 16
 compose opcode values 0 2047 1023 1024 1088 960 0 2047 1023 1024 0 2047 1023 1024 0 2047 1023 1024 1024 1024
-let ist = vector(20)
-let headroom = vector(2)
-let headroom[0] = 10
-let headroom[1] = 10
+let ist = vector(40)
+let headroom = 10 + 0*vector(2)
 let supply_fs_ua = 0
 let supply_standby_ua = 0
-let lsb_na = 0
-let settle_ns = 0
+let lsb = vector(2)
+let settle = 0*vector(2)
+let carry = 0*vector(2)
+let tog = 0*vector(8)
+let gli = 0*vector(8)
 let history_error_lsb = 0
 let wake_error_lsb = 0
-let band_carry_up_lsb = 0
-let band_carry_down_lsb = 0
-let tog = vector(4)
-let gli = vector(4)
-let tog[0] = 0
-let gli[0] = 0
-let tog[1] = 0
-let gli[1] = 0
 let tbands = vector(4)
 let tfirst = vector(4)
 compose tbands values 6 10 12 14
 compose tfirst values 6 0 10 14
 let tb = 0
 let f = 0
+let obs = 0
 let edges = vector(10)
 let fidx = vector(10)
 compose edges values 40n 80n 120n 160n 200n 240n 280n 320n 360n 400n
@@ -209,6 +207,7 @@ while j < 20
   end
   op
   let ist[j] = 1e9*@m.xringin.xmd.msky130_fd_pr__nfet_01v8[id]
+  let ist[j+20] = 1e9*@m.xringin.xmt1.msky130_fd_pr__nfet_01v8[id]
   if j = 1
     let supply_fs_ua = -1e6*vdd#branch
   end
@@ -220,8 +219,7 @@ while j < 20
   let hv[4] = abs(@m.xdac.xmb5.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdac.xmb5.msky130_fd_pr__pfet_01v8[vdsat])
   let k = 0
   while k < 5
-    let bit = floor(bd/2^k) - 2*floor(bd/2^(k+1))
-    let p = 1 - bit
+    let p = floor(bd/2^k) - 2*floor(bd/2^(k+1))
     if hv[k] < headroom[p]
       let headroom[p] = hv[k]
     end
@@ -229,7 +227,8 @@ while j < 20
   end
   let j = j + 1
 end
-let lsb_na = (ist[1] - ist[0])/2047
+let lsb[0] = (ist[1] - ist[0])/2047
+let lsb[1] = (ist[21] - ist[20])/2047
 
 * standby: en low, band and code at zero
 let k = 0
@@ -265,66 +264,77 @@ alter vde dc = 0
 * ---- transient: steps, toggle at band 10 and ramp ----
 * A maximum step of 50 ps: the code edges are breakpoints, and 25 ps moved no figure.
 tran 10p 1340n 0 50p
-let iout = 1e9*@m.xringin.xmd.msky130_fd_pr__nfet_01v8[id]
+let obs = 0
+while obs < 2
+  if obs = 0
+    let iout = 1e9*@m.xringin.xmd.msky130_fd_pr__nfet_01v8[id]
+  else
+    let iout = 1e9*@m.xringin.xmt1.msky130_fd_pr__nfet_01v8[id]
+  end
+  let o = 20*obs
+  let lo = lsb[obs]
 
 * settle: last time in each 40 ns step that the current lies beyond 1 LSB of its static value
-let j = 0
-while j < 10
-  let te = edges[j]
-  let fv = ist[fidx[j]]
-  let out = (time gt te)*(time lt te + 39.9e-9)*(abs(iout - fv) gt lsb_na)
-  let tl = vecmax(out*time)
-  let s = 0
-  if tl > te
-    let s = (tl - te)*1e9
+  let j = 0
+  while j < 10
+    let te = edges[j]
+    let fv = ist[fidx[j] + o]
+    let out = (time gt te)*(time lt te + 39.9e-9)*(abs(iout - fv) gt lo)
+    let tl = vecmax(out*time)
+    let s = 0
+    if tl > te
+      let s = (tl - te)*1e9
+    end
+    if s > settle[obs]
+      let settle[obs] = s
+    end
+    let j = j + 1
   end
-  if s > settle_ns
-    let settle_ns = s
-  end
-  let j = j + 1
-end
 
 * toggle: mean over four whole periods against the static midpoint, glitch area each edge
-let ihi = ist[3]
-let ilo = ist[2]
-if ist[2] > ist[3]
-  let ihi = ist[2]
-  let ilo = ist[3]
-end
-let mid = (ist[2] + ist[3])/2
-let ex = (iout gt ihi)*(iout - ihi) + (iout lt ilo)*(ilo - iout)
-let itavg = -1
-meas tran itavg avg iout from=480n to=640n
-if itavg < 0
-  echo "dac: the toggle mean did not measure; no figure is printed"
-  quit 1
-end
-let tog[1] = abs(itavg - mid)/lsb_na
-let j = 0
-while j < 9
-  let ga = -1
-  let t1 = 460e-9 + 20e-9*j
-  let t2 = t1 + 20e-9
-  meas tran ga integ ex from=$&t1 to=$&t2
-  if ga < 0
-    echo "dac: a glitch area did not measure; no figure is printed"
+  let ihi = ist[o+3]
+  let ilo = ist[o+2]
+  if ist[o+2] > ist[o+3]
+    let ihi = ist[o+2]
+    let ilo = ist[o+3]
+  end
+  let mid = (ihi + ilo)/2
+  let ex = (iout gt ihi)*(iout - ihi) + (iout lt ilo)*(ilo - iout)
+  let itavg = -1
+  meas tran itavg avg iout from=480n to=640n
+  if itavg < 0
+    echo "dac: the toggle mean did not measure; no figure is printed"
     quit 1
   end
-  let g = ga*1e9/lsb_na
-  if g > gli[1]
-    let gli[1] = g
+  let tog[4*obs + 1] = abs(itavg - mid)/lo
+  let j = 0
+  while j < 9
+    let ga = -1
+    let t1 = 460e-9 + 20e-9*j
+    let t2 = t1 + 20e-9
+    meas tran ga integ ex from=$&t1 to=$&t2
+    if ga < 0
+      echo "dac: a glitch area did not measure; no figure is printed"
+      quit 1
+    end
+    let g = ga*1e9/lo
+    if g > gli[4*obs + 1]
+      let gli[4*obs + 1] = g
+    end
+    let j = j + 1
   end
-  let j = j + 1
+  let obs = obs + 1
 end
 
 * history: 20 ns after the ramp's last step to 2047
+let iout = 1e9*@m.xringin.xmd.msky130_fd_pr__nfet_01v8[id]
 let ih = -1
 meas tran ih find iout at=1300n
 if ih < 0
   echo "dac: the history level did not measure; no figure is printed"
   quit 1
 end
-let history_error_lsb = abs(ih - ist[1])/lsb_na
+let history_error_lsb = abs(ih - ist[1])/lsb[0]
 
 * ---- transients: the toggle at bands 6, 12 and 14 ----
 * A deck cannot read the band its corner's loop locks in, so every corner toggles at bands
@@ -361,46 +371,58 @@ while tb < 4
   alter @vbd3[pwl] = [ 0 $&bv3 1n $&bv3 ]
   alter @vbd4[pwl] = [ 0 $&bv4 1n $&bv4 ]
   tran 10p 220n 0 50p
-  let iout = 1e9*@m.xringin.xmd.msky130_fd_pr__nfet_01v8[id]
-  let lsbb = (ist[f+1] - ist[f])/2047
-  let ihi = ist[f+3]
-  let ilo = ist[f+2]
-  if ist[f+2] > ist[f+3]
-    let ihi = ist[f+2]
-    let ilo = ist[f+3]
-  end
-  let mid = (ist[f+2] + ist[f+3])/2
-  let ex = (iout gt ihi)*(iout - ihi) + (iout lt ilo)*(ilo - iout)
-  let itavg = -1
-  meas tran itavg avg iout from=60n to=220n
-  if itavg < 0
-    echo "dac: a toggle mean did not measure; no figure is printed"
-    quit 1
-  end
-  let tog[tb] = abs(itavg - mid)/lsbb
-  let j = 0
-  while j < 9
-    let ga = -1
-    let t1 = 40e-9 + 20e-9*j
-    let t2 = t1 + 20e-9
-    meas tran ga integ ex from=$&t1 to=$&t2
-    if ga < 0
-      echo "dac: a glitch area did not measure; no figure is printed"
+  let obs = 0
+  while obs < 2
+    if obs = 0
+      let iout = 1e9*@m.xringin.xmd.msky130_fd_pr__nfet_01v8[id]
+    else
+      let iout = 1e9*@m.xringin.xmt1.msky130_fd_pr__nfet_01v8[id]
+    end
+    let o = f + 20*obs
+    let lo = (ist[o+1] - ist[o])/2047
+    let ihi = ist[o+3]
+    let ilo = ist[o+2]
+    if ist[o+2] > ist[o+3]
+      let ihi = ist[o+2]
+      let ilo = ist[o+3]
+    end
+    let mid = (ihi + ilo)/2
+    let ex = (iout gt ihi)*(iout - ihi) + (iout lt ilo)*(ilo - iout)
+    let itavg = -1
+    meas tran itavg avg iout from=60n to=220n
+    if itavg < 0
+      echo "dac: a toggle mean did not measure; no figure is printed"
       quit 1
     end
-    let g = ga*1e9/lsbb
-    if g > gli[tb]
-      let gli[tb] = g
+    let tog[4*obs + tb] = abs(itavg - mid)/lo
+    let j = 0
+    while j < 9
+      let ga = -1
+      let t1 = 40e-9 + 20e-9*j
+      let t2 = t1 + 20e-9
+      meas tran ga integ ex from=$&t1 to=$&t2
+      if ga < 0
+        echo "dac: a glitch area did not measure; no figure is printed"
+        quit 1
+      end
+      let g = ga*1e9/lo
+      if g > gli[4*obs + tb]
+        let gli[4*obs + tb] = g
+      end
+      let j = j + 1
     end
-    let j = j + 1
+    let obs = obs + 1
   end
   let tb = tb + 1
 end
 
 * ---- transient: band carry 15 to 16 and back ----
 * Code 1024; band 16 at 20 ns, 15 again at 2040 ns. The error is read from 20 ns to 2 us
-* after each edge against the static level of the new band, in band 10's LSB. The slow part
-* is the mirror gate's recovery through its filter, so a maximum step of 1 ns serves.
+* after each edge against the static level of the new band, in LSB, on the stage tail's
+* current. At ss_hot and this run's 1 ns step, XMD's current read 27 LSB where 0.2 ns and
+* 0.1 ns read 4.9 and 4.0 (it alternates from one time point to the next), while the tail's
+* agreed with the 0.1 ns run within 0.5 LSB from 40 ns on. The band bits' PWL corners at
+* 40 ns and 2060 ns put a time point at each window's start, where the tail still settles.
 alter @vc0[pwl] = [ 0 0 4040n 0 ]
 alter @vc1[pwl] = [ 0 0 4040n 0 ]
 alter @vc2[pwl] = [ 0 0 4040n 0 ]
@@ -412,25 +434,25 @@ alter @vc7[pwl] = [ 0 0 4040n 0 ]
 alter @vc8[pwl] = [ 0 0 4040n 0 ]
 alter @vc9[pwl] = [ 0 0 4040n 0 ]
 alter @vc10[pwl] = [ 0 $&vh 4040n $&vh ]
-alter @vbd0[pwl] = [ 0 $&vh 20n $&vh 20.1n 0 2040n 0 2040.1n $&vh ]
-alter @vbd1[pwl] = [ 0 $&vh 20n $&vh 20.1n 0 2040n 0 2040.1n $&vh ]
-alter @vbd2[pwl] = [ 0 $&vh 20n $&vh 20.1n 0 2040n 0 2040.1n $&vh ]
-alter @vbd3[pwl] = [ 0 $&vh 20n $&vh 20.1n 0 2040n 0 2040.1n $&vh ]
-alter @vbd4[pwl] = [ 0 0 20n 0 20.1n $&vh 2040n $&vh 2040.1n 0 ]
+alter @vbd0[pwl] = [ 0 $&vh 20n $&vh 20.1n 0 40n 0 2040n 0 2040.1n $&vh 2060n $&vh 4040n $&vh ]
+alter @vbd1[pwl] = [ 0 $&vh 20n $&vh 20.1n 0 40n 0 2040n 0 2040.1n $&vh 2060n $&vh 4040n $&vh ]
+alter @vbd2[pwl] = [ 0 $&vh 20n $&vh 20.1n 0 40n 0 2040n 0 2040.1n $&vh 2060n $&vh 4040n $&vh ]
+alter @vbd3[pwl] = [ 0 $&vh 20n $&vh 20.1n 0 40n 0 2040n 0 2040.1n $&vh 2060n $&vh 4040n $&vh ]
+alter @vbd4[pwl] = [ 0 0 20n 0 20.1n $&vh 40n $&vh 2040n $&vh 2040.1n 0 2060n 0 4040n 0 ]
 tran 100p 4040n 0 1n
-let iout = 1e9*@m.xringin.xmd.msky130_fd_pr__nfet_01v8[id]
+let iout = 1e9*@m.xringin.xmt1.msky130_fd_pr__nfet_01v8[id]
 let ic0 = -1
 meas tran ic0 find iout at=19n
 if ic0 < 0
   echo "dac: the carry run's start did not measure; no figure is printed"
   quit 1
 end
-if abs(ic0 - ist[18]) > lsb_na
+if abs(ic0 - ist[38]) > lsb[1]
   echo "dac: the carry run did not start at band 15; no figure is printed"
   quit 1
 end
-let band_carry_up_lsb = vecmax((time ge 40e-9)*(time le 2020e-9)*abs(iout - ist[19]))/lsb_na
-let band_carry_down_lsb = vecmax((time ge 2060e-9)*abs(iout - ist[18]))/lsb_na
+let carry[0] = vecmax((time ge 40e-9)*(time le 2020e-9)*abs(iout - ist[39]))/lsb[1]
+let carry[1] = vecmax((time ge 2060e-9)*abs(iout - ist[38]))/lsb[1]
 
 * ---- transient: wake ----
 * Band 10, code 1024 from its operating point; en, band and code low from 20 ns to
@@ -452,15 +474,17 @@ if (iw < 0) | (iw0 < 0)
   echo "dac: the wake level did not measure; no figure is printed"
   quit 1
 end
-if abs(iw0 - ist[3]) > lsb_na
+if abs(iw0 - ist[3]) > lsb[0]
   echo "dac: the wake run did not start at code 1024; no figure is printed"
   quit 1
 end
-let wake_error_lsb = abs(iw - ist[3])/lsb_na
+let wake_error_lsb = abs(iw - ist[3])/lsb[0]
 
 * ---- figures ----
 * The toggle and glitch rows take the worst of the four bands.
 setplot const
+let lsb_na = lsb[0]
+let settle_ns = settle[0]
 let toggle_error_lsb_band6 = tog[0]
 let toggle_error_lsb_band10 = tog[1]
 let toggle_error_lsb_band12 = tog[2]
@@ -469,18 +493,21 @@ let glitch_lsb_ns_band6 = gli[0]
 let glitch_lsb_ns_band10 = gli[1]
 let glitch_lsb_ns_band12 = gli[2]
 let glitch_lsb_ns_band14 = gli[3]
-let toggle_error_lsb = vecmax(tog)
-let glitch_lsb_ns = vecmax(gli)
-let band_carry_lsb = band_carry_up_lsb
-if band_carry_down_lsb > band_carry_lsb
-  let band_carry_lsb = band_carry_down_lsb
-end
+let toggle_error_lsb = vecmax(tog[0,3])
+let glitch_lsb_ns = vecmax(gli[0,3])
+let band_carry_up_lsb = carry[0]
+let band_carry_down_lsb = carry[1]
+let band_carry_lsb = vecmax(carry)
+let settle_ns_tail = settle[1]
+let toggle_error_lsb_tail = vecmax(tog[4,7])
+let glitch_lsb_ns_tail = vecmax(gli[4,7])
 let band_dump_headroom_mv = 1e3*headroom[0]
 let band_steer_headroom_mv = 1e3*headroom[1]
 print settle_ns history_error_lsb wake_error_lsb lsb_na
 print toggle_error_lsb toggle_error_lsb_band6 toggle_error_lsb_band10 toggle_error_lsb_band12 toggle_error_lsb_band14
 print glitch_lsb_ns glitch_lsb_ns_band6 glitch_lsb_ns_band10 glitch_lsb_ns_band12 glitch_lsb_ns_band14
 print band_carry_lsb band_carry_up_lsb band_carry_down_lsb
+print settle_ns_tail toggle_error_lsb_tail glitch_lsb_ns_tail
 print band_dump_headroom_mv band_steer_headroom_mv
 print supply_fs_ua supply_standby_ua
 shell python3 $ROOT/tools/cpu_minutes.py
