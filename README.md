@@ -78,22 +78,26 @@ The project's own rows follow, each at tt, ss_hot and ff_cold.
 
 | row | limit | figures tt, ss_hot, ff_cold | source | run |
 |---|---|---|---|---|
-| dac_settle: any code step to 1 LSB | at most 5 ns | 13.2, 17.2, 9.5 (pending) | schematic | dac bench |
-| dac_toggle: 1023/1024 mean error | at most 2 LSB | 0.04, 3.21, 0.28 (pending at ss_hot) | schematic | dac bench |
-| dac_glitch: area at each toggle edge | at most 32 LSB ns | 124, 139, 64 (pending) | schematic | dac bench |
-| dac_history: 20 ns after a ramp | at most 2 LSB | 0.09, 0.09, 0.12 | schematic | dac bench |
-| dac_wake: 0.5 us after en | at most 30 LSB | 3.7, 0.34, 2.8 | schematic | dac bench |
-| dac_band_step: each band carry against the mean band step | at most 0.5 band step | 0.033, 0.051, 0.025 | schematic | dac bench |
+| dac_settle: any code step to 1 LSB | at most 5 ns | 22.4, 22.5, 17.6 (pending) | schematic | dac bench |
+| dac_toggle: 1023/1024 mean error, worst of bands 6, 10, 12, 14 | at most 2 LSB | 2.83, 14.4, 1.37 (pending at tt and ss_hot) | schematic | dac bench |
+| dac_glitch: area at each toggle edge, worst of the four bands | at most 32 LSB ns | 543, 535, 189 (pending) | schematic | dac bench |
+| dac_history: 20 ns after a ramp | at most 2 LSB | 0.40, 0.21, 0.08 | schematic | dac bench |
+| dac_wake: 0.5 us after en | at most 30 LSB | 4.3, 1.0, 2.2 | schematic | dac bench |
+| dac_band_carry: band 15 to 16 and back, 20 ns to 2 us after each edge | at most 30 LSB | 6.9, 32.8, 6.6 (pending at ss_hot) | schematic | dac bench |
+| dac_band_step: each band carry against the mean band step | at most 0.5 band step | 0.034, 0.057, 0.025 | schematic | dacop bench |
 | ring_start: band 0 code 0 from en | at most 20 ns | 92, none within 100 ns, 87 (pending) | schematic | tune bench |
 | sign_agreement: sign against the PFD | 0 ps | 0, 0, 0 | schematic | pdsweep bench |
 | pump_charge: net charge over I_p | at most 100 ps | 36.5, 45.2, 1.8 | schematic | pd bench |
 
-The DAC's figures come from its third recorded attempt, run by the dac bench at each corner
-(doc/notes/dac-d1-d3-attempts.md). The dac bench also reads each band bit's current from
-operating points at code 0 (band step 3.84, 4.10 and 3.90 uA at tt, ss_hot and ff_cold), and
-the planted fault tests/faults/dac_band1_ratio.patch (band 1 mirrored at four units instead
-of two) reads 1.97 band steps there at tt (design-time run of the patched copy), so its row
-fails, as `signoff run` checks at every corner. The settling run's lock transient at tt (the
+The DAC's figures come from its third recorded attempt (doc/notes/dac-d1-d3-attempts.md),
+run by the dac bench at each corner with `signoff sim` on txpll_ring's own tail input
+(doc/notes/dac-bench-ring-input.md). The code rows read the ring reference's current and the
+band carry the stage tail's (doc/notes/dac-band-carry-ss.md). The dacop bench reads each band
+bit's current from operating points at code 0 (band step 3.84, 4.10 and 3.90 uA at tt,
+ss_hot and ff_cold), and the planted fault tests/faults/dac_band1_ratio.patch (band 1
+mirrored at four units instead of two) reads 1.97, 1.99 and 1.96 band steps there
+(design-time runs of the patched copy), so its row fails, as `signoff run` checks at every
+corner. The settling run's lock transient at tt (the
 CI run of b08bad4, with the same cells and settling run) is doc/plots/settle_tt.png, and the tuning curves at tt are
 doc/plots/tune_tt.png.
 

@@ -25,9 +25,13 @@ with the new figures until the DAC's switch pairs make before they break and inj
 charge.
 
 Also seen: XMD's current alternates from one time point to the next under the trapezoidal
-method, as the DAC's terminal current did (dac-bench-terminal-current.md). In the band carry
-run at ss_hot its largest error read 26.9 LSB at a 1 ns step, 4.9 at 0.2 ns and 4.0 at
-0.1 ns, and 1.5 to 2.0 with the gear method at 1 ns and 0.5 ns. The tail's current agreed
-within 0.5 LSB between 1 ns and 0.1 ns from 20 ns after the edge on, so the band carry row
-reads the tail. The code rows still read XMD at the bench's 50 ps step, which may overstate
-their glitch and settling figures (dac-code-glitch.md).
+method, as the DAC's terminal current did (dac-bench-terminal-current.md). In design-time
+runs of the band carry at ss_hot its largest error read 26.9 LSB at a 1 ns step, 4.9 at 0.2
+ns and 4.0 at 0.1 ns, and 1.5 to 2.0 with the gear method at 1 ns and 0.5 ns. The tail's
+current agreed within 0.5 LSB between 1 ns and 0.1 ns from 20 ns after the edge on, so the
+band carry row reads the tail. The code rows still read XMD at the bench's 50 ps step. A
+design-time toggle run at band 14, tt, at a 10 ps step read XMD's glitch at 237 LSB ns
+against 543 at 50 ps and its mean error at 2.96 LSB against 2.83, while the tail read 72.9
+LSB ns and 3.29 LSB (76.4 and 3.37 as the worst of the four bands at 50 ps). XMD's glitch
+figure at 50 ps is therefore mostly the integration method's, while the toggle's mean
+and the tail's figures hold.

@@ -1,0 +1,20 @@
+# Band carry at ss_hot: the ring's tail gates lag itail
+
+Seen: the dac bench's band carry (band 15 to 16 and back at code 1024) reads 32.8 LSB at
+ss_hot against 30, all of it in the step up, 20 ns after the edge; 6.9 at tt (sign-off
+command, schematic). From 60 ns after the edge on the error is under 2 LSB, and the mirror
+gate's slow recovery through its filter, which the design review (E3) expected at about 100
+LSB, does not show.
+
+Cause: the stage tail's current approaches its new level as a single pole of about 5.2 ns
+(1,233, 569, 218 and 33 LSB short at 1, 5, 10 and 20 ns after the edge, in a design-time 0.1
+ns run at ss_hot), while XMD's current, on itail, is within 2 LSB by 20 ns in design-time
+runs with the gear method. The lag is therefore between itail and vbn, where the ring's
+enable switch XMSW (W 1 L 0.15) charges the gates of the eight tails and the replica's two.
+The band units in the dump sit 67 mV below VDSAT at ss_hot (band_dump_headroom_mv), as E3
+found, but the carry's error is set by the tail's lag, not by them.
+
+Fix: not made here, since it lies in txpll_ring. A wider XMSW, or the tails' gates fed from
+itail without a series switch in the running state, would cut the pole; the same pole lies in
+the path of every code step and of the proportional path's current. The row stays pending with
+its figures.
