@@ -1,0 +1,219 @@
+txpll pump: the pump's net charge a cycle at the detectors' flip skew
+* ------------------------------------------------------------------------------
+* pump.sp: pump's net charge at the flip, and its step
+* ------------------------------------------------------------------------------
+* Bias, DAC (band 16, code 1024), pump, PFD and retiming flop joined as in txpll_core. itail
+* is loaded by the ring's own input network (bench/behav/txpll_ring_input.spice, the lines
+* of txpll_ring that set itail's voltage), ib_buf by the four duty buffers (txpll_dutybuf,
+* data inputs held at the rails, since ib's current depends only on the bias devices), sign
+* and valid by the logic's input flops.
+* The flip skew is bisected on this whole deck exactly as in the pd bench, so the pump's
+* charge is read where the loop settles. The sources stop after the second pair, so v_p
+* returns to vref through R. The charge is the integral of (v_p - vref)/R, and I_p R is the
+* step of v_p - vref with up held (fb held low in a third run), so
+* charge_skew_ps = integral(v_p - vref) dt / step and needs neither R nor C_p. The first
+* pair's remainder at 21.9 ns is taken out as v(21.9 ns) tau, with tau read from the same
+* decay after 40 ns.
+* Prints:
+*   charge_skew_ps  the pump's net charge into v_p from the second ref/fb pair at the flip,
+*                   over I_p, in ps
+*   flip_skew_ps    fb after ref at the PFD's ports at the flip, on this deck
+*   step_v          I_p R, the step of v_p - vref with up held
+*   tau_ns          R C_p from the decay
+* If the decision at -200 ps is not "early" or at +200 ps not "late", no figure is printed
+* and the run fails.
+
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $ROOT/bench/behav/txpll_ring_input.spice
+
+.param skew = 0
+
+Vdd vdd 0 {vdd}
+
+* ---- reference and divider output
+* ref rises at 2 ns and 22 ns, fb at the same times plus skew; each pulse is 10 ns at vdd/2.
+* Both stay low after the second pair.
+Vrefl ref_l 0 PWL(0 0 2n 0 2.1n {vdd} 12n {vdd} 12.1n 0 22n 0 22.1n {vdd} 32n {vdd} 32.1n 0)
+Vfbl  fb_l  0 PWL(0 0 {2n+skew} 0 {2.1n+skew} {vdd} {12n+skew} {vdd} {12.1n+skew} 0
++                 {22n+skew} 0 {22.1n+skew} {vdd} {32n+skew} {vdd} {32.1n+skew} 0)
+xbref ref_l 0 0 vdd vdd ref sky130_fd_sc_hd__buf_2
+xbfb  fb_l  0 0 vdd vdd fb  sky130_fd_sc_hd__buf_2
+
+* ---- settings from the logic's output cells
+* en and pen high; band 16 and code 1024: band4 and code10 high, the other bits low. The
+* static bits share one buffer per level.
+Ven  en_l  0 {vdd}
+Vpen pen_l 0 {vdd}
+Vhi  hi_l  0 {vdd}
+Vlo  lo_l  0 0
+xben  en_l  0 0 vdd vdd en  sky130_fd_sc_hd__buf_2
+xbpen pen_l 0 0 vdd vdd pen sky130_fd_sc_hd__buf_2
+xbhi  hi_l  0 0 vdd vdd hi  sky130_fd_sc_hd__buf_2
+xblo  lo_l  0 0 vdd vdd lo  sky130_fd_sc_hd__buf_2
+
+* ---- the blocks, joined as in txpll_core
+xbias vdd 0 en ib_dac ib_pump ib_buf itail vref txpll_bias
+xdac  vdd 0 en ib_dac lo lo lo lo hi lo lo lo lo lo lo
++     lo lo lo lo hi itail ip_ref txpll_dac
+xpump vdd 0 en ib_pump ip_ref up dn vref itail txpll_pump
+xpfd  vdd 0 pen ref fb up dn txpll_pfd
+xbbpd vdd 0 pen ref up dn sign valid txpll_bbpd
+
+* ---- loads
+xring vdd 0 en itail txpll_ring_input
+xdb1 vdd 0 en ib_buf vdd 0 dbo1 txpll_dutybuf
+xdb2 vdd 0 en ib_buf vdd 0 dbo2 txpll_dutybuf
+xdb3 vdd 0 en ib_buf vdd 0 dbo3 txpll_dutybuf
+xdb4 vdd 0 en ib_buf vdd 0 dbo4 txpll_dutybuf
+xlff ref sign  0 0 vdd vdd lq sky130_fd_sc_hd__dfxtp_1
+xlfv ref valid 0 0 vdd vdd lv sky130_fd_sc_hd__dfxtp_1
+
+* ---- wire loads, as in txpll_core
+Cw_itail  itail  0 8f
+Cw_fb     fb     0 10f
+Cw_ref    ref    0 6f
+Cw_up     up     0 3f
+Cw_dn     dn     0 3f
+Cw_ipref  ip_ref 0 5f
+
+.save v(ref) v(fb) v(up) v(dn) v(sign) v(vdd) v(xpump.vp) v(vref)
+
+.control
+set num_threads=1
+op
+setplot const
+let vhi = op1.v(vdd)
+let vmid = vhi/2
+set vm = "$&vmid"
+
+* ---- flip skew, bisected as in the pd bench
+let lo = -200e-12
+let hi = 200e-12
+let sk = 0
+let late = 0
+let lvl = 0
+let bad = 0
+let undecided = 0
+let i = 0
+let nstep = 12
+while i < nstep
+  if i = 0
+    let sk = lo
+  end
+  if i = 1
+    let sk = hi
+  end
+  if i > 1
+    let sk = (lo + hi)/2
+  end
+  alterparam skew = $&sk
+  reset
+  tran 5p 33.5n 0 20p
+  meas tran s1 find v(sign) at=33.5n
+  set ss1 = "$&s1"
+  destroy $curplot
+  setplot const
+  let x1 = $ss1
+  let lvl = x1
+
+  * undecided level: the same step again, read just before ref's third rise
+  if (x1 > 0.2*vhi) & (x1 < 0.8*vhi)
+    reset
+    tran 5p 41.8n 0 20p
+    meas tran s2 find v(sign) at=41.5n
+    set ss2 = "$&s2"
+    destroy $curplot
+    setplot const
+    let x2 = $ss2
+    let lvl = x2
+    if (x2 > 0.2*vhi) & (x2 < 0.8*vhi)
+      let undecided = undecided + 1
+      let skp = sk*1e12
+      echo "note: sign undecided at skew $&skp ps, level $&x2 V; taken as the nearer rail"
+    end
+  end
+
+  let late = 0
+  if lvl > vmid
+    let late = 1
+  end
+  let skp = sk*1e12
+  echo "step $&i: skew $&skp ps at the sources, sign $&lvl V, late $&late"
+  if i = 0
+    if late = 1
+      let bad = 1
+      echo "pump: sign is late with fb 200 ps early: no flip inside the bracket"
+    end
+  end
+  if i = 1
+    if late = 0
+      let bad = 1
+      echo "pump: sign is early with fb 200 ps late: no flip inside the bracket"
+    end
+  end
+  if i > 1
+    if late = 1
+      let hi = sk
+    else
+      let lo = sk
+    end
+  end
+  let i = i + 1
+end
+
+* ---- net charge of the second pair at the flip
+* Integral of v_p - vref from 21.9 ns, less the first pair's rest, on to 140 ns (6 R C_p
+* after the pair). A max step of 50 ps reads within 1 ps of 10 ps (tt, skew 0).
+let sk = (lo + hi)/2
+alterparam skew = $&sk
+reset
+tran 5p 140n 0 50p
+meas tran pskew trig v(ref) val=$vm td=20n rise=1 targ v(fb) val=$vm td=20n rise=1
+let ep = v(xpump.vp) - v(vref)
+meas tran qa integ ep from=21.9n to=140n
+meas tran qb integ ep from=40n to=140n
+meas tran ea find ep at=21.9n
+meas tran eb find ep at=40n
+set spk = "$&pskew"
+set sqa = "$&qa"
+set sqb = "$&qb"
+set sea = "$&ea"
+set seb = "$&eb"
+destroy $curplot
+
+* ---- full-pulse step: fb held low, so up stays high from ref's first rise
+alterparam skew = 1u
+reset
+tran 20p 140n 0 100p
+let ep = v(xpump.vp) - v(vref)
+meas tran stp find ep at=139n
+meas tran stpm find ep at=130n
+set sst = "$&stp"
+set sstm = "$&stpm"
+destroy $curplot
+setplot const
+
+* ---- figures
+if bad = 0
+  let flip_skew_ps = 1e12*$spk
+  let src_skew_ps = 1e12*sk
+  print flip_skew_ps src_skew_ps
+  echo "pump: $&undecided undecided reads in the flip search"
+  let tau = $sqb/$seb
+  let qr = $sqa - $sea*tau
+  let step_v = $sst
+  let settle = abs($sst - $sstm)/step_v
+  if (step_v > 0.02) & (settle < 0.01) & (tau > 5e-9) & (tau < 50e-9)
+    let charge_skew_ps = 1e12*abs(qr)/step_v
+    let charge_signed_ps = 1e12*qr/step_v
+    let tau_ns = 1e9*tau
+    print charge_skew_ps charge_signed_ps step_v tau_ns
+  else
+    echo "pump: step $&step_v V, settling $&settle, tau $&tau s out of range; charge_skew_ps not printed"
+  end
+else
+  echo "pump: no flip inside +-200 ps; no figure is printed"
+end
+shell python3 $ROOT/tools/cpu_minutes.py
+.endc
+.end
