@@ -18,11 +18,12 @@
 .subckt txpll_bbpd vdd vss pen ref up dn sign valid
 
 * ---- sampling clock: one-shot set by dn's rise
-* The delay cells are clkdlybuf4s50_1, not dlygate4sd3_1: the latter's hvt PMOS (W 0.42,
-* L 0.5) fails ngspice's model check at ss and 125 C, and with the check off it ran faster
-* there than at tt.
+* The delay cells are dlymetal6s6s_1 and clkdlybuf4s50_1, not dlygate4sd3_1: the latter's
+* hvt PMOS (W 0.42, L 0.5) fails ngspice's model check at ss and 125 C, and with the check
+* off it ran faster there than at tt. The first cell sits on ck, and a clkdlybuf4s50_1
+* there (input PMOS W 1.0) moved the flip skew by about 7 ps.
 XCK   dn ckr ck vss vss vdd vdd ck sky130_fd_sc_hd__maj3_1                $ ck = dn&ckr | dn&ck | ck&ckr: set only while ckr is high, held while dn is high
-XCKD  ck vss vss vdd vdd ckh sky130_fd_sc_hd__clkdlybuf4s50_1            $ high time: three delay cells, twice the flop's minimum at ck's own edge, with margin
+XCKD  ck vss vss vdd vdd ckh sky130_fd_sc_hd__dlymetal6s6s_1             $ high time: three cells, twice the flop's minimum at ck's edge; input as dlygate4sd3_1's, ck's load unchanged
 XCKE  ckh vss vss vdd vdd ckm sky130_fd_sc_hd__clkdlybuf4s50_1           $ second delay cell
 XCKF  ckm vss vss vdd vdd ckd sky130_fd_sc_hd__clkdlybuf4s50_1           $ third delay cell
 XCKR  ckd vss vss vdd vdd ckr sky130_fd_sc_hd__clkinv_1                  $ clears ck after the delay and locks it out for as long again
