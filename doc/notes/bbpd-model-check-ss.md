@@ -20,12 +20,20 @@ Cause: the ss corner's parameter set, evaluated at 125 C, drives two of that bin
 parameters out of BSIM4's range. It is the same fault as the settling run's stop at ss_hot
 (the note on the settling run at ss_hot and the model check).
 
-Fix: the three delay cells are sky130_fd_sc_hd__clkdlybuf4s50_1. Its PMOS are hvt at
-W 1.0 L 0.15 and W 0.82 L 0.5, and the cell passed the check alone at tt, ss_hot and
-ff_cold. A chain of three switched in 1.13, 1.49 and 0.86 ns (rise) at tt, ss_hot and
-ff_cold, so the one-shot keeps its length at tt and ff_cold and gains about 0.6 ns at ss_hot.
+Fix: the first delay cell is sky130_fd_sc_hd__dlymetal6s6s_1 and the other two are
+sky130_fd_sc_hd__clkdlybuf4s50_1. Their PMOS are hvt at W 0.42 and 1.0 with L 0.15, and at
+W 0.82 with L 0.5, and each cell passed the check alone at tt, ss_hot and ff_cold. The chain
+switched in 0.91, 1.20 and 0.70 ns (rise) at tt, ss_hot and ff_cold. The first cell's input
+devices are those of dlygate4sd3_1, so ck carries the same load as before.
 
-Result: pdsweep at ss_hot with the check on ran to its end. The only messages left were
-warnings (Eta0 negative in bin 48 of the kit's short NMOS, A2 above 1 in bin 44 of the
-short PMOS at the PFD's keepers). It read the same 54 points as the run with the check
-off, with disagree_ps 0, clock_high_ps 2028.6 and sign_settle_ps 340.
+A first cut with three clkdlybuf4s50_1 put that cell's W 1.0 input PMOS on ck and moved the
+flip: the pump bench read a source skew of -22.5 ps at tt against -15.8 ps with the old
+cells, and a charge of 53.5, 63.3 and 21.3 ps at tt, ss_hot and ff_cold against 36.5, 49.4
+and 1.8 ps. With dlymetal6s6s_1 first the pump bench reads -15.8 ps and 36.5 ps again at tt.
+
+Result: the pdsweep bench with the final cells read disagree_ps 0 at tt, ss_hot and ff_cold,
+with clock_high_ps 1274, 1745 and 956, each above twice the flop's minimum at ck's edge.
+The same ss_hot deck with the check on ran to its end with no fatal message, and read the
+same 54 points as the run with it off (disagree_ps 0, clock_high_ps 1745.2, sign_settle_ps
+340). The only messages left were warnings: Eta0 negative in bin 48 of the kit's short
+NMOS, and A2 above 1 in bin 44 of the short PMOS at the PFD's keepers.

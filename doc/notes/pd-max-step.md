@@ -22,3 +22,9 @@ fall at the sampling flop, and a coarse step misplaces that race.
 Fix: the search keeps its 20 ps maximum step, and the flip-point run its 10 ps step. A
 step of 50 ps or more must not be used for a decision in this bench, and the 1 ps between
 10 ps and 20 ps is the search's own uncertainty.
+
+The two decks also differ by a few picoseconds. With the final delay cells at tt the pd
+bench bisected the flip to a source skew of -18.36 to -18.75 ps and the pump bench, on the
+whole deck with the pump, to -15.63 to -16.02 ps. With the earlier cells both decks read
+-15.62 to -16.02 ps at tt, and -9.18 ps at ss_hot. A few picoseconds is therefore the
+search's own resolution, not a property of the circuit.
