@@ -11,8 +11,8 @@ and only the maximum time step changed.
 | 5 ps         | -22.6 ps                | -25.8 ps                            |
 
 Failure: with the earlier delay cells the bench read +1.8 ps at ff_cold at a flip of
--15.04 ps; with the final cells it read -26.1 ps at -15.43 ps, although 0.4 ps of skew
-moves the charge by about as much. The charge run's 50 ps step reads the pulse widths up to
+-15.04 ps; with the final cells it read -26.1 ps at -15.43 ps, where 0.4 ps of skew
+should move the charge by about 0.4 ps. The charge run's 50 ps step reads the pulse widths up to
 11 ps off, and the charge 3.5 ps off the 5 ps run.
 
 Cause: not found. The earlier finding that the pump adds about +37 ps near the flip with dn
