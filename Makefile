@@ -4,7 +4,7 @@
 PY      := .venv/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: venv tools build test signoff pending check loop ring-table tune tables
+.PHONY: venv tools build test signoff pending check loop ring-table tune tune-held tables
 
 venv: .venv/ok
 .venv/ok: requirements.txt
@@ -51,6 +51,13 @@ ring-table: venv
 tune: venv
 	signoff sim signoff/txpll.toml tune --corner tt
 	$(PY) tools/plot_tune.py build/signoff/txpll.sim.tune/spec/tune/tt/run.log doc/plots/tune_tt.png
+
+# Held band and code settings, each from its own operating point, to compare with the tune
+# bench's slots at each corner (outside CI).
+tune-held: venv
+	mkdir -p build
+	printf 'include = "signoff/txpll.toml"\n\n[[bench]]\nname = "tune_held"\ndeck = "bench/tune_held.sp"\nminutes = 30\n' > build/tune_held.toml
+	for c in tt ss_hot ff_cold; do signoff sim build/tune_held.toml tune_held --corner $$c || exit 1; done
 
 # Sizing tables (generated, committed with their generator).
 tables: venv
