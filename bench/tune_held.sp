@@ -33,8 +33,8 @@ let vm = vhi/2
 set vms = "$&vm"
 
 * ---- settings ----
-* Each setting is held from its own operating point for 60 ns, and read over ten clk_out
-* periods (five ring periods) from 40 ns and from 50 ns.
+* Each setting is held from its own operating point for 104 ns, and read over ten clk_out
+* periods (five ring periods) from 70 ns and from 85 ns.
 let bands = vector(3)
 let bands[1] = 16
 let bands[2] = 31
@@ -65,18 +65,18 @@ while j < 6
   alter vband3 dc = $&vb
   let vb = vhi*floor(b/16)
   alter vband4 dc = $&vb
-  tran 5p 64n 0 33p
+  tran 5p 104n 0 33p
   let ta = -1
   let tb = -1
   let tc = -1
   let td = -1
-  meas tran ta when v(clk_out)=$vms rise=1 td=40n
-  meas tran tb when v(clk_out)=$vms rise=11 td=40n
-  meas tran tc when v(clk_out)=$vms rise=1 td=50n
-  meas tran td when v(clk_out)=$vms rise=11 td=50n
-  let f40 = 10/(tb - ta)/1e9
-  let f50 = 10/(td - tc)/1e9
-  echo "held band $&b code_pass $&c ghz = $&f50 (from 40 ns $&f40)"
+  meas tran ta when v(clk_out)=$vms rise=1 td=70n
+  meas tran tb when v(clk_out)=$vms rise=11 td=70n
+  meas tran tc when v(clk_out)=$vms rise=1 td=85n
+  meas tran td when v(clk_out)=$vms rise=11 td=85n
+  let f70 = 10/(tb - ta)/1e9
+  let f85 = 10/(td - tc)/1e9
+  echo "held band $&b code_pass $&c ghz = $&f85 (from 70 ns $&f70)"
   destroy
   let j = j + 1
 end

@@ -19,3 +19,9 @@ point has en high, so no wake transient reaches it. The start run follows the tw
 runs 100 ns after en with the passes' own maximum step (33 ps), and start_ns is the end of
 the first of four periods in a row within 5% of that settled period. A ring that is not
 within 5% by 100 ns after en prints no start_ns, which is the row's honest failure.
+
+The 100 ns run was too short to give a figure at ss_hot. The start run is now its own bench
+(bench/start.sp). It holds the settled period from its own transient at band 0, code 0 with
+en high from the operating point, then steps en from standby and runs on in steps of 20 ns
+until the fourth good period, for at most 40 steps. In design runs of this revision
+(schematic) start_ns is 94.7, 121.3 and 93.0 ns at tt, ss_hot and ff_cold.
