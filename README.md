@@ -58,9 +58,9 @@ a row names another run. A row marked pending stands on signoff/pending.
 
 | row | limit | figure (worst corner) | source | run |
 |---|---|---|---|---|
-| range_low: lowest clk_out | at most 1.0 GHz | 0.866 GHz (ss_hot); 0.699 tt, 0.687 ff_cold | schematic | tune bench |
-| range_high: highest clk_out | at least 1.2 GHz | 2.303 GHz (ff_cold); 2.587 tt, 2.556 ss_hot | schematic | tune bench |
-| band_overlap | at least 30% | 39.4% (ss_hot); 60.6 tt, 64.4 ff_cold | schematic | tune bench |
+| range_low: lowest clk_out | at most 1.0 GHz | 0.861 GHz (ss_hot); 0.699 tt, 0.684 ff_cold | schematic | tune bench, `signoff sim` of 49fa2e7 |
+| range_high: highest clk_out | at least 1.2 GHz | 2.322 GHz (ff_cold); 2.626 tt, 2.587 ss_hot | schematic | tune bench, `signoff sim` of 49fa2e7 |
+| band_overlap | at least 30% | 42.7% (ss_hot); 61.3 tt, 71.0 ff_cold | schematic | tune bench, `signoff sim` of 49fa2e7 |
 | lock_typical, lock | 1 | 1 at tt, ss_hot and ff_cold, both runs | schematic, behavioural oscillator in the settling run | loop bench, settling and transistor runs |
 | static_phase_error: settled mean | at most 100 ps | 25.0 ps (ff_cold); 24.4 tt, 20.9 ss_hot | schematic, behavioural oscillator | loop bench, settling run |
 | static_phase_error_mismatch: flip skew, 10 samples at tt | at most 100 ps | 41.0 ps (sample 10); samples 8.7 to 41.0 | schematic | pd bench |
@@ -84,7 +84,7 @@ The project's own rows follow, each at tt, ss_hot and ff_cold.
 | dac_history: 20 ns after a ramp | at most 2 LSB | 0.09, 0.09, 0.12 | schematic | dac bench |
 | dac_wake: 0.5 us after en | at most 30 LSB | 3.7, 0.34, 2.8 | schematic | dac bench |
 | dac_band_step: each band carry against the mean band step | at most 0.5 band step | 0.033, 0.051, 0.025 | schematic | dac bench |
-| ring_start: band 0 code 0 from en | at most 20 ns | 92, none within 100 ns, 87 (pending) | schematic | tune bench |
+| ring_start: band 0 code 0 from en | at most 20 ns | 94.7, 121.3, 93.0 (pending) | schematic | start bench, `signoff sim` of 49fa2e7 |
 | sign_agreement: sign against the PFD | 0 ps | 0, 0, 0 | schematic | pdsweep bench |
 | pump_charge: net charge over I_p | at most 100 ps | 36.5, 45.2, 1.8 | schematic | pd bench |
 
@@ -94,8 +94,8 @@ operating points at code 0 (band step 3.84, 4.10 and 3.90 uA at tt, ss_hot and f
 the planted fault tests/faults/dac_band1_ratio.patch (band 1 mirrored at four units instead
 of two) reads 1.97 band steps there at tt (design-time run of the patched copy), so its row
 fails, as `signoff run` checks at every corner. The settling run's lock transient at tt (the
-CI run of b08bad4, with the same cells and settling run) is doc/plots/settle_tt.png, and the tuning curves at tt are
-doc/plots/tune_tt.png.
+CI run of b08bad4, with the same cells and settling run) is doc/plots/settle_tt.png, and the tuning curves at tt (the
+tune bench's `signoff sim` run of 49fa2e7) are doc/plots/tune_tt.png.
 
 The loop bench works in the specification's two-run form. The settling run has transistor
 bias, DAC, pump, PFD and retiming flop, the logic's RTL, and a behavioural oscillator and
