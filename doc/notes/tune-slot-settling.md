@@ -31,3 +31,46 @@ frequency over its last two windows (ten periods, five ring periods), taken once
 is within 0.2% of the pair one window earlier, so each band gets exactly the time its tail
 needs. A band that does not settle within ten windows gets no figure. The slot figures are
 compared with held settings (bench/tune_held.sp, `make tune-held`) below.
+
+## Held settings against the slots
+
+The held deck holds each setting from its own operating point for 104 ns and reads ten
+clk_out periods from 70 ns and from 85 ns. The table compares the tune bench's slots
+(`signoff sim` of 49fa2e7, schematic) with the held figures from 85 ns (design runs of the
+held deck, schematic).
+
+| corner | band | code | slot (GHz) | held (GHz) | slot against held |
+|---|---|---|---|---|---|
+| tt      | 0  | 0    | 0.6990 | 0.6991 | -0.02% |
+| tt      | 0  | 2047 | 0.7915 | 0.7916 | -0.02% |
+| tt      | 16 | 0    | 1.3495 | 1.3516 | -0.16% |
+| tt      | 16 | 2047 | 1.5335 | 1.5361 | -0.17% |
+| tt      | 31 | 0    | 2.4331 | 2.4442 | -0.45% |
+| tt      | 31 | 2047 | 2.6261 | 2.6446 | -0.70% |
+| ss_hot  | 0  | 0    | 0.8610 | 0.8609 | +0.01% |
+| ss_hot  | 0  | 2047 | 0.9660 | 0.9656 | +0.04% |
+| ss_hot  | 16 | 0    | 1.7995 | 1.7826 | +0.95% |
+| ss_hot  | 16 | 2047 | 1.9531 | 1.9431 | +0.52% |
+| ss_hot  | 31 | 0    | 2.5189 | 2.6372 | -4.49% |
+| ss_hot  | 31 | 2047 | 2.5867 | 2.7459 | -5.80% |
+| ff_cold | 0  | 0    | 0.6844 | 0.6842 | +0.03% |
+| ff_cold | 0  | 2047 | 0.7751 | 0.7750 | +0.01% |
+| ff_cold | 16 | 0    | 1.2040 | 1.2032 | +0.06% |
+| ff_cold | 16 | 2047 | 1.3570 | 1.3587 | -0.12% |
+| ff_cold | 31 | 0    | 2.0346 | 2.0424 | -0.38% |
+| ff_cold | 31 | 2047 | 2.3218 | 2.3310 | -0.39% |
+
+At tt and ff_cold the slots agree with the held settings within 0.2% at bands 0 and 16 and
+read 0.4 to 0.7% low at band 31, where the tail still moves when two pairs of short windows
+first agree. A stricter test, each pair against the one ending at least 4 ns earlier with a
+slope of 0.04% a ns, read band 31 at code 2047 (tt) at 2.640 GHz, 0.18% low, in a design run
+of the top six bands, but it took about 45% longer a band there. It was not adopted, to keep
+the bench within its share of CI time. A step from band 30 to band 31 at code 2047 (tt)
+reaches 2.629 GHz 12 ns after the switch and 2.643 GHz after 30 ns.
+
+At ss_hot the slots and the held settings part above the lower bands: band 16 reads 0.5 to
+0.95% high and band 31 reads 4.5 and 5.8% low. Held from its operating point, band 31 at
+code 2047 is not steady there (2.460 GHz from 70 ns, 2.746 GHz from 85 ns), and the sweep's
+code span shrinks from 7.1% at band 18 to 2.7% at band 31. So the ss_hot figures of the
+upper bands, and the band overlap of 42.7% at bands 23 and 24 that rests on them, are not
+confirmed by held settings. The cause is not found yet.
