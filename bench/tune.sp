@@ -56,7 +56,6 @@ let nwin = 10
 let fp0 = vector(32)
 let fp1 = vector(32)
 let bad = 0
-let nread = 0
 
 * ---- two passes, one transient each ----
 let c = 0
