@@ -73,4 +73,9 @@ At ss_hot the slots and the held settings part above the lower bands: band 16 re
 code 2047 is not steady there (2.460 GHz from 70 ns, 2.746 GHz from 85 ns), and the sweep's
 code span shrinks from 7.1% at band 18 to 2.7% at band 31. So the ss_hot figures of the
 upper bands, and the band overlap of 42.7% at bands 23 and 24 that rests on them, are not
-confirmed by held settings. The cause is not found yet.
+confirmed by held settings. Held for 500 ns (design run, schematic), band 31 at code 0 falls
+from 2.667 GHz 20 ns after the operating point to between 2.610 and 2.621 GHz from 250 to
+480 ns, while the tail node falls by 4 mV with a time constant of about 100 ns and the DAC's
+mirror gate and vref stay within 4 uV. So at ss_hot the upper bands take hundreds of ns to
+settle, longer than either the slots or the held deck allow, and the node that moves so
+slowly is not found yet.
