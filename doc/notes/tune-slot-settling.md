@@ -77,8 +77,8 @@ confirmed by held settings. Held for 500 ns (design run, schematic), band 31 at 
 from 2.667 GHz 20 ns after the operating point to between 2.610 and 2.621 GHz from 250 to
 480 ns, while the tail node falls by 4 mV with a time constant of about 100 ns and the DAC's
 mirror gate and vref stay within 4 uV. The slow node is the ring's tail gate (vbn): it
-stands 13 mV above the tail node 20 ns after the operating point and falls onto it (0.9984
-to 0.9856 V against 0.9892 to 0.9854 V by 280 ns), while the replica and the pump's nodes
+stands 9 mV above the tail node 20 ns after the operating point and falls onto it (vbn
+0.9984 to 0.9856 V, itail 0.9892 to 0.9854 V by 280 ns), while the replica and the pump's nodes
 move by 1 to 4 mV. vbn reaches the tail node only through the pass switch XMSW, whose gate
 is 0.72 V above a source near 1 V at ss_hot, so the switch is likely barely on at the upper
 bands and vbn keeps whatever the ring's edges put on it. At ss_hot the upper bands
