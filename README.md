@@ -58,9 +58,9 @@ a row names another run. A row marked pending stands on signoff/pending.
 
 | row | limit | figure (worst corner) | source | run |
 |---|---|---|---|---|
-| range_low: lowest clk_out | at most 1.0 GHz | 0.866 GHz (ss_hot); 0.699 tt, 0.687 ff_cold | schematic | tune bench |
-| range_high: highest clk_out | at least 1.2 GHz | 2.303 GHz (ff_cold); 2.587 tt, 2.556 ss_hot | schematic | tune bench |
-| band_overlap | at least 30% | 39.4% (ss_hot); 60.6 tt, 64.4 ff_cold | schematic | tune bench |
+| range_low: lowest clk_out | at most 1.0 GHz | 0.861 GHz (ss_hot); 0.699 tt, 0.684 ff_cold | schematic | tune bench, `signoff sim` of 49fa2e7 |
+| range_high: highest clk_out | at least 1.2 GHz | 2.322 GHz (ff_cold); 2.626 tt, 2.587 ss_hot | schematic | tune bench, `signoff sim` of 49fa2e7 |
+| band_overlap | at least 30% | 42.7% (ss_hot); 61.3 tt, 71.0 ff_cold | schematic | tune bench, `signoff sim` of 49fa2e7 |
 | lock_typical, lock | 1 | 1 at tt, ss_hot and ff_cold, both runs | schematic, behavioural oscillator in the settling run | loop bench, settling and transistor runs |
 | static_phase_error: settled mean | at most 100 ps | 25.0 ps (ff_cold); 24.4 tt, 20.9 ss_hot | schematic, behavioural oscillator | loop bench, settling run |
 | static_phase_error_mismatch: flip skew, 10 samples at tt | at most 100 ps | 41.0 ps (sample 10); samples 8.7 to 41.0 | schematic | pd bench |
@@ -85,7 +85,7 @@ The project's own rows follow, each at tt, ss_hot and ff_cold.
 | dac_wake: 0.5 us after en | at most 30 LSB | 4.3, 1.0, 2.2 | schematic | dac bench |
 | dac_band_carry: band 15 to 16 and back, 20 ns to 2 us after each edge | at most 30 LSB | 6.9, 32.8, 6.6 (pending at ss_hot) | schematic | dac bench |
 | dac_band_step: each band carry against the mean band step | at most 0.5 band step | 0.034, 0.057, 0.025 | schematic | dacop bench |
-| ring_start: band 0 code 0 from en | at most 20 ns | 92, none within 100 ns, 87 (pending) | schematic | tune bench |
+| ring_start: band 0 code 0 from en | at most 20 ns | 94.7, 121.3, 93.0 (pending) | schematic | start bench, `signoff sim` of 49fa2e7 |
 | sign_agreement: sign against the PFD | 0 ps | 0, 0, 0 | schematic | pdsweep bench |
 | pump_charge: net charge over I_p | at most 100 ps | 36.5, 45.2, 1.8 | schematic | pd bench |
 
@@ -98,8 +98,8 @@ ss_hot and ff_cold), and the planted fault tests/faults/dac_band1_ratio.patch (b
 mirrored at four units instead of two) reads 1.97, 1.99 and 1.96 band steps there
 (design-time runs of the patched copy), so its row fails, as `signoff run` checks at every
 corner. The settling run's lock transient at tt (the
-CI run of b08bad4, with the same cells and settling run) is doc/plots/settle_tt.png, and the tuning curves at tt are
-doc/plots/tune_tt.png.
+CI run of b08bad4, with the same cells and settling run) is doc/plots/settle_tt.png, and the tuning curves at tt (the
+tune bench's `signoff sim` run of 49fa2e7) are doc/plots/tune_tt.png.
 
 The loop bench works in the specification's two-run form. The settling run has transistor
 bias, DAC, pump, PFD and retiming flop, the logic's RTL, and a behavioural oscillator and
