@@ -9,7 +9,8 @@ Design review
 --------
 
 The table below holds every case found in the reviews of the plan (R1 to R10), of the first
-landing (D1 to D7), of its revision (V1 to V5) and of the D7 change (W1 to W3), and the four
+landing (D1 to D7), of its revision (V1 to V5), of the D7 change (W1 to W3) and of the lock
+landing (E1 to E6, A1 to A3, H1, F1 to F5), and the four
 cases of the project's own second reading of the plan (P1 to P4, in section 2). Severity is
 "blocking" where the case stops lock or a binding row, "major" where it costs a row's
 margin, and "minor" otherwise. The state names the run or test that shows it and what it
@@ -200,6 +201,96 @@ signoff/pending.
      - pen rises on ref's fall after the divider's release.
      - Icarus case tb_start; wake bench with several ring phases (later work).
      - partly: fixed in the logic; the wake bench is later work.
+   * - E1
+     - The ss_hot transistor run starts 0.22% off its own lock frequency and never comes within 100 ps, yet reads locked.
+     - blocking
+     - Deposit corrected by the pre-run's own frequency error over the code gain; lock needs the last five phase errors within 100 ps.
+     - loop bench's transistor run at every corner (ten phase errors and the correction printed); pytest case of a 0.2% ring left uncorrected.
+     - see section 4.
+   * - E2
+     - The model enters tracking at 64 LSB, the logic at 16 LSB.
+     - major
+     - The model reads G_TOP, the floor gear and ACC_MAX from rtl/txpll_integ.sv.
+     - pytest: the constants read from the RTL, a changed or incomplete copy.
+     - fixed; section 4.
+   * - E3
+     - At ss_hot the dumped band units sit in triode, and a band carry moves the tail for microseconds.
+     - major
+     - The dump node follows itail's voltage (later work on the DAC).
+     - dac bench: band carry 15 to 16 and back (project row), the band units' headroom printed.
+     - open: printed, missed at ss_hot; section 4.
+   * - E4
+     - At ss_hot the pump's gm tails sit below VDSAT.
+     - major
+     - vref or the tails moved (later work on the pump).
+     - block runs print the tails' margin at every corner.
+     - open: later work.
+   * - E5
+     - The one-shot's delay cells run at ss_hot on models that ngspice's check rejects.
+     - major
+     - Delay built from kit cells whose models pass the check.
+     - pdsweep at ss_hot with the check on.
+     - fixed; section 4.
+   * - E6
+     - At a fixed band and code the ring moves 5 to 6% per 10 C, against 1.2%.
+     - blocking
+     - The bias cancels the ring's temperature coefficient (later work on the bias).
+     - loop bench's drift row at held settings (project row ring_drift).
+     - open: printed, missed; section 4.
+   * - A1
+     - The detector benches load itail and ib_buf with stand-ins for built blocks.
+     - major
+     - The ring's own input network and the four duty buffers' inputs as loads.
+     - pd, pump and pdsweep rerun at every corner.
+     - fixed; section 4.
+   * - A2
+     - With its configuration missing, make check runs no sign-off and passes.
+     - major
+     - The configuration is named in the Makefile, and a missing one fails.
+     - tests/test_make.py.
+     - fixed.
+   * - A3
+     - CI is CPU-bound: 414 CPU minutes, about 210 wall minutes on 2 cores.
+     - blocking
+     - Every bench prints its CPU minutes, and each keeps to its share.
+     - make check's CPU table (README, section 5).
+     - see section 4.
+   * - H1
+     - The DAC's toggle and glitch at the locking band are far worse than at band 10.
+     - major
+     - Toggle and glitch at the locking bands as well as band 10; switch pairs that make before they break (later work on the DAC).
+     - dac bench at bands 6, 10, 12 and 14 on the ring's own input.
+     - open: measured, missed; section 4.
+   * - F1
+     - The 240 CPU-minute shares cannot be reached by the listed cuts.
+     - major
+     - Shares built from each deck's measured cost, the difference a pending line.
+     - make check's printed CPU total against the plan's shares.
+     - see section 4.
+   * - F2
+     - A reduced wake bench cannot see the ring running fast after en.
+     - major
+     - The settling run counts fb edges in every cycle from pen to 20 cycles after it.
+     - loop bench's settle_fb_count row at every corner.
+     - see section 4.
+   * - F3
+     - The drift read from stepped ring runs is 1% off the held reading.
+     - major
+     - The drift and the fit's ring runs at held settings.
+     - loop bench's held and stepped drift figures.
+     - fixed; section 4.
+   * - F4
+     - Tracking's band step one drift from a rail leaves the worst relock railing.
+     - major
+     - The band steps at 1.5 drifts from a rail (the logic, later work).
+     - model relock at every corner; cocotb case.
+     - open: later work (the logic).
+   * - F5
+     - Nothing bounds the core's ring against the settling run's fitted oscillator.
+     - major
+     - A project row: within 0.3% at every corner.
+     - loop bench's ring_error row.
+     - see section 4.
 
 2. The project's second reading
 -------------------------------
