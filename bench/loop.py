@@ -15,6 +15,7 @@ from __future__ import annotations
 
 import argparse
 import math
+import resource
 import sys
 import time
 from pathlib import Path
@@ -34,11 +35,12 @@ from bench.run import (BAND_BITS, CODE_BITS, F_REF, N_DIV, BEHAVIOURAL,  # noqa:
 
 # ---------------------------------------------------------------- constants
 
-T0_STEP, T_STEP = 10e-9, 12e-9   # ring runs: first step (ring start-up), then one setting every 12 ns
-BAND_STRIDE = 4                  # the band pass takes every fourth band and the top one
-BAND_PIECE = 3                   # ... in runs of three bands side by side
-MIN_PERIODS = 5                  # clk_out periods a ring point needs
+T0_STEP, T_STEP = 10e-9, 12e-9   # ring runs: ring start-up, then one setting every 12 ns
+SEARCH_BANDS = (8, 20)           # the band search's first held runs, at mid code
+SEARCH_RUNS = 8
+MIN_PERIODS = 6                  # clk_out periods a ring point needs (even)
 RING_CODES = (512, 1024, 1536)
+MID_CODE = 1024
 TEMP_INWARD = 10.0
 
 T_START_NS = 100.0               # the ref edge that takes the restart write
@@ -49,6 +51,7 @@ T_END = 1.7e-6                   # whole transistor loop (--whole)
 T_SETTLE_END = 2.4e-6            # settling run, until the model gives the lock window
 SETTLE_MAX_STEP = 200e-12        # no 600 MHz waveform in the settling run: edges set the steps
 LOCK_WINDOW = 20                 # cycles
+FB_COUNT_CYCLES = 20             # reference cycles from pen whose fb edges are counted (F2)
 FREEZE_CYCLES = 4                # the logic's frozen edges after TRACK's entry
 DIV_LEAD = 5.5                   # ring cycles from the divider's release to its first fb edge
 
@@ -91,6 +94,10 @@ def ring_point(t, clk, itail, t_lo, t_hi, vdd):
     """f_ring and the mean tail current over the whole clk_out periods in [t_lo, t_hi]."""
     edges = measure.crossings(t, clk, vdd / 2, "rise")
     edges = edges[(edges >= t_lo) & (edges <= t_hi)]
+    # An even number of periods is taken: the XOR's pulses from the ring's two edges
+    # alternate by about 1%, so an odd count reads one of them once more.
+    if edges.size % 2 == 0:
+        edges = edges[:-1]
     if edges.size < MIN_PERIODS + 1:
         raise BenchError(f"ring point {t_lo * 1e9:.1f} to {t_hi * 1e9:.1f} ns: "
                          f"{max(edges.size - 1, 0)} clk_out periods, need {MIN_PERIODS}")
@@ -103,8 +110,8 @@ def ring_point(t, clk, itail, t_lo, t_hi, vdd):
 
 
 def ring_deck(c, temp, settings):
-    """One ring run: the tune fixture at temp, stepping settings from the operating point
-    of the first."""
+    """One ring run: the tune fixture at temp, from the operating point of the first
+    setting, stepping to the others (a held run has one setting)."""
     t_end = T0_STEP + len(settings) * T_STEP
     return "\n".join([deck_head(c, "ring run"),
                       f".include {ROOT}/bench/tune_fixture.spice",
@@ -119,9 +126,9 @@ def ring_deck(c, temp, settings):
 
 
 def ring_runs(c, runs, name):
-    """runs: [(temp, settings)], each one transient in the tune fixture stepping its
-    settings from the operating point of the first, run side by side (bench/run.py
-    WORKERS). Returns one dict a run, {(band, code): (f_ring, itail)}, and the minutes."""
+    """runs: [(temp, settings)], each one transient in the tune fixture from the operating
+    point of its first setting, run side by side (bench/run.py WORKERS). Returns one dict
+    a run, {(band, code): (f_ring, itail)}, and the minutes."""
     t0 = time.time()
 
     def one(k, temp, settings):
@@ -159,8 +166,8 @@ def fit_ring(points, i0, f_nom):
 
 
 def code_for(points, band, target):
-    """The code of band that gives target (f_ring), from its three ring points: linear
-    between the two that bracket it (or the nearer pair)."""
+    """The code of band that gives target (f_ring), from its ring points: linear between
+    the two that bracket it (or the nearer pair)."""
     pts = sorted((code, f) for (b, code), (f, _) in points.items() if b == band)
     codes = np.array([p[0] for p in pts], dtype=float)
     freqs = np.array([p[1] for p in pts])
@@ -174,76 +181,103 @@ def code_for(points, band, target):
     return code
 
 
-def preset_band(bands, freqs, target):
-    """The band whose mid code lies nearest target, interpolated in log f between the
-    bands measured (the band steps are close to geometric)."""
-    f = np.log(np.asarray(freqs, dtype=float))
+def band_position(bands, freqs, target):
+    """Where target (f_ring) lies among the bands measured at mid code, as a fractional
+    band: linear in log f between the two that bracket it, or on from the nearer end pair
+    (the band steps are close to geometric)."""
+    order = np.argsort(bands)
+    b = np.asarray(bands, dtype=float)[order]
+    f = np.log(np.asarray(freqs, dtype=float)[order])
+    if b.size < 2:
+        raise BenchError("band search: needs two bands")
     if np.any(np.diff(f) <= 0):
         raise BenchError(f"the frequency does not rise with the band: {list(zip(bands, freqs))}")
     x = math.log(target)
-    if not f[0] <= x <= f[-1]:
-        raise BenchError(f"the target {target:g} Hz lies outside the bands "
-                         f"({freqs[0]:g} to {freqs[-1]:g} Hz at mid code)")
-    return int(round(float(np.interp(x, f, bands))))
+    j = int(np.clip(np.searchsorted(f, x), 1, b.size - 1))
+    return float(b[j - 1] + (x - f[j - 1]) * (b[j] - b[j - 1]) / (f[j] - f[j - 1]))
+
+
+def band_search(c, target):
+    """The band whose mid code lies nearest target: held runs at mid code, first at
+    SEARCH_BANDS, then each at the band that those measured place the target in, until
+    that band has been measured. Returns the band, {band: (f_ring, itail)} and minutes."""
+    top = 2 ** BAND_BITS - 1
+    seen, minutes, todo = {}, 0.0, list(SEARCH_BANDS)
+    for k in range(SEARCH_RUNS):
+        res, m = ring_runs(c, [(c["temp"], [(b, MID_CODE)]) for b in todo], f"ring_search{k}")
+        minutes += m
+        seen.update({b: r[(b, MID_CODE)] for b, r in zip(todo, res)})
+        bands = sorted(seen)
+        x = band_position(bands, [seen[b][0] for b in bands], target)
+        band = int(round(min(max(x, 0.0), top)))
+        if band in seen:
+            if not -0.5 <= x <= top + 0.5:
+                raise BenchError(f"the target {target:g} Hz lies outside the bands at mid code "
+                                 f"(band {band}: {seen[band][0]:g} Hz)")
+            return band, seen, minutes
+        todo = [band]
+    raise BenchError(f"band search: no band found in {SEARCH_RUNS} steps ({sorted(seen)})")
 
 
 def ring_step(c, target):
-    """Step 1: the preset band (every band at mid code), then that band and its two
-    neighbours at three codes, stepped, at the corner's temperature and 10 C inward, and
-    the preset band's outer codes each from its own operating point. The preset code comes
-    from the operating points, because a stepped code reads whatever the DAC has reached
-    by then; the stepped points still lie on the ring's f(I), since each pairs its own
-    current with its own frequency."""
-    mid = 2 ** (CODE_BITS - 1)
-    coarse = list(range(0, 2 ** BAND_BITS, BAND_STRIDE)) + [2 ** BAND_BITS - 1]
-    pieces = [coarse[k:k + BAND_PIECE] for k in range(0, len(coarse), BAND_PIECE)]
-    bands_pass, m1 = ring_runs(c, [(c["temp"], [(b, mid) for b in p]) for p in pieces],
-                               "ring_bands")
-    passed = {k: v for r in bands_pass for k, v in r.items()}
-    fb = [passed[(b, mid)][0] for b in coarse]
-    band = preset_band(coarse, fb, target)
-    bands = [b for b in (band - 1, band, band + 1) if 0 <= b < 2 ** BAND_BITS]
-    temp_in = inward_temp(c["temp"])
-    outer = [(b, k) for b in bands for k in (RING_CODES[0], RING_CODES[-1])]
-    runs = ([(temp, [(b, code) for code in RING_CODES]) for temp in (c["temp"], temp_in)
-             for b in bands] + [(c["temp"], [s]) for s in outer])
-    res, m2 = ring_runs(c, runs, "ring_codes")
-    nb = len(bands)
-    stepped = {k: v for r in res[:nb] for k, v in r.items()}
-    inward = {k: v for r in res[nb:2 * nb] for k, v in r.items()}
-    op = {k: v for r in res[2 * nb:] for k, v in r.items()}
+    """Step 1: the band search, then that band and its two neighbours at the outer codes,
+    and the band at mid code, at the corner's temperature and 10 C inward, each setting its
+    own transient from its own operating point; and the band's three codes stepped in one
+    transient a temperature, for the stepped readings beside the held ones (F3).
 
-    # The coarse pass's interpolation can miss by a band: of the three bands measured, the
-    # one whose code for the target lies on the DAC and nearest mid code is taken.
+    The preset code comes from held settings, because a stepped code reads whatever the
+    DAC has reached by then (doc/notes/loop-ring-stepped-code.md)."""
+    band0, search, m1 = band_search(c, target)
+    bands = [b for b in (band0 - 1, band0, band0 + 1) if 0 <= b < 2 ** BAND_BITS]
+    temp, temp_in = c["temp"], inward_temp(c["temp"])
+    outer = (RING_CODES[0], RING_CODES[-1])
+    held_set = ([(t, b, k) for t in (temp, temp_in) for b in bands for k in outer]
+                + [(temp_in, band0, MID_CODE)])
+    stepped_runs = [(t, [(band0, k) for k in RING_CODES]) for t in (temp, temp_in)]
+    res, m2 = ring_runs(c, stepped_runs + [(t, [(b, k)]) for t, b, k in held_set],
+                        "ring_codes")
+    stepped = dict(zip((temp, temp_in), res[:2]))
+    held = {s: r[s[1:]] for s, r in zip(held_set, res[2:])}
+    held.update({(temp, b, MID_CODE): search[b] for b in bands if b in search})
+    at = {s[1:]: v for s, v in held.items() if s[0] == temp}
+
+    # Of the three bands, the one whose code for the target lies on the DAC and nearest
+    # mid code is taken: the search's interpolation can miss by a band.
     codes, misses = {}, []
     for b in bands:
         try:
-            codes[b] = code_for(op, b, target)
+            codes[b] = code_for(at, b, target)
         except BenchError as e:
             misses.append(str(e))
     if not codes:
         raise BenchError("no band of " + ", ".join(map(str, bands)) + " reaches the target: "
                          + "; ".join(misses))
-    band = min(codes, key=lambda b: abs(codes[b] - mid))
+    band = min(codes, key=lambda b: abs(codes[b] - MID_CODE))
     code = codes[band]
-    lo, hi = (band, RING_CODES[0]), (band, RING_CODES[-1])
-    gain_step = (stepped[hi][0] - stepped[lo][0]) / (hi[1] - lo[1])
-    gain_op = (op[hi][0] - op[lo][0]) / (hi[1] - lo[1])
-    if not gain_op > 0:
-        raise BenchError(f"band {band}: no code gain from the operating points ({gain_op:g} Hz/LSB)")
-    i_preset = float(np.interp(code, [lo[1], hi[1]], [op[lo][1], op[hi][1]]))
-    ring = [{"band": b, "code": k, "temp": temp, "itail": i, "f_ring": f, "form": form}
-            for temp, pts, form in ((c["temp"], stepped, "stepped"), (temp_in, inward, "stepped"),
-                                    (c["temp"], op, "operating point"))
-            for (b, k), (f, i) in pts.items()]
-    fit_pts = [(i, f) for (f, i) in list(stepped.values()) + list(op.values())]
+
+    def gain(pts, b):
+        return (pts[(b, outer[1])][0] - pts[(b, outer[0])][0]) / (outer[1] - outer[0])
+
+    gain_op, gain_held0, gain_step = gain(at, band), gain(at, band0), gain(stepped[temp], band0)
+    if not (gain_op > 0 and gain_held0 > 0):
+        raise BenchError(f"bands {band}, {band0}: no code gain from the held settings "
+                         f"({gain_op:g}, {gain_held0:g} Hz/LSB)")
+    per_10c = TEMP_INWARD / abs(temp_in - temp)
+    f0, f1 = held[(temp, band0, MID_CODE)][0], held[(temp_in, band0, MID_CODE)][0]
+    s0, s1 = stepped[temp][(band0, MID_CODE)][0], stepped[temp_in][(band0, MID_CODE)][0]
+    own = sorted((k, i) for (b, k), (_, i) in at.items() if b == band)
+    i_preset = float(np.interp(code, [k for k, _ in own], [i for _, i in own]))
+    ring = [{"band": b, "code": k, "temp": t, "itail": i, "f_ring": f, "form": "held"}
+            for (t, b, k), (f, i) in held.items() if b in bands]
+    fit_pts = [(i, f) for (b, _), (f, i) in at.items() if b in bands]
     return {"band": band, "code": code, "gain_step": gain_step, "gain_op": gain_op,
-            "code_gain_error_pct": abs(gain_step / gain_op - 1) * 100,
+            "code_gain_error_pct": abs(gain_step / gain_held0 - 1) * 100,
+            "drift_band": band0, "drift_pct": abs(f1 / f0 - 1) * 100 * per_10c,
+            "drift_stepped_pct": abs(s1 / s0 - 1) * 100 * per_10c,
+            "drift_lsb": (f1 - f0) / gain_held0 * per_10c, "temps": (temp, temp_in),
             "ring": ring, "fit": fit_ring(fit_pts, i_preset, target),
-            "minutes": m1 + m2, "band_pass": dict(zip(coarse, fb))}
+            "minutes": m1 + m2, "band_pass": {b: v[0] for b, v in search.items()}}
 
-
-# ---------------------------------------------------------------- the other parts
 
 # ---------------------------------------------------------------- the settling run
 
@@ -269,8 +303,8 @@ def release_time(t_start_ns=T_START_NS, clk_delay_ns=0.6):
             + 0.1) * 1e-9
 
 
-SETTLE_SAVE = (["v(ref)", "v(fb)", "v(xvco.dphi)", "i(vtail)", "v(itail)", "v(up)", "v(dn)",
-                "v(sign)", "v(valid)", "v(xpump.vp)", "v(vref)"]
+SETTLE_SAVE = (["v(ref)", "v(fb)", "v(pen)", "v(xvco.dphi)", "i(vtail)", "v(itail)", "v(up)",
+                "v(dn)", "v(sign)", "v(valid)", "v(xpump.vp)", "v(vref)"]
                + [f"v(code{k})" for k in range(CODE_BITS)])
 
 
@@ -331,6 +365,25 @@ def codes_from_bits(wave, vdd):
     return codes
 
 
+def fb_counts(t, ref, fb, pen, vdd, cycles=FB_COUNT_CYCLES):
+    """fb's rising edges in each of cycles reference cycles from pen's rise. A cycle runs
+    from one fall of ref to the next, as the logic samples its count of fb; the first is
+    the one in which pen rises."""
+    t_pen = measure.crossings(t, pen, vdd / 2, "rise")
+    if t_pen.size == 0:
+        raise BenchError("pen never rises in the settling run")
+    falls = measure.crossings(t, ref, vdd / 2, "fall")
+    before = falls[falls <= t_pen[0]]
+    if before.size == 0:
+        raise BenchError("no fall of ref before pen rises")
+    bounds = falls[falls >= before[-1]][:cycles + 1]
+    if bounds.size < cycles + 1:
+        raise BenchError(f"the settling run ends {bounds.size - 1} reference cycles after pen, "
+                         f"short of {cycles}")
+    t_fb = measure.crossings(t, fb, vdd / 2, "rise")
+    return np.histogram(t_fb, bins=bounds)[0]
+
+
 def lock_figures(t, ref, fb, codes, t_end, vdd):
     """Lock over the last LOCK_WINDOW reference cycles before t_end: every phase error
     within 100 ps, one fb edge in every cycle, the code's integer part within 8 LSB."""
@@ -385,6 +438,7 @@ def settle_run(c, band, code, fit, t_end, t_step):
     codes = codes_from_bits(wave, c["vdd"])
     res = lock_figures(t, wave["v(ref)"], wave["v(fb)"], codes, t_end, c["vdd"])
     res["spur_dbc"] = phase_spur_dbc(t, wave["v(xvco.dphi)"], res["t_lo"], t_end)
+    res["fb_counts"] = fb_counts(t, wave["v(ref)"], wave["v(fb)"], wave["v(pen)"], c["vdd"])
     res["codes"] = codes
     res["wave"] = wave
     res["minutes"] = minutes
@@ -506,6 +560,7 @@ def run_whole(c, band, code):
         print(f"{k} = {res[k]:.6g}")
     print("note: every figure above from the whole transistor loop")
     print(f"loop_minutes = {minutes:.3g}")
+    print(f"cpu_minutes = {cpu_minutes():.4g}")
 
 
 # ---------------------------------------------------------------- plot
@@ -535,16 +590,32 @@ def plot(c, t, res, t_step, path, run):
 
 # ---------------------------------------------------------------- the bench
 
+def cpu_minutes():
+    """CPU minutes of this process and of its ended children (every ngspice and iverilog
+    run)."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    runs = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + runs.ru_utime + runs.ru_stime) / 60
+
+
 def run_bench(c, settle_only=False):
     t_start = time.time()
     target = N_DIV * F_REF
-    minutes = {}
+    minutes, cpu = {}, {}
+    cpu_mark = cpu_minutes()
+
+    def part_cpu(name):
+        nonlocal cpu_mark
+        now = cpu_minutes()
+        cpu[name] = now - cpu_mark
+        cpu_mark = now
 
     # ring runs and preset
     if c.get("preset"):
         raise BenchError("--band skips the ring runs the settling run is fitted from: use it with --whole")
     ring = ring_step(c, target)
     minutes["ring"] = ring["minutes"]
+    part_cpu("ring")
     band, code, fit = ring["band"], ring["code"], ring["fit"]
     print(f"preset_band = {band}")
     print(f"preset_code = {code}")
@@ -552,6 +623,15 @@ def run_bench(c, settle_only=False):
     print(f"code_gain_error_pct = {ring['code_gain_error_pct']:.3g}")
     print(f"ring_fit_error_pct = {fit['worst_pct']:.3g}")
     print(RUN_NOTES["ring"])
+    print(f"ring_drift_pct = {ring['drift_pct']:.4g}")
+    print(f"ring_drift_stepped_pct = {ring['drift_stepped_pct']:.4g}")
+    print(f"ring_drift_lsb = {ring['drift_lsb']:.4g}")
+    print(f"ring_drift_band = {ring['drift_band']}")
+    print(f"note: ring_drift_pct and ring_drift_lsb: band {ring['drift_band']} code {MID_CODE} "
+          f"held at {ring['temps'][0]:g} and {ring['temps'][1]:g} C, each temperature its own "
+          f"transient from its operating point, per 10 C; ring_drift_stepped_pct: the same "
+          f"setting entered by a {MID_CODE - RING_CODES[0]} LSB step and read 2 to 12 ns after "
+          f"it, one stepped run a temperature")
 
     # block runs and the model's fit
     from model import loop as loop_model
@@ -559,6 +639,7 @@ def run_bench(c, settle_only=False):
     tb = time.time()
     params = fit_model(c, ring, band, code)
     minutes["blocks"] = (time.time() - tb) / 60
+    part_cpu("blocks")
     if "t_end" not in c:
         t_end = settle_end(loop_model, params, band, code, t_step=c.get("t_step", T_SETTLE_STEP))
 
@@ -577,6 +658,12 @@ def run_bench(c, settle_only=False):
     print(f"settle_code_span_lsb = {settle['code_span_lsb']:.3g}")
     print(f"settle_code_end = {settle['code_end']}")
     print(f"settle_end_us = {t_end * 1e6:.4g}")
+    print(f"settle_step_us = {t_step * 1e6:.4g}")
+    counts = settle["fb_counts"]
+    print(f"settle_fb_miscount = {int(np.count_nonzero(counts != 1))}")
+    print(f"note: settle_fb_miscount: reference cycles with other than one fb edge, over the "
+          f"{counts.size} from pen's rise (ref fall to ref fall); edges a cycle: "
+          + " ".join(str(int(n)) for n in counts))
     print("note: settle_* from the settling run")
 
     errors = []
@@ -584,6 +671,8 @@ def run_bench(c, settle_only=False):
     errors.append(err)
     print(f"model_error_settle_pct = {err:.4g}")
     print("note: model_error_settle_pct: the model against the settling run")
+
+    part_cpu("settle")
 
     # the transistor run
     if settle_only:
@@ -614,14 +703,21 @@ def run_bench(c, settle_only=False):
         print(f"model_error_pct = {max(errors):.4g}")
         print(RUN_NOTES["both"])
 
+    if not settle_only:
+        part_cpu("transistor")
     for k, m in minutes.items():
         print(f"{k}_minutes = {m:.3g}")
+    for k, m in cpu.items():
+        print(f"{k}_cpu_minutes = {m:.3g}")
+    print("note: *_minutes are wall-clock minutes of each part, *_cpu_minutes its CPU with "
+          "its ngspice runs'")
     print(f"bench_minutes = {(time.time() - t_start) / 60:.3g}")
+    print(f"cpu_minutes = {cpu_minutes():.4g}")
 
 
 def ring_table(c):
     """Every band at the three codes, stepped, at the corner's temperature and 10 C inward
-    (a make target, not CI); its gain at the preset band against the CI ring runs'."""
+    (a make target, not CI); its gain at the CI ring runs' stepped band against theirs."""
     t_start = time.time()
     ring = ring_step(c, N_DIV * F_REF)
     grid = [(b, code) for b in range(2 ** BAND_BITS) for code in RING_CODES]
@@ -630,18 +726,15 @@ def ring_table(c):
     for temp, pts in zip(temps, res):
         for (b, code), (f, i) in sorted(pts.items()):
             print(f"ring {b} {code} {temp:g} = {f:.6e} {i:.6e}")
-    band = ring["band"]
+    band = ring["drift_band"]
     lo, hi = (band, RING_CODES[0]), (band, RING_CODES[-1])
     gain = (res[0][hi][0] - res[0][lo][0]) / (hi[1] - lo[1])
-    step = [p for p in ring["ring"] if p["form"] == "stepped" and p["temp"] == c["temp"]
-            and p["band"] == band and p["code"] in (lo[1], hi[1])]
-    step = sorted(step, key=lambda p: p["code"])
-    gain_ci = (step[1]["f_ring"] - step[0]["f_ring"]) / (hi[1] - lo[1])
-    print(f"table_gain_error_pct = {abs(gain / gain_ci - 1) * 100:.3g}")
-    print("note: table_gain_error_pct: the table's stepped gain at the preset band against "
-          "the CI ring runs' stepped gain")
+    print(f"table_gain_error_pct = {abs(gain / ring['gain_step'] - 1) * 100:.3g}")
+    print(f"note: table_gain_error_pct: the table's stepped gain at band {band} against "
+          "the CI ring runs' stepped gain there")
     print(f"table_minutes = {minutes:.3g}")
     print(f"bench_minutes = {(time.time() - t_start) / 60:.3g}")
+    print(f"cpu_minutes = {cpu_minutes():.4g}")
 
 
 def fit_model(c, ring, band, code):

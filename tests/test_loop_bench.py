@@ -218,13 +218,105 @@ def test_swap_cell(tmp_path):
         bench.swap_cell(c, "txpll_nothere", new)
 
 
-def test_preset_band_interpolates_and_refuses():
-    bands = [0, 4, 8, 12, 16, 20, 24, 28, 31]
+def test_band_position_interpolates_and_extrapolates():
+    bands = [8, 20]
     freqs = [430e6 * 1.035 ** b for b in bands]
-    assert bench.preset_band(bands, freqs, 430e6 * 1.035 ** 9) == 9
-    assert bench.preset_band(bands, freqs, 430e6 * 1.035 ** 9.4) == 9
-    assert bench.preset_band(bands, freqs, 430e6 * 1.035 ** 9.6) == 10
+    assert bench.band_position(bands, freqs, 430e6 * 1.035 ** 9.4) == pytest.approx(9.4)
+    assert bench.band_position(bands, freqs, 430e6 * 1.035 ** 3) == pytest.approx(3.0)
+    assert bench.band_position(bands, freqs, 430e6 * 1.035 ** 25) == pytest.approx(25.0)
     with pytest.raises(bench.BenchError):
-        bench.preset_band(bands, freqs, 2e9)                 # above every band
+        bench.band_position(bands, freqs[::-1], 600e6)       # falling with the band
     with pytest.raises(bench.BenchError):
-        bench.preset_band(bands, freqs[::-1], 600e6)         # falling with the band
+        bench.band_position([8], freqs[:1], 600e6)
+
+
+# ---------------------------------------------------------------- ring runs on a known ring
+
+def fake_ring(step_pct=0.0, drift_pct=5.0):
+    """A ring whose f_ring grows 3.5% a band and 60 ppm an LSB, and drift_pct with 10 C;
+    a code entered by a step reads step_pct low at 27 C and twice that at 37 C."""
+    def f_of(temp, band, code):
+        return 430e6 * 1.035 ** band * (1 + 60e-6 * (code - 1024)) * (1 + drift_pct / 100) ** ((temp - 27) / 10)
+
+    calls = []
+
+    def runs(c, runs, name):
+        calls.append((name, runs))
+        out = []
+        for temp, settings in runs:
+            pts = {}
+            for k, (band, code) in enumerate(settings):
+                f = f_of(temp, band, code) * (1 - step_pct / 100 * (1 + (temp - 27) / 10) if k else 1)
+                pts[(band, code)] = (f, 1e-4 * f / 600e6)
+            out.append(pts)
+        return out, 0.1
+    return runs, calls
+
+
+def test_band_search_finds_the_band(monkeypatch):
+    runs, calls = fake_ring()
+    monkeypatch.setattr(bench, "ring_runs", runs)
+    band, seen, _ = bench.band_search({"temp": 27.0}, 430e6 * 1.035 ** 12.3)
+    assert band == 12 and 12 in seen
+    assert all(len(s) == 1 for _, r in calls for _, s in r)       # held runs only
+    assert len(seen) <= 4
+    with pytest.raises(bench.BenchError):
+        bench.band_search({"temp": 27.0}, 430e6 * 1.035 ** 40)    # above every band
+
+
+def test_ring_step_held_drift_and_stepped_reading(monkeypatch):
+    runs, calls = fake_ring(step_pct=0.5, drift_pct=5.0)
+    monkeypatch.setattr(bench, "ring_runs", runs)
+    target = 430e6 * 1.035 ** 12 * (1 + 60e-6 * (900 - 1024))
+    r = bench.ring_step({"temp": 27.0}, target)
+    assert r["band"] == 12 and abs(r["code"] - 900) <= 1
+    assert r["drift_band"] == 12
+    assert r["drift_pct"] == pytest.approx(5.0, rel=1e-9)           # held: the ring's own
+    assert r["drift_stepped_pct"] != pytest.approx(5.0, abs=1e-3)   # stepped: read low
+    assert r["drift_lsb"] == pytest.approx(0.05 / 60e-6, rel=0.02)
+    assert r["code_gain_error_pct"] > 0.1
+    stepped = [s for _, rr in calls for _, s in rr if len(s) > 1]
+    assert len(stepped) == 2                                       # one a temperature
+    # the fit sees held settings of the three bands only, at 27 and 37 C
+    assert {p["form"] for p in r["ring"]} == {"held"}
+    assert {p["band"] for p in r["ring"]} == {11, 12, 13}
+    assert {p["temp"] for p in r["ring"]} == {27.0, 37.0}
+    for b in (11, 12, 13):
+        for temp in (27.0, 37.0):
+            assert len({p["code"] for p in r["ring"] if p["band"] == b and p["temp"] == temp}) >= 2
+
+
+def test_ring_point_takes_an_even_number_of_periods():
+    t = np.linspace(0, 40e-9, 800001)
+    # alternating 0.82 and 0.85 ns periods: a pair is 1.67 ns, the ring 1 / 1.67 ns
+    edges = np.cumsum(np.tile([0.82e-9, 0.85e-9], 30))
+    clk = np.zeros_like(t)
+    for e in edges:
+        clk = np.where((t >= e) & (t < e + 0.4e-9), VDD, clk)
+    for t_hi in (20.0e-9, 20.9e-9):
+        f, _ = bench.ring_point(t, clk, np.full_like(t, 1e-4), 2e-9, t_hi, VDD)
+        assert f == pytest.approx(1 / 1.67e-9, rel=2e-4)
+
+
+# ---------------------------------------------------------------- the settling run's fb count
+
+def test_fb_counts_one_edge_a_cycle_and_misses():
+    t = np.linspace(0, 1e-6, 400001)
+    ref = square(t, 20e-9, 20e-9)
+    pen = np.where(t > 171e-9, VDD, 0.0)
+    fb = square(t, 20e-9, 20e-9 + 200e-12)
+    counts = bench.fb_counts(t, ref, fb, pen, VDD)
+    assert counts.size == 20 and np.all(counts == 1)
+    # a ring 30% fast for the first 60 ns after pen: extra edges
+    fast = square(t, 20e-9 / 1.3, 150e-9)
+    fb2 = np.where(t < 230e-9, fast, fb)
+    counts = bench.fb_counts(t, ref, fb2, pen, VDD)
+    assert np.count_nonzero(counts != 1) >= 1 and counts.max() >= 2
+    # a missing edge
+    fb3 = np.where((t > 295e-9) & (t < 312e-9), 0.0, fb)
+    counts = bench.fb_counts(t, ref, fb3, pen, VDD)
+    assert list(counts).count(0) == 1
+    with pytest.raises(bench.BenchError):
+        bench.fb_counts(t, ref, fb, np.zeros_like(t), VDD)            # pen never rises
+    with pytest.raises(bench.BenchError):
+        bench.fb_counts(t[t < 400e-9], ref[t < 400e-9], fb[t < 400e-9], pen[t < 400e-9], VDD)
