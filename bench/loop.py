@@ -36,7 +36,7 @@ from bench.run import (BAND_BITS, CODE_BITS, F_REF, N_DIV, BEHAVIOURAL,  # noqa:
 # ---------------------------------------------------------------- constants
 
 T0_STEP, T_STEP = 10e-9, 12e-9   # ring runs: ring start-up, then one setting every 12 ns
-SEARCH_BANDS = (8, 20)           # the band search's first held runs, at mid code
+SEARCH_BANDS = (6, 14)           # the band search's first held runs, at mid code
 SEARCH_RUNS = 8
 MIN_PERIODS = 6                  # clk_out periods a ring point needs (even)
 RING_CODES = (512, 1024, 1536)
@@ -48,7 +48,7 @@ T_PHASE_STEP = 0.3e-6            # the 1 ns reference phase step of the whole lo
 T_SETTLE_STEP = 0.8e-6           # the settling run's step, once the wake of bias and DAC has passed
 STEP_S = 1e-9
 T_END = 1.7e-6                   # whole transistor loop (--whole)
-T_SETTLE_END = 2.4e-6            # settling run, until the model gives the lock window
+SETTLE_MODEL_CYCLES = 360        # the model's run that sets the settling run's end
 SETTLE_MAX_STEP = 200e-12        # no 600 MHz waveform in the settling run: edges set the steps
 LOCK_WINDOW = 20                 # cycles
 FB_COUNT_CYCLES = 20             # reference cycles from pen whose fb edges are counted (F2)
@@ -635,13 +635,13 @@ def run_bench(c, settle_only=False):
 
     # block runs and the model's fit
     from model import loop as loop_model
-    t_end = c.get("t_end", T_SETTLE_END)
     tb = time.time()
     params = fit_model(c, ring, band, code)
     minutes["blocks"] = (time.time() - tb) / 60
     part_cpu("blocks")
-    if "t_end" not in c:
-        t_end = settle_end(loop_model, params, band, code, t_step=c.get("t_step", T_SETTLE_STEP))
+    t_end, t_model_lock = settle_end(loop_model, params, band, code,
+                                     t_step=c.get("t_step", T_SETTLE_STEP))
+    t_end = c.get("t_end", t_end)
 
     # the settling run
     t_step = c.get("t_step", T_SETTLE_STEP)
@@ -659,6 +659,7 @@ def run_bench(c, settle_only=False):
     print(f"settle_code_end = {settle['code_end']}")
     print(f"settle_end_us = {t_end * 1e6:.4g}")
     print(f"settle_step_us = {t_step * 1e6:.4g}")
+    print(f"settle_model_lock_us = {t_model_lock * 1e6:.4g}")
     counts = settle["fb_counts"]
     print(f"settle_fb_miscount = {int(np.count_nonzero(counts != 1))}")
     print(f"note: settle_fb_miscount: reference cycles with other than one fb edge, over the "
@@ -752,19 +753,22 @@ def fit_model(c, ring, band, code):
         raise BenchError(f"model fit: {e}") from None
 
 
-def settle_end(loop_model, params, band, code, floor=T_SETTLE_END, t_step=T_SETTLE_STEP):
-    """The run's end: the model's lock from the same start and step, plus the lock window and
-    a tenth for margin, and never shorter than floor."""
-    n = int(T_SETTLE_END * 3 * F_REF)
+def settle_end(loop_model, params, band, code, t_step=T_SETTLE_STEP):
+    """The run's end and the model's lock time. The model runs from the same start and step;
+    its lock is the end of its first lock window that stays locked. The run goes on past it
+    by half a window and a tenth of the model's time from the step, so that its own last
+    window still falls in lock when it settles a little later than the model."""
     step_cycle = int(round((t_step - (T_START_NS * 1e-9 + 4 / F_REF)) * F_REF))
     trace = loop_model.simulate(params, {"band": band, "code": code, "freeze": FREEZE_CYCLES,
-                                         "pen_s": -0.5 / F_REF}, n, step_cycle=step_cycle,
-                                step_s=STEP_S)
+                                         "pen_s": -0.5 / F_REF}, SETTLE_MODEL_CYCLES,
+                                step_cycle=step_cycle, step_s=STEP_S)
     k = loop_model.lock_cycle(trace)
-    if k is None:
-        raise BenchError(f"the model does not lock within {n} cycles from band {band} code {code}")
-    cycles = (k + LOCK_WINDOW) * 1.1
-    return max(floor, T_START_NS * 1e-9 + 4 / F_REF + cycles / F_REF)
+    if k is None or k <= step_cycle:
+        raise BenchError(f"the model does not relock after the step within {SETTLE_MODEL_CYCLES} "
+                         f"cycles from band {band} code {code}")
+    t0 = T_START_NS * 1e-9 + 4 / F_REF
+    end = k + LOCK_WINDOW / 2 + 0.1 * (k - step_cycle)
+    return max(t0 + end / F_REF, t_step + LOCK_WINDOW / F_REF), t0 + k / F_REF
 
 
 def main(argv=None):
@@ -823,8 +827,8 @@ def main(argv=None):
                 if "t_end" not in c:
                     from model import loop as loop_model
                     params = fit_model(c, ring, band, code)
-                    c["t_end"] = settle_end(loop_model, params, band, code, floor=0.0,
-                                            t_step=c.get("t_step", T_PHASE_STEP))
+                    c["t_end"] = settle_end(loop_model, params, band, code,
+                                            t_step=c.get("t_step", T_PHASE_STEP))[0]
             print(f"preset_band = {band}")
             print(f"preset_code = {code}")
             print(f"whole_end_us = {c.get('t_end', T_END) * 1e6:.4g}")
