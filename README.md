@@ -101,8 +101,10 @@ The loop bench works in the specification's two-run form. The settling run has t
 bias, DAC, pump, PFD and retiming flop, the logic's RTL, and a behavioural oscillator and
 divider that read the tail current through the ring's own tail input
 (bench/behav/txpll_ring_input.spice) and integrate the ring's f(I), fitted from that
-corner's ring runs. It starts from the preset through the
-logic's own wake sequence and takes a 1 ns reference phase step at 0.8 us. The transistor run
+corner's ring runs, each setting held from its own operating point. It starts from the preset
+through the logic's own wake sequence, takes a 1 ns reference phase step at 0.8 us, after the
+wake's slew, and ends half a lock window and a tenth of the model's relock time after the
+model's lock. The transistor run
 is ten reference cycles of the whole transistor deck, started in lock from the settling run's
 final logic state with fb 200 ps late.
 

@@ -16,3 +16,7 @@ relock after 10 C at tt would need the band step that tracking is to make before
 The ring's and the DAC's temperature coefficients are to be checked against each other (the
 ring's tail mirror and the bias), and the model's relock study run again on the measured
 drift once they are.
+
+The loop bench now reads this drift at held settings, each temperature its own transient
+from its operating point, as the row ring_drift (loop-ring-held): 5.20% at tt at band 12
+code 1024, where the stepped reading of the same band and code gives 5.36%.
