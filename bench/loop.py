@@ -14,6 +14,7 @@ reason and never prints a figure.
 from __future__ import annotations
 
 import argparse
+import inspect
 import math
 import resource
 import sys
@@ -757,7 +758,9 @@ def settle_end(loop_model, params, band, code, t_step=T_SETTLE_STEP):
     """The run's end and the model's lock time. The model runs from the same start and step;
     its lock is the end of its first lock window that stays locked. The run goes on past it
     by half a window and a tenth of the model's time from the step, so that its own last
-    window still falls in lock when it settles a little later than the model."""
+    window still falls in lock when it settles a little later than the model, and never
+    ends before the cycles that the model's error is taken over after the step."""
+    compare = inspect.signature(loop_model.model_error_pct).parameters["n_cycles"].default
     step_cycle = int(round((t_step - (T_START_NS * 1e-9 + 4 / F_REF)) * F_REF))
     trace = loop_model.simulate(params, {"band": band, "code": code, "freeze": FREEZE_CYCLES,
                                          "pen_s": -0.5 / F_REF}, SETTLE_MODEL_CYCLES,
@@ -768,7 +771,7 @@ def settle_end(loop_model, params, band, code, t_step=T_SETTLE_STEP):
                          f"cycles from band {band} code {code}")
     t0 = T_START_NS * 1e-9 + 4 / F_REF
     end = k + LOCK_WINDOW / 2 + 0.1 * (k - step_cycle)
-    return max(t0 + end / F_REF, t_step + LOCK_WINDOW / F_REF), t0 + k / F_REF
+    return max(t0 + end / F_REF, t_step + (max(compare, LOCK_WINDOW) + 1) / F_REF), t0 + k / F_REF
 
 
 def main(argv=None):

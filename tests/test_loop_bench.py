@@ -320,3 +320,23 @@ def test_fb_counts_one_edge_a_cycle_and_misses():
         bench.fb_counts(t, ref, fb, np.zeros_like(t), VDD)            # pen never rises
     with pytest.raises(bench.BenchError):
         bench.fb_counts(t[t < 400e-9], ref[t < 400e-9], fb[t < 400e-9], pen[t < 400e-9], VDD)
+
+
+def test_settle_end_covers_the_model_comparison():
+    from model import loop as loop_model
+
+    class Quick:
+        """The model locking 5 cycles after the step."""
+        model_error_pct = staticmethod(loop_model.model_error_pct)
+
+        @staticmethod
+        def simulate(params, start, n, step_cycle=None, step_s=0.0):
+            return {"step_cycle": step_cycle}
+
+        @staticmethod
+        def lock_cycle(trace):
+            return trace["step_cycle"] + 5
+
+    end, t_lock = bench.settle_end(Quick, {}, 12, 700, t_step=0.8e-6)
+    assert t_lock == pytest.approx(0.8e-6 + 5 / 50e6, abs=1e-9)
+    assert end >= 0.8e-6 + 40 / 50e6                     # the model's 40 compared cycles
