@@ -104,7 +104,8 @@ divider that read the tail current through the ring's own tail input
 corner's ring runs, each setting held from its own operating point. It starts from the preset
 through the logic's own wake sequence, takes a 1 ns reference phase step at 0.8 us, after the
 wake's slew, and ends half a lock window and a tenth of the model's relock time after the
-model's lock. The transistor run
+model's lock, but not before the 40 cycles after the step that the model is compared over.
+The transistor run
 is ten reference cycles of the whole transistor deck, started in lock from the settling run's
 final logic state with fb 200 ps late.
 

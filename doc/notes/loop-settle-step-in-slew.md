@@ -15,6 +15,8 @@ the gear halves as if the loop had settled, and the rest of the climb goes at 2 
 
 Fix: the step stays at 0.8 us, after the wake's climb at tt and ss_hot. The run is shortened
 at its end instead: it stops half a lock window and a tenth of the model's relock time after
-the model's lock, in place of the fixed 2.4 us floor. At tt the run's last 20 cycles first
+the model's lock, in place of the fixed 2.4 us floor, and never before the 40 cycles after
+the step over which the model's error is taken (1.62 us). A first cut without that bound
+ended the tt run at 1.51 us and cut the comparison to 35 cycles. At tt the run's last 20 cycles first
 read locked with an end at about 1.3 us (the model's lock 1.26 us), at ss_hot at about 1.5 us
 (the model's lock 1.90 us).
