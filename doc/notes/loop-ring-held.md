@@ -20,13 +20,14 @@ for the drift row. One stepped run a temperature (the preset band at 512, 1024 a
 stays, for the stepped drift and the stepped code gain beside the held ones. A ring point
 now takes an even number of clk_out periods.
 
-Design-time runs of bench/loop.py (schematic, held against stepped, per 10 C inward):
+Loop bench, schematic, per 10 C inward, held against stepped (tt and ff_cold from signoff sim
+of e806431, ss_hot from a design-time run of the same ring runs):
 
 | corner | band | held drift | stepped drift | held drift in LSB | ring fit error |
 |---|---|---|---|---|---|
-| tt | 12 | 5.20% | 5.36% | | 0.045% |
+| tt | 12 | 5.20% | 5.36% | +886 | 0.045% |
 | ss_hot | 6 | 4.00% | 4.41% | -762 | 0.072% |
-| ff_cold | 14 | 6.29% | 6.14% | | 0.042% |
+| ff_cold | 14 | 6.29% | 6.14% | +1,042 | 0.042% |
 
 The ring fit error of the stepped fit it replaced was 0.284% at tt. The drift itself is a
 design fault of the bias and DAC, still open (model-drift-10c).
