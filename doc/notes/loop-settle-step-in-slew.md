@@ -23,6 +23,6 @@ read locked with an end at about 1.3 us (the model's lock 1.26 us), at ss_hot at
 
 With that end (signoff sim of e806431, schematic) the settling run ended at 1.62 us at tt
 (the model's lock 1.26 us) and 1.73 us at ff_cold (1.46 us), locked at both, with 5.8 and
-8.3 CPU minutes, where the 2.4 us run at tt took 8.75 minutes of wall time (design-time, its CPU
-not recorded). Its fb count from pen's rise read
-one edge in each of the 20 cycles at both corners, and at ss_hot in the design-time run.
+8.3 CPU minutes, where the 2.4 us run at tt took 8.75 minutes of wall time (design-time, its
+CPU not recorded). Its fb count from pen's rise read one edge in each of the 20 cycles at
+both corners, and at ss_hot in the design-time run.
