@@ -30,13 +30,57 @@ proportional path sees the real pulse width |e| and v_p is carried from cycle to
 from __future__ import annotations
 
 import math
+import re
+from pathlib import Path
 
 import numpy as np
 
 # ---------------------------------------------------------------- the logic's constants
 
-ACC_MAX = 16376            # 2047.000 in 1/8 LSB
-G_TOP = 9                  # 64 LSB, the RTL's entry gear
+RTL_INTEG = Path(__file__).resolve().parents[1] / "rtl" / "txpll_integ.sv"
+
+
+def rtl_constants(text, name="txpll_integ.sv"):
+    """The integral path's constants as the RTL declares them: ACC_MAX and G_TOP from their
+    localparams, the accumulator's width from its declaration, and the floor gear from the
+    comparison that stops the halving. Anything missing or inconsistent raises ModelError."""
+    def number(literal, what):
+        m = re.fullmatch(r"(?:(\d+)?'[sS]?([dhbDHB]))?([0-9a-fA-F_]+)", literal.strip())
+        if not m:
+            raise ModelError(f"{name}: {what} is not a plain number: {literal.strip()!r}")
+        base = {"d": 10, "h": 16, "b": 2}[(m.group(2) or "d").lower()]
+        return int(m.group(3).replace("_", ""), base)
+
+    def localparam(ident):
+        hits = re.findall(rf"\blocalparam\b[^;=]*\b{ident}\s*=\s*([^;]+);", text)
+        if len(hits) != 1:
+            raise ModelError(f"{name}: {len(hits)} localparam {ident} found, expected one")
+        return number(hits[0], ident)
+
+    acc = re.findall(r"\blogic\s*\[(\d+):0\]\s*acc\b", text)
+    if len(acc) != 1:
+        raise ModelError(f"{name}: {len(acc)} declarations of acc found, expected one")
+    floor = re.findall(r"\bgear\s*!=\s*([0-9'a-fA-FdhbDHB_]+)\s*\)\s*\?\s*gear\s*-", text)
+    if len(floor) != 1:
+        raise ModelError(f"{name}: {len(floor)} floor gear comparisons (gear != G) found, "
+                         "expected one")
+    out = {"acc_max": localparam("ACC_MAX"), "g_top": localparam("G_TOP"),
+           "acc_bits": int(acc[0]) + 1, "g_floor": number(floor[0], "the floor gear")}
+    if not out["acc_max"] < 2 ** out["acc_bits"]:
+        raise ModelError(f"{name}: ACC_MAX {out['acc_max']} does not fit {out['acc_bits']} bits")
+    if not out["g_floor"] <= out["g_top"]:
+        raise ModelError(f"{name}: floor gear {out['g_floor']} above G_TOP {out['g_top']}")
+    return out
+
+
+class ModelError(ValueError):
+    """A model input that cannot give a trace."""
+
+
+RTL = rtl_constants(RTL_INTEG.read_text(), RTL_INTEG.name)
+ACC_MAX = RTL["acc_max"]   # the accumulator's top rail, 1/8 LSB
+G_TOP = RTL["g_top"]       # entry gear: step = 2^G_TOP / 8 LSB
+G_FLOOR = RTL["g_floor"]   # the gear no reversal halves further
 
 LOCK_WINDOW = 20           # the loop bench's lock window (cycles)
 LOCK_PHASE_S = 100e-12
@@ -59,16 +103,12 @@ START = {
 }
 
 
-class ModelError(ValueError):
-    """A model input that cannot give a trace."""
-
-
 # ---------------------------------------------------------------- the logic, bit-exact
 
 def integ_step(acc, gear, last, move, sign):
     """txpll_integ on one edge: returns (acc_d, gear, last). last is None without history."""
     rev = move and last is not None and sign != last
-    g_eff = gear - 1 if (rev and gear != 0) else gear
+    g_eff = gear - 1 if (rev and gear != G_FLOOR) else gear
     if not move:
         return acc, gear, last
     step = 1 << g_eff

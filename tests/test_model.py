@@ -210,6 +210,7 @@ def swapped_sign_model():
     good = 'flop["sign"] = 1 if loop.pfd == 1 else 0'
     assert src.count(good) == 1
     bad = types.ModuleType("loop_swapped")
+    bad.__file__ = str(ROOT / "model" / "loop.py")   # the copy reads the same RTL
     exec(compile(src.replace(good, 'flop["sign"] = 0 if loop.pfd == 1 else 1'),
                  "loop_swapped", "exec"), bad.__dict__)
     return bad
@@ -306,3 +307,42 @@ def test_model_error_refuses_a_garbled_trace(bad):
 def test_ring_noise_figure():
     sigma = loop.ring_noise_s(-95, 1e6, 600e6, 50e6)
     assert sigma == pytest.approx(4.19e-12, rel=0.01)
+
+
+# ---------------------------------------------------------------- one gear with the RTL
+
+RTL_TEXT = (ROOT / "rtl" / "txpll_integ.sv").read_text()
+
+
+def test_model_gear_constants_are_the_rtls():
+    rtl = loop.rtl_constants(RTL_TEXT)
+    assert (loop.ACC_MAX, loop.G_TOP, loop.G_FLOOR) == (rtl["acc_max"], rtl["g_top"],
+                                                        rtl["g_floor"])
+    assert loop.START["gear"] == rtl["g_top"]
+    assert loop.ACC_MAX < 2 ** rtl["acc_bits"]
+    # a reversal at the floor gear keeps it
+    assert loop.integ_step(800, loop.G_FLOOR, 1, True, 0)[1] == loop.G_FLOOR
+
+
+@pytest.mark.parametrize("old, new, key, want", [
+    ("G_TOP   = 4'd7;", "G_TOP   = 4'd9;", "g_top", 9),
+    ("ACC_MAX = 15'd16376;", "ACC_MAX = 15'd16368;", "acc_max", 16368),
+    ("gear != 4'd0)", "gear != 4'd2)", "g_floor", 2),
+    ("logic [13:0] acc, acc_d;", "logic [14:0] acc, acc_d;", "acc_bits", 15),
+])
+def test_a_changed_rtl_gives_changed_constants(old, new, key, want):
+    assert RTL_TEXT.count(old) == 1
+    changed = loop.rtl_constants(RTL_TEXT.replace(old, new))
+    assert changed[key] == want
+    assert changed[key] != loop.rtl_constants(RTL_TEXT)[key]
+
+
+@pytest.mark.parametrize("cut, match", [
+    ("localparam logic [3:0]  G_TOP   = 4'd7;", "G_TOP"),
+    ("localparam logic [14:0] ACC_MAX = 15'd16376;", "ACC_MAX"),
+    ("(rev && gear != 4'd0)", "floor gear"),
+])
+def test_an_rtl_without_a_constant_fails_clearly(cut, match):
+    assert RTL_TEXT.count(cut) == 1
+    with pytest.raises(loop.ModelError, match=match):
+        loop.rtl_constants(RTL_TEXT.replace(cut, ""))
