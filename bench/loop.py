@@ -426,12 +426,28 @@ def model_vs_settle(loop_model, params, settle, band, code, t_step, lead=2):
             pe[k0:])
 
 
+def model_lock_cycle(loop_model, params, band, code, t_step):
+    """The model's lock cycle (lock_cycle, counted from ref edge 0 at t = 0) from the
+    settling run's preset and start sequence, with the same step."""
+    n = int(T_SETTLE_END * 3 * F_REF)
+    k0 = T_START_NS * 1e-9 * F_REF + 4
+    step_cycle = int(round(t_step * F_REF - k0))
+    trace = loop_model.simulate(params, {"band": band, "code": code, "freeze": FREEZE_CYCLES,
+                                         "pen_s": -0.5 / F_REF}, n, step_cycle=step_cycle,
+                                step_s=STEP_S)
+    k = loop_model.lock_cycle(trace)
+    if k is None:
+        raise BenchError(f"the model does not lock within {n} cycles from band {band} code {code}")
+    return k + k0
+
+
 def model_vs_transistor(loop_model, params, state, trun, settle):
-    """The model from the transistor run's start: the deposited state, v_p as deposited,
-    fb 200 ps late, no step. Its ring is anchored at the pre-run's ring frequency (the same
-    deck at the same band and code, v_p at vref): over ten cycles the fit's 0.1 to 0.4%
-    offset from that deck would alone move fb by tens of ps a cycle."""
-    params = loop_model.anchored(params, int(state["band"]), int(state["code"]),
+    """The model from the transistor run's start: the deposited state (corrected by the
+    pre-run), v_p as deposited, fb 200 ps late, no step. Its ring is anchored at the
+    pre-run's ring frequency at the pre-run's own code, before the correction (the same deck,
+    v_p at vref): over ten cycles the fit's 0.1 to 0.4% offset from that deck would alone
+    move fb by tens of ps a cycle."""
+    params = loop_model.anchored(params, int(state["band"]), int(trun["pre_code"]),
                                  trun["f_clk_out_pre_hz"] / 2)
     start = {"band": int(state["band"]), "code": int(state["code"]),
              "acc_eighths": int(state["acc"]), "gear": int(state["gear"]),
@@ -580,6 +596,14 @@ def run_bench(c, settle_only=False):
     print("note: settle_* from the settling run")
 
     errors = []
+    lock_k = model_lock_cycle(loop_model, params, band, code, t_step)
+    print(f"model_lock_us = {lock_k / F_REF * 1e6:.4g}")
+    print("note: model_lock_us: the model from the settling run's preset and start, its lock "
+          f"window's last cycle, entry gear {loop_model.G_TOP} read from the RTL")
+    whole_end = settle_end(loop_model, params, band, code, floor=0.0, t_step=T_PHASE_STEP)
+    print(f"model_whole_end_us = {whole_end * 1e6:.4g}")
+    print("note: model_whole_end_us: the length make loop's whole transistor deck would take "
+          "at this corner, from the model")
     err, _, pe = model_vs_settle(loop_model, params, settle, band, code, t_step)
     errors.append(err)
     print(f"model_error_settle_pct = {err:.4g}")
@@ -594,7 +618,8 @@ def run_bench(c, settle_only=False):
         if not settle["state_file"].is_file():
             raise BenchError("the logic's state was not dumped in the settling run")
         state = transistor.read_state(settle["state_file"], before_ns=settle["t_vp"] * 1e9)
-        trun = transistor.run(c, band, code, state, {"v_p": settle["v_p"]}, params)
+        oscillator = {"f_ring": transistor.fitted_ring(ring, band, target), "gain": ring["gain_op"]}
+        trun = transistor.run(c, band, code, state, {"v_p": settle["v_p"]}, oscillator)
         minutes["transistor"] = trun["minutes"]
         for line in transistor.report(trun):
             if not line.startswith("minutes ="):
@@ -603,7 +628,10 @@ def run_bench(c, settle_only=False):
             if k not in trun:
                 raise BenchError(f"the transistor run gave no {k}")
         print(RUN_NOTES["transistor"])
-        err, mtrace = model_vs_transistor(loop_model, params, state, trun, settle)
+        print("note: ring_error_pct: the pre-run's ring (v_p at vref) against the settling run's "
+              "fitted oscillator at the same band, code and tail current; "
+              "transistor_correction_lsb: that error over the code gain, added to the deposit")
+        err, mtrace = model_vs_transistor(loop_model, params, trun["state"], trun, settle)
         errors.append(err)
         for k, e in enumerate(mtrace["phase_s"]):
             print(f"model_transistor_phase_error_ps_{k} = {e * 1e12:.6g}")

@@ -18,8 +18,9 @@ sys.path.insert(0, str(ROOT))
 
 from tools import measure  # noqa: E402
 from bench import cosim  # noqa: E402
+from model.loop import ACC_MAX, G_TOP  # noqa: E402
 from bench.run import (BAND_BITS, CODE_BITS, F_REF, BenchError, XTRTOL,  # noqa: E402
-                       deck_head, local_corner, ngspice, together)
+                       deck_head, local_corner, ngspice)
 
 # ---------------------------------------------------------------- timing
 
@@ -34,6 +35,9 @@ PRE_KICK = 21e-9           # pre-run: the reference buffer's one pulse, for its 
 PRE_SNAP = 33e-9           # pre-run: earliest snapshot, after that pulse has ended
 PRE_END = 58e-9            # pre-run: end, so that an fb edge follows PRE_SNAP + LEAD
 EDGE = 100e-12             # the reference source's edges
+
+LOCK_PHASE_S = 100e-12     # every phase error of the last LOCK_LAST counted cycles within this
+LOCK_LAST = 5
 
 # Nodes never set from the pre-run: pen and its buffer (high in the counted run), v_p (the
 # settling run's value), and the PFD, which the operating point arms with pen high.
@@ -94,7 +98,7 @@ def read_state(path, before_ns=None) -> dict:
 
 def check_state(state: dict) -> None:
     """A state the transistor run can start from: TRACK with its freeze over, in range."""
-    limits = {"gear": 9, "acc": 16376, "err": 7, "code": 2 ** CODE_BITS - 1, "last": 1,
+    limits = {"gear": G_TOP, "acc": ACC_MAX, "err": 7, "code": 2 ** CODE_BITS - 1, "last": 1,
               "have_last": 1, "band": 2 ** BAND_BITS - 1, "ratio": 3}
     for k, top in limits.items():
         if k not in state:
@@ -199,8 +203,8 @@ def pre_run(c, state):
 
     Its nodes shortly before an fb edge start the counted run, which then needs no start-up
     of its own: the divider's count and the ring's phase are set by those voltages. Both
-    decks run at trtol 7 (XTRTOL), as the tune fixture they are compared with does, for
-    time; against trtol 1 that moves fb by up to 40 ps over the ten cycles at tt
+    decks run at trtol 7 (XTRTOL), as the ring runs that the settling run's oscillator is
+    fitted from do, for time; against trtol 1 that moves fb by up to 40 ps over the ten cycles at tt
     (doc/notes/loop-xspice-trtol.md)."""
     held = dict(state, acc=int(state["code"]) * 8, err=0)
     pwl = ref_source([PRE_KICK], PRE_KICK + PERIOD / 2 + 1e-9)  # one pulse, then low
@@ -238,32 +242,45 @@ def counted_deck(c, state, snap, v_p, t_ref1, t_end, dump):
         ".endc", ".end"]) + "\n"
 
 
-def fixture_point(c, band, code):
-    """clk_out (Hz) of the tune fixture at one band and code, pump at rest: 20 periods from
-    10 ns."""
-    vdd = c["vdd"]
-    src = [f"vband{k} band{k}_l 0 {vdd if (band >> k) & 1 else 0}" for k in range(BAND_BITS)]
-    src += [f"vcode{k} code{k}_l 0 {vdd if (code >> k) & 1 else 0}" for k in range(CODE_BITS)]
-    vm = vdd / 2
-    text = "\n".join([deck_head(c, "tune fixture point"),
-                      f".include {ROOT}/bench/tune_fixture.spice", *src,
-                      ".ic " + " ".join(f"v({n.replace('xcore.', '')})={v}"
-                                        for n, v in RING_KICK.items()),
-                      ".save v(clk_out)",
-                      ".control", "set num_threads=1", "tran 5p 40n 0 33p",
-                      f"meas tran ta when v(clk_out)={vm} rise=1 td=10n",
-                      f"meas tran tb when v(clk_out)={vm} rise=21 td=10n",
-                      "let f = 20/(tb - ta)",
-                      "echo \"ffix = $&f\"",
-                      ".endc", ".end"]) + "\n"
-    out, minutes = ngspice(c, "trun_fixture", text, timeout_min=10)
-    m = re.search(r"^ffix = (\S+)", out, re.M)
-    if not m:
-        raise BenchError("tune fixture point: no frequency")
-    f = float(m.group(1))
-    if not f > 0:
-        raise BenchError(f"tune fixture point: frequency {f}")
-    return f, minutes
+# ---------------------------------------------------------------- the fitted oscillator
+
+def fitted_ring(ring, band, f_nom):
+    """The settling run's oscillator at band as f_ring(code) (Hz): its fit f(I) (bench/loop.py
+    fit_ring, about f_nom) at the tail current that the ring runs' operating points give at
+    that code, on the straight line through the band's points."""
+    pts = sorted((p["code"], p["itail"]) for p in ring["ring"]
+                 if p["form"] == "operating point" and p["band"] == band)
+    if len(pts) < 2 or pts[0][0] == pts[-1][0]:
+        raise BenchError(f"band {band}: {len(pts)} operating points of the ring runs, "
+                         "two codes needed")
+    (k0, i0), (k1, i1) = pts[0], pts[-1]
+    fit = ring["fit"]
+
+    def f_ring(code):
+        di = i0 + (i1 - i0) * (code - k0) / (k1 - k0) - fit["i0"]
+        return f_nom + fit["a0"] + fit["a1"] * di + fit["a2"] * di * di
+
+    return f_ring
+
+
+def correction_lsb(f_pre, f_fit, gain):
+    """Code change that brings the core's ring (f_pre, Hz) to the fitted oscillator's
+    frequency at the same setting (f_fit), at gain Hz a code LSB."""
+    if not gain > 0:
+        raise BenchError(f"code gain {gain!r} Hz/LSB is not a positive number")
+    if not (f_pre > 0 and f_fit > 0):
+        raise BenchError(f"ring frequencies {f_pre!r} and {f_fit!r} Hz")
+    return (f_fit - f_pre) / gain
+
+
+def corrected(state, lsb):
+    """The deposited state moved by lsb whole LSB: accumulator and registered code alike, so
+    the fraction and the sigma-delta's error are kept."""
+    shift = int(round(lsb))
+    out = dict(state, acc=int(state["acc"]) + 8 * shift, code=int(state["code"]) + shift)
+    if not (0 <= out["acc"] <= ACC_MAX and 0 <= out["code"] < 2 ** CODE_BITS):
+        raise BenchError(f"a correction of {shift} LSB takes code {state['code']} off the DAC")
+    return out, shift
 
 
 # ---------------------------------------------------------------- analysis
@@ -329,6 +346,7 @@ def analyse(wave, vdd, n_div, t_ref1, states=None):
     en_high = bool(np.all(wave["v(en)"][sel] > vm))
     rst_low = bool(np.all(wave["v(div_rst)"][sel] < vm))
     count_ok = bool(np.all(np.abs(ring_cycles - n_div) < 0.5))
+    phase_ok = bool(np.all(np.abs(pe[-LOCK_LAST:]) <= LOCK_PHASE_S))
     # The correction's sign: up wider than dn in every cycle where fb is more than 50 ps late
     # (dn wider where early), and the accumulator moved the same way as the mean error.
     judged = np.abs(pe) > 50e-12
@@ -345,7 +363,8 @@ def analyse(wave, vdd, n_div, t_ref1, states=None):
             sign_ok = sign_ok and acc_move > 0
         elif np.mean(pe) < 0:
             sign_ok = sign_ok and acc_move < 0
-    locked = int(count_ok and sign_ok and en_edges == 0 and rst_edges == 0 and en_high and rst_low)
+    locked = int(count_ok and sign_ok and phase_ok and en_edges == 0 and rst_edges == 0
+                 and en_high and rst_low)
     return {
         "locked_transistor": locked,
         "ring_cycles": ring_cycles.tolist(),
@@ -355,6 +374,7 @@ def analyse(wave, vdd, n_div, t_ref1, states=None):
         "code": code_cycle.tolist(),
         "acc_move_eighths": acc_move,
         "count_ok": int(count_ok),
+        "phase_ok": int(phase_ok),
         "sign_ok": int(sign_ok),
         "en_edges": en_edges,
         "div_rst_edges": rst_edges,
@@ -365,12 +385,19 @@ def analyse(wave, vdd, n_div, t_ref1, states=None):
 
 # ---------------------------------------------------------------- entry
 
-def run(c, band, code, state, settle, model_params=None) -> dict:
+def run(c, band, code, state, settle, oscillator) -> dict:
     """The transistor run at corner c from the settling run's final logic state and v_p.
 
     band, code: the settling run's preset (the state's band must be band); state: read_state()
     of the settling run's dump; settle: {"v_p": volts at its end}, or at design time
-    {"v_p_offset": volts above the pre-run's vref}; model_params is not used here.
+    {"v_p_offset": volts above the pre-run's vref}; oscillator: {"f_ring": the settling run's
+    oscillator as f_ring(code) at band (fitted_ring), "gain": code gain, Hz of f_ring a LSB}.
+
+    The pre-run holds the state's code with v_p at vref. Its ring against the fitted
+    oscillator at that code is ring_error_pct, and that error over the code gain moves the
+    deposited accumulator and code, so that the counted run starts at the deck's own lock
+    code. Its nodes are still the snapshot's: the DAC takes the corrected code from the
+    counted run's first instant.
     """
     t0 = time.time()
     check_state(state)
@@ -381,11 +408,14 @@ def run(c, band, code, state, settle, model_params=None) -> dict:
     n_div = 10 + int(state["ratio"])
     c["dir"].mkdir(parents=True, exist_ok=True)
 
-    # the pre-run and the tune fixture's point side by side
-    (wave, raw, m_pre), (f_fix, m_fix) = together(
-        [lambda: pre_run(c, state), lambda: fixture_point(c, int(band), int(state["code"]))])
+    # pre-run against the fitted oscillator
+    wave, raw, m_pre = pre_run(c, state)
     pre = pre_analysis(wave, c["vdd"], PRE_SAVE + 5e-9)
-    ring_err = 100 * (pre["f_clk_out"] - f_fix) / f_fix
+    f_pre = pre["f_clk_out"] / 2
+    f_fit = float(oscillator["f_ring"](int(state["code"])))
+    ring_err = 100 * (f_pre - f_fit) / f_fit
+    shift_exact = correction_lsb(f_pre, f_fit, float(oscillator["gain"]))
+    deposit, shift = corrected(state, shift_exact)
 
     t_ref_l = measure.crossings(wave["scale"], wave["v(ref_l)"], c["vdd"] / 2, "rise")
     t_ref_b = measure.crossings(wave["scale"], wave["v(ref)"], c["vdd"] / 2, "rise")
@@ -405,10 +435,11 @@ def run(c, band, code, state, settle, model_params=None) -> dict:
     else:
         v_p = snap["xcore.vref"] + float(settle["v_p_offset"])
 
+    # ten counted cycles from the corrected deposit
     t_ref1 = LEAD - FB_LATE - buf_delay          # the source's edge, before the buffer
     t_end = t_ref1 + CYCLES * PERIOD + 2.5e-9   # a ring cycle past the last edge
     dump = c["dir"] / "trun_state.txt"
-    text = counted_deck(c, state, snap, v_p, t_ref1, t_end, dump)
+    text = counted_deck(c, deposit, snap, v_p, t_ref1, t_end, dump)
     _, m_run = ngspice(c, "trun", text, timeout_min=30)
     run_wave = measure.read_wrdata(c["dir"] / "trun.dat", RUN_WAVES)
     states = read_states(dump)
@@ -417,13 +448,18 @@ def run(c, band, code, state, settle, model_params=None) -> dict:
     res.update({
         "ring_error_pct": abs(ring_err),
         "ring_error_signed_pct": ring_err,
+        "correction_lsb": shift,
+        "correction_exact_lsb": shift_exact,
+        "f_ring_pre_hz": f_pre,
+        "f_ring_fit_hz": f_fit,
         "f_clk_out_pre_hz": pre["f_clk_out"],
-        "f_clk_out_fixture_hz": f_fix,
+        "state": deposit,
+        "pre_code": int(state["code"]),
         "first_state": first["state"],
         "first_gear": first["gear"],
-        "code_vs_settle_lsb": float(np.max(np.abs(np.array(res["code"]) - int(state["code"])))),
+        "code_vs_deposit_lsb": float(np.max(np.abs(np.array(res["code"]) - int(deposit["code"])))),
         "minutes": (time.time() - t0) / 60,
-        "pre_minutes": m_pre, "fixture_minutes": m_fix, "run_minutes": m_run,
+        "pre_minutes": m_pre, "run_minutes": m_run,
     })
     return res
 
@@ -433,9 +469,11 @@ def report(res) -> list[str]:
     rows carry the prefix transistor_, so each names its run."""
     out = [f"{k} = {res[k]:.6g}" for k in ("locked_transistor", "power_analog_mw",
                                            "ring_error_pct")]
-    for k in ("ring_error_signed_pct", "first_state", "first_gear", "code_vs_settle_lsb",
-              "en_edges", "div_rst_edges", "count_ok", "sign_ok", "acc_move_eighths"):
-        out.append(f"transistor_{k} = {res[k]:.6g}")
+    for k in ("ring_error_signed_pct", "correction_lsb", "correction_exact_lsb",
+              "f_ring_pre_hz", "f_ring_fit_hz", "first_state", "first_gear",
+              "code_vs_deposit_lsb", "en_edges", "div_rst_edges", "count_ok", "sign_ok",
+              "phase_ok", "acc_move_eighths"):
+        out.append(f"transistor_{k} = {res[k]:.8g}")
     for name in ("ring_cycles", "phase_error_ps", "up_ps", "dn_ps", "code"):
         for k, v in enumerate(res[name]):
             out.append(f"transistor_{name}_{k} = {v:.6g}")
@@ -455,6 +493,9 @@ def main(argv=None):
     ap.add_argument("--v-p", type=float, help="v_p at the start (default: the pre-run's vref)")
     ap.add_argument("--state", help="a state dump to start from (its last line)")
     ap.add_argument("--cells", help="a netlist of leaf cells in place of spice/'s")
+    ap.add_argument("--f-fit", type=float, required=True,
+                    help="the fitted oscillator's f_ring at the state's code (Hz)")
+    ap.add_argument("--gain", type=float, required=True, help="code gain (Hz of f_ring a LSB)")
     args = ap.parse_args(argv)
     try:
         c = local_corner(args.corner, (Path(args.dir) / args.corner).resolve(), [])
@@ -467,7 +508,8 @@ def main(argv=None):
                      "ratio": args.ratio, "acc": args.code * 8 + args.frac, "err": 0,
                      "code": args.code, "last": 1, "have_last": 1}
         settle = {"v_p": args.v_p} if args.v_p is not None else {"v_p_offset": 0.0}
-        res = run(c, args.band, args.code, state, settle)
+        oscillator = {"f_ring": lambda code: args.f_fit, "gain": args.gain}
+        res = run(c, args.band, args.code, state, settle, oscillator)
         print("\n".join(report(res)))
     except (BenchError, measure.MeasureError) as e:
         print(f"bench failed: {e}", file=sys.stderr)

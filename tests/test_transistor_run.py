@@ -19,6 +19,7 @@ from bench.run import BenchError  # noqa: E402
 CASES = ROOT / "tests/cases/transistor"
 VDD = 1.8
 N = 12
+BAND = 9
 T = 20e-9
 STATE = {"band": 9, "ratio": 2, "acc": 5603, "gear": 0, "err": 5, "code": 700, "last": 1,
          "have_last": 1}
@@ -142,24 +143,35 @@ def test_read_raw_refuses_a_short_or_complex_file(tmp_path):
 
 # ---- the counted run's analysis
 
-def square(t, period, delay, width=None, edge=20e-12):
-    """0/VDD pulses rising at delay + k period, high for width (half a period by default)."""
-    width = period / 2 if width is None else width
-    d = (t - delay) % period
-    v = np.where(d < width, VDD, 0.0)
-    v = np.where(d < edge, VDD * d / edge, v)
-    v = np.where((d >= width) & (d < width + edge), VDD * (1 - (d - width) / edge), v)
-    return np.where(t < delay, 0.0, v)
+def pulses(t, starts, width, edge=20e-12):
+    """0/VDD pulses rising at each time in starts (from the low level) and high for width."""
+    v = np.zeros_like(t)
+    for t0 in starts:
+        rise = np.clip((t - t0) / edge, 0, 1)
+        fall = np.clip((t - t0 - width) / edge, 0, 1)
+        v = np.maximum(v, VDD * (rise - fall))
+    return v
 
 
-def waves(skew=200e-12, up_w=300e-12, dn_w=100e-12, ring=N, code=700, en_dip=None, n=400001):
+def waves(skews, ring=N, code=700, en_dip=None, reset=100e-12, n=400001):
+    """A counted run's waves: ref edges every T from 2 ns, fb skews[k] after ref edge k, the
+    divider's clock ring times a cycle between fb edges, the PFD's up and dn as a
+    tri-state PFD with a reset pulse gives them."""
     t = np.linspace(0, 12 * T, n)
     t_ref1 = 2e-9
-    w = {"scale": t, "v(ref)": square(t, T, t_ref1), "v(fb)": square(t, T, t_ref1 + skew)}
-    w["v(xcore.ckdiv)"] = square(t, T / ring, t_ref1 - 0.3e-9 - 4 * T / ring)
-    w["v(clk_out)"] = square(t, T / ring / 2, 0.0)
-    w["v(xcore.up)"] = square(t, T, t_ref1, up_w)
-    w["v(xcore.dn)"] = square(t, T, t_ref1 + skew, dn_w)
+    skews = np.asarray(skews, dtype=float)
+    t_ref = t_ref1 + T * np.arange(skews.size)
+    t_fb = t_ref + skews
+    w = {"scale": t, "v(ref)": pulses(t, t_ref, T / 2), "v(fb)": pulses(t, t_fb, T / 2)}
+    t_fb_all = np.concatenate([[t_fb[0] - T], t_fb])
+    ck = np.concatenate([np.linspace(a, b, ring, endpoint=False)
+                         for a, b in zip(t_fb_all[:-1], t_fb_all[1:])] + [[t_fb[-1]]])
+    w["v(xcore.ckdiv)"] = pulses(t, ck - 0.3e-9, T / ring / 2)
+    w["v(clk_out)"] = pulses(t, np.arange(0, 12 * T, T / ring / 2), T / ring / 4)
+    up_w = np.where(skews >= 0, skews + reset, reset)
+    dn_w = np.where(skews >= 0, reset, -skews + reset)
+    w["v(xcore.up)"] = np.maximum.reduce([pulses(t, [a], b) for a, b in zip(t_ref, up_w)])
+    w["v(xcore.dn)"] = np.maximum.reduce([pulses(t, [a], b) for a, b in zip(t_fb, dn_w)])
     w["v(en)"] = np.full_like(t, VDD)
     if en_dip is not None:
         w["v(en)"] = np.where((t > en_dip) & (t < en_dip + 1e-9), 0.0, VDD)
@@ -177,50 +189,131 @@ def states(acc_start, step):
     return [{"time_ns": 2.6 + 20 * k, "acc": acc_start + step * (k + 1)} for k in range(11)]
 
 
+PULL_IN = np.array([200, 150, 110, 80, 60, 45, 35, 30, 25, 20, 20, 20]) * 1e-12
+PLATEAU = np.array([197, 247, 267, 269, 261, 250, 240, 235, 231, 229, 229, 229]) * 1e-12
+
+
 def test_analysis_of_a_run_in_lock_late():
-    w, t1 = waves()
+    w, t1 = waves(PULL_IN)
     r = tr.analyse(w, VDD, N, t1, states(5603, 1))
-    assert r["ring_cycles"] == pytest.approx([N] * 10, abs=1e-3)
-    assert r["phase_error_ps"] == pytest.approx([200] * 10, abs=2)
-    assert r["up_ps"] == pytest.approx([300] * 10, abs=3)       # a factor of 2 fails
+    # fb's period changes with the skew, so a ref-to-ref cycle holds N ring cycles only nearly
+    assert r["ring_cycles"] == pytest.approx([N] * 10, abs=0.05)
+    assert r["phase_error_ps"] == pytest.approx(PULL_IN[:10] * 1e12, abs=2)
+    assert r["up_ps"] == pytest.approx(PULL_IN[:10] * 1e12 + 100, abs=3)
     assert r["dn_ps"] == pytest.approx([100] * 10, abs=3)
     assert r["code"] == pytest.approx([700] * 10)
     assert r["power_analog_mw"] == pytest.approx(3.6, rel=1e-3)
-    assert r["locked_transistor"] == 1 and r["sign_ok"] == 1
+    assert r["locked_transistor"] == 1 and r["sign_ok"] == 1 and r["phase_ok"] == 1
 
 
 def test_analysis_of_a_run_in_lock_early():
-    w, t1 = waves(skew=-200e-12, up_w=100e-12, dn_w=300e-12)
+    w, t1 = waves(-PULL_IN)
     # dn starts 200 ps before ref here; it is still taken as the cycle's pulse
     r = tr.analyse(w, VDD, N, t1, states(5603, -1))
-    assert r["phase_error_ps"] == pytest.approx([-200] * 10, abs=2)
+    assert r["phase_error_ps"] == pytest.approx(-PULL_IN[:10] * 1e12, abs=2)
     assert r["locked_transistor"] == 1
+
+
+def test_a_run_that_stays_200_ps_late_is_not_locked():
+    """The ss_hot run of the design review's E1: cycle count, sign and the quiet en and
+    div_rst all hold, and the phase error never comes within 100 ps."""
+    w, t1 = waves(PLATEAU)
+    r = tr.analyse(w, VDD, N, t1, states(5603, 1))
+    assert r["count_ok"] == 1 and r["sign_ok"] == 1 and r["en_edges"] == 0
+    assert r["phase_ok"] == 0 and r["locked_transistor"] == 0
 
 
 @pytest.mark.parametrize("case", ["swapped_pulses", "acc_wrong_way", "ring_n_plus_1", "en_edge"])
 def test_analysis_fails_a_wrong_run(case):
-    kw, acc_step = {}, 1
+    acc_step = 1
+    w, t1 = waves(PULL_IN, **({"ring": N + 1} if case == "ring_n_plus_1" else {})
+                  | ({"en_dip": 60e-9} if case == "en_edge" else {}))
     if case == "swapped_pulses":
-        kw = {"up_w": 100e-12, "dn_w": 300e-12}
+        w["v(xcore.up)"], w["v(xcore.dn)"] = w["v(xcore.dn)"], w["v(xcore.up)"]
     elif case == "acc_wrong_way":
         acc_step = -1
-    elif case == "ring_n_plus_1":
-        kw = {"ring": N + 1}
-    elif case == "en_edge":
-        kw = {"en_dip": 60e-9}
-    w, t1 = waves(**kw)
     r = tr.analyse(w, VDD, N, t1, states(5603, acc_step))
     assert r["locked_transistor"] == 0
 
 
 def test_analysis_refuses_a_short_run():
-    w, t1 = waves()
+    w, t1 = waves(PULL_IN)
     cut = w["scale"] < 150e-9
     short = {k: v[cut] for k, v in w.items()}
     with pytest.raises(BenchError):
         tr.analyse(short, VDD, N, t1, states(5603, 1))
     with pytest.raises(KeyError):
         tr.analyse({k: v for k, v in w.items() if k != "v(xcore.up)"}, VDD, N, t1)
+
+
+# ---- a core ring 0.2% off the fitted oscillator, through the model
+
+def model_run(params, f_fit, gain, code, ring_off):
+    """Waves and logic states of a counted run whose deck rings ring_off (a fraction) from
+    the fitted oscillator at code, deposited at code with the pre-run's correction when
+    gain is given: the loop model's own trace, fb 200 ps late at the start."""
+    from model import loop
+    core = loop.anchored(params, BAND, code, (1 + ring_off) * f_fit)
+    shift = 0
+    if gain is not None:
+        shift = int(round(tr.correction_lsb((1 + ring_off) * f_fit, f_fit, gain)))
+    acc = 8 * (code + shift) + 3
+    trace = loop.simulate(core, {"band": BAND, "code": code + shift, "acc_eighths": acc,
+                                 "gear": 0, "last": 1, "phase_s": 200e-12, "sign": 1,
+                                 "valid": True}, 12)
+    w, t1 = waves(trace["phase_s"])
+    dump = [{"time_ns": (t1 + 0.6e-9 + k * T) * 1e9, "acc": a}
+            for k, a in enumerate(trace["acc_eighths"])]
+    dump.insert(0, {"time_ns": (t1 - T + 0.6e-9) * 1e9, "acc": acc})
+    return tr.analyse(w, VDD, N, t1, dump), shift
+
+
+def test_a_ring_off_by_0p2_percent_locks_only_when_corrected():
+    from test_model import measurements
+    from model import loop
+    from model.fit import fit, lock_code
+    params = fit(measurements())
+    params["dac"]["i_code0_a"] += (lock_code(params) - 1200) * params["dac"]["lsb_a"]
+    i_rest = loop.dac_current(params, BAND, 1200) + params["pump"]["i_standing"]
+    f_fit = loop.ring_frequency(params, i_rest, params["temp"], BAND)
+    gain = (loop.ring_frequency(params, i_rest + params["dac"]["lsb_a"], params["temp"], BAND)
+            - f_fit)
+
+    off, shift = model_run(params, f_fit, None, 1200, 0.002)
+    assert shift == 0
+    assert off["count_ok"] == 1 and off["phase_ok"] == 0 and off["locked_transistor"] == 0
+
+    fixed, shift = model_run(params, f_fit, gain, 1200, 0.002)
+    assert shift == round(-0.002 * f_fit / gain) and shift < -30
+    assert fixed["phase_ok"] == 1 and fixed["locked_transistor"] == 1
+    assert fixed["phase_error_ps"][0] == pytest.approx(200, abs=2)
+
+
+# ---- the correction
+
+def test_correction_moves_acc_and_code_alike():
+    assert tr.correction_lsb(600.3e6, 600e6, 30e3) == pytest.approx(-10)
+    state, shift = tr.corrected(STATE, -9.6)
+    assert shift == -10
+    assert (state["acc"], state["code"], state["err"]) == (5603 - 80, 690, 5)
+    with pytest.raises(BenchError):
+        tr.corrected(STATE, -800)
+    for gain in (0.0, -1.0, float("nan")):
+        with pytest.raises(BenchError):
+            tr.correction_lsb(600.3e6, 600e6, gain)
+
+
+def test_fitted_ring_reads_the_fit_at_the_codes_tail_current():
+    fit = {"i0": 100e-6, "a0": 1e6, "a1": 4e12, "a2": 0.0}
+    ring = {"fit": fit, "ring": [
+        {"band": 9, "code": 512, "itail": 98e-6, "form": "operating point"},
+        {"band": 9, "code": 1536, "itail": 104e-6, "form": "operating point"},
+        {"band": 9, "code": 1024, "itail": 200e-6, "form": "stepped"},
+        {"band": 8, "code": 1024, "itail": 300e-6, "form": "operating point"}]}
+    f = tr.fitted_ring(ring, 9, 600e6)
+    assert f(1024) == pytest.approx(600e6 + 1e6 + 4e12 * 1e-6)
+    with pytest.raises(BenchError):
+        tr.fitted_ring(ring, 8, 600e6)
 
 
 def test_logic_block_dump_alone_keeps_the_register_writes(tmp_path):
@@ -232,10 +325,12 @@ def test_logic_block_dump_alone_keeps_the_register_writes(tmp_path):
 
 
 def test_report_names_every_figure_once():
-    w, t1 = waves()
+    w, t1 = waves(PULL_IN)
     r = tr.analyse(w, VDD, N, t1, states(5603, 1))
     r.update({"ring_error_pct": 0.2, "ring_error_signed_pct": -0.2, "first_state": 3,
-              "first_gear": 0, "code_vs_settle_lsb": 1, "minutes": 12.0})
+              "first_gear": 0, "code_vs_deposit_lsb": 1, "minutes": 12.0,
+              "correction_lsb": 42, "correction_exact_lsb": 42.1, "f_ring_pre_hz": 598.8e6,
+              "f_ring_fit_hz": 600e6})
     lines = tr.report(r)
     names = [ln.split(" = ")[0] for ln in lines]
     assert len(names) == len(set(names))
