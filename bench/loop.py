@@ -443,12 +443,14 @@ def model_lock_cycle(loop_model, params, band, code, t_step):
 
 def model_vs_transistor(loop_model, params, state, trun, settle):
     """The model from the transistor run's start: the deposited state (corrected by the
-    pre-run), v_p as deposited, fb 200 ps late, no step. Its ring is anchored at the
-    pre-run's ring frequency at the pre-run's own code, before the correction (the same deck,
-    v_p at vref): over ten cycles the fit's 0.1 to 0.4% offset from that deck would alone
-    move fb by tens of ps a cycle."""
-    params = loop_model.anchored(params, int(state["band"]), int(trun["pre_code"]),
-                                 trun["f_clk_out_pre_hz"] / 2)
+    pre-run), v_p as deposited, fb 200 ps late, no step. Its ring is anchored where the deck
+    starts: at the deposited code, the pre-run's ring frequency moved by the correction at
+    the ring runs' operating-point code gain, the same figures that set the correction (the
+    same deck, v_p at vref). Over ten cycles the fit's 0.1 to 0.4% offset from that deck
+    would alone move fb by tens of ps a cycle, and the model's own code gain, fitted partly
+    from stepped points, would misplace a correction of tens of LSB."""
+    f_deposit = trun["f_ring_pre_hz"] + trun["correction_lsb"] * trun["code_gain_hz"]
+    params = loop_model.anchored(params, int(state["band"]), int(state["code"]), f_deposit)
     start = {"band": int(state["band"]), "code": int(state["code"]),
              "acc_eighths": int(state["acc"]), "gear": int(state["gear"]),
              "err": int(state["err"]), "last": int(state["last"]) if int(state["have_last"]) else None,

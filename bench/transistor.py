@@ -450,6 +450,7 @@ def run(c, band, code, state, settle, oscillator) -> dict:
         "ring_error_signed_pct": ring_err,
         "correction_lsb": shift,
         "correction_exact_lsb": shift_exact,
+        "code_gain_hz": float(oscillator["gain"]),
         "f_ring_pre_hz": f_pre,
         "f_ring_fit_hz": f_fit,
         "f_clk_out_pre_hz": pre["f_clk_out"],
