@@ -1,0 +1,35 @@
+# The transistor run started off its own lock code
+
+What failed: in the CI run of b08bad4 the ss_hot transistor run's phase error went 197, 247,
+267, 269, 261 ... 229 ps over its ten cycles and never came within 100 ps, yet it read
+locked_transistor = 1, because that flag checked only the ring count, the correction's sign
+and a quiet en and div_rst.
+
+Cause: the run deposits the settling run's final logic state, whose code is the lock code of
+the settling run's fitted oscillator. The whole transistor deck at that band and code runs
+apart from the fit (0.22% from the tune fixture at ss_hot then), so the deck started with a
+standing frequency error of about 44 ps of fb a cycle, which the proportional path holds as
+a static phase error of a few hundred ps. Ten cycles at the floor gear (1/8 LSB a cycle)
+cannot remove it.
+
+Fix: the pre-run (same deck, v_p at vref, the deposited code) is compared with the settling
+run's fitted oscillator at the same band, code and tail current (the fit at the current the
+ring runs' operating points give at that code). That frequency error over the ring runs'
+operating-point code gain, rounded to whole LSB, is added to the deposited accumulator and
+code, so the counted run starts at the deck's own lock code. The transistor run's lock also
+needs every phase error of its last five cycles within 100 ps. The correction and the ten
+phase errors are printed at each corner, and tests/test_transistor_run.py holds a model run
+with a ring 0.2% off the fit that reads locked 0 uncorrected and 1 corrected, and the E1
+trace itself, which now reads 0.
+
+Result at ss_hot (loop bench, `signoff sim`, schematic): the pre-run's ring ran 0.405% slow
+against the fitted oscillator (597.66 against 600.09 MHz at band 6, code 659), the deposit
+was raised by 76 LSB to code 735, and the phase error went 194, 173, 127, 73, 40, 18, 0, -7,
+-12, -16 ps: locked_transistor = 1 with the last five cycles inside 100 ps.
+
+The model against this run first read 41.1%: it was anchored at the pre-run's code and
+reached the corrected code on its own code gain, 27.8 kHz a LSB against the ring runs'
+operating-point 32.1 kHz, so it placed the 76 LSB correction 0.05% short and drifted. The
+comparison now anchors the model at the deposited code, at the pre-run's ring moved by the
+correction at the operating-point gain, the same figures that set the correction. Replayed
+on that run's own waveforms and logic dump (no new simulation) it reads 10.1%.
