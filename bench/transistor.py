@@ -347,11 +347,13 @@ def analyse(wave, vdd, n_div, t_ref1, states=None):
     rst_low = bool(np.all(wave["v(div_rst)"][sel] < vm))
     count_ok = bool(np.all(np.abs(ring_cycles - n_div) < 0.5))
     phase_ok = bool(np.all(np.abs(pe[-LOCK_LAST:]) <= LOCK_PHASE_S))
-    # The correction's sign: up wider than dn in every cycle where fb is more than 50 ps late
-    # (dn wider where early), and the accumulator moved the same way as the mean error.
+    # The correction's sign, in every cycle where fb is more than 50 ps late (early): up
+    # wider than dn (dn wider), and the accumulator one step up (down) on the logic's next
+    # edge, which integrates that cycle's decision. A net move against the mean error is not
+    # a fault: a run that starts 200 ps late and settles past the flip point moves both ways.
     judged = np.abs(pe) > 50e-12
     sign_ok = bool(np.all(np.sign(up_w - dn_w)[judged] == np.sign(pe)[judged]))
-    acc_move = None
+    acc_move, acc_checked = None, 0
     if states:
         counted = [s for s in states if t_ref[0] * 1e9 < s["time_ns"] <= t_ref[-1] * 1e9 + 1]
         if not counted:
@@ -359,10 +361,14 @@ def analyse(wave, vdd, n_div, t_ref1, states=None):
         before = [s for s in states if s["time_ns"] <= t_ref[0] * 1e9 + 1]
         acc0 = before[-1]["acc"] if before else None
         acc_move = counted[-1]["acc"] - (acc0 if acc0 is not None else counted[0]["acc"])
-        if np.mean(pe) > 0:
-            sign_ok = sign_ok and acc_move > 0
-        elif np.mean(pe) < 0:
-            sign_ok = sign_ok and acc_move < 0
+        edge = [next((s for s in states if t * 1e9 < s["time_ns"] <= (t + PERIOD / 2) * 1e9),
+                     None) for t in t_ref]
+        for k in np.nonzero(judged)[0]:
+            if edge[k] is None or edge[k + 1] is None:
+                continue
+            acc_checked += 1
+            sign_ok = sign_ok and np.sign(edge[k + 1]["acc"] - edge[k]["acc"]) == np.sign(pe[k])
+        sign_ok = bool(sign_ok and acc_checked > 0)
     locked = int(count_ok and sign_ok and phase_ok and en_edges == 0 and rst_edges == 0
                  and en_high and rst_low)
     return {
@@ -373,6 +379,7 @@ def analyse(wave, vdd, n_div, t_ref1, states=None):
         "dn_ps": (dn_w * 1e12).tolist(),
         "code": code_cycle.tolist(),
         "acc_move_eighths": acc_move,
+        "acc_checked": acc_checked,
         "count_ok": int(count_ok),
         "phase_ok": int(phase_ok),
         "sign_ok": int(sign_ok),
@@ -473,7 +480,7 @@ def report(res) -> list[str]:
     for k in ("ring_error_signed_pct", "correction_lsb", "correction_exact_lsb",
               "f_ring_pre_hz", "f_ring_fit_hz", "first_state", "first_gear",
               "code_vs_deposit_lsb", "en_edges", "div_rst_edges", "count_ok", "sign_ok",
-              "phase_ok", "acc_move_eighths"):
+              "phase_ok", "acc_move_eighths", "acc_checked"):
         out.append(f"transistor_{k} = {res[k]:.8g}")
     for name in ("ring_cycles", "phase_error_ps", "up_ps", "dn_ps", "code"):
         for k, v in enumerate(res[name]):

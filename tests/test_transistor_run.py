@@ -223,6 +223,36 @@ def test_a_run_that_stays_200_ps_late_is_not_locked():
     assert r["phase_ok"] == 0 and r["locked_transistor"] == 0
 
 
+OVERSHOOT = np.array([199, 133, 65, 14, -19, -26, -36, -47, -41, -40, -40, -40]) * 1e-12
+
+
+def overshoot_states(wrong_edge=None):
+    """The logic's dump for OVERSHOOT: each edge integrates the decision of the cycle
+    before it (late: up one eighth, early: down)."""
+    acc, out = 6250, [{"time_ns": 2.6, "acc": 6250}]
+    for k in range(1, 11):
+        step = 1 if OVERSHOOT[k - 1] > 0 else -1
+        acc += -step if k == wrong_edge else step
+        out.append({"time_ns": 2.6 + 20 * k, "acc": acc})
+    return out
+
+
+def test_a_run_that_settles_past_the_flip_point_is_locked():
+    """The tt run after the deposit's correction: fb 200 ps late, then settled about 40 ps
+    early, so the accumulator's net move is against the mean error while every cycle's
+    correction had the right sign."""
+    w, t1 = waves(OVERSHOOT, reset=120e-12)
+    r = tr.analyse(w, VDD, N, t1, overshoot_states())
+    assert r["acc_move_eighths"] < 0 < np.mean(r["phase_error_ps"])
+    assert r["acc_checked"] == 3 and r["sign_ok"] == 1 and r["locked_transistor"] == 1
+
+
+def test_a_judged_cycle_moving_the_wrong_way_is_not_locked():
+    w, t1 = waves(OVERSHOOT, reset=120e-12)
+    r = tr.analyse(w, VDD, N, t1, overshoot_states(wrong_edge=2))
+    assert r["sign_ok"] == 0 and r["locked_transistor"] == 0
+
+
 @pytest.mark.parametrize("case", ["swapped_pulses", "acc_wrong_way", "ring_n_plus_1", "en_edge"])
 def test_analysis_fails_a_wrong_run(case):
     acc_step = 1
