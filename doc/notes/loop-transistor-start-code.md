@@ -27,6 +27,18 @@ against the fitted oscillator (597.66 against 600.09 MHz at band 6, code 659), t
 was raised by 76 LSB to code 735, and the phase error went 194, 173, 127, 73, 40, 18, 0, -7,
 -12, -16 ps: locked_transistor = 1 with the last five cycles inside 100 ps.
 
+At tt the pre-run's ring ran 0.067% fast (600.57 against 600.16 MHz at band 12, code 792), the
+deposit was lowered by 11 LSB to code 781, and the phase error went 199, 133, 65, 14, -19,
+-26, -36, -47, -41, -40 ps. That run first read locked_transistor = 0 on the sign check, which
+then asked that the accumulator's net move over the ten cycles follow the mean phase error:
+the run starts 200 ps late and settles about 40 ps early, past the retiming flop's flip
+point, so the accumulator went up four eighths and down five while the mean error was
+positive. Every cycle's correction had the right sign. The check now asks, in every cycle
+more than 50 ps off, for up wider than dn (or dn wider) and for the accumulator to move one
+step that way on the next logic edge, which integrates that cycle's decision; the same run
+then reads locked_transistor = 1 (three cycles checked). tests/test_transistor_run.py holds
+this trace, and the same trace with one judged cycle moving the wrong way, which reads 0.
+
 The model against this run first read 41.1%: it was anchored at the pre-run's code and
 reached the corrected code on its own code gain, 27.8 kHz a LSB against the ring runs'
 operating-point 32.1 kHz, so it placed the 76 LSB correction 0.05% short and drifted. The
