@@ -39,7 +39,11 @@ step that way on the next logic edge, which integrates that cycle's decision; th
 then reads locked_transistor = 1 (three cycles checked). tests/test_transistor_run.py holds
 this trace, and the same trace with one judged cycle moving the wrong way, which reads 0.
 
-The model against this run first read 41.1%: it was anchored at the pre-run's code and
+At ff_cold the pre-run's ring ran 0.043% slow (600.03 against 600.29 MHz), the deposit was
+raised by 7 LSB, and the phase error went 205, 99, 15, -6, -19, -5, -10, -22, -18, -14 ps
+(locked_transistor = 1).
+
+The model against the ss_hot run first read 41.1%: it was anchored at the pre-run's code and
 reached the corrected code on its own code gain, 27.8 kHz a LSB against the ring runs'
 operating-point 32.1 kHz, so it placed the 76 LSB correction 0.05% short and drifted. The
 comparison now anchors the model at the deposited code, at the pre-run's ring moved by the
