@@ -22,7 +22,7 @@ phase errors are printed at each corner, and tests/test_transistor_run.py holds 
 with a ring 0.2% off the fit that reads locked 0 uncorrected and 1 corrected, and the E1
 trace itself, which now reads 0.
 
-Result at ss_hot (loop bench, `signoff sim`, schematic): the pre-run's ring ran 0.405% slow
+Results (loop bench of d74116a, `signoff sim` at each corner, schematic). At ss_hot the pre-run's ring ran 0.405% slow
 against the fitted oscillator (597.66 against 600.09 MHz at band 6, code 659), the deposit
 was raised by 76 LSB to code 735, and the phase error went 194, 173, 127, 73, 40, 18, 0, -7,
 -12, -16 ps: locked_transistor = 1 with the last five cycles inside 100 ps.
@@ -48,4 +48,5 @@ reached the corrected code on its own code gain, 27.8 kHz a LSB against the ring
 operating-point 32.1 kHz, so it placed the 76 LSB correction 0.05% short and drifted. The
 comparison now anchors the model at the deposited code, at the pre-run's ring moved by the
 correction at the operating-point gain, the same figures that set the correction. Replayed
-on that run's own waveforms and logic dump (no new simulation) it reads 10.1%.
+on that run's own waveforms and logic dump (no new simulation) it read 10.1%, as the loop
+bench of d74116a then did (10.12%).
