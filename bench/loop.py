@@ -481,21 +481,6 @@ def model_vs_settle(loop_model, params, settle, band, code, t_step, lead=2):
             pe[k0:])
 
 
-def model_lock_cycle(loop_model, params, band, code, t_step):
-    """The model's lock cycle (lock_cycle, counted from ref edge 0 at t = 0) from the
-    settling run's preset and start sequence, with the same step."""
-    n = int(T_SETTLE_END * 3 * F_REF)
-    k0 = T_START_NS * 1e-9 * F_REF + 4
-    step_cycle = int(round(t_step * F_REF - k0))
-    trace = loop_model.simulate(params, {"band": band, "code": code, "freeze": FREEZE_CYCLES,
-                                         "pen_s": -0.5 / F_REF}, n, step_cycle=step_cycle,
-                                step_s=STEP_S)
-    k = loop_model.lock_cycle(trace)
-    if k is None:
-        raise BenchError(f"the model does not lock within {n} cycles from band {band} code {code}")
-    return k + k0
-
-
 def model_vs_transistor(loop_model, params, state, trun, settle):
     """The model from the transistor run's start: the deposited state (corrected by the
     pre-run), v_p as deposited, fb 200 ps late, no step. Its ring is anchored where the deck
@@ -687,11 +672,10 @@ def run_bench(c, settle_only=False):
     print("note: settle_* from the settling run")
 
     errors = []
-    lock_k = model_lock_cycle(loop_model, params, band, code, t_step)
-    print(f"model_lock_us = {lock_k / F_REF * 1e6:.4g}")
-    print("note: model_lock_us: the model from the settling run's preset and start, its lock "
-          f"window's last cycle, entry gear {loop_model.G_TOP} read from the RTL")
-    whole_end = settle_end(loop_model, params, band, code, floor=0.0, t_step=T_PHASE_STEP)
+    print("note: settle_model_lock_us: the model from the settling run's preset and start, "
+          f"the last cycle of its first lasting lock window, entry gear {loop_model.G_TOP} "
+          "read from the RTL")
+    whole_end = settle_end(loop_model, params, band, code, t_step=T_PHASE_STEP)[0]
     print(f"model_whole_end_us = {whole_end * 1e6:.4g}")
     print("note: model_whole_end_us: the length make loop's whole transistor deck would take "
           "at this corner, from the model")

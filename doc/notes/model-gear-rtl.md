@@ -18,4 +18,4 @@ With gear 7 the model, on the typed-in corner of tests/test_model.py (code 1200 
 freeze 4, 1 ns step at cycle 31), locks from codes 1150, 1195, 1250 and 1400 at cycles 74,
 74, 86 and 80, against 92, 92, 95 and 101 at gear 9: the preset lies within a few tens of
 LSB of the lock code, where the smaller step overshoots less. The corners' own figures
-(model_lock_us, model_whole_end_us) are printed by the loop bench.
+(settle_model_lock_us, model_whole_end_us) are printed by the loop bench.
