@@ -246,12 +246,13 @@ def counted_deck(c, state, snap, v_p, t_ref1, t_end, dump):
 
 def fitted_ring(ring, band, f_nom):
     """The settling run's oscillator at band as f_ring(code) (Hz): its fit f(I) (bench/loop.py
-    fit_ring, about f_nom) at the tail current that the ring runs' operating points give at
-    that code, on the straight line through the band's points."""
+    fit_ring, about f_nom) at the tail current that the ring runs' held settings at the
+    corner's temperature give at that code, on the straight line through the band's points."""
+    temp = ring["temps"][0]
     pts = sorted((p["code"], p["itail"]) for p in ring["ring"]
-                 if p["form"] == "operating point" and p["band"] == band)
+                 if p["form"] == "held" and p["band"] == band and p["temp"] == temp)
     if len(pts) < 2 or pts[0][0] == pts[-1][0]:
-        raise BenchError(f"band {band}: {len(pts)} operating points of the ring runs, "
+        raise BenchError(f"band {band}: {len(pts)} held ring settings at {temp:g} C, "
                          "two codes needed")
     (k0, i0), (k1, i1) = pts[0], pts[-1]
     fit = ring["fit"]

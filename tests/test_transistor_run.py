@@ -335,11 +335,12 @@ def test_correction_moves_acc_and_code_alike():
 
 def test_fitted_ring_reads_the_fit_at_the_codes_tail_current():
     fit = {"i0": 100e-6, "a0": 1e6, "a1": 4e12, "a2": 0.0}
-    ring = {"fit": fit, "ring": [
-        {"band": 9, "code": 512, "itail": 98e-6, "form": "operating point"},
-        {"band": 9, "code": 1536, "itail": 104e-6, "form": "operating point"},
-        {"band": 9, "code": 1024, "itail": 200e-6, "form": "stepped"},
-        {"band": 8, "code": 1024, "itail": 300e-6, "form": "operating point"}]}
+    ring = {"fit": fit, "temps": (27.0, 37.0), "ring": [
+        {"band": 9, "code": 512, "itail": 98e-6, "temp": 27.0, "form": "held"},
+        {"band": 9, "code": 1536, "itail": 104e-6, "temp": 27.0, "form": "held"},
+        {"band": 9, "code": 1024, "itail": 200e-6, "temp": 37.0, "form": "held"},
+        {"band": 9, "code": 1024, "itail": 250e-6, "temp": 27.0, "form": "stepped"},
+        {"band": 8, "code": 1024, "itail": 300e-6, "temp": 27.0, "form": "held"}]}
     f = tr.fitted_ring(ring, 9, 600e6)
     assert f(1024) == pytest.approx(600e6 + 1e6 + 4e12 * 1e-6)
     with pytest.raises(BenchError):
