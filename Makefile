@@ -35,8 +35,10 @@ configs:
 # Each run's wall time and the CPU minutes its benches printed, summed from its report.
 signoff: configs venv build
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; t0=$$(date +%s); \
-	  signoff run $$c || exit 1; \
-	  $(PY) tools/cpu_report.py build/signoff/$$(basename $$c .toml)/report.json $$(( $$(date +%s) - t0 )) || exit 1; done
+	  signoff run $$c; rc=$$?; \
+	  $(PY) tools/cpu_report.py build/signoff/$$(basename $$c .toml)/report.json $$(( $$(date +%s) - t0 )) \
+	    || rc=$$(( rc ? rc : 1 )); \
+	  [ $$rc -eq 0 ] || exit $$rc; done
 
 pending:
 	@echo "== signoff/pending (open rows)"; cat signoff/pending

@@ -854,6 +854,7 @@ def main(argv=None):
             run_bench(c, settle_only=args.settle_only)
     except (BenchError, measure.MeasureError) as e:
         print(f"bench failed: {e}", file=sys.stderr)
+        print(f"cpu_minutes = {cpu_minutes():.4g}")
         return 1
     return 0
 

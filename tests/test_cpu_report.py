@@ -9,8 +9,8 @@ ROOT = Path(__file__).resolve().parents[1]
 TOOL = ROOT / "tools" / "cpu_report.py"
 
 
-def write_log(top, rel, text):
-    path = top / rel / "run.log"
+def write_log(top, rel, text, name="run.log"):
+    path = top / rel / name
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
 
@@ -25,9 +25,10 @@ def test_sums_every_run(tmp_path):
     write_log(tmp_path, "spec/tune/tt", "fout = 1\ncpu_minutes = 12.5\n")
     write_log(tmp_path, "spec/tune/ss_hot", "cpu_minutes = 2.0\ncpu_minutes = 7.25\n")
     write_log(tmp_path, "spec/pd/tt_sample_1", "cpu_minutes = 0.25\n")
+    write_log(tmp_path, "spec/loop/tt", "locked = 1\ncpu_minutes = 30\n", "command.log")
     res = report(tmp_path)
     assert res.returncode == 0, res.stderr
-    assert "cpu_minutes_total = 20.0" in res.stdout
+    assert "cpu_minutes_total = 50.0" in res.stdout
     assert "wall_minutes = 10.0" in res.stdout
     lines = [l for l in res.stdout.splitlines() if l.startswith("tune ")]
     assert lines and "19.8" in lines[0]
@@ -39,6 +40,14 @@ def test_run_without_figure_fails(tmp_path):
     res = report(tmp_path)
     assert res.returncode == 1
     assert "dac" in res.stderr
+
+
+def test_command_bench_without_figure_fails(tmp_path):
+    write_log(tmp_path, "spec/tune/tt", "cpu_minutes = 1\n")
+    write_log(tmp_path, "spec/loop/tt", "bench failed: no fb\n", "command.log")
+    res = report(tmp_path)
+    assert res.returncode == 1
+    assert "loop" in res.stderr
 
 
 def test_garbled_figure_fails(tmp_path):

@@ -2,9 +2,9 @@
 # ---------------------------------------------------------------------------
 # cpu_report.py: CPU minutes of a sign-off run by bench
 # ---------------------------------------------------------------------------
-"""Sums the `cpu_minutes = X` figure of every run log under a sign-off run's folder, by
-bench and by corner or sample, and prints the total beside the run's wall time. A run log
-without the figure, or a folder with no run log, fails."""
+"""Sums the `cpu_minutes = X` figure of every run under a sign-off run's folder (a deck's
+run.log, a command bench's command.log), by bench and by corner or sample, and prints the
+total beside the run's wall time. A run without the figure, or a folder with no run, fails."""
 
 import re
 import sys
@@ -15,9 +15,10 @@ FIGURE = re.compile(r"^cpu_minutes = ([0-9.eE+-]+)\s*$", re.M)
 
 
 def read_runs(top: Path) -> dict:
-    """{(part, bench, where): minutes} for every run.log below top."""
+    """{(part, bench, where): minutes} for every run.log or command.log below top."""
     runs, missing = {}, []
-    for log in sorted(top.rglob("run.log")):
+    logs = sorted(list(top.rglob("run.log")) + list(top.rglob("command.log")))
+    for log in logs:
         rel = log.relative_to(top).parts
         if len(rel) < 4:
             continue
