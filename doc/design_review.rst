@@ -121,7 +121,7 @@ signoff/pending.
      - Reference spur -34 dBc from the pump's own charge a cycle.
      - blocking
      - Pump balanced to a net charge under I_p x 100 ps at the flip point.
-     - pd bench charge_skew_ps at three corners; spur from the settling run.
+     - pump bench charge_skew_ps at three corners (the pd bench before the lock review); spur from the settling run.
      - see section 3.
    * - D7
      - The retiming flop and the PFD disagree beyond half a period; the paths fight.
@@ -206,7 +206,7 @@ signoff/pending.
      - blocking
      - Deposit corrected by the pre-run's own frequency error over the code gain; lock needs the last five phase errors within 100 ps.
      - loop bench's transistor run at every corner (ten phase errors and the correction printed); pytest case of a 0.2% ring left uncorrected.
-     - see section 4.
+     - fixed; section 4.
    * - E2
      - The model enters tracking at 64 LSB, the logic at 16 LSB.
      - major
@@ -254,7 +254,7 @@ signoff/pending.
      - blocking
      - Every bench prints its CPU minutes, and each keeps to its share.
      - make check's CPU table (README, section 5).
-     - see section 4.
+     - fixed for the benches built; section 4.
    * - H1
      - The DAC's toggle and glitch at the locking band are far worse than at band 10.
      - major
@@ -266,13 +266,13 @@ signoff/pending.
      - major
      - Shares built from each deck's measured cost, the difference a pending line.
      - make check's printed CPU total against the plan's shares.
-     - see section 4.
+     - fixed for the benches built; section 4.
    * - F2
      - A reduced wake bench cannot see the ring running fast after en.
      - major
      - The settling run counts fb edges in every cycle from pen to 20 cycles after it.
      - loop bench's settle_fb_count row at every corner.
-     - see section 4.
+     - fixed; section 4.
    * - F3
      - The drift read from stepped ring runs is 1% off the held reading.
      - major
@@ -290,7 +290,7 @@ signoff/pending.
      - major
      - A project row: within 0.3% at every corner.
      - loop bench's ring_error row.
-     - see section 4.
+     - open at ss_hot (0.679%); section 4.
 
 2. The project's second reading
 -------------------------------
@@ -349,15 +349,16 @@ whole transistor lock at tt is ``make loop``, which locked in 78 minutes of one 
 tt and ss_hot in CI; the transistor run's operating point at ff_cold now converges (the
 divider's TSPC nodes start in their reset state, doc/notes/loop-transistor-ff-cold-runtime.md)
 and its decks run at trtol 7, and a design-time loop bench at ff_cold locked in 41.8 minutes.
-`.ci/run` of commit 26242df took 3,597 s, at the 60 minutes allowed with no margin and twice
-the 30 aimed at (README, section 5). Partly fixed.
+`.ci/run` of commit 26242df took 3,597 s, twice the 30 minutes the specification aims at. `.ci/run` of commit f00a730, with the benches trimmed to their CPU shares,
+took 16.3 minutes (section 4, A3). Fixed.
 
 D5. The ring's tail is replica-biased: a replica stage and a follower hold the reference
 device's drain at the tails' voltage, and the mirror ratio holds within 2% (doc/notes/
 osc-replica.md). The tune bench prints start_ns, which the DAC's wake still holds over 20 ns.
 
 D6. The pump's sources run all the time and are steered between v_p and vref. The pd bench
-reads charge_skew_ps 36.5, 45.2 and 1.8 at tt, ss_hot and ff_cold (met).
+read charge_skew_ps 36.5, 45.2 and 1.8 at tt, ss_hot and ff_cold (met); the pump bench that
+now carries the row reads 36.5, 49.4 and 26.1 (section 4, A1).
 
 D7, W1, W2. txpll_bbpd samples the PFD's up at dn's rise with a majority-gate one-shot (high
 1,481, 1,440 and 1,061 ps against a kit minimum of 300, 570 and 210 ps), and a valid bit
@@ -372,3 +373,59 @@ wrapper (bench/txpll_logic_bench.sv), starts from a pre-run's node voltages with
 late, and shows no en or div_rst edge in its ten cycles; static error and spur come from the
 settling run; the ring runs cover the preset band and its two neighbours. The planted 30%
 ring-gain error reads above 20 (tests/test_model.py).
+
+4. Results of the lock review
+-----------------------------
+
+The cases of the lock landing's review were taken up next. Each line names the run that
+shows the state; "the CI run" is `.ci/run` of commit f00a730 in a clean clone (schematic).
+
+E1. The transistor run's pre-run measures the core's ring at the deposited band and code, and
+the deposited accumulator is moved by its error against the settling run's fitted
+oscillator over the code gain (+17, +127 and -11 LSB at tt, ss_hot and ff_cold in the CI
+run). The run's lock also needs every phase error of its last five cycles within 100 ps: they
+stay within 45, 19 and 20 ps at tt, ss_hot and ff_cold (ss_hot: 193, 177, 129, 79, 42, 18, 1,
+-8, -17, -13 ps). A model run whose ring is 0.2% off reads locked 0 uncorrected and 1
+corrected (tests/test_transistor_run.py). Fixed.
+
+E2. model/loop.py reads ACC_MAX, G_TOP and the floor gear from rtl/txpll_integ.sv, and a
+changed or incomplete copy of the RTL text changes the constants or fails
+(tests/test_model.py). With the logic's entry gear of 16 LSB the model locks at 1.26, 1.60
+and 1.24 us from the settling run's start at tt, ss_hot and ff_cold (CI run). Fixed.
+
+E3, H1. The dac bench now drives the ring's own tail input and toggles 1023/1024 at bands 6,
+10, 12 and 14 at every corner: toggle 2.83, 14.4 and 1.37 LSB and glitch 543, 535 and 189
+LSB ns at tt, ss_hot and ff_cold, worst at band 14 (CI run). The band carry from 15 to 16
+misses at ss_hot (32.8 LSB against 30), and the dumped band units sit 67 mV below VDSAT
+there. Open: the DAC's repair is later work.
+
+E5. With ngspice's model check on, pdsweep at ss_hot stopped on the hvt PMOS of the
+one-shot's dlygate4sd3_1 cells. The delay is now one dlymetal6s6s_1 and two clkdlybuf4s50_1,
+whose models pass the check at every corner; pdsweep at ss_hot with the check on gives the
+same 54 points as with it off (doc/notes/bbpd-model-check-ss.md). Fixed.
+
+E6, F3. The loop bench reads the ring's drift at held settings, each temperature its own
+transient from its operating point: 5.20, 4.00 and 6.29% per 10 C at tt, ss_hot and ff_cold
+against 1.2%, with the stepped readings beside them (5.36, 4.41 and 6.14%; CI run). The ring
+runs that the settling run's oscillator is fitted from are held settings too. Open: the
+bias's temperature coefficient is later work.
+
+A1. The pd bench searches the flip on PFD and retiming flop alone, loaded by the pump's
+switch drives and the logic's flops; the pump bench holds bias, DAC, pump, PFD and
+retiming flop with the ring's input network on itail and four duty buffers on ib_buf, and
+gives the pump's charge at its own flip. pdsweep is loaded as the pd bench. CI run:
+static_phase_error_mismatch 50.5 ps worst of ten samples, pump_charge 36.5, 49.4 and 26.1
+ps, disagree_ps 0 at every corner. Fixed.
+
+A2. The Makefile names signoff/txpll.toml, and an empty or missing configuration fails
+(tests/test_make.py). Fixed.
+
+A3, F1. Every bench prints its CPU minutes and `make check` prints their sum. The CI run's
+sign-off took 115.4 CPU minutes and 15.5 minutes of wall time, each bench within its share
+(README, section 5). Fixed for the benches built.
+
+F2. The settling run counts fb edges in every reference cycle from pen's rise to 20 cycles
+after it: no cycle with other than one edge at any corner (CI run). Fixed.
+
+F5. The core's ring against the settling run's fitted oscillator (project row ring_error):
+0.100, 0.679 and 0.066% at tt, ss_hot and ff_cold against 0.3 (CI run). Open at ss_hot.

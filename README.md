@@ -53,20 +53,20 @@ which `make check` prints at its end.
 The table below gives every row with its limit, the figure at its worst corner, the source
 and the run that made it. "Schematic" means the transistor netlists of spice/ with junction
 areas and estimated wire loads, and no layout. The figures come from the `signoff run` of
-this tree's benches in a clean clone of commit 9ed9411 (`.ci/run`, 2026-12-21), except where
+this tree's benches in a clean clone of commit f00a730 (`.ci/run`, 2026-12-21), except where
 a row names another run. A row marked pending stands on signoff/pending.
 
 | row | limit | figure (worst corner) | source | run |
 |---|---|---|---|---|
-| range_low: lowest clk_out | at most 1.0 GHz | 0.861 GHz (ss_hot); 0.699 tt, 0.684 ff_cold | schematic | tune bench, `signoff sim` of 49fa2e7 |
-| range_high: highest clk_out | at least 1.2 GHz | 2.322 GHz (ff_cold); 2.626 tt, 2.587 ss_hot | schematic | tune bench, `signoff sim` of 49fa2e7 |
-| band_overlap | at least 30% | 42.7% (ss_hot); 61.3 tt, 71.0 ff_cold | schematic | tune bench, `signoff sim` of 49fa2e7 |
-| lock_typical, lock | 1 | 1 at tt, ss_hot and ff_cold, both runs | schematic, behavioural oscillator in the settling run | loop bench, settling and transistor runs |
-| static_phase_error: settled mean | at most 100 ps | 25.0 ps (ff_cold); 24.4 tt, 20.9 ss_hot | schematic, behavioural oscillator | loop bench, settling run |
-| static_phase_error_mismatch: flip skew, 10 samples at tt | at most 100 ps | 41.0 ps (sample 10); samples 8.7 to 41.0 | schematic | pd bench |
-| ref_spur at 1.2 GHz | at most -35 dBc | -46.3 dBc (ff_cold); -52.3 tt, -60.7 ss_hot | schematic, behavioural oscillator | loop bench, settling run |
+| range_low: lowest clk_out | at most 1.0 GHz | 0.861 GHz (ss_hot); 0.699 tt, 0.684 ff_cold | schematic | tune bench |
+| range_high: highest clk_out | at least 1.2 GHz | 2.322 GHz (ff_cold); 2.626 tt, 2.587 ss_hot | schematic | tune bench |
+| band_overlap | at least 30% | 42.7% (ss_hot); 61.3 tt, 71.0 ff_cold | schematic | tune bench |
+| lock_typical, lock | 1 | 1 at tt, ss_hot and ff_cold, both runs; the transistor run's last five phase errors within 45 ps | schematic, behavioural oscillator in the settling run | loop bench, settling and transistor runs |
+| static_phase_error: settled mean | at most 100 ps | 26.1 ps (ff_cold); 23.7 tt, 21.0 ss_hot | schematic, behavioural oscillator | loop bench, settling run |
+| static_phase_error_mismatch: flip skew, 10 samples at tt | at most 100 ps | 50.5 ps (sample 8); samples 0.54 to 50.5 | schematic | pd bench |
+| ref_spur at 1.2 GHz | at most -35 dBc | -46.1 dBc (ff_cold); -51.7 tt, -61.2 ss_hot | schematic, behavioural oscillator | loop bench, settling run |
 | power at 1.2 GHz, tt | at most 14 mW | 4.54 mW analog (4.10 ss_hot, 4.99 ff_cold; pending: the logic's Liberty share is not built) | schematic | loop bench, transistor run |
-| model_agreement | at most 20% | 216.7% (ss_hot, settling run); settling run 7.5 tt, 13.05 ff_cold; transistor run, the model's ring anchored at the pre-run, 23.7 tt, 14.3 ss_hot, 16.2 ff_cold (9.6 at tt with the run's decks at trtol 1, clean clone of f1a0067); causes in doc/notes/model-transistor-anchor.md and doc/notes/loop-xspice-trtol.md (pending) | model against schematic | loop bench |
+| model_agreement | at most 20% | 35.0% (tt, transistor run); 9.6 ss_hot, 25.0 ff_cold (settling run); by run, the settling run 9.0, 8.5 and 25.0 and the transistor run 35.0, 9.6 and 8.4 at tt, ss_hot and ff_cold; causes on signoff/pending (pending) | model against schematic | loop bench |
 | xor_pulse_min, xor_pulse_max | 45 to 55% | pending (no duty bench yet) | extracted bench | |
 | standby_power | at most 100 uW | pending (no standby bench yet) | transistors and Liberty | |
 | relock after 10 C | within 3 us | pending (no model bench yet) | model | |
@@ -85,21 +85,24 @@ The project's own rows follow, each at tt, ss_hot and ff_cold.
 | dac_wake: 0.5 us after en | at most 30 LSB | 4.3, 1.0, 2.2 | schematic | dac bench |
 | dac_band_carry: band 15 to 16 and back, 20 ns to 2 us after each edge | at most 30 LSB | 6.9, 32.8, 6.6 (pending at ss_hot) | schematic | dac bench |
 | dac_band_step: each band carry against the mean band step | at most 0.5 band step | 0.034, 0.057, 0.025 | schematic | dacop bench |
-| ring_start: band 0 code 0 from en | at most 20 ns | 94.7, 121.3, 93.0 (pending) | schematic | start bench, `signoff sim` of 49fa2e7 |
+| ring_start: band 0 code 0 from en | at most 20 ns | 94.7, 121.3, 93.0 (pending) | schematic | start bench |
 | sign_agreement: sign against the PFD | 0 ps | 0, 0, 0 | schematic | pdsweep bench |
-| pump_charge: net charge over I_p | at most 100 ps | 36.5, 45.2, 1.8 | schematic | pd bench |
+| ring_error: the core's ring against the settling run's fitted oscillator | at most 0.3% | 0.100, 0.679, 0.066 (pending at ss_hot) | schematic | loop bench, transistor run's pre-run |
+| ring_drift: per 10 C at a fixed band and code, held | at most 1.2% | 5.20, 4.00, 6.29 (pending) | schematic | loop bench, ring runs |
+| settle_fb_count: cycles from pen to 20 after it without exactly one fb edge | 0 | 0, 0, 0 | schematic, behavioural oscillator | loop bench, settling run |
+| pump_charge: net charge over I_p | at most 100 ps | 36.5, 49.4, 26.1 | schematic | pump bench |
 
 The DAC's figures come from its third recorded attempt (doc/notes/dac-d1-d3-attempts.md),
-run by the dac bench at each corner with `signoff sim` on txpll_ring's own tail input
+run by the dac bench at each corner on txpll_ring's own tail input
 (doc/notes/dac-bench-ring-input.md). The code rows read the ring reference's current and the
 band carry the stage tail's (doc/notes/dac-band-carry-ss.md). The dacop bench reads each band
 bit's current from operating points at code 0 (band step 3.84, 4.10 and 3.90 uA at tt,
 ss_hot and ff_cold), and the planted fault tests/faults/dac_band1_ratio.patch (band 1
 mirrored at four units instead of two) reads 1.97, 1.99 and 1.96 band steps there
 (design-time runs of the patched copy), so its row fails, as `signoff run` checks at every
-corner. The settling run's lock transient at tt (the
-CI run of b08bad4, with the same cells and settling run) is doc/plots/settle_tt.png, and the tuning curves at tt (the
-tune bench's `signoff sim` run of 49fa2e7) are doc/plots/tune_tt.png.
+corner. The settling run's lock transient at tt (the CI run of f00a730) is
+doc/plots/settle_tt.png, and the tuning curves at tt (the tune bench's `signoff sim` run of
+49fa2e7, the same deck) are doc/plots/tune_tt.png.
 
 The loop bench works in the specification's two-run form. The settling run has transistor
 bias, DAC, pump, PFD and retiming flop, the logic's RTL, and a behavioural oscillator and
@@ -109,31 +112,40 @@ corner's ring runs, each setting held from its own operating point. It starts fr
 through the logic's own wake sequence, takes a 1 ns reference phase step at 0.8 us, after the
 wake's slew, and ends half a lock window and a tenth of the model's relock time after the
 model's lock, but not before the 40 cycles after the step that the model is compared over.
-The transistor run
-is ten reference cycles of the whole transistor deck, started in lock from the settling run's
-final logic state with fb 200 ps late.
+The transistor run is ten reference cycles of the whole transistor deck, started in lock from
+the settling run's final logic state with fb 200 ps late. Its pre-run measures the core's
+ring with v_p at vref at the deposited band and code; the deposited accumulator is then
+moved by that ring's error against the settling run's fitted oscillator over the ring runs'
+code gain, so the counted deck starts at its own lock code. Its lock needs 12 ring cycles in
+every counted reference cycle, each cycle more than 50 ps off moving the accumulator one step
+its way on the next edge, no en or div_rst edge, and every phase error of the last five
+cycles within 100 ps.
 
-In the CI run both runs locked at all three corners (loop bench, schematic). Over the settling
-run's last 20 cycles the phase error peaked at 30.7 ps (tt), 23.3 ps (ss_hot) and 28.5 ps
-(ff_cold), no cycle slipped, and the code's integer part spanned 2 LSB. The transistor run
-showed 12 ring cycles in every counted reference cycle and a correction of the right sign,
-with no en or div_rst edge in the counted cycles and the logic in TRACK at the floor gear on
-its first edge. Its ring with v_p at vref ran within 0.010% (tt), 0.22% (ss_hot) and 0.0002%
-(ff_cold) of the tune fixture at the same band and code. The analog power in the transistor
-run was 4.54 mW at tt, 4.10 mW at ss_hot and 4.99 mW at ff_cold. The bench took 43.8 minutes
-at tt (ring runs 7.5, block runs 2.8, settling run 19.4, transistor run 14.1), 40.6 at ss_hot
-and 51.0 at ff_cold, against the aim of 30.
+The loop figures of the CI run are given below, by corner (loop bench, schematic).
 
-Two changes made the ff_cold run finish. The whole transistor deck's operating point did not
-converge at ff_cold, because the divider's TSPC nodes hold only by leakage while the ring
-stands at the operating point, and ngspice fell back to a transient operating point of more
-than 30 minutes; the pre-run now starts those nodes in the divider's reset state
-(doc/notes/loop-transistor-ff-cold-runtime.md). And the transistor run's two decks run at
-trtol 7, as the tune fixture does, which roughly halves their time. That costs accuracy: the
-CI run's tt transistor run made again from the same start at trtol 1 (design-time) parts from
-it by up to 40 ps of phase error over the ten cycles, and the model follows the trtol 1 run
-within 9.6% against 23.7% for the trtol 7 one (doc/notes/loop-xspice-trtol.md; signoff/pending
-trun-trtol).
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| preset band, code | 12, 752 | 6, 598 | 14, 1119 |
+| settling run: locked, peak phase error over the last 20 cycles | 1, 29.5 ps | 1, 25.9 ps | 1, 31.1 ps |
+| settling run: cycle slips, code span | 0, 3 LSB | 0, 2 LSB | 0, 2 LSB |
+| settling run: end, the model's lock | 1.62, 1.26 us | 1.88, 1.60 us | 1.62, 1.24 us |
+| transistor run: ring against the fitted oscillator | -0.100% | -0.679% | +0.066% |
+| transistor run: correction | +17 LSB | +127 LSB | -11 LSB |
+| transistor run: phase error, cycles 0 to 9 (ps) | 198 124 45 -23 -39 -45 -39 -41 -40 -42 | 193 177 129 79 42 18 1 -8 -17 -13 | 201 121 47 -5 -10 -18 -5 -19 -11 -4 |
+| transistor run: analog power | 4.54 mW | 4.10 mW | 4.99 mW |
+| model against the settling run, the transistor run | 9.0%, 35.0% | 8.5%, 9.6% | 25.0%, 8.4% |
+| bench CPU minutes (ring runs, block runs, settling run, transistor run) | 15.6 (5.8, 1.3, 4.9, 3.7) | 14.9 (5.0, 1.4, 5.2, 3.3) | 17.9 (6.9, 1.3, 5.0, 4.7) |
+
+At tt the transistor run settles near -40 ps. The retiming flop flips at -22 ps at the PFD's
+ports (pd bench, nominal devices), the model's sign flips at zero skew, and the run's decks
+run at trtol 7; the model reads 35% against the run (pending). The
+ring runs hold each setting from its own operating point and read an even number of clk_out
+periods (doc/notes/loop-ring-held.md). The transistor run's two decks run at trtol 7, as the
+tune fixture does, which roughly halves their time; a run made again at trtol 1 in an
+earlier revision parted from the trtol 7 one by up to 40 ps of phase error over the ten
+cycles (doc/notes/loop-xspice-trtol.md; signoff/pending trun-trtol). The pre-run starts the
+divider's TSPC nodes in their reset state, so the whole deck's operating point converges at
+ff_cold (doc/notes/loop-transistor-ff-cold-runtime.md).
 
 ## 4. The whole transistor lock
 
@@ -141,8 +153,12 @@ trun-trtol).
 RTL) from the preset with the 1 ns phase step, for as long as the model says the lock window
 needs, and plots its lock transient to doc/plots/lock_tt.png.
 
-The run of this tree (`make loop`, design-time corner header, schematic, 2026-12-21) chose
-band 12 and code 753 from its ring runs, took 1.852 us from the model, and locked:
+The run recorded here (`make loop` of an earlier revision, before the one-shot's delay cells
+and the held ring runs, design-time corner header, schematic, 2026-12-21) chose band 12 and
+code 753 from its ring runs, took 1.852 us from the model, and locked. That length came from
+the model's entry gear of 64 LSB; with the logic's own gear of 16 LSB, which the model now
+reads from the RTL, the loop bench's model gives 1.204 us at tt (model_whole_end_us, CI run of
+f00a730). `make loop` was not run again on this revision.
 
 | figure, last 20 cycles | whole transistor loop at tt |
 |---|---|
@@ -177,6 +193,7 @@ run` on each configuration in signoff/, and prints signoff/pending.
 | `make loop` | the whole transistor lock at tt, with its plot (outside CI) |
 | `make ring-table` | the ring over every band at three codes and two temperatures, each corner (outside CI) |
 | `make tune` | the tune bench at tt and its tuning-curve plot |
+| `make tune-held` | bands held from their own operating points, against the tune bench's windows (outside CI) |
 | `make tables` | the sizing tables (generated, committed with their generator) |
 
 Design-time runs outside signoff: `.venv/bin/python bench/loop.py --loop --corner tt` (the
@@ -184,24 +201,32 @@ loop bench with the corner's header from tools/sizing.py), with `--settle-only`,
 `--table`, or `--behav ring,dac,pump,div,pfd,bbpd` (blocks replaced by bench aids in
 bench/behav/, which never stand in a signoff row's deck).
 
-CI runs the benches in parallel on the machine's cores, eight at a time, the loop bench first
-since it is the longest chain. `.ci/run` of commit 42f97bc passed in 4,470 s (74.5 minutes).
-`.ci/run` of commit b08bad4 in a clean clone ran 3,802 s and failed only at the loop bench's
-ff_cold run, whose pre-run was stopped after 27 minutes by a kill from outside the run, meant
-for a scratch copy of the same deck. `.ci/run` of commit be99223, with the loop rows at
-ff_cold on signoff/pending, passed in 3,996 s (66.6 minutes). All three are over the 30
-minutes aimed at and the 60 allowed; the loop bench then took 47 to 52 minutes a corner at tt
-and ss_hot. `.ci/run` of commit 9ed9411 in a clean clone (HOME empty) passed, with every loop
-row met at all three corners, in 4,074 s (67.9 minutes): the spec check took 3,749 s and the
-planted fault 274 s after it. Its loop bench took 43.8, 40.6 and 51.0 minutes at tt, ss_hot
-and ff_cold, while the pd bench's ten mismatch samples (about 100 minutes of ngspice in all)
-ran beside it; pdsweep, whose row stood behind the dac rows, started 40 minutes in and ended
-last. With its row and pd's now before the dac rows (signoff/txpll.toml), `.ci/run` of
-commit 26242df in a clean clone (HOME empty) passed in 3,597 s (60.0 minutes, the spec check
-3,272 s and the planted fault 270 s): at the 60 allowed, with no margin, and twice the 30
-aimed at. Its loop bench took 41.7, 39.3 and 48.4 minutes at tt, ss_hot and ff_cold (ring
-runs 9.4, block runs 2.2, settling run 21.0, transistor run 15.7 at ff_cold) and printed the
-same figures as the run of 9ed9411 (section 3).
+`signoff run` starts the benches in the order of the rows that need them, as many at once as
+the machine has cores, so its time is about the sum of the benches' CPU minutes over the
+cores. Every bench prints its CPU minutes (`cpu_minutes`: a deck's ngspice process, read from
+/proc by tools/cpu_minutes.py; the loop bench's own process and its ngspice and Icarus
+children), and `make check` prints their sum by bench beside the run's wall time
+(tools/cpu_report.py). CI's limit is 120 minutes of wall time; the specification aims at 30
+minutes, 240 CPU minutes on 8 cores.
+
+`.ci/run` of commit f00a730 in a clean clone (HOME empty, the locked files beside it)
+passed in 16.3 minutes, with SIGNOFF OPEN: the sign-off run took 15.5 minutes of wall time
+and 115.4 CPU minutes. The table below gives its CPU minutes by bench against each bench's
+share in the plan's CI budget.
+
+| bench | tt | ss_hot | ff_cold | total | share |
+|---|---|---|---|---|---|
+| loop | 15.6 | 14.9 | 17.9 | 48.5 | 95 |
+| tune, start | 10.7, 0.6 | 10.4, 0.7 | 11.0, 0.8 | 34.2 | 45 |
+| pd (ten samples at tt), pump | 10.1, 3.2 | 2.4 | 3.0 | 18.7 | 40 |
+| pdsweep | 2.3 | 2.3 | 2.5 | 7.0 | 20 |
+| dac, dacop | 2.3, 0.0 | 2.2, 0.0 | 2.2, 0.1 | 6.8 | 12 |
+| planted fault (dacop) | 0.1 | 0.0 | 0.1 | 0.1 | 25 |
+| all | | | | 115.4 | 237 |
+
+The benches still to come (model, duty, wake, standby, logic and flow, and three faults) hold
+94 CPU minutes of the plan's shares, so the whole brief is planned at about 209. The CI run of
+the lock landing (commit 26242df, before these benches were trimmed) took 60.0 minutes.
 
 ## 6. Repository
 
