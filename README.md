@@ -224,6 +224,12 @@ share in the plan's CI budget.
 | planted fault (dacop) | 0.1 | 0.0 | 0.1 | 0.1 | 25 |
 | all | | | | 115.4 | 237 |
 
+`.ci/run` of commit bd824fe (the same benches, documents changed) passed in 12.5 minutes in
+another clean clone, with every figure the same and 87.4 CPU minutes (loop 33.7, tune 23.5,
+pump 8.4, pd 7.2, dac 6.7, pdsweep 5.7, start 2.1, dacop and the fault 0.2) in 11.8 minutes
+of sign-off: the CPU minutes of one tree differ by a quarter between two runs on this
+machine, so a share is judged with that margin.
+
 The benches still to come (model, duty, wake, standby, logic and flow, and three faults) hold
 94 CPU minutes of the plan's shares, so the whole brief is planned at about 209. The CI run of
 the lock landing (commit 26242df, before these benches were trimmed) took 60.0 minutes.
