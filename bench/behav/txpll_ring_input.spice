@@ -5,7 +5,7 @@
 * XMD, its follower XMC and the replica stage), its enable, and the gates of the eight
 * tails on vbn, with the same sizes. The settling run's oscillator and the loop model's
 * block runs load the DAC and the pump with it, so they see the ring's own itail voltage.
-* Change it with txpll_ring.
+* Change it with txpll_ring (tests/test_ring_input_copy.py compares the two).
 .subckt txpll_ring_input vdd vss en itail
 
 * tail reference and replica stage (txpll_ring)
