@@ -27,3 +27,12 @@ Fix: not made here. The ring runs belong to the drift row's work, which reads ev
 held from its own operating point (the design review, F3); the fit taken from held points
 alone is expected to bring the core within the row. The row stays pending with its figure
 until a loop bench on held ring runs shows it.
+
+Held ring runs did not close the row. With every fit point held from its own operating
+point (ring_fit_error_pct 0.061% at ss_hot), the CI run of f00a730 read ring_error 0.679% at
+ss_hot, the core again slow (595.96 MHz against the fit's 600.03 MHz at band 6, code 598;
+correction +127 LSB), and 0.100% at tt and 0.066% at ff_cold. So the stepped points were not
+the cause at ss_hot. What remains differs between the two decks: the fit's points come from
+the tune fixture, the pre-run from the whole core deck (divider, its clock buffer and the
+logic's buffers loading the same ring). Which of these slows the core at ss_hot is not yet
+isolated; the row stays pending with that figure.
