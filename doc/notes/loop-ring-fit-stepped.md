@@ -33,6 +33,7 @@ point (ring_fit_error_pct 0.061% at ss_hot), the CI run of f00a730 read ring_err
 ss_hot, the core again slow (595.96 MHz against the fit's 600.03 MHz at band 6, code 598;
 correction +127 LSB), and 0.100% at tt and 0.066% at ff_cold. So the stepped points were not
 the cause at ss_hot. What remains differs between the two decks: the fit's points come from
-the tune fixture, the pre-run from the whole core deck (divider, its clock buffer and the
-logic's buffers loading the same ring). Which of these slows the core at ss_hot is not yet
+the tune fixture (oscillator core with the divider's input and the output buffers as loads,
+pump at rest), the pre-run from the whole core deck (the divider itself switching, pump,
+detectors and the logic's buffers). Which of these slows the core at ss_hot is not yet
 isolated; the row stays pending with that figure.
