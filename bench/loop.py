@@ -15,6 +15,7 @@ from __future__ import annotations
 
 import argparse
 import inspect
+import json
 import math
 import resource
 import sys
@@ -762,6 +763,12 @@ def fit_model(c, ring, band, code):
             "ring": [{k: p[k] for k in ("band", "code", "temp", "itail", "f_ring")}
                      for p in ring["ring"]],
             "dac": dac, "pump": pump}
+
+    # the fit's inputs and the ring's drift, for the model's relock case (model/relock.py)
+    record = {"measurements": meas, "ring_drift_lsb": ring["drift_lsb"],
+              "ring_drift_band": ring["drift_band"], "ring_temps": list(ring["temps"]),
+              "preset_band": band, "preset_code": code}
+    (c["dir"] / "model_fit.json").write_text(json.dumps(record, indent=1, default=float) + "\n")
     try:
         return model_fit.fit(meas)
     except ValueError as e:

@@ -4,13 +4,15 @@
 """Sampled model of the txpll loop, one reference cycle a step.
 
 simulate(params, start, n_cycles, step_cycle=None, step_s=0.0, noise=False, seed=1,
-         temp=None) -> dict of per-cycle numpy arrays
+         temp=None, i_extra=None) -> dict of per-cycle numpy arrays
     params    fit(measurements) from model/fit.py
     start     {"band", "code", "acc_eighths", "gear", "err", "v_p", "phase_s", ...}, see START
     step_cycle, step_s
               every reference edge from step_cycle on comes step_s later (a 1 ns step: 1e-9)
     noise     ring noise as a seeded per-cycle phase kick of params["noise_s"] rms
     temp      the ring's temperature (C), params["temp"] by default
+    i_extra   tail current (A) beside the DAC's static one, a function of t (s): a drift
+              carried as current, or the DAC's wake error
     returns   t_ref (s), phase_s (fb - ref at each ref edge, to the nearest fb edge, s),
               code (the DAC code after edge n), code_int, acc_eighths, gear, sign, valid,
               v_p (v_p - vref at edge n, V), i_tail (A), f_ring (Hz), slips (per cycle)
@@ -196,8 +198,9 @@ def ring_noise_s(l_dbc_hz, offset_hz, f_ring, f_ref):
 class _Loop:
     """The continuous state between events: ring phase, v_p, pump, DAC."""
 
-    def __init__(self, params, band, code, v_p, temp):
+    def __init__(self, params, band, code, v_p, temp, i_extra=None):
         self.p = params
+        self.i_extra = i_extra
         self.pump = params["pump"]
         self.tau_p = self.pump["r"] * self.pump["c_p"]
         self.band = band
@@ -215,6 +218,8 @@ class _Loop:
         i = self.i_base
         for t_edge, delta in self.steps:
             i += delta * dac_step_fraction(self.p, t - t_edge)
+        if self.i_extra is not None:
+            i += self.i_extra(t)
         return i
 
     def code_step(self, t, new_current, old_current):
@@ -269,7 +274,7 @@ class _Loop:
 
 
 def simulate(params, start, n_cycles, step_cycle=None, step_s=0.0, noise=False, seed=1,
-             temp=None):
+             temp=None, i_extra=None):
     """Run the loop for n_cycles reference cycles; see the module's docstring."""
     s = dict(START)
     unknown = set(start) - set(START)
@@ -294,7 +299,7 @@ def simulate(params, start, n_cycles, step_cycle=None, step_s=0.0, noise=False, 
     pen_s = -period if s["pen_s"] is None else s["pen_s"]
     t_logic = params["t_logic_s"]
 
-    loop = _Loop(params, band, code, s["v_p"], temp)
+    loop = _Loop(params, band, code, s["v_p"], temp, i_extra)
 
     # ring phase so that fb edge 0 lands at phase_s, from half a period before edge 0
     loop.t = -period / 2

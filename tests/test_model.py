@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "model"
 sys.path.insert(0, str(ROOT))
 
-from model import loop  # noqa: E402
+from model import loop, relock  # noqa: E402
 from model.fit import FitError, fit, lock_code, summary  # noqa: E402
 
 F_REF, N_DIV = 50e6, 12
@@ -346,3 +346,52 @@ def test_an_rtl_without_a_constant_fails_clearly(cut, match):
     assert RTL_TEXT.count(cut) == 1
     with pytest.raises(loop.ModelError, match=match):
         loop.rtl_constants(RTL_TEXT.replace(cut, ""))
+
+
+# ---------------------------------------------------------------- relock after a 10 C drift
+
+def test_worst_code_is_one_and_a_half_drifts_from_its_rail():
+    assert relock.worst_code(250, "high") == 2047 - 375
+    assert relock.worst_code(-250, "low") == 375
+    with pytest.raises(loop.ModelError):
+        relock.worst_code(1400, "low")
+
+
+def test_wake_table_interpolates_and_holds_its_ends():
+    table = [(1e-6, 1.0), (0.2e-6, 5.0)]
+    assert relock.wake_lsb(table, 0.0) == 5.0
+    assert relock.wake_lsb(table, 0.6e-6) == pytest.approx(3.0)
+    assert relock.wake_lsb(table, 3e-6) == 1.0
+    assert relock.wake_lsb([], 0.5e-6) == 0.0
+
+
+@pytest.mark.parametrize("rail", ["low", "high"])
+def test_relock_without_drift_locks_at_once(params, rail):
+    # The first integrated step, 16 LSB at the entry gear, is wider than the window's span,
+    # so the first window that can pass starts after it.
+    r = relock.relock(params, 0.0, rail, noise=False, phase_s=0.0, n_cycles=120)
+    first = relock.FREEZE_CYCLES + loop.LOCK_WINDOW
+    assert first <= r["lock_cycle"] <= first + 4
+    assert r["relock_s"] == pytest.approx((relock.WAKE_CYCLES + r["lock_cycle"]) / F_REF)
+
+
+def test_a_larger_drift_takes_longer(params):
+    short = relock.relock(params, 250, "high", noise=False)
+    long = relock.relock(params, 600, "high", noise=False)
+    assert short["relock_s"] is not None and long["relock_s"] is not None
+    assert long["relock_s"] > short["relock_s"] + 350 / 16 / F_REF
+
+
+def test_relock_settles_on_the_drifted_code(params):
+    r = relock.relock(params, 250, "low", noise=False)
+    assert r["code_lock"] == 375 - 250
+    assert np.mean(r["trace"]["code_int"][-50:]) == pytest.approx(125, abs=1.5)
+
+
+def test_relock_enters_at_the_rtls_gear(params):
+    rtl = loop.rtl_constants(RTL_TEXT)
+    trace = relock.relock(params, 250, "high", noise=False)["trace"]
+    k = relock.FREEZE_CYCLES
+    assert np.all(trace["gear"][:k + 1] == rtl["g_top"])
+    assert abs(trace["acc_eighths"][k] - trace["acc_eighths"][k - 1]) == 2 ** rtl["g_top"]
+    assert trace["gear"].min() >= rtl["g_floor"]
