@@ -5,7 +5,7 @@ PY      := .venv/bin/python
 # Every sign-off configuration, named: a missing one fails `make configs`.
 CONFIGS := signoff/txpll.toml
 
-.PHONY: venv tools build test configs signoff pending check loop ring-table tune tune-held tables
+.PHONY: venv tools build test configs signoff pending check loop ring-table tune tune-held tables relock
 
 venv: .venv/ok
 .venv/ok: requirements.txt
@@ -51,6 +51,19 @@ loop: venv build
 	mkdir -p build/loop
 	$(PY) bench/loop.py --loop --whole --corner tt --dir build/loop | tee build/loop/tt.log
 	cp build/loop/tt/lock.png doc/plots/lock_tt.png
+
+# The model's relock after a 10 C drift at each corner (outside CI): the loop bench's ring and
+# block runs once a corner, one ngspice run at a time, then the model on the measured drift
+# and on 250 LSB, with the DAC's wake error as the dac bench reads it (time in us:LSB).
+RELOCK_WAKE := tt=0.5:4.3 ss_hot=0.5:1.0 ff_cold=0.5:2.2
+
+relock: venv
+	mkdir -p build/relock
+	for cw in $(RELOCK_WAKE); do c=$${cw%%=*}; \
+	  test -f build/relock/$$c/model_fit.json || \
+	    $(PY) model/relock.py --measure $$c --dir build/relock > build/relock/$$c.fit.log || exit 1; \
+	  $(PY) model/relock.py --fit build/relock/$$c/model_fit.json --wake $${cw#*=} \
+	    | tee build/relock/$$c.relock.log || exit 1; done
 
 # The ring over every band at three codes and two temperatures, at each corner (outside CI).
 ring-table: venv

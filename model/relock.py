@@ -19,6 +19,7 @@ from __future__ import annotations
 import argparse
 import json
 import math
+import re
 import resource
 import sys
 from pathlib import Path
@@ -176,6 +177,26 @@ def us(seconds):
     return math.inf if seconds is None else seconds * 1e6
 
 
+def read_wake(log_text):
+    """A wake table from a dac bench's log: wake_error_<T>us_lsb figures (0p2 for 0.2 us),
+    and wake_error_lsb, which the bench reads 0.5 us after en. The bench prints magnitudes,
+    taken here as current above its static value. A wake_error line that does not read
+    as one of these fails."""
+    table = {}
+    for line in log_text.splitlines():
+        if not line.strip().startswith("wake_error"):
+            continue
+        m = re.fullmatch(r"\s*wake_error_(?:(\d+)(?:p(\d+))?us_)?lsb\s*=\s*"
+                         r"([-+]?[0-9.]+(?:[eE][-+]?\d+)?)\s*", line)
+        if not m:
+            raise loop.ModelError(f"dac log: cannot read {line.strip()!r}")
+        t_us = float(f"{m.group(1)}.{m.group(2) or 0}") if m.group(1) else 0.5
+        table[t_us * 1e-6] = float(m.group(3))
+    if not table:
+        raise loop.ModelError("no wake_error figure in the dac bench's log")
+    return sorted(table.items())
+
+
 def report(params, record, drifts, wake, seed):
     """The relock case at both rails for each drift; the worse rail's figures printed."""
     print(f"note: model at {params['corner']}, band {params['dac']['band']}, entry gear "
@@ -252,6 +273,7 @@ def main(argv=None):
                     help="drift in LSB per 10 C (repeatable); the fit's measured one and 250 "
                          "by default")
     ap.add_argument("--wake", default="", help="the DAC's wake error, T_US:LSB,...")
+    ap.add_argument("--dac-log", help="a dac bench's log to read the wake table from")
     ap.add_argument("--seed", type=int, default=1)
     args = ap.parse_args(argv)
     if args.measure:
@@ -261,7 +283,8 @@ def main(argv=None):
         ap.error("give --measure or --fit")
     params, record = read_fit(args.fit)
     drifts = args.drift or [record["ring_drift_lsb"], *DEFAULT_DRIFTS]
-    report(params, record, drifts, parse_wake(args.wake), args.seed)
+    wake = read_wake(Path(args.dac_log).read_text()) if args.dac_log else parse_wake(args.wake)
+    report(params, record, drifts, wake, args.seed)
     print(f"cpu_minutes = {cpu_minutes():.4g}")
     return 0
 

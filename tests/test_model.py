@@ -395,3 +395,14 @@ def test_relock_enters_at_the_rtls_gear(params):
     assert np.all(trace["gear"][:k + 1] == rtl["g_top"])
     assert abs(trace["acc_eighths"][k] - trace["acc_eighths"][k - 1]) == 2 ** rtl["g_top"]
     assert trace["gear"].min() >= rtl["g_floor"]
+
+
+def test_wake_table_from_a_dac_log():
+    text = ("wake_error_lsb = 4.3\nwake_error_0p2us_lsb = 9.5\nwake_error_2us_lsb = 0.4\n"
+            "wake_error_1p0us_lsb = 1.2\n")
+    table = relock.read_wake(text)
+    assert table == [(0.2e-6, 9.5), (0.5e-6, 4.3), (1e-6, 1.2), (2e-6, 0.4)]
+    with pytest.raises(loop.ModelError):
+        relock.read_wake("settle_ns = 22.4\n")
+    with pytest.raises(loop.ModelError, match="cannot read"):
+        relock.read_wake(text + "wake_error_0p5us_lsb = n/a\n")
