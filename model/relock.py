@@ -236,6 +236,31 @@ def report(params, record, drifts, wake, seed):
     return results
 
 
+def plot(result, path, title):
+    """Phase error and code against the time from en, the lock marked."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    trace = result["trace"]
+    period = trace["t_ref"][1] - trace["t_ref"][0]
+    t_us = (trace["t_ref"] + WAKE_CYCLES * period) * 1e6
+    fig, ax = plt.subplots(2, 1, figsize=(6.4, 4.4), sharex=True)
+    ax[0].plot(t_us, trace["phase_s"] * 1e9, lw=0.8)
+    ax[0].set_ylabel("fb - ref (ns)")
+    ax[0].set_title(title, fontsize=9)
+    ax[1].step(t_us, trace["code_int"], where="post", lw=0.8)
+    ax[1].set_ylabel("code (integer part)")
+    ax[1].set_xlabel("time from en (us)")
+    if result["relock_s"] is not None:
+        for a in ax:
+            a.axvline(result["relock_s"] * 1e6, color="red", lw=0.6)
+        ax[1].set_xlim(0, min(t_us[-1], result["relock_s"] * 1e6 + 1.0))
+    fig.tight_layout()
+    fig.savefig(path, dpi=80)
+    plt.close(fig)
+
+
 def cpu_minutes():
     own = resource.getrusage(resource.RUSAGE_SELF)
     runs = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -275,6 +300,7 @@ def main(argv=None):
     ap.add_argument("--wake", default="", help="the DAC's wake error, T_US:LSB,...")
     ap.add_argument("--dac-log", help="a dac bench's log to read the wake table from")
     ap.add_argument("--seed", type=int, default=1)
+    ap.add_argument("--plot", help="PNG of the first drift's worse rail")
     args = ap.parse_args(argv)
     if args.measure:
         measure(args.measure, args.dir)
@@ -284,7 +310,12 @@ def main(argv=None):
     params, record = read_fit(args.fit)
     drifts = args.drift or [record["ring_drift_lsb"], *DEFAULT_DRIFTS]
     wake = read_wake(Path(args.dac_log).read_text()) if args.dac_log else parse_wake(args.wake)
-    report(params, record, drifts, wake, args.seed)
+    results = report(params, record, drifts, wake, args.seed)
+    if args.plot:
+        tag, worst = next(iter(results.items()))
+        plot(worst["result"], args.plot,
+             f"txpll relock at {params['corner']} (model): {worst['result']['drift_lsb']:.0f} LSB "
+             f"from {worst['result']['code_start']}, {worst['rail']} rail; red: lock")
     print(f"cpu_minutes = {cpu_minutes():.4g}")
     return 0
 
