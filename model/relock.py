@@ -208,7 +208,7 @@ def report(params, record, drifts, wake, seed):
     results = {}
     for drift in drifts:
         tag = f"drift{int(round(abs(drift)))}"
-        worst = None
+        worst, rms_max = None, 0.0
         for rail in ("low", "high"):
             r = relock(params, drift, rail, wake, noise=True, seed=seed)
             quiet = relock(params, drift, rail, wake, noise=False)
@@ -226,13 +226,15 @@ def report(params, record, drifts, wake, seed):
                   f"mean {row['mean_ps']:+.2f} ps rms {row['rms_ps']:.2f} ps")
             if worst is None or row["relock_us"] > worst["relock_us"]:
                 worst = row
+            rms_max = max(rms_max, row["rms_ps"])
         results[tag] = worst
         print(f"relock_us_{tag} = {worst['relock_us']:.4g}")
         print(f"relock_flag_us_{tag} = {worst['flag_us']:.4g}")
         print(f"relock_phases_us_{tag} = {worst['swept_us']:.4g}")
-        print(f"limit_cycle_rms_ps_{tag} = {worst['rms_ps']:.3g}")
-        print(f"note: {tag}: the worse rail ({worst['rail']}); relock_phases_us the worst "
-              f"over {PHASE_STEPS} start phases at that rail")
+        print(f"limit_cycle_rms_ps_{tag} = {rms_max:.3g}")
+        print(f"note: {tag}: relock figures of the worse rail ({worst['rail']}), "
+              f"relock_phases_us the worst over {PHASE_STEPS} start phases at that rail; "
+              f"limit_cycle_rms_ps the larger of the two rails' noiseless runs")
     return results
 
 

@@ -192,6 +192,7 @@ run` on each configuration in signoff/, and prints signoff/pending.
 | `make check` | what CI runs |
 | `make loop` | the whole transistor lock at tt, with its plot (outside CI) |
 | `make ring-table` | the ring over every band at three codes and two temperatures, each corner (outside CI) |
+| `make relock` | the model's relock after a 10 C drift at each corner, on the loop bench's ring and block runs (outside CI) |
 | `make tune` | the tune bench at tt and its tuning-curve plot |
 | `make tune-held` | bands held from their own operating points, against the tune bench's windows (outside CI) |
 | `make tables` | the sizing tables (generated, committed with their generator) |
