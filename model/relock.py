@@ -41,11 +41,12 @@ RELOCK_CYCLES = 400
 LIMIT_CYCLES = 100         # the last cycles of a noiseless run, for the limit cycle
 PHASE_STEPS = 8            # start phases of the sweep, a period apart by eighths
 
-FLAG_WINDOW = 32           # the logic's lock flag as the plan has it
+# the logic's lock flag
+FLAG_WINDOW = 32
 FLAG_SPAN_LSB = 4
 FLAG_REVERSALS = 2
 
-DEFAULT_DRIFTS = (250.0,)
+DEFAULT_DRIFTS = (250.0,)  # about 1.2% per 10 C, where the bias is to bring the drift
 
 
 # ---------------------------------------------------------------- the case
@@ -154,8 +155,11 @@ def parse_wake(text):
     """A wake table from "T_US:LSB,T_US:LSB" (time after en in us, error in LSB)."""
     table = []
     for item in filter(None, (text or "").split(",")):
-        t_us, err = item.split(":")
-        table.append((float(t_us) * 1e-6, float(err)))
+        try:
+            t_us, err = item.split(":")
+            table.append((float(t_us) * 1e-6, float(err)))
+        except ValueError:
+            raise loop.ModelError(f"wake table: cannot read {item!r} as T_US:LSB") from None
     return table
 
 
@@ -309,10 +313,15 @@ def main(argv=None):
         return 0
     if not args.fit:
         ap.error("give --measure or --fit")
-    params, record = read_fit(args.fit)
-    drifts = args.drift or [record["ring_drift_lsb"], *DEFAULT_DRIFTS]
-    wake = read_wake(Path(args.dac_log).read_text()) if args.dac_log else parse_wake(args.wake)
-    results = report(params, record, drifts, wake, args.seed)
+    try:
+        params, record = read_fit(args.fit)
+        drifts = args.drift or [record["ring_drift_lsb"], *DEFAULT_DRIFTS]
+        wake = read_wake(Path(args.dac_log).read_text()) if args.dac_log else parse_wake(args.wake)
+        results = report(params, record, drifts, wake, args.seed)
+    except (ValueError, KeyError, OSError) as e:
+        print(f"relock failed: {e!r}", file=sys.stderr)
+        print(f"cpu_minutes = {cpu_minutes():.4g}")
+        return 1
     if args.plot:
         tag, worst = next(iter(results.items()))
         plot(worst["result"], args.plot,

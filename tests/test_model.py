@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import copy
+import json
 import math
 import sys
 import types
@@ -406,3 +407,14 @@ def test_wake_table_from_a_dac_log():
         relock.read_wake("settle_ns = 22.4\n")
     with pytest.raises(loop.ModelError, match="cannot read"):
         relock.read_wake(text + "wake_error_0p5us_lsb = n/a\n")
+
+
+def test_relock_reads_the_loop_benchs_record(tmp_path, params):
+    path = tmp_path / "model_fit.json"
+    path.write_text(json.dumps({"measurements": measurements(), "ring_drift_lsb": 240.0}))
+    read, record = relock.read_fit(path)
+    assert read["derived"]["alpha"] == pytest.approx(fit(measurements())["derived"]["alpha"])
+    assert record["ring_drift_lsb"] == 240.0
+    with pytest.raises(loop.ModelError, match="T_US:LSB"):
+        relock.parse_wake("0.5")
+    assert relock.main(["--fit", str(tmp_path / "missing.json")]) == 1
