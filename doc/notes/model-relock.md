@@ -18,8 +18,9 @@ The fits come from the loop bench's ring runs and block runs at each corner, run
 `model/relock.py --measure` with the corner's header from tools/sizing.py, one ngspice run at
 a time (schematic, bench/loop.py of commit 4a632b7), and the figures below are
 `make relock`'s at commit c480db5. The fits read preset band 12, 6 and 14 and a drift of
-+885.6, -761.5 and +1,042 LSB per 10 C at tt, ss_hot and ff_cold, the CI figures of the loop
-bench. The loop bench now writes the same record (model_fit.json) in its own run folder.
++885.6, -761.5 and +1,042 LSB per 10 C at tt, ss_hot and ff_cold, the CI figures of the
+loop bench. The loop bench's fit_model writes the same record (model_fit.json) in the run
+folder of either form, and these fits come from its design-time form.
 
 The relock figures of the model are given below, the worse rail of each case, with the worst
 of seeds 1 to 8 beside them. The limit cycle is the rms of the phase error about its mean
@@ -35,10 +36,10 @@ over the last 100 of 400 cycles without noise, the larger of the two rails.
 | ff_cold | 250   | 1.50 | 1.78 | 1.52 | 0.54 |
 
 On today's drift ss_hot misses the 3 us limit, and no corner meets the plan's 2 us. On
-250 LSB every corner relocks within 1.9 us and the flag comes within 2.1 us. No case of seed 1
-slips a cycle. Note that 1.5 drifts of 762 to 1,042 LSB exceed half the code's span, so on today's
-drift every code lies within 1.5 drifts of a rail and the tracking rule of the design review
-(F4) has no code to keep. Those rows bound the model and describe no state that tracking can
+250 LSB every corner relocks within 1.9 us and the flag comes within 2.1 us. No case of
+seed 1 slips a cycle. Note that 1.5 drifts of 762 to 1,042 LSB exceed half the code's span,
+so on today's drift every code lies within 1.5 drifts of a rail and the tracking rule of the
+design review (F4) has no code to keep. Those rows bound the model and describe no state that tracking can
 leave.
 
 ## Why it takes that long
@@ -78,6 +79,24 @@ seed 1, with no change to the RTL, and the worse rail's relock in us is given be
 Six or eight frozen edges let the start's overshoot pass before the first decision and
 bring ss_hot under 3 us on today's drift. The figures are not monotonic in the count, so a
 choice is to be made on several seeds once the logic's lock and tracking are built.
+
+## The entry gear, studied in the model
+
+The RTL enters tracking at gear 7 (G_TOP). The model was run with other entry gears, with no
+change to the RTL, and the worst relock in us over seeds 1 to 3 and both rails is given
+below.
+
+| entry gear | tt, 885.6 | tt, 250 | ss_hot, 761.5 | ss_hot, 250 | ff_cold, 1,042 | ff_cold, 250 |
+|---|---|---|---|---|---|---|
+| 6 (8 LSB)   | 3.14 | 2.02 | 4.76 | 2.26 | 3.50 | 1.98 |
+| 7 (16 LSB)  | 2.14 | 1.58 | 3.14 | 1.88 | 2.24 | 1.50 |
+| 8 (32 LSB)  | 1.64 | 1.50 | 2.26 | 1.72 | 1.76 | 1.38 |
+| 9 (64 LSB)  | 1.56 | 1.40 | 2.12 | 1.84 | 1.68 | 1.46 |
+
+Gear 8 brings every corner under 3 us on today's drift and under 1.8 us on 250 LSB. A
+higher entry gear overshoots more when the wake finds the code near its lock code (the note
+on the model's gear), so the choice is to be made together with the freeze and the loop
+bench's settling run.
 
 ## Not carried
 
