@@ -95,7 +95,7 @@ module txpll_logic (
   // ---- start sequence ----
   //   k        restart taken: en high, div_rst high, pen low
   //   k+2      div_rst low, the divider starts
-  //   k+3      TRACK at 64 LSB, pen high on the next falling edge
+  //   k+3      TRACK at G_TOP (16 LSB), pen high on the next falling edge
   //   k+4..k+7 code and gear frozen
   //   k+8      first integration
   // The freeze keeps the signs made while the divider was starting out of the integral.
