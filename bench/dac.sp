@@ -158,13 +158,14 @@ let vh = @vdd[dc]
 * Levels and figures live in the const plot, which every later plot can read. Index 0 of a
 * figure's pair is XMD's, index 1 the tail's. At each point the band units' headroom
 * |VDS| - |VDSAT| is read, the least of the dumped ones (headroom 0) and of the steered ones
-* (headroom 1).
+* (headroom 1), and that of the base units (headroom 2) and of every code unit and its
+* cascode (headroom 3).
 let opband = vector(20)
 let opcode = vector(20)
 compose opband values 10 10 10 10 10 10 6 6 6 6 12 12 12 12 14 14 14 14 15 16
 compose opcode values 0 2047 1023 1024 1088 960 0 2047 1023 1024 0 2047 1023 1024 0 2047 1023 1024 1024 1024
 let ist = vector(40)
-let headroom = 10 + 0*vector(2)
+let headroom = 10 + 0*vector(4)
 let supply_fs_ua = 0
 let supply_standby_ua = 0
 let lsb = vector(2)
@@ -174,6 +175,9 @@ let tog = 0*vector(8)
 let gli = 0*vector(8)
 let history_error_lsb = 0
 let wake_error_lsb = 0
+let tw = vector(7)
+compose tw values 20e-9 50e-9 100e-9 200e-9 500e-9 1000e-9 2000e-9
+let wk = vector(7)
 let tbands = vector(4)
 let tfirst = vector(4)
 compose tbands values 6 10 12 14
@@ -224,6 +228,36 @@ while j < 20
       let headroom[p] = hv[k]
     end
     let k = k + 1
+  end
+  let hb = abs(@m.xdac.xmb0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdac.xmb0.msky130_fd_pr__pfet_01v8[vdsat])
+  if hb < headroom[2]
+    let headroom[2] = hb
+  end
+  let hc = vector(22)
+  let hc[0] = abs(@m.xdac.xmc0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdac.xmc0.msky130_fd_pr__pfet_01v8[vdsat])
+  let hc[1] = abs(@m.xdac.xmc1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdac.xmc1.msky130_fd_pr__pfet_01v8[vdsat])
+  let hc[2] = abs(@m.xdac.xmc2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdac.xmc2.msky130_fd_pr__pfet_01v8[vdsat])
+  let hc[3] = abs(@m.xdac.xmc3.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdac.xmc3.msky130_fd_pr__pfet_01v8[vdsat])
+  let hc[4] = abs(@m.xdac.xmc4.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdac.xmc4.msky130_fd_pr__pfet_01v8[vdsat])
+  let hc[5] = abs(@m.xdac.xmc5.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdac.xmc5.msky130_fd_pr__pfet_01v8[vdsat])
+  let hc[6] = abs(@m.xdac.xmc6.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdac.xmc6.msky130_fd_pr__pfet_01v8[vdsat])
+  let hc[7] = abs(@m.xdac.xmc7.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdac.xmc7.msky130_fd_pr__pfet_01v8[vdsat])
+  let hc[8] = abs(@m.xdac.xmc8.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdac.xmc8.msky130_fd_pr__pfet_01v8[vdsat])
+  let hc[9] = abs(@m.xdac.xmc9.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdac.xmc9.msky130_fd_pr__pfet_01v8[vdsat])
+  let hc[10] = abs(@m.xdac.xmc10.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdac.xmc10.msky130_fd_pr__pfet_01v8[vdsat])
+  let hc[11] = abs(@m.xdac.xkc0.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdac.xkc0.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let hc[12] = abs(@m.xdac.xkc1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdac.xkc1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let hc[13] = abs(@m.xdac.xkc2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdac.xkc2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let hc[14] = abs(@m.xdac.xkc3.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdac.xkc3.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let hc[15] = abs(@m.xdac.xkc4.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdac.xkc4.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let hc[16] = abs(@m.xdac.xkc5.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdac.xkc5.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let hc[17] = abs(@m.xdac.xkc6.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdac.xkc6.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let hc[18] = abs(@m.xdac.xkc7.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdac.xkc7.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let hc[19] = abs(@m.xdac.xkc8.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdac.xkc8.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let hc[20] = abs(@m.xdac.xkc9.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdac.xkc9.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let hc[21] = abs(@m.xdac.xkc10.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdac.xkc10.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  if vecmin(hc) < headroom[3]
+    let headroom[3] = vecmin(hc)
   end
   let j = j + 1
 end
@@ -456,29 +490,41 @@ let carry[1] = vecmax((time ge 2060e-9)*abs(iout - ist[38]))/lsb[1]
 
 * ---- transient: wake ----
 * Band 10, code 1024 from its operating point; en, band and code low from 20 ns to
-* 1020 ns; the level is read 0.5 us after en rises.
+* 1020 ns. The stage tail's current is read against its static level from 20 ns to 2 us
+* after en rises (signed, in LSB, for the model's wake); the row takes the worst error from
+* 0.2 us to 2 us.
 alter @vc10[pwl] = [ 0 $&vh 20n $&vh 20.1n 0 1020n 0 1020.1n $&vh ]
-alter @vbd0[pwl] = [ 0 0 1540n 0 ]
+alter @vbd0[pwl] = [ 0 0 3040n 0 ]
 alter @vbd1[pwl] = [ 0 $&vh 20n $&vh 20.1n 0 1020n 0 1020.1n $&vh ]
-alter @vbd2[pwl] = [ 0 0 1540n 0 ]
+alter @vbd2[pwl] = [ 0 0 3040n 0 ]
 alter @vbd3[pwl] = [ 0 $&vh 20n $&vh 20.1n 0 1020n 0 1020.1n $&vh ]
-alter @vbd4[pwl] = [ 0 0 1540n 0 ]
-alter @ven[pwl]  = [ 0 $&vh 20n $&vh 20.1n 0 1020n 0 1020.1n $&vh ]
-tran 100p 1540n 0 2n
-let iout = 1e9*@m.xringin.xmd.msky130_fd_pr__nfet_01v8[id]
+alter @vbd4[pwl] = [ 0 0 3040n 0 ]
+alter @ven[pwl]  = [ 0 $&vh 20n $&vh 20.1n 0 1020n 0 1020.1n $&vh 1220n $&vh 3040n $&vh ]
+tran 100p 3040n 0 2n
+let iout = 1e9*@m.xringin.xmt1.msky130_fd_pr__nfet_01v8[id]
 let iw0 = -1
 meas tran iw0 find iout at=19n
-let iw = -1
-meas tran iw find iout at=1520n
-if (iw < 0) | (iw0 < 0)
-  echo "dac: the wake level did not measure; no figure is printed"
+if iw0 < 0
+  echo "dac: the wake run's start did not measure; no figure is printed"
   quit 1
 end
-if abs(iw0 - ist[3]) > lsb[0]
+if abs(iw0 - ist[23]) > lsb[1]
   echo "dac: the wake run did not start at code 1024; no figure is printed"
   quit 1
 end
-let wake_error_lsb = abs(iw - ist[3])/lsb[0]
+let j = 0
+while j < 7
+  let ta = 1020.1e-9 + tw[j]
+  let iw = -1
+  meas tran iw find iout at=$&ta
+  if iw < 0
+    echo "dac: a wake level did not measure; no figure is printed"
+    quit 1
+  end
+  let wk[j] = (iw - ist[23])/lsb[1]
+  let j = j + 1
+end
+let wake_error_lsb = vecmax((time ge 1220.1e-9)*abs(iout - ist[23]))/lsb[1]
 
 * ---- figures ----
 * The toggle and glitch rows take the worst of the four bands.
@@ -503,12 +549,22 @@ let toggle_error_lsb_tail = vecmax(tog[4,7])
 let glitch_lsb_ns_tail = vecmax(gli[4,7])
 let band_dump_headroom_mv = 1e3*headroom[0]
 let band_steer_headroom_mv = 1e3*headroom[1]
+let base_headroom_mv = 1e3*headroom[2]
+let code_unit_headroom_mv = 1e3*headroom[3]
+let wake_lsb_20ns = wk[0]
+let wake_lsb_50ns = wk[1]
+let wake_lsb_100ns = wk[2]
+let wake_lsb_200ns = wk[3]
+let wake_lsb_500ns = wk[4]
+let wake_lsb_1us = wk[5]
+let wake_lsb_2us = wk[6]
 print settle_ns history_error_lsb wake_error_lsb lsb_na
+print wake_lsb_20ns wake_lsb_50ns wake_lsb_100ns wake_lsb_200ns wake_lsb_500ns wake_lsb_1us wake_lsb_2us
 print toggle_error_lsb toggle_error_lsb_band6 toggle_error_lsb_band10 toggle_error_lsb_band12 toggle_error_lsb_band14
 print glitch_lsb_ns glitch_lsb_ns_band6 glitch_lsb_ns_band10 glitch_lsb_ns_band12 glitch_lsb_ns_band14
 print band_carry_lsb band_carry_up_lsb band_carry_down_lsb
 print settle_ns_tail toggle_error_lsb_tail glitch_lsb_ns_tail
-print band_dump_headroom_mv band_steer_headroom_mv
+print band_dump_headroom_mv band_steer_headroom_mv base_headroom_mv code_unit_headroom_mv
 print supply_fs_ua supply_standby_ua
 shell python3 $ROOT/tools/cpu_minutes.py
 .endc
