@@ -49,8 +49,8 @@ XRML  rlt vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.3 nf=3 ad=1.74 as=1.74 pd=
 * enable
 * With en low vbn is grounded and the always-on PMOS hold every output at vdd; the
 * replica's rc then rises, so XMC is fully on and itail is a diode at wake.
-XMSW vbn en  itail vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ pass gate, gates only
-XMSP vbn enb itail vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58       $ its PMOS half: XMSW alone is barely on with itail near 1 V at ss_hot
+XMSW vbn en  itail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ pass gate, gates only; low threshold, since itail sits near 0.8 to 1.2 V, where both halves of a standard pass gate are barely on
+XMSP vbn enb itail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ its PMOS half, the type's least L
 XMSD vbn enb vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pull-down
 XMIP enb en  vdd   vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2:1 for equal edges
 XMIN enb en  vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum

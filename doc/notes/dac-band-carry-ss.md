@@ -14,7 +14,7 @@ enable switch XMSW (W 1 L 0.15) charges the gates of the eight tails and the rep
 The band units in the dump sit 67 mV below VDSAT at ss_hot (band_dump_headroom_mv), as E3
 found, but the carry's error is set by the tail's lag, not by them.
 
-Fix: not made here, since it lies in txpll_ring. A wider XMSW, or the tails' gates fed from
-itail without a series switch in the running state, would cut the pole; the same pole lies in
-the path of every code step and of the proportional path's current. The row stays pending with
-its figures.
+Fix: XMSW has a PMOS half (XMSP, W 4, gate on enb), so vbn reaches itail through a full
+pass gate at every band. With it, and with the band units' PMOS pairs (dac-dump-headroom.md),
+the band carry reads 0.24, 0.40 and 0.22 LSB at tt, ss_hot and ff_cold (dac bench, signoff
+sim of e7ba58c, schematic). The two changes were not run apart.

@@ -1,8 +1,8 @@
-# Code DAC rows and the wake: three attempts
+# Code DAC rows and the wake: four attempts
 
 The dac bench rows (settle_ns, toggle_error_lsb, glitch_lsb_ns, history_error_lsb and
-wake_error_lsb) have been run on three designs of txpll_dac, all on the schematic with band
-10. The following table gives each attempt's figures at tt, ss_hot and ff_cold in that order.
+wake_error_lsb) have been run on four designs of txpll_dac, all on the schematic, the first
+three with band 10. The following table gives each attempt's figures at tt, ss_hot and ff_cold in that order.
 
 | Attempt | Code units | settle_ns | toggle_error_lsb | glitch_lsb_ns | history_error_lsb | wake_error_lsb |
 |---------|------------|-----------|------------------|---------------|-------------------|----------------|
@@ -15,3 +15,69 @@ The attempt 3 figures come from the dac bench run by the sign-off command at eac
 the bias outputs' kick and the code glitch. Supply current of bias and DAC in standby at tt
 is 37.8 uA (30.1 uA in attempt 2): the bias's two output diodes add 4 uA, and the vcas and
 code-dump units 3.85 uA each.
+
+## Attempt 4: switch pairs that make before they break
+
+Design: every band, ip_ref and code unit is steered by a PMOS pair, each switch on its own
+gate from one drive per bit (txpll_dac_drive). The drive's final inverters pull down about
+three times harder than they pull up and its cn inverter is driven hard, so in a code step
+the falling gate of each pair is low before the rising one lets go. In a design run at tt
+(band 10, 1023/1024 toggle, 25 ps step) the two gates of bit 10 crossed at about 0.1 to 0.2
+V, both switches then conduct, and the switch nodes dipped by up to 30 mV instead of rising,
+so no unit's current was interrupted. The rows were read on the ring's own tail input at
+the locking bands 6, 12 and 14 and at band 10 (the dac bench, signoff sim of e7ba58c,
+schematic). The wake row now takes the worst error from 0.2 us to 2 us after en, on the
+stage tail.
+
+The following table gives attempt 4's figures at tt, ss_hot and ff_cold, the toggle and
+glitch as the worst of the four bands.
+
+| Figure | tt | ss_hot | ff_cold | Limit |
+|--------|----|--------|---------|-------|
+| settle_ns (XMD) | 21.1 | 25.7 | 23.7 | 5 |
+| toggle_error_lsb (XMD) | 1.91 | 13.4 | 1.74 | 2 |
+| glitch_lsb_ns (XMD) | 612 | 662 | 911 | 32 |
+| history_error_lsb | 0.10 | 0.23 | 0.34 | 2 |
+| wake_error_lsb | 10.1 | 6.2 | 7.5 | 30 |
+| settle_ns_tail | 9.3 | 15.0 | 4.8 | |
+| toggle_error_lsb_tail | 1.52 | 13.6 | 1.20 | |
+| glitch_lsb_ns_tail | 56 | 359 | 72 | |
+
+The toggle error by band (6, 10, 12, 14) read 1.91, 0.47, 0.28 and 1.08 LSB at tt, 2.03,
+7.39, 10.3 and 13.4 at ss_hot, and 1.74, 1.16, 0.86 and 0.59 at ff_cold. The glitch rose
+from band 6 to band 14 at every corner (533 to 612, 627 to 662 and 761 to 911 LSB ns).
+
+Against attempt 3 on the same bench (2.83, 14.4 and 1.37 LSB; 543, 535 and 189 LSB ns), the
+toggle is now met at tt and ff_cold and the glitch is not better. The XMD glitch at the
+bench's 50 ps step is not the circuit's alone: a design run of the same toggle at tt, band
+10, read 185 to 247 LSB ns at a 10 ps step, 207 to 281 at 25 ps and 230 to 589 at 50 ps.
+
+Cause of the ss_hot toggle: the code units' switch nodes sit about 80 mV above whichever
+node takes their current, and the code dump (a diode with a standing band unit) does not
+follow itail. At ss_hot, band 14, the dump stood 36 mV under itail, so at each edge the
+switch nodes of bits 9 and 10 moved by 22 to 24 mV and took their charge from itail's side
+(operating points, design run). The error grows with the band as itail rises: 4.6 mV apart
+at band 6 and 2.0 LSB, 36 mV apart at band 14 and 13.4 LSB.
+
+Tried in design runs and not kept:
+
+- A follower for the code dump (a weak diode, an NMOS sink and a small OTA from the code
+  reference comparing the dump with itail) held the dump within 2.3 mV of itail at bands 0,
+  14, 20 and 31 at every corner and read the ss_hot band 14 toggle at +1.1 LSB (0.5 pF on the
+  loop's node) and +0.3 LSB (0.1 pF). In the whole dac bench (0.1 pF) the toggle was met at
+  ss_hot (0.37) but read 3.08 at tt, and every 0 to 2047 step rang for the whole 40 ns
+  (settle_ns 39.9 and history 3.5 LSB at ss_hot): a step of 11 uA in the dumped current
+  pulled the weak diode's node to 0.07 V while the sink still held its old current. A
+  follower needs a stiff diode and a trim of both signs.
+- Code switches at L 0.5 and half width, so that the conducting switch saturates: the
+  switch nodes of bits 9 and 10 then moved by about 1 mV between positions at ss_hot, and
+  the ss_hot band 14 toggle read +3.25 LSB (XMD) and +5.70 (tail), but the low bits' nodes
+  still followed the output and tt band 10 read +2.04 LSB.
+- Non-overlapping gates (gd early when a bit leaves itail, late when it comes in, six
+  stage delays per bit): the gd edges then hit the switch nodes alone, and the dac bench at
+  tt read a toggle of 20.1 LSB and a glitch of 862 LSB ns (worst of the four bands); it also
+  took 5.1 CPU minutes there.
+
+Status: settle and glitch missed at every corner, the toggle at ss_hot. What is left is
+the switches' charge at each edge (itail's node has about 1/gm of XMD to ground, so every
+fC of net charge is about 180 LSB ns) and a code dump that does not follow itail.
