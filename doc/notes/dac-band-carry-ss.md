@@ -14,7 +14,16 @@ enable switch XMSW (W 1 L 0.15) charges the gates of the eight tails and the rep
 The band units in the dump sit 67 mV below VDSAT at ss_hot (band_dump_headroom_mv), as E3
 found, but the carry's error is set by the tail's lag, not by them.
 
-Fix: XMSW has a PMOS half (XMSP, W 4, gate on enb), so vbn reaches itail through a full
-pass gate at every band. With it, and with the band units' PMOS pairs (dac-dump-headroom.md),
-the band carry reads 0.24, 0.40 and 0.22 LSB at tt, ss_hot and ff_cold (dac bench, signoff
-sim of e7ba58c, schematic). The two changes were not run apart.
+Fix: XMSW has a PMOS half (XMSP, gate on enb), so vbn reaches itail through a full pass
+gate. Both halves are low-threshold devices (nfet_01v8_lvt W 4 L 0.15, pfet_01v8_lvt W 4
+L 0.35): with standard devices the gate was still barely on at ss_res_low, where itail
+sits near 0.93 V at the carry, and the dac bench's carry read 49 LSB there (crossings
+configuration); a design run of the carry at ss_res_low then put the tail within 36 nA 10 ns
+after the edge. With the band units' PMOS pairs (dac-dump-headroom.md) the band carry reads
+0.30, 0.81 and 0.74 LSB at tt, ss_hot and ff_cold (dac bench, signoff sim of 7ea0974,
+schematic). The pass gate and the pairs were not run apart.
+
+The same pass gate mends the slow upper bands at ss_hot (tune-slot-settling.md): held from
+their operating points (tune_held deck, signoff sim of 7ea0974, schematic), band 31 reads
+2.6107 and 2.6959 GHz at codes 0 and 2047 from 85 ns and 2.6142 and 2.6998 GHz from 70 ns,
+within 0.15% of each other, where code 2047 read 2.746 and 2.460 GHz before.

@@ -25,7 +25,7 @@ the falling gate of each pair is low before the rising one lets go. In a design 
 (band 10, 1023/1024 toggle, 25 ps step) the two gates of bit 10 crossed at about 0.1 to 0.2
 V, both switches then conduct, and the switch nodes dipped by up to 30 mV instead of rising,
 so no unit's current was interrupted. The rows were read on the ring's own tail input at
-the locking bands 6, 12 and 14 and at band 10 (the dac bench, signoff sim of e7ba58c,
+the locking bands 6, 12 and 14 and at band 10 (the dac bench, signoff sim of 7ea0974,
 schematic). The wake row now takes the worst error from 0.2 us to 2 us after en, on the
 stage tail.
 
@@ -34,18 +34,18 @@ glitch as the worst of the four bands.
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |--------|----|--------|---------|-------|
-| settle_ns (XMD) | 21.1 | 25.7 | 23.7 | 5 |
-| toggle_error_lsb (XMD) | 1.91 | 13.4 | 1.74 | 2 |
-| glitch_lsb_ns (XMD) | 612 | 662 | 911 | 32 |
-| history_error_lsb | 0.10 | 0.23 | 0.34 | 2 |
-| wake_error_lsb | 10.1 | 6.2 | 7.5 | 30 |
-| settle_ns_tail | 9.3 | 15.0 | 4.8 | |
-| toggle_error_lsb_tail | 1.52 | 13.6 | 1.20 | |
-| glitch_lsb_ns_tail | 56 | 359 | 72 | |
+| settle_ns (XMD) | 20.9 | 25.5 | 23.6 | 5 |
+| toggle_error_lsb (XMD) | 1.90 | 13.5 | 1.74 | 2 |
+| glitch_lsb_ns (XMD) | 567 | 623 | 838 | 32 |
+| history_error_lsb | 0.08 | 0.23 | 0.33 | 2 |
+| wake_error_lsb | 10.9 | 5.9 | 7.7 | 30 |
+| settle_ns_tail | 8.5 | 13.3 | 5.4 | |
+| toggle_error_lsb_tail | 1.76 | 13.7 | 1.55 | |
+| glitch_lsb_ns_tail | 82 | 360 | 98 | |
 
-The toggle error by band (6, 10, 12, 14) read 1.91, 0.47, 0.28 and 1.08 LSB at tt, 2.03,
-7.39, 10.3 and 13.4 at ss_hot, and 1.74, 1.16, 0.86 and 0.59 at ff_cold. The glitch rose
-from band 6 to band 14 at every corner (533 to 612, 627 to 662 and 761 to 911 LSB ns).
+The toggle error by band (6, 10, 12, 14) read 1.90, 0.47, 0.30 and 1.10 LSB at tt, 2.07,
+7.45, 10.4 and 13.5 at ss_hot, and 1.74, 1.15, 0.86 and 0.57 at ff_cold. The glitch rose
+from band 6 to band 14 at every corner (476 to 567, 559 to 623 and 682 to 838 LSB ns).
 
 Against attempt 3 on the same bench (2.83, 14.4 and 1.37 LSB; 543, 535 and 189 LSB ns), the
 toggle is now met at tt and ff_cold and the glitch is not better. The XMD glitch at the

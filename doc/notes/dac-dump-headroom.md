@@ -18,8 +18,8 @@ Fix: both switches of every band and ip_ref pair are PMOS, each on its own gate 
 bits' common drive (txpll_dac_drive), and the dump diode XMDD has 4 of the ring reference's
 5 fingers, so the dump stays within about 50 mV of itail from band 4 to 16. A unit's drain
 then sits at the same voltage in either position. The dac bench now reads
-band_dump_headroom_mv 404, 306 and 493 at tt, ss_hot and ff_cold (signoff sim, schematic),
-and the band carry 15 to 16 and back within 0.4 LSB at every corner. At band 31 the dump
+band_dump_headroom_mv 404, 305 and 493 at tt, ss_hot and ff_cold (signoff sim of 7ea0974,
+schematic), and the band carry 15 to 16 and back within 0.9 LSB at every corner. At band 31 the dump
 carries no current and falls to about 50 mV, which no unit sees, since all of them are then
 on itail.
 

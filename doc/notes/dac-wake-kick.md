@@ -20,21 +20,21 @@ follows the corner. In the band 0 runs, L 10, 15 and 20 left +16, +4 and -7 uA 2
 at tt, and L 15 at ss_hot left -20 nA (4 LSB) after 200 ns.
 
 Result: the following table gives the dac bench's wake error (band 10, code 1024, the stage
-tail's current against its static level, in LSB, signed; signoff sim of e7ba58c,
+tail's current against its static level, in LSB, signed; signoff sim of 7ea0974,
 schematic). The last line is the dac_wake row, the worst error from 0.2 us to 2 us.
 
 | After en | tt | ss_hot | ff_cold |
 |----------|----|--------|---------|
-| 20 ns | 565 | 267 | 528 |
-| 50 ns | 228 | 29.5 | 206 |
-| 100 ns | 72.9 | -15.5 | 62.4 |
-| 0.2 us | 10.0 | -6.0 | 7.5 |
-| 0.5 us | 2.3 | -2.4 | 2.1 |
-| 1 us | 1.8 | -0.9 | 1.6 |
-| 2 us | 1.2 | -0.6 | 1.0 |
-| worst from 0.2 us | 10.1 | 6.2 | 7.5 |
+| 20 ns | 491 | 223 | 521 |
+| 50 ns | 249 | 31.0 | 210 |
+| 100 ns | 76.2 | -15.0 | 62.2 |
+| 0.2 us | 1.4 | -5.8 | 9.9 |
+| 0.5 us | 1.9 | -2.4 | 2.2 |
+| 1 us | 1.6 | -0.8 | 1.7 |
+| 2 us | 1.1 | -0.6 | 1.0 |
+| worst from 0.2 us | 10.9 | 5.9 | 7.7 |
 
-565 LSB is 3.1 uA of the tail's 144 uA at tt. No pulse or port from the logic is needed: the
+491 LSB is 2.7 uA of the tail's 144 uA at tt. No pulse or port from the logic is needed: the
 one-shot and XKW are inside the cell and run from en.
 
 The ring still takes 28 to 37 ns to come within 5% of its settled period (start bench). A
