@@ -492,14 +492,14 @@ let carry[1] = vecmax((time ge 2060e-9)*abs(iout - ist[38]))/lsb[1]
 * Band 10, code 1024 from its operating point; en, band and code low from 20 ns to
 * 1020 ns. The stage tail's current is read against its static level from 20 ns to 2 us
 * after en rises (signed, in LSB, for the model's wake); the row takes the worst error from
-* 0.2 us to 2 us.
+* 0.2 us to 2 us. en's corner at 1220.1 ns puts a time point at the window's start.
 alter @vc10[pwl] = [ 0 $&vh 20n $&vh 20.1n 0 1020n 0 1020.1n $&vh ]
 alter @vbd0[pwl] = [ 0 0 3040n 0 ]
 alter @vbd1[pwl] = [ 0 $&vh 20n $&vh 20.1n 0 1020n 0 1020.1n $&vh ]
 alter @vbd2[pwl] = [ 0 0 3040n 0 ]
 alter @vbd3[pwl] = [ 0 $&vh 20n $&vh 20.1n 0 1020n 0 1020.1n $&vh ]
 alter @vbd4[pwl] = [ 0 0 3040n 0 ]
-alter @ven[pwl]  = [ 0 $&vh 20n $&vh 20.1n 0 1020n 0 1020.1n $&vh 1220n $&vh 3040n $&vh ]
+alter @ven[pwl]  = [ 0 $&vh 20n $&vh 20.1n 0 1020n 0 1020.1n $&vh 1220.1n $&vh 3040n $&vh ]
 tran 100p 3040n 0 2n
 let iout = 1e9*@m.xringin.xmt1.msky130_fd_pr__nfet_01v8[id]
 let iw0 = -1

@@ -243,10 +243,12 @@ XMCD gc gc vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 p
 * Each level is an NMOS diode, since resistors alone let the operating point converge to a
 * false solution at ss_hot.
 XMLC vcas gp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=1
-* XMLM W=1 L=4 sets vcas near 1.0 V at ss_hot: the narrow cascodes of the low bits run
+* XMLM W=0.9 L=4 sets vcas near 1.0 V at ss_hot: the narrow cascodes of the low bits run
 * far below their threshold, so their sources sit only about 0.25 V above vcas, and at
-* W=2 L=2 (0.73 V) the bit 0 cascode kept 72 mV over VDSAT at band 0 and none at band 31
-XMLM vcas vcas vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* W=2 L=2 (0.73 V) the bit 0 cascode kept 72 mV over VDSAT at band 0 and none at band 31.
+* W=0.9 rather than 1 gives the cascodes of bits 6 to 10, whose sources the saturated
+* switches hold high, over 100 mV at ff_cold.
+XMLM vcas vcas vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCVC vcas vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 * code dump: a band unit stands in it, so it stays within 60 mV of itail at every code
 * and band (at code 2047 it would otherwise carry nothing)
@@ -307,8 +309,12 @@ XLI10 vss gi10 vss vdd sky130_fd_pr__pfet_01v8 w=1.58 l=0.15 nf=1 ad=0.4582 as=0
 * is L 0.5 for its gain (at L 0.15 a seventh of every switch-node step reached the array
 * drains, which then settled over 5 ns) and a low-threshold device, because a pfet_01v8 at
 * L 0.5 needs a VSG near 1.0 V and left the array 0.1 V. The switches are in weak inversion
-* (their bulk is at vdd), so cs sits about 80 mV above itail or the dump. XQI, a half-size switch with both ends on
-* itail and its gate on gd, takes back the charge that the itail switch's gate puts there.
+* (their bulk is at vdd). Those of bits 0 to 5 let cs sit about 80 mV above itail or the
+* dump, so it follows whichever node takes the current. Those of bits 6 to 10 are L 0.5, so
+* the conducting switch saturates and cs holds still: at ss_hot, band 14, where the dump
+* stands 36 mV under itail, cs9 and cs10 moved by under 1 mV between the two positions,
+* against 22 to 24 mV at L 0.15. XQI, a half-size switch with both ends on itail and its
+* gate on gd, takes back the charge that the itail switch's gate puts there.
 XMC0 cu0 gc vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
 XKC0 cs0 vcas cu0 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XSC0 itail gi0 cs0 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -341,27 +347,27 @@ XDC5 dumpc gd5 cs5 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0
 XQI5 itail gd5 itail vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMC6 cu6 gc vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=64
 XKC6 cs6 vcas cu6 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSC6 itail gi6 cs6 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XDC6 dumpc gd6 cs6 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XQI6 itail gd6 itail vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSC6 itail gi6 cs6 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XDC6 dumpc gd6 cs6 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XQI6 itail gd6 itail vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMC7 cu7 gc vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=128
 XKC7 cs7 vcas cu7 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSC7 itail gi7 cs7 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XDC7 dumpc gd7 cs7 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XQI7 itail gd7 itail vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSC7 itail gi7 cs7 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XDC7 dumpc gd7 cs7 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XQI7 itail gd7 itail vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMC8 cu8 gc vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=256
 XKC8 cs8 vcas cu8 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSC8 itail gi8 cs8 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDC8 dumpc gd8 cs8 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XQI8 itail gd8 itail vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSC8 itail gi8 cs8 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDC8 dumpc gd8 cs8 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XQI8 itail gd8 itail vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMC9 cu9 gc vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=512
 XKC9 cs9 vcas cu9 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XSC9 itail gi9 cs9 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XDC9 dumpc gd9 cs9 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XQI9 itail gd9 itail vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSC9 itail gi9 cs9 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDC9 dumpc gd9 cs9 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XQI9 itail gd9 itail vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMC10 cu10 gc vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1024
 XKC10 cs10 vcas cu10 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XSC10 itail gi10 cs10 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XDC10 dumpc gd10 cs10 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XQI10 itail gd10 itail vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSC10 itail gi10 cs10 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XDC10 dumpc gd10 cs10 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XQI10 itail gd10 itail vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends txpll_dac
