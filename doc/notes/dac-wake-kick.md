@@ -20,24 +20,26 @@ follows the corner. In the band 0 runs, L 10, 15 and 20 left +16, +4 and -7 uA 2
 at tt, and L 15 at ss_hot left -20 nA (4 LSB) after 200 ns.
 
 Result: the following table gives the dac bench's wake error (band 10, code 1024, the stage
-tail's current against its static level, in LSB, signed; signoff sim of 7ea0974,
+tail's current against its static level, in LSB, signed; signoff sim of 8fe70d3,
 schematic). The last line is the dac_wake row, the worst error from 0.2 us to 2 us.
 
 | After en | tt | ss_hot | ff_cold |
 |----------|----|--------|---------|
-| 20 ns | 491 | 223 | 521 |
-| 50 ns | 249 | 31.0 | 210 |
-| 100 ns | 76.2 | -15.0 | 62.2 |
-| 0.2 us | 1.4 | -5.8 | 9.9 |
-| 0.5 us | 1.9 | -2.4 | 2.2 |
-| 1 us | 1.6 | -0.8 | 1.7 |
-| 2 us | 1.1 | -0.6 | 1.0 |
-| worst from 0.2 us | 10.9 | 5.9 | 7.7 |
+| 20 ns | 567 | 225 | 497 |
+| 50 ns | 218 | 25.2 | 213 |
+| 100 ns | 68.0 | -14.8 | 56.6 |
+| 0.2 us | 17.8 | -8.5 | 8.0 |
+| 0.5 us | 1.8 | -2.4 | 2.3 |
+| 1 us | 1.5 | -1.4 | 1.8 |
+| 2 us | 1.0 | -1.0 | 1.1 |
+| worst from 0.2 us | 17.8 | 8.5 | 8.0 |
 
-491 LSB is 2.7 uA of the tail's 144 uA at tt. No pulse or port from the logic is needed: the
+567 LSB is 3.2 uA of the tail's 144 uA at tt. The figure at 0.2 us moves by a few LSB with the
+transient's time points (13.5 at tt in a run without a time point there). No pulse or port from the logic is needed: the
 one-shot and XKW are inside the cell and run from en.
 
-The ring still takes 28 to 37 ns to come within 5% of its settled period (start bench). A
+The ring still takes 30 to 37 ns to come within 5% of its settled period (start bench,
+signoff sim of 8fe70d3: 31.2, 36.9 and 30.0 ns at tt, ss_hot and ff_cold). A
 design run of the start bench's deck at tt showed why: from 15 to 80 ns after en, the pump's
 standing current into itail falls from 14.8 to 9.2 uA and the bias's ib_ring from 6.1 to
 4.0 uA, while the DAC's gate moves by 2.7 mV (about 2% of its current). The rest of the
