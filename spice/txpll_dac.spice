@@ -4,8 +4,8 @@
 * Switch gates of one steered bit. gi steers the unit to itail and gd to its dump, each on
 * when low. Both come from one edge through matched paths, so every gate of a code step
 * moves at once. The final inverters pull down about three times harder than they pull up,
-* and cn is driven hard so gd keeps time with gi, so the falling gate of a pair is low
-* before the rising one lets go: the pair crosses near 0.2 V, where both switches
+* and cn is driven hard to keep gd in time with gi. The falling gate of a pair is therefore
+* low before the rising one lets go: the pair crosses near 0.2 V, where both switches
 * conduct, and the unit's current never charges its switch node.
 .subckt txpll_dac_drive vdd vss c gi gd
 
@@ -148,8 +148,9 @@ XDRb4 vdd vss cb4 gib4 gdb4 txpll_dac_drive
 
 * dump: a diode-connected NMOS of 4 of the ring reference's 5 fingers (txpll_ring XMD). The
 * dumped current falls as the band rises while itail's grows, and at 4 fingers the two
-* nodes stay within about 50 mV from band 4 to 16 (90 mV at band 0), so a unit's drain
-* barely moves when its pair swaps sides. At band 31 the dump carries nothing.
+* nodes stay within 60 mV of each other from band 4 to 15 at ss_hot (100 mV at band 0, 72 mV
+* at band 16), so a unit's drain moves little when its pair swaps sides. At band 31 the
+* dump carries nothing.
 XMDD dump dump sd vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32
 * XEND: ena cuts the dump in standby; W=8 L=0.15 drops under 10 mV at 130 uA (a switch)
 XEND sd ena vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=9.16 ps=9.16 m=1

@@ -16,8 +16,9 @@ gate was also off on both sides while nb crossed between the two thresholds.
 
 Fix: both switches of every band and ip_ref pair are PMOS, each on its own gate from the
 bits' common drive (txpll_dac_drive), and the dump diode XMDD has 4 of the ring reference's
-5 fingers, so the dump stays within about 50 mV of itail from band 4 to 16. A unit's drain
-then sits at the same voltage in either position. The dac bench now reads
+5 fingers, so the dump stays within 60 mV of itail from band 4 to 15 at ss_hot (100 mV at
+band 0, 72 mV at band 16; operating points, design run). A unit's drain then moves little
+between the two positions. The dac bench now reads
 band_dump_headroom_mv 404, 305 and 493 at tt, ss_hot and ff_cold (signoff sim of 7ea0974,
 schematic), and the band carry 15 to 16 and back within 0.9 LSB at every corner. At band 31 the dump
 carries no current and falls to about 50 mV, which no unit sees, since all of them are then
