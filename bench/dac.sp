@@ -158,14 +158,14 @@ let vh = @vdd[dc]
 * Levels and figures live in the const plot, which every later plot can read. Index 0 of a
 * figure's pair is XMD's, index 1 the tail's. At each point the band units' headroom
 * |VDS| - |VDSAT| is read, the least of the dumped ones (headroom 0) and of the steered ones
-* (headroom 1), and that of the base units (headroom 2) and of every code unit and its
-* cascode (headroom 3).
+* (headroom 1), and that of the base units (headroom 2), of every code unit and its
+* cascode (headroom 3) and of the ip_ref units (headroom 4).
 let opband = vector(20)
 let opcode = vector(20)
 compose opband values 10 10 10 10 10 10 6 6 6 6 12 12 12 12 14 14 14 14 15 16
 compose opcode values 0 2047 1023 1024 1088 960 0 2047 1023 1024 0 2047 1023 1024 0 2047 1023 1024 1024 1024
 let ist = vector(40)
-let headroom = 10 + 0*vector(4)
+let headroom = 10 + 0*vector(5)
 let supply_fs_ua = 0
 let supply_standby_ua = 0
 let lsb = vector(2)
@@ -258,6 +258,18 @@ while j < 20
   let hc[21] = abs(@m.xdac.xkc10.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdac.xkc10.msky130_fd_pr__pfet_01v8_lvt[vdsat])
   if vecmin(hc) < headroom[3]
     let headroom[3] = vecmin(hc)
+  end
+  let hk = vector(8)
+  let hk[0] = abs(@m.xdac.xmk0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdac.xmk0.msky130_fd_pr__pfet_01v8[vdsat])
+  let hk[1] = abs(@m.xdac.xmk1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdac.xmk1.msky130_fd_pr__pfet_01v8[vdsat])
+  let hk[2] = abs(@m.xdac.xmk2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdac.xmk2.msky130_fd_pr__pfet_01v8[vdsat])
+  let hk[3] = abs(@m.xdac.xmk3.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdac.xmk3.msky130_fd_pr__pfet_01v8[vdsat])
+  let hk[4] = abs(@m.xdac.xmk4.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdac.xmk4.msky130_fd_pr__pfet_01v8[vdsat])
+  let hk[5] = abs(@m.xdac.xmk5.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdac.xmk5.msky130_fd_pr__pfet_01v8[vdsat])
+  let hk[6] = abs(@m.xdac.xmk6.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdac.xmk6.msky130_fd_pr__pfet_01v8[vdsat])
+  let hk[7] = abs(@m.xdac.xmk7.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdac.xmk7.msky130_fd_pr__pfet_01v8[vdsat])
+  if vecmin(hk) < headroom[4]
+    let headroom[4] = vecmin(hk)
   end
   let j = j + 1
 end
@@ -551,6 +563,7 @@ let band_dump_headroom_mv = 1e3*headroom[0]
 let band_steer_headroom_mv = 1e3*headroom[1]
 let base_headroom_mv = 1e3*headroom[2]
 let code_unit_headroom_mv = 1e3*headroom[3]
+let ipref_unit_headroom_mv = 1e3*headroom[4]
 let wake_lsb_20ns = wk[0]
 let wake_lsb_50ns = wk[1]
 let wake_lsb_100ns = wk[2]
@@ -564,7 +577,7 @@ print toggle_error_lsb toggle_error_lsb_band6 toggle_error_lsb_band10 toggle_err
 print glitch_lsb_ns glitch_lsb_ns_band6 glitch_lsb_ns_band10 glitch_lsb_ns_band12 glitch_lsb_ns_band14
 print band_carry_lsb band_carry_up_lsb band_carry_down_lsb
 print settle_ns_tail toggle_error_lsb_tail glitch_lsb_ns_tail
-print band_dump_headroom_mv band_steer_headroom_mv base_headroom_mv code_unit_headroom_mv
+print band_dump_headroom_mv band_steer_headroom_mv base_headroom_mv code_unit_headroom_mv ipref_unit_headroom_mv
 print supply_fs_ua supply_standby_ua
 shell python3 $ROOT/tools/cpu_minutes.py
 .endc

@@ -28,5 +28,15 @@ Also seen: the same runs put the cascode of code bit 0 at 72 mV over VDSAT at ss
 0, and below it at band 31, since the narrow low-bit cascodes run far below threshold and
 their sources sit only about 0.25 V above vcas (0.73 V). The vcas diode XMLM is now W 1 L 4,
 which raises vcas to about 0.98 V at ss_hot. The dac bench prints the least headroom of the
-code units and their cascodes as code_unit_headroom_mv, and of the base units as
-base_headroom_mv.
+code units and their cascodes as code_unit_headroom_mv, of the base units as
+base_headroom_mv, and of the ip_ref units as ipref_unit_headroom_mv. The following table
+gives the four at each corner (signoff sim of 8fe70d3 with the ip_ref figure added to the
+bench, schematic).
+
+| Figure | tt | ss_hot | ff_cold |
+|--------|----|--------|---------|
+| band_dump_headroom_mv | 404 | 305 | 493 |
+| band_steer_headroom_mv | 401 | 299 | 491 |
+| base_headroom_mv | 291 | 171 | 387 |
+| code_unit_headroom_mv | 169 | 205 | 115 |
+| ipref_unit_headroom_mv | 432 | 401 | 527 |
