@@ -79,6 +79,10 @@ Tried in design runs and not kept:
   the dac bench, but the saturated switches then held the cascodes of bits 9 and 10 at 66
   and 93 mV over VDSAT at ff_cold, so the switches kept their width and vcas was raised a
   little (XMLM W 0.9).
+- The code dump diode XMDC at W 0.8 rather than 1, which raises the dump a little: the
+  dac bench read the toggle at 2.74 LSB at ss_hot (band 14) but 2.10 at tt (band 6), since
+  itail spans about 40 mV over the four bands and a fixed dump can only move the error
+  from the high bands to the low ones.
 - Non-overlapping gates (gd early when a bit leaves itail, late when it comes in, six
   stage delays per bit): the gd edges then hit the switch nodes alone, and the dac bench at
   tt read a toggle of 20.1 LSB and a glitch of 862 LSB ns (worst of the four bands); it also
