@@ -502,6 +502,17 @@ def model_vs_transistor(loop_model, params, state, trun, settle):
     return loop_model.model_error_pct(trace["phase_s"], run_pe, n_cycles=run_pe.size), trace
 
 
+def compare_record(c, trun, settle):
+    """The transistor run's figures that the comparison reads, beside model_fit.json, so
+    that a change of the model can be checked on this run folder again without simulating."""
+    keep = ("phase_error_ps", "up_ps", "dn_ps", "code", "f_ring_pre_hz", "correction_lsb",
+            "code_gain_hz", "state")
+    record = {"trun": {k: trun[k] for k in keep},
+              "settle": {k: settle[k] for k in ("v_p", "vref", "t_vp")}}
+    (c["dir"] / "model_compare.json").write_text(json.dumps(record, indent=1, default=float)
+                                                 + "\n")
+
+
 # ---------------------------------------------------------------- the whole transistor loop
 
 def whole_deck(c, band, code, t_end, t_step, step_s):
@@ -643,6 +654,11 @@ def run_bench(c, settle_only=False):
     tb = time.time()
     params = fit_model(c, ring, band, code)
     minutes["blocks"] = (time.time() - tb) / 60
+    print(f"model_flip_ps = {params['pd']['flip_s'] * 1e12:.4g}")
+    print(f"model_pump_offset_ps = {params['pump']['offset_s'] * 1e12:.4g}")
+    print("note: model_flip_ps and model_pump_offset_ps: the pair run (the pump bench's deck at "
+          "this corner), the retiming flop's flip skew and the pump's net charge a pair beyond "
+          "it, over I_p, as the model carries them")
     part_cpu("blocks")
     t_end, t_model_lock = settle_end(loop_model, params, band, code,
                                      t_step=c.get("t_step", T_SETTLE_STEP))
@@ -710,6 +726,7 @@ def run_bench(c, settle_only=False):
               "fitted oscillator at the same band, code and tail current; "
               "transistor_correction_lsb: that error over the code gain, added to the deposit")
         err, mtrace = model_vs_transistor(loop_model, params, trun["state"], trun, settle)
+        compare_record(c, trun, settle)
         errors.append(err)
         for k, e in enumerate(mtrace["phase_s"]):
             print(f"model_transistor_phase_error_ps_{k} = {e * 1e12:.6g}")
@@ -754,15 +771,55 @@ def ring_table(c):
     print(f"cpu_minutes = {cpu_minutes():.4g}")
 
 
+PAIR_DECK = ROOT / "bench" / "pump.sp"
+PAIR_FIGURES = ("flip_skew_ps", "charge_signed_ps")
+
+
+def pair_run(c, band, code):
+    """The pump bench's deck at this corner and at the loop's band and code, in this run
+    folder: the skew at which the retiming flop flips, bisected on bias, DAC, pump, PFD and
+    retiming flop with their loads, and the pump's signed net charge from one ref/fb pair at
+    that skew over I_p. The deck's own copy of the kit's cells is dropped for the header's,
+    as signoff drops it, and its DAC instance takes band and code on its hi and lo nets."""
+    lines = PAIR_DECK.read_text().splitlines()[1:]
+    body = [ln.replace("$ROOT", str(ROOT)) for ln in lines
+            if not (ln.lower().startswith(".include") and "sky130_fd_sc_hd.spice" in ln)]
+
+    # the pump's current comes from the DAC's, so the charge is read at the loop's setting
+    at = [i for i, ln in enumerate(body) if ln.split()[:1] == ["xdac"]]
+    if len(at) != 1 or not body[at[0] + 1].startswith("+"):
+        raise BenchError(f"pair run: {len(at)} DAC instances of two lines in {PAIR_DECK.name}")
+    bits = ([(band >> k) & 1 for k in range(BAND_BITS)]
+            + [(code >> k) & 1 for k in range(CODE_BITS)])
+    tail = body[at[0] + 1].split()[-3:]
+    body[at[0]:at[0] + 2] = ["xdac vdd 0 en ib_dac " + " ".join("hi" if b else "lo" for b in bits),
+                             "+ " + " ".join(tail)]
+    out, _ = ngspice(c, "model_pair", deck_head(c, "pair run") + "\n".join(body) + "\n",
+                     timeout_min=15)
+    found = {}
+    for ln in out.splitlines():
+        name, _, value = ln.partition("=")
+        if name.strip() in PAIR_FIGURES and value.strip():
+            try:
+                found[name.strip()] = float(value.split()[0])
+            except ValueError:
+                raise BenchError(f"pair run: {ln.strip()!r} is not a number") from None
+    missing = [k for k in PAIR_FIGURES if k not in found]
+    if missing:
+        raise BenchError(f"pair run: no {', '.join(missing)} printed (see model_pair.log)")
+    return {"flip_s": found["flip_skew_ps"] * 1e-12, "charge_s": found["charge_signed_ps"] * 1e-12}
+
+
 def fit_model(c, ring, band, code):
     """The loop model fitted to this corner's ring runs and block runs."""
     from bench import blocks
     from model import fit as model_fit
-    dac, pump = together([lambda: blocks.dac(c, band), lambda: blocks.pump(c, band, code)])
+    dac, pump, pd = together([lambda: blocks.dac(c, band), lambda: blocks.pump(c, band, code),
+                              lambda: pair_run(c, band, code)])
     meas = {"corner": c["name"], "n_div": N_DIV, "f_ref": F_REF, "temp": c["temp"],
             "ring": [{k: p[k] for k in ("band", "code", "temp", "itail", "f_ring")}
                      for p in ring["ring"]],
-            "dac": dac, "pump": pump}
+            "dac": dac, "pump": pump, "pd": pd}
 
     # the fit's inputs and the ring's drift, for the model's relock case (model/relock.py)
     record = {"measurements": meas, "ring_drift_lsb": ring["drift_lsb"],

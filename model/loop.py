@@ -22,6 +22,7 @@ start_from_dump(held, edge0, v_p, phase_s) -> a start from a run's logic state d
 locked(trace) -> bool, the loop bench's definition over the last 20 cycles.
 lock_cycle(trace) -> the first cycle from which every later 20-cycle window is locked.
 settling_cycles(phase_s, band_s) -> cycles until |e| stays within band_s.
+settling_time(phase_s, band_s) -> the same, read between the cycles' samples.
 model_error_pct(model_phase_s, run_phase_s, n_cycles=40) -> percent.
 
 Time runs from ref edge 0 at t = 0. The ring's phase is integrated inside each cycle on a
@@ -230,6 +231,10 @@ class _Loop:
         self.steps = [(te, d) for te, d in self.steps if t - te <= settle]
         self.steps.append((t, new_current - old_current))
 
+    def pair_charge(self):
+        """The pump's own net charge from one ref/fb pair, beside the PFD's skew."""
+        self.x += self.pump["offset_s"] * self.pump["i_p"] / self.pump["c_p"]
+
     def x_at(self, dt):
         """v_p - vref dt after now, the pump's state held: R || C_p charged by pfd I_p."""
         x_inf = self.pfd * self.pump["i_p"] * self.pump["r"]
@@ -310,14 +315,23 @@ def simulate(params, start, n_cycles, step_cycle=None, step_s=0.0, noise=False, 
         return n * period + (step_s if step_cycle is not None and n >= step_cycle else 0.0)
 
     fb_edges = []
+    flip_s = params["pd"]["flip_s"]
+    pair = {"t_open": None}
+
+    def close_pair(skew):
+        # the retiming flop's decision on the pair's skew, against its measured flip
+        flop["sign"] = 1 if skew > flip_s else 0
+        flop["valid"] = True
+        loop.pair_charge()
 
     def on_fb(t):
         fb_edges.append(t)
         if loop.t < pen_s:
             return
-        # the retiming flop samples up at dn's rise: late when up is already high
-        flop["sign"] = 1 if loop.pfd == 1 else 0
-        flop["valid"] = True
+        if loop.pfd == 1:
+            close_pair(t - pair["t_open"])
+        elif loop.pfd == 0:
+            pair["t_open"] = t
         loop.pfd = max(loop.pfd - 1, -1)
 
     out = {k: np.zeros(n_cycles) for k in
@@ -330,6 +344,10 @@ def simulate(params, start, n_cycles, step_cycle=None, step_s=0.0, noise=False, 
         if kick_s:
             loop.theta += rng.standard_normal() * kick_s * loop.f_fb(loop.t, loop.x)
         if loop.t >= pen_s:
+            if loop.pfd == -1:
+                close_pair(pair["t_open"] - loop.t)
+            elif loop.pfd == 0:
+                pair["t_open"] = loop.t
             loop.pfd = min(loop.pfd + 1, 1)
         out["t_ref"][n] = t_rise
         out["v_p"][n] = loop.x
@@ -435,6 +453,18 @@ def settling_cycles(phase_s, band_s=LOCK_PHASE_S):
     return 0 if outside.size == 0 else int(outside[-1]) + 1
 
 
+def settling_time(phase_s, band_s=LOCK_PHASE_S):
+    """Settling time in cycles, read between samples: the phase error is taken as linear
+    between cycles, and the time is where it last enters the band. 0 when every |e| is
+    within the band, len(phase_s) when the last is outside it."""
+    e = np.asarray(phase_s, dtype=float)
+    k = settling_cycles(e, band_s) - 1
+    if k < 0 or k == e.size - 1:
+        return float(k + 1)
+    edge = math.copysign(band_s, e[k])
+    return k + float((e[k] - edge) / (e[k] - e[k + 1]))
+
+
 def _phase_trace(trace, name):
     e = trace["phase_s"] if isinstance(trace, dict) else trace
     if e is None:
@@ -451,17 +481,17 @@ def model_error_pct(model_trace, run_trace, n_cycles=40):
 
     Each trace is the per-cycle phase error (fb - ref, s) from the step's cycle on, as an
     array or a dict with "phase_s". Both are cut to n_cycles, or to the run's length when
-    shorter (the model's must be at least as long). Settling time is settling_cycles with the
-    100 ps band; a run that stays within the band throughout counts as 1 cycle, so the share
-    stays defined."""
+    shorter (the model's must be at least as long). Settling time is settling_time with the
+    100 ps band, read between the cycles' samples; a run that settles within one cycle counts
+    as 1 cycle, so the share stays defined."""
     run = _phase_trace(run_trace, "run trace")
     mod = _phase_trace(model_trace, "model trace")
     n = min(n_cycles, run.size)
     if mod.size < n:
         raise ModelError(f"model trace of {mod.size} cycles is shorter than the run's {n}")
     run, mod = run[:n], mod[:n]
-    t_run = max(settling_cycles(run), 1)
-    t_mod = settling_cycles(mod)
+    t_run = max(settling_time(run), 1.0)
+    t_mod = settling_time(mod)
     rms_run = math.sqrt(float(np.mean(run ** 2)))
     if rms_run == 0:
         raise ModelError("run trace is all zero: no step to compare")

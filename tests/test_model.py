@@ -208,11 +208,11 @@ def test_preset_off_locks(params):
 def swapped_sign_model():
     """A copy of the model with the retiming flop's sign reversed (a planted fault)."""
     src = (ROOT / "model" / "loop.py").read_text()
-    good = 'flop["sign"] = 1 if loop.pfd == 1 else 0'
+    good = 'flop["sign"] = 1 if skew > flip_s else 0'
     assert src.count(good) == 1
     bad = types.ModuleType("loop_swapped")
     bad.__file__ = str(ROOT / "model" / "loop.py")   # the copy reads the same RTL
-    exec(compile(src.replace(good, 'flop["sign"] = 0 if loop.pfd == 1 else 1'),
+    exec(compile(src.replace(good, 'flop["sign"] = 0 if skew > flip_s else 1'),
                  "loop_swapped", "exec"), bad.__dict__)
     return bad
 
@@ -222,6 +222,61 @@ def test_swapped_sign_does_not_lock(params):
     trace = bad.simulate(params, {"band": BAND, "code": 1195, "gear": 3}, 200,
                          step_cycle=40, step_s=1e-9)
     assert not bad.locked(trace)
+
+
+# ---------------------------------------------------------------- the pair's measured offsets
+
+def with_pair(params, flip_s=0.0, offset_s=0.0):
+    p = copy.deepcopy(params)
+    p["pd"]["flip_s"] = flip_s
+    p["pump"]["offset_s"] = offset_s
+    return p
+
+
+def test_fit_reads_the_pair_run():
+    m = measurements()
+    assert fit(m)["pd"]["flip_s"] == 0.0 and fit(m)["pump"]["offset_s"] == 0.0
+    m["pd"] = {"flip_s": -17.2e-12, "charge_s": -36.5e-12}
+    p = fit(m)
+    assert p["pd"]["flip_s"] == pytest.approx(-17.2e-12)
+    assert p["pump"]["offset_s"] == pytest.approx(-19.3e-12)
+    assert "flip at -17.2 ps" in summary(p)
+
+
+@pytest.mark.parametrize("key, value", [("flip_s", "n/a"), ("charge_s", 2e-9), ("flip_s", None)])
+def test_fit_refuses_a_garbled_pair_run(key, value):
+    m = measurements()
+    m["pd"] = {"flip_s": -17.2e-12, "charge_s": -36.5e-12, key: value}
+    with pytest.raises(FitError, match=key):
+        fit(m)
+
+
+@pytest.mark.parametrize("flip_ps", [-20.0, 0.0, 15.0])
+def test_the_loop_settles_on_the_flip(params, flip_ps):
+    """The integral path dithers where the retiming flop's decision flips, so the settled
+    phase error sits on the flip skew, not on zero."""
+    trace = loop.simulate(with_pair(params, flip_ps * 1e-12), {"band": BAND, "code": 1200,
+                                                              "gear": 3}, 300)
+    assert loop.locked(trace)
+    assert np.mean(trace["phase_s"][-100:]) == pytest.approx(flip_ps * 1e-12, abs=3e-12)
+
+
+def test_a_pair_decided_on_its_skew_against_the_flip(params):
+    """fb 10 ps early reads early with the flip at zero and late with it at -20 ps, whichever
+    edge opens the pair; the sign is read by the next edge."""
+    for flip_s, want in ((0.0, 0), (-20e-12, 1), (-5e-12, 0)):
+        trace = loop.simulate(with_pair(params, flip_s), {"band": BAND, "code": 1200,
+                                                          "phase_s": -10e-12, "freeze": 3}, 2)
+        assert trace["sign"][1] == want and trace["valid"][1]
+
+
+def test_pump_offset_moves_the_proportional_rest(params):
+    """Integral frozen on the lock code: the pump's own charge of q a pair rests the
+    proportional path where the skew cancels it, at e = -q."""
+    for q in (-20e-12, 15e-12):
+        trace = loop.simulate(with_pair(params, 0.0, q), {"band": BAND, "code": 1200,
+                                                          "freeze": 400}, 400)
+        assert np.mean(trace["phase_s"][-50:]) == pytest.approx(-q, abs=1.5e-12)
 
 
 def test_lock_needs_every_condition():
@@ -288,12 +343,23 @@ def test_anchor_does_not_hide_a_ring_gain_error(params):
 def test_model_error_known_answer():
     run = np.array([-1e-9, -0.5e-9, -0.2e-9, -0.05e-9] + [0.0] * 36)
     assert loop.settling_cycles(run) == 3
+    assert loop.settling_time(run) == pytest.approx(2 + 2 / 3)
     late = np.array([-1e-9, -0.5e-9, -0.2e-9, -0.15e-9, -0.05e-9] + [0.0] * 35)
+    assert loop.settling_time(late) == pytest.approx(3.5)
     rms_run = math.sqrt(np.mean(run ** 2))
     rms_diff = math.sqrt(np.mean((late - run) ** 2))
-    want = 100 * max(1 / 3, rms_diff / rms_run)
+    want = 100 * max((3.5 - 8 / 3) / (8 / 3), rms_diff / rms_run)
     assert loop.model_error_pct(late, run) == pytest.approx(want)
     assert loop.model_error_pct({"phase_s": late}, {"phase_s": run}) == pytest.approx(want)
+
+
+def test_settling_time_reads_an_overshoot_and_the_ends():
+    """Through zero into the band from above, then from below after an overshoot; within the
+    band throughout; outside it at the end."""
+    assert loop.settling_time([1e-9, 0.3e-9, -0.05e-9, 0.0]) == pytest.approx(1 + 0.2 / 0.35)
+    assert loop.settling_time([1e-9, 0.2e-9, -0.3e-9, -0.02e-9]) == pytest.approx(2 + 0.2 / 0.28)
+    assert loop.settling_time([50e-12, -50e-12, 0.0]) == 0.0
+    assert loop.settling_time([1e-9, 0.0, 0.2e-9]) == 3.0
 
 
 @pytest.mark.parametrize("bad", [[], [float("nan")] * 40, None, [[1e-9, 0.0]]])
