@@ -655,10 +655,8 @@ def run_bench(c, settle_only=False):
     params = fit_model(c, ring, band, code)
     minutes["blocks"] = (time.time() - tb) / 60
     print(f"model_flip_ps = {params['pd']['flip_s'] * 1e12:.4g}")
-    print(f"model_pump_offset_ps = {params['pump']['offset_s'] * 1e12:.4g}")
-    print("note: model_flip_ps and model_pump_offset_ps: the pair run (the pump bench's deck at "
-          "this corner), the retiming flop's flip skew and the pump's net charge a pair beyond "
-          "it, over I_p, as the model carries them")
+    print("note: model_flip_ps: the flip run (the pump bench's deck at the preset band and code), "
+          "the skew at which the retiming flop's decision flips, as the model's sign carries it")
     part_cpu("blocks")
     t_end, t_model_lock = settle_end(loop_model, params, band, code,
                                      t_step=c.get("t_step", T_SETTLE_STEP))
@@ -772,42 +770,51 @@ def ring_table(c):
 
 
 PAIR_DECK = ROOT / "bench" / "pump.sp"
-PAIR_FIGURES = ("flip_skew_ps", "charge_signed_ps")
 
 
-def pair_run(c, band, code):
-    """The pump bench's deck at this corner and at the loop's band and code, in this run
-    folder: the skew at which the retiming flop flips, bisected on bias, DAC, pump, PFD and
-    retiming flop with their loads, and the pump's signed net charge from one ref/fb pair at
-    that skew over I_p. The deck's own copy of the kit's cells is dropped for the header's,
-    as signoff drops it, and its DAC instance takes band and code on its hi and lo nets."""
+def pair_netlist(band, code):
+    """The pump bench's deck at the loop's band and code: the deck's own copy of the kit's
+    cells dropped for the header's (as signoff drops it), and its DAC instance on band and
+    code through its hi and lo nets."""
     lines = PAIR_DECK.read_text().splitlines()[1:]
     body = [ln.replace("$ROOT", str(ROOT)) for ln in lines
             if not (ln.lower().startswith(".include") and "sky130_fd_sc_hd.spice" in ln)]
 
-    # the pump's current comes from the DAC's, so the charge is read at the loop's setting
+    # the pump's current comes from the DAC's, and the flip moves with it
     at = [i for i, ln in enumerate(body) if ln.split()[:1] == ["xdac"]]
     if len(at) != 1 or not body[at[0] + 1].startswith("+"):
-        raise BenchError(f"pair run: {len(at)} DAC instances of two lines in {PAIR_DECK.name}")
+        raise BenchError(f"flip run: {len(at)} DAC instances of two lines in {PAIR_DECK.name}")
     bits = ([(band >> k) & 1 for k in range(BAND_BITS)]
             + [(code >> k) & 1 for k in range(CODE_BITS)])
     tail = body[at[0] + 1].split()[-3:]
     body[at[0]:at[0] + 2] = ["xdac vdd 0 en ib_dac " + " ".join("hi" if b else "lo" for b in bits),
                              "+ " + " ".join(tail)]
-    out, _ = ngspice(c, "model_pair", deck_head(c, "pair run") + "\n".join(body) + "\n",
-                     timeout_min=15)
+    return body
+
+
+def printed(out, names, run):
+    """Figures printed as 'name = number' by an ngspice run; a missing one fails."""
     found = {}
     for ln in out.splitlines():
         name, _, value = ln.partition("=")
-        if name.strip() in PAIR_FIGURES and value.strip():
+        if name.strip() in names and value.strip():
             try:
                 found[name.strip()] = float(value.split()[0])
             except ValueError:
-                raise BenchError(f"pair run: {ln.strip()!r} is not a number") from None
-    missing = [k for k in PAIR_FIGURES if k not in found]
+                raise BenchError(f"{run}: {ln.strip()!r} is not a number") from None
+    missing = [k for k in names if k not in found]
     if missing:
-        raise BenchError(f"pair run: no {', '.join(missing)} printed (see model_pair.log)")
-    return {"flip_s": found["flip_skew_ps"] * 1e-12, "charge_s": found["charge_signed_ps"] * 1e-12}
+        raise BenchError(f"{run}: no {', '.join(missing)} printed (see its log)")
+    return found
+
+
+def flip_run(c, band, code):
+    """The pump bench's deck at the loop's band and code: the skew (fb after ref at the PFD's
+    ports) at which the retiming flop flips, bisected on bias, DAC, pump, PFD and retiming
+    flop with their loads."""
+    text = deck_head(c, "flip run") + "\n".join(pair_netlist(band, code)) + "\n"
+    out, _ = ngspice(c, "model_flip", text, timeout_min=15)
+    return {"flip_s": printed(out, ("flip_skew_ps",), "flip run")["flip_skew_ps"] * 1e-12}
 
 
 def fit_model(c, ring, band, code):
@@ -815,7 +822,7 @@ def fit_model(c, ring, band, code):
     from bench import blocks
     from model import fit as model_fit
     dac, pump, pd = together([lambda: blocks.dac(c, band), lambda: blocks.pump(c, band, code),
-                              lambda: pair_run(c, band, code)])
+                              lambda: flip_run(c, band, code)])
     meas = {"corner": c["name"], "n_div": N_DIV, "f_ref": F_REF, "temp": c["temp"],
             "ring": [{k: p[k] for k in ("band", "code", "temp", "itail", "f_ring")}
                      for p in ring["ring"]],

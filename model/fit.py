@@ -11,10 +11,9 @@ measurements (a dict; every key required, a missing or garbled one raises FitErr
      "dac":  {"lsb_a": A, "band_a": A, "i_code0_a": A, "band": b,
               "step": {"t": [s], "i": [A], "from_code": k0, "to_code": k1}},
      "pump": {"i_p": A, "r": ohm, "c_p": F, "g_prop": A/V, "i_standing": A}}
-An optional "pd": {"flip_s": s, "charge_s": s} holds the pump bench's deck at the corner:
-the skew (fb after ref at the PFD's ports) at which the retiming flop's decision flips, and
-the pump's net charge from one ref/fb pair at that skew over I_p. Without it the flop flips
-at zero skew and the pump's charge follows the skew alone.
+An optional "pd": {"flip_s": s} holds the flip run at the corner: the skew (fb after ref at
+the PFD's ports) at which the retiming flop's decision flips. Without it the flop flips at
+zero skew.
 An optional "temp" (C) names the corner's temperature; without it, the middle of three ring
 temperatures, or of two the one farther from the middle of -40 to 125 C (the other lies 10 C
 inward).
@@ -45,7 +44,7 @@ T_LOGIC_S = 0.95e-9        # ref to the code at the DAC's buffer inputs: clock g
 RING_L_DBC = -95.0         # the ring's phase-noise figure, at RING_L_OFFSET_HZ
 RING_L_OFFSET_HZ = 1e6
 T_MID = 42.5               # middle of the temperature range, -40 to 125 C
-PAIR_MAX_S = 1e-9          # a flip or pump offset this large is a failed search, not an offset
+PAIR_MAX_S = 1e-9          # a flip this far from zero is a failed search
 
 
 class FitError(ValueError):
@@ -123,10 +122,9 @@ def _check(m):
     for key in ("i_p", "r", "c_p", "g_prop", "i_standing"):
         _number(m["pump"], key, "measurements.pump")
     if "pd" in m:
-        for key in ("flip_s", "charge_s"):
-            value = _number(m["pd"], key, "measurements.pd", positive=False)
-            if not abs(value) < PAIR_MAX_S:
-                raise FitError(f"measurements.pd.{key}: {value:g} s is not a pair's offset")
+        value = _number(m["pd"], "flip_s", "measurements.pd", positive=False)
+        if not abs(value) < PAIR_MAX_S:
+            raise FitError(f"measurements.pd.flip_s: {value:g} s is not a flip skew")
 
 
 # ---------------------------------------------------------------- ring
@@ -271,13 +269,8 @@ def fit(measurements):
                share_fast=step["share_fast"], step_fit=step)
     pump = {k: float(m["pump"][k]) for k in ("i_p", "r", "c_p", "g_prop", "i_standing")}
 
-    # the pump's own share of the pair's charge: what it puts in beyond the skew it is given
-    if "pd" in m:
-        pd = {"flip_s": float(m["pd"]["flip_s"]), "source": "pump bench deck"}
-        pump["offset_s"] = float(m["pd"]["charge_s"]) - pd["flip_s"]
-    else:
-        pd = {"flip_s": 0.0, "source": "not measured"}
-        pump["offset_s"] = 0.0
+    pd = ({"flip_s": float(m["pd"]["flip_s"]), "source": "flip run"} if "pd" in m
+          else {"flip_s": 0.0, "source": "not measured"})
     params = {"corner": m["corner"], "n_div": int(m["n_div"]), "f_ref": float(m["f_ref"]),
               "temp": temp, "ring": ring, "dac": dac, "pump": pump, "pd": pd,
               "t_logic_s": T_LOGIC_S}
@@ -357,8 +350,7 @@ def summary(params):
         f"  pump          I_p {p['i_p'] * 1e6:.3f} uA, R {p['r'] / 1e3:.2f} kOhm, "
         f"C_p {p['c_p'] * 1e12:.3f} pF, g_prop {p['g_prop'] * 1e6:.2f} uA/V, "
         f"standing {p['i_standing'] * 1e6:.2f} uA",
-        f"  pair          flip at {params['pd']['flip_s'] * 1e12:+.1f} ps (fb after ref), the "
-        f"pump's own charge {p['offset_s'] * 1e12:+.1f} ps of I_p a pair "
+        f"  retiming flop flips at {params['pd']['flip_s'] * 1e12:+.1f} ps of fb after ref "
         f"({params['pd']['source']})",
         f"  loop          alpha {x['alpha']:.3f}, f_c {x['f_c_hz'] / 1e6:.2f} MHz, "
         f"ripple pole {x['ripple_pole_hz'] / 1e6:.2f} MHz, lock code {x['code_lock']:.1f}",

@@ -231,10 +231,6 @@ class _Loop:
         self.steps = [(te, d) for te, d in self.steps if t - te <= settle]
         self.steps.append((t, new_current - old_current))
 
-    def pair_charge(self):
-        """The pump's own net charge from one ref/fb pair, beside the PFD's skew."""
-        self.x += self.pump["offset_s"] * self.pump["i_p"] / self.pump["c_p"]
-
     def x_at(self, dt):
         """v_p - vref dt after now, the pump's state held: R || C_p charged by pfd I_p."""
         x_inf = self.pfd * self.pump["i_p"] * self.pump["r"]
@@ -322,7 +318,6 @@ def simulate(params, start, n_cycles, step_cycle=None, step_s=0.0, noise=False, 
         # the retiming flop's decision on the pair's skew, against its measured flip
         flop["sign"] = 1 if skew > flip_s else 0
         flop["valid"] = True
-        loop.pair_charge()
 
     def on_fb(t):
         fb_edges.append(t)

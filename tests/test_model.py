@@ -226,28 +226,26 @@ def test_swapped_sign_does_not_lock(params):
 
 # ---------------------------------------------------------------- the pair's measured offsets
 
-def with_pair(params, flip_s=0.0, offset_s=0.0):
+def with_flip(params, flip_s):
     p = copy.deepcopy(params)
     p["pd"]["flip_s"] = flip_s
-    p["pump"]["offset_s"] = offset_s
     return p
 
 
-def test_fit_reads_the_pair_run():
+def test_fit_reads_the_flip_run():
     m = measurements()
-    assert fit(m)["pd"]["flip_s"] == 0.0 and fit(m)["pump"]["offset_s"] == 0.0
-    m["pd"] = {"flip_s": -17.2e-12, "charge_s": -36.5e-12}
+    assert fit(m)["pd"]["flip_s"] == 0.0
+    m["pd"] = {"flip_s": -21.7e-12}
     p = fit(m)
-    assert p["pd"]["flip_s"] == pytest.approx(-17.2e-12)
-    assert p["pump"]["offset_s"] == pytest.approx(-19.3e-12)
-    assert "flip at -17.2 ps" in summary(p)
+    assert p["pd"]["flip_s"] == pytest.approx(-21.7e-12)
+    assert "flips at -21.7 ps" in summary(p)
 
 
-@pytest.mark.parametrize("key, value", [("flip_s", "n/a"), ("charge_s", 2e-9), ("flip_s", None)])
-def test_fit_refuses_a_garbled_pair_run(key, value):
+@pytest.mark.parametrize("value", ["n/a", 2e-9, None, float("nan")])
+def test_fit_refuses_a_garbled_flip_run(value):
     m = measurements()
-    m["pd"] = {"flip_s": -17.2e-12, "charge_s": -36.5e-12, key: value}
-    with pytest.raises(FitError, match=key):
+    m["pd"] = {"flip_s": value}
+    with pytest.raises(FitError, match="flip_s"):
         fit(m)
 
 
@@ -255,28 +253,19 @@ def test_fit_refuses_a_garbled_pair_run(key, value):
 def test_the_loop_settles_on_the_flip(params, flip_ps):
     """The integral path dithers where the retiming flop's decision flips, so the settled
     phase error sits on the flip skew, not on zero."""
-    trace = loop.simulate(with_pair(params, flip_ps * 1e-12), {"band": BAND, "code": 1200,
+    trace = loop.simulate(with_flip(params, flip_ps * 1e-12), {"band": BAND, "code": 1200,
                                                               "gear": 3}, 300)
     assert loop.locked(trace)
     assert np.mean(trace["phase_s"][-100:]) == pytest.approx(flip_ps * 1e-12, abs=3e-12)
 
 
 def test_a_pair_decided_on_its_skew_against_the_flip(params):
-    """fb 10 ps early reads early with the flip at zero and late with it at -20 ps, whichever
-    edge opens the pair; the sign is read by the next edge."""
+    """fb 10 ps early reads early with the flip at zero or at -5 ps and late with it at
+    -20 ps; the sign is read by the next edge."""
     for flip_s, want in ((0.0, 0), (-20e-12, 1), (-5e-12, 0)):
-        trace = loop.simulate(with_pair(params, flip_s), {"band": BAND, "code": 1200,
+        trace = loop.simulate(with_flip(params, flip_s), {"band": BAND, "code": 1200,
                                                           "phase_s": -10e-12, "freeze": 3}, 2)
         assert trace["sign"][1] == want and trace["valid"][1]
-
-
-def test_pump_offset_moves_the_proportional_rest(params):
-    """Integral frozen on the lock code: the pump's own charge of q a pair rests the
-    proportional path where the skew cancels it, at e = -q."""
-    for q in (-20e-12, 15e-12):
-        trace = loop.simulate(with_pair(params, 0.0, q), {"band": BAND, "code": 1200,
-                                                          "freeze": 400}, 400)
-        assert np.mean(trace["phase_s"][-50:]) == pytest.approx(-q, abs=1.5e-12)
 
 
 def test_lock_needs_every_condition():
