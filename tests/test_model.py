@@ -351,6 +351,20 @@ def test_settling_time_reads_an_overshoot_and_the_ends():
     assert loop.settling_time([1e-9, 0.0, 0.2e-9]) == 3.0
 
 
+def test_a_band_crossing_a_few_ps_apart_is_not_a_whole_cycle():
+    """A design-time ff_cold settling run read -103 ps on the cycle where the model read
+    -93 ps: a count of four against three, where the two traces enter the band within a
+    twentieth of a cycle of each other."""
+    run = np.array([-1029, -629, -291, -103, -40, -11, -18, -27] + [-27] * 32) * 1e-12
+    model = np.array([-1015, -615, -279, -93, -14, 10, 12, 9] + [4] * 32) * 1e-12
+    assert (loop.settling_cycles(run), loop.settling_cycles(model)) == (4, 3)
+    t_run, t_model = loop.settling_time(run), loop.settling_time(model)
+    assert abs(t_run - t_model) < 0.1
+    rms = math.sqrt(np.mean((model - run) ** 2)) / math.sqrt(np.mean(run ** 2))
+    assert loop.model_error_pct(model, run) == pytest.approx(
+        100 * max(abs(t_model - t_run) / t_run, rms))
+
+
 @pytest.mark.parametrize("bad", [[], [float("nan")] * 40, None, [[1e-9, 0.0]]])
 def test_model_error_refuses_a_garbled_trace(bad):
     good = np.linspace(-1e-9, 0.0, 40)

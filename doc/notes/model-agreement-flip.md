@@ -4,9 +4,10 @@ Seen: in the CI run of f00a730 (loop bench, schematic) model_agreement read 35.0
 against the transistor run and 25.0% at ff_cold against the settling run. A design-time loop
 bench at tt (`bench/loop.py --loop --corner tt`, schematic, preset band 12 code 752) read the
 same 35.0% and 9.0%. Over cycles 4 to 9 its transistor run sat at -39 to -45 ps and the
-model at -3 to -14 ps. At ff_cold the settling run read -103 ps on the cycle where the model
-read -93 ps, so the run counted four cycles to settle and the model three, a 25% term from
-10 ps of phase.
+model at -3 to -14 ps. A design-time loop bench at ff_cold (preset band 14, code 1119) read
+25.0% against its settling run when replayed through the model as it then was: the run read
+-103 ps on the cycle where the model read -93 ps, so the run counted four cycles to settle
+and the model three, a 25% term from 10 ps of phase.
 
 ## Causes
 
@@ -32,25 +33,48 @@ band. The count is kept for the lock and relock figures.
 
 ## What the model does not carry
 
-A pump that puts in a charge of its own beside the skew was tried as a second measured
-offset. The pump bench's charge run reads one pair from rest, -44.7 ps of I_p at a flip of
--21.7 ps at tt (band 12, code 778, design-time). Carried as -23 ps beyond the skew, it took the
-model against the transistor run from 35.0% to 58.1% and against the settling run from 3.9%
-to 10.0% on the same run folder. The counted transistor run itself behaves as if the pump
-added about +30 ps a pair: its v_p - vref between ref edges, with R C_p from the pump block
-run, gives that beyond the up and dn widths it printed.
+With the flip, the model reads 3.9% against the settling run at tt and still 34.4% against the
+transistor run, whose trace over cycles 4 to 9 stays 25 to 30 ps earlier than the model's.
+Over its first three cycles the run also moves fb 11 to 15 ps a cycle further than the model,
+and its v_p - vref after the first pulse (198 ps) is 19% above the model's. Read between its
+ref edges with R C_p from the pump block run, the run's v_p gives a net charge about 30 ps of
+I_p a pair beyond the PFD's up width less its dn width.
 
-Pairs repeated every reference cycle on the same circuit (design-time, tt, band 12, code 778,
-the mean of v_p - vref over the last four of eight cycles at each skew) show why. At a 50 ps
-maximum step, the step of the pump bench's charge run, the charge scatters with the skew:
+A pump charge of its own was tried as a second measured offset. The pump bench's charge run
+reads one pair from rest, -44.7 ps of I_p at a flip of -21.7 ps at tt (band 12, code 778,
+design-time). Carried as -23 ps beyond the skew, it took the model against the transistor
+run from 34.4% to 58.1% and against the settling run from 3.9% to 10.0% on the same run
+folder, so it was not kept. Pairs repeated every reference cycle on the pump bench's circuit
+(design-time, tt, band 12, code 778, the mean of v_p - vref over the last four of eight
+cycles at each skew) show that a single pair at the bench's 50 ps step cannot give that
+figure. At a 50 ps maximum step the charge scatters with the skew:
 
 | port skew (ps) | -51.5 | -47.8 | -45.3 | -43.5 | -40.6 | -24.6 | -14.4 | -3.7 |
 |---|---|---|---|---|---|---|---|---|
 | charge over I_p, 50 ps step (ps) | -57.7 | -69.6 | 0.3 | -2.8 | -64.2 | 5.4 | 37.4 | 9.1 |
 
 At a 10 ps maximum step the same pairs read -60.6, -57.8 and -53.7 ps at -51.6, -48.7 and
--45.6 ps, within 1.5 ps of the PFD's up width less its dn width. The pump's charge at lock
-is therefore a matter of the time step in these decks, tens of ps either way, and not an
-offset a block run at the bench's steps can give. The transistor run's counted deck runs at
-a 33 ps maximum step and trtol 7 (the note on XSPICE's trtol), which is where its +30 ps
-comes from. The model keeps a pump that follows the skew.
+-45.6 ps, within 1.5 ps of the up width less the dn width: on that circuit the pump adds no
+charge of its own, and the model's pump, which follows the skew, agrees with it.
+
+The transistor run's counted deck was run again from the same start (design-time, tt, the
+run folder's own deck, one change each):
+
+| counted deck | phase error, cycles 0 to 9 (ps) | model against it |
+|---|---|---|
+| as in the bench: trtol 7, 33 ps step | 198 124 45 -23 -39 -45 -39 -41 -40 -42 | 34.4% |
+| trtol 1, 33 ps step | 181 113 35 -22 -48 -52 -47 -36 -33 -35 | 38.5% |
+| trtol 7, 10 ps step | 181 113 37 -16 -40 -45 -42 -35 -31 -28 | 33.3% |
+
+Neither the step nor trtol removes the difference. In the counted run vref starts 1 mV below
+the value that the pre-run's snapshot gives it and climbs 0.6 mV over the ten cycles, while
+the pump block run, from its operating point, holds vref within 0.4 mV even with up or dn
+held for 100 ns. The pre-run is 58 ns long, and its ring runs 599.73 to 599.50 MHz over its
+saved window, so the bias and DAC of the counted run are not at rest when it starts. The model
+starts from a settled bias, and no block run gives that transient. The cause is open.
+
+## Results
+
+Each figure below is from the design-time loop bench of the named commit (`bench/loop.py
+--loop --corner C`, schematic), and the model's error is the bench's own comparison.
+
