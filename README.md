@@ -66,7 +66,7 @@ a row names another run. A row marked pending stands on signoff/pending.
 | static_phase_error_mismatch: flip skew, 10 samples at tt | at most 100 ps | 50.5 ps (sample 8); samples 0.54 to 50.5 | schematic | pd bench |
 | ref_spur at 1.2 GHz | at most -35 dBc | -46.1 dBc (ff_cold); -51.7 tt, -61.2 ss_hot | schematic, behavioural oscillator | loop bench, settling run |
 | power at 1.2 GHz, tt | at most 14 mW | 4.54 mW analog (4.10 ss_hot, 4.99 ff_cold; pending: the logic's Liberty share is not built) | schematic | loop bench, transistor run |
-| model_agreement | at most 20% | 35.0% (tt, transistor run); 9.6 ss_hot, 25.0 ff_cold (settling run); by run, the settling run 9.0, 8.5 and 25.0 and the transistor run 35.0, 9.6 and 8.4 at tt, ss_hot and ff_cold; causes on signoff/pending (pending) | model against schematic | loop bench |
+| model_agreement | at most 20% | 34.4% (tt, transistor run); 9.2 ss_hot, 8.7 ff_cold; by run, the settling run 3.9, 7.1 and 7.4 and the transistor run 34.4, 9.2 and 8.7 at tt, ss_hot and ff_cold (design-time loop bench of a12ad1c); causes on signoff/pending (pending) | model against schematic | loop bench |
 | xor_pulse_min, xor_pulse_max | 45 to 55% | pending (no duty bench yet) | extracted bench | |
 | standby_power | at most 100 uW | pending (no standby bench yet) | transistors and Liberty | |
 | relock after 10 C | within 3 us | pending (no model bench yet) | model | |

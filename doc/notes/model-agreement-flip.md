@@ -25,7 +25,7 @@ The loop bench runs the pump bench's deck at its own corner, band and code (the 
 the fit part of bench/loop.py): bias, DAC, pump, PFD and retiming flop with their loads, the
 skew bisected to the flip. The fit carries that skew (model_flip_ps), and the model decides
 each ref/fb pair on its skew against it, on the edge that closes the pair. The flip run
-costs about 2.2 CPU minutes a corner and runs beside the DAC and pump block runs.
+runs beside the DAC and pump block runs.
 
 The settling time is now read between the cycles' samples (model/loop.py settling_time): the
 phase error is taken as linear between cycles, and the time is where it last enters the
@@ -78,3 +78,18 @@ starts from a settled bias, and no block run gives that transient. The cause is 
 Each figure below is from the design-time loop bench of the named commit (`bench/loop.py
 --loop --corner C`, schematic), and the model's error is the bench's own comparison.
 
+The table gives each corner's preset, the flip run's skew, and the model's error against each
+run, before (the model of fbdde87, sign at zero skew and settling counted in cycles, replayed
+on the same run folder) and after.
+
+| corner | preset band, code | flip (ps) | settling run, before | after | transistor run, before | after | CPU minutes |
+|---|---|---|---|---|---|---|---|
+| tt      | 12, 752  | -21.65 | 9.0%  | 3.9% | 35.0% | 34.4% | 12.6 |
+| ss_hot  | 6, 598   | -12.15 | 8.4%  | 7.1% | 8.9%  | 9.2%  | 11.3 |
+| ff_cold | 14, 1119 | -21.87 | 25.0% | 7.4% | 8.4%  | 8.7%  | 14.9 |
+
+The runs are of commit a12ad1c. model_error_pct reads 34.4%, 9.2% and 8.7%, so the row is met
+at ss_hot and ff_cold and not at tt. Reading the settling time between samples does not
+favour the model: at ss_hot it raises the transistor-run figure from 8.9% to 9.2%. The flip
+run took 2.8, 2.3 and 3.2 CPU minutes at tt, ss_hot and ff_cold, and the whole bench 38.8
+CPU minutes over the three corners against its share of 95.
