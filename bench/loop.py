@@ -769,6 +769,8 @@ def ring_table(c):
     print(f"cpu_minutes = {cpu_minutes():.4g}")
 
 
+# ---------------------------------------------------------------- the flip run
+
 PAIR_DECK = ROOT / "bench" / "pump.sp"
 
 
@@ -817,6 +819,8 @@ def flip_run(c, band, code):
     return {"flip_s": printed(out, ("flip_skew_ps",), "flip run")["flip_skew_ps"] * 1e-12}
 
 
+# ---------------------------------------------------------------- the model's fit
+
 def fit_model(c, ring, band, code):
     """The loop model fitted to this corner's ring runs and block runs."""
     from bench import blocks
@@ -858,6 +862,8 @@ def settle_end(loop_model, params, band, code, t_step=T_SETTLE_STEP):
     end = k + LOCK_WINDOW / 2 + 0.1 * (k - step_cycle)
     return max(t0 + end / F_REF, t_step + (max(compare, LOCK_WINDOW) + 1) / F_REF), t0 + k / F_REF
 
+
+# ---------------------------------------------------------------- entry
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description="the loop bench of txpll")
