@@ -11,8 +11,8 @@ and the model three, a 25% term from 10 ps of phase.
 
 ## Causes
 
-The retiming flop decides "late" only when fb leads ref by less than about 20 ps, while the
-model's sign flipped at zero skew. The integral path dithers about the flip, so the settling
+The retiming flop reads a pair as late from a skew of about -20 ps (fb leading ref), while
+the model's sign flipped at zero skew. The integral path dithers about the flip, so the settling
 run sits 20 to 30 ps early and the model near zero.
 
 The settling time was a whole number of cycles, so two traces that cross the 100 ps band a
@@ -55,7 +55,9 @@ figure. At a 50 ps maximum step the charge scatters with the skew:
 
 At a 10 ps maximum step the same pairs read -60.6, -57.8 and -53.7 ps at -51.6, -48.7 and
 -45.6 ps, within 1.5 ps of the up width less the dn width: on that circuit the pump adds no
-charge of its own, and the model's pump, which follows the skew, agrees with it.
+charge of its own, and its charge lies about 8 ps below the port skew because the PFD's
+pulses do. That 8 ps was not carried: it needs runs at the 10 ps step (about six CPU minutes
+for three skews at one corner), and it would move the model away from the transistor run.
 
 The transistor run's counted deck was run again from the same start (design-time, tt, the
 run folder's own deck, one change each):
@@ -70,17 +72,16 @@ Neither the step nor trtol removes the difference. In the counted run vref start
 the value that the pre-run's snapshot gives it and climbs 0.6 mV over the ten cycles, while
 the pump block run, from its operating point, holds vref within 0.4 mV even with up or dn
 held for 100 ns. The pre-run is 58 ns long, and its ring runs 599.73 to 599.50 MHz over its
-saved window, so the bias and DAC of the counted run are not at rest when it starts. The model
-starts from a settled bias, and no block run gives that transient. The cause is open.
+saved window, which suggests that the bias and DAC are not at rest when the counted run
+starts. The model starts from a settled bias, and no block run gives such a transient. The
+cause is open.
 
 ## Results
 
-Each figure below is from the design-time loop bench of the named commit (`bench/loop.py
---loop --corner C`, schematic), and the model's error is the bench's own comparison.
-
-The table gives each corner's preset, the flip run's skew, and the model's error against each
-run, before (the model of fbdde87, sign at zero skew and settling counted in cycles, replayed
-on the same run folder) and after.
+The table gives, for the design-time loop bench of commit a12ad1c at each corner
+(`bench/loop.py --loop --corner C`, schematic), the preset, the flip run's skew and the
+model's error against each run, before (the model of fbdde87, sign at zero skew and settling
+counted in cycles, on the same runs) and after.
 
 | corner | preset band, code | flip (ps) | settling run, before | after | transistor run, before | after | CPU minutes |
 |---|---|---|---|---|---|---|---|
@@ -88,8 +89,8 @@ on the same run folder) and after.
 | ss_hot  | 6, 598   | -12.15 | 8.4%  | 7.1% | 8.9%  | 9.2%  | 11.3 |
 | ff_cold | 14, 1119 | -21.87 | 25.0% | 7.4% | 8.4%  | 8.7%  | 14.9 |
 
-The runs are of commit a12ad1c. model_error_pct reads 34.4%, 9.2% and 8.7%, so the row is met
-at ss_hot and ff_cold and not at tt. Reading the settling time between samples does not
+model_error_pct reads 34.4%, 9.2% and 8.7%, so the row is met at ss_hot and ff_cold and not
+at tt. Reading the settling time between samples does not
 favour the model: at ss_hot it raises the transistor-run figure from 8.9% to 9.2%. The flip
 run took 2.8, 2.3 and 3.2 CPU minutes at tt, ss_hot and ff_cold, and the whole bench 38.8
 CPU minutes over the three corners against its share of 95.
