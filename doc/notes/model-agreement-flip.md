@@ -34,9 +34,10 @@ band. The count is kept for the lock and relock figures.
 ## What the model does not carry
 
 With the flip, the model reads 3.9% against the settling run at tt and still 34.4% against the
-transistor run, whose trace over cycles 4 to 9 stays 25 to 30 ps earlier than the model's.
-Over its first three cycles the run also moves fb 11 to 15 ps a cycle further than the model,
-and its v_p - vref after the first pulse (198 ps) is 19% above the model's. Read between its
+transistor run, whose trace over cycles 4 to 9 stays 24 to 36 ps earlier than the model's.
+Over its first three cycles the run also moves fb 11 to 22 ps a cycle further than the model,
+and its v_p - vref rises 19% more than the model's over the first cycle (0.70 against 0.59 mV,
+after a 198 ps pulse). Read between its
 ref edges with R C_p from the pump block run, the run's v_p gives a net charge about 30 ps of
 I_p a pair beyond the PFD's up width less its dn width.
 
