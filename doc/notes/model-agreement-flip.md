@@ -95,3 +95,6 @@ at tt. Reading the settling time between samples does not
 favour the model: at ss_hot it raises the transistor-run figure from 8.9% to 9.2%. The flip
 run took 2.8, 2.3 and 3.2 CPU minutes at tt, ss_hot and ff_cold, and the whole bench 38.8
 CPU minutes over the three corners against its share of 95.
+
+`signoff sim signoff/txpll.toml loop --corner tt` of b25abd5 (the same model and bench as
+a12ad1c) read the same 3.927% and 34.41%, with the flip at -21.65 ps, in 12.8 CPU minutes.
