@@ -20,6 +20,17 @@ txpll pump: the pump's net charge a cycle at the detectors' flip skew
 *   flip_skew_ps    fb after ref at the PFD's ports at the flip, on this deck
 *   step_v          I_p R, the step of v_p - vref with up held
 *   tau_ns          R C_p from the decay
+*   gm_tail_margin_up_mv, gm_tail_margin_dn_mv
+*                   VDS - VDSAT of the gm stage's tails, the lower of the two, with up held
+*                   (fb held low) and with dn held (ref held low), at 139 ns
+*   gm_out_margin_up_mv, gm_out_margin_dn_mv
+*                   the same for the devices that drive itail (XMPO, XMNB)
+*   gm_pair_margin_up_mv, gm_pair_margin_dn_mv
+*                   the same for the input pair
+*   iprop_rest_ua   i_prop at rest (XMPO less XMNB) at the end of the charge run
+*   iprop_up_ua, iprop_dn_ua
+*                   i_prop less its rest value with up held and with dn held
+*   step_dn_v       v_p - vref with dn held
 * If the decision at -200 ps is not "early" or at +200 ps not "late", no figure is printed
 * and the run fails.
 
@@ -27,13 +38,15 @@ txpll pump: the pump's net charge a cycle at the detectors' flip skew
 .include $ROOT/bench/behav/txpll_ring_input.spice
 
 .param skew = 0
+.param refon = 1
 
 Vdd vdd 0 {vdd}
 
 * ---- reference and divider output
 * ref rises at 2 ns and 22 ns, fb at the same times plus skew; each pulse is 10 ns at vdd/2.
-* Both stay low after the second pair.
-Vrefl ref_l 0 PWL(0 0 2n 0 2.1n {vdd} 12n {vdd} 12.1n 0 22n 0 22.1n {vdd} 32n {vdd} 32.1n 0)
+* Both stay low after the second pair. refon = 0 holds ref low, so dn stays high.
+Vrefl ref_l 0 PWL(0 0 2n 0 2.1n {vdd*refon} 12n {vdd*refon} 12.1n 0 22n 0 22.1n {vdd*refon}
++                 32n {vdd*refon} 32.1n 0)
 Vfbl  fb_l  0 PWL(0 0 {2n+skew} 0 {2.1n+skew} {vdd} {12n+skew} {vdd} {12.1n+skew} 0
 +                 {22n+skew} 0 {22.1n+skew} {vdd} {32n+skew} {vdd} {32.1n+skew} 0)
 xbref ref_l 0 0 vdd vdd ref sky130_fd_sc_hd__buf_2
@@ -77,6 +90,21 @@ Cw_dn     dn     0 3f
 Cw_ipref  ip_ref 0 5f
 
 .save v(ref) v(fb) v(up) v(dn) v(sign) v(vdd) v(xpump.vp) v(vref)
+* gm stage operating points
+.save @m.xpump.xmta.msky130_fd_pr__pfet_01v8_lvt[vds]
++ @m.xpump.xmta.msky130_fd_pr__pfet_01v8_lvt[vdsat]
++ @m.xpump.xmtb.msky130_fd_pr__pfet_01v8_lvt[vds]
++ @m.xpump.xmtb.msky130_fd_pr__pfet_01v8_lvt[vdsat]
++ @m.xpump.xma.msky130_fd_pr__pfet_01v8_lvt[vds]
++ @m.xpump.xma.msky130_fd_pr__pfet_01v8_lvt[vdsat]
++ @m.xpump.xmb.msky130_fd_pr__pfet_01v8_lvt[vds]
++ @m.xpump.xmb.msky130_fd_pr__pfet_01v8_lvt[vdsat]
++ @m.xpump.xmpo.msky130_fd_pr__pfet_01v8_lvt[vds]
++ @m.xpump.xmpo.msky130_fd_pr__pfet_01v8_lvt[vdsat]
++ @m.xpump.xmpo.msky130_fd_pr__pfet_01v8_lvt[id]
++ @m.xpump.xmnb.msky130_fd_pr__nfet_01v8[vds]
++ @m.xpump.xmnb.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xpump.xmnb.msky130_fd_pr__nfet_01v8[id]
 
 .control
 set num_threads=1
@@ -174,6 +202,9 @@ meas tran qa integ ep from=21.9n to=140n
 meas tran qb integ ep from=40n to=140n
 meas tran ea find ep at=21.9n
 meas tran eb find ep at=40n
+let ipr = abs(@m.xpump.xmpo.msky130_fd_pr__pfet_01v8_lvt[id]) - abs(@m.xpump.xmnb.msky130_fd_pr__nfet_01v8[id])
+meas tran iprest find ipr at=139n
+set siprest = "$&iprest"
 set spk = "$&pskew"
 set sqa = "$&qa"
 set sqb = "$&qb"
@@ -182,14 +213,67 @@ set seb = "$&eb"
 destroy $curplot
 
 * ---- full-pulse step: fb held low, so up stays high from ref's first rise
+* The held runs read every figure at 250 ps of maximum step as at 100 ps (tt).
 alterparam skew = 1u
 reset
-tran 20p 140n 0 100p
+tran 20p 140n 0 250p
 let ep = v(xpump.vp) - v(vref)
 meas tran stp find ep at=139n
 meas tran stpm find ep at=130n
 set sst = "$&stp"
 set sstm = "$&stpm"
+let mta = abs(@m.xpump.xmta.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xpump.xmta.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let mtb = abs(@m.xpump.xmtb.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xpump.xmtb.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let mpa = abs(@m.xpump.xma.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xpump.xma.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let mpb = abs(@m.xpump.xmb.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xpump.xmb.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let mpo = abs(@m.xpump.xmpo.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xpump.xmpo.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let mnb = abs(@m.xpump.xmnb.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xpump.xmnb.msky130_fd_pr__nfet_01v8[vdsat])
+let ipr = abs(@m.xpump.xmpo.msky130_fd_pr__pfet_01v8_lvt[id]) - abs(@m.xpump.xmnb.msky130_fd_pr__nfet_01v8[id])
+meas tran mtau find mta at=139n
+set smtau = "$&mtau"
+meas tran mtbu find mtb at=139n
+set smtbu = "$&mtbu"
+meas tran mpau find mpa at=139n
+set smpau = "$&mpau"
+meas tran mpbu find mpb at=139n
+set smpbu = "$&mpbu"
+meas tran mpou find mpo at=139n
+set smpou = "$&mpou"
+meas tran mnbu find mnb at=139n
+set smnbu = "$&mnbu"
+meas tran ipru find ipr at=139n
+set sipru = "$&ipru"
+destroy $curplot
+
+* ---- dn held: ref held low, fb's first rise sets dn
+alterparam skew = 0
+alterparam refon = 0
+reset
+tran 20p 140n 0 250p
+let ep = v(xpump.vp) - v(vref)
+meas tran stpd find ep at=139n
+set sstd = "$&stpd"
+let mta = abs(@m.xpump.xmta.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xpump.xmta.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let mtb = abs(@m.xpump.xmtb.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xpump.xmtb.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let mpa = abs(@m.xpump.xma.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xpump.xma.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let mpb = abs(@m.xpump.xmb.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xpump.xmb.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let mpo = abs(@m.xpump.xmpo.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xpump.xmpo.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let mnb = abs(@m.xpump.xmnb.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xpump.xmnb.msky130_fd_pr__nfet_01v8[vdsat])
+let ipr = abs(@m.xpump.xmpo.msky130_fd_pr__pfet_01v8_lvt[id]) - abs(@m.xpump.xmnb.msky130_fd_pr__nfet_01v8[id])
+meas tran mtad find mta at=139n
+set smtad = "$&mtad"
+meas tran mtbd find mtb at=139n
+set smtbd = "$&mtbd"
+meas tran mpad find mpa at=139n
+set smpad = "$&mpad"
+meas tran mpbd find mpb at=139n
+set smpbd = "$&mpbd"
+meas tran mpod find mpo at=139n
+set smpod = "$&mpod"
+meas tran mnbd find mnb at=139n
+set smnbd = "$&mnbd"
+meas tran iprd find ipr at=139n
+set siprd = "$&iprd"
 destroy $curplot
 setplot const
 
@@ -214,6 +298,22 @@ if bad = 0
 else
   echo "pump: no flip inside +-200 ps; no figure is printed"
 end
+
+* ---- gm stage headroom and i_prop, up and dn held
+* (a + b - abs(a - b))/2 is the lower of a and b, in V; 500 of it is in mV
+let gm_tail_margin_up_mv = 500*($smtau + $smtbu - abs($smtau - $smtbu))
+let gm_tail_margin_dn_mv = 500*($smtad + $smtbd - abs($smtad - $smtbd))
+let gm_out_margin_up_mv = 500*($smpou + $smnbu - abs($smpou - $smnbu))
+let gm_out_margin_dn_mv = 500*($smpod + $smnbd - abs($smpod - $smnbd))
+let gm_pair_margin_up_mv = 500*($smpau + $smpbu - abs($smpau - $smpbu))
+let gm_pair_margin_dn_mv = 500*($smpad + $smpbd - abs($smpad - $smpbd))
+print gm_tail_margin_up_mv gm_tail_margin_dn_mv gm_out_margin_up_mv gm_out_margin_dn_mv
+print gm_pair_margin_up_mv gm_pair_margin_dn_mv
+let iprop_rest_ua = 1e6*$siprest
+let iprop_up_ua = 1e6*($sipru - $siprest)
+let iprop_dn_ua = 1e6*($siprd - $siprest)
+let step_dn_v = $sstd
+print iprop_rest_ua iprop_up_ua iprop_dn_ua step_dn_v
 shell python3 $ROOT/tools/cpu_minutes.py
 .endc
 .end

@@ -37,33 +37,37 @@ XSDD vref dnb ndn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.14
 * ---- loop resistor and ripple capacitor
 * R: xhigh poly w=0.35 l=3, 21.9 kOhm measured at tt: step I_p R = 0.05 to 0.24 V over the bands
 XRP vp vref vss sky130_fd_pr__res_xhigh_po_0p35 l=3
-* C_p: MIM 20x20 um = 0.80 pF (2.01 fF/um2 measured): 1/(2 pi 21.9k 0.80p) = 9.0 MHz
-XCP vp vref sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+* C_p: MIM 19.6x19.6 um = 0.78 pF, and about 0.05 pF of XMA's gate: 1/(2 pi 21.9k 0.83p)
+* = 8.8 MHz at tt. The kit's res and cap corners move R C_p by +29% and -25%, so the ends sit
+* outside 8 to 10 MHz whatever C_p is chosen.
+XCP vp vref sky130_fd_pr__cap_mim_m3_1 w=19.6 l=19.6
 
 * ---- gm stage
-* XMPD diode W=4 L=1 lvt, as the tail units, takes ib (10 uA); XMOFF pulls its gate to vdd
-* when en is low
-XMPD ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
+* XMPD diode W=4 L=1 lvt, four units as the tail's, takes ib (10 uA); XMOFF pulls its gate to
+* vdd when en is low
+XMPD ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
 XMOFF ib en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
-* tail: two sources of 8 lvt units = 80 uA each (a side), joined by XRS: the degeneration keeps
-* the pair linear over +-0.21 V of v_p - vref (a single 80 uA tail compressed the step at the
-* top band to +20%)
-XMTA csa ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8
-XMTB csb ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8
-* XRS high poly w=0.35 l=0.8 (about 1.2 kOhm; 2.95 kOhm at l=2 measured, tt): l=2.3 and 1.5 gave
-* +-27% and +-30% of tail current at band 0 against the +-35% wanted; 0.8 gives +30/-30% (band 0)
-* and +36/-37% (band 31)
-XRS csa csb vss sky130_fd_pr__res_high_po_0p35 l=0.8
-* pair W=14 L=0.5, lvt: the regular pfet needs Vsg ~ 1.25 V at these currents and would leave
-* no headroom for the tail above gates at vref (0.68 V); gm and XRS set so that the held up/dn
-* step is about +-25% of f_ring with f ~ I^0.7 (tuned in the pump bench at tt). Table check of the
-* regular pfet: 80 uA / 14 um = 5.7 uA/um at L 0.5, pfet_01v8_tt.csv VSG 1.20 V (1.09 ss_hot,
-* 1.27 ff_cold) with the bulk at the source; here the bulk is at vdd, which raises it: consistent
-* with ~1.25 V
-XMA na vp csa vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=0.5 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 m=1
-XMB itail vref csb vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=0.5 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 m=1
-* NMOS mirror 10:9 (unit W=1 L=1): i_prop = i_B - 0.9 i_A, into itail (a ratio; at rest 8 uA a unit,
-* 8 uA/um: nfet_01v8_tt.csv, L 1.0, gm/ID 7.3, VGS 0.85 V)
-XMNA na na vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10
-XMNB itail na vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=9
+* tail: two sources of 32 lvt units = 80 uA each (a side), joined by XRS. At 0.63 uA/um the
+* tails' VDSAT is 0.19 V at ss_hot (0.33 V at 2.5 uA/um left them in triode there with up held).
+XMTA csa ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=32
+XMTB csb ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=32
+* XRS high poly w=0.35 l=2.35 (about 3.5 kOhm): sets g_prop at 290 uA/V (tt, band 16), as
+* with the narrower pair before; the pair alone is too strong
+XRS csa csb vss sky130_fd_pr__res_high_po_0p35 l=2.35
+* pair W=56 L=0.5, lvt: the wide pair lowers VSG, so the sources sit 0.2 V lower and leave the
+* tails their headroom; the regular pfet needs Vsg ~ 1.25 V and would leave none
+XMA na vp csa vdd sky130_fd_pr__pfet_01v8_lvt w=56 l=0.5 nf=1 ad=16.24 as=16.24 pd=112.58 ps=112.58 m=1
+XMB nb vref csb vdd sky130_fd_pr__pfet_01v8_lvt w=56 l=0.5 nf=1 ad=16.24 as=16.24 pd=112.58 ps=112.58 m=1
+* NMOS loads, unit W=5 L=1: i_A and i_B each into a diode at about 0.69 V (tt), low enough
+* that the pair stays saturated with v_p at its lowest
+XMNA na na vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=10
+XMNC nb nb vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=10
+XMND pm nb vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=10
+* i_prop = 0.94 i_B - 0.9 i_A into itail. i_B is folded back up through XMPE and XMPO because
+* itail reaches 1.2 V (band 31, ss_hot), where a pair drain on itail went into triode.
+* XMPO is one unit short of XMPE: its VSD is about 0.4 V higher than the diode's, and the
+* 16:16 mirror gave 13 uA standing at tt against 7.5 uA.
+XMPE pm pm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16
+XMPO itail pm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=15
+XMNB itail na vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=9
 .ends txpll_pump
