@@ -39,16 +39,23 @@ txpll pump: the pump's net charge a cycle at the detectors' flip skew
 
 .param skew = 0
 .param refon = 1
+.param keepref = 0
+.param keepfb = 0
 
 Vdd vdd 0 {vdd}
 
 * ---- reference and divider output
 * ref rises at 2 ns and 22 ns, fb at the same times plus skew; each pulse is 10 ns at vdd/2.
 * Both stay low after the second pair. refon = 0 holds ref low, so dn stays high.
-Vrefl ref_l 0 PWL(0 0 2n 0 2.1n {vdd*refon} 12n {vdd*refon} 12.1n 0 22n 0 22.1n {vdd*refon}
+* keepref and keepfb go on pulsing ref or fb every 20 ns from 42 ns in the held runs: the
+* PFD's keepers hold up and dn for about 20 ns at 125 C, and at ff_hot_low a lone up fell
+* after 80 ns. Each further edge sets the held output again.
+Vrefl ref_p 0 PWL(0 0 2n 0 2.1n {vdd*refon} 12n {vdd*refon} 12.1n 0 22n 0 22.1n {vdd*refon}
 +                 32n {vdd*refon} 32.1n 0)
-Vfbl  fb_l  0 PWL(0 0 {2n+skew} 0 {2.1n+skew} {vdd} {12n+skew} {vdd} {12.1n+skew} 0
+Vrefk ref_l ref_p PULSE(0 {vdd*keepref} 42n 0.1n 0.1n 9.9n 20n)
+Vfbl  fb_p  0 PWL(0 0 {2n+skew} 0 {2.1n+skew} {vdd} {12n+skew} {vdd} {12.1n+skew} 0
 +                 {22n+skew} 0 {22.1n+skew} {vdd} {32n+skew} {vdd} {32.1n+skew} 0)
+Vfbk  fb_l  fb_p  PULSE(0 {vdd*keepfb} 42n 0.1n 0.1n 9.9n 20n)
 xbref ref_l 0 0 vdd vdd ref sky130_fd_sc_hd__buf_2
 xbfb  fb_l  0 0 vdd vdd fb  sky130_fd_sc_hd__buf_2
 
@@ -215,6 +222,7 @@ destroy $curplot
 * ---- full-pulse step: fb held low, so up stays high from ref's first rise
 * The held runs read every figure at 250 ps of maximum step as at 100 ps (tt).
 alterparam skew = 1u
+alterparam keepref = 1
 reset
 tran 20p 140n 0 250p
 let ep = v(xpump.vp) - v(vref)
@@ -248,11 +256,15 @@ destroy $curplot
 * ---- dn held: ref held low, fb's first rise sets dn
 alterparam skew = 0
 alterparam refon = 0
+alterparam keepref = 0
+alterparam keepfb = 1
 reset
 tran 20p 140n 0 250p
 let ep = v(xpump.vp) - v(vref)
 meas tran stpd find ep at=139n
+meas tran stpdm find ep at=130n
 set sstd = "$&stpd"
+set sstdm = "$&stpdm"
 let mta = abs(@m.xpump.xmta.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xpump.xmta.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let mtb = abs(@m.xpump.xmtb.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xpump.xmtb.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let mpa = abs(@m.xpump.xma.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xpump.xma.msky130_fd_pr__pfet_01v8_lvt[vdsat])
@@ -301,19 +313,25 @@ end
 
 * ---- gm stage headroom and i_prop, up and dn held
 * (a + b - abs(a - b))/2 is the lower of a and b, in V; 500 of it is in mV
-let gm_tail_margin_up_mv = 500*($smtau + $smtbu - abs($smtau - $smtbu))
-let gm_tail_margin_dn_mv = 500*($smtad + $smtbd - abs($smtad - $smtbd))
-let gm_out_margin_up_mv = 500*($smpou + $smnbu - abs($smpou - $smnbu))
-let gm_out_margin_dn_mv = 500*($smpod + $smnbd - abs($smpod - $smnbd))
-let gm_pair_margin_up_mv = 500*($smpau + $smpbu - abs($smpau - $smpbu))
-let gm_pair_margin_dn_mv = 500*($smpad + $smpbd - abs($smpad - $smpbd))
-print gm_tail_margin_up_mv gm_tail_margin_dn_mv gm_out_margin_up_mv gm_out_margin_dn_mv
-print gm_pair_margin_up_mv gm_pair_margin_dn_mv
-let iprop_rest_ua = 1e6*$siprest
-let iprop_up_ua = 1e6*($sipru - $siprest)
-let iprop_dn_ua = 1e6*($siprd - $siprest)
-let step_dn_v = $sstd
-print iprop_rest_ua iprop_up_ua iprop_dn_ua step_dn_v
+let settle_up = abs($sst - $sstm)/abs($sst)
+let settle_dn = abs($sstd - $sstdm)/abs($sstd)
+if (settle_up < 0.01) & (settle_dn < 0.01)
+  let gm_tail_margin_up_mv = 500*($smtau + $smtbu - abs($smtau - $smtbu))
+  let gm_tail_margin_dn_mv = 500*($smtad + $smtbd - abs($smtad - $smtbd))
+  let gm_out_margin_up_mv = 500*($smpou + $smnbu - abs($smpou - $smnbu))
+  let gm_out_margin_dn_mv = 500*($smpod + $smnbd - abs($smpod - $smnbd))
+  let gm_pair_margin_up_mv = 500*($smpau + $smpbu - abs($smpau - $smpbu))
+  let gm_pair_margin_dn_mv = 500*($smpad + $smpbd - abs($smpad - $smpbd))
+  print gm_tail_margin_up_mv gm_tail_margin_dn_mv gm_out_margin_up_mv gm_out_margin_dn_mv
+  print gm_pair_margin_up_mv gm_pair_margin_dn_mv
+  let iprop_rest_ua = 1e6*$siprest
+  let iprop_up_ua = 1e6*($sipru - $siprest)
+  let iprop_dn_ua = 1e6*($siprd - $siprest)
+  let step_dn_v = $sstd
+  print iprop_rest_ua iprop_up_ua iprop_dn_ua step_dn_v
+else
+  echo "pump: held v_p moved by $&settle_up (up) and $&settle_dn (dn) of its step from 130 to 139 ns; no margin printed"
+end
 shell python3 $ROOT/tools/cpu_minutes.py
 .endc
 .end

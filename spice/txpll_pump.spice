@@ -43,31 +43,31 @@ XRP vp vref vss sky130_fd_pr__res_xhigh_po_0p35 l=3
 XCP vp vref sky130_fd_pr__cap_mim_m3_1 w=19.6 l=19.6
 
 * ---- gm stage
-* XMPD diode W=4 L=1 lvt, four units as the tail's, takes ib (10 uA); XMOFF pulls its gate to
-* vdd when en is low
+* XMPD diode, four of the tails' W=4 L=1 lvt units, takes ib (10 uA); XMOFF pulls its gate
+* to vdd when en is low
 XMPD ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
 XMOFF ib en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
 * tail: two sources of 32 lvt units = 80 uA each (a side), joined by XRS. At 0.63 uA/um the
 * tails' VDSAT is 0.19 V at ss_hot (0.33 V at 2.5 uA/um left them in triode there with up held).
 XMTA csa ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=32
 XMTB csb ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=32
-* XRS high poly w=0.35 l=2.35 (about 3.5 kOhm): sets g_prop at 290 uA/V (tt, band 16), as
-* with the narrower pair before; the pair alone is too strong
-XRS csa csb vss sky130_fd_pr__res_high_po_0p35 l=2.35
-* pair W=56 L=0.5, lvt: the wide pair lowers VSG, so the sources sit 0.2 V lower and leave the
-* tails their headroom; the regular pfet needs Vsg ~ 1.25 V and would leave none
+* XRS high poly w=0.35 l=2.4 (about 3.5 kOhm): sets g_prop at 291 uA/V (tt, band 16), as
+* with the narrower pair before (the wide pair with XRS at l=0.8 gave 386 uA/V)
+XRS csa csb vss sky130_fd_pr__res_high_po_0p35 l=2.4
+* pair W=56 L=0.5, lvt: the wide pair lowers VSG, so the sources sit 0.13 V lower and leave
+* the tails their headroom; the regular pfet needs Vsg ~ 1.25 V and would leave none
 XMA na vp csa vdd sky130_fd_pr__pfet_01v8_lvt w=56 l=0.5 nf=1 ad=16.24 as=16.24 pd=112.58 ps=112.58 m=1
 XMB nb vref csb vdd sky130_fd_pr__pfet_01v8_lvt w=56 l=0.5 nf=1 ad=16.24 as=16.24 pd=112.58 ps=112.58 m=1
-* NMOS loads, unit W=5 L=1: i_A and i_B each into a diode at about 0.69 V (tt), low enough
-* that the pair stays saturated with v_p at its lowest
-XMNA na na vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=10
-XMNC nb nb vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=10
-XMND pm nb vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=10
+* NMOS loads, unit W=10 L=1: i_A and i_B each into a diode at about 0.64 V (tt, 0.61 V ss_hot),
+* low enough that the pair stays saturated with v_p at its lowest
+XMNA na na vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=10
+XMNC nb nb vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=10
+XMND pm nb vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=10
 * i_prop = 0.94 i_B - 0.9 i_A into itail. i_B is folded back up through XMPE and XMPO because
 * itail reaches 1.2 V (band 31, ss_hot), where a pair drain on itail went into triode.
 * XMPO is one unit short of XMPE: its VSD is about 0.4 V higher than the diode's, and the
 * 16:16 mirror gave 13 uA standing at tt against 7.5 uA.
 XMPE pm pm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16
 XMPO itail pm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=15
-XMNB itail na vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=9
+XMNB itail na vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=9
 .ends txpll_pump
