@@ -222,9 +222,9 @@ signoff/pending.
    * - E4
      - At ss_hot the pump's gm tails sit below VDSAT.
      - major
-     - vref or the tails moved (later work on the pump).
-     - block runs print the tails' margin at every corner.
-     - open: later work.
+     - vref lowered, tails and pair widened, i_B folded into itail through a PMOS mirror.
+     - the pump bench prints the tails', pair's and itail drivers' margins at every corner, up and dn held.
+     - fixed at ss_hot; open at the ss_cold crossing (doc/notes/pump-gm-headroom-ss.md).
    * - E5
      - The one-shot's delay cells run at ss_hot on models that ngspice's check rejects.
      - major
