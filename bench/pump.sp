@@ -1,6 +1,6 @@
 txpll pump: the pump's net charge a cycle at the detectors' flip skew
 * ------------------------------------------------------------------------------
-* pump.sp: pump's net charge at the flip, and its step
+* pump.sp: pump's net charge at the flip, step and gm headroom
 * ------------------------------------------------------------------------------
 * Bias, DAC (band 16, code 1024), pump, PFD and retiming flop joined as in txpll_core. itail
 * is loaded by the ring's own input network (bench/behav/txpll_ring_input.spice, the lines

@@ -45,6 +45,17 @@ tail, 213 mV for XMPO and 177 mV for the pair, all at band 31 (-139, -100 and -4
 i_prop with up and dn held is +40.4 and -40.3 uA at ss_hot (pump bench), where the earlier
 stage gave +39.3 and -39.8 uA on the design-time deck.
 
+The loop's pump block run (bench/blocks.py, design-time corner from tools/sizing.py, the
+preset band and code of each corner in the README's loop table) reads the figures below, the
+earlier cells' in parentheses. i_standing includes the bias's 4 uA ring floor. alpha follows
+g_prop R at a fixed I_p, so it moves by -0.8% at tt.
+
+| corner, band, code | g_prop (uA/V) | i_standing (uA) | R (kOhm) |
+|---|---|---|---|
+| tt, 12, 752 | 291.9 (293.0) | 12.06 (11.55) | 21.13 (21.22) |
+| ss_hot, 6, 598 | 255.7 (248.2) | 12.52 (13.18) | 24.31 (24.41) |
+| ff_cold, 14, 1119 | 345.1 (347.7) | 13.81 (11.31) | 17.97 (18.03) |
+
 Costs: the pump draws 353 uA at tt instead of 175 uA (operating point, pump supply alone,
 W=5 loads), since XMPE and XMPO carry i_B a second time, about 0.32 mW more. The lower vref
 takes v_p's lowest point (band 31, dn held, ss_hot) from 0.44 to 0.37 V, and the dn source
