@@ -18,11 +18,12 @@ XGD  dn en vss vss vdd vdd dnb sky130_fd_sc_hd__nand2_1       $ dn dump gate: wi
 XID1 dnb vss vss vdd vdd dnon sky130_fd_sc_hd__inv_1          $ dn v_p gate: window closes on its fall
 
 * ---- current sources, 1:1 from ip_ref (4 to 12 uA over the bands)
-* W=2 L=1 NMOS: 1 to 5.5 uA/um, nfet_01v8_tt.csv row L 1.0 (VGS 0.66 to 0.81 V); L=1 for
-* matching of the up and dn copies
-XMNR  ip_ref ip_ref vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
-XMNDN ndn ip_ref vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1   $ dn source, as XMNR
-XMNUP nu ip_ref vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1    $ copy into the up mirror, as XMNR
+* W=4 L=1 NMOS: 1 to 3 uA/um, nfet_01v8_tt.csv row L 1.0 (VGS 0.66 to 0.75 V); L=1 for
+* matching of the up and dn copies. At W=4 the dn source stays 60 mV over VDSAT with v_p at
+* its lowest (band 31, dn held, ff_hot_low), where W=2 left 4 mV.
+XMNR  ip_ref ip_ref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
+XMNDN ndn ip_ref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1   $ dn source, as XMNR
+XMNUP nu ip_ref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1    $ copy into the up mirror, as XMNR
 * W=4 L=1 PMOS: 0.5 to 3 uA/um, pfet_01v8_tt.csv row L 1.0 (VSG 1.04 to 1.22 V)
 XMPU  nu nu vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
 XMPUP nup nu vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1       $ up source, as XMPU
