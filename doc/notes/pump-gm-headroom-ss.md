@@ -2,7 +2,7 @@
 
 Runs: operating points of bias, DAC (code 1024), pump and the ring's input network, with up
 or dn held high through kit buf_2 cells (a design-time deck, schematic, kit models at each
-corner), and the pump bench after the fix (signoff sim of commit 6c074d4, schematic), which
+corner), and the pump bench after the fix (signoff sim of commit e781707, schematic), which
 reads the same margins at 139 ns of a transient with up or dn held at band 16.
 
 Failure: at ss_hot the gm tails sat at VDS 0.299 V against a VDSAT of 0.334 V at rest. With
@@ -30,52 +30,55 @@ Fix:
    of 15 units against XMPE's 16 sets the standing i_prop at 8.1 uA (7.6 before), both from
    the operating points. A 16:16 mirror gave 13 uA, because XMPO's VSD is about 0.4 V
    above the diode's.
+6. The pump's current sources XMNR, XMNDN and XMNUP are W=4 (was 2), so the dn source stays
+   saturated with v_p at its lowest under the lower vref.
 
 The margins (VDS - VDSAT, mV) at ss_hot, band 16, are given below, each the lower of the
 devices named. Before is the design-time deck on the earlier cells, after is the pump bench.
 
 | devices | before, up held | before, dn held | after, up held | after, dn held |
 |---|---|---|---|---|
-| tails XMTA, XMTB | -105 | 1 | 224 | 351 |
-| itail drivers (XMB, XMNB before; XMPO, XMNB after) | 143 | 271 | 485 | 669 |
-| pair XMA, XMB | 143 | 32 | 371 | 239 |
+| tails XMTA, XMTB | -105 | 1 | 223 | 351 |
+| itail drivers (XMB, XMNB before; XMPO, XMNB after) | 143 | 271 | 484 | 670 |
+| pair XMA, XMB | 143 | 32 | 371 | 237 |
 
-On the design-time deck at ss_hot the worst margins at bands 0, 6, 16 and 31 are 180 mV for a
-tail, 213 mV for XMPO and 177 mV for the pair, all at band 31 (-139, -100 and -43 mV before).
-i_prop with up and dn held is +40.4 and -40.3 uA at ss_hot (pump bench), where the earlier
+On the design-time deck at ss_hot the worst margins at bands 0, 6, 16 and 31 are 179 mV for a
+tail, 211 mV for XMPO and 172 mV for the pair, all at band 31 (-139, -100 and -43 mV before).
+i_prop with up and dn held is +40.6 and -40.8 uA at ss_hot (pump bench), where the earlier
 stage gave +39.3 and -39.8 uA on the design-time deck.
 
 The loop's pump block run (bench/blocks.py, design-time corner from tools/sizing.py, the
 preset band and code of each corner in the README's loop table) reads the figures below, the
 earlier cells' in parentheses. i_standing includes the bias's 4 uA ring floor. alpha follows
-g_prop R at a fixed I_p, so it moves by -0.8% at tt.
+g_prop R at a fixed I_p, so it moves by -0.1% at tt.
 
 | corner, band, code | g_prop (uA/V) | i_standing (uA) | R (kOhm) |
 |---|---|---|---|
-| tt, 12, 752 | 291.9 (293.0) | 12.06 (11.55) | 21.13 (21.22) |
-| ss_hot, 6, 598 | 255.7 (248.2) | 12.52 (13.18) | 24.31 (24.41) |
-| ff_cold, 14, 1119 | 345.1 (347.7) | 13.81 (11.31) | 17.97 (18.03) |
+| tt, 12, 752 | 291.9 (293.0) | 12.06 (11.55) | 21.28 (21.22) |
+| ss_hot, 6, 598 | 255.7 (248.2) | 12.52 (13.18) | 24.48 (24.41) |
+| ff_cold, 14, 1119 | 345.0 (347.7) | 13.81 (11.31) | 18.07 (18.03) |
 
 Costs: the pump draws 353 uA at tt instead of 175 uA (operating point, pump supply alone,
 W=5 loads), since XMPE and XMPO carry i_B a second time, about 0.32 mW more. The lower vref
-takes v_p's lowest point (band 31, dn held, ss_hot) from 0.44 to 0.37 V, and the dn source
-XMNDN's margin there from 164 to 96 mV (70 to 4 mV at the ff_hot_low crossing).
+takes v_p's lowest point (band 31, dn held, ss_hot) from 0.44 to 0.37 V. With W=2 sources
+that left the dn source XMNDN 96 mV over VDSAT there and 4 mV at the ff_hot_low crossing
+(164 and 70 mV before); the W=4 sources keep 152 and 60 mV.
 
-The pump bench's figures after the fix (signoff sim of 6c074d4, schematic) are given below,
+The pump bench's figures after the fix (signoff sim of e781707, schematic) are given below,
 with those of the earlier cells (signoff sim of f8fa802).
 
 | figure | tt | ss_hot | ff_cold | before, tt, ss_hot and ff_cold |
 |---|---|---|---|---|
-| gm_tail_margin_up_mv, _dn_mv | 263, 401 | 224, 351 | 323, 464 | not printed |
-| gm_out_margin_up_mv, _dn_mv | 654, 704 | 485, 669 | 790, 724 | not printed |
-| gm_pair_margin_up_mv, _dn_mv | 475, 330 | 371, 239 | 527, 379 | not printed |
-| charge_skew_ps | 39.0 | 49.9 | 64.4 | 36.5, 49.4, 26.1 |
-| flip_skew_ps | -17.2 | -16.5 | -26.2 | -17.2, -12.1, -21.9 |
-| step_v, step_dn_v | 0.172, -0.171 | 0.161, -0.158 | 0.173, -0.172 | 0.172, 0.161, 0.173 (up) |
-| tau_ns | 18.19 | 23.12 | 13.76 | 18.17, 23.19, 13.69 |
-| iprop_rest_ua | 7.82 | 7.19 | 9.83 | not printed |
-| iprop_up_ua, iprop_dn_ua | 49.6, -50.3 | 40.4, -40.3 | 58.9, -60.0 | not printed |
-| cpu_minutes | 2.97 | 2.39 | 3.29 | 2.88, 2.28, 3.00 |
+| gm_tail_margin_up_mv, _dn_mv | 262, 402 | 223, 351 | 323, 465 | not printed |
+| gm_out_margin_up_mv, _dn_mv | 654, 703 | 484, 670 | 790, 724 | not printed |
+| gm_pair_margin_up_mv, _dn_mv | 475, 328 | 371, 237 | 527, 378 | not printed |
+| charge_skew_ps | 36.4 | 43.2 | 26.1 | 36.5, 49.4, 26.1 |
+| flip_skew_ps | -17.2 | -12.2 | -21.9 | -17.2, -12.1, -21.9 |
+| step_v, step_dn_v | 0.174, -0.173 | 0.162, -0.160 | 0.174, -0.174 | 0.172, 0.161, 0.173 (up) |
+| tau_ns | 18.19 | 23.11 | 13.76 | 18.17, 23.19, 13.69 |
+| iprop_rest_ua | 7.83 | 7.19 | 9.83 | not printed |
+| iprop_up_ua, iprop_dn_ua | 49.9, -50.8 | 40.6, -40.8 | 59.2, -60.4 | not printed |
+| cpu_minutes | 2.92 | 2.40 | 3.20 | 2.88, 2.28, 3.00 |
 
 The wider pair's gate adds about 0.05 pF to C_p, so the MIM was cut to 19.6 x 19.6 um to keep
 R C_p at tt where it was.
@@ -86,7 +89,8 @@ on, so the step had not settled at 139 ns. The margins are printed only when bot
 move less than 1% from 130 to 139 ns.
 
 The charge figure is not steady between revisions that leave the detector and the pump's
-switches alone. From commit to commit of this fix, with only the NMOS loads and XRS changed,
-the bench's flip moved by 4.4 ps at ss_hot and 4.3 ps at ff_cold, and charge_skew_ps went
-from 31.9 to 49.9 ps at ss_hot and from 26.2 to 64.4 ps at ff_cold. The note on the charge
-against the time step records the same kind of spread. Its cause is not known.
+switches alone. From bdf7a89 to 6c074d4, with only the NMOS loads and XRS changed, the
+bench's flip moved by 4.4 ps at ss_hot and 4.3 ps at ff_cold, and charge_skew_ps went from
+31.9 to 49.9 ps at ss_hot and from 26.2 to 64.4 ps at ff_cold. At tt the flip took either
+-22.3 or -17.2 ps. The note on the charge against the time step records the same kind of
+spread. Its cause is not known.
