@@ -7,8 +7,8 @@ reads the same margins at 139 ns of a transient with up or dn held at band 16.
 
 Failure: at ss_hot the gm tails sat at VDS 0.299 V against a VDSAT of 0.334 V at rest. With
 up held tail A fell to 105 mV below VDSAT, and with dn held tail B sat at VDSAT. At band 31
-the pair device XMB, whose drain was itail, was 100 mV below VDSAT with up held. i_prop then
-followed vdd and v_p's common mode.
+the pair device XMB, whose drain was itail, was 100 mV below VDSAT with up held. In triode
+the tails pass vdd and v_p's common mode on to i_prop (the design review, E4).
 
 Cause: the stack vref (0.667 V) + pair VSG (0.74 V, W=14 at 77 uA) + tail VDSAT (0.334 V
 at 2.5 uA/um) came to 1.74 V on 1.71 V. XMB's gate sits at vref while its drain follows
@@ -47,8 +47,8 @@ tail, 211 mV for XMPO and 172 mV for the pair, all at band 31 (-139, -100 and -4
 i_prop with up and dn held is +40.6 and -40.8 uA at ss_hot (pump bench), where the earlier
 stage gave +39.3 and -39.8 uA on the design-time deck.
 
-The loop's pump block run (bench/blocks.py, design-time corner from tools/sizing.py, the
-preset band and code of each corner in the README's loop table) reads the figures below, the
+The loop's pump block run (bench/blocks.py on e781707 and on f8fa802, design-time corner from
+tools/sizing.py, the preset band and code of each corner in the README's loop table) reads the figures below, the
 earlier cells' in parentheses. i_standing includes the bias's 4 uA ring floor. alpha follows
 g_prop R at a fixed I_p, so it moves by -0.1% at tt.
 
