@@ -5,7 +5,7 @@ PY      := .venv/bin/python
 # Every sign-off configuration, named: a missing one fails `make configs`.
 CONFIGS := signoff/txpll.toml
 
-.PHONY: venv tools build test configs signoff pending check loop ring-table tune tune-held tables
+.PHONY: venv tools build test configs signoff pending check loop ring-table tune tune-held tables drift
 
 venv: .venv/ok
 .venv/ok: requirements.txt
@@ -72,3 +72,10 @@ tune-held: venv
 # Sizing tables (generated, committed with their generator).
 tables: venv
 	for c in tt ss_hot ff_cold; do $(PY) tools/sizing.py --corner $$c || exit 1; done
+
+# The ring's drift per 10 C at held band and code, at the locking band and at the design
+# review's band, at each corner (outside CI).
+drift: venv
+	mkdir -p build
+	printf 'include = "signoff/txpll.toml"\n\n[[bench]]\nname = "drift"\ndeck = "bench/drift.sp"\nminutes = 15\n' > build/drift.toml
+	signoff sim build/drift.toml drift --corner tt,ss_hot,ff_cold -j 2 --out build/signoff/drift
