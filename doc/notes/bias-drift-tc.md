@@ -25,9 +25,10 @@ code lies nearest 600 MHz, as the loop bench's search finds it) as well as at th
 Fix: ib_dac now comes from a VGS-over-R reference (txpll_bias XMC1, XRC, XMC2, XMPC1, XMPC2),
 less a copy of the core taken out of the resistor's node by XMPI. VGS/R alone fell only 0.2
 to 0.5% per 10 C, and the share that XMPI takes rises with temperature, which gives the
-slope. ib_dac is 10.0 uA at tt as before, 7.8 uA at ss_hot and 12.5 uA at ff_cold.
+slope. ib_dac is 8.8 uA at tt, 6.8 uA at ss_hot and 10.9 uA at ff_cold (10.0 uA was first
+tried at tt; bias-cold-current).
 
-Attempts, each read by held runs at the three corners (schematic):
+Attempts, each read by held runs at the three corners (schematic, 16 copies in XMOD):
 
 | attempt | ib_dac per 10 C (tt, ss_hot, ff_cold) | drift at bands 12, 6, 14 | drift at the locking bands |
 |---|---|---|---|
@@ -42,21 +43,22 @@ shapes were tried in operating points only and dropped: a series pwell resistor
 copy of the core subtracted at ib_dac itself (the same pattern as the pfet_01v8 copy, with
 3 to 5 uA more in standby).
 
-Drift deck (bench/drift.sp, `make drift`), signoff sim of 5aed761, schematic, code 1024, per
-10 C towards 27 C, each setting held from its own operating point and read from 12 to
-21.9 ns over an even number of clk_out periods:
+Drift deck (bench/drift.sp, `make drift`), signoff sim of b515414 (14 copies), schematic,
+code 1024, per 10 C towards 27 C, each setting held from its own operating point and read
+from 12 to 21.9 ns over an even number of clk_out periods:
 
-| corner | locking band | f_ring | tail current | drift there | slope | ring at equal current | band 12, 6, 14 | CPU minutes |
+| corner | locking band | f_ring | tail current | drift there | slope | ring at equal current | drift at band 12, 6, 14 | CPU minutes |
 |---|---|---|---|---|---|---|---|---|
-| tt | 11 | 593.9 MHz | 121.7 uA | -0.13% | 1.35 | +1.32% | -0.32% | 1.25 |
-| ss_hot | 14 | 599.7 MHz | 105.4 uA | +0.39% | 1.36 | -1.36% | -0.90% | 1.04 |
-| ff_cold | 8 | 609.8 MHz | 137.3 uA | +0.75% | 1.21 | +2.52% | -0.20% | 1.73 |
+| tt | 15 | 602.5 MHz | 123.2 uA | -0.18% | 1.30 | +1.62% | +0.38% | 1.03 |
+| ss_hot | 18 | 599.4 MHz | 105.8 uA | +0.39% | 1.23 | -0.62% | -1.35% | 0.92 |
+| ff_cold | 11 | 604.1 MHz | 136.5 uA | +0.78% | 1.12 | +2.42% | +0.43% | 1.52 |
 
 At ss_hot the step is from 125 to 115 C, so a positive figure there is a ring that runs
-faster when cooler. The loop bench's ring_drift row has not been run on this bias.
+faster when cooler. At the band each corner locks in, the drift is within 1.2%. Band 6 at
+ss_hot, the band the loop locked in before, now runs at 409 MHz and 75 uA, below every ratio's
+target, where the ring's own drift is about 2% per 10 C, and reads 1.35%. The loop bench's
+ring_drift row has not been run on this bias.
 
-The locking bands move (tt 12 to 11, ss_hot 6 to 14, ff_cold 14 to 8), because ib_dac is now
-30% lower at ss_hot and 29% higher at ff_cold than the core gave. The start bench reads
-93.6, 133.3 and 101.1 ns (tt, ss_hot, ff_cold; 94.7, 121.3 and 93.0 before), and the bias
-and DAC draw 39.7 uA in standby at tt (dac bench, signoff sim of 5ee57db; 37.8 uA before),
-the reference's two branches and XMPI (bias-standby-core).
+The tune bench on b515414 (signoff sim, schematic) keeps range and overlap at all three
+corners: lowest clk_out 0.652, 0.637 and 0.731 GHz, highest 2.273, 1.767 and 2.872 GHz,
+least overlap 67.1, 59.9 and 69.3% (tt, ss_hot, ff_cold; 7.6, 7.8 and 7.3 CPU minutes).
