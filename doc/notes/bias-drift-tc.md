@@ -62,3 +62,9 @@ ring_drift row has not been run on this bias.
 The tune bench on b515414 (signoff sim, schematic) keeps range and overlap at all three
 corners: lowest clk_out 0.652, 0.637 and 0.731 GHz, highest 2.273, 1.767 and 2.872 GHz,
 least overlap 67.1, 59.9 and 69.3% (tt, ss_hot, ff_cold; 7.6, 7.8 and 7.3 CPU minutes).
+
+The reference starts from a supply ramp at all three corners with en high or low
+(bias-dac-reference-loop), and the ring still starts from en at band 0, code 0: the start
+bench reads 94.0, 128.9 and 93.0 ns (tt, ss_hot, ff_cold, signoff sim of b515414; 94.7, 121.3
+and 93.0 ns before), against the 20 ns that ring_start still misses. The dac bench at tt reads
+dac_wake 5.9 LSB (4.3 before) and dac_toggle 2.47 LSB (2.83 before).
