@@ -236,7 +236,7 @@ signoff/pending.
      - blocking
      - The bias cancels the ring's temperature coefficient (later work on the bias).
      - loop bench's drift row at held settings (project row ring_drift).
-     - open: printed, missed; section 4.
+     - open: met by the drift deck on the schematic, loop bench not rerun; section 4.
    * - A1
      - The detector benches load itail and ib_buf with stand-ins for built blocks.
      - major
@@ -407,8 +407,12 @@ same 54 points as with it off (doc/notes/bbpd-model-check-ss.md). Fixed.
 E6, F3. The loop bench reads the ring's drift at held settings, each temperature its own
 transient from its operating point: 5.20, 4.00 and 6.29% per 10 C at tt, ss_hot and ff_cold
 against 1.2%, with the stepped readings beside them (5.36, 4.41 and 6.14%; CI run). The ring
-runs that the settling run's oscillator is fitted from are held settings too. Open: the
-bias's temperature coefficient is later work.
+runs that the settling run's oscillator is fitted from are held settings too. The bias now
+feeds the DAC from a VGS-over-R reference less an hvt copy of the core, so ib_dac falls about
+1.8% per 10 C, and a design-time drift deck (bench/drift.sp) reads -0.18, +0.39 and +0.78% per
+10 C at the band each corner locks in (tt, ss_hot, ff_cold; schematic), with the tune bench's
+range and overlap still met (doc/notes/bias-drift-tc.md). Open until the loop bench's row is
+run on it.
 
 A1. The pd bench searches the flip on PFD and retiming flop alone, loaded by the pump's
 switch drives and the logic's flops; the pump bench holds bias, DAC, pump, PFD and
