@@ -1,4 +1,4 @@
-txpll dac: code steps, toggles at four bands, ramp history, band carry and wake of the tail DAC
+txpll dac: code steps, toggles at six bands, ramp history, band carry and wake of the tail DAC
 * ------------------------------------------------------------------------------
 * dac.sp: bias and DAC into the ring's and the pump's inputs
 * ------------------------------------------------------------------------------
@@ -160,28 +160,28 @@ let vh = @vdd[dc]
 * |VDS| - |VDSAT| is read, the least of the dumped ones (headroom 0) and of the steered ones
 * (headroom 1), and that of the base units (headroom 2), of every code unit and its
 * cascode (headroom 3) and of the ip_ref units (headroom 4).
-let opband = vector(20)
-let opcode = vector(20)
-compose opband values 10 10 10 10 10 10 6 6 6 6 12 12 12 12 14 14 14 14 15 16
-compose opcode values 0 2047 1023 1024 1088 960 0 2047 1023 1024 0 2047 1023 1024 0 2047 1023 1024 1024 1024
-let ist = vector(40)
+let opband = vector(28)
+let opcode = vector(28)
+compose opband values 10 10 10 10 10 10 6 6 6 6 12 12 12 12 14 14 14 14 15 16 15 15 15 15 19 19 19 19
+compose opcode values 0 2047 1023 1024 1088 960 0 2047 1023 1024 0 2047 1023 1024 0 2047 1023 1024 1024 1024 0 2047 1023 1024 0 2047 1023 1024
+let ist = vector(56)
 let headroom = 10 + 0*vector(5)
 let supply_fs_ua = 0
 let supply_standby_ua = 0
 let lsb = vector(2)
 let settle = 0*vector(2)
 let carry = 0*vector(2)
-let tog = 0*vector(8)
-let gli = 0*vector(8)
+let tog = 0*vector(12)
+let gli = 0*vector(12)
 let history_error_lsb = 0
 let wake_error_lsb = 0
 let tw = vector(7)
 compose tw values 20e-9 50e-9 100e-9 200e-9 500e-9 1000e-9 2000e-9
 let wk = vector(7)
-let tbands = vector(4)
-let tfirst = vector(4)
-compose tbands values 6 10 12 14
-compose tfirst values 6 0 10 14
+let tbands = vector(6)
+let tfirst = vector(6)
+compose tbands values 6 10 12 14 15 19
+compose tfirst values 6 0 10 14 20 24
 let tb = 0
 let f = 0
 let obs = 0
@@ -190,7 +190,7 @@ let fidx = vector(10)
 compose edges values 40n 80n 120n 160n 200n 240n 280n 320n 360n 400n
 compose fidx values 3 2 0 1 0 3 4 3 5 3
 let j = 0
-while j < 20
+while j < 28
   let cd = opcode[j]
   let bd = opband[j]
   let k = 0
@@ -211,7 +211,7 @@ while j < 20
   end
   op
   let ist[j] = 1e9*@m.xringin.xmd.msky130_fd_pr__nfet_01v8[id]
-  let ist[j+20] = 1e9*@m.xringin.xmt1.msky130_fd_pr__nfet_01v8[id]
+  let ist[j+28] = 1e9*@m.xringin.xmt1.msky130_fd_pr__nfet_01v8[id]
   if j = 1
     let supply_fs_ua = -1e6*vdd#branch
   end
@@ -274,7 +274,7 @@ while j < 20
   let j = j + 1
 end
 let lsb[0] = (ist[1] - ist[0])/2047
-let lsb[1] = (ist[21] - ist[20])/2047
+let lsb[1] = (ist[29] - ist[28])/2047
 
 * standby: en low, band and code at zero
 let k = 0
@@ -317,7 +317,7 @@ while obs < 2
   else
     let iout = 1e9*@m.xringin.xmt1.msky130_fd_pr__nfet_01v8[id]
   end
-  let o = 20*obs
+  let o = 28*obs
   let lo = lsb[obs]
 
 * settle: last time in each 40 ns step that the current lies beyond 1 LSB of its static value
@@ -352,7 +352,7 @@ while obs < 2
     echo "dac: the toggle mean did not measure; no figure is printed"
     quit 1
   end
-  let tog[4*obs + 1] = abs(itavg - mid)/lo
+  let tog[6*obs + 1] = abs(itavg - mid)/lo
   let j = 0
   while j < 9
     let ga = -1
@@ -364,8 +364,8 @@ while obs < 2
       quit 1
     end
     let g = ga*1e9/lo
-    if g > gli[4*obs + 1]
-      let gli[4*obs + 1] = g
+    if g > gli[6*obs + 1]
+      let gli[6*obs + 1] = g
     end
     let j = j + 1
   end
@@ -382,10 +382,10 @@ if ih < 0
 end
 let history_error_lsb = abs(ih - ist[1])/lsb[0]
 
-* ---- transients: the toggle at bands 6, 12 and 14 ----
-* A deck cannot read the band its corner's loop locks in, so every corner toggles at bands
-* 6, 12 and 14 (where the loop locked at ss_hot, tt and ff_cold in the last CI run) as well
-* as 10. Each run starts at code 1024 from its operating point and toggles every 20 ns from
+* ---- transients: the toggle at bands 6, 12, 14, 15 and 19 ----
+* A deck cannot read the band its corner's loop locks in, so every corner toggles at the
+* bands where the loop has locked: 15, 19 and 10 at tt, ss_hot and ff_cold on the bias whose
+* DAC reference falls with temperature, and 12, 6 and 14 on the bias before it. Each run starts at code 1024 from its operating point and toggles every 20 ns from
 * 20 ns to 200 ns; the mean is taken over 60 ns to 220 ns and the glitch in each 20 ns from
 * 40 ns, in that band's own LSB.
 alter @vc0[pwl] = [ 0 0 20n 0 20.1n $&vh 40n $&vh 40.1n 0 60n 0 60.1n $&vh 80n $&vh 80.1n 0 100n 0 100.1n $&vh 120n $&vh 120.1n 0 140n 0 140.1n $&vh 160n $&vh 160.1n 0 180n 0 180.1n $&vh 200n $&vh 200.1n 0 ]
@@ -400,7 +400,7 @@ alter @vc8[pwl] = [ 0 0 20n 0 20.1n $&vh 40n $&vh 40.1n 0 60n 0 60.1n $&vh 80n $
 alter @vc9[pwl] = [ 0 0 20n 0 20.1n $&vh 40n $&vh 40.1n 0 60n 0 60.1n $&vh 80n $&vh 80.1n 0 100n 0 100.1n $&vh 120n $&vh 120.1n 0 140n 0 140.1n $&vh 160n $&vh 160.1n 0 180n 0 180.1n $&vh 200n $&vh 200.1n 0 ]
 alter @vc10[pwl] = [ 0 $&vh 20n $&vh 20.1n 0 40n 0 40.1n $&vh 60n $&vh 60.1n 0 80n 0 80.1n $&vh 100n $&vh 100.1n 0 120n 0 120.1n $&vh 140n $&vh 140.1n 0 160n 0 160.1n $&vh 180n $&vh 180.1n 0 200n 0 200.1n $&vh ]
 let tb = 0
-while tb < 4
+while tb < 6
   if tb = 1
     let tb = 2
   end
@@ -424,7 +424,7 @@ while tb < 4
     else
       let iout = 1e9*@m.xringin.xmt1.msky130_fd_pr__nfet_01v8[id]
     end
-    let o = f + 20*obs
+    let o = f + 28*obs
     let lo = (ist[o+1] - ist[o])/2047
     let ihi = ist[o+3]
     let ilo = ist[o+2]
@@ -440,7 +440,7 @@ while tb < 4
       echo "dac: a toggle mean did not measure; no figure is printed"
       quit 1
     end
-    let tog[4*obs + tb] = abs(itavg - mid)/lo
+    let tog[6*obs + tb] = abs(itavg - mid)/lo
     let j = 0
     while j < 9
       let ga = -1
@@ -452,8 +452,8 @@ while tb < 4
         quit 1
       end
       let g = ga*1e9/lo
-      if g > gli[4*obs + tb]
-        let gli[4*obs + tb] = g
+      if g > gli[6*obs + tb]
+        let gli[6*obs + tb] = g
       end
       let j = j + 1
     end
@@ -493,12 +493,12 @@ if ic0 < 0
   echo "dac: the carry run's start did not measure; no figure is printed"
   quit 1
 end
-if abs(ic0 - ist[38]) > lsb[1]
+if abs(ic0 - ist[46]) > lsb[1]
   echo "dac: the carry run did not start at band 15; no figure is printed"
   quit 1
 end
-let carry[0] = vecmax((time ge 40e-9)*(time le 2020e-9)*abs(iout - ist[39]))/lsb[1]
-let carry[1] = vecmax((time ge 2060e-9)*abs(iout - ist[38]))/lsb[1]
+let carry[0] = vecmax((time ge 40e-9)*(time le 2020e-9)*abs(iout - ist[47]))/lsb[1]
+let carry[1] = vecmax((time ge 2060e-9)*abs(iout - ist[46]))/lsb[1]
 
 * ---- transient: wake ----
 * Band 10, code 1024 from its operating point; en, band and code low from 20 ns to
@@ -520,7 +520,7 @@ if iw0 < 0
   echo "dac: the wake run's start did not measure; no figure is printed"
   quit 1
 end
-if abs(iw0 - ist[23]) > lsb[1]
+if abs(iw0 - ist[31]) > lsb[1]
   echo "dac: the wake run did not start at code 1024; no figure is printed"
   quit 1
 end
@@ -533,13 +533,13 @@ while j < 7
     echo "dac: a wake level did not measure; no figure is printed"
     quit 1
   end
-  let wk[j] = (iw - ist[23])/lsb[1]
+  let wk[j] = (iw - ist[31])/lsb[1]
   let j = j + 1
 end
-let wake_error_lsb = vecmax((time ge 1220.1e-9)*abs(iout - ist[23]))/lsb[1]
+let wake_error_lsb = vecmax((time ge 1220.1e-9)*abs(iout - ist[31]))/lsb[1]
 
 * ---- figures ----
-* The toggle and glitch rows take the worst of the four bands.
+* The toggle and glitch rows take the worst of the six bands.
 setplot const
 let lsb_na = lsb[0]
 let settle_ns = settle[0]
@@ -547,18 +547,22 @@ let toggle_error_lsb_band6 = tog[0]
 let toggle_error_lsb_band10 = tog[1]
 let toggle_error_lsb_band12 = tog[2]
 let toggle_error_lsb_band14 = tog[3]
+let toggle_error_lsb_band15 = tog[4]
+let toggle_error_lsb_band19 = tog[5]
 let glitch_lsb_ns_band6 = gli[0]
 let glitch_lsb_ns_band10 = gli[1]
 let glitch_lsb_ns_band12 = gli[2]
 let glitch_lsb_ns_band14 = gli[3]
-let toggle_error_lsb = vecmax(tog[0,3])
-let glitch_lsb_ns = vecmax(gli[0,3])
+let glitch_lsb_ns_band15 = gli[4]
+let glitch_lsb_ns_band19 = gli[5]
+let toggle_error_lsb = vecmax(tog[0,5])
+let glitch_lsb_ns = vecmax(gli[0,5])
 let band_carry_up_lsb = carry[0]
 let band_carry_down_lsb = carry[1]
 let band_carry_lsb = vecmax(carry)
 let settle_ns_tail = settle[1]
-let toggle_error_lsb_tail = vecmax(tog[4,7])
-let glitch_lsb_ns_tail = vecmax(gli[4,7])
+let toggle_error_lsb_tail = vecmax(tog[6,11])
+let glitch_lsb_ns_tail = vecmax(gli[6,11])
 let band_dump_headroom_mv = 1e3*headroom[0]
 let band_steer_headroom_mv = 1e3*headroom[1]
 let base_headroom_mv = 1e3*headroom[2]
@@ -573,8 +577,8 @@ let wake_lsb_1us = wk[5]
 let wake_lsb_2us = wk[6]
 print settle_ns history_error_lsb wake_error_lsb lsb_na
 print wake_lsb_20ns wake_lsb_50ns wake_lsb_100ns wake_lsb_200ns wake_lsb_500ns wake_lsb_1us wake_lsb_2us
-print toggle_error_lsb toggle_error_lsb_band6 toggle_error_lsb_band10 toggle_error_lsb_band12 toggle_error_lsb_band14
-print glitch_lsb_ns glitch_lsb_ns_band6 glitch_lsb_ns_band10 glitch_lsb_ns_band12 glitch_lsb_ns_band14
+print toggle_error_lsb toggle_error_lsb_band6 toggle_error_lsb_band10 toggle_error_lsb_band12 toggle_error_lsb_band14 toggle_error_lsb_band15 toggle_error_lsb_band19
+print glitch_lsb_ns glitch_lsb_ns_band6 glitch_lsb_ns_band10 glitch_lsb_ns_band12 glitch_lsb_ns_band14 glitch_lsb_ns_band15 glitch_lsb_ns_band19
 print band_carry_lsb band_carry_up_lsb band_carry_down_lsb
 print settle_ns_tail toggle_error_lsb_tail glitch_lsb_ns_tail
 print band_dump_headroom_mv band_steer_headroom_mv base_headroom_mv code_unit_headroom_mv ipref_unit_headroom_mv

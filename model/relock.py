@@ -182,22 +182,21 @@ def us(seconds):
 
 
 def read_wake(log_text):
-    """A wake table from a dac bench's log: wake_error_<T>us_lsb figures (0p2 for 0.2 us),
-    and wake_error_lsb, which the bench reads 0.5 us after en. The bench prints magnitudes,
-    taken here as current above its static value. A wake_error line that does not read
-    as one of these fails."""
+    """A wake table from a dac bench's log: its wake_lsb_<T>ns and wake_lsb_<T>us figures,
+    the tail's error against its static value T after en, signed, in LSB. A wake_lsb line
+    that does not read as one of these fails."""
     table = {}
     for line in log_text.splitlines():
-        if not line.strip().startswith("wake_error"):
+        if not line.strip().startswith("wake_lsb_"):
             continue
-        m = re.fullmatch(r"\s*wake_error_(?:(\d+)(?:p(\d+))?us_)?lsb\s*=\s*"
+        m = re.fullmatch(r"\s*wake_lsb_(\d+)(ns|us)\s*=\s*"
                          r"([-+]?[0-9.]+(?:[eE][-+]?\d+)?)\s*", line)
         if not m:
             raise loop.ModelError(f"dac log: cannot read {line.strip()!r}")
-        t_us = float(f"{m.group(1)}.{m.group(2) or 0}") if m.group(1) else 0.5
-        table[t_us * 1e-6] = float(m.group(3))
+        t = float(m.group(1)) * (1e-9 if m.group(2) == "ns" else 1e-6)
+        table[t] = float(m.group(3))
     if not table:
-        raise loop.ModelError("no wake_error figure in the dac bench's log")
+        raise loop.ModelError("no wake_lsb figure in the dac bench's log")
     return sorted(table.items())
 
 

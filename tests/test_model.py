@@ -468,14 +468,16 @@ def test_relock_enters_at_the_rtls_gear(params):
 
 
 def test_wake_table_from_a_dac_log():
-    text = ("wake_error_lsb = 4.3\nwake_error_0p2us_lsb = 9.5\nwake_error_2us_lsb = 0.4\n"
-            "wake_error_1p0us_lsb = 1.2\n")
+    text = ("wake_error_lsb = 17.3\nwake_lsb_200ns = 17.3\nwake_lsb_2us = 0.99\n"
+            "wake_lsb_20ns = 678.9\nwake_lsb_1us = -1.5\n")
     table = relock.read_wake(text)
-    assert table == [(0.2e-6, 9.5), (0.5e-6, 4.3), (1e-6, 1.2), (2e-6, 0.4)]
+    expected = [(20e-9, 678.9), (200e-9, 17.3), (1e-6, -1.5), (2e-6, 0.99)]
+    assert [t for t, _ in table] == pytest.approx([t for t, _ in expected])
+    assert [e for _, e in table] == [e for _, e in expected]
     with pytest.raises(loop.ModelError):
         relock.read_wake("settle_ns = 22.4\n")
     with pytest.raises(loop.ModelError, match="cannot read"):
-        relock.read_wake(text + "wake_error_0p5us_lsb = n/a\n")
+        relock.read_wake(text + "wake_lsb_500ns = n/a\n")
 
 
 def test_relock_reads_the_loop_benchs_record(tmp_path, params):
