@@ -44,3 +44,23 @@ design run of the start bench's deck at tt showed why: from 15 to 80 ns after en
 standing current into itail falls from 14.8 to 9.2 uA and the bias's ib_ring from 6.1 to
 4.0 uA, while the DAC's gate moves by 2.7 mV (about 2% of its current). The rest of the
 start lies in those two blocks' own wake.
+
+## On the bias whose DAC reference falls with temperature
+
+With ib_dac from the new DAC reference (8.8 uA at tt), XKW at L 15 left the dac bench's
+tail 32 LSB high at ss_hot 0.2 us after en, over the row's 30 LSB (+17 at tt, +7 at
+ff_cold; signoff sim of the merged tree, schematic). L was stepped at tt and ss_hot, and
+L 15.5 kept, since it is the smallest error at both. The table gives the tail's error 0.2 us
+after en in LSB, signed (dac bench, signoff sim, schematic).
+
+| XKW L | tt | ss_hot | ff_cold |
+|-------|----|--------|---------|
+| 15    | +17.3 | +31.9 | +7.2 |
+| 15.5  | +8.3  | +7.1  | +3.8 |
+| 16    | -1.1  | -18.5 | not run |
+| 17    | -21.8 | -72.7 | not run |
+| 20    | -95.8 | -258.6 | not run |
+
+At L 15.5 the dac_wake row, the worst error from 0.2 us to 2 us, reads 8.3, 7.1 and 3.8 LSB
+at tt, ss_hot and ff_cold. The sharp change with L at ss_hot shows how closely the channel
+charge must match, so the row is to be read again after layout.
