@@ -48,9 +48,9 @@ XCP vp vref sky130_fd_pr__cap_mim_m3_1 w=19.6 l=19.6
 * to vdd when en is low
 XMPD ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
 XMOFF ib en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
-* en's rise kicks ib down through XCW (about 0.3 pF from wkb), so the tails come up within
-* 4 ns. From ib_pump's 10 uA alone the gate took about 15 ns, and the stage's late start
-* pulled itail 35 to 45 uA low 20 ns after en.
+* en's rise kicks ib down through XCW (about 0.3 pF from wkb), so the tails come up 3 to
+* 4 ns after en at tt. From ib_pump's 10 uA alone the gate took about 15 ns, and the stage's
+* late start pulled itail 33 to 47 uA low 20 ns after en (tt, ss_hot).
 XWIN wkb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
 XWIP wkb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=1
 XCW ib wkb sky130_fd_pr__cap_mim_m3_1 w=12 l=12
