@@ -69,3 +69,22 @@ at 15 ns against about 10 uA), and ib recovers only through XMPD's 1/gm. At ss_r
 falls short, the gm stage comes up 12 to 15 ns after en and the dip (-58 uA) falls at 15 ns.
 A kick that scales with the bias current, such as a wider leg from n3 switched onto ib_pump
 for a one-shot after en, is the next step.
+
+The pump bench is unchanged where it runs. The table below gives its figures after (e030c4a)
+and before (ee7f4e5), signoff sim with `--corner`, schematic.
+
+| figure | ss_hot after | ss_hot before | ff_cold after | ff_cold before |
+|--------|--------------|---------------|---------------|----------------|
+| charge_skew_ps | 39.60 | 39.65 | 63.55 | 63.56 |
+| flip_skew_ps | -12.15 | -12.15 | -26.23 | -26.23 |
+| step_v, step_dn_v | 0.113, -0.112 | 0.113, -0.112 | 0.188, -0.188 | 0.188, -0.188 |
+| tau_ns | 23.09 | 23.09 | 13.76 | 13.76 |
+| gm_tail_margin_up_mv, _dn_mv | 254, 344 | 254, 344 | 314, 468 | 314, 468 |
+| gm_out_margin_up_mv, _dn_mv | 600, 640 | 600, 640 | 773, 733 | 773, 733 |
+| gm_pair_margin_up_mv, _dn_mv | 375, 281 | 375, 281 | 526, 365 | 526, 365 |
+| iprop_rest_ua | 8.16 | 8.16 | 9.63 | 9.63 |
+| cpu_minutes | 2.71 | 3.22 | 3.97 | 3.65 |
+
+At tt the bench stops on both commits with a time step too small at 22 ns (ref's second
+rise), at xbias.xmsl2's drain after the change and at vlo's branch before, so it prints
+no pump figures there.
