@@ -55,7 +55,9 @@ loop: venv build
 # The model's relock after a 10 C drift at each corner (outside CI): the loop bench's ring and
 # block runs once a corner, one ngspice run at a time, then the model on the measured drift
 # and on 250 LSB, with the DAC's wake error as the dac bench reads it (time in us:LSB).
-RELOCK_WAKE := tt=0.5:4.3 ss_hot=0.5:1.0 ff_cold=0.5:2.2
+RELOCK_WAKE := tt=0.02:445.9,0.05:164.6,0.1:46.2,0.2:8.3,0.5:1.7,1:1.36,2:0.91 \
+               ss_hot=0.02:513.9,0.05:192.6,0.1:40.6,0.2:7.1,0.5:-2.56,1:-1.08,2:-0.81 \
+               ff_cold=0.02:204.9,0.05:74.1,0.1:6.3,0.2:3.8,0.5:1.77,1:1.35,2:0.81
 
 relock: venv
 	mkdir -p build/relock
