@@ -108,3 +108,27 @@ whole period in eighths instead, and the nominal phase was the worst at every co
 DAC helper's figures at 0.2, 0.5, 1 and 2 us go in through `--dac-log` once the dac bench
 prints them. Tracking's band step is not in the case, since the start needs none. The relock
 row stays pending until the model bench prints it in CI.
+
+## On the bias whose DAC reference falls with temperature
+
+With ib_dac falling about 1.8% per 10 C, the loop bench reads a drift of -31.2, +85.5 and
++143.3 LSB per 10 C at the preset bands 15, 19 and 10 (tt, ss_hot, ff_cold). The fits at
+ss_hot and ff_cold are those of `signoff sim signoff/txpll.toml loop` on the merged tree of
+90bbb28 (its model_fit.json), the fit at tt that of `model/relock.py --measure tt` on 2da2c1f,
+both schematic with the same blocks. The wake tables are the dac bench's wake_lsb figures from
+20 ns to 2 us after en with XKW at L 15.5 (signoff sim, schematic), as the Makefile's
+RELOCK_WAKE holds them. The figures below are `make relock` on 4bb4c26, the worse rail of each
+case, seed 1, with the worst of eight start phases beside them.
+
+| corner | drift (LSB per 10 C) | relock (us) | lock flag (us) | eight phases, worst (us) | limit cycle (ps rms) |
+|---|---|---|---|---|---|
+| tt      | 31.2  | 1.06 | 1.34 | 1.06 | 0.47 |
+| ss_hot  | 85.5  | 1.46 | 1.72 | 1.46 | 0.58 |
+| ff_cold | 143.3 | 1.30 | 1.68 | 1.30 | 0.49 |
+| tt      | 250   | 1.52 | 1.80 | 1.52 | 0.35 |
+| ss_hot  | 250   | 1.84 | 2.10 | 1.84 | 0.61 |
+| ff_cold | 250   | 1.54 | 1.80 | 1.54 | 0.83 |
+
+Every case relocks within the plan's 2 us and the limit of 3 us, with no slip, and 1.5 drifts
+from a rail (47 to 215 LSB) now leaves tracking most of the code's span. The relock row itself
+stays with the model bench, which is not built yet.
