@@ -2,7 +2,7 @@
 
 Seen: with the DAC's wake kick cancelled at XKW L 15.5 and the pump's and the bias's wake
 kicks in place, the loop bench at tt read settle_fb_miscount 1, edges a cycle 2 1 1 ... 1
-(signoff sim of 59e2b1c, schematic). The same run with XKW at L 15, or with the pump and bias
+(signoff sim of cb0b621, schematic). The same run with XKW at L 15, or with the pump and bias
 of the tree before the wake kicks, read 0.
 
 Cause: the count's cycles run from one fall of ref to the next, the first being the one in
