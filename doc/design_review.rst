@@ -216,15 +216,15 @@ signoff/pending.
    * - E3
      - At ss_hot the dumped band units sit in triode, and a band carry moves the tail for microseconds.
      - major
-     - The dump node follows itail's voltage (later work on the DAC).
-     - dac bench: band carry 15 to 16 and back (project row), the band units' headroom printed.
-     - open: printed, missed at ss_hot; section 4.
+     - Band dump diode at four fifths of XMD, so the dump stands within 60 mV of itail; the ring's tail gate through a low-threshold pass gate.
+     - dac bench: band carry 15 to 16 and back (project row), every unit's headroom printed.
+     - fixed at the three corners; open at the ss_cold crossing; section 5.
    * - E4
      - At ss_hot the pump's gm tails sit below VDSAT.
      - major
      - vref lowered, tails and pair widened, i_B folded into itail through a PMOS mirror.
      - the pump bench prints the tails', pair's and itail drivers' margins at every corner, up and dn held.
-     - fixed at ss_hot; open at the ss_cold crossing (doc/notes/pump-gm-headroom-ss.md).
+     - fixed at ss_hot; open at the ss_cold crossing; section 5.
    * - E5
      - The one-shot's delay cells run at ss_hot on models that ngspice's check rejects.
      - major
@@ -234,9 +234,9 @@ signoff/pending.
    * - E6
      - At a fixed band and code the ring moves 5 to 6% per 10 C, against 1.2%.
      - blocking
-     - The bias cancels the ring's temperature coefficient (later work on the bias).
+     - ib_dac from a VGS-over-R reference less an hvt copy of the core, falling about 1.8% per 10 C.
      - loop bench's drift row at held settings (project row ring_drift).
-     - open: met by the drift deck on the schematic, loop bench not rerun; section 4.
+     - fixed; section 5.
    * - A1
      - The detector benches load itail and ib_buf with stand-ins for built blocks.
      - major
@@ -258,9 +258,9 @@ signoff/pending.
    * - H1
      - The DAC's toggle and glitch at the locking band are far worse than at band 10.
      - major
-     - Toggle and glitch at the locking bands as well as band 10; switch pairs that make before they break (later work on the DAC).
-     - dac bench at bands 6, 10, 12 and 14 on the ring's own input.
-     - open: measured, missed; section 4.
+     - Toggle and glitch at the locking bands as well as band 10; PMOS switch pairs on one drive whose edges cross low, so one side is always on.
+     - dac bench at bands 6, 10, 12, 14, 15 and 19 on the ring's own input.
+     - open: toggle met at tt and ff_cold, missed at ss_hot; glitch and settle missed (fourth attempt); section 5.
    * - F1
      - The 240 CPU-minute shares cannot be reached by the listed cuts.
      - major
@@ -272,7 +272,7 @@ signoff/pending.
      - major
      - The settling run counts fb edges in every cycle from pen to 20 cycles after it.
      - loop bench's settle_fb_count row at every corner.
-     - fixed; section 4.
+     - open: the last fb edge before pen falls on the first counted cycle's boundary at every corner; section 5.
    * - F3
      - The drift read from stepped ring runs is 1% off the held reading.
      - major
@@ -284,13 +284,13 @@ signoff/pending.
      - major
      - The band steps at 1.5 drifts from a rail (the logic, later work).
      - model relock at every corner; cocotb case.
-     - open: later work (the logic).
+     - open: the model's relock from 1.5 drifts is within 1.9 us at every corner; the logic is later work; section 5.
    * - F5
      - Nothing bounds the core's ring against the settling run's fitted oscillator.
      - major
      - A project row: within 0.3% at every corner.
      - loop bench's ring_error row.
-     - open at ss_hot (0.679%); section 4.
+     - fixed; section 5.
 
 2. The project's second reading
 -------------------------------
@@ -433,3 +433,62 @@ after it: no cycle with other than one edge at any corner (CI run). Fixed.
 
 F5. The core's ring against the settling run's fitted oscillator (project row ring_error):
 0.100, 0.679 and 0.066% at tt, ss_hot and ff_cold against 0.3 (CI run). Open at ss_hot.
+
+5. Results of the blocks over temperature and supply
+----------------------------------------------------
+
+The bias, DAC, pump and model were changed for the lock review's cases of temperature and
+supply. Each line names the run that shows the state; "the CI run" is `.ci/run` of commit
+99e7f5c in a clean clone (schematic).
+
+E6. ib_dac now comes from a VGS-over-R reference (XMC1 over XRC, with a follower and a 1:1
+PMOS mirror) less an hvt copy of the core, so it falls about 1.8% per 10 C at every corner
+against the ring's own rise of 1.1 to 2.3% per 10 C at equal tail current
+(doc/notes/bias-drift-tc.md). The loop bench's drift row reads 0.151, 0.315 and 0.819% per
+10 C at the preset bands 15, 19 and 10 (tt, ss_hot, ff_cold; -28, +86 and +125 LSB), with
+the stepped readings 0.162, 0.303 and 0.863% beside them (CI run). The tune bench keeps its
+range and overlap (lowest 0.748 GHz, highest 1.765 GHz, overlap 59.6% at the worst corners).
+Fixed.
+
+E3. The band dump diode XMDD has four of XMD's five fingers and stands within 60 mV of itail
+from band 4 to 15 at ss_hot, and the ring's tail gate is passed through a low-threshold pass
+gate. The least headroom over VDSAT reads 432, 437 and 466 mV on the dumped band units, 323,
+331 and 348 mV on the base units and 154, 168 and 128 mV on the code units at tt, ss_hot and
+ff_cold, and the band carry 15 to 16 and back 0.73, 0.74 and 0.70 LSB against 30 (CI run).
+At the ss_cold crossing the base and code units keep 96 and 52 mV and the carry reads 54 LSB
+(doc/notes/crossings-dac.md). Fixed at the three corners, open at that crossing.
+
+E4. The pump's gm tails are 32 units, the pair W 56, i_B folded into itail through a PMOS
+mirror and vref lowered to 0.62 V at tt. At ss_hot the tails keep 254 and 344 mV over VDSAT
+with up and dn held, the devices driving itail 600 and 640 mV and the pair 375 and 281 mV
+(CI run). At tt the pump bench stops on a time-step failure since the new DAC reference was
+merged (doc/notes/pump-bench-timestep-tt.md); the same figures at tt read 262 and 402 mV on
+the pump's own tree (doc/notes/pump-gm-headroom-ss.md). At the ss_cold crossing the tails keep
+86 mV with up held. Fixed at ss_hot, open at that crossing.
+
+H1. Every band, ip_ref and code pair is two PMOS switches driven from one shared drive a
+bit, whose falling edge is about three times faster than its rising one, so the two gates
+cross near 0.2 V and one side is always on. This is the fourth recorded attempt at the code
+rows (doc/notes/dac-d1-d3-attempts.md). The dac bench toggles at bands 6, 10, 12, 14, 15 and
+19, the last two where the loop now locks at tt and ss_hot: toggle 1.78, 4.66 and 0.86 LSB,
+glitch 655, 828 and 628 LSB ns and settle 22.8, 24.4 and 23.2 ns at tt, ss_hot and ff_cold
+(CI run). Open: toggle missed at ss_hot, glitch and settle missed.
+
+DAC wake. XKW, a PMOS gate area on the mirror gate whose channel forms with the units', puts
+back the charge that the units' start takes off it (doc/notes/dac-wake-kick.md), and the
+pump's and the bias's switched outputs come up without overshoot
+(doc/notes/ring-start-pump-bias-wake.md). The DAC is within 9.5, 7.1 and 7.0 LSB of static
+from 0.2 us after en, and the ring starts within 17.3, 16.6 and 16.4 ns at tt, ss_hot and
+ff_cold (CI run). Fixed.
+
+F4. The model's relock case (model/relock.py, `make relock`) starts 1.5 drifts from a rail,
+drifts 10 C towards it and wakes through the RTL's sequence and gear with the DAC's measured
+wake table: 1.06, 1.46 and 1.30 us at tt, ss_hot and ff_cold on the measured drift, and 1.52,
+1.84 and 1.54 us on 250 LSB (doc/notes/model-relock.md). Open: the logic's tracking is later
+work.
+
+F2, F5. The core's ring against the fitted oscillator reads 0.009, 0.016 and 0.004% (CI
+run): F5 is fixed. The settling run's fb count reads one cycle at every corner, where the
+last fb edge before pen falls just after the ref fall that opens the first counted cycle
+(doc/notes/loop-settle-fb-boundary.md). F2 is open until the wake places fb away from
+that fall.

@@ -53,23 +53,23 @@ which `make check` prints at its end.
 The table below gives every row with its limit, the figure at its worst corner, the source
 and the run that made it. "Schematic" means the transistor netlists of spice/ with junction
 areas and estimated wire loads, and no layout. The figures come from the `signoff run` of
-this tree's benches in a clean clone of commit f00a730 (`.ci/run`, 2026-12-21), except where
+this tree's benches in a clean clone of commit 99e7f5c (`.ci/run`, 2026-12-22), except where
 a row names another run. A row marked pending stands on signoff/pending.
 
 | row | limit | figure (worst corner) | source | run |
 |---|---|---|---|---|
-| range_low: lowest clk_out | at most 1.0 GHz | 0.861 GHz (ss_hot); 0.699 tt, 0.684 ff_cold | schematic | tune bench |
-| range_high: highest clk_out | at least 1.2 GHz | 2.322 GHz (ff_cold); 2.626 tt, 2.587 ss_hot | schematic | tune bench |
-| band_overlap | at least 30% | 42.7% (ss_hot); 61.3 tt, 71.0 ff_cold | schematic | tune bench |
-| lock_typical, lock | 1 | 1 at tt, ss_hot and ff_cold, both runs; the transistor run's last five phase errors within 45 ps | schematic, behavioural oscillator in the settling run | loop bench, settling and transistor runs |
-| static_phase_error: settled mean | at most 100 ps | 26.1 ps (ff_cold); 23.7 tt, 21.0 ss_hot | schematic, behavioural oscillator | loop bench, settling run |
+| range_low: lowest clk_out | at most 1.0 GHz | 0.748 GHz (ff_cold); 0.653 tt, 0.628 ss_hot | schematic | tune bench |
+| range_high: highest clk_out | at least 1.2 GHz | 1.765 GHz (ss_hot); 2.303 tt, 2.959 ff_cold | schematic | tune bench |
+| band_overlap | at least 30% | 59.6% (ss_hot); 67.1 tt, 68.9 ff_cold | schematic | tune bench |
+| lock_typical, lock | 1 | 1 at tt, ss_hot and ff_cold, both runs; the transistor run's last five phase errors within 51 ps | schematic, behavioural oscillator in the settling run | loop bench, settling and transistor runs |
+| static_phase_error: settled mean | at most 100 ps | 30.3 ps (ff_cold); 27.3 tt, 19.4 ss_hot | schematic, behavioural oscillator | loop bench, settling run |
 | static_phase_error_mismatch: flip skew, 10 samples at tt | at most 100 ps | 50.5 ps (sample 8); samples 0.54 to 50.5 | schematic | pd bench |
-| ref_spur at 1.2 GHz | at most -35 dBc | -46.1 dBc (ff_cold); -51.7 tt, -61.2 ss_hot | schematic, behavioural oscillator | loop bench, settling run |
-| power at 1.2 GHz, tt | at most 14 mW | 4.54 mW analog (4.10 ss_hot, 4.99 ff_cold; pending: the logic's Liberty share is not built) | schematic | loop bench, transistor run |
-| model_agreement | at most 20% | 34.4% (tt, transistor run); 9.2 ss_hot, 8.7 ff_cold; by run, the settling run 3.9, 7.1 and 7.4 and the transistor run 34.4, 9.2 and 8.7 at tt, ss_hot and ff_cold (design-time loop bench of a12ad1c); causes on signoff/pending (pending) | model against schematic | loop bench |
+| ref_spur at 1.2 GHz | at most -35 dBc | -46.2 dBc (ff_cold); -51.4 tt, -59.2 ss_hot | schematic, behavioural oscillator | loop bench, settling run |
+| power at 1.2 GHz, tt | at most 14 mW | 4.83 mW analog (4.33 ss_hot, 5.38 ff_cold; pending: the logic's Liberty share is not built) | schematic | loop bench, transistor run |
+| model_agreement | at most 20% | 23.2% (ff_cold); 21.95 tt, 9.5 ss_hot, each against the transistor run; the settling run 5.2, 6.4 and 3.1 (pending) | model against schematic | loop bench |
 | xor_pulse_min, xor_pulse_max | 45 to 55% | pending (no duty bench yet) | extracted bench | |
 | standby_power | at most 100 uW | pending (no standby bench yet) | transistors and Liberty | |
-| relock after 10 C | within 3 us | pending (no model bench yet) | model | |
+| relock after 10 C | within 3 us | pending (no model bench yet); the model's design-time case reads 1.06, 1.46 and 1.30 us at tt, ss_hot and ff_cold on the measured drift (`make relock` of 4bb4c26, doc/notes/model-relock.md) | model | |
 | jitter, 10 kHz to 25 MHz (estimate) | at most 12 ps | pending (no jitter budget yet) | model, estimate | |
 | logic_bench, logic_reset | 0 | pending (no cocotb bench or reset test yet) | logic | |
 | setup and hold slack, route violations | 0 ns, 0 | pending (no OpenROAD flow yet) | routed logic | |
@@ -78,31 +78,33 @@ The project's own rows follow, each at tt, ss_hot and ff_cold.
 
 | row | limit | figures tt, ss_hot, ff_cold | source | run |
 |---|---|---|---|---|
-| dac_settle: any code step to 1 LSB | at most 5 ns | 22.4, 22.5, 17.6 (pending) | schematic | dac bench |
-| dac_toggle: 1023/1024 mean error, worst of bands 6, 10, 12, 14 | at most 2 LSB | 2.83, 14.4, 1.37 (pending at tt and ss_hot) | schematic | dac bench |
-| dac_glitch: area at each toggle edge, worst of the four bands | at most 32 LSB ns | 543, 535, 189 (pending) | schematic | dac bench |
-| dac_history: 20 ns after a ramp | at most 2 LSB | 0.40, 0.21, 0.08 | schematic | dac bench |
-| dac_wake: 0.5 us after en | at most 30 LSB | 4.3, 1.0, 2.2 | schematic | dac bench |
-| dac_band_carry: band 15 to 16 and back, 20 ns to 2 us after each edge | at most 30 LSB | 6.9, 32.8, 6.6 (pending at ss_hot) | schematic | dac bench |
-| dac_band_step: each band carry against the mean band step | at most 0.5 band step | 0.034, 0.057, 0.025 | schematic | dacop bench |
-| ring_start: band 0 code 0 from en | at most 20 ns | 94.7, 121.3, 93.0 (pending) | schematic | start bench |
+| dac_settle: any code step to 1 LSB | at most 5 ns | 22.8, 24.4, 23.2 (pending) | schematic | dac bench |
+| dac_toggle: 1023/1024 mean error, worst of bands 6, 10, 12, 14, 15, 19 | at most 2 LSB | 1.78, 4.66, 0.86 (pending at ss_hot) | schematic | dac bench |
+| dac_glitch: area at each toggle edge, worst of the six bands | at most 32 LSB ns | 655, 828, 628 (pending) | schematic | dac bench |
+| dac_history: 20 ns after a ramp | at most 2 LSB | 0.05, 0.05, 0.27 | schematic | dac bench |
+| dac_wake: worst from 0.2 to 2 us after en | at most 30 LSB | 9.5, 7.1, 7.0 | schematic | dac bench |
+| dac_band_carry: band 15 to 16 and back, 20 ns to 2 us after each edge | at most 30 LSB | 0.73, 0.74, 0.70 | schematic | dac bench |
+| dac_band_step: each band carry against the mean band step | at most 0.5 band step | 0.030, 0.031, 0.028 | schematic | dacop bench |
+| ring_start: band 0 code 0 from en | at most 20 ns | 17.3, 16.6, 16.4 | schematic | start bench |
 | sign_agreement: sign against the PFD | 0 ps | 0, 0, 0 | schematic | pdsweep bench |
-| ring_error: the core's ring against the settling run's fitted oscillator | at most 0.3% | 0.100, 0.679, 0.066 (pending at ss_hot) | schematic | loop bench, transistor run's pre-run |
-| ring_drift: per 10 C at a fixed band and code, held | at most 1.2% | 5.20, 4.00, 6.29 (pending) | schematic | loop bench, ring runs |
-| settle_fb_count: cycles from pen to 20 after it without exactly one fb edge | 0 | 0, 0, 0 | schematic, behavioural oscillator | loop bench, settling run |
-| pump_charge: net charge over I_p | at most 100 ps | 36.5, 49.4, 26.1 | schematic | pump bench |
+| ring_error: the core's ring against the settling run's fitted oscillator | at most 0.3% | 0.009, 0.016, 0.004 | schematic | loop bench, transistor run's pre-run |
+| ring_drift: per 10 C at a fixed band and code, held | at most 1.2% | 0.151, 0.315, 0.819 | schematic | loop bench, ring runs |
+| settle_fb_count: cycles from pen to 20 after it without exactly one fb edge | 0 | 1, 1, 1 (pending: the last edge before pen on the first cycle's boundary) | schematic, behavioural oscillator | loop bench, settling run |
+| pump_charge: net charge over I_p | at most 100 ps | no figure at tt (pending: time-step failure), 39.6, 63.6 | schematic | pump bench |
 
-The DAC's figures come from its third recorded attempt (doc/notes/dac-d1-d3-attempts.md),
-run by the dac bench at each corner on txpll_ring's own tail input
-(doc/notes/dac-bench-ring-input.md). The code rows read the ring reference's current and the
-band carry the stage tail's (doc/notes/dac-band-carry-ss.md). The dacop bench reads each band
-bit's current from operating points at code 0 (band step 3.84, 4.10 and 3.90 uA at tt,
-ss_hot and ff_cold), and the planted fault tests/faults/dac_band1_ratio.patch (band 1
-mirrored at four units instead of two) reads 1.97, 1.99 and 1.96 band steps there
-(design-time runs of the patched copy), so its row fails, as `signoff run` checks at every
-corner. The settling run's lock transient at tt (the CI run of f00a730) is
-doc/plots/settle_tt.png, and the tuning curves at tt (the tune bench's `signoff sim` run of
-49fa2e7, the same deck) are doc/plots/tune_tt.png.
+The DAC's figures come from its fourth recorded attempt (doc/notes/dac-d1-d3-attempts.md),
+PMOS switch pairs that make before they break, run by the dac bench at each corner on
+txpll_ring's own tail input (doc/notes/dac-bench-ring-input.md). The code rows read the ring
+reference's current and the band carry and wake the stage tail's. The bias feeds the DAC
+from a VGS-over-R reference less an hvt copy of its core, so ib_dac falls about 1.8% per
+10 C against the ring's own drift (doc/notes/bias-drift-tc.md). The dacop bench reads each
+band bit's current from operating points at code 0, and the planted fault
+tests/faults/dac_band1_ratio.patch (band 1 mirrored at four units instead of two) makes its
+row fail at every corner, as `signoff run` checks. The settling run's lock transient at tt
+(the CI run of f00a730) is doc/plots/settle_tt.png, the tuning curves at tt (the tune
+bench's `signoff sim` run of 49fa2e7) doc/plots/tune_tt.png, both of earlier blocks, and the
+model's relock at ss_hot on the present blocks (the fit and wake table of `make relock` on
+4bb4c26) doc/plots/relock_ss_hot.png.
 
 The loop bench works in the specification's two-run form. The settling run has transistor
 bias, DAC, pump, PFD and retiming flop, the logic's RTL, and a behavioural oscillator and
@@ -125,21 +127,23 @@ The loop figures of the CI run are given below, by corner (loop bench, schematic
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| preset band, code | 12, 752 | 6, 598 | 14, 1119 |
-| settling run: locked, peak phase error over the last 20 cycles | 1, 29.5 ps | 1, 25.9 ps | 1, 31.1 ps |
-| settling run: cycle slips, code span | 0, 3 LSB | 0, 2 LSB | 0, 2 LSB |
-| settling run: end, the model's lock | 1.62, 1.26 us | 1.88, 1.60 us | 1.62, 1.24 us |
-| transistor run: ring against the fitted oscillator | -0.100% | -0.679% | +0.066% |
-| transistor run: correction | +17 LSB | +127 LSB | -11 LSB |
-| transistor run: phase error, cycles 0 to 9 (ps) | 198 124 45 -23 -39 -45 -39 -41 -40 -42 | 193 177 129 79 42 18 1 -8 -17 -13 | 201 121 47 -5 -10 -18 -5 -19 -11 -4 |
-| transistor run: analog power | 4.54 mW | 4.10 mW | 4.99 mW |
-| model against the settling run, the transistor run | 9.0%, 35.0% | 8.5%, 9.6% | 25.0%, 8.4% |
-| bench CPU minutes (ring runs, block runs, settling run, transistor run) | 15.6 (5.8, 1.3, 4.9, 3.7) | 14.9 (5.0, 1.4, 5.2, 3.3) | 17.9 (6.9, 1.3, 5.0, 4.7) |
+| preset band, code | 15, 862 | 19, 650 | 10, 1169 |
+| settling run: locked, peak phase error over the last 20 cycles | 1, 38.3 ps | 1, 26.0 ps | 1, 40.3 ps |
+| settling run: cycle slips, code span | 0, 1 LSB | 0, 1 LSB | 0, 1 LSB |
+| settling run: end, the model's lock | 1.62, 1.26 us | 1.62, 1.28 us | 1.62, 1.26 us |
+| retiming flop's flip in the model | -17.2 ps | -12.2 ps | -26.2 ps |
+| transistor run: ring against the fitted oscillator | -0.009% | +0.016% | +0.004% |
+| transistor run: correction | +2 LSB | -4 LSB | -1 LSB |
+| transistor run: phase error, cycles 0 to 9 (ps) | 200 128 39 -22 -32 -46 -50 -36 -48 -39 | 193 160 107 60 24 -8 -20 -25 -21 -18 | 195 113 35 -19 -18 -3 -34 -19 -12 13 |
+| transistor run: analog power | 4.83 mW | 4.33 mW | 5.38 mW |
+| model against the settling run, the transistor run | 5.2%, 21.95% | 6.4%, 9.5% | 3.1%, 23.2% |
+| bench CPU minutes (ring runs, block runs, settling run, transistor run) | 15.6 (4.1, 4.5, 3.6, 3.4) | 14.2 (3.9, 3.8, 3.5, 2.9) | 18.0 (5.1, 4.6, 3.9, 4.4) |
 
-At tt the transistor run settles near -40 ps. The retiming flop flips at -22 ps at the PFD's
-ports (pd bench, nominal devices), the model's sign flips at zero skew, and the run's decks
-run at trtol 7; the model reads 35% against the run (pending). The
-ring runs hold each setting from its own operating point and read an even number of clk_out
+At tt the transistor run settles near -45 ps. The model's sign now flips at the retiming
+flop's flip, measured by the flip run at the preset band and code, but the run still sits 24
+to 36 ps earlier than the model, which lacks about 30 ps of the pump's charge a pair, so the
+model reads 21.95% against the run at tt and 23.2% at ff_cold (pending;
+doc/notes/model-agreement-flip.md). The ring runs hold each setting from its own operating point and read an even number of clk_out
 periods (doc/notes/loop-ring-held.md). The transistor run's two decks run at trtol 7, as the
 tune fixture does, which roughly halves their time; a run made again at trtol 1 in an
 earlier revision parted from the trtol 7 one by up to 40 ps of phase error over the ten
@@ -193,6 +197,8 @@ run` on each configuration in signoff/, and prints signoff/pending.
 | `make loop` | the whole transistor lock at tt, with its plot (outside CI) |
 | `make ring-table` | the ring over every band at three codes and two temperatures, each corner (outside CI) |
 | `make relock` | the model's relock after a 10 C drift at each corner, on the loop bench's ring and block runs (outside CI) |
+| `make drift` | the ring's drift per 10 C at held settings at each corner, with its slope against tail current (outside CI) |
+| `signoff sim signoff/crossings.toml BENCH --corner ss_cold` | a bench at a crossing of the corners: ss_cold, ff_hot_low, ff_res_high, ss_res_low (outside CI) |
 | `make tune` | the tune bench at tt and its tuning-curve plot |
 | `make tune-held` | bands held from their own operating points, against the tune bench's windows (outside CI) |
 | `make tables` | the sizing tables (generated, committed with their generator) |
@@ -210,29 +216,27 @@ children), and `make check` prints their sum by bench beside the run's wall time
 (tools/cpu_report.py). CI's limit is 120 minutes of wall time; the specification aims at 30
 minutes, 240 CPU minutes on 8 cores.
 
-`.ci/run` of commit f00a730 in a clean clone (HOME empty, the locked files beside it)
-passed in 16.3 minutes, with SIGNOFF OPEN: the sign-off run took 15.5 minutes of wall time
-and 115.4 CPU minutes. The table below gives its CPU minutes by bench against each bench's
+`.ci/run` of commit 99e7f5c in a clean clone (HOME empty, the locked files beside it)
+passed in 15.7 minutes, with SIGNOFF OPEN: the sign-off run took 15.1 minutes of wall time
+and 106.4 CPU minutes. The table below gives its CPU minutes by bench against each bench's
 share in the plan's CI budget.
 
 | bench | tt | ss_hot | ff_cold | total | share |
 |---|---|---|---|---|---|
-| loop | 15.6 | 14.9 | 17.9 | 48.5 | 95 |
-| tune, start | 10.7, 0.6 | 10.4, 0.7 | 11.0, 0.8 | 34.2 | 45 |
-| pd (ten samples at tt), pump | 10.1, 3.2 | 2.4 | 3.0 | 18.7 | 40 |
-| pdsweep | 2.3 | 2.3 | 2.5 | 7.0 | 20 |
-| dac, dacop | 2.3, 0.0 | 2.2, 0.0 | 2.2, 0.1 | 6.8 | 12 |
-| planted fault (dacop) | 0.1 | 0.0 | 0.1 | 0.1 | 25 |
-| all | | | | 115.4 | 237 |
+| loop | 15.6 | 14.2 | 18.0 | 47.8 | 95 |
+| tune, start | 7.7, 0.4 | 7.1, 0.4 | 8.6, 0.5 | 24.6 | 45 |
+| pd (ten samples at tt), pump | 7.3, 4.6 | 2.5 | 3.3 | 17.7 | 40 |
+| pdsweep | 1.7 | 1.6 | 2.4 | 5.6 | 20 |
+| dac, dacop | 3.4, 0.0 | 3.4, 0.0 | 3.6, 0.1 | 10.6 | 12 |
+| planted fault (dacop) | 0.0 | 0.0 | 0.1 | 0.2 | 25 |
+| all | | | | 106.4 | 237 |
 
-`.ci/run` of commit bd824fe (the same benches, documents changed) passed in 12.5 minutes in
-another clean clone, with every figure the same and 87.4 CPU minutes (loop 33.7, tune 23.5,
-pump 8.4, pd 7.2, dac 6.7, pdsweep 5.7, start 2.1, dacop and the fault 0.2) in 11.8 minutes
-of sign-off: the CPU minutes of one tree differ by a quarter between two runs on this
-machine, so a share is judged with that margin.
+The CPU minutes of one tree differ by up to a quarter between two runs on this machine (87.4
+and 115.4 for the same benches of an earlier revision), so a share is judged with that
+margin.
 
 The benches still to come (model, duty, wake, standby, logic and flow, and three faults) hold
-94 CPU minutes of the plan's shares, so the whole brief is planned at about 209. The CI run of
+94 CPU minutes of the plan's shares, so the whole brief is planned at about 200. The CI run of
 the lock landing (commit 26242df, before these benches were trimmed) took 60.0 minutes.
 
 ## 6. Repository

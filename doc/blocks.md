@@ -24,12 +24,12 @@ plan leaves open: current directions, nominal values and which tap drives what.
 | net | from | to | nominal at tt | meaning |
 |---|---|---|---|---|
 | itail | txpll_dac (i_band + i_code), txpll_pump (i_prop), txpll_bias ib_ring | txpll_ring | about 100 uA for a 600 MHz ring | sourced by PMOS outputs into the ring's diode-connected NMOS (`itail` sits about 0.6 to 1.0 V above vss: the PMOS outputs need that headroom); each stage's tail mirrors it |
-| ib_dac | txpll_dac | txpll_bias | 10 uA | sunk by the bias's NMOS output from a PMOS diode in the DAC; stays on in standby |
+| ib_dac | txpll_dac | txpll_bias | 8.8 uA | sunk by the bias's NMOS output from a PMOS diode in the DAC; stays on in standby; falls about 1.8% per 10 C against the ring's own drift |
 | ib_pump | txpll_pump (its port `ib`) | txpll_bias | 10 uA | sunk by the bias from a PMOS diode in the pump; the pump's ports are therefore `vdd vss en ib ip_ref up dn vref itail`, one more than the architecture's Blocks table lists |
 | ib_buf | the four txpll_dutybuf | txpll_bias | 20 uA | sunk by the bias from the four dutybufs' PMOS diodes in parallel (one net, 5 uA each) |
 | ib_ring | txpll_bias | itail | 4 uA | a floor current sourced into itail, so the ring starts at any code; off in standby |
 | ip_ref | txpll_dac | txpll_pump | k x (i_band + i_code), k about 1/16 | sourced by the DAC into an NMOS diode in the pump: the pump's reference, a fixed fraction of the DAC's tail current (R9) |
-| vref | txpll_bias | txpll_pump | a voltage | the pump resistor's rest point |
+| vref | txpll_bias | txpll_pump | 0.62 V | the pump resistor's rest point |
 
 ## Taps of the ring
 
