@@ -27,8 +27,8 @@ XGDP gd cn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.243
 
 * ---- reference and its filter ----
 * XMD diode W=9 L=2 (band unit W=3 is 1/3 of it; the units sit at Vsd ~ 1 V against the
-* diode's 0.7 V, so CLM makes a unit 3.8 uA at tt, measured): 10 uA at |Vov| ~ 0.25 V, strong
-* inversion; at 2.2 uA per square pfet_01v8_tt.csv, L 1.0 gives gm/ID 7.5 at VSG 1.19 V
+* diode's 0.7 V, so CLM makes a unit 3.45 uA of ib's 8.8 uA at tt, dacop bench): strong
+* inversion; at 2.0 uA per square pfet_01v8_tt.csv, L 1.0 gives gm/ID about 7.5
 XMD ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=2 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 m=1
 * XRF xhigh poly 200 kOhm, XCF MIM 63x63 um = 8.0 pF to vdd: pole about 100 kHz
 XRF ib gp vss sky130_fd_pr__res_xhigh_po_0p35 l=27
@@ -160,29 +160,30 @@ XMDK dumpk dumpk sk vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=
 * XENK: ena cuts the ip_ref dump in standby (a switch, under 10 uA)
 XENK sk ena vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
 
-* ---- base and band segments: band unit W=3 L=2 = 1/3 of XMD, 3.85 uA at tt ----
-* (a ratio to XMD; 3.85 uA is 2.6 uA per square: pfet_01v8_tt.csv, L 1.0, gm/ID 7.0, VSG 1.21 V)
-* base: 16 units = 62 uA, on whenever en is high: with the standing i_prop and the bias floor
-* the ring gets about 74 uA at band 0, code 0, above the 60 to 80 uA it needs to start (txpll_ring)
+* ---- base and band segments: band unit W=3 L=2 = 1/3 of XMD ----
+* (a ratio to XMD; 3.45 uA at tt, 2.63 at ss_hot and 4.37 at ff_cold, dacop bench, with ib
+* falling 1.8% per 10 C)
+* base: 16 units = 55 uA at tt, on whenever en is high: with the standing i_prop and the bias
+* floor the ring starts at band 0, code 0 at every corner (start bench)
 XMB0 db gp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=16
 XSB0 itail enab db vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
-* band0: 1 unit(s) = n x 3.85 uA; switch W=2 L=0.15, Vds under 20 mV
+* band0: 1 unit(s); switch W=2 L=0.15, Vds under 20 mV
 XMB1 d0 gp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=1
 XSB1 itail gib0 d0 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
 XDB1 dump gdb0 d0 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
-* band1: 2 unit(s) = n x 3.85 uA; switch W=2 L=0.15, Vds under 20 mV
+* band1: 2 unit(s); switch W=2 L=0.15, Vds under 20 mV
 XMB2 d1 gp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=2
 XSB2 itail gib1 d1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
 XDB2 dump gdb1 d1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
-* band2: 4 unit(s) = n x 3.85 uA; switch W=2 L=0.15, Vds under 20 mV
+* band2: 4 unit(s); switch W=2 L=0.15, Vds under 20 mV
 XMB3 d2 gp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=4
 XSB3 itail gib2 d2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
 XDB3 dump gdb2 d2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
-* band3: 8 unit(s) = n x 3.85 uA; switch W=4 L=0.15, Vds under 20 mV
+* band3: 8 unit(s); switch W=4 L=0.15, Vds under 20 mV
 XMB4 d3 gp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=8
 XSB4 itail gib3 d3 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
 XDB4 dump gdb3 d3 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
-* band4: 16 unit(s) = n x 3.85 uA; switch W=4 L=0.15, Vds under 20 mV
+* band4: 16 unit(s); switch W=4 L=0.15, Vds under 20 mV
 XMB5 d4 gp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=16
 XSB5 itail gib4 d4 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
 XDB5 dump gdb4 d4 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
@@ -224,7 +225,9 @@ XDK7 dumpk gd9 kc9 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0
 * the operating point). L=5.75 gives about 3.0, 2.3 and 3.6 band steps at tt, ss_hot and
 * ff_cold (LSB about 5.6 nA at tt; about 70 ppm of the ring at ff_cold's lowest band, over the
 * 60 ppm of the plan's DAC budget there, under it at the bands that reach 1.0 to 1.2 GHz);
-* set by simulation
+* set by simulation with ib at 10 uA. With ib at 8.8 uA every current here is 0.9 of the
+* figures given, and the dac bench reads an LSB of 5.1, 3.2 and 7.2 nA at tt, ss_hot and
+* ff_cold.
 XMCR cr gp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.75 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
 * NMOS W=1 L=2: 234 nA, weak inversion, L=2 for matching. Table: no L 2 rows; at the same current
 * per square (0.47 uA/um) nfet_01v8_tt.csv, L 1.0 gives gm/ID 18.3 at VGS 0.62 V, moderate
@@ -257,10 +260,9 @@ XMLB dumpc gp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.
 XMDC dumpc dumpc vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---- code drives ----
-* Every bit has the same chain and the same gate load (a dummy gate brings each node to
-* code10's), so all switch gates of a code step move together. gi and gd swing rail to
-* rail, so no rail of the cell takes their charge. The final nfets (W 1.1 for gi, W 2 for
-* gd) bring the falling gates within about 30 ps of the rising ones at tt.
+* Every bit has the same drive (txpll_dac_drive) and the same gate load (a dummy gate brings
+* each node to code10's), so all switch gates of a code step move together. gi and gd swing
+* rail to rail, so no rail of the cell takes their charge.
 * code0
 XDRc0 vdd vss code0 gi0 gd0 txpll_dac_drive
 XLI0 vss gi0 vss vdd sky130_fd_pr__pfet_01v8 w=5.16 l=0.15 nf=1 ad=1.496 as=1.496 pd=10.9 ps=10.9
