@@ -19,11 +19,18 @@ tools:
 	  command -v $$t >/dev/null || { echo "missing tool: $$t"; exit 1; }; done
 	@test -d "$$PDK_ROOT/sky130A" || { echo "PDK_ROOT has no sky130A"; exit 1; }
 
-# What is built from source: the logic, compiled by Icarus and read by Yosys.
+# What is built from source: the logic, compiled by Icarus with the kit's own Verilog model
+# of its clock gate and read by Yosys with the kit's Liberty for it.
+KIT_HD  = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+KIT_V   := $(KIT_HD)/verilog/primitives.v $(KIT_HD)/verilog/sky130_fd_sc_hd.v
+KIT_LIB := $(KIT_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+# FUNCTIONAL selects the models without timing or power pins; UNIT_DELAY is left empty.
+KIT_DEFINES := -DFUNCTIONAL -DUNIT_DELAY=
+
 build: tools
 	mkdir -p build/rtl
-	iverilog -g2012 -o build/rtl/txpll_logic.vvp rtl/*.sv
-	yosys -q -p "read_slang rtl/*.sv; hierarchy -top txpll_logic; proc; check -assert"
+	iverilog -g2012 $(KIT_DEFINES) -s txpll_logic -o build/rtl/txpll_logic.vvp rtl/*.sv $(KIT_V)
+	yosys -q -p "read_liberty -lib $(KIT_LIB); read_slang rtl/*.sv; hierarchy -top txpll_logic; proc; check -assert"
 
 test: venv build
 	$(PY) -m pytest -q tests

@@ -5,20 +5,21 @@ The logic runs as its own RTL under Icarus (ngspice's d_cosim, simulation
 state dump the bench wrapper bench/txpll_logic_bench.sv runs in its place. Around it:
 
   ref  --adc_bridge-->--d_buffer (clock gate and tree estimate)--> clk
-  sign, valid --adc_bridge--> sign, valid
+  fb, sign, valid --adc_bridge--> fb, sign, valid
   d_source (vector file in the run folder) --> rst_n, cfg_we, cfg_addr, cfg_wdata
   en pen div_rst r0 r1 band[4:0] code[10:0] --dac_bridge--> kit buf_2 --> analog nets
 
 The register writes preset BAND and CODE and then write CTRL with restart = 1,
 whose capturing ref edge is t_start_ns (see rtl/txpll_logic.sv for the sequence
-that follows: en on that edge, div_rst low 2 edges later, pen on the falling edge after the next,
-integration from the 5th edge after pen). Vectors change half a reference period
+that follows: en on that edge, div_rst low on the falling edge after the second edge, pen
+on the next falling edge, integration from the 5th edge after pen). The BAND write keeps
+the band, so the restart wakes into tracking without a search. Vectors change half a reference period
 before the edge that takes them, so they tolerate a ref phase error of up to a
 quarter period either way.
 
 What the deck around logic_block() must provide:
-  - the corner header (models, .param vdd), and analog nets named by ref_net,
-    sign_net, valid_net, vdd_net and vss_net (defaults ref, sign, valid, vdd, vss);
+  - the corner header (models, .param vdd), and analog nets named by ref_net, fb_net,
+    sign_net, valid_net, vdd_net and vss_net (defaults ref, fb, sign, valid, vdd, vss);
   - the kit's standard-cell SPICE, unless include_cells=True (the default) lets
     the block include it;
   - a ref clock whose rising edges (50% point) fall on t_start_ns minus whole
@@ -38,7 +39,12 @@ from pathlib import Path
 
 import numpy as np
 
-RTL_FILES = ("txpll_sdm.sv", "txpll_integ.sv", "txpll_logic.sv")
+RTL_FILES = ("txpll_sdm.sv", "txpll_integ.sv", "txpll_fbcount.sv", "txpll_search.sv",
+             "txpll_lockdet.sv", "txpll_logic.sv")
+# The kit's own Verilog model of the clock gate (sky130_fd_sc_hd__dlclkp_1), without
+# timing or power pins.
+KIT_DEFINES = ("-DFUNCTIONAL", "-DUNIT_DELAY=")
+KIT_VERILOG = ("primitives.v", "sky130_fd_sc_hd.v")
 TOP = "txpll_logic"
 VVP_NAME = "txpll_logic.vvp"
 
@@ -77,6 +83,18 @@ def stdcell_spice() -> Path:
     return path
 
 
+def kit_verilog() -> list[Path]:
+    """The kit's sky130_fd_sc_hd Verilog models (needs $PDK_ROOT)."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise RuntimeError("PDK_ROOT is not set: the kit's clock gate model is needed")
+    paths = [Path(root) / "sky130A/libs.ref/sky130_fd_sc_hd/verilog" / f for f in KIT_VERILOG]
+    for path in paths:
+        if not path.is_file():
+            raise FileNotFoundError(path)
+    return paths
+
+
 def compile_logic(run_dir, root, deposit=None, pen=1, dump=None) -> Path:
     """Compile rtl/ with iverilog -g2012 into run_dir and return the .vvp's path.
 
@@ -90,7 +108,7 @@ def compile_logic(run_dir, root, deposit=None, pen=1, dump=None) -> Path:
         raise RuntimeError("iverilog is not on PATH: the logic cannot be compiled")
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
-    srcs = [str(Path(root) / "rtl" / f) for f in RTL_FILES]
+    srcs = [str(Path(root) / "rtl" / f) for f in RTL_FILES] + [str(p) for p in kit_verilog()]
     if deposit is None and dump is None:
         top, out, params = TOP, run_dir / VVP_NAME, []
     else:
@@ -106,7 +124,8 @@ def compile_logic(run_dir, root, deposit=None, pen=1, dump=None) -> Path:
             params += [f"-P{top}.{names.get(k, k.upper())}={int(deposit[k])}" for k in DEPOSIT_KEYS]
         if dump is not None:
             params.append(f'-P{top}.DUMP_FILE="{Path(dump).resolve()}"')
-    res = subprocess.run([iverilog, "-g2012", "-s", top, "-o", str(out), *params, *srcs],
+    res = subprocess.run([iverilog, "-g2012", *KIT_DEFINES, "-s", top, "-o", str(out), *params,
+                          *srcs],
                          capture_output=True, text=True)
     if res.returncode != 0 or not out.is_file():
         raise RuntimeError(f"iverilog failed ({res.returncode}):\n{res.stdout}{res.stderr}")
@@ -165,13 +184,14 @@ def write_hold(path) -> None:
 def sequence_times(t_start_ns: float, period_ns: float = 20.0) -> dict:
     """Ref edges (ns) of the start sequence, from the edge that takes the restart."""
     T = period_ns
-    return {"en": t_start_ns, "div_rst_low": t_start_ns + 2 * T, "pen": t_start_ns + 3.5 * T,
+    return {"en": t_start_ns, "div_rst_low": t_start_ns + 2.5 * T, "pen": t_start_ns + 3.5 * T,
             "first_integration": t_start_ns + 8 * T}
 
 
 def logic_block(run_dir, root, band: int, code: int, ratio: int = 2,
                 clk_delay_ns: float = 0.6, t_start_ns: float = 100.0,
-                period_ns: float = 20.0, ref_net: str = "ref", sign_net: str = "sign", valid_net: str = "valid",
+                period_ns: float = 20.0, ref_net: str = "ref", fb_net: str = "fb",
+                sign_net: str = "sign", valid_net: str = "valid",
                 vdd_net: str = "vdd", vss_net: str = "vss",
                 include_cells: bool = True, deposit=None, pen: int = 1, dump=None) -> str:
     """SPICE text of the logic block; compiles the RTL and writes the vector file in run_dir.
@@ -208,8 +228,8 @@ def logic_block(run_dir, root, band: int, code: int, ratio: int = 2,
     if include_cells:
         lines.append(f".include {stdcell_spice()}")
     lines += [
-        "* ref and sign into the logic: threshold at vdd/2",
-        f"Alg_adc [{ref_net} {sign_net} {valid_net}] [lg_ref lg_sign lg_valid] lg_adc",
+        "* ref, fb, sign and valid into the logic: threshold at vdd/2",
+        f"Alg_adc [{ref_net} {fb_net} {sign_net} {valid_net}] [lg_ref lg_fb lg_sign lg_valid] lg_adc",
         f".model lg_adc adc_bridge in_low={{vdd/2}} in_high={{vdd/2}}"
         f" rise_delay={ADC_DELAY_NS}n fall_delay={ADC_DELAY_NS}n",
         f"* logic clock: ref delayed by the clock gate and tree, {clk_delay_ns} ns in all (estimate)",
@@ -221,7 +241,7 @@ def logic_block(run_dir, root, band: int, code: int, ratio: int = 2,
         f"Alg_src [lg_rst_n lg_we lg_a1 lg_a0 {wd}] lg_src",
         f".model lg_src d_source input_file=\"{stim.name}\"",
         "* the logic: ports in txpll_logic's order, buses MSB first",
-        f"Alg_dut [lg_clk lg_rst_n lg_sign lg_valid lg_we lg_a1 lg_a0 {wd}]",
+        f"Alg_dut [lg_clk lg_rst_n lg_fb lg_sign lg_valid lg_we lg_a1 lg_a0 {wd}]",
         f"+ [{rd} {outs_d} lg_lock lg_search_fail] lg_cosim",
         f".model lg_cosim d_cosim simulation=\"ivlng\" sim_args=[\"{vvp.name}\"] delay={COSIM_DELAY_NS}n",
     ]

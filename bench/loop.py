@@ -298,8 +298,9 @@ def ref_pwl(t_end, t_step, step_s, edge=100e-12):
 
 
 def release_time(t_start_ns=T_START_NS, clk_delay_ns=0.6):
-    """When div_rst falls at the divider: two ref edges after the restart, plus the logic's
-    clock, output and buffer delays (estimates)."""
+    """When div_rst falls at the divider: on ref's fall after the second edge after the
+    restart, plus the logic's clock, output and buffer delays (estimates). The divider's
+    first fb edge, DIV_LEAD ring cycles later, then lands near ref's rise."""
     seq = cosim.sequence_times(t_start_ns)
     return (seq["div_rst_low"] + clk_delay_ns + cosim.COSIM_DELAY_NS + cosim.DAC_EDGE_NS
             + 0.1) * 1e-9

@@ -17,6 +17,7 @@ module txpll_logic_bench #(
 ) (
   input  logic        clk,
   input  logic        rst_n,
+  input  logic        fb,
   input  logic        sign,
   input  logic        valid,
   input  logic        cfg_we,
@@ -36,10 +37,13 @@ module txpll_logic_bench #(
   localparam logic [3:0] ST_TRACK = 4'd3;
 
   integer fd;
+  logic   rst_local = 1'b1;
 
+  // A deposited run takes its reset from here, not from rst_n.
   txpll_logic u_logic (
     .clk         (clk),
-    .rst_n       (rst_n),
+    .rst_n       (DEPOSIT ? rst_local : rst_n),
+    .fb          (fb),
     .sign        (sign),
     .valid       (valid),
     .cfg_we      (cfg_we),
@@ -58,19 +62,25 @@ module txpll_logic_bench #(
   );
 
   // ---- deposit ----
-  // Each register is forced and released at once, so it keeps the value until its
-  // next clock edge. rst_n must stay high through such a run: a reset clears it.
+  // A reset at time 0 clears every register (window counters, fb count, search), then
+  // each register of the state is forced and released at once, so it keeps the value
+  // until its next clock edge: TRACK with the freeze over and the band kept.
   initial if (DEPOSIT) begin
+    rst_local = 1'b0;
+    #0.001 rst_local = 1'b1;
+    #0.001;
     force u_logic.state              = ST_TRACK;
     force u_logic.frz                = 3'd0;
     force u_logic.wcnt               = 2'd0;
     force u_logic.en                 = 1'b1;
+    force u_logic.div_hold           = 1'b0;
     force u_logic.div_rst            = 1'b0;
     force u_logic.pen_arm            = PEN;
     force u_logic.pen                = PEN;
     force u_logic.ratio              = RATIO;
     force u_logic.standby            = 1'b0;
     force u_logic.band_q             = BAND;
+    force u_logic.band_kept          = 1'b1;
     force u_logic.lock               = 1'b0;
     force u_logic.search_fail        = 1'b0;
     force u_logic.u_integ.acc        = ACC;
@@ -84,12 +94,14 @@ module txpll_logic_bench #(
     release u_logic.frz;
     release u_logic.wcnt;
     release u_logic.en;
+    release u_logic.div_hold;
     release u_logic.div_rst;
     release u_logic.pen_arm;
     release u_logic.pen;
     release u_logic.ratio;
     release u_logic.standby;
     release u_logic.band_q;
+    release u_logic.band_kept;
     release u_logic.lock;
     release u_logic.search_fail;
     release u_logic.u_integ.acc;

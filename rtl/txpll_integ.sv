@@ -2,18 +2,23 @@
 // ---------------------------------------------------------------------------
 // txpll_integ.sv: bang-bang integral path with gear shifting
 // ---------------------------------------------------------------------------
-module txpll_integ (
+module txpll_integ #(
+  parameter logic [13:0] SHIFT = 14'd5712  // a band step's code equivalent, 1/8 LSB
+) (
   input  logic        clk,
   input  logic        rst_n,
   input  logic        load,       // preset: acc <= load_code + 0/8
   input  logic [10:0] load_code,
   input  logic        start,      // entering tracking: gear 16 LSB, no sign history
   input  logic        run,        // integrate the sign on this edge
+  input  logic        shift_up,   // band stepped down: acc += SHIFT, gear to G_TOP
+  input  logic        shift_dn,   // band stepped up: acc -= SHIFT, gear to G_TOP
   input  logic        sign,       // high = fb late = raise the code
   input  logic        valid,      // sign is a decision made since pen rose
   output logic [10:0] code,       // dithered DAC code (registered)
   output logic [10:0] code_int,   // integer part of the accumulator
-  output logic [3:0]  gear        // g: step = 2^g / 8 LSB
+  output logic [3:0]  gear,       // g: step = 2^g / 8 LSB
+  output logic        rev         // a valid sign reversal taken on this edge
 );
   // accumulator in 1/8 LSB, saturating at both rails
   localparam logic [14:0] ACC_MAX = 15'd16376;  // 2047.000 in 1/8 LSB
@@ -22,16 +27,19 @@ module txpll_integ (
 
   logic [13:0] acc, acc_d;
   logic        last, have_last;
-  logic        move, rev;
+  logic        move;
   logic [3:0]  g_eff;
   logic [14:0] step, up, dn;
   logic [13:0] up_sat, dn_sat;
+
+  // A shift is asked for only with the code at least SHIFT from the rail it moves
+  // towards, so it needs no saturation.
 
   // A sign without a decision behind it (after power-up, SEARCH or standby) is not taken.
   assign move  = run && valid;
 
   // gear: step = 2^g / 8 LSB, halved at each sign reversal and taken on the reversal's edge
-  assign rev   = move && have_last && (sign != last);
+  assign rev   = move && have_last && (sign != last) && !shift_up && !shift_dn;
   assign g_eff = (rev && gear != 4'd0) ? gear - 4'd1 : gear;
   assign step  = 15'd1 << g_eff;
 
@@ -44,6 +52,10 @@ module txpll_integ (
   always_comb begin
     if (load)
       acc_d = {load_code, 3'b000};
+    else if (shift_up)
+      acc_d = acc + SHIFT;
+    else if (shift_dn)
+      acc_d = acc - SHIFT;
     else if (!move)
       acc_d = acc;
     else if (sign)
@@ -60,7 +72,7 @@ module txpll_integ (
       have_last <= 1'b0;
     end else begin
       acc <= acc_d;
-      if (start) begin
+      if (start || shift_up || shift_dn) begin
         gear      <= G_TOP;
         have_last <= 1'b0;
       end else if (move) begin

@@ -5,6 +5,7 @@
 module txpll_logic (
   input  logic        clk,          // ref, delayed by the clock gate and tree
   input  logic        rst_n,        // asynchronous, active low
+  input  logic        fb,           // the divider's output
   input  logic        sign,         // retiming flop: high = fb late = raise the code
   input  logic        valid,        // sign holds a decision made since pen rose
   input  logic        cfg_we,
@@ -21,18 +22,18 @@ module txpll_logic (
   output logic        lock,
   output logic        search_fail
 );
+  // ---------------------------------------------------------------- constants
+
   // state encoding, read in STATUS[3:0]
   localparam logic [3:0] ST_RESET     = 4'd0;
-  localparam logic [3:0] ST_BIAS_WAIT = 4'd1;  // not built yet
-  localparam logic [3:0] ST_SEARCH    = 4'd2;  // not built yet
+  localparam logic [3:0] ST_BIAS_WAIT = 4'd1;
+  localparam logic [3:0] ST_SEARCH    = 4'd2;
   localparam logic [3:0] ST_TRACK     = 4'd3;
-  localparam logic [3:0] ST_LOCKED    = 4'd4;  // not built yet
-  localparam logic [3:0] ST_LOST      = 4'd5;  // not built yet
-  localparam logic [3:0] ST_FAIL      = 4'd6;  // not built yet
-  localparam logic [3:0] ST_STANDBY   = 4'd7;  // not built yet
+  localparam logic [3:0] ST_LOCKED    = 4'd4;
+  localparam logic [3:0] ST_LOST      = 4'd5;
+  localparam logic [3:0] ST_FAIL      = 4'd6;
+  localparam logic [3:0] ST_STANDBY   = 4'd7;
   localparam logic [3:0] ST_WAKE      = 4'd8;
-
-  localparam logic [2:0] FREEZE_CYCLES = 3'd4;
 
   // register addresses
   localparam logic [1:0] A_CTRL   = 2'd0;
@@ -40,43 +41,100 @@ module txpll_logic (
   localparam logic [1:0] A_CODE   = 2'd2;
   localparam logic [1:0] A_STATUS = 2'd3;
 
+  // The bias starts within 3.9 us of the supply and the DAC reference settles to 95%
+  // within 4.5 us (ss_hot); the DAC's 1.6 us mirror filter then needs ten time
+  // constants before a 64-cycle count can tell a band from its neighbour.
+  localparam int BIAS_WAIT_CYCLES = 1024;
+
+  // tracking
+  localparam int FREEZE_CYCLES    = 4;
+  localparam int LOCK_WINDOW      = 32;
+  localparam int LOCK_SPAN_LSB    = 4;
+  localparam int LOCK_REVERSALS   = 2;
+  localparam int LOST_COUNT_ERROR = 2;
+  localparam int LOST_RAIL_CYCLES = 32;
+  localparam int TRACK_MARGIN_LSB = 375;
+  localparam int WAKE_MARGIN_LSB  = 64;
+
+  // The band unit over the code LSB is 676 at tt, 822 at ss_hot and 607 at ff_cold.
+  // The midpoint leaves at most 108 LSB for the integral to take up after a band step.
+  localparam int BAND_CODE_LSB    = 714;
+
+  // search
+  localparam int SEARCH_SETTLE_CYCLES = 4;
+  localparam int SEARCH_SHORT_CYCLES  = 64;
+  localparam int SEARCH_LONG_CYCLES   = 256;
+
+  // The code reaches 3.9% either side of mid at ss_hot (half its 7.8% span), 10 counts
+  // of 256. A band that wins inside the range misses by at most half a band step and a
+  // count (6.4 counts at ff_cold), so only an end band can fail.
+  localparam int SEARCH_FAIL_COUNT = 10;
+
+  localparam logic [10:0] CODE_MID = 11'd1024;
+  localparam logic [10:0] CODE_MAX = 11'd2047;
+
+  // ---------------------------------------------------------------- declarations
+
+  logic        clk_reg, clk_core, clk_n, clk_fall;
+  logic        core_on, fall_on;
+
   logic [3:0]  state;
-  logic [1:0]  wcnt;         // WAKE cycle count
-  logic [2:0]  frz;          // tracking freeze count
   logic [1:0]  ratio;
   logic        standby;
-  logic        wr_ctrl, wr_band, wr_code, restart;
-  logic        integ_start, integ_run;
-  logic        pen_arm;      // set on the rising edge k+3; pen follows on ref's fall
-  logic [10:0] code_int;
-  logic [4:0]  band_q;       // the kept band (register)
-  logic [10:0] code_q;       // the integral path's code
+  logic [4:0]  band_q;
+  logic        band_kept;      // BAND written, or left by a search or a lock, since the ratio
+  logic [9:0]  wait_count;
+  logic [1:0]  wcnt;           // WAKE and SEARCH cycle count
+  logic [2:0]  frz;            // tracking freeze count
+  logic        pen_arm;        // pen follows on ref's fall
+  logic        div_hold;       // div_rst follows on ref's fall
+
+  logic        wr_ctrl, wr_band, wr_code;
+  logic        go_standby, restart, ratio_new, wake_write, ctrl_event;
+  logic        waiting, tracking, checks, enter_track;
+  logic        step_up, step_dn;
+  logic [10:0] margin;
+
+  logic [2:0]  delta;
+  logic        delta_valid;
+  logic        search_start, search_band_we, search_done, search_fail_now;
+  logic [4:0]  search_band;
+  logic        window_end, window_pass, lost;
+  logic        rev;
+  logic [10:0] code_int, code_q;
   logic [3:0]  gear;
 
-  // ---- register block ----
+  // ---------------------------------------------------------------- clock gates
+
+  // Register block: open only for a write. Core: stopped in STANDBY and FAIL, open
+  // for a write so that a wake, restart or ratio write is taken at once. Flops on
+  // ref's fall (pen, div_rst, fb count): stopped once pen is low and div_rst high.
+  assign core_on = !(state == ST_STANDBY || state == ST_FAIL) || cfg_we;
+  assign fall_on = !(state == ST_RESET || state == ST_BIAS_WAIT || state == ST_STANDBY
+                     || state == ST_FAIL) || pen || !div_rst;
+  assign clk_n   = ~clk;
+
+  sky130_fd_sc_hd__dlclkp_1 u_gate_reg  (.GCLK(clk_reg),  .GATE(cfg_we),  .CLK(clk));
+  sky130_fd_sc_hd__dlclkp_1 u_gate_core (.GCLK(clk_core), .GATE(core_on), .CLK(clk));
+  sky130_fd_sc_hd__dlclkp_1 u_gate_fall (.GCLK(clk_fall), .GATE(fall_on), .CLK(clk_n));
+
+  // ---------------------------------------------------------------- register block
+
   //   0 CTRL    [1:0] ratio (N = 10 + ratio), [2] standby, [3] restart (reads 0)
-  //   1 BAND    [4:0] band preset
+  //   1 BAND    [4:0] band
   //   2 CODE    [10:0] code preset, reads the accumulator's integer part
   //   3 STATUS  [3:0] state, [4] search_fail, [5] lock
-  // Standby is stored only, and the clock gate on cfg_we comes with it.
   assign wr_ctrl = cfg_we && (cfg_addr == A_CTRL);
   assign wr_band = cfg_we && (cfg_addr == A_BAND);
   assign wr_code = cfg_we && (cfg_addr == A_CODE);
-  assign restart = wr_ctrl && cfg_wdata[3];
 
-  always_ff @(posedge clk or negedge rst_n) begin
+  always_ff @(posedge clk_reg or negedge rst_n) begin
     if (!rst_n) begin
       ratio   <= 2'd2;
       standby <= 1'b0;
-      band_q  <= 5'd16;
-    end else begin
-      if (wr_ctrl) begin
-        ratio   <= cfg_wdata[1:0];
-        standby <= cfg_wdata[2];
-      end
-      if (wr_band)
-        band_q <= cfg_wdata[4:0];
-      // band search writes band here when it is built
+    end else if (wr_ctrl) begin
+      ratio   <= cfg_wdata[1:0];
+      standby <= cfg_wdata[2];
     end
   end
 
@@ -92,99 +150,265 @@ module txpll_logic (
     endcase
   end
 
-  // ---- start sequence ----
-  //   k        restart taken: en high, div_rst high, pen low
-  //   k+2      div_rst low, the divider starts
-  //   k+3      TRACK at G_TOP (16 LSB), pen high on the next falling edge
-  //   k+4..k+7 code and gear frozen
+  // ---------------------------------------------------------------- control writes
+
+  // A CTRL write with standby set enters STANDBY whatever else it holds. A new ratio
+  // makes the band stale; a restart or a wake write then searches.
+  assign go_standby = wr_ctrl && cfg_wdata[2];
+  assign restart    = wr_ctrl && cfg_wdata[3] && !cfg_wdata[2];
+  assign ratio_new  = wr_ctrl && (cfg_wdata[1:0] != ratio);
+  assign wake_write = wr_ctrl && !cfg_wdata[2] && (state == ST_STANDBY);
+  assign ctrl_event = go_standby || restart || ratio_new || wake_write;
+
+  assign waiting  = (state == ST_RESET) || (state == ST_BIAS_WAIT);
+  assign tracking = (state == ST_TRACK) || (state == ST_LOCKED);
+  assign checks   = tracking && (frz == 3'd0) && !ctrl_event;
+
+  // ---------------------------------------------------------------- start sequences
+
+  // WAKE, from the edge k that enters it:
+  //   k        en high, div_rst high on the fall, pen low
+  //   k+2.5    div_rst low on ref's fall, the divider starts
+  //   k+3      TRACK at G_TOP, pen high on the next fall (k+3.5)
+  //   k+4..k+7 code, gear and checks frozen
   //   k+8      first integration
-  // The freeze keeps the signs made while the divider was starting out of the integral.
-  // The sign taken on k+8 was decided on k+7 and resynchronised on ref's falling edge.
-  assign integ_start = (state == ST_WAKE) && (wcnt == 2'd2) && !restart;
-  assign integ_run   = (state == ST_TRACK) && (frz == 3'd0) && !restart;
+  // The divider's first fb edge comes DIV_LEAD (5.5) ring cycles after its release,
+  // near ref's rise at k+3, and the next near k+4: away from the falls on which the
+  // fb count is sampled, and the PFD's first pair is ref k+4 with that second edge.
+  // The sign taken on k+8 was decided on k+7 and resynchronised on ref's fall. The
+  // DAC's wake needs nothing from the logic (its wake kick is cancelled in the DAC
+  // itself), so there is no bypass pin.
+  //
+  // SEARCH releases the divider at the same point, and its first band waits 4 cycles
+  // more than the others. It leaves through WAKE, so the divider is reset again and
+  // the PFD never starts on the divider's phase from the search.
+  assign enter_track  = (state == ST_WAKE) && (wcnt == 2'd2) && !ctrl_event;
+  assign search_start = !go_standby
+                        && (restart ? !(band_kept && !ratio_new)
+                           : ratio_new ? !waiting
+                           : wake_write ? !band_kept
+                           : (state == ST_BIAS_WAIT && wait_count == 10'(BIAS_WAIT_CYCLES - 1)
+                              && !standby)
+                             || state == ST_LOST);
 
-  always_ff @(posedge clk or negedge rst_n) begin
+  // ---------------------------------------------------------------- band steps
+
+  // Locked, the band steps a code of TRACK_MARGIN_LSB from a rail, so a 10 C drift in
+  // standby relocks without one; unlocked (after a wake or a search), only at
+  // WAKE_MARGIN_LSB. The code moves by BAND_CODE_LSB the other way on the same edge.
+  assign margin  = lock ? 11'(TRACK_MARGIN_LSB) : 11'(WAKE_MARGIN_LSB);
+  assign step_up = checks && !lost && (code_int >= CODE_MAX - margin) && (band_q != 5'd31);
+  assign step_dn = checks && !lost && (code_int <= margin) && (band_q != 5'd0);
+
+  // ---------------------------------------------------------------- state
+
+  always_ff @(posedge clk_core or negedge rst_n) begin
     if (!rst_n) begin
-      state   <= ST_RESET;
-      en      <= 1'b0;
-      pen_arm <= 1'b0;
-      div_rst <= 1'b1;
-      wcnt    <= 2'd0;
-      frz     <= 3'd0;
-    end else if (restart) begin
-      // From any state. With band search built, a start without a kept band
-      // goes to SEARCH instead.
-      state   <= ST_WAKE;
-      en      <= 1'b1;
-      pen_arm <= 1'b0;
-      div_rst <= 1'b1;
-      wcnt    <= 2'd0;
-      frz     <= 3'd0;
+      state       <= ST_RESET;
+      en          <= 1'b0;
+      pen_arm     <= 1'b0;
+      div_hold    <= 1'b1;
+      wcnt        <= 2'd0;
+      frz         <= 3'd0;
+      wait_count  <= 10'd0;
+      lock        <= 1'b0;
+      search_fail <= 1'b0;
+      band_q      <= 5'd16;
+      band_kept   <= 1'b0;
     end else begin
-      case (state)
-        ST_WAKE: begin
-          wcnt <= wcnt + 2'd1;
-          if (wcnt == 2'd1)
-            div_rst <= 1'b0;
-          if (wcnt == 2'd2) begin
-            pen_arm <= 1'b1;
-            state <= ST_TRACK;
-            frz   <= FREEZE_CYCLES;
+      // band register
+      if (wr_band) begin
+        band_q    <= cfg_wdata[4:0];
+        band_kept <= 1'b1;
+      end else if (search_band_we)
+        band_q <= search_band;
+      else if (step_up)
+        band_q <= band_q + 5'd1;
+      else if (step_dn)
+        band_q <= band_q - 5'd1;
+      if (ratio_new)
+        band_kept <= 1'b0;
+      if (restart || ratio_new)
+        search_fail <= 1'b0;
+
+      if (search_start) begin
+        state     <= ST_SEARCH;
+        en        <= 1'b1;
+        pen_arm   <= 1'b0;
+        div_hold  <= 1'b1;
+        wcnt      <= 2'd0;
+        lock      <= 1'b0;
+        band_kept <= 1'b0;
+      end else if (go_standby && !waiting) begin
+        state    <= ST_STANDBY;
+        en       <= 1'b0;
+        pen_arm  <= 1'b0;
+        div_hold <= 1'b1;
+        lock     <= 1'b0;
+      end else if (restart || wake_write) begin
+        // a kept band (a restart without one searched above)
+        state    <= ST_WAKE;
+        en       <= 1'b1;
+        pen_arm  <= 1'b0;
+        div_hold <= 1'b1;
+        wcnt     <= 2'd0;
+        lock     <= 1'b0;
+      end else if (ctrl_event) begin
+        // standby or a new ratio while the bias settles: kept for the wait's end
+      end else begin
+        case (state)
+          ST_RESET: begin
+            state      <= ST_BIAS_WAIT;
+            wait_count <= 10'd0;
           end
-        end
-        ST_TRACK: begin
-          if (frz != 3'd0)
-            frz <= frz - 3'd1;
-          // lock window and LOST checks go here, held while frz != 0
-        end
-        default: ;  // RESET waits for a start; the other states are not built yet
-      endcase
+
+          ST_BIAS_WAIT: begin
+            wait_count <= wait_count + 10'd1;
+            if (wait_count == 10'(BIAS_WAIT_CYCLES - 1) && standby)
+              state <= ST_STANDBY;
+          end
+
+          ST_SEARCH: begin
+            if (wcnt != 2'd2)
+              wcnt <= wcnt + 2'd1;
+            if (wcnt == 2'd1)
+              div_hold <= 1'b0;
+            if (search_done && search_fail_now) begin
+              state       <= ST_FAIL;
+              en          <= 1'b0;
+              div_hold    <= 1'b1;
+              search_fail <= 1'b1;
+            end else if (search_done) begin
+              state     <= ST_WAKE;
+              div_hold  <= 1'b1;
+              wcnt      <= 2'd0;
+              band_kept <= 1'b1;
+            end
+          end
+
+          ST_WAKE: begin
+            wcnt <= wcnt + 2'd1;
+            if (wcnt == 2'd1)
+              div_hold <= 1'b0;
+            if (wcnt == 2'd2) begin
+              pen_arm <= 1'b1;
+              state   <= ST_TRACK;
+              frz     <= 3'(FREEZE_CYCLES);
+            end
+          end
+
+          ST_TRACK, ST_LOCKED: begin
+            if (frz != 3'd0)
+              frz <= frz - 3'd1;
+            if (checks && lost) begin
+              state    <= ST_LOST;
+              pen_arm  <= 1'b0;
+              div_hold <= 1'b1;
+              lock     <= 1'b0;
+            end else if (window_end && window_pass && !step_up && !step_dn) begin
+              state     <= ST_LOCKED;
+              lock      <= 1'b1;
+              band_kept <= 1'b1;
+            end else if (window_end && !window_pass && !step_up && !step_dn) begin
+              state <= ST_TRACK;
+              lock  <= 1'b0;
+            end
+          end
+
+          default: ;  // LOST searches above; FAIL and STANDBY wait for a write
+        endcase
+      end
     end
   end
 
-  // pen rises on ref's falling edge after k+3, 10 ns from either rising edge. The divider's
-  // first fb edge after its release comes about N ring cycles (one reference period) after
-  // edge k+2, so near edge k+3: a PFD enabled on a rising edge could miss ref k+3 yet see
-  // that fb edge and pull the loop a whole cycle the wrong way. Enabled on the fall, the
-  // PFD's first pair is ref k+4 and the second fb edge. pen drops on the fall after a restart.
-  always_ff @(negedge clk or negedge rst_n) begin
-    if (!rst_n)
-      pen <= 1'b0;
-    else
-      pen <= pen_arm;
-  end
+  // ---------------------------------------------------------------- ref's fall
 
-  // ---- flags ----
-  // set by the lock and search checks when they are built
-  always_ff @(posedge clk or negedge rst_n) begin
+  // pen rises on the fall after k+3 and div_rst falls on the fall after k+2, each
+  // 10 ns from the rising edges on which the logic and the PFD act.
+  always_ff @(posedge clk_fall or negedge rst_n) begin
     if (!rst_n) begin
-      lock        <= 1'b0;
-      search_fail <= 1'b0;
-    end else if (restart) begin
-      lock        <= 1'b0;
-      search_fail <= 1'b0;
+      pen     <= 1'b0;
+      div_rst <= 1'b1;
+    end else begin
+      pen     <= pen_arm;
+      div_rst <= div_hold;
     end
   end
 
-  // ---- DAC inputs ----
+  txpll_fbcount u_fbcount (
+    .fb          (fb),
+    .clk_fall    (clk_fall),
+    .rst_n       (rst_n),
+    .delta       (delta),
+    .delta_valid (delta_valid)
+  );
+
+  // ---------------------------------------------------------------- search
+
+  txpll_search #(
+    .SETTLE_CYCLES (SEARCH_SETTLE_CYCLES),
+    .START_CYCLES  (4),
+    .SHORT_CYCLES  (SEARCH_SHORT_CYCLES),
+    .LONG_CYCLES   (SEARCH_LONG_CYCLES),
+    .FAIL_COUNT    (SEARCH_FAIL_COUNT)
+  ) u_search (
+    .clk       (clk_core),
+    .rst_n     (rst_n),
+    .start     (search_start),
+    .run       ((state == ST_SEARCH) && !ctrl_event),
+    .delta     (delta),
+    .band_we   (search_band_we),
+    .band_next (search_band),
+    .done      (search_done),
+    .fail      (search_fail_now)
+  );
+
+  // ---------------------------------------------------------------- lock and LOST
+
+  txpll_lockdet #(
+    .WINDOW      (LOCK_WINDOW),
+    .SPAN_LSB    (LOCK_SPAN_LSB),
+    .REVERSALS   (LOCK_REVERSALS),
+    .COUNT_ERROR (LOST_COUNT_ERROR),
+    .RAIL_CYCLES (LOST_RAIL_CYCLES)
+  ) u_lockdet (
+    .clk         (clk_core),
+    .rst_n       (rst_n),
+    .clear       (enter_track || step_up || step_dn),
+    .run         (checks),
+    .delta       (delta),
+    .delta_valid (delta_valid),
+    .rev         (rev),
+    .code_int    (code_int),
+    .window_end  (window_end),
+    .window_pass (window_pass),
+    .lost        (lost)
+  );
+
+  // ---------------------------------------------------------------- DAC inputs
+
   // While en is low the DAC's band and code inputs are held at zero (the registers keep
   // band and code): the DAC steers every unit to its dump with its bit low and cuts the
   // dump with en, so zero inputs and en low switch all of its outputs off.
   assign band = en ? band_q : 5'd0;
   assign code = en ? code_q : 11'd0;
 
-  // ---- integral path ----
-  txpll_integ u_integ (
-    .clk       (clk),
+  // ---------------------------------------------------------------- integral path
+
+  txpll_integ #(.SHIFT(14'(8 * BAND_CODE_LSB))) u_integ (
+    .clk       (clk_core),
     .rst_n     (rst_n),
-    .load      (wr_code),
-    .load_code (cfg_wdata[10:0]),
-    .start     (integ_start),
-    .run       (integ_run),
+    .load      (wr_code || search_start),
+    .load_code (search_start ? CODE_MID : cfg_wdata[10:0]),
+    .start     (enter_track),
+    .run       (checks),
+    .shift_up  (step_dn),
+    .shift_dn  (step_up),
     .sign      (sign),
     .valid     (valid),
     .code      (code_q),
     .code_int  (code_int),
-    .gear      (gear)
+    .gear      (gear),
+    .rev       (rev)
   );
 endmodule

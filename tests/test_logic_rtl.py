@@ -2,6 +2,7 @@
 # tests/test_logic_rtl.py: the logic's RTL cases under Icarus
 # ---------------------------------------------------------------------------
 
+import os
 import shutil
 import subprocess
 from pathlib import Path
@@ -12,6 +13,20 @@ ROOT = Path(__file__).resolve().parents[1]
 CASE_DIR = ROOT / "tests" / "cases" / "logic"
 CASES = sorted(CASE_DIR.glob("tb_*.sv"))
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
+# The kit's own Verilog model of its clock gate, without timing or power pins.
+KIT_DEFINES = ["-DFUNCTIONAL", "-DUNIT_DELAY="]
+
+
+def kit_verilog() -> list[str]:
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        pytest.fail("PDK_ROOT is not set: the kit's clock gate model is needed")
+    base = Path(root) / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
+    files = [base / "primitives.v", base / "sky130_fd_sc_hd.v"]
+    for f in files:
+        if not f.is_file():
+            pytest.fail(f"missing kit model {f}")
+    return [str(f) for f in files]
 
 
 def _tool(name: str) -> str:
@@ -31,8 +46,8 @@ def test_logic_case(bench: Path, tmp_path: Path):
     iverilog, vvp = _tool("iverilog"), _tool("vvp")
     out = tmp_path / f"{bench.stem}.vvp"
     comp = subprocess.run(
-        [iverilog, "-g2012", "-Wall", "-I", str(CASE_DIR), "-s", bench.stem, "-o", str(out),
-         str(bench), *map(str, RTL)],
+        [iverilog, "-g2012", "-Wall", *KIT_DEFINES, "-I", str(CASE_DIR), "-s", bench.stem,
+         "-o", str(out), str(bench), *map(str, RTL), *kit_verilog()],
         capture_output=True, text=True, timeout=120)
     assert comp.returncode == 0, f"iverilog failed:\n{comp.stdout}{comp.stderr}"
     run = subprocess.run([vvp, "-n", str(out)], capture_output=True, text=True, timeout=300)

@@ -5,6 +5,7 @@
   // DUT ports and stimulus
   logic        clk = 1'b0;
   logic        rst_n = 1'b1;  // falls at 0.5 ns: a real edge for the asynchronous reset
+  logic        fb = 1'b0;
   logic        sign = 1'b0;
   logic        valid = 1'b1;
   logic        cfg_we = 1'b0;
@@ -19,6 +20,24 @@
   always #10 clk = ~clk;  // 50 MHz
 
   txpll_logic dut (.*);
+
+  // The divider: its first fb edge DIV_LEAD (5.5) ring cycles at 600 MHz after div_rst
+  // falls, then one every fb_period_ns while en is high and div_rst low. A case may set
+  // fb_period_ns from band and code, or stop fb with fb_stop.
+  real fb_period_ns = 20.0;
+  real fb_lead_ns   = 9.17;
+  bit  fb_stop      = 1'b0;
+
+  initial forever begin
+    wait (en === 1'b1 && div_rst === 1'b0);
+    #(fb_lead_ns);
+    while (en === 1'b1 && div_rst === 1'b0) begin
+      if (!fb_stop) fb = 1'b1;
+      #(fb_period_ns / 2.0);
+      fb = 1'b0;
+      #(fb_period_ns / 2.0);
+    end
+  end
 
   // Any x or z bit makes the XOR reduction x. ($isunknown of a concatenation
   // returned 1 for all-known bits in Icarus 13, so it is not used.)
@@ -51,7 +70,8 @@
     #1 data = cfg_rdata;
   endtask
 
-  // Write CTRL with restart; returns after the edge that takes it (edge k).
+  // Write CTRL with restart; returns after the edge that takes it (edge k). With a
+  // kept band the logic wakes into TRACK, without one it searches.
   task automatic start(input logic [1:0] ratio);
     @(negedge clk);
     cfg_we = 1'b1; cfg_addr = 2'd0; cfg_wdata = {12'd0, 1'b1, 1'b0, ratio};
@@ -64,6 +84,17 @@
     @(negedge clk);
     sign = s;
     @(posedge clk); #1;
+  endtask
+
+  // Reset, then preset band and code and restart into tracking; returns after edge k+7,
+  // the last frozen edge.
+  task automatic track_from(input logic [4:0] b, input logic [10:0] c);
+    @(negedge clk) rst_n = 1'b0;
+    @(negedge clk) rst_n = 1'b1;
+    write_reg(2'd1, {11'd0, b});
+    write_reg(2'd2, {5'd0, c});
+    start(2'd2);
+    repeat (7) begin @(posedge clk); #1; end
   endtask
 
   task automatic finish(input string name);

@@ -17,12 +17,13 @@ module tb_start;
     check(outputs_known(),
           "an output is unknown after reset");
 
+    write_reg(2'd0, 16'd1);            // ratio 1 first: a new ratio makes the band stale
     write_reg(2'd1, 16'd20);
     write_reg(2'd2, 16'd1000);
     check(band == 5'd0 && code == 11'd0, "DAC inputs held at zero while en is low");
     read_reg(2'd1, rd); check(rd == 16'd20, "BAND read-back");
     read_reg(2'd2, rd); check(rd == 16'd1000, "CODE read-back");
-    read_reg(2'd3, rd); check(rd[3:0] == 4'd0, "STATUS state RESET before start");
+    read_reg(2'd3, rd); check(rd[3:0] == 4'd1, "STATUS state BIAS_WAIT before start");
     check(en == 0 && pen == 0 && div_rst == 1, "nothing starts on preset writes");
 
     sign = 1'b1;                       // late throughout: any integration shows
@@ -33,7 +34,9 @@ module tb_start;
     @(posedge clk); #1;                // k+1
     check(en == 1 && div_rst == 1 && pen == 0, "edge k+1: div_rst still high");
     @(posedge clk); #1;                // k+2
-    check(div_rst == 0 && pen == 0, "edge k+2: div_rst released, pen low");
+    check(div_rst == 1 && pen == 0, "edge k+2: div_rst still high");
+    @(negedge clk); #1;                // k+2.5
+    check(div_rst == 0 && pen == 0, "fall k+2.5: div_rst released, pen low");
     @(posedge clk); #1;                // k+3
     check(div_rst == 0 && pen == 0, "edge k+3: pen still low (it rises on the fall)");
     read_reg(2'd3, rd); check(rd[3:0] == 4'd3, "STATUS state TRACK after k+3");

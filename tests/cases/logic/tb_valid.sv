@@ -8,6 +8,7 @@ module tb_valid;
   initial begin
     #0.5 rst_n = 1'b0;
     #40 rst_n = 1'b1;
+    write_reg(2'd1, 16'd12);
     write_reg(2'd2, 16'd1000);
 
     // sign forced wrong and not valid, as after SEARCH or standby with pen low
