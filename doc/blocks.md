@@ -59,3 +59,123 @@ txpll_dutybuf input pair, so the four stages are loaded alike (R5):
 - `txpll_core vdd vss en pen div_rst ref r0 r1 band0..band4 code0..code10 clk_out strobe fb
   sign valid`: bias, DAC, pump, osc, divider, PFD, retiming flop and the two output buffers with
   50 fF each.
+
+## Logic
+
+The logic (`rtl/txpll_logic.sv` and the modules it instantiates) runs on ref, delayed by
+its clock gates and tree, and acts on the rising edge. Three flops act on ref's falling edge
+(pen, div_rst and the fb count's resync), so that each of those events lands 10 ns from the
+edges on which the logic and the PFD act. Its ports are these:
+
+| port | dir | width | meaning |
+|---|---|---|---|
+| clk | in | 1 | ref through the clock tree |
+| rst_n | in | 1 | asynchronous reset, active low |
+| fb | in | 1 | the divider's output, clocking the fb Gray counter |
+| sign, valid | in | 1, 1 | the retiming flop's decision and its valid bit, changing on ref's fall |
+| cfg_we, cfg_addr, cfg_wdata | in | 1, 2, 16 | register write, taken on a rising edge |
+| cfg_rdata | out | 16 | register read, combinational on cfg_addr |
+| en, pen, div_rst, r0, r1 | out | 1 each | block enable, PFD enable, divider reset, ratio |
+| band, code | out | 5, 11 | DAC inputs, zero while en is low |
+| lock, search_fail | out | 1, 1 | flags, also in STATUS |
+
+The register block holds four registers:
+
+| addr | name | bits |
+|---|---|---|
+| 0 | CTRL | [1:0] ratio (N = 10 + ratio, reset 2), [2] standby, [3] restart (reads 0) |
+| 1 | BAND | [4:0] band (reset 16); a write keeps the band for the next restart or wake |
+| 2 | CODE | [10:0] a write loads the accumulator, a read gives its integer part (reset 1024) |
+| 3 | STATUS | [3:0] state, [4] search_fail, [5] lock |
+
+### States
+
+The states and their outputs are these (STATUS[3:0] gives the code):
+
+| code | state | en | pen | div_rst | left for |
+|---|---|---|---|---|---|
+| 0 | RESET | 0 | 0 | 1 | BIAS_WAIT on the first edge after reset |
+| 1 | BIAS_WAIT | 0 | 0 | 1 | SEARCH after 1024 cycles (20.5 us), or STANDBY if standby was written |
+| 2 | SEARCH | 1 | 0 | released after 2.5 cycles | WAKE with the band found, or FAIL |
+| 8 | WAKE | 1 | on the fall after k+3 | released on the fall after k+2 | TRACK on k+3 |
+| 3 | TRACK | 1 | 1 | 0 | LOCKED at a passing window, LOST |
+| 4 | LOCKED | 1 | 1 | 0 | TRACK at a failing window, LOST |
+| 5 | LOST | 1 | 0 | 1 | SEARCH on the next edge |
+| 6 | FAIL | 0 | 0 | 1 | SEARCH on a restart or a new ratio |
+| 7 | STANDBY | 0 | 0 | 1 | WAKE, or SEARCH if the band is stale, on a CTRL write with standby 0 |
+
+A CTRL write acts in every state. Standby set enters STANDBY (in BIAS_WAIT it is kept until
+the wait ends). A restart enters WAKE when a band is kept and SEARCH when none is. A band is
+kept once BAND is written, a search ends on a band or a window passes, and it turns stale when
+a CTRL write changes the ratio; such a write clears lock and search_fail and enters SEARCH
+(outside BIAS_WAIT and STANDBY). Band and code are held through STANDBY, whose outputs are as
+in the table, with lock low.
+
+WAKE is timed from the edge k that enters it: en rises on k, div_rst falls on ref's fall
+after k+2, TRACK starts on k+3 with the gear at G_TOP (16 LSB), pen rises on the fall after
+k+3, code, gear and checks are frozen on k+4 to k+7 (FREEZE_CYCLES), and k+8 integrates
+first. The divider's first fb edge comes 5.5 ring cycles after its release, near ref's rise
+at k+3, and the next near k+4, so fb stays clear of the falls on which it is counted and the
+PFD's first pair is ref k+4 with that second edge.
+
+### Band search
+
+SEARCH runs open loop with pen low (the PFD in reset, the pump at rest) and the code at 1024.
+Each band settles for 4 cycles (the first for 8, as the divider starts), then fb's edges are
+summed over the count. Five binary steps from band 16 count 64 cycles each and keep a band's
+bit when it counts fewer than 64 edges (slow). The band found and the one above (30 and 31
+at the top) then count 256 cycles each, and the count nearer 256 wins (the lower on a tie).
+The search fails when the winner's count is more than 10 from 256 (3.9%, the code's reach
+from mid at ss_hot, half its 7.8% span). A band inside the range misses by at most half a
+band step and one count (6.4 counts at ff_cold), so only an end band can fail. A search takes
+864 cycles (17.3 us).
+
+### fb count
+
+fb clocks a 3-bit Gray counter. Its value passes two flops on ref's fall, and the difference
+of the last two samples gives fb's edges in one reference cycle, two cycles late. Only one
+bit moves at an fb edge, so a sample taken during an edge reads either count. A difference
+counts only once three samples have been taken since reset.
+
+### Lock and LOST
+
+The checks run in TRACK and LOCKED once the freeze is over, over windows of 32 cycles
+(LOCK_WINDOW). A window passes with one fb edge in every cycle, at least 2 valid sign
+reversals (LOCK_REVERSALS), the code's integer part spanning at most 8 LSB (max - min, twice
+LOCK_SPAN_LSB) and never on a rail (0 or 2047). lock rises at the end of a passing window and
+falls at the end of a failing one. LOST is taken when fb's edges less the cycles, summed since
+the last passing window, reach 2 either way (LOST_COUNT_ERROR), or when the code's integer
+part stays on a rail for 32 cycles (LOST_RAIL_CYCLES).
+
+### Band steps in tracking
+
+When the code's integer part comes within a margin of a rail, the band steps by one towards
+it and the accumulator moves 714 LSB (BAND_CODE_LSB) the other way on the same edge, the gear
+goes back to G_TOP and a new window starts; lock is held. The margin is 375 LSB
+(TRACK_MARGIN_LSB) while locked and 64 LSB (WAKE_MARGIN_LSB) otherwise, so after a wake the
+band steps only near a rail until the next lock. Band 0 and band 31 do not step further.
+
+### Clock gates
+
+Every register sits behind a kit clock gate (`sky130_fd_sc_hd__dlclkp_1`). The register
+block's gate opens on cfg_we alone. The core's gate is shut in STANDBY and FAIL and opens for
+a write, so a wake, restart or ratio write is taken on its own edge. The flops on ref's fall
+have a gate of their own on the inverted clock, shut once pen is low and div_rst high outside
+the running states. In standby only the three gate latches see ref.
+
+The constants that the model reads by name from `rtl/txpll_logic.sv` are these:
+
+| name | value | unit |
+|---|---|---|
+| LOCK_WINDOW | 32 | cycles |
+| LOCK_SPAN_LSB | 4 | LSB (max - min <= 8) |
+| LOCK_REVERSALS | 2 | reversals |
+| LOST_COUNT_ERROR | 2 | fb edges |
+| LOST_RAIL_CYCLES | 32 | cycles |
+| TRACK_MARGIN_LSB | 375 | LSB |
+| WAKE_MARGIN_LSB | 64 | LSB |
+| FREEZE_CYCLES | 4 | cycles |
+| SEARCH_SETTLE_CYCLES | 4 | cycles |
+| SEARCH_SHORT_CYCLES | 64 | cycles |
+| SEARCH_LONG_CYCLES | 256 | cycles |
+| BAND_CODE_LSB | 714 | LSB |
