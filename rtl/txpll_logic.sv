@@ -102,7 +102,6 @@ module txpll_logic (
   logic        window_end, window_pass, lost;
   logic        rev;
   logic [10:0] code_int, code_q;
-  logic [3:0]  gear;
 
   // ---------------------------------------------------------------- clock gates
 
@@ -408,7 +407,7 @@ module txpll_logic (
     .valid     (valid),
     .code      (code_q),
     .code_int  (code_int),
-    .gear      (gear),
+    .gear      (),
     .rev       (rev)
   );
 endmodule

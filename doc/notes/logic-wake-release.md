@@ -18,3 +18,9 @@ no slip, and timed the relock from en 0.2 to 0.5 us sooner (tt 1.44 and 1.42 us 
 1.18; ss_hot 1.84 and 1.58 to 1.34 and 1.42; ff_cold 1.52 and 1.54 to 1.20 and 1.26, high
 and low rail). bench/loop.py's release_time() follows the logic (cosim.sequence_times), and
 DIV_LEAD stays 5.5, a property of the divider.
+
+The case in tests/test_model.py that a 600 LSB drift relocks at least 350/16 cycles (the
+extra slew at 16 LSB a cycle) after a 250 LSB one fails with this release: on its own fit the
+model relocks in 1.78 and 2.18 us, 20 cycles apart, where the release on ref's rise gave 2.16
+and 2.78 us, 31 apart. Both relock sooner, the 600 LSB case by 0.60 us and the 250 LSB case
+by 0.38 us, so their difference falls under the bound. Why the gains differ was not traced.
