@@ -123,9 +123,11 @@ module txpll_logic (
   //   1 BAND    [4:0] band
   //   2 CODE    [10:0] code preset, reads the accumulator's integer part
   //   3 STATUS  [3:0] state, [4] search_fail, [5] lock
+  // The search owns band and code while it runs, so BAND and CODE writes are dropped in
+  // SEARCH: a code off mid or a band it did not set would corrupt its counts.
   assign wr_ctrl = cfg_we && (cfg_addr == A_CTRL);
-  assign wr_band = cfg_we && (cfg_addr == A_BAND);
-  assign wr_code = cfg_we && (cfg_addr == A_CODE);
+  assign wr_band = cfg_we && (cfg_addr == A_BAND) && (state != ST_SEARCH);
+  assign wr_code = cfg_we && (cfg_addr == A_CODE) && (state != ST_SEARCH);
 
   always_ff @(posedge clk_reg or negedge rst_n) begin
     if (!rst_n) begin

@@ -86,6 +86,8 @@ The register block holds four registers:
 | 0 | CTRL | [1:0] ratio (N = 10 + ratio, reset 2), [2] standby, [3] restart (reads 0) |
 | 1 | BAND | [4:0] band (reset 16); a write keeps the band for the next restart or wake |
 | 2 | CODE | [10:0] a write loads the accumulator, a read gives its integer part (reset 1024) |
+
+BAND and CODE writes are dropped in SEARCH, which sets both itself.
 | 3 | STATUS | [3:0] state, [4] search_fail, [5] lock |
 
 ### States
