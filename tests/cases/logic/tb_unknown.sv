@@ -26,7 +26,9 @@ module tb_unknown;
     end
     check(dut.state == 4'd2, "searching");
 
-    // preset and restart into tracking: sign still unknown, no decision yet
+    // standby (presets are dropped in SEARCH), preset and restart into tracking: sign
+    // still unknown, no decision yet
+    write_reg(2'd0, 16'h0006);
     write_reg(2'd1, 16'd14);
     write_reg(2'd2, 16'd1000);
     start(2'd2);
