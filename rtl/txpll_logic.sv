@@ -173,7 +173,7 @@ module txpll_logic (
   //   k+3      TRACK at G_TOP, pen high on the next fall (k+3.5)
   //   k+4..k+7 code, gear and checks frozen
   //   k+8      first integration
-  // The divider's first fb edge comes DIV_LEAD (5.5) ring cycles after its release,
+  // The divider's first fb edge comes 5.5 ring cycles after its release,
   // near ref's rise at k+3, and the next near k+4: away from the falls on which the
   // fb count is sampled, and the PFD's first pair is ref k+4 with that second edge.
   // The sign taken on k+8 was decided on k+7 and resynchronised on ref's fall. The
@@ -218,12 +218,12 @@ module txpll_logic (
       band_kept   <= 1'b0;
     end else begin
       // band register
-      if (wr_band) begin
+      if (search_band_we)
+        band_q <= search_band;
+      else if (wr_band) begin
         band_q    <= cfg_wdata[4:0];
         band_kept <= 1'b1;
-      end else if (search_band_we)
-        band_q <= search_band;
-      else if (step_up)
+      end else if (step_up)
         band_q <= band_q + 5'd1;
       else if (step_dn)
         band_q <= band_q - 5'd1;
