@@ -63,9 +63,9 @@ txpll_dutybuf input pair, so the four stages are loaded alike (R5):
 ## Logic
 
 The logic (`rtl/txpll_logic.sv` and the modules it instantiates) runs on ref, delayed by
-its clock gates and tree, and acts on the rising edge. Three flops act on ref's falling edge
-(pen, div_rst and the fb count's resync), so that each of those events lands 10 ns from the
-edges on which the logic and the PFD act. Its ports are these:
+its clock gates and tree, and acts on the rising edge. The flops of pen, div_rst and the fb
+count's resync act on ref's falling edge, so that those events land 10 ns from the edges on
+which the logic and the PFD act. Its ports are these:
 
 | port | dir | width | meaning |
 |---|---|---|---|
@@ -109,9 +109,9 @@ The states and their outputs are these (STATUS[3:0] gives the code):
 A CTRL write acts in every state. Standby set enters STANDBY (in BIAS_WAIT it is kept until
 the wait ends). A restart enters WAKE when a band is kept and SEARCH when none is. A band is
 kept once BAND is written, a search ends on a band or a window passes, and it turns stale when
-a CTRL write changes the ratio; such a write clears lock and search_fail and enters SEARCH
-(outside BIAS_WAIT and STANDBY). Band and code are held through STANDBY, whose outputs are as
-in the table, with lock low.
+a search starts or a CTRL write changes the ratio. A write that changes the ratio also clears
+lock and search_fail and enters SEARCH (outside BIAS_WAIT and STANDBY). Band and code are held
+through STANDBY, whose outputs are as in the table, with lock low.
 
 WAKE is timed from the edge k that enters it: en rises on k, div_rst falls on ref's fall
 after k+2, TRACK starts on k+3 with the gear at G_TOP (16 LSB), pen rises on the fall after
@@ -145,9 +145,10 @@ The checks run in TRACK and LOCKED once the freeze is over, over windows of 32 c
 (LOCK_WINDOW). A window passes with one fb edge in every cycle, at least 2 valid sign
 reversals (LOCK_REVERSALS), the code's integer part spanning at most 8 LSB (max - min, twice
 LOCK_SPAN_LSB) and never on a rail (0 or 2047). lock rises at the end of a passing window and
-falls at the end of a failing one. LOST is taken when fb's edges less the cycles, summed since
-the last passing window, reach 2 either way (LOST_COUNT_ERROR), or when the code's integer
-part stays on a rail for 32 cycles (LOST_RAIL_CYCLES).
+falls at the end of a failing one. LOST is taken when fb's edges less the cycles reach 2
+either way (LOST_COUNT_ERROR), summed since tracking began, the last passing window or the
+last band step, or when the code's integer part stays on a rail for 32 cycles
+(LOST_RAIL_CYCLES).
 
 ### Band steps in tracking
 
