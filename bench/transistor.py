@@ -56,6 +56,7 @@ DIV_RESET = {"xcore.xdiv.p0": 0, "xcore.xdiv.p1b": 1, "xcore.xdiv.p2": 0,
 STATE_KEYS = ("time_ns", "state", "frz", "gear", "acc", "err", "code", "last", "have_last",
               "band", "ratio", "en", "pen", "div_rst", "sign", "valid")
 ST_TRACK = 3
+ST_LOCKED = 4
 
 
 def read_states(path) -> list[dict]:
@@ -97,7 +98,7 @@ def read_state(path, before_ns=None) -> dict:
 
 
 def check_state(state: dict) -> None:
-    """A state the transistor run can start from: TRACK with its freeze over, in range."""
+    """A state the transistor run can start from: TRACK or LOCKED with its freeze over, in range."""
     limits = {"gear": G_TOP, "acc": ACC_MAX, "err": 7, "code": 2 ** CODE_BITS - 1, "last": 1,
               "have_last": 1, "band": 2 ** BAND_BITS - 1, "ratio": 3}
     for k, top in limits.items():
@@ -105,8 +106,8 @@ def check_state(state: dict) -> None:
             raise BenchError(f"state lacks {k}")
         if not 0 <= int(state[k]) <= top:
             raise BenchError(f"state {k} = {state[k]} outside 0..{top}")
-    if "state" in state and int(state["state"]) != ST_TRACK:
-        raise BenchError(f"state {state['state']} is not TRACK ({ST_TRACK})")
+    if "state" in state and int(state["state"]) not in (ST_TRACK, ST_LOCKED):
+        raise BenchError(f"state {state['state']} is neither TRACK ({ST_TRACK}) nor LOCKED ({ST_LOCKED})")
     if int(state.get("frz", 0)) != 0:
         raise BenchError(f"the freeze count is {state['frz']}, not 0")
 

@@ -67,13 +67,14 @@ def run_wrapper(tmp_path, sign):
     dump = tmp_path / "dump.txt"
     srcs = [str(ROOT / "rtl" / f) for f in cosim.RTL_FILES] + [str(ROOT / cosim.WRAPPER_FILE),
                                                               str(CASES / "tb_deposit.sv")]
+    srcs += [str(p) for p in cosim.kit_verilog()]
     top = cosim.WRAPPER
     params = [f"-P{top}.DEPOSIT=1", f"-P{top}.PEN=1", f'-P{top}.DUMP_FILE="{dump}"',
               f"-Ptb_deposit.SIGN={sign}"]
     params += [f"-P{top}.{'HAVE_LAST' if k == 'have_last' else k.upper()}={v}"
                for k, v in STATE.items()]
     vvp = tmp_path / "tb.vvp"
-    subprocess.run(["iverilog", "-g2012", "-s", top, "-s", "tb_deposit", "-o", str(vvp),
+    subprocess.run(["iverilog", "-g2012", *cosim.KIT_DEFINES, "-s", top, "-s", "tb_deposit", "-o", str(vvp),
                     *params, *srcs], check=True, capture_output=True, text=True)
     out = subprocess.run(["vvp", "-n", str(vvp)], check=True, capture_output=True, text=True)
     return out.stdout, tr.read_states(dump)
