@@ -52,20 +52,13 @@ loop: venv build
 	$(PY) bench/loop.py --loop --whole --corner tt --dir build/loop | tee build/loop/tt.log
 	cp build/loop/tt/lock.png doc/plots/lock_tt.png
 
-# The model's relock after a 10 C drift at each corner (outside CI): the loop bench's ring and
-# block runs once a corner, one ngspice run at a time, then the model on the measured drift
-# and on 250 LSB, with the DAC's wake error as the dac bench reads it (time in us:LSB).
-RELOCK_WAKE := tt=0.02:445.9,0.05:164.6,0.1:46.2,0.2:8.3,0.5:1.7,1:1.36,2:0.91 \
-               ss_hot=0.02:513.9,0.05:192.6,0.1:40.6,0.2:7.1,0.5:-2.56,1:-1.08,2:-0.81 \
-               ff_cold=0.02:204.9,0.05:74.1,0.1:6.3,0.2:3.8,0.5:1.77,1:1.35,2:0.81
-
+# The model bench's design-time form at each corner (outside CI): its ring, block and wake
+# runs, two ngspice runs at a time, the fit and the relock; then the relock's plot at ss_hot.
 relock: venv
 	mkdir -p build/relock
-	for cw in $(RELOCK_WAKE); do c=$${cw%%=*}; \
-	  test -f build/relock/$$c/model_fit.json || \
-	    $(PY) model/relock.py --measure $$c --dir build/relock > build/relock/$$c.fit.log || exit 1; \
-	  $(PY) model/relock.py --fit build/relock/$$c/model_fit.json --wake $${cw#*=} \
-	    | tee build/relock/$$c.relock.log || exit 1; done
+	for c in tt ss_hot ff_cold; do \
+	  $(PY) bench/loop.py --model --corner $$c --dir build/relock | tee build/relock/$$c.log || exit 1; done
+	$(PY) model/relock.py build/relock/ss_hot/model_fit.json --plot doc/plots/relock_ss_hot.png
 
 # The ring over every band at three codes and two temperatures, at each corner (outside CI).
 ring-table: venv

@@ -863,11 +863,243 @@ def settle_end(loop_model, params, band, code, t_step=T_SETTLE_STEP):
     return max(t0 + end / F_REF, t_step + (max(compare, LOCK_WINDOW) + 1) / F_REF), t0 + k / F_REF
 
 
+# ---------------------------------------------------------------- the model bench
+
+MODEL_WORKERS = 2                # ngspice runs of the model bench at once
+MODEL_FLIP_STEPS = 8             # bisection steps of the flip run: 6.25 ps in 400 ps
+WAKE_STANDBY = (20e-9, 1020e-9)  # en, band and code low, as the dac bench's wake
+WAKE_TIMES = (20e-9, 50e-9, 100e-9, 200e-9, 500e-9, 1e-6, 2e-6)
+WAKE_NAMES = [f"wake_lsb_{t * 1e9:.0f}ns" if t < 1e-6 else f"wake_lsb_{t * 1e6:.0f}us"
+              for t in WAKE_TIMES]
+WAKE_END = 3040e-9
+WAKE_TAIL = "@m.xringin.xmt1.msky130_fd_pr__nfet_01v8[id]"
+
+
+def model_ring_step(c, target):
+    """The ring runs that the relock case needs: the band search at mid code, then the
+    band found at its outer codes at the corner's temperature and at its three codes 10 C
+    inward, each held from its own operating point. The loop bench's neighbour bands and
+    stepped runs are left out, since the relock holds its band."""
+    band, search, m1 = band_search(c, target)
+    temp, temp_in = c["temp"], inward_temp(c["temp"])
+    held_set = ([(temp, band, k) for k in (RING_CODES[0], RING_CODES[-1])]
+                + [(temp_in, band, k) for k in RING_CODES])
+
+    # one ring run a call, so that no more than MODEL_WORKERS run at once
+    res = together([lambda k=k, s=s: ring_runs(c, [(s[0], [s[1:]])], f"model_ring{k}")
+                    for k, s in enumerate(held_set)], workers=MODEL_WORKERS)
+    held = {s: r[0][0][s[1:]] for s, r in zip(held_set, res)}
+    held[(temp, band, MID_CODE)] = search[band]
+    at = {s[1:]: v for s, v in held.items() if s[0] == temp}
+    code = code_for(at, band, target)
+    gain = ((at[(band, RING_CODES[-1])][0] - at[(band, RING_CODES[0])][0])
+            / (RING_CODES[-1] - RING_CODES[0]))
+    if not gain > 0:
+        raise BenchError(f"band {band}: no code gain from the held settings ({gain:g} Hz/LSB)")
+    per_10c = TEMP_INWARD / abs(temp_in - temp)
+    f0, f1 = held[(temp, band, MID_CODE)][0], held[(temp_in, band, MID_CODE)][0]
+    ring = [{"band": b, "code": k, "temp": t, "itail": i, "f_ring": f}
+            for (t, b, k), (f, i) in held.items()]
+    return {"band": band, "code": code, "gain": gain, "temps": (temp, temp_in),
+            "drift_lsb": (f1 - f0) / gain * per_10c,
+            "drift_pct": abs(f1 / f0 - 1) * 100 * per_10c, "ring": ring,
+            "minutes": m1 + sum(r[1] for r in res)}
+
+
+def wake_deck(c, band, code):
+    """Bias and DAC into the ring's tail input, as the dac bench's wake: band and code from
+    their operating point, en, band and code low through WAKE_STANDBY, the stage tail's
+    current read at WAKE_TIMES after en rises. Operating points at codes 0 and 2047 give the
+    tail's LSB at the band."""
+    vdd = c["vdd"]
+    lo, hi = WAKE_STANDBY
+
+    def level(on, standby_low=True):
+        if not on:
+            return f"PWL(0 0 {WAKE_END:.4e} 0)"
+        v = f"{vdd:g}"
+        return (f"PWL(0 {v} {lo:.4e} {v} {lo + 0.1e-9:.4e} 0 {hi:.4e} 0 {hi + 0.1e-9:.4e} {v} "
+                f"{hi + 200.1e-9:.4e} {v} {WAKE_END:.4e} {v})")
+
+    bits = ([(f"band{k}", (band >> k) & 1) for k in range(BAND_BITS)]
+            + [(f"code{k}", (code >> k) & 1) for k in range(CODE_BITS)])
+    lines = [deck_head(c, "model wake"),
+             f".include {ROOT}/bench/behav/txpll_ring_input.spice",
+             "Vdd  vdd  0 {vdd}", "Vddr vddr 0 {vdd}",
+             "xbias   vdd 0 en ib_dac ib_pump ib_buf itail vref txpll_bias",
+             "xdac    vdd 0 en ib_dac " + " ".join(n for n, _ in bits) + " itail ip_ref txpll_dac",
+             "xringin vddr 0 en itail txpll_ring_input",
+             "* the pump's ip_ref input and the bias's pump and buffer loads, as the dac bench",
+             "XMNR ip_ref ip_ref 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 "
+             "pd=8.58 ps=8.58",
+             "XMPP ib_pump ib_pump vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 "
+             "pd=8.58 ps=8.58",
+             "XMPB ib_buf ib_buf vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 "
+             "pd=16.58 ps=16.58",
+             "Cw_itail itail  0 8f", "Cw_ipref ip_ref 0 5f",
+             f"ven en_l 0 {level(True)}",
+             "xben en_l 0 0 vdd vdd en sky130_fd_sc_hd__buf_2"]
+
+    # each code bit: the wake's PWL and, in series, a DC source for the operating points
+    for name, on in bits:
+        lines += [f"v{name} {name}_p 0 {level(on)}"]
+        if name.startswith("code"):
+            lines += [f"vd{name} {name}_l {name}_p 0"]
+        else:
+            lines[-1] = lines[-1].replace(f"{name}_p", f"{name}_l")
+        lines += [f"xb{name} {name}_l 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_2"]
+    # the levels live in the const plot: ist[0] at code 0, ist[1] at 2047, ist[2] at code
+    lines += [f".save v(en) {WAKE_TAIL}", ".control", "set num_threads=1", "let ist = vector(3)"]
+    for j, target in enumerate((0, 2 ** CODE_BITS - 1, code)):
+        for k in range(CODE_BITS):
+            dv = (((target >> k) & 1) - ((code >> k) & 1)) * vdd
+            lines.append(f"alter vdcode{k} dc = {dv:g}")
+        lines += ["op", f"let ist[{j}] = {WAKE_TAIL}"]
+    lines += ["* the stop time kept off the sources' breakpoints",
+              f"tran 100p {WAKE_END + 0.37e-9:.5e} 0 2n",
+              f"let iw = {WAKE_TAIL}",
+              "let lsb = (ist[1] - ist[0])/2047",
+              "let wake_start = -1",
+              f"meas tran wake_start find iw at={lo - 1e-9:.4e}",
+              "let wake_start_lsb = (wake_start - ist[2])/lsb",
+              "print wake_start_lsb"]
+    for t, name in zip(WAKE_TIMES, WAKE_NAMES):
+        lines += [f"let w_{name} = -1", f"meas tran w_{name} find iw at={hi + 0.1e-9 + t:.5e}",
+                  f"let {name} = (w_{name} - ist[2])/lsb", f"print {name}"]
+    lines += ["print lsb", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def wake_run(c, band, code, name):
+    """The DAC's wake at band and code: [(time after en (s), tail error (LSB))]."""
+    from model import relock
+    out, _ = ngspice(c, name, wake_deck(c, band, code), timeout_min=15)
+    levels = printed(out, ["wake_start"] + [f"w_{n}" for n in WAKE_NAMES], name)
+    if min(levels.values()) <= 0:
+        raise BenchError(f"{name}: a wake level did not measure")
+    start = printed(out, ("wake_start_lsb",), name)["wake_start_lsb"]
+    if abs(start) > 1:
+        raise BenchError(f"{name}: the tail stood {start:.3g} LSB off its operating point "
+                         "before standby")
+    try:
+        table = relock.read_wake(out)
+    except ValueError as e:
+        raise BenchError(f"{name}: {e}") from None
+    if len(table) != len(WAKE_TIMES):
+        raise BenchError(f"{name}: {len(table)} wake levels printed, expected {len(WAKE_TIMES)}")
+    return table
+
+
+def model_flip_run(c, band, code):
+    """The flip run's bisection in MODEL_FLIP_STEPS steps (the bracket's two ends included),
+    then the PFD's skew at the bracket's middle read from one short run. The pump's charge
+    and held runs of the deck are left out."""
+    body = pair_netlist(band, code)
+    cut = [i for i, ln in enumerate(body) if ln.startswith("* ---- net charge")]
+    steps = [i for i, ln in enumerate(body) if ln.strip() == "let nstep = 12"]
+    if len(cut) != 1 or len(steps) != 1:
+        raise BenchError(f"model flip run: {PAIR_DECK.name} has {len(cut)} charge sections "
+                         f"and {len(steps)} bisection counts, expected one of each")
+    body[steps[0]] = f"let nstep = {MODEL_FLIP_STEPS}"
+    body = body[:cut[0]] + [
+        "* the skew at the PFD's ports from the second pair, at the bracket's middle",
+        "let sk = (lo + hi)/2",
+        "alterparam skew = $&sk",
+        "reset",
+        "let pskew = 1",
+        "tran 5p 33.5n 0 20p",
+        "meas tran pskew trig v(ref) val=$vm td=20n rise=1 targ v(fb) val=$vm td=20n rise=1",
+        "let flip_skew_ps = 1e12*pskew",
+        "if bad = 0",
+        "  print flip_skew_ps",
+        "end",
+        ".endc", ".end"]
+    out, _ = ngspice(c, "model_flip", deck_head(c, "model flip run") + "\n".join(body) + "\n",
+                     timeout_min=15)
+    flip_ps = printed(out, ("flip_skew_ps",), "model flip run")["flip_skew_ps"]
+    if not abs(flip_ps) < 1000:
+        raise BenchError(f"model flip run: the skew did not measure ({flip_ps:g} ps)")
+    return {"flip_s": flip_ps * 1e-12}
+
+
+def run_model(c, rtl=None):
+    """The model bench: ring runs at the preset band, block runs and the DAC's wake at the
+    relock's start codes, the fit, then the relock case, limit cycle and loop figures."""
+    from bench import blocks
+    from model import fit as model_fit
+    from model import relock
+
+    try:
+        consts = relock.logic_constants(rtl)
+        timing = relock.wake_timing(F_REF)
+    except ValueError as e:
+        raise BenchError(f"model: {e}") from None
+    target = N_DIV * F_REF
+
+    cpu = {"ring": cpu_minutes()}
+    ring = model_ring_step(c, target)
+    band, code = ring["band"], ring["code"]
+    cpu["blocks"] = cpu_minutes()
+    starts = {rail: relock.start_code(consts, rail) for rail in ("low", "high")}
+    dac, pump, pd, *wakes = together(
+        [lambda: blocks.dac(c, band), lambda: blocks.pump(c, band, code),
+         lambda: model_flip_run(c, band, code)]
+        + [lambda r=r: wake_run(c, band, starts[r], f"model_wake_{r}") for r in starts],
+        workers=MODEL_WORKERS)
+    cpu["model"] = cpu_minutes()
+    meas = {"corner": c["name"], "n_div": N_DIV, "f_ref": F_REF, "temp": c["temp"],
+            "ring": ring["ring"], "dac": dac, "pump": pump, "pd": pd}
+    wake = dict(zip(starts, wakes))
+    record = {"measurements": meas, "ring_drift_lsb": ring["drift_lsb"],
+              "ring_drift_band": band, "ring_temps": list(ring["temps"]),
+              "preset_band": band, "preset_code": code,
+              "wake": {r: [list(p) for p in t] for r, t in wake.items()},
+              "wake_codes": starts}
+    (c["dir"] / "model_fit.json").write_text(json.dumps(record, indent=1, default=float) + "\n")
+    try:
+        params = model_fit.fit(meas)
+    except ValueError as e:
+        raise BenchError(f"model fit: {e}") from None
+
+    print(f"preset_band = {band}")
+    print(f"preset_code = {code}")
+    print(f"ring_khz_per_lsb = {ring['gain'] / 1e3:.4g}")
+    print(f"ring_drift_pct = {ring['drift_pct']:.4g}")
+    print(f"drift_lsb_per_10c = {ring['drift_lsb']:.4g}")
+    print(f"note: ring runs at band {band}, codes {RING_CODES[0]} and {RING_CODES[-1]} at "
+          f"{ring['temps'][0]:g} C and {', '.join(map(str, RING_CODES))} at {ring['temps'][1]:g} C, "
+          f"each held from its own operating point; drift_lsb_per_10c: the ring's change at code "
+          f"{MID_CODE} 10 C inward, in LSB of its code gain, signed")
+    for rail, table in wake.items():
+        print(f"note: DAC wake at band {band} code {starts[rail]} (LSB after en): "
+              + ", ".join(f"{t * 1e9:g} ns {e:+.3g}" for t, e in table))
+    for line in model_fit.summary(params).splitlines():
+        if line.strip().startswith("10 C drift"):
+            line = (f"the ring alone at a held tail current, {line.split()[3]} LSB per 10 C "
+                    "inward (the fit's two temperatures); drift_lsb_per_10c holds the DAC's own change too")
+        print("note: " + line.strip().replace(" = ", " "))
+    try:
+        for line in relock.bench_figures(params, ring["drift_lsb"], wake, consts, timing):
+            print(line)
+    except ValueError as e:
+        raise BenchError(f"model: {e}") from None
+    cpu["end"] = cpu_minutes()
+    parts = list(cpu)
+    for a, b in zip(parts, parts[1:]):
+        print(f"{a}_cpu_minutes = {cpu[b] - cpu[a]:.3g}")
+    print("note: ring_cpu_minutes: the ring runs; blocks_cpu_minutes: the DAC, pump, flip and "
+          "wake runs; model_cpu_minutes: the fit and the model")
+    print(f"cpu_minutes = {cpu['end']:.4g}")
+
+
 # ---------------------------------------------------------------- entry
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description="the loop bench of txpll")
     ap.add_argument("--loop", action="store_true", help="the two-run loop bench")
+    ap.add_argument("--model", action="store_true",
+                    help="the model bench: its block runs, the fit and the model alone")
+    ap.add_argument("--rtl", help="design-time, --model: the logic's file the model reads")
     ap.add_argument("--whole", action="store_true",
                     help="the whole transistor loop from the preset instead (make loop)")
     ap.add_argument("--corner", help="design-time run at this corner, outside signoff")
@@ -903,15 +1135,18 @@ def main(argv=None):
             if args.t_end:
                 c["t_end"] = args.t_end
         else:
-            if args.behav or args.band is not None or args.cell or args.settle_only:
-                raise BenchError("--behav, --cell, --band and --settle-only are design-time "
-                                 "options (with --corner)")
+            if args.behav or args.band is not None or args.cell or args.settle_only or args.rtl:
+                raise BenchError("--behav, --cell, --band, --settle-only and --rtl are "
+                                 "design-time options (with --corner)")
             c = corner()
         if args.table:
             ring_table(c)
             return 0
+        if args.model:
+            run_model(c, rtl=args.rtl)
+            return 0
         if not args.loop:
-            raise BenchError("give --loop")
+            raise BenchError("give --loop or --model")
         if args.whole:
             if c.get("preset"):
                 band, code = c["preset"]

@@ -4,14 +4,15 @@
 # ---------------------------------------------------------------------------
 """Relock after a 10 C drift in standby, run on the loop model at one corner.
 
-The loop was locked at the worst code tracking can keep, 1.5 drifts from a rail, and the
-drift of 10 C moves its lock code one drift towards that rail. The drift is carried as the
-tail current of that many LSB, so the lock code moves by exactly that much, and the DAC's
-wake error is carried the same way, as a table of its error in LSB against the time from
-en. The logic wakes as the RTL's WAKE does: en at edge k, the divider released after edge
-k+2, pen on the fall after k+3, and the model's edge 0 is k+4, with four frozen edges and
-the entry gear and floor read from the RTL. Relock is timed from en to the last cycle of
-the first lasting lock window of the model's lock test.
+The loop was locked at the worst code that tracking can leave, TRACK_MARGIN_LSB from a
+rail, and the drift of 10 C moves its lock code towards that rail. The drift is carried as
+the tail current of that many LSB, so the lock code moves by exactly that much, and the
+DAC's wake error is carried the same way, as a table of its error in LSB against the time
+from en. The logic wakes as the loop bench's start sequence has it: en on a ref edge, the
+divider released at release_time(), pen at the sequence's pen, and the model's edge 0 is
+the first ref edge after pen, with FREEZE_CYCLES frozen edges. Relock is timed from en to
+the edge that ends the first window of the logic's lock flag, whose constants, like the
+margin and the freeze, are read from rtl/txpll_logic.sv by name.
 """
 
 from __future__ import annotations
@@ -29,34 +30,72 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from bench.loop import DIV_LEAD, FREEZE_CYCLES, T_START_NS, release_time  # noqa: E402
+from bench.loop import DIV_LEAD, T_START_NS, release_time  # noqa: E402
+from bench import cosim  # noqa: E402
 from model import loop  # noqa: E402
 from model.fit import fit  # noqa: E402
 
+RTL_LOGIC = ROOT / "rtl" / "txpll_logic.sv"
+LOGIC_NAMES = ("LOCK_WINDOW", "LOCK_SPAN_LSB", "LOCK_REVERSALS", "TRACK_MARGIN_LSB",
+               "WAKE_MARGIN_LSB", "FREEZE_CYCLES")
 CODE_MAX = 2047
-TRACK_MARGIN = 1.5         # tracking steps the band 1.5 drifts from a rail
-WAKE_CYCLES = 4            # en (edge k) to the model's edge 0 (k+4)
-RELEASE_S = release_time() - T_START_NS * 1e-9   # en's edge to the divider's release
+PLAN_DRIFT_LSB = 250.0     # the plan's drift per 10 C (1.2%)
 RELOCK_CYCLES = 400
 LIMIT_CYCLES = 100         # the last cycles of a noiseless run, for the limit cycle
 PHASE_STEPS = 8            # start phases of the sweep, a period apart by eighths
+SEED = 1
 
-# the logic's lock flag
-FLAG_WINDOW = 32
-FLAG_SPAN_LSB = 4
-FLAG_REVERSALS = 2
 
-DEFAULT_DRIFTS = (250.0,)  # about 1.2% per 10 C, where the bias is to bring the drift
+# ---------------------------------------------------------------- the logic's constants
+
+def _number(literal, what, name):
+    m = re.fullmatch(r"(?:(\d+)?'[sS]?([dhbDHB]))?([0-9a-fA-F_]+)", literal.strip())
+    if not m:
+        raise loop.ModelError(f"{name}: {what} is not a plain number: {literal.strip()!r}")
+    base = {"d": 10, "h": 16, "b": 2}[(m.group(2) or "d").lower()]
+    return int(m.group(3).replace("_", ""), base)
+
+
+def logic_constants(path=None):
+    """The lock flag's, the band step's and the freeze's localparams of the logic, by name;
+    a missing file or name, or a name declared twice, raises ModelError."""
+    path = Path(path or RTL_LOGIC)
+    try:
+        text = path.read_text()
+    except OSError as e:
+        raise loop.ModelError(f"{path}: {e.strerror}") from None
+    out = {}
+    for ident in LOGIC_NAMES:
+        hits = re.findall(rf"\blocalparam\b[^;=]*\b{ident}\s*=\s*([^;]+);", text)
+        if len(hits) != 1:
+            raise loop.ModelError(f"{path.name}: {len(hits)} localparam {ident} found, "
+                                  "expected one")
+        out[ident] = _number(hits[0], ident, path.name)
+    if not (out["LOCK_SPAN_LSB"] > 0 and out["LOCK_WINDOW"] > out["LOCK_REVERSALS"]):
+        raise loop.ModelError(f"{path.name}: lock constants out of order: {out}")
+    if not 0 < out["WAKE_MARGIN_LSB"] < out["TRACK_MARGIN_LSB"] < CODE_MAX / 2:
+        raise loop.ModelError(f"{path.name}: TRACK_MARGIN_LSB {out['TRACK_MARGIN_LSB']} "
+                              "leaves no code between the margins")
+    return out
+
+
+def wake_timing(f_ref):
+    """The wake's times from en's ref edge: the divider's release, and the model's edge 0,
+    the first ref edge after pen, with pen's time from it."""
+    period = 1 / f_ref
+    seq = cosim.sequence_times(T_START_NS, period * 1e9)
+    t_pen = (seq["pen"] - seq["en"]) * 1e-9
+    cycles = math.floor(t_pen / period + 1e-9) + 1
+    return {"cycles": cycles, "pen_s": t_pen - cycles * period,
+            "release_s": release_time() - seq["en"] * 1e-9}
 
 
 # ---------------------------------------------------------------- the case
 
-def worst_code(drift_lsb, rail):
-    """The worst code tracking can keep for a drift: 1.5 drifts from the rail."""
-    margin = TRACK_MARGIN * abs(drift_lsb)
-    if margin > CODE_MAX:
-        raise loop.ModelError(f"1.5 drifts of {drift_lsb:g} LSB exceed the code's span")
-    return int(round(CODE_MAX - margin)) if rail == "high" else int(round(margin))
+def start_code(consts, rail):
+    """The worst code that tracking can leave: TRACK_MARGIN_LSB from the rail."""
+    margin = consts["TRACK_MARGIN_LSB"]
+    return CODE_MAX - margin if rail == "high" else margin
 
 
 def wake_lsb(table, t):
@@ -68,10 +107,10 @@ def wake_lsb(table, t):
     return float(np.interp(t, ts, errs))
 
 
-def start_phase(params, band, code, i_extra, period):
+def start_phase(params, band, code, i_extra, period, timing):
     """fb's first edge after pen (s from edge 0): the ring counted from the divider's
     release, DIV_LEAD ring cycles to the first fb edge and N a cycle after it."""
-    t_rel = -WAKE_CYCLES * period + RELEASE_S
+    t_rel = -timing["cycles"] * period + timing["release_s"]
     i_static = loop.dac_current(params, band, code) + params["pump"]["i_standing"]
     dt = period / 2000
     t, cycles, edge = t_rel, 0.0, DIV_LEAD
@@ -79,76 +118,220 @@ def start_phase(params, band, code, i_extra, period):
         f = loop.ring_frequency(params, i_static + i_extra(t + dt / 2), params["temp"], band)
         if cycles + f * dt >= edge:
             t_edge = t + (edge - cycles) / f
-            if t_edge > -period / 2:
+            if t_edge > timing["pen_s"]:
                 break
             edge += params["n_div"]
         cycles += f * dt
         t += dt
+
     # an edge on the half period itself would leave edge 0 without a side
     return min(t_edge, 0.499 * period)
 
 
-def relock(params, drift_lsb, rail, wake=(), noise=True, seed=1, n_cycles=RELOCK_CYCLES,
-           phase_s=None):
+def relock(params, consts, timing, drift_lsb, rail, wake=(), noise=True, seed=SEED,
+           n_cycles=RELOCK_CYCLES, phase_s=None):
     """The relock case at one rail; returns the figures and the model's trace. phase_s
     puts fb's first edge after pen elsewhere than the divider's release gives it."""
     period = 1 / params["f_ref"]
     band = params["dac"]["band"]
-    code = worst_code(drift_lsb, rail)
+    code = start_code(consts, rail)
+    drift = abs(drift_lsb)
+    if drift >= consts["TRACK_MARGIN_LSB"]:
+        raise loop.ModelError(f"a drift of {drift:g} LSB reaches the rail from "
+                              f"{consts['TRACK_MARGIN_LSB']} LSB: the relock needs a band step")
     toward = 1 if rail == "high" else -1
     p = loop.anchored(params, band, code, params["n_div"] * params["f_ref"])
     lsb = params["dac"]["lsb_a"]
-    t_en = -WAKE_CYCLES * period
+    t_en = -timing["cycles"] * period
 
     def i_extra(t):
-        return (-toward * abs(drift_lsb) + wake_lsb(wake, t - t_en)) * lsb
+        return (-toward * drift + wake_lsb(wake, t - t_en)) * lsb
 
     if phase_s is None:
-        phase_s = start_phase(p, band, code, i_extra, period)
-    start = {"band": band, "code": code, "gear": loop.G_TOP, "freeze": FREEZE_CYCLES,
-             "pen_s": -period / 2, "phase_s": phase_s}
+        phase_s = start_phase(p, band, code, i_extra, period, timing)
+    start = {"band": band, "code": code, "gear": loop.G_TOP,
+             "freeze": consts["FREEZE_CYCLES"], "pen_s": timing["pen_s"], "phase_s": phase_s}
     trace = loop.simulate(p, start, n_cycles, noise=noise, seed=seed, i_extra=i_extra)
+    k = flag_cycle(trace, consts)
+    until = len(trace["code_int"]) if k is None else k + 1
+    near = np.minimum(trace["code_int"][:until], CODE_MAX - trace["code_int"][:until])
+    if near.min() <= consts["WAKE_MARGIN_LSB"]:
+        raise loop.ModelError(f"the code comes within {consts['WAKE_MARGIN_LSB']} LSB of a "
+                              "rail before the flag: the logic steps the band there, and the "
+                              "model does not")
+    if np.any(trace["slips"][:until]):
+        raise loop.ModelError("fb slips before the flag: the logic's count may read LOST, and "
+                              "the model does not follow it")
     m = loop.lock_cycle(trace)
-    k = flag_cycle(trace)
-    return {"rail": rail, "drift_lsb": abs(drift_lsb), "code_start": code,
-            "code_lock": code + toward * abs(drift_lsb), "phase_start_s": start["phase_s"],
-            "lock_cycle": m, "relock_s": None if m is None else (WAKE_CYCLES + m) * period,
-            "flag_cycle": k, "flag_s": None if k is None else (WAKE_CYCLES + k) * period,
-            "slips": int(trace["slips"].sum()), "trace": trace}
+    return {"rail": rail, "drift_lsb": drift, "code_start": code,
+            "code_lock": code + toward * drift, "phase_start_s": phase_s,
+            "flag_cycle": k, "flag_s": None if k is None else (timing["cycles"] + k) * period,
+            "lock_cycle": m, "lock_s": None if m is None else (timing["cycles"] + m) * period,
+            "slips": int(trace["slips"].sum()), "period": period,
+            "wake_cycles": timing["cycles"], "trace": trace}
 
 
-def flag_cycle(trace):
-    """The first cycle that ends a window of the logic's lock flag: no slip, two sign
-    reversals, the code's integer part within 4 LSB of its mean and off both rails."""
-    code = trace["code_int"]
-    signs = np.where(trace["valid"] > 0, trace["sign"], -1)
-    for end in range(FLAG_WINDOW - 1, len(code)):
-        sel = slice(end - FLAG_WINDOW + 1, end + 1)
-        window = code[sel]
-        taken = signs[sel][signs[sel] >= 0]
-        reversals = int(np.count_nonzero(np.diff(taken)))
-        if (not np.any(trace["slips"][sel]) and reversals >= FLAG_REVERSALS
-                and np.max(np.abs(window - window.mean())) <= FLAG_SPAN_LSB
-                and window.min() > 0 and window.max() < CODE_MAX):
+def reversals(trace, freeze):
+    """1 on each edge whose integrated sign reverses the last one integrated since the
+    start (the integral path's rev)."""
+    out = np.zeros(len(trace["sign"]), dtype=int)
+    last = None
+    for n, (sign, valid) in enumerate(zip(trace["sign"], trace["valid"])):
+        if n < freeze or not valid:
+            continue
+        out[n] = int(last is not None and sign != last)
+        last = sign
+    return out
+
+
+def flag_cycle(trace, consts):
+    """The edge on which the logic's lock flag rises: the last edge of the first passing
+    window. Windows of LOCK_WINDOW edges follow one another from the first edge after the
+    freeze. Each edge reads the code's integer part as the edge before left it, the fb
+    count of the cycle two before it (the count's two flops on ref's fall) and its own
+    reversal. A window passes with no count error, LOCK_REVERSALS reversals, the code
+    within 2 LOCK_SPAN_LSB from its least to its largest, and off both rails."""
+    width, freeze = consts["LOCK_WINDOW"], consts["FREEZE_CYCLES"]
+    if freeze < 2:
+        raise loop.ModelError("the flag's first window needs two frozen edges before it")
+    code, slips = trace["code_int"], trace["slips"]
+    rev = reversals(trace, freeze)
+    for start in range(freeze, len(code) - width + 1, width):
+        end = start + width - 1
+        seen = code[start - 1:end]
+        if (not np.any(slips[start - 2:end - 1])
+                and rev[start:end + 1].sum() >= consts["LOCK_REVERSALS"]
+                and seen.max() - seen.min() <= 2 * consts["LOCK_SPAN_LSB"]
+                and seen.min() > 0 and seen.max() < CODE_MAX):
             return end
     return None
 
 
 def limit_cycle(result):
-    """Mean and rms about it of the phase error over the run's last LIMIT_CYCLES cycles,
-    which must lie after the lock."""
-    trace, m = result["trace"], result["lock_cycle"]
+    """Rms of the phase error about its mean (s) and the span of the dithered DAC code (LSB)
+    over the run's last LIMIT_CYCLES cycles, which must lie after the flag."""
+    trace, k = result["trace"], result["flag_cycle"]
     n = len(trace["phase_s"])
-    if m is None or m > n - LIMIT_CYCLES:
+    if k is None or k > n - LIMIT_CYCLES:
         raise loop.ModelError("the run is not locked over its last cycles")
     e = trace["phase_s"][-LIMIT_CYCLES:]
-    return float(e.mean()), float(e.std())
+    code = trace["code"][-LIMIT_CYCLES:]
+    return float(e.std()), int(code.max() - code.min())
 
+
+def phase_sweep(params, consts, timing, drift_lsb, rail, wake, nominal_s, steps=PHASE_STEPS):
+    """The noisy relock with fb's first edge after pen moved by whole eighths of a period
+    from nominal_s; returns (worst flag_s or None, its phase)."""
+    period = 1 / params["f_ref"]
+    worst = (0.0, nominal_s)
+    for k in range(steps):
+        phase = (nominal_s + k * period / steps + period / 2) % period - period / 2
+        r = relock(params, consts, timing, drift_lsb, rail, wake, phase_s=phase)
+        if r["flag_s"] is None:
+            return None, phase
+        worst = max(worst, (r["flag_s"], phase))
+    return worst
+
+
+# ---------------------------------------------------------------- the figures
+
+def us(result):
+    """The flag's time from en in us; a run without a flag reads its own length."""
+    if result["flag_s"] is not None:
+        return result["flag_s"] * 1e6
+    return (result["wake_cycles"] + len(result["trace"]["phase_s"])) * result["period"] * 1e6
+
+
+def case(params, consts, timing, drift_lsb, wake):
+    """Both rails at one drift, noisy (seed SEED) and noiseless; the worse rail's results."""
+    rows = {}
+    for rail in ("low", "high"):
+        rows[rail] = {"noisy": relock(params, consts, timing, drift_lsb, rail, wake[rail]),
+                      "quiet": relock(params, consts, timing, drift_lsb, rail, wake[rail],
+                                      noise=False)}
+    worse = max(rows, key=lambda r: us(rows[r]["noisy"]))
+    return rows, worse
+
+
+def bench_figures(params, drift_lsb, wake, consts, timing):
+    """The model bench's lines: the relock row at the larger of the measured drift and the
+    plan's, both relock figures, the noiseless limit cycle, the entry gear, f_c and the
+    drift. wake: {"low": table, "high": table} at the two start codes."""
+    drifts = {"measured": abs(drift_lsb), "plan": PLAN_DRIFT_LSB}
+    row = max(drifts, key=drifts.get)
+    lines, cases = [], {}
+    for tag, drift in drifts.items():
+        rows, worse = case(params, consts, timing, drift, wake)
+        cases[tag] = (rows, worse)
+        for rail, r in rows.items():
+            n, q = r["noisy"], r["quiet"]
+            lines.append(
+                f"note: {tag} drift {drift:.4g} LSB, {rail} rail: code {n['code_start']} to "
+                f"{n['code_lock']:.6g}, fb {n['phase_start_s'] * 1e9:+.2f} ns at edge 0, flag "
+                f"{us(n):.3g} us (noiseless {us(q):.3g}), lasting lock of the loop bench's test "
+                f"{'none' if n['lock_s'] is None else format(n['lock_s'] * 1e6, '.3g')} us, "
+                f"slips {n['slips']}")
+        lines.append(f"relock_{tag}_us = {us(rows[worse]['noisy']):.4g}")
+
+    rows, worse = cases[row]
+    r = rows[worse]["noisy"]
+    swept, phase = phase_sweep(params, consts, timing, drifts[row], worse, wake[worse],
+                               r["phase_start_s"])
+    rms = {rail: limit_cycle(rows[rail]["quiet"]) for rail in rows}
+    rail_rms = max(rms, key=lambda k: rms[k][0])
+    d = params["derived"]
+    lines += [
+        f"relock_us = {us(r):.4g}",
+        f"note: relock_us: wake to the lock flag, the {row} drift ({drifts[row]:.4g} LSB, the "
+        f"larger), {worse} rail, from code {r['code_start']}, ring noise "
+        f"{params['noise_s'] * 1e12:.2f} ps a cycle (estimate), seed {SEED}",
+        f"relock_noiseless_us = {us(rows[worse]['quiet']):.4g}",
+        f"relock_phases_us = {math.inf if swept is None else swept * 1e6:.4g}",
+        f"note: relock_phases_us: the worst of {PHASE_STEPS} start phases of fb a period apart "
+        f"by eighths, same case (fb {phase * 1e9:+.2f} ns at edge 0 there)",
+        f"limit_cycle_rms_ps = {rms[rail_rms][0] * 1e12:.3g}",
+        f"limit_cycle_span_lsb = {max(v[1] for v in rms.values())}",
+        f"note: limit cycle: noiseless runs of the {row} drift, the last {LIMIT_CYCLES} of "
+        f"{RELOCK_CYCLES} cycles, the larger of the two rails; rms of fb - ref about its mean "
+        f"({rms[rail_rms][0] * 1e12:.3g} ps at the {rail_rms} rail) and the span of the dithered "
+        "DAC code",
+        f"entry_gear = {loop.G_TOP}",
+        f"note: entry gear {loop.G_TOP} ({2 ** loop.G_TOP / 8:g} LSB a step), floor "
+        f"{loop.G_FLOOR}, from rtl/txpll_integ.sv; lock flag over {consts['LOCK_WINDOW']} cycles, "
+        f"+-{consts['LOCK_SPAN_LSB']} LSB, {consts['LOCK_REVERSALS']} reversals, tracking margin "
+        f"{consts['TRACK_MARGIN_LSB']} LSB, {consts['FREEZE_CYCLES']} frozen edges, from "
+        "rtl/txpll_logic.sv",
+        f"alpha = {d['alpha']:.4g}",
+        f"f_c_mhz = {d['f_c_hz'] / 1e6:.4g}",
+    ]
+    return lines
+
+
+# ---------------------------------------------------------------- reading a run
 
 def read_fit(path):
-    """The model's parameters and the ring's drift from a loop bench's model_fit.json."""
+    """The model's parameters and the bench's record from a model_fit.json."""
     record = json.loads(Path(path).read_text())
     return fit(record["measurements"]), record
+
+
+def read_wake(log_text):
+    """A wake table from a log's wake_lsb_<T>ns and wake_lsb_<T>us figures, the tail's
+    error against its static value T after en, signed, in LSB. A wake_lsb line that does
+    not read as one of these fails."""
+    table = {}
+    for line in log_text.splitlines():
+        if not line.strip().startswith("wake_lsb_"):
+            continue
+        m = re.fullmatch(r"\s*wake_lsb_(\d+)(ns|us)\s*=\s*"
+                         r"([-+]?[0-9.]+(?:[eE][-+]?\d+)?)\s*", line)
+        if not m:
+            raise loop.ModelError(f"log: cannot read {line.strip()!r}")
+        t = float(m.group(1)) * (1e-9 if m.group(2) == "ns" else 1e-6)
+        table[t] = float(m.group(3))
+    if not table:
+        raise loop.ModelError("no wake_lsb figure in the log")
+    return sorted(table.items())
 
 
 def parse_wake(text):
@@ -163,93 +346,15 @@ def parse_wake(text):
     return table
 
 
-def phase_sweep(params, drift_lsb, rail, wake, seed, nominal_s, steps=PHASE_STEPS):
-    """The noisy relock with fb's first edge after pen moved by whole eighths of a period
-    from nominal_s; returns (worst relock_s or None, its phase)."""
-    period = 1 / params["f_ref"]
-    worst = (0.0, nominal_s)
-    for k in range(steps):
-        phase = (nominal_s + k * period / steps + period / 2) % period - period / 2
-        r = relock(params, drift_lsb, rail, wake, seed=seed, phase_s=phase)
-        if r["relock_s"] is None:
-            return None, phase
-        worst = max(worst, (r["relock_s"], phase))
-    return worst
-
-
-def us(seconds):
-    return math.inf if seconds is None else seconds * 1e6
-
-
-def read_wake(log_text):
-    """A wake table from a dac bench's log: its wake_lsb_<T>ns and wake_lsb_<T>us figures,
-    the tail's error against its static value T after en, signed, in LSB. A wake_lsb line
-    that does not read as one of these fails."""
-    table = {}
-    for line in log_text.splitlines():
-        if not line.strip().startswith("wake_lsb_"):
-            continue
-        m = re.fullmatch(r"\s*wake_lsb_(\d+)(ns|us)\s*=\s*"
-                         r"([-+]?[0-9.]+(?:[eE][-+]?\d+)?)\s*", line)
-        if not m:
-            raise loop.ModelError(f"dac log: cannot read {line.strip()!r}")
-        t = float(m.group(1)) * (1e-9 if m.group(2) == "ns" else 1e-6)
-        table[t] = float(m.group(3))
-    if not table:
-        raise loop.ModelError("no wake_lsb figure in the dac bench's log")
-    return sorted(table.items())
-
-
-def report(params, record, drifts, wake, seed):
-    """The relock case at both rails for each drift; the worse rail's figures printed."""
-    print(f"note: model at {params['corner']}, band {params['dac']['band']}, entry gear "
-          f"{loop.G_TOP}, floor {loop.G_FLOOR} (rtl/txpll_integ.sv), ring noise "
-          f"{params['noise_s'] * 1e12:.2f} ps a cycle (estimate), seed {seed}")
-    print("note: wake table " + (", ".join(f"{t * 1e6:g} us {e:+g} LSB" for t, e in wake)
-                                 or "none"))
-    print(f"ring_drift_lsb = {record['ring_drift_lsb']:.4g}")
-    results = {}
-    for drift in drifts:
-        tag = f"drift{int(round(abs(drift)))}"
-        worst, rms_max = None, 0.0
-        for rail in ("low", "high"):
-            r = relock(params, drift, rail, wake, noise=True, seed=seed)
-            quiet = relock(params, drift, rail, wake, noise=False)
-            mean, rms = limit_cycle(quiet)
-            swept, phase = phase_sweep(params, drift, rail, wake, seed, r["phase_start_s"])
-            row = {"relock_us": us(r["relock_s"]), "flag_us": us(r["flag_s"]),
-                   "quiet_us": us(quiet["relock_s"]), "swept_us": us(swept),
-                   "swept_phase_ns": phase * 1e9, "mean_ps": mean * 1e12, "rms_ps": rms * 1e12,
-                   "rail": rail, "result": r}
-            print(f"{tag}_{rail}: code {r['code_start']} to {r['code_lock']:g}, fb "
-                  f"{r['phase_start_s'] * 1e9:+.2f} ns at edge 0, relock_us "
-                  f"{row['relock_us']:.3g}, flag_us {row['flag_us']:.3g}, slips {r['slips']}, "
-                  f"noiseless {row['quiet_us']:.3g} us, worst of {PHASE_STEPS} start phases "
-                  f"{row['swept_us']:.3g} us (fb {row['swept_phase_ns']:+.2f} ns), limit cycle "
-                  f"mean {row['mean_ps']:+.2f} ps rms {row['rms_ps']:.2f} ps")
-            if worst is None or row["relock_us"] > worst["relock_us"]:
-                worst = row
-            rms_max = max(rms_max, row["rms_ps"])
-        results[tag] = worst
-        print(f"relock_us_{tag} = {worst['relock_us']:.4g}")
-        print(f"relock_flag_us_{tag} = {worst['flag_us']:.4g}")
-        print(f"relock_phases_us_{tag} = {worst['swept_us']:.4g}")
-        print(f"limit_cycle_rms_ps_{tag} = {rms_max:.3g}")
-        print(f"note: {tag}: relock figures of the worse rail ({worst['rail']}), "
-              f"relock_phases_us the worst over {PHASE_STEPS} start phases at that rail; "
-              f"limit_cycle_rms_ps the larger of the two rails' noiseless runs")
-    return results
-
-
 def plot(result, path, title):
-    """Phase error and code against the time from en, the lock marked."""
+    """Phase error and code against the time from en, the flag marked."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     trace = result["trace"]
-    period = trace["t_ref"][1] - trace["t_ref"][0]
-    t_us = (trace["t_ref"] + WAKE_CYCLES * period) * 1e6
+    period = result["period"]
+    t_us = (trace["t_ref"] + result["wake_cycles"] * period) * 1e6
     fig, ax = plt.subplots(2, 1, figsize=(6.4, 4.4), sharex=True)
     ax[0].plot(t_us, trace["phase_s"] * 1e9, lw=0.8)
     ax[0].set_ylabel("fb - ref (ns)")
@@ -257,10 +362,10 @@ def plot(result, path, title):
     ax[1].step(t_us, trace["code_int"], where="post", lw=0.8)
     ax[1].set_ylabel("code (integer part)")
     ax[1].set_xlabel("time from en (us)")
-    if result["relock_s"] is not None:
+    if result["flag_s"] is not None:
         for a in ax:
-            a.axvline(result["relock_s"] * 1e6, color="red", lw=0.6)
-        ax[1].set_xlim(0, min(t_us[-1], result["relock_s"] * 1e6 + 1.0))
+            a.axvline(result["flag_s"] * 1e6, color="red", lw=0.6)
+        ax[1].set_xlim(0, min(t_us[-1], result["flag_s"] * 1e6 + 1.0))
     fig.tight_layout()
     fig.savefig(path, dpi=80)
     plt.close(fig)
@@ -272,60 +377,35 @@ def cpu_minutes():
     return (own.ru_utime + own.ru_stime + runs.ru_utime + runs.ru_stime) / 60
 
 
-# ---------------------------------------------------------------- the fit's runs
-
-def measure(corner, run_dir):
-    """The loop bench's ring runs and block runs at corner (design-time header), one
-    ngspice run at a time; the bench writes model_fit.json in the corner's folder."""
-    from bench import loop as bench_loop
-    from bench import run as bench_run
-
-    def one_at_a_time(calls):
-        return bench_run.together(calls, workers=1)
-
-    bench_loop.together = one_at_a_time
-    c = bench_run.local_corner(corner, Path(run_dir).resolve() / corner, [])
-    ring = bench_loop.ring_step(c, bench_run.N_DIV * bench_run.F_REF)
-    bench_loop.fit_model(c, ring, ring["band"], ring["code"])
-    print(f"preset_band = {ring['band']}")
-    print(f"preset_code = {ring['code']}")
-    print(f"ring_drift_lsb = {ring['drift_lsb']:.4g}")
-    print(f"fit = {c['dir'] / 'model_fit.json'}")
-    print(f"cpu_minutes = {cpu_minutes():.4g}")
-
-
 def main(argv=None):
-    ap = argparse.ArgumentParser(description="relock after a 10 C drift, on the loop model")
-    ap.add_argument("--measure", metavar="CORNER", help="run the fit's ring and block runs")
-    ap.add_argument("--dir", default="build/relock", help="run folder of --measure")
-    ap.add_argument("--fit", help="a loop bench's model_fit.json")
-    ap.add_argument("--drift", type=float, action="append",
-                    help="drift in LSB per 10 C (repeatable); the fit's measured one and 250 "
-                         "by default")
-    ap.add_argument("--wake", default="", help="the DAC's wake error, T_US:LSB,...")
-    ap.add_argument("--dac-log", help="a dac bench's log to read the wake table from")
-    ap.add_argument("--seed", type=int, default=1)
-    ap.add_argument("--plot", help="PNG of the first drift's worse rail")
+    ap = argparse.ArgumentParser(description="relock after a 10 C drift, on the loop model, "
+                                             "from the model bench's model_fit.json")
+    ap.add_argument("fit", help="a model bench's model_fit.json")
+    ap.add_argument("--drift", type=float, help="drift in LSB per 10 C in place of the "
+                                                "larger of the measured one and the plan's")
+    ap.add_argument("--rtl", help="the logic's file (rtl/txpll_logic.sv by default)")
+    ap.add_argument("--plot", help="PNG of the worse rail")
     args = ap.parse_args(argv)
-    if args.measure:
-        measure(args.measure, args.dir)
-        return 0
-    if not args.fit:
-        ap.error("give --measure or --fit")
     try:
         params, record = read_fit(args.fit)
-        drifts = args.drift or [record["ring_drift_lsb"], *DEFAULT_DRIFTS]
-        wake = read_wake(Path(args.dac_log).read_text()) if args.dac_log else parse_wake(args.wake)
-        results = report(params, record, drifts, wake, args.seed)
+        consts = logic_constants(args.rtl)
+        timing = wake_timing(params["f_ref"])
+        wake = {rail: [tuple(p) for p in record["wake"][rail]] for rail in ("low", "high")}
+        drift = args.drift
+        if drift is None:
+            drift = max(abs(record["ring_drift_lsb"]), PLAN_DRIFT_LSB)
+            for line in bench_figures(params, record["ring_drift_lsb"], wake, consts, timing):
+                print(line)
+        rows, worse = case(params, consts, timing, drift, wake)
+        if args.drift is not None:
+            print(f"relock_us = {us(rows[worse]['noisy']):.4g}")
     except (ValueError, KeyError, OSError) as e:
         print(f"relock failed: {e!r}", file=sys.stderr)
-        print(f"cpu_minutes = {cpu_minutes():.4g}")
         return 1
     if args.plot:
-        tag, worst = next(iter(results.items()))
-        plot(worst["result"], args.plot,
-             f"txpll relock at {params['corner']} (model): {worst['result']['drift_lsb']:.0f} LSB "
-             f"from {worst['result']['code_start']}, {worst['rail']} rail; red: lock")
+        r = rows[worse]["noisy"]
+        plot(r, args.plot, f"txpll relock at {params['corner']} (model): {drift:.0f} LSB from "
+                           f"code {r['code_start']}, {worse} rail; red: lock flag")
     print(f"cpu_minutes = {cpu_minutes():.4g}")
     return 0
 

@@ -420,11 +420,23 @@ def test_an_rtl_without_a_constant_fails_clearly(cut, match):
 
 # ---------------------------------------------------------------- relock after a 10 C drift
 
-def test_worst_code_is_one_and_a_half_drifts_from_its_rail():
-    assert relock.worst_code(250, "high") == 2047 - 375
-    assert relock.worst_code(-250, "low") == 375
-    with pytest.raises(loop.ModelError):
-        relock.worst_code(1400, "low")
+# the logic's constants as typed in here; the RTL's own are read in the cases further down
+CONSTS = {"LOCK_WINDOW": 32, "LOCK_SPAN_LSB": 4, "LOCK_REVERSALS": 2, "TRACK_MARGIN_LSB": 375,
+          "WAKE_MARGIN_LSB": 64, "FREEZE_CYCLES": 4}
+TIMING = {"cycles": 4, "pen_s": -0.5 / F_REF, "release_s": 41.1e-9}
+
+
+def test_start_code_is_the_tracking_margin_from_its_rail():
+    assert relock.start_code(CONSTS, "high") == 2047 - 375
+    assert relock.start_code(CONSTS, "low") == 375
+    with pytest.raises(loop.ModelError, match="band step"):
+        relock.relock(fit(measurements()), CONSTS, TIMING, 375, "low")
+
+
+def test_a_relock_that_reaches_the_wake_margin_fails(params):
+    # 350 LSB from 1672 locks 25 LSB from the rail, inside the wake's band-step margin
+    with pytest.raises(loop.ModelError, match="steps the band"):
+        relock.relock(params, CONSTS, TIMING, 350, "high", noise=False)
 
 
 def test_wake_table_interpolates_and_holds_its_ends():
@@ -437,31 +449,34 @@ def test_wake_table_interpolates_and_holds_its_ends():
 
 @pytest.mark.parametrize("rail", ["low", "high"])
 def test_relock_without_drift_locks_at_once(params, rail):
-    # The first integrated step, 16 LSB at the entry gear, is wider than the window's span,
-    # so the first window that can pass starts after it.
-    r = relock.relock(params, 0.0, rail, noise=False, phase_s=0.0, n_cycles=120)
-    first = relock.FREEZE_CYCLES + loop.LOCK_WINDOW
-    assert first <= r["lock_cycle"] <= first + 4
-    assert r["relock_s"] == pytest.approx((relock.WAKE_CYCLES + r["lock_cycle"]) / F_REF)
+    # From its own lock code the loop still takes the entry gear's first step, 16 LSB, and
+    # waits for a reversal at each halving, so the windows pass once the gear is down.
+    r = relock.relock(params, CONSTS, TIMING, 0.0, rail, noise=False, phase_s=0.0,
+                      n_cycles=120)
+    assert np.ptp(r["trace"]["code_int"][:CONSTS["FREEZE_CYCLES"]]) == 0
+    assert CONSTS["FREEZE_CYCLES"] + loop.LOCK_WINDOW <= r["lock_cycle"] <= 60
+    assert r["lock_s"] == pytest.approx((TIMING["cycles"] + r["lock_cycle"]) / F_REF)
+    assert r["lock_cycle"] < r["flag_cycle"] <= 80
+    assert r["flag_s"] == pytest.approx((TIMING["cycles"] + r["flag_cycle"]) / F_REF)
 
 
 def test_a_larger_drift_takes_longer(params):
-    short = relock.relock(params, 250, "high", noise=False)
-    long = relock.relock(params, 600, "high", noise=False)
-    assert short["relock_s"] is not None and long["relock_s"] is not None
-    assert long["relock_s"] > short["relock_s"] + 350 / 16 / F_REF
+    short = relock.relock(params, CONSTS, TIMING, 100, "high", noise=False)
+    long = relock.relock(params, CONSTS, TIMING, 250, "high", noise=False)
+    assert short["flag_s"] is not None and long["flag_s"] is not None
+    assert long["flag_s"] > short["flag_s"] + 150 / 16 / F_REF
 
 
 def test_relock_settles_on_the_drifted_code(params):
-    r = relock.relock(params, 250, "low", noise=False)
+    r = relock.relock(params, CONSTS, TIMING, 250, "low", noise=False)
     assert r["code_lock"] == 375 - 250
     assert np.mean(r["trace"]["code_int"][-50:]) == pytest.approx(125, abs=1.5)
 
 
 def test_relock_enters_at_the_rtls_gear(params):
     rtl = loop.rtl_constants(RTL_TEXT)
-    trace = relock.relock(params, 250, "high", noise=False)["trace"]
-    k = relock.FREEZE_CYCLES
+    trace = relock.relock(params, CONSTS, TIMING, 250, "high", noise=False)["trace"]
+    k = CONSTS["FREEZE_CYCLES"]
     assert np.all(trace["gear"][:k + 1] == rtl["g_top"])
     assert abs(trace["acc_eighths"][k] - trace["acc_eighths"][k - 1]) == 2 ** rtl["g_top"]
     assert trace["gear"].min() >= rtl["g_floor"]
@@ -480,12 +495,125 @@ def test_wake_table_from_a_dac_log():
         relock.read_wake(text + "wake_lsb_500ns = n/a\n")
 
 
-def test_relock_reads_the_loop_benchs_record(tmp_path, params):
+def test_relock_reads_the_model_benchs_record(tmp_path, params):
     path = tmp_path / "model_fit.json"
-    path.write_text(json.dumps({"measurements": measurements(), "ring_drift_lsb": 240.0}))
+    wake = [[20e-9, 300.0], [200e-9, 8.0], [2e-6, 1.0]]
+    path.write_text(json.dumps({"measurements": measurements(), "ring_drift_lsb": 240.0,
+                                "wake": {"low": wake, "high": wake}}))
     read, record = relock.read_fit(path)
     assert read["derived"]["alpha"] == pytest.approx(fit(measurements())["derived"]["alpha"])
     assert record["ring_drift_lsb"] == 240.0
     with pytest.raises(loop.ModelError, match="T_US:LSB"):
         relock.parse_wake("0.5")
-    assert relock.main(["--fit", str(tmp_path / "missing.json")]) == 1
+    assert relock.main([str(tmp_path / "missing.json")]) == 1
+
+
+# ---------------------------------------------------------------- the logic's lock flag
+
+def flag_trace(n=80, code=1000, slip_at=None):
+    """A trace that meets the flag from the first edge after the freeze: the code's
+    integer part still, the sign reversing every edge, every sign valid."""
+    return {"code_int": np.full(n, code), "sign": np.arange(n) % 2, "valid": np.ones(n),
+            "slips": np.array([int(k == slip_at) for k in range(n)])}
+
+
+def test_flag_ends_the_first_window_after_the_freeze():
+    end = CONSTS["FREEZE_CYCLES"] + CONSTS["LOCK_WINDOW"] - 1
+    assert relock.flag_cycle(flag_trace(), CONSTS) == end
+    later = dict(CONSTS, FREEZE_CYCLES=10)
+    assert relock.flag_cycle(flag_trace(), later) == end + 6
+
+
+def test_flag_windows_follow_one_another():
+    # a trace that turns good on edge 20 passes only at the end of the second window
+    t = flag_trace(n=120)
+    t["code_int"][:20] = 900
+    end = CONSTS["FREEZE_CYCLES"] + 2 * CONSTS["LOCK_WINDOW"] - 1
+    assert relock.flag_cycle(t, CONSTS) == end
+
+    # each edge reads the code its previous edge left: a jump on the window's last edge is
+    # seen by the next window alone
+    t = flag_trace(n=120)
+    first = CONSTS["FREEZE_CYCLES"] + CONSTS["LOCK_WINDOW"] - 1
+    t["code_int"][first:] = 1100
+    assert relock.flag_cycle(t, CONSTS) == first
+
+
+def test_flag_needs_every_condition():
+    end = CONSTS["FREEZE_CYCLES"] + CONSTS["LOCK_WINDOW"] - 1
+
+    # a slip fails the window that reads its count two edges later
+    two = CONSTS["FREEZE_CYCLES"] + 2 * CONSTS["LOCK_WINDOW"] - 1
+    assert relock.flag_cycle(flag_trace(slip_at=20), CONSTS) == two
+    assert relock.flag_cycle(flag_trace(slip_at=end - 2), CONSTS) == two
+    assert relock.flag_cycle(flag_trace(slip_at=end - 1), CONSTS) == end
+
+    # one reversal short
+    one = flag_trace()
+    one["sign"] = (np.arange(80) >= 20).astype(int)
+    assert relock.flag_cycle(one, CONSTS) is None
+    assert relock.flag_cycle(one, dict(CONSTS, LOCK_REVERSALS=1)) == end
+
+    # a sign without its valid bit is not a reversal
+    unread = flag_trace()
+    unread["valid"][:] = 0
+    assert relock.flag_cycle(unread, CONSTS) is None
+
+    # least to largest: 9 LSB fails at +-4, passes at +-5
+    wide = flag_trace()
+    wide["code_int"] = np.where(np.arange(80) % 8 == 0, 1009, 1000)
+    assert relock.flag_cycle(wide, CONSTS) is None
+    assert relock.flag_cycle(wide, dict(CONSTS, LOCK_SPAN_LSB=5)) == end
+
+    # on either rail
+    assert relock.flag_cycle(flag_trace(code=0), CONSTS) is None
+    assert relock.flag_cycle(flag_trace(code=2047), CONSTS) is None
+
+
+def test_wake_timing_follows_the_start_sequence(monkeypatch):
+    period = 1 / F_REF
+    t = relock.wake_timing(F_REF)
+    seq = relock.cosim.sequence_times(relock.T_START_NS)
+    assert (t["cycles"] - 1) * period <= (seq["pen"] - seq["en"]) * 1e-9 < t["cycles"] * period
+    assert t["release_s"] == pytest.approx(relock.release_time() - seq["en"] * 1e-9)
+
+    # pen moved a cycle earlier and the release to ref's fall
+    monkeypatch.setattr(relock.cosim, "sequence_times",
+                        lambda start, period_ns=20.0: {"en": start, "pen": start + 2.5 * period_ns,
+                                                       "div_rst_low": start + 1.5 * period_ns})
+    monkeypatch.setattr(relock, "release_time", lambda: 150e-9)
+    moved = relock.wake_timing(F_REF)
+    assert moved["cycles"] == 3
+    assert moved["pen_s"] == pytest.approx(-0.5 * period)
+    assert moved["release_s"] == pytest.approx(150e-9 - relock.T_START_NS * 1e-9)
+
+
+LOGIC_TEXT = """module m;
+  localparam logic [2:0] FREEZE_CYCLES = 3'd4;
+  localparam int LOCK_WINDOW = 32;
+  localparam logic [2:0]  LOCK_SPAN_LSB   = 3'd4;
+  localparam logic [1:0]  LOCK_REVERSALS  = 2'b10;
+  localparam logic [10:0] TRACK_MARGIN_LSB = 11'h177;
+  localparam int WAKE_MARGIN_LSB  = 64;
+endmodule
+"""
+
+
+def test_logic_constants_are_read_by_name(tmp_path):
+    path = tmp_path / "logic.sv"
+    path.write_text(LOGIC_TEXT)
+    assert relock.logic_constants(path) == CONSTS
+
+
+@pytest.mark.parametrize("name", relock.LOGIC_NAMES)
+def test_a_logic_without_a_constant_fails(tmp_path, name):
+    path = tmp_path / "logic.sv"
+    kept = [ln for ln in LOGIC_TEXT.splitlines() if f" {name} " not in ln]
+    path.write_text("\n".join(kept))
+    with pytest.raises(loop.ModelError, match=name):
+        relock.logic_constants(path)
+    path.write_text(LOGIC_TEXT.replace("endmodule", f"  localparam int {name} = 3;\nendmodule"))
+    with pytest.raises(loop.ModelError, match=f"2 localparam {name}"):
+        relock.logic_constants(path)
+    with pytest.raises(loop.ModelError, match="nothere.sv"):
+        relock.logic_constants(tmp_path / "nothere.sv")
