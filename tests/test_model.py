@@ -3,6 +3,8 @@
 # ---------------------------------------------------------------------------
 
 import copy
+import shutil
+import subprocess
 import json
 import math
 import sys
@@ -617,3 +619,126 @@ def test_a_logic_without_a_constant_fails(tmp_path, name):
         relock.logic_constants(path)
     with pytest.raises(loop.ModelError, match="nothere.sv"):
         relock.logic_constants(tmp_path / "nothere.sv")
+
+
+def test_model_logic_constants_are_the_rtls(tmp_path):
+    """The constants the model reads from the logic's text are those Icarus elaborates."""
+    from bench import cosim
+    iverilog, vvp = shutil.which("iverilog"), shutil.which("vvp")
+    if not (iverilog and vvp):
+        pytest.fail("iverilog and vvp are needed to elaborate the logic")
+    bench = tmp_path / "tb_constants.sv"
+    bench.write_text("module tb_constants;\n  txpll_logic dut ();\n  initial begin\n"
+                     + "".join(f'    $display("{n} %0d", dut.{n});\n' for n in relock.LOGIC_NAMES)
+                     + "  end\nendmodule\n")
+    srcs = [str(ROOT / "rtl" / f) for f in cosim.RTL_FILES] + [str(p) for p in cosim.kit_verilog()]
+    out = tmp_path / "tb_constants.vvp"
+    comp = subprocess.run([iverilog, "-g2012", *cosim.KIT_DEFINES, "-s", "tb_constants",
+                           "-o", str(out), str(bench), *srcs],
+                          capture_output=True, text=True, timeout=120)
+    assert comp.returncode == 0, comp.stdout + comp.stderr
+    run = subprocess.run([vvp, "-n", str(out)], capture_output=True, text=True, timeout=60)
+    assert run.returncode == 0, run.stdout + run.stderr
+    elaborated = {}
+    for line in run.stdout.splitlines():
+        name, _, value = line.partition(" ")
+        if name in relock.LOGIC_NAMES:
+            elaborated[name] = int(value)
+    assert elaborated == relock.logic_constants()
+
+
+def lockdet_flag(tmp_path, trace, code0, consts):
+    """The edge on which the RTL's lock detector first ends a passing window, fed edge by
+    edge from a model trace as the logic feeds it; -1 for none."""
+    rev = relock.reversals(trace, consts["FREEZE_CYCLES"])
+    rows = []
+    for n in range(len(rev)):
+        slip = n >= 2 and trace["slips"][n - 2]
+        code = int(trace["code_int"][n - 1]) if n else code0
+        run = int(n >= consts["FREEZE_CYCLES"])
+        rows.append(f"{run:x} {int(rev[n]):x} {0 if slip else 1:x} {code:03x}")
+    (tmp_path / "edges.txt").write_text("\n".join(rows) + "\n")
+    last = len(rows) - 1
+    bench = tmp_path / "tb_flag.sv"
+    bench.write_text(f"""`timescale 1ns/1ps
+module tb_flag;
+  logic clk = 0, rst_n = 0, clear = 0, run = 0, rev = 0;
+  logic [2:0] delta = 3'd1;
+  logic [10:0] code_int = 11'd0;
+  logic window_end, window_pass, lost;
+  logic [3:0] f_run [0:{last}], f_rev [0:{last}], f_delta [0:{last}];
+  logic [11:0] f_code [0:{last}];
+  integer n, fd, flag = -1;
+  txpll_lockdet #(.WINDOW({consts['LOCK_WINDOW']}), .SPAN_LSB({consts['LOCK_SPAN_LSB']}),
+                  .REVERSALS({consts['LOCK_REVERSALS']})) dut (
+    .clk(clk), .rst_n(rst_n), .clear(clear), .run(run), .delta(delta), .delta_valid(1'b1),
+    .rev(rev), .code_int(code_int), .window_end(window_end), .window_pass(window_pass),
+    .lost(lost));
+  initial begin
+    fd = $fopen("{tmp_path / 'edges.txt'}", "r");
+    for (n = 0; n <= {last}; n = n + 1)
+      if ($fscanf(fd, "%h %h %h %h", f_run[n], f_rev[n], f_delta[n], f_code[n]) != 4) $finish;
+    #5 rst_n = 1;
+    clear = 1; #5 clk = 1; #5 clk = 0; clear = 0;
+    for (n = 0; n <= {last}; n = n + 1) begin
+      run = f_run[n][0]; rev = f_rev[n][0]; delta = f_delta[n][2:0]; code_int = f_code[n][10:0];
+      #4 if (flag < 0 && window_end && window_pass) flag = n;
+      #1 clk = 1; #5 clk = 0;
+    end
+    $display("FLAG %0d", flag);
+    $finish;
+  end
+endmodule
+""")
+    out = tmp_path / "tb_flag.vvp"
+    comp = subprocess.run(["iverilog", "-g2012", "-s", "tb_flag", "-o", str(out), str(bench),
+                           str(ROOT / "rtl" / "txpll_lockdet.sv")],
+                          capture_output=True, text=True, timeout=120)
+    assert comp.returncode == 0, comp.stdout + comp.stderr
+    run = subprocess.run(["vvp", "-n", str(out)], capture_output=True, text=True, timeout=60)
+    flags = [int(ln.split()[1]) for ln in run.stdout.splitlines() if ln.startswith("FLAG ")]
+    assert len(flags) == 1, run.stdout + run.stderr
+    return flags[0]
+
+
+@pytest.mark.parametrize("drift, rail, seed", [(0.0, "low", 1), (250.0, "high", 1),
+                                               (250.0, "low", 2), (100.0, "low", 3)])
+def test_the_flag_is_the_lock_detectors(tmp_path, params, drift, rail, seed):
+    """The model's relock traces, edge by edge, through the RTL's lock detector: its first
+    passing window ends on the edge the model's flag names."""
+    consts = relock.logic_constants()
+    r = relock.relock(params, consts, TIMING, drift, rail, seed=seed, n_cycles=200)
+    assert r["flag_cycle"] is not None
+    assert lockdet_flag(tmp_path, r["trace"], r["code_start"], consts) == r["flag_cycle"]
+
+
+def boundary_traces():
+    """Traces whose pass turns on one edge at a window's ends: a code step, a reversal and
+    a slip just inside or just outside the first window."""
+    end = CONSTS["FREEZE_CYCLES"] + CONSTS["LOCK_WINDOW"] - 1
+    out = {}
+    for k in (end - 1, end):
+        t = flag_trace(n=120)
+        t["code_int"][k:] = 1100
+        out[f"code step on edge {k}"] = t
+    for k in (end - 2, end - 1):
+        out[f"slip in cycle {k}"] = flag_trace(n=120, slip_at=k)
+    for k in (end, end + 1):
+        t = flag_trace(n=120)
+        t["sign"] = (np.arange(120) >= CONSTS["FREEZE_CYCLES"] + 1).astype(int)
+        t["sign"][k:] = 0
+        out[f"second reversal on edge {k}"] = t
+    t = flag_trace(n=120)
+    t["sign"] = (np.arange(120) >= CONSTS["FREEZE_CYCLES"] + 1).astype(int)
+    t["sign"][end + 1:] = 0
+    t["sign"][end + 15:] = 1
+    out["a reversal on the second window's first edge"] = t
+    return out
+
+
+@pytest.mark.parametrize("name", list(boundary_traces()))
+def test_the_flag_meets_the_lock_detector_at_a_windows_ends(tmp_path, name):
+    consts = dict(relock.logic_constants())
+    trace = boundary_traces()[name]
+    flag = relock.flag_cycle(trace, consts)
+    assert lockdet_flag(tmp_path, trace, 1000, consts) == (-1 if flag is None else flag)
