@@ -37,7 +37,7 @@ from model.fit import fit  # noqa: E402
 
 RTL_LOGIC = ROOT / "rtl" / "txpll_logic.sv"
 LOGIC_NAMES = ("LOCK_WINDOW", "LOCK_SPAN_LSB", "LOCK_REVERSALS", "TRACK_MARGIN_LSB",
-               "WAKE_MARGIN_LSB", "FREEZE_CYCLES")
+               "WAKE_MARGIN_LSB", "BAND_CODE_LSB", "FREEZE_CYCLES")
 CODE_MAX = 2047
 PLAN_DRIFT_LSB = 250.0     # the plan's drift per 10 C (1.2%)
 RELOCK_CYCLES = 400
@@ -128,10 +128,41 @@ def start_phase(params, band, code, i_extra, period, timing):
     return min(t_edge, 0.499 * period)
 
 
+TRACE_KEYS = ("t_ref", "phase_s", "code", "code_int", "acc_eighths", "gear", "sign", "valid",
+              "v_p", "i_tail", "f_ring", "slips")
+
+
+def band_step(trace, consts, band, first):
+    """The logic's band step after a wake: the first edge from first on whose code, as the
+    edge before left it, lies within WAKE_MARGIN_LSB of a rail with a band beyond it;
+    (edge, +1 or -1 for the band) or None."""
+    margin = consts["WAKE_MARGIN_LSB"]
+    code = trace["code_int"]
+    for n in range(max(first, 1), len(code)):
+        if code[n - 1] >= CODE_MAX - margin and band < 31:
+            return n, 1
+        if code[n - 1] <= margin and band > 0:
+            return n, -1
+    return None
+
+
+def sdm_error(acc_eighths, err=0):
+    """The sigma-delta's error register after the given accumulator values."""
+    for acc in acc_eighths:
+        err = loop.sdm_step(int(acc), err)[1]
+    return err
+
+
 def relock(params, consts, timing, drift_lsb, rail, wake=(), noise=True, seed=SEED,
            n_cycles=RELOCK_CYCLES, phase_s=None):
     """The relock case at one rail; returns the figures and the model's trace. phase_s
-    puts fb's first edge after pen elsewhere than the divider's release gives it."""
+    puts fb's first edge after pen elsewhere than the divider's release gives it.
+
+    A band step of the logic (the code within WAKE_MARGIN_LSB of a rail) starts the model
+    again from that edge: the band moves by one, the accumulator by BAND_CODE_LSB the other
+    way, the gear returns to G_TOP without a last sign, and the lock windows start again.
+    v_p, fb's phase and the resynchronised sign are carried over; up to the edge the DAC
+    holds the old band's current, as a code of the new band."""
     period = 1 / params["f_ref"]
     band = params["dac"]["band"]
     code = start_code(consts, rail)
@@ -152,13 +183,30 @@ def relock(params, consts, timing, drift_lsb, rail, wake=(), noise=True, seed=SE
     start = {"band": band, "code": code, "gear": loop.G_TOP,
              "freeze": consts["FREEZE_CYCLES"], "pen_s": timing["pen_s"], "phase_s": phase_s}
     trace = loop.simulate(p, start, n_cycles, noise=noise, seed=seed, i_extra=i_extra)
-    k = flag_cycle(trace, consts)
+    steps, first = [], consts["FREEZE_CYCLES"]
+    while True:
+        k = flag_cycle(trace, consts, [s for s, _ in steps])
+        step = band_step(trace, consts, band, first)
+        if step is None or (k is not None and k < step[0]):
+            break
+
+        # the band step's edge starts the next part of the run
+        edge, move = step
+        acc = int(trace["acc_eighths"][edge - 1]) - move * 8 * consts["BAND_CODE_LSB"]
+        held = int(trace["code"][edge - 1]) - move * round(params["dac"]["band_a"] / lsb)
+        band += move
+        steps.append((edge, move))
+        part = {"band": band, "code": held, "acc_eighths": acc, "gear": loop.G_TOP,
+                "err": sdm_error(trace["acc_eighths"][:edge]), "last": None,
+                "v_p": float(trace["v_p"][edge]), "phase_s": float(trace["phase_s"][edge]),
+                "freeze": 1, "sign": int(trace["sign"][edge]),
+                "valid": bool(trace["valid"][edge])}
+        rest = loop.simulate(p, part, n_cycles - edge, noise=noise, seed=seed + 1000 * len(steps),
+                             i_extra=lambda t, t0=edge * period: i_extra(t + t0))
+        rest["t_ref"] = rest["t_ref"] + edge * period
+        trace = {key: np.concatenate([trace[key][:edge], rest[key]]) for key in TRACE_KEYS}
+        first = edge + 1
     until = len(trace["code_int"]) if k is None else k + 1
-    near = np.minimum(trace["code_int"][:until], CODE_MAX - trace["code_int"][:until])
-    if near.min() <= consts["WAKE_MARGIN_LSB"]:
-        raise loop.ModelError(f"the code comes within {consts['WAKE_MARGIN_LSB']} LSB of a "
-                              "rail before the flag: the logic steps the band there, and the "
-                              "model does not")
     if np.any(trace["slips"][:until]):
         raise loop.ModelError("fb slips before the flag: the logic's count may read LOST, and "
                               "the model does not follow it")
@@ -167,16 +215,20 @@ def relock(params, consts, timing, drift_lsb, rail, wake=(), noise=True, seed=SE
             "code_lock": code + toward * drift, "phase_start_s": phase_s,
             "flag_cycle": k, "flag_s": None if k is None else (timing["cycles"] + k) * period,
             "lock_cycle": m, "lock_s": None if m is None else (timing["cycles"] + m) * period,
-            "slips": int(trace["slips"].sum()), "period": period,
+            "band_steps": steps, "slips": int(trace["slips"].sum()), "period": period,
             "wake_cycles": timing["cycles"], "trace": trace}
 
 
-def reversals(trace, freeze):
+def reversals(trace, freeze, clears=()):
     """1 on each edge whose integrated sign reverses the last one integrated since the
-    start (the integral path's rev)."""
+    start or the last band step (the integral path's rev). A band step's edge integrates
+    nothing."""
     out = np.zeros(len(trace["sign"]), dtype=int)
     last = None
     for n, (sign, valid) in enumerate(zip(trace["sign"], trace["valid"])):
+        if n in clears:
+            last = None
+            continue
         if n < freeze or not valid:
             continue
         out[n] = int(last is not None and sign != last)
@@ -184,26 +236,29 @@ def reversals(trace, freeze):
     return out
 
 
-def flag_cycle(trace, consts):
+def flag_cycle(trace, consts, clears=()):
     """The edge on which the logic's lock flag rises: the last edge of the first passing
     window. Windows of LOCK_WINDOW edges follow one another from the first edge after the
-    freeze. Each edge reads the code's integer part as the edge before left it, the fb
-    count of the cycle two before it (the count's two flops on ref's fall) and its own
+    freeze, and start again after each band step's edge (clears); a window that a band step
+    cuts is void. Each edge reads the code's integer part as the edge before left it, the
+    fb count of the cycle two before it (the count's two flops on ref's fall) and its own
     reversal. A window passes with no count error, LOCK_REVERSALS reversals, the code
     within 2 LOCK_SPAN_LSB from its least to its largest, and off both rails."""
     width, freeze = consts["LOCK_WINDOW"], consts["FREEZE_CYCLES"]
     if freeze < 2:
         raise loop.ModelError("the flag's first window needs two frozen edges before it")
     code, slips = trace["code_int"], trace["slips"]
-    rev = reversals(trace, freeze)
-    for start in range(freeze, len(code) - width + 1, width):
-        end = start + width - 1
-        seen = code[start - 1:end]
-        if (not np.any(slips[start - 2:end - 1])
-                and rev[start:end + 1].sum() >= consts["LOCK_REVERSALS"]
-                and seen.max() - seen.min() <= 2 * consts["LOCK_SPAN_LSB"]
-                and seen.min() > 0 and seen.max() < CODE_MAX):
-            return end
+    rev = reversals(trace, freeze, clears)
+    bounds = [freeze - 1] + sorted(clears) + [len(code)]
+    for begin, stop in zip(bounds, bounds[1:]):
+        for start in range(begin + 1, stop - width + 1, width):
+            end = start + width - 1
+            seen = code[start - 1:end]
+            if (not np.any(slips[start - 2:end - 1])
+                    and rev[start:end + 1].sum() >= consts["LOCK_REVERSALS"]
+                    and seen.max() - seen.min() <= 2 * consts["LOCK_SPAN_LSB"]
+                    and seen.min() > 0 and seen.max() < CODE_MAX):
+                return end
     return None
 
 
@@ -242,6 +297,13 @@ def us(result):
     return (result["wake_cycles"] + len(result["trace"]["phase_s"])) * result["period"] * 1e6
 
 
+def rail_distance(result):
+    """The code's least distance (LSB) from the nearer rail up to the flag, or over the run."""
+    k = result["flag_cycle"]
+    code = result["trace"]["code_int"][:None if k is None else k + 1]
+    return int(np.minimum(code, CODE_MAX - code).min())
+
+
 def case(params, consts, timing, drift_lsb, wake):
     """Both rails at one drift, noisy (seed SEED) and noiseless; the worse rail's results."""
     rows = {}
@@ -270,11 +332,13 @@ def bench_figures(params, drift_lsb, wake, consts, timing):
                 f"{n['code_lock']:.6g}, fb {n['phase_start_s'] * 1e9:+.2f} ns at edge 0, flag "
                 f"{us(n):.3g} us (noiseless {us(q):.3g}), lasting lock of the loop bench's test "
                 f"{'none' if n['lock_s'] is None else format(n['lock_s'] * 1e6, '.3g')} us, "
+                f"band steps {len(n['band_steps'])} (noiseless {len(q['band_steps'])}), "
                 f"slips {n['slips']}")
         lines.append(f"relock_{tag}_us = {us(rows[worse]['noisy']):.4g}")
 
     rows, worse = cases[row]
     r = rows[worse]["noisy"]
+    closest = min(rail_distance(v["noisy"]) for v in rows.values())
     swept, phase = phase_sweep(params, consts, timing, drifts[row], worse, wake[worse],
                                r["phase_start_s"])
     rms = {rail: limit_cycle(rows[rail]["quiet"]) for rail in rows}
@@ -286,6 +350,9 @@ def bench_figures(params, drift_lsb, wake, consts, timing):
         f"larger), {worse} rail, from code {r['code_start']}, ring noise "
         f"{params['noise_s'] * 1e12:.2f} ps a cycle (estimate), seed {SEED}",
         f"relock_noiseless_us = {us(rows[worse]['quiet']):.4g}",
+        f"relock_rail_lsb = {closest}",
+        f"note: relock_rail_lsb: the code's least distance from the nearer rail before the flag, "
+        f"either rail, the {row} drift; within {consts['WAKE_MARGIN_LSB']} LSB the band steps",
         f"relock_phases_us = {math.inf if swept is None else swept * 1e6:.4g}",
         f"note: relock_phases_us: the worst of {PHASE_STEPS} start phases of fb a period apart "
         f"by eighths, same case (fb {phase * 1e9:+.2f} ns at edge 0 there)",
@@ -299,8 +366,9 @@ def bench_figures(params, drift_lsb, wake, consts, timing):
         f"note: entry gear {loop.G_TOP} ({2 ** loop.G_TOP / 8:g} LSB a step), floor "
         f"{loop.G_FLOOR}, from rtl/txpll_integ.sv; lock flag over {consts['LOCK_WINDOW']} cycles, "
         f"+-{consts['LOCK_SPAN_LSB']} LSB, {consts['LOCK_REVERSALS']} reversals, tracking margin "
-        f"{consts['TRACK_MARGIN_LSB']} LSB, {consts['FREEZE_CYCLES']} frozen edges, from "
-        "rtl/txpll_logic.sv",
+        f"{consts['TRACK_MARGIN_LSB']} LSB, band step after a wake within "
+        f"{consts['WAKE_MARGIN_LSB']} LSB of a rail ({consts['BAND_CODE_LSB']} LSB), "
+        f"{consts['FREEZE_CYCLES']} frozen edges, from rtl/txpll_logic.sv",
         f"alpha = {d['alpha']:.4g}",
         f"f_c_mhz = {d['f_c_hz'] / 1e6:.4g}",
     ]

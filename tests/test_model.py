@@ -424,7 +424,7 @@ def test_an_rtl_without_a_constant_fails_clearly(cut, match):
 
 # the logic's constants as typed in here; the RTL's own are read in the cases further down
 CONSTS = {"LOCK_WINDOW": 32, "LOCK_SPAN_LSB": 4, "LOCK_REVERSALS": 2, "TRACK_MARGIN_LSB": 375,
-          "WAKE_MARGIN_LSB": 64, "FREEZE_CYCLES": 4}
+          "WAKE_MARGIN_LSB": 64, "BAND_CODE_LSB": 714, "FREEZE_CYCLES": 4}
 TIMING = {"cycles": 4, "pen_s": -0.5 / F_REF, "release_s": 41.1e-9}
 
 
@@ -435,10 +435,21 @@ def test_start_code_is_the_tracking_margin_from_its_rail():
         relock.relock(fit(measurements()), CONSTS, TIMING, 375, "low")
 
 
-def test_a_relock_that_reaches_the_wake_margin_fails(params):
-    # 350 LSB from 1672 locks 25 LSB from the rail, inside the wake's band-step margin
-    with pytest.raises(loop.ModelError, match="steps the band"):
-        relock.relock(params, CONSTS, TIMING, 350, "high", noise=False)
+def test_a_relock_into_the_wake_margin_steps_the_band(params):
+    # 350 LSB from 1672 would lock 25 LSB from the rail, inside the wake's band-step margin:
+    # the band steps up, the code comes down by BAND_CODE_LSB and relocks on the new band's
+    # lock code, the old one less the band step's 687.5 LSB
+    r = relock.relock(params, CONSTS, TIMING, 350, "high", noise=False, n_cycles=500)
+    assert len(r["band_steps"]) == 1 and r["band_steps"][0][1] == 1
+    edge = r["band_steps"][0][0]
+    trace = r["trace"]
+    assert trace["code_int"][edge - 1] >= 2047 - CONSTS["WAKE_MARGIN_LSB"]
+    assert trace["acc_eighths"][edge] == trace["acc_eighths"][edge - 1] - 8 * 714
+    assert trace["gear"][edge] == loop.G_TOP
+    assert np.mean(trace["code_int"][-50:]) == pytest.approx(2022 - 687.5, abs=1.5)
+    assert r["flag_cycle"] > edge + CONSTS["LOCK_WINDOW"]
+    without = relock.relock(params, CONSTS, TIMING, 250, "high", noise=False)
+    assert without["band_steps"] == []
 
 
 def test_wake_table_interpolates_and_holds_its_ends():
@@ -597,6 +608,7 @@ LOGIC_TEXT = """module m;
   localparam logic [1:0]  LOCK_REVERSALS  = 2'b10;
   localparam logic [10:0] TRACK_MARGIN_LSB = 11'h177;
   localparam int WAKE_MARGIN_LSB  = 64;
+  localparam int BAND_CODE_LSB = 714;
 endmodule
 """
 
@@ -647,15 +659,16 @@ def test_model_logic_constants_are_the_rtls(tmp_path):
     assert elaborated == relock.logic_constants()
 
 
-def lockdet_flag(tmp_path, trace, code0, consts):
+def lockdet_flag(tmp_path, trace, code0, consts, clears=()):
     """The edge on which the RTL's lock detector first ends a passing window, fed edge by
-    edge from a model trace as the logic feeds it; -1 for none."""
-    rev = relock.reversals(trace, consts["FREEZE_CYCLES"])
+    edge from a model trace as the logic feeds it, with its clear on each band step's edge
+    (where the logic takes no lock); -1 for none."""
+    rev = relock.reversals(trace, consts["FREEZE_CYCLES"], clears)
     rows = []
     for n in range(len(rev)):
         slip = n >= 2 and trace["slips"][n - 2]
         code = int(trace["code_int"][n - 1]) if n else code0
-        run = int(n >= consts["FREEZE_CYCLES"])
+        run = int(n >= consts["FREEZE_CYCLES"]) + 2 * int(n in clears)
         rows.append(f"{run:x} {int(rev[n]):x} {0 if slip else 1:x} {code:03x}")
     (tmp_path / "edges.txt").write_text("\n".join(rows) + "\n")
     last = len(rows) - 1
@@ -681,8 +694,9 @@ module tb_flag;
     #5 rst_n = 1;
     clear = 1; #5 clk = 1; #5 clk = 0; clear = 0;
     for (n = 0; n <= {last}; n = n + 1) begin
-      run = f_run[n][0]; rev = f_rev[n][0]; delta = f_delta[n][2:0]; code_int = f_code[n][10:0];
-      #4 if (flag < 0 && window_end && window_pass) flag = n;
+      run = f_run[n][0]; clear = f_run[n][1]; rev = f_rev[n][0]; delta = f_delta[n][2:0];
+      code_int = f_code[n][10:0];
+      #4 if (flag < 0 && window_end && window_pass && !clear) flag = n;
       #1 clk = 1; #5 clk = 0;
     end
     $display("FLAG %0d", flag);
@@ -710,6 +724,14 @@ def test_the_flag_is_the_lock_detectors(tmp_path, params, drift, rail, seed):
     r = relock.relock(params, consts, TIMING, drift, rail, seed=seed, n_cycles=200)
     assert r["flag_cycle"] is not None
     assert lockdet_flag(tmp_path, r["trace"], r["code_start"], consts) == r["flag_cycle"]
+
+
+def test_the_flag_after_a_band_step_is_the_lock_detectors(tmp_path, params):
+    consts = relock.logic_constants()
+    r = relock.relock(params, consts, TIMING, 350, "high", n_cycles=500)
+    clears = [edge for edge, _ in r["band_steps"]]
+    assert clears and r["flag_cycle"] is not None
+    assert lockdet_flag(tmp_path, r["trace"], r["code_start"], consts, clears) == r["flag_cycle"]
 
 
 def boundary_traces():
@@ -742,3 +764,11 @@ def test_the_flag_meets_the_lock_detector_at_a_windows_ends(tmp_path, name):
     trace = boundary_traces()[name]
     flag = relock.flag_cycle(trace, consts)
     assert lockdet_flag(tmp_path, trace, 1000, consts) == (-1 if flag is None else flag)
+
+
+@pytest.mark.parametrize("clear, flag", [(20, 52), (35, 67), (36, 35)])
+def test_a_band_step_starts_the_windows_again(tmp_path, clear, flag):
+    consts = relock.logic_constants()
+    trace = flag_trace(n=120)
+    assert relock.flag_cycle(trace, consts, [clear]) == flag
+    assert lockdet_flag(tmp_path, trace, 1000, consts, [clear]) == flag
