@@ -64,7 +64,8 @@ loop: venv build
 relock: venv
 	mkdir -p build/relock
 	for c in tt ss_hot ff_cold; do \
-	  $(PY) bench/loop.py --model --corner $$c --dir build/relock | tee build/relock/$$c.log || exit 1; done
+	  $(PY) bench/loop.py --model --corner $$c --dir build/relock > build/relock/$$c.log; rc=$$?; \
+	  cat build/relock/$$c.log; [ $$rc -eq 0 ] || exit $$rc; done
 	$(PY) model/relock.py build/relock/ss_hot/model_fit.json --plot doc/plots/relock_ss_hot.png
 
 # The ring over every band at three codes and two temperatures, at each corner (outside CI).

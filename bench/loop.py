@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 # ---------------------------------------------------------------------------
-# bench/loop.py: the loop bench of txpll, two-run form
+# bench/loop.py: the loop and model benches of txpll
 # ---------------------------------------------------------------------------
-"""The loop bench of txpll in the specification's two-run form.
+"""The loop bench of txpll in the specification's two-run form, and with --model the model
+bench: its own ring, block and wake runs at the corner, the fit and the model alone.
 
 signoff runs it once per corner with $SIGNOFF_HEADER, $SIGNOFF_NETLIST and $SIGNOFF_DIR; the
 design-time form takes --corner and --dir. Every deck and log stays in the run folder.

@@ -62,7 +62,7 @@ signoff/pending.
      - major
      - 3 fractional bits and first-order sigma-delta; lock thresholds from the model.
      - model's limit-cycle rms; Icarus cases tb_sdm, tb_gear.
-     - partly: RTL and model built (tests/test_model.py); the model bench is later work.
+     - fixed: the model bench's noiseless limit cycle is 0.57, 0.32 and 0.65 ps rms, the dithered code spanning 2, 1 and 2 LSB at tt, ss_hot and ff_cold (signoff sim of 8ad0a84).
    * - R7
      - The sign meets the logic's clock on the same edge.
      - major
@@ -86,7 +86,7 @@ signoff/pending.
      - major
      - Band step <= 6%, nearest band by a 256-cycle count, code >= 2.5% from the rails.
      - tune bench's overlap; model relock from the worst kept code.
-     - partly: overlap met (tune bench); relock is later work.
+     - fixed: overlap met (tune bench); relock 2.06 us at every corner from TRACK_MARGIN_LSB (model bench, signoff sim of 8ad0a84).
    * - D1
      - The DAC's nA code units rise in 10 to 30 ns; a 1023/1024 toggle reads 350 LSB low.
      - blocking
@@ -284,7 +284,7 @@ signoff/pending.
      - major
      - The band steps at 1.5 drifts from a rail (the logic, later work).
      - model relock at every corner; cocotb case.
-     - open: the model's relock from 1.5 drifts is within 1.9 us at every corner; the logic is later work; section 5.
+     - partly: the model bench's relock from TRACK_MARGIN_LSB is 2.06 us at every corner; the cocotb case is the logic bench's; section 5.
    * - F5
      - Nothing bounds the core's ring against the settling run's fitted oscillator.
      - major
@@ -481,11 +481,12 @@ pump's and the bias's switched outputs come up without overshoot
 from 0.2 us after en, and the ring starts within 17.3, 16.6 and 16.4 ns at tt, ss_hot and
 ff_cold (CI run). Fixed.
 
-F4. The model's relock case (model/relock.py, `make relock`) starts 1.5 drifts from a rail,
-drifts 10 C towards it and wakes through the RTL's sequence and gear with the DAC's measured
-wake table: 1.06, 1.46 and 1.30 us at tt, ss_hot and ff_cold on the measured drift, and 1.52,
-1.84 and 1.54 us on 250 LSB (doc/notes/model-relock.md). Open: the logic's tracking is later
-work.
+F4. The model bench's relock (model/relock.py) starts TRACK_MARGIN_LSB (375) from a rail,
+drifts 10 C towards it and wakes through the logic's sequence, gear, lock flag and band step
+with the DAC's wake measured in its own runs: 1.42, 2.06 and 2.06 us at tt, ss_hot and
+ff_cold on the measured drift, and 2.06 us at each on 250 LSB, with no band step (signoff
+sim of 8ad0a84, doc/notes/model-relock.md). The cocotb case of the two thresholds is the
+logic bench's.
 
 F2, F5. The core's ring against the fitted oscillator reads 0.009, 0.016 and 0.004% (CI
 run): F5 is fixed. The settling run's fb count reads one cycle at every corner, where the

@@ -69,7 +69,7 @@ a row names another run. A row marked pending stands on signoff/pending.
 | model_agreement | at most 20% | 23.2% (ff_cold); 21.95 tt, 9.5 ss_hot, each against the transistor run; the settling run 5.2, 6.4 and 3.1 (pending) | model against schematic | loop bench |
 | xor_pulse_min, xor_pulse_max | 45 to 55% | pending (no duty bench yet) | extracted bench | |
 | standby_power | at most 100 uW | pending (no standby bench yet) | transistors and Liberty | |
-| relock after 10 C | within 3 us | pending (no model bench yet); the model's design-time case reads 1.06, 1.46 and 1.30 us at tt, ss_hot and ff_cold on the measured drift (`make relock` of 4bb4c26, doc/notes/model-relock.md) | model | |
+| relock after 10 C | within 3 us | 2.06 us at tt, ss_hot and ff_cold on 250 LSB, the larger drift at each; 1.42, 2.06 and 2.06 us on the measured drift (signoff sim of 8ad0a84, doc/notes/model-relock.md) | model, fitted to schematic block runs | model bench |
 | jitter, 10 kHz to 25 MHz (estimate) | at most 12 ps | pending (no jitter budget yet) | model, estimate | |
 | logic_bench, logic_reset | 0 | pending (no cocotb bench or reset test yet) | logic | |
 | setup and hold slack, route violations | 0 ns, 0 | pending (no OpenROAD flow yet) | routed logic | |
@@ -103,8 +103,8 @@ tests/faults/dac_band1_ratio.patch (band 1 mirrored at four units instead of two
 row fail at every corner, as `signoff run` checks. The settling run's lock transient at tt
 (the CI run of f00a730) is doc/plots/settle_tt.png, the tuning curves at tt (the tune
 bench's `signoff sim` run of 49fa2e7) doc/plots/tune_tt.png, both of earlier blocks, and the
-model's relock at ss_hot on the present blocks (the fit and wake table of `make relock` on
-4bb4c26) doc/plots/relock_ss_hot.png.
+model's relock at ss_hot on the present blocks (the model bench's fit and wake runs,
+`signoff sim` of 8ad0a84) doc/plots/relock_ss_hot.png.
 
 The loop bench works in the specification's two-run form. The settling run has transistor
 bias, DAC, pump, PFD and retiming flop, the logic's RTL, and a behavioural oscillator and
@@ -196,7 +196,7 @@ run` on each configuration in signoff/, and prints signoff/pending.
 | `make check` | what CI runs |
 | `make loop` | the whole transistor lock at tt, with its plot (outside CI) |
 | `make ring-table` | the ring over every band at three codes and two temperatures, each corner (outside CI) |
-| `make relock` | the model's relock after a 10 C drift at each corner, on the loop bench's ring and block runs (outside CI) |
+| `make relock` | the model bench at each corner in its design-time form, and the relock plot at ss_hot (outside CI) |
 | `make drift` | the ring's drift per 10 C at held settings at each corner, with its slope against tail current (outside CI) |
 | `signoff sim signoff/crossings.toml BENCH --corner ss_cold` | a bench at a crossing of the corners: ss_cold, ff_hot_low, ff_res_high, ss_res_low (outside CI) |
 | `make tune` | the tune bench at tt and its tuning-curve plot |
