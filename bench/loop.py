@@ -916,7 +916,7 @@ def wake_deck(c, band, code):
     vdd = c["vdd"]
     lo, hi = WAKE_STANDBY
 
-    def level(on, standby_low=True):
+    def level(on):
         if not on:
             return f"PWL(0 0 {WAKE_END:.4e} 0)"
         v = f"{vdd:g}"
@@ -942,14 +942,14 @@ def wake_deck(c, band, code):
              f"ven en_l 0 {level(True)}",
              "xben en_l 0 0 vdd vdd en sky130_fd_sc_hd__buf_2"]
 
-    # each code bit: the wake's PWL and, in series, a DC source for the operating points
+    # the wake's levels; the code bits' DC sources in series move the operating points
     for name, on in bits:
-        lines += [f"v{name} {name}_p 0 {level(on)}"]
         if name.startswith("code"):
-            lines += [f"vd{name} {name}_l {name}_p 0"]
+            lines += [f"v{name} {name}_p 0 {level(on)}", f"vd{name} {name}_l {name}_p 0"]
         else:
-            lines[-1] = lines[-1].replace(f"{name}_p", f"{name}_l")
+            lines += [f"v{name} {name}_l 0 {level(on)}"]
         lines += [f"xb{name} {name}_l 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_2"]
+
     # the levels live in the const plot: ist[0] at code 0, ist[1] at 2047, ist[2] at code
     lines += [f".save v(en) {WAKE_TAIL}", ".control", "set num_threads=1", "let ist = vector(3)"]
     for j, target in enumerate((0, 2 ** CODE_BITS - 1, code)):

@@ -276,15 +276,13 @@ def limit_cycle(result):
 
 def phase_sweep(params, consts, timing, drift_lsb, rail, wake, nominal_s, steps=PHASE_STEPS):
     """The noisy relock with fb's first edge after pen moved by whole eighths of a period
-    from nominal_s; returns (worst flag_s or None, its phase)."""
+    from nominal_s; returns the worst time to the flag in us (us()) and its phase."""
     period = 1 / params["f_ref"]
     worst = (0.0, nominal_s)
     for k in range(steps):
         phase = (nominal_s + k * period / steps + period / 2) % period - period / 2
         r = relock(params, consts, timing, drift_lsb, rail, wake, phase_s=phase)
-        if r["flag_s"] is None:
-            return None, phase
-        worst = max(worst, (r["flag_s"], phase))
+        worst = max(worst, (us(r), phase))
     return worst
 
 
@@ -341,9 +339,10 @@ def bench_figures(params, drift_lsb, wake, consts, timing):
     closest = min(rail_distance(v["noisy"]) for v in rows.values())
     swept, phase = phase_sweep(params, consts, timing, drifts[row], worse, wake[worse],
                                r["phase_start_s"])
-    rms = {rail: limit_cycle(rows[rail]["quiet"]) for rail in rows}
-    rail_rms = max(rms, key=lambda k: rms[k][0])
     d = params["derived"]
+    if r["flag_s"] is None:
+        lines.append(f"note: no lock flag within {RELOCK_CYCLES} cycles: relock_us and the "
+                     "figures of runs without a flag read the run's length")
     lines += [
         f"relock_us = {us(r):.4g}",
         f"note: relock_us: wake to the lock flag, the {row} drift ({drifts[row]:.4g} LSB, the "
@@ -353,15 +352,25 @@ def bench_figures(params, drift_lsb, wake, consts, timing):
         f"relock_rail_lsb = {closest}",
         f"note: relock_rail_lsb: the code's least distance from the nearer rail before the flag, "
         f"either rail, the {row} drift; within {consts['WAKE_MARGIN_LSB']} LSB the band steps",
-        f"relock_phases_us = {math.inf if swept is None else swept * 1e6:.4g}",
+        f"relock_phases_us = {swept:.4g}",
         f"note: relock_phases_us: the worst of {PHASE_STEPS} start phases of fb a period apart "
         f"by eighths, same case (fb {phase * 1e9:+.2f} ns at edge 0 there)",
-        f"limit_cycle_rms_ps = {rms[rail_rms][0] * 1e12:.3g}",
-        f"limit_cycle_span_lsb = {max(v[1] for v in rms.values())}",
-        f"note: limit cycle: noiseless runs of the {row} drift, the last {LIMIT_CYCLES} of "
-        f"{RELOCK_CYCLES} cycles, the larger of the two rails; rms of fb - ref about its mean "
-        f"({rms[rail_rms][0] * 1e12:.3g} ps at the {rail_rms} rail) and the span of the dithered "
-        "DAC code",
+    ]
+    try:
+        rms = {rail: limit_cycle(rows[rail]["quiet"]) for rail in rows}
+    except loop.ModelError:
+        lines.append(f"note: no limit cycle: a noiseless run of the {row} drift is not locked "
+                     f"over its last {LIMIT_CYCLES} cycles")
+    else:
+        rail_rms = max(rms, key=lambda k: rms[k][0])
+        lines += [
+            f"limit_cycle_rms_ps = {rms[rail_rms][0] * 1e12:.3g}",
+            f"limit_cycle_span_lsb = {max(v[1] for v in rms.values())}",
+            f"note: limit cycle: noiseless runs of the {row} drift, the last {LIMIT_CYCLES} of "
+            f"{RELOCK_CYCLES} cycles, the larger of the two rails; rms of fb - ref about its "
+            f"mean ({rms[rail_rms][0] * 1e12:.3g} ps at the {rail_rms} rail) and the span of the "
+            "dithered DAC code"]
+    lines += [
         f"entry_gear = {loop.G_TOP}",
         f"note: entry gear {loop.G_TOP} ({2 ** loop.G_TOP / 8:g} LSB a step), floor "
         f"{loop.G_FLOOR}, from rtl/txpll_integ.sv; lock flag over {consts['LOCK_WINDOW']} cycles, "

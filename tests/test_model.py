@@ -772,3 +772,25 @@ def test_a_band_step_starts_the_windows_again(tmp_path, clear, flag):
     trace = flag_trace(n=120)
     assert relock.flag_cycle(trace, consts, [clear]) == flag
     assert lockdet_flag(tmp_path, trace, 1000, consts, [clear]) == flag
+
+
+def test_the_benchs_figures(params):
+    """The model bench's figures, each once, the row at the larger drift."""
+    wake = {"low": [(20e-9, 100.0), (0.2e-6, 10.0), (2e-6, 1.0)],
+            "high": [(20e-9, 120.0), (0.2e-6, 15.0), (2e-6, 2.0)]}
+    lines = relock.bench_figures(params, -80.0, wake, CONSTS, TIMING)
+    figures = {}
+    for line in lines:
+        if not line.startswith("note:"):
+            name, _, value = line.partition(" = ")
+            assert name not in figures
+            figures[name] = float(value)
+    assert set(figures) == {"relock_measured_us", "relock_plan_us", "relock_us",
+                            "relock_noiseless_us", "relock_rail_lsb", "relock_phases_us",
+                            "limit_cycle_rms_ps", "limit_cycle_span_lsb", "entry_gear", "alpha",
+                            "f_c_mhz"}
+    assert figures["relock_us"] == figures["relock_plan_us"] < 3
+    assert figures["relock_phases_us"] >= figures["relock_us"]
+    assert figures["entry_gear"] == loop.G_TOP
+    assert 0 < figures["limit_cycle_rms_ps"] < 1.5
+    assert figures["relock_rail_lsb"] > CONSTS["WAKE_MARGIN_LSB"]
