@@ -100,8 +100,11 @@ from a VGS-over-R reference less an hvt copy of its core, so ib_dac falls about 
 10 C against the ring's own drift (doc/notes/bias-drift-tc.md). The dacop bench reads each
 band bit's current from operating points at code 0, and the planted fault
 tests/faults/dac_band1_ratio.patch (band 1 mirrored at four units instead of two) makes its
-row fail at every corner, as `signoff run` checks. The settling run's lock transient at tt
-(the CI run of f00a730) is doc/plots/settle_tt.png, the tuning curves at tt (the tune
+row fail at every corner, as `signoff run` checks. The model-row fault
+tests/faults/pump_input_ratio.patch (the pump's input diode at four units, so its sources
+carry a quarter of ip_ref) makes the model bench's relock read 3.12, 5.68 and 3.76 us at tt,
+ss_hot and ff_cold in design-time runs, against the row's 3 us.
+The settling run's lock transient at tt (the CI run of f00a730) is doc/plots/settle_tt.png, the tuning curves at tt (the tune
 bench's `signoff sim` run of 49fa2e7) doc/plots/tune_tt.png, both of earlier blocks, and the
 model's relock at ss_hot on the present blocks (the model bench's fit and wake runs,
 `signoff sim` of 8ad0a84) doc/plots/relock_ss_hot.png.

@@ -22,8 +22,8 @@ Relock is timed from en to the edge on which the lock flag rises, and the flag i
 logic's own (txpll_lockdet). Windows of LOCK_WINDOW (32) edges follow one another from the
 first edge after the freeze, so the flag can only rise 0.78, 1.42, 2.06, 2.70 or 3.34 us
 after en. A window passes with no fb count error, two reversals of the integrated sign, the
-code's integer part within 8 LSB from its least to its largest (LOCK_SPAN_LSB), and off both
-rails. Each edge reads the code as the edge before left it and the fb count of the cycle two
+code's integer part within 8 LSB from its least to its largest (twice LOCK_SPAN_LSB), and
+off both rails. Each edge reads the code as the edge before left it and the fb count of the cycle two
 before. The constants are read from rtl/txpll_logic.sv by name, and tests/test_model.py
 checks them against Icarus's elaboration and the model's flag edge against txpll_lockdet's
 on relock traces.
@@ -37,9 +37,9 @@ on from that edge with v_p, fb's phase and the sign carried over.
 
 The following table gives the model bench's figures, the worse rail of each case
 (`signoff sim signoff/txpll.toml model` of 8ad0a84, model fitted to schematic block runs,
-seed 1). The limit cycle is the
-rms of the phase error about its mean over the last 100 of 400 cycles without noise, the
-larger of the two rails, and its code span is that of the dithered DAC code.
+seed 1). The limit cycle is the rms of the phase error about its mean over the last 100 of
+400 cycles without noise, the larger of the two rails, and its code span is that of the
+dithered DAC code.
 
 | corner | drift (LSB per 10 C) | relock, measured drift (us) | relock, 250 LSB (us) | limit cycle (ps rms) | code span (LSB) | alpha | f_c (MHz) | CPU minutes |
 |---|---|---|---|---|---|---|---|---|
@@ -48,9 +48,10 @@ larger of the two rails, and its code span is that of the dithered DAC code.
 | ff_cold | +124.9 | 2.06 | 2.06 | 0.647 | 2 | 0.489 | 3.89 | 5.44 |
 
 Every corner relocks within 3 us with one window to spare, and no case slips a cycle or
-steps its band. The three corners took 14.4 CPU minutes against the bench's share of 18. The loop bench's own lock test (20 cycles, phase within 100 ps) holds from
-0.9 to 1.4 us. The flag's windows are fixed, so it rises at the end of the first window
-that the slew and the gear's descent leave alone.
+steps its band. The three corners took 14.4 CPU minutes against the bench's share of 18.
+The loop bench's own lock test (20 cycles, phase within 100 ps) holds from 0.9 to 1.4 us.
+The flag's windows are fixed, so it rises at the end of the first window that the slew and
+the gear's descent leave alone.
 
 The relock on 250 LSB comes closest to the wake's band step at ss_hot: its code comes
 within 71 LSB of the rail on the high side, 7 LSB outside WAKE_MARGIN_LSB (87 at tt and
