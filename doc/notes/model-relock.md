@@ -57,6 +57,14 @@ The relock on 250 LSB comes closest to the wake's band step at ss_hot: its code 
 within 71 LSB of the rail on the high side, 7 LSB outside WAKE_MARGIN_LSB (87 at tt and
 ff_cold). The slew at 16 LSB a cycle overshoots the drifted lock code by up to 54 LSB.
 
+## Not carried
+
+The wake table starts 20 ns after en, and the model holds its first point before that. The
+ring's own start (within 17 ns, the start bench's row) and the pump's standing current
+coming up with its gm stage are not in the table, since the wake run has bias, DAC and the
+ring's tail input only. The divider is released 51 ns after en, so fb's first edge rests on
+the table from 20 ns on. The DAC's band carry after a band step is taken as settled at once.
+
 ## The proportional path's share, studied in the model
 
 The model bench's fits at tt and ss_hot (its design-time form, schematic) were run with the
