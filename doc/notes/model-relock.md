@@ -57,6 +57,27 @@ The relock on 250 LSB comes closest to the wake's band step at ss_hot: its code 
 within 71 LSB of the rail on the high side, 7 LSB outside WAKE_MARGIN_LSB (87 at tt and
 ff_cold). The slew at 16 LSB a cycle overshoots the drifted lock code by up to 54 LSB.
 
+## At the crossings
+
+The model bench was run once at each crossing of signoff/crossings.toml (`signoff sim
+signoff/crossings.toml model` of eb220c5, schematic, seed
+1). The table gives its figures.
+
+| crossing | drift (LSB per 10 C) | ring drift (% per 10 C) | alpha | relock (us) | band steps | limit cycle (ps rms) | CPU minutes |
+|---|---|---|---|---|---|---|---|
+| ss_cold     | no figure | | | | | | 0.51 |
+| ff_hot_low  | -271.3 | 1.04 | 0.249 | 2.48 | one on each rail | 0.650 | 4.09 |
+| ff_res_high | +138.5 | 0.62 | 0.443 | 2.06 | none | 0.359 | 4.20 |
+| ss_res_low  | -307.9 | 2.73 | 0.616 | 1.84 | one on each rail | 0.774 | 4.80 |
+
+At ss_cold the bench stops in its band search: band 31 at mid code runs at 421 MHz against
+600 MHz, so no band reaches the target. This is the ss_cold failure of the DAC and the ring's
+start already listed for the crossings (itail 1.16 to 1.24 V from the ring reference), and
+it is left there. At ff_hot_low and ss_res_low the measured drift exceeds 250 LSB and sets
+the row. Its relock comes within 64 LSB of the rail, and the band steps once and relocks
+within 3 us. At ss_res_low the ring's drift of 2.73% per 10 C is over the ring_drift row's
+1.2%, which the loop bench judges at the three corners only.
+
 ## Not carried
 
 The wake table starts 20 ns after en, and the model holds its first point before that. The
