@@ -60,8 +60,7 @@ ff_cold). The slew at 16 LSB a cycle overshoots the drifted lock code by up to 5
 ## At the crossings
 
 The model bench was run once at each crossing of signoff/crossings.toml (`signoff sim
-signoff/crossings.toml model` of eb220c5, schematic, seed
-1). The table gives its figures.
+signoff/crossings.toml model` of eb220c5, schematic, seed 1). The table gives its figures.
 
 | crossing | drift (LSB per 10 C) | ring drift (% per 10 C) | alpha | relock (us) | band steps | limit cycle (ps rms) | CPU minutes |
 |---|---|---|---|---|---|---|---|
