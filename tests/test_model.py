@@ -3,6 +3,8 @@
 # ---------------------------------------------------------------------------
 
 import copy
+import shutil
+import subprocess
 import json
 import math
 import sys
@@ -420,11 +422,34 @@ def test_an_rtl_without_a_constant_fails_clearly(cut, match):
 
 # ---------------------------------------------------------------- relock after a 10 C drift
 
-def test_worst_code_is_one_and_a_half_drifts_from_its_rail():
-    assert relock.worst_code(250, "high") == 2047 - 375
-    assert relock.worst_code(-250, "low") == 375
-    with pytest.raises(loop.ModelError):
-        relock.worst_code(1400, "low")
+# the logic's constants as typed in here; the RTL's own are read in the cases further down
+CONSTS = {"LOCK_WINDOW": 32, "LOCK_SPAN_LSB": 4, "LOCK_REVERSALS": 2, "TRACK_MARGIN_LSB": 375,
+          "WAKE_MARGIN_LSB": 64, "BAND_CODE_LSB": 714, "FREEZE_CYCLES": 4}
+TIMING = {"cycles": 4, "pen_s": -0.5 / F_REF, "release_s": 41.1e-9}
+
+
+def test_start_code_is_the_tracking_margin_from_its_rail():
+    assert relock.start_code(CONSTS, "high") == 2047 - 375
+    assert relock.start_code(CONSTS, "low") == 375
+    with pytest.raises(loop.ModelError, match="band step"):
+        relock.relock(fit(measurements()), CONSTS, TIMING, 375, "low")
+
+
+def test_a_relock_into_the_wake_margin_steps_the_band(params):
+    # 350 LSB from 1672 would lock 25 LSB from the rail, inside the wake's band-step margin:
+    # the band steps up, the code comes down by BAND_CODE_LSB and relocks on the new band's
+    # lock code, the old one less the band step's 687.5 LSB
+    r = relock.relock(params, CONSTS, TIMING, 350, "high", noise=False, n_cycles=500)
+    assert len(r["band_steps"]) == 1 and r["band_steps"][0][1] == 1
+    edge = r["band_steps"][0][0]
+    trace = r["trace"]
+    assert trace["code_int"][edge - 1] >= 2047 - CONSTS["WAKE_MARGIN_LSB"]
+    assert trace["acc_eighths"][edge] == trace["acc_eighths"][edge - 1] - 8 * 714
+    assert trace["gear"][edge] == loop.G_TOP
+    assert np.mean(trace["code_int"][-50:]) == pytest.approx(2022 - 687.5, abs=1.5)
+    assert r["flag_cycle"] > edge + CONSTS["LOCK_WINDOW"]
+    without = relock.relock(params, CONSTS, TIMING, 250, "high", noise=False)
+    assert without["band_steps"] == []
 
 
 def test_wake_table_interpolates_and_holds_its_ends():
@@ -437,31 +462,34 @@ def test_wake_table_interpolates_and_holds_its_ends():
 
 @pytest.mark.parametrize("rail", ["low", "high"])
 def test_relock_without_drift_locks_at_once(params, rail):
-    # The first integrated step, 16 LSB at the entry gear, is wider than the window's span,
-    # so the first window that can pass starts after it.
-    r = relock.relock(params, 0.0, rail, noise=False, phase_s=0.0, n_cycles=120)
-    first = relock.FREEZE_CYCLES + loop.LOCK_WINDOW
-    assert first <= r["lock_cycle"] <= first + 4
-    assert r["relock_s"] == pytest.approx((relock.WAKE_CYCLES + r["lock_cycle"]) / F_REF)
+    # From its own lock code the loop still takes the entry gear's first step, 16 LSB, and
+    # waits for a reversal at each halving, so the windows pass once the gear is down.
+    r = relock.relock(params, CONSTS, TIMING, 0.0, rail, noise=False, phase_s=0.0,
+                      n_cycles=120)
+    assert np.ptp(r["trace"]["code_int"][:CONSTS["FREEZE_CYCLES"]]) == 0
+    assert CONSTS["FREEZE_CYCLES"] + loop.LOCK_WINDOW <= r["lock_cycle"] <= 60
+    assert r["lock_s"] == pytest.approx((TIMING["cycles"] + r["lock_cycle"]) / F_REF)
+    assert r["lock_cycle"] < r["flag_cycle"] <= 80
+    assert r["flag_s"] == pytest.approx((TIMING["cycles"] + r["flag_cycle"]) / F_REF)
 
 
 def test_a_larger_drift_takes_longer(params):
-    short = relock.relock(params, 250, "high", noise=False)
-    long = relock.relock(params, 600, "high", noise=False)
-    assert short["relock_s"] is not None and long["relock_s"] is not None
-    assert long["relock_s"] > short["relock_s"] + 350 / 16 / F_REF
+    short = relock.relock(params, CONSTS, TIMING, 100, "high", noise=False)
+    long = relock.relock(params, CONSTS, TIMING, 250, "high", noise=False)
+    assert short["flag_s"] is not None and long["flag_s"] is not None
+    assert long["flag_s"] > short["flag_s"] + 150 / 16 / F_REF
 
 
 def test_relock_settles_on_the_drifted_code(params):
-    r = relock.relock(params, 250, "low", noise=False)
+    r = relock.relock(params, CONSTS, TIMING, 250, "low", noise=False)
     assert r["code_lock"] == 375 - 250
     assert np.mean(r["trace"]["code_int"][-50:]) == pytest.approx(125, abs=1.5)
 
 
 def test_relock_enters_at_the_rtls_gear(params):
     rtl = loop.rtl_constants(RTL_TEXT)
-    trace = relock.relock(params, 250, "high", noise=False)["trace"]
-    k = relock.FREEZE_CYCLES
+    trace = relock.relock(params, CONSTS, TIMING, 250, "high", noise=False)["trace"]
+    k = CONSTS["FREEZE_CYCLES"]
     assert np.all(trace["gear"][:k + 1] == rtl["g_top"])
     assert abs(trace["acc_eighths"][k] - trace["acc_eighths"][k - 1]) == 2 ** rtl["g_top"]
     assert trace["gear"].min() >= rtl["g_floor"]
@@ -480,12 +508,289 @@ def test_wake_table_from_a_dac_log():
         relock.read_wake(text + "wake_lsb_500ns = n/a\n")
 
 
-def test_relock_reads_the_loop_benchs_record(tmp_path, params):
+def test_relock_reads_the_model_benchs_record(tmp_path, params):
     path = tmp_path / "model_fit.json"
-    path.write_text(json.dumps({"measurements": measurements(), "ring_drift_lsb": 240.0}))
+    wake = [[20e-9, 300.0], [200e-9, 8.0], [2e-6, 1.0]]
+    path.write_text(json.dumps({"measurements": measurements(), "ring_drift_lsb": 240.0,
+                                "wake": {"low": wake, "high": wake}}))
     read, record = relock.read_fit(path)
     assert read["derived"]["alpha"] == pytest.approx(fit(measurements())["derived"]["alpha"])
     assert record["ring_drift_lsb"] == 240.0
     with pytest.raises(loop.ModelError, match="T_US:LSB"):
         relock.parse_wake("0.5")
-    assert relock.main(["--fit", str(tmp_path / "missing.json")]) == 1
+    assert relock.main([str(tmp_path / "missing.json")]) == 1
+
+
+# ---------------------------------------------------------------- the logic's lock flag
+
+def flag_trace(n=80, code=1000, slip_at=None):
+    """A trace that meets the flag from the first edge after the freeze: the code's
+    integer part still, the sign reversing every edge, every sign valid."""
+    return {"code_int": np.full(n, code), "sign": np.arange(n) % 2, "valid": np.ones(n),
+            "slips": np.array([int(k == slip_at) for k in range(n)])}
+
+
+def test_flag_ends_the_first_window_after_the_freeze():
+    end = CONSTS["FREEZE_CYCLES"] + CONSTS["LOCK_WINDOW"] - 1
+    assert relock.flag_cycle(flag_trace(), CONSTS) == end
+    later = dict(CONSTS, FREEZE_CYCLES=10)
+    assert relock.flag_cycle(flag_trace(), later) == end + 6
+
+
+def test_flag_windows_follow_one_another():
+    # a trace that turns good on edge 20 passes only at the end of the second window
+    t = flag_trace(n=120)
+    t["code_int"][:20] = 900
+    end = CONSTS["FREEZE_CYCLES"] + 2 * CONSTS["LOCK_WINDOW"] - 1
+    assert relock.flag_cycle(t, CONSTS) == end
+
+    # each edge reads the code its previous edge left: a jump on the window's last edge is
+    # seen by the next window alone
+    t = flag_trace(n=120)
+    first = CONSTS["FREEZE_CYCLES"] + CONSTS["LOCK_WINDOW"] - 1
+    t["code_int"][first:] = 1100
+    assert relock.flag_cycle(t, CONSTS) == first
+
+
+def test_flag_needs_every_condition():
+    end = CONSTS["FREEZE_CYCLES"] + CONSTS["LOCK_WINDOW"] - 1
+
+    # a slip fails the window that reads its count two edges later
+    two = CONSTS["FREEZE_CYCLES"] + 2 * CONSTS["LOCK_WINDOW"] - 1
+    assert relock.flag_cycle(flag_trace(slip_at=20), CONSTS) == two
+    assert relock.flag_cycle(flag_trace(slip_at=end - 2), CONSTS) == two
+    assert relock.flag_cycle(flag_trace(slip_at=end - 1), CONSTS) == end
+
+    # one reversal short
+    one = flag_trace()
+    one["sign"] = (np.arange(80) >= 20).astype(int)
+    assert relock.flag_cycle(one, CONSTS) is None
+    assert relock.flag_cycle(one, dict(CONSTS, LOCK_REVERSALS=1)) == end
+
+    # a sign without its valid bit is not a reversal
+    unread = flag_trace()
+    unread["valid"][:] = 0
+    assert relock.flag_cycle(unread, CONSTS) is None
+
+    # least to largest: 9 LSB fails at +-4, passes at +-5
+    wide = flag_trace()
+    wide["code_int"] = np.where(np.arange(80) % 8 == 0, 1009, 1000)
+    assert relock.flag_cycle(wide, CONSTS) is None
+    assert relock.flag_cycle(wide, dict(CONSTS, LOCK_SPAN_LSB=5)) == end
+
+    # on either rail
+    assert relock.flag_cycle(flag_trace(code=0), CONSTS) is None
+    assert relock.flag_cycle(flag_trace(code=2047), CONSTS) is None
+
+
+def test_wake_timing_follows_the_start_sequence(monkeypatch):
+    period = 1 / F_REF
+    t = relock.wake_timing(F_REF)
+    seq = relock.cosim.sequence_times(relock.T_START_NS)
+    assert (t["cycles"] - 1) * period <= (seq["pen"] - seq["en"]) * 1e-9 < t["cycles"] * period
+    assert t["release_s"] == pytest.approx(relock.release_time() - seq["en"] * 1e-9)
+
+    # pen moved a cycle earlier and the release to ref's fall
+    monkeypatch.setattr(relock.cosim, "sequence_times",
+                        lambda start, period_ns=20.0: {"en": start, "pen": start + 2.5 * period_ns,
+                                                       "div_rst_low": start + 1.5 * period_ns})
+    monkeypatch.setattr(relock, "release_time", lambda: 150e-9)
+    moved = relock.wake_timing(F_REF)
+    assert moved["cycles"] == 3
+    assert moved["pen_s"] == pytest.approx(-0.5 * period)
+    assert moved["release_s"] == pytest.approx(150e-9 - relock.T_START_NS * 1e-9)
+
+
+LOGIC_TEXT = """module m;
+  localparam logic [2:0] FREEZE_CYCLES = 3'd4;
+  localparam int LOCK_WINDOW = 32;
+  localparam logic [2:0]  LOCK_SPAN_LSB   = 3'd4;
+  localparam logic [1:0]  LOCK_REVERSALS  = 2'b10;
+  localparam logic [10:0] TRACK_MARGIN_LSB = 11'h177;
+  localparam int WAKE_MARGIN_LSB  = 64;
+  localparam int BAND_CODE_LSB = 714;
+endmodule
+"""
+
+
+def test_logic_constants_are_read_by_name(tmp_path):
+    path = tmp_path / "logic.sv"
+    path.write_text(LOGIC_TEXT)
+    assert relock.logic_constants(path) == CONSTS
+
+
+@pytest.mark.parametrize("name", relock.LOGIC_NAMES)
+def test_a_logic_without_a_constant_fails(tmp_path, name):
+    path = tmp_path / "logic.sv"
+    kept = [ln for ln in LOGIC_TEXT.splitlines() if f" {name} " not in ln]
+    path.write_text("\n".join(kept))
+    with pytest.raises(loop.ModelError, match=name):
+        relock.logic_constants(path)
+    path.write_text(LOGIC_TEXT.replace("endmodule", f"  localparam int {name} = 3;\nendmodule"))
+    with pytest.raises(loop.ModelError, match=f"2 localparam {name}"):
+        relock.logic_constants(path)
+    with pytest.raises(loop.ModelError, match="nothere.sv"):
+        relock.logic_constants(tmp_path / "nothere.sv")
+
+
+def test_model_logic_constants_are_the_rtls(tmp_path):
+    """The constants the model reads from the logic's text are those Icarus elaborates."""
+    from bench import cosim
+    iverilog, vvp = shutil.which("iverilog"), shutil.which("vvp")
+    if not (iverilog and vvp):
+        pytest.fail("iverilog and vvp are needed to elaborate the logic")
+    bench = tmp_path / "tb_constants.sv"
+    bench.write_text("module tb_constants;\n  txpll_logic dut ();\n  initial begin\n"
+                     + "".join(f'    $display("{n} %0d", dut.{n});\n' for n in relock.LOGIC_NAMES)
+                     + "  end\nendmodule\n")
+    srcs = [str(ROOT / "rtl" / f) for f in cosim.RTL_FILES] + [str(p) for p in cosim.kit_verilog()]
+    out = tmp_path / "tb_constants.vvp"
+    comp = subprocess.run([iverilog, "-g2012", *cosim.KIT_DEFINES, "-s", "tb_constants",
+                           "-o", str(out), str(bench), *srcs],
+                          capture_output=True, text=True, timeout=120)
+    assert comp.returncode == 0, comp.stdout + comp.stderr
+    run = subprocess.run([vvp, "-n", str(out)], capture_output=True, text=True, timeout=60)
+    assert run.returncode == 0, run.stdout + run.stderr
+    elaborated = {}
+    for line in run.stdout.splitlines():
+        name, _, value = line.partition(" ")
+        if name in relock.LOGIC_NAMES:
+            elaborated[name] = int(value)
+    assert elaborated == relock.logic_constants()
+
+
+def lockdet_flag(tmp_path, trace, code0, consts, clears=()):
+    """The edge on which the RTL's lock detector first ends a passing window, fed edge by
+    edge from a model trace as the logic feeds it, with its clear on each band step's edge
+    (where the logic takes no lock); -1 for none."""
+    rev = relock.reversals(trace, consts["FREEZE_CYCLES"], clears)
+    rows = []
+    for n in range(len(rev)):
+        slip = n >= 2 and trace["slips"][n - 2]
+        code = int(trace["code_int"][n - 1]) if n else code0
+        run = int(n >= consts["FREEZE_CYCLES"]) + 2 * int(n in clears)
+        rows.append(f"{run:x} {int(rev[n]):x} {0 if slip else 1:x} {code:03x}")
+    (tmp_path / "edges.txt").write_text("\n".join(rows) + "\n")
+    last = len(rows) - 1
+    bench = tmp_path / "tb_flag.sv"
+    bench.write_text(f"""`timescale 1ns/1ps
+module tb_flag;
+  logic clk = 0, rst_n = 0, clear = 0, run = 0, rev = 0;
+  logic [2:0] delta = 3'd1;
+  logic [10:0] code_int = 11'd0;
+  logic window_end, window_pass, lost;
+  logic [3:0] f_run [0:{last}], f_rev [0:{last}], f_delta [0:{last}];
+  logic [11:0] f_code [0:{last}];
+  integer n, fd, flag = -1;
+  txpll_lockdet #(.WINDOW({consts['LOCK_WINDOW']}), .SPAN_LSB({consts['LOCK_SPAN_LSB']}),
+                  .REVERSALS({consts['LOCK_REVERSALS']})) dut (
+    .clk(clk), .rst_n(rst_n), .clear(clear), .run(run), .delta(delta), .delta_valid(1'b1),
+    .rev(rev), .code_int(code_int), .window_end(window_end), .window_pass(window_pass),
+    .lost(lost));
+  initial begin
+    fd = $fopen("{tmp_path / 'edges.txt'}", "r");
+    for (n = 0; n <= {last}; n = n + 1)
+      if ($fscanf(fd, "%h %h %h %h", f_run[n], f_rev[n], f_delta[n], f_code[n]) != 4) $finish;
+    #5 rst_n = 1;
+    clear = 1; #5 clk = 1; #5 clk = 0; clear = 0;
+    for (n = 0; n <= {last}; n = n + 1) begin
+      run = f_run[n][0]; clear = f_run[n][1]; rev = f_rev[n][0]; delta = f_delta[n][2:0];
+      code_int = f_code[n][10:0];
+      #4 if (flag < 0 && window_end && window_pass && !clear) flag = n;
+      #1 clk = 1; #5 clk = 0;
+    end
+    $display("FLAG %0d", flag);
+    $finish;
+  end
+endmodule
+""")
+    out = tmp_path / "tb_flag.vvp"
+    comp = subprocess.run(["iverilog", "-g2012", "-s", "tb_flag", "-o", str(out), str(bench),
+                           str(ROOT / "rtl" / "txpll_lockdet.sv")],
+                          capture_output=True, text=True, timeout=120)
+    assert comp.returncode == 0, comp.stdout + comp.stderr
+    run = subprocess.run(["vvp", "-n", str(out)], capture_output=True, text=True, timeout=60)
+    flags = [int(ln.split()[1]) for ln in run.stdout.splitlines() if ln.startswith("FLAG ")]
+    assert len(flags) == 1, run.stdout + run.stderr
+    return flags[0]
+
+
+@pytest.mark.parametrize("drift, rail, seed", [(0.0, "low", 1), (250.0, "high", 1),
+                                               (250.0, "low", 2), (100.0, "low", 3)])
+def test_the_flag_is_the_lock_detectors(tmp_path, params, drift, rail, seed):
+    """The model's relock traces, edge by edge, through the RTL's lock detector: its first
+    passing window ends on the edge the model's flag names."""
+    consts = relock.logic_constants()
+    r = relock.relock(params, consts, TIMING, drift, rail, seed=seed, n_cycles=200)
+    assert r["flag_cycle"] is not None
+    assert lockdet_flag(tmp_path, r["trace"], r["code_start"], consts) == r["flag_cycle"]
+
+
+def test_the_flag_after_a_band_step_is_the_lock_detectors(tmp_path, params):
+    consts = relock.logic_constants()
+    r = relock.relock(params, consts, TIMING, 350, "high", n_cycles=500)
+    clears = [edge for edge, _ in r["band_steps"]]
+    assert clears and r["flag_cycle"] is not None
+    assert lockdet_flag(tmp_path, r["trace"], r["code_start"], consts, clears) == r["flag_cycle"]
+
+
+def boundary_traces():
+    """Traces whose pass turns on one edge at a window's ends: a code step, a reversal and
+    a slip just inside or just outside the first window."""
+    end = CONSTS["FREEZE_CYCLES"] + CONSTS["LOCK_WINDOW"] - 1
+    out = {}
+    for k in (end - 1, end):
+        t = flag_trace(n=120)
+        t["code_int"][k:] = 1100
+        out[f"code step on edge {k}"] = t
+    for k in (end - 2, end - 1):
+        out[f"slip in cycle {k}"] = flag_trace(n=120, slip_at=k)
+    for k in (end, end + 1):
+        t = flag_trace(n=120)
+        t["sign"] = (np.arange(120) >= CONSTS["FREEZE_CYCLES"] + 1).astype(int)
+        t["sign"][k:] = 0
+        out[f"second reversal on edge {k}"] = t
+    t = flag_trace(n=120)
+    t["sign"] = (np.arange(120) >= CONSTS["FREEZE_CYCLES"] + 1).astype(int)
+    t["sign"][end + 1:] = 0
+    t["sign"][end + 15:] = 1
+    out["a reversal on the second window's first edge"] = t
+    return out
+
+
+@pytest.mark.parametrize("name", list(boundary_traces()))
+def test_the_flag_meets_the_lock_detector_at_a_windows_ends(tmp_path, name):
+    consts = dict(relock.logic_constants())
+    trace = boundary_traces()[name]
+    flag = relock.flag_cycle(trace, consts)
+    assert lockdet_flag(tmp_path, trace, 1000, consts) == (-1 if flag is None else flag)
+
+
+@pytest.mark.parametrize("clear, flag", [(20, 52), (35, 67), (36, 35)])
+def test_a_band_step_starts_the_windows_again(tmp_path, clear, flag):
+    consts = relock.logic_constants()
+    trace = flag_trace(n=120)
+    assert relock.flag_cycle(trace, consts, [clear]) == flag
+    assert lockdet_flag(tmp_path, trace, 1000, consts, [clear]) == flag
+
+
+def test_the_benchs_figures(params):
+    """The model bench's figures, each once, the row at the larger drift."""
+    wake = {"low": [(20e-9, 100.0), (0.2e-6, 10.0), (2e-6, 1.0)],
+            "high": [(20e-9, 120.0), (0.2e-6, 15.0), (2e-6, 2.0)]}
+    lines = relock.bench_figures(params, -80.0, wake, CONSTS, TIMING)
+    figures = {}
+    for line in lines:
+        if not line.startswith("note:"):
+            name, _, value = line.partition(" = ")
+            assert name not in figures
+            figures[name] = float(value)
+    assert set(figures) == {"relock_measured_us", "relock_plan_us", "relock_us",
+                            "relock_noiseless_us", "relock_rail_lsb", "relock_phases_us",
+                            "limit_cycle_rms_ps", "limit_cycle_span_lsb", "entry_gear", "alpha",
+                            "f_c_mhz"}
+    assert figures["relock_us"] == figures["relock_plan_us"] < 3
+    assert figures["relock_phases_us"] >= figures["relock_us"]
+    assert figures["entry_gear"] == loop.G_TOP
+    assert 0 < figures["limit_cycle_rms_ps"] < 1.5
+    assert figures["relock_rail_lsb"] > CONSTS["WAKE_MARGIN_LSB"]
