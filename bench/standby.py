@@ -37,6 +37,15 @@ REF_CYCLES = 4                   # reference cycles the supply current is averag
 RATIO = 2                        # the ratio the logic holds after reset (N = 12)
 BIAS_BLOCKS = ("xbias", "xdac")  # bias core and DAC reference; every other block is leakage
 
+# The kit's Liberty a corner: tt's own, and the nearest the kit has to the extremes
+# (ss_hot at 1.71 V and 125 C, ff_cold at 1.89 V and -40 C).
+LIBERTY = {"tt": "sky130_fd_sc_hd__tt_025C_1v80.lib",
+           "ss_hot": "sky130_fd_sc_hd__ss_100C_1v60.lib",
+           "ff_cold": "sky130_fd_sc_hd__ff_n40C_1v95.lib"}
+KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd"
+ROOT_BUFFER = "sky130_fd_sc_hd__clkbuf_4"
+TOOL_MINUTES = 5
+
 # The logic's outputs as the logic holds them in standby.
 STANDBY_LEVELS = {"en": 0, "pen": 0, "div_rst": 1, "r0": RATIO & 1, "r1": RATIO >> 1,
                   **{f"band{k}": 0 for k in range(BAND_BITS)},
@@ -155,6 +164,159 @@ def run_analog(c):
     return power
 
 
+# ---------------------------------------------------------------- logic
+
+def tool(c, name, argv, env=None):
+    """Run one tool in the corner's folder; its output goes to name.log, and a non-zero
+    exit, an error line or a time-out fails."""
+    log = c["dir"] / f"{name}.log"
+    try:
+        done = subprocess.run(argv, cwd=c["dir"], capture_output=True, text=True,
+                              timeout=TOOL_MINUTES * 60, env={**os.environ, **(env or {})})
+    except FileNotFoundError:
+        raise BenchError(f"{name}: {argv[0]} is not installed") from None
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{name}: ran past {TOOL_MINUTES} minutes") from None
+    out = done.stdout + done.stderr
+    log.write_text(out)
+    bad = [ln for ln in out.splitlines() if re.match(r"\s*(error|fatal)\b", ln, re.I)]
+    if done.returncode != 0 or bad:
+        raise BenchError(f"{name} failed (exit {done.returncode}): "
+                         f"{'; '.join(bad[:3]) or 'see ' + str(log)}")
+    return out
+
+
+def synthesise(c, env):
+    """The logic mapped to the kit's cells; every cell must be a kit cell."""
+    tool(c, "standby_synth", ["yosys", "-q", "-c", str(ROOT / "bench/standby_synth.tcl")], env)
+    stat = (c["dir"] / "synth_stat.txt").read_text()
+    listing = re.search(r"^\s+\d+\s+\S+\s+cells\n(.*?)^\s*$", stat, re.M | re.S)
+    cells = {}
+    for ln in (listing.group(1).splitlines() if listing else []):
+        m = re.match(r"\s+(\d+)\s+\S+\s+(\S+)\s*$", ln)
+        if not m:
+            raise BenchError(f"standby_synth: unread line in synth_stat.txt: {ln.strip()}")
+        cells[m.group(2)] = int(m.group(1))
+    if not cells:
+        raise BenchError("standby_synth: no cells in synth_stat.txt")
+    other = [name for name in cells if not name.startswith("sky130_fd_sc_hd__")]
+    if other:
+        raise BenchError(f"standby_synth: cells not mapped to the kit: {', '.join(other)}")
+    return cells
+
+
+def top_wrapper(netlist):
+    """txpll_logic_standby: the mapped logic with a kit clock buffer on ref as the root of
+    its clock tree, the other ports passed through."""
+    text = netlist.read_text()
+    head = re.search(r"^module txpll_logic\s*\(([^)]*)\);", text, re.M)
+    if not head:
+        raise BenchError(f"{netlist}: no module txpll_logic")
+    ports = [p.strip() for p in head.group(1).split(",")]
+    decls = {m.group(3): (m.group(1), m.group(2) or "") for m in
+             re.finditer(r"^\s*(input|output)\s+(\[\d+:\d+\]\s*)?(\w+)\s*;", text, re.M)}
+    if "clk" not in ports or any(p not in decls for p in ports):
+        raise BenchError(f"{netlist}: txpll_logic's ports are not all declared, or no clk")
+    others = [p for p in ports if p != "clk"]
+    lines = ["module txpll_logic_standby (" + ", ".join(["ref_clk"] + others) + ");",
+             "  input ref_clk;"]
+    lines += [f"  {decls[p][0]} {decls[p][1]}{p};" for p in others]
+    lines += ["  wire clk_root;",
+              f"  {ROOT_BUFFER} root (.A(ref_clk), .X(clk_root));",
+              "  txpll_logic core (.clk(clk_root), "
+              + ", ".join(f".{p}({p})" for p in others) + ");",
+              "endmodule"]
+    return "\n".join(lines) + "\n"
+
+
+def standby_window(c):
+    """The mapped logic in Icarus on the kit's cell models: reset, the standby write, and a
+    dumped window in STANDBY; the outputs must be those the analog deck holds."""
+    models = Path(os.environ["PDK_ROOT"]) / KIT_CELLS / "verilog"
+    tool(c, "standby_iverilog",
+         ["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", "-o", "standby_tb.vvp",
+          str(models / "primitives.v"), str(models / "sky130_fd_sc_hd.v"),
+          "txpll_logic_mapped.v", "standby_top.v", str(ROOT / "bench/standby_tb.sv")])
+    out = tool(c, "standby_vvp", ["vvp", "-n", "standby_tb.vvp"])
+    state = re.search(r"^standby_state = (\d+)", out, re.M)
+    outs = re.search(r"^standby_outputs (.*)$", out, re.M)
+    if not state or not outs or "standby_window_ns" not in out:
+        raise BenchError("standby_vvp: the testbench did not report its state and window")
+    if int(state.group(1)) != 7:
+        raise BenchError(f"the logic reads state {state.group(1)} after the standby write, "
+                         "not STANDBY (7)")
+    held = dict(kv.split("=") for kv in outs.group(1).split())
+    want = {k: str(v) for k, v in STANDBY_LEVELS.items() if not k[-1].isdigit()}
+    want.update({"band": "0", "code": "0"})
+    differ = [f"{k}={held.get(k)} (deck {v})" for k, v in want.items() if held.get(k) != v]
+    if differ:
+        raise BenchError("the logic's standby outputs differ from the analog deck's: "
+                         + ", ".join(differ))
+
+
+def section(text, name):
+    """The lines of one '== name' section of the power report; a missing one fails."""
+    m = re.search(rf"^== {name}\n(.*?)(?=^== )", text, re.M | re.S)
+    if not m:
+        raise BenchError(f"standby_power: no '{name}' section in the report")
+    return m.group(1)
+
+
+def logic_power(c):
+    """Leakage and clocked power of the logic in standby, in uW, with a split by cell kind."""
+    if c["name"] not in LIBERTY:
+        raise BenchError(f"no Liberty is chosen for corner {c['name']}")
+    lib = Path(os.environ["PDK_ROOT"]) / KIT_CELLS / "lib" / LIBERTY[c["name"]]
+    if not lib.is_file():
+        raise BenchError(f"{lib}: the corner's Liberty is missing")
+    env = {"STANDBY_LIB": str(lib), "STANDBY_OUT": str(c["dir"]), "STANDBY_ROOT": str(ROOT),
+           "STANDBY_PERIOD_NS": f"{1e9 / F_REF:g}"}
+    cells = synthesise(c, env)
+    (c["dir"] / "standby_top.v").write_text(top_wrapper(c["dir"] / "txpll_logic_mapped.v"))
+    standby_window(c)
+    out = tool(c, "standby_power", ["sta", "-no_init", "-exit",
+                                     str(ROOT / "bench/standby_power.tcl")], env)
+
+    # ---- annotation ----
+    annotation = section(out, "annotation")
+    unannotated = re.search(r"^unannotated\s+(\d+)", annotation, re.M)
+    if not unannotated or not re.search(r"^vcd\s+\d+", annotation, re.M):
+        raise BenchError("standby_power: no activity annotation counts")
+    if int(unannotated.group(1)):
+        raise BenchError(f"standby_power: {unannotated.group(1)} pins have no activity from "
+                         "the standby window")
+
+    # ---- totals ----
+    total = re.search(r"^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)", section(out, "total"), re.M)
+    if not total:
+        raise BenchError("standby_power: no Total line")
+    internal, switching, leakage, whole = (float(x) * 1e6 for x in total.groups())
+
+    # ---- by cell kind ----
+    kinds = dict(re.findall(r"^cell (\S+) (\S+)$", section(out, "cells"), re.M))
+    split = {"gates": 0.0, "flops": 0.0, "tree": 0.0, "other": 0.0}
+    for m in re.finditer(r"^\s*(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$",
+                         section(out, "instances"), re.M):
+        name, cell = m.group(5), kinds.get(m.group(5), "")
+        try:
+            power = float(m.group(4)) * 1e6
+        except ValueError:
+            continue
+        if not cell.startswith("sky130_fd_sc_hd__"):
+            continue
+        kind = ("gates" if "__dlclkp" in cell else "flops" if "__df" in cell else
+                "tree" if name == "root" else "other")
+        split[kind] += power
+    counted = sum(split.values())
+    if abs(counted - whole) > 1e-3 * max(whole, 1e-3):
+        raise BenchError(f"standby_power: cells sum to {counted:.4g} uW, the total is "
+                         f"{whole:.4g} uW")
+    flops = sum(n for name, n in cells.items() if "__df" in name)
+    gates = sum(n for name, n in cells.items() if "__dlclkp" in name)
+    return {"leakage": leakage, "clocked": internal + switching, "total": whole,
+            "split": split, "flops": flops, "gates": gates, "lib": lib.name}
+
+
 # ---------------------------------------------------------------- the bench
 
 def cpu_minutes():
@@ -176,6 +338,18 @@ def run_bench(c):
     print(f"analog_uw = {analog_uw:.4g}")
     print("note: analog_* from the analog top on transistors in standby, supply current "
           f"averaged over {REF_CYCLES} reference cycles after the operating point (schematic)")
+
+    logic = logic_power(c)
+    for kind, p in logic["split"].items():
+        print(f"logic_{kind}_uw = {p:.4g}")
+    print(f"logic_flops = {logic['flops']}")
+    print(f"logic_clock_gates = {logic['gates']}")
+    print(f"logic_leakage_uw = {logic['leakage']:.4g}")
+    print(f"logic_clocked_uw = {logic['clocked']:.4g}")
+    print(f"logic_uw = {logic['total']:.4g}")
+    print(f"power_uw = {analog_uw + logic['total']:.4g}")
+    print(f"note: logic_* from {logic['lib']} by OpenSTA, activity from the mapped logic's "
+          "standby window in Icarus, ref at 50 MHz through one kit clock buffer")
     print(f"cpu_minutes = {cpu_minutes():.4g}")
 
 
