@@ -25,7 +25,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from tools import measure  # noqa: E402
+from tools import measure, sizing  # noqa: E402
 from bench.run import (BAND_BITS, CODE_BITS, F_REF, BenchError, corner, deck_head,  # noqa: E402
                        local_corner, ngspice)
 
@@ -37,11 +37,6 @@ REF_CYCLES = 4                   # reference cycles the supply current is averag
 RATIO = 2                        # the ratio the logic holds after reset (N = 12)
 BIAS_BLOCKS = ("xbias", "xdac")  # bias core and DAC reference; every other block is leakage
 
-# The kit's Liberty a corner: tt's own, and the nearest the kit has to the extremes
-# (ss_hot at 1.71 V and 125 C, ff_cold at 1.89 V and -40 C).
-LIBERTY = {"tt": "sky130_fd_sc_hd__tt_025C_1v80.lib",
-           "ss_hot": "sky130_fd_sc_hd__ss_100C_1v60.lib",
-           "ff_cold": "sky130_fd_sc_hd__ff_n40C_1v95.lib"}
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd"
 ROOT_BUFFER = "sky130_fd_sc_hd__clkbuf_4"
 TOOL_MINUTES = 5
@@ -262,13 +257,24 @@ def section(text, name):
     return m.group(1)
 
 
+def liberty(c):
+    """The kit's Liberty of the corner's process at the nearest temperature, then the
+    nearest supply (tt: tt_025C_1v80; 125 C takes the kit's 100 C tables)."""
+    found = []
+    for path in (Path(os.environ["PDK_ROOT"]) / KIT_CELLS / "lib").glob("*.lib"):
+        m = re.fullmatch(r"sky130_fd_sc_hd__(\w\w)_(n?)(\d+)C_(\d)v(\d\d)\.lib", path.name)
+        if m and m.group(1) == c["process"]:
+            temp = -float(m.group(3)) if m.group(2) else float(m.group(3))
+            vdd = float(f"{m.group(4)}.{m.group(5)}")
+            found.append((abs(temp - c["temp"]), abs(vdd - c["vdd"]), path))
+    if not found:
+        raise BenchError(f"no Liberty of process {c['process']} in the kit")
+    return min(found)[2]
+
+
 def logic_power(c):
     """Leakage and clocked power of the logic in standby, in uW, with a split by cell kind."""
-    if c["name"] not in LIBERTY:
-        raise BenchError(f"no Liberty is chosen for corner {c['name']}")
-    lib = Path(os.environ["PDK_ROOT"]) / KIT_CELLS / "lib" / LIBERTY[c["name"]]
-    if not lib.is_file():
-        raise BenchError(f"{lib}: the corner's Liberty is missing")
+    lib = liberty(c)
     env = {"STANDBY_LIB": str(lib), "STANDBY_OUT": str(c["dir"]), "STANDBY_ROOT": str(ROOT),
            "STANDBY_PERIOD_NS": f"{1e9 / F_REF:g}"}
     cells = synthesise(c, env)
@@ -361,8 +367,10 @@ def main(argv=None):
     try:
         if args.corner:
             c = local_corner(args.corner, Path(args.dir) / args.corner, [])
+            c["process"] = sizing.CORNERS[args.corner][0]
         else:
             c = corner()
+            c["process"] = os.environ.get("SIGNOFF_PROCESS", "")
         run_bench(c)
     except (BenchError, measure.MeasureError, OSError) as e:
         print(f"standby bench failed: {e}", file=sys.stderr)
