@@ -35,7 +35,7 @@ from bench.run import (BAND_BITS, CODE_BITS, F_REF, BenchError, corner, deck_hea
 T_FIRST_EDGE = 10e-9             # ref's first rise after the operating point
 REF_CYCLES = 4                   # reference cycles the supply current is averaged over
 RATIO = 2                        # the ratio the logic holds after reset (N = 12)
-BIAS_BLOCKS = ("xbias", "xdac")  # bias core and DAC reference; every other block is leakage
+BIAS_BLOCKS = ("xbias", "xdac")  # what stays on in standby; the rest leaks or sees ref
 
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd"
 ROOT_BUFFER = "sky130_fd_sc_hd__clkbuf_4"
@@ -89,22 +89,24 @@ def analog_deck(c, blocks):
               for net, level in STANDBY_LEVELS.items()]
     period = 1 / F_REF
     t_end = T_FIRST_EDGE + REF_CYCLES * period
-    saves = " ".join(f"i(vdd_{b})" for b in blocks)
+    saves = " ".join(f"i(vdd_{b})" for b in blocks) + " i(vddr)"
     return "\n".join([
         deck_head(c, "standby: analog top"),
         ".include core_split.spice",
         "",
         "* ---- supplies ----",
-        "* One source a block of the core; the kit cells around it sit on vddl.",
+        "* One source a block of the core; the kit cells around it sit on vddl, and the",
+        "* reference's buffer, which charges the core's ref input, on vddr.",
         *[f"Vdd_{b} vdd_{b} 0 {{vdd}}" for b in blocks],
         "Vddl vddl 0 {vdd}",
+        "Vddr vddr 0 {vdd}",
         "Vlo  lo   0 0",
         "Vhi  hi   0 {vdd}",
         "",
         "* ---- reference, 50 MHz through a kit buffer ----",
         f"Vrefsrc ref_l 0 PULSE(0 {vdd} {T_FIRST_EDGE:.4g} 100p 100p "
         f"{period / 2 - 100e-12:.4g} {period:.4g})",
-        "xbref ref_l 0 0 vddl vddl ref sky130_fd_sc_hd__buf_2",
+        "xbref ref_l 0 0 vddr vddr ref sky130_fd_sc_hd__buf_2",
         "",
         "* ---- logic outputs held in standby ----",
         *drives,
@@ -138,12 +140,12 @@ def analog_deck(c, blocks):
 
 
 def run_analog(c):
-    """Mean supply current of each block of the core over REF_CYCLES reference cycles from
-    ref's first rise; returns {block: uW}."""
+    """Mean supply current of each block of the core, and of the reference's buffer, over
+    REF_CYCLES reference cycles from ref's first rise; returns {block: uW}."""
     netlist, blocks = split_core()
     (c["dir"] / "core_split.spice").write_text(netlist)
     ngspice(c, "standby_analog", analog_deck(c, blocks), timeout_min=10)
-    names = [f"i(vdd_{b})" for b in blocks]
+    names = [f"i(vdd_{b})" for b in blocks] + ["i(vddr)"]
     wave = measure.read_wrdata(c["dir"] / "standby_analog.dat", names)
     t = wave["scale"]
     t_hi = T_FIRST_EDGE + REF_CYCLES / F_REF
@@ -151,7 +153,7 @@ def run_analog(c):
     if np.count_nonzero(sel) < 10 or t[-1] < t_hi * (1 - 1e-6):
         raise BenchError(f"standby_analog: {np.count_nonzero(sel)} samples in the averaging window")
     power = {}
-    for b, name in zip(blocks, names):
+    for b, name in zip(blocks + ["ref_driver"], names):
         i_mean = float(np.trapezoid(wave[name][sel], t[sel]) / (t[sel][-1] - t[sel][0]))
         if not np.isfinite(i_mean):
             raise BenchError(f"standby_analog: {name} is not finite")
@@ -334,6 +336,7 @@ def cpu_minutes():
 
 def run_bench(c):
     analog = run_analog(c)
+    ref_driver = analog.pop("ref_driver")
     for b, p in analog.items():
         print(f"analog_{b[1:]}_uw = {p:.4g}")
     bias_uw = sum(analog[b] for b in BIAS_BLOCKS if b in analog)
@@ -342,6 +345,9 @@ def run_bench(c):
     print(f"analog_bias_dac_uw = {bias_uw:.4g}")
     print(f"analog_rest_uw = {rest_uw:.4g}")
     print(f"analog_uw = {analog_uw:.4g}")
+    print(f"ref_driver_uw = {ref_driver:.4g}")
+    print("note: ref_driver_uw is the reference's kit buffer, which charges the core's ref "
+          "input and stands outside the IP; it is not in power_uw")
     print("note: analog_* from the analog top on transistors in standby, supply current "
           f"averaged over {REF_CYCLES} reference cycles after the operating point (schematic)")
 
