@@ -40,6 +40,7 @@ BIAS_BLOCKS = ("xbias", "xdac")  # what stays on in standby; the rest leaks or s
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd"
 ROOT_BUFFER = "sky130_fd_sc_hd__clkbuf_4"
 TOOL_MINUTES = 5
+STORAGE = re.compile(r"__(e?s?e?df|dl[xr])")   # kit flops and latches, not dlclkp or dly
 
 # The logic's outputs as the logic holds them in standby.
 STANDBY_LEVELS = {"en": 0, "pen": 0, "div_rst": 1, "r0": RATIO & 1, "r1": RATIO >> 1,
@@ -303,26 +304,29 @@ def logic_power(c):
     # ---- by cell kind ----
     kinds = dict(re.findall(r"^cell (\S+) (\S+)$", section(out, "cells"), re.M))
     split = {"gates": 0.0, "flops": 0.0, "tree": 0.0, "other": 0.0}
+    flops_clocked = 0
     for m in re.finditer(r"^\s*(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$",
                          section(out, "instances"), re.M):
         name, cell = m.group(5), kinds.get(m.group(5), "")
         try:
-            power = float(m.group(4)) * 1e6
+            internal_cell, power = float(m.group(1)), float(m.group(4)) * 1e6
         except ValueError:
             continue
         if not cell.startswith("sky130_fd_sc_hd__"):
             continue
-        kind = ("gates" if "__dlclkp" in cell else "flops" if "__df" in cell else
+        kind = ("gates" if "dlclkp" in cell else "flops" if STORAGE.search(cell) else
                 "tree" if name == "root" else "other")
         split[kind] += power
+        flops_clocked += kind == "flops" and internal_cell > 0
     counted = sum(split.values())
     if abs(counted - whole) > 1e-3 * max(whole, 1e-3):
         raise BenchError(f"standby_power: cells sum to {counted:.4g} uW, the total is "
                          f"{whole:.4g} uW")
-    flops = sum(n for name, n in cells.items() if "__df" in name)
-    gates = sum(n for name, n in cells.items() if "__dlclkp" in name)
+    flops = sum(n for name, n in cells.items() if STORAGE.search(name))
+    gates = sum(n for name, n in cells.items() if "dlclkp" in name)
     return {"leakage": leakage, "clocked": internal + switching, "total": whole,
-            "split": split, "flops": flops, "gates": gates, "lib": lib.name}
+            "split": split, "flops": flops, "flops_clocked": flops_clocked, "gates": gates,
+            "lib": lib.name}
 
 
 # ---------------------------------------------------------------- the bench
@@ -355,6 +359,7 @@ def run_bench(c):
     for kind, p in logic["split"].items():
         print(f"logic_{kind}_uw = {p:.4g}")
     print(f"logic_flops = {logic['flops']}")
+    print(f"logic_flops_clocked = {logic['flops_clocked']}")
     print(f"logic_clock_gates = {logic['gates']}")
     print(f"logic_leakage_uw = {logic['leakage']:.4g}")
     print(f"logic_clocked_uw = {logic['clocked']:.4g}")
