@@ -44,7 +44,12 @@ drew 107.0 uW and the clock root 18.2 uW, 125.2 uW in all. That is the design re
 case, larger than its estimate because every register was counted. With the register block,
 the core and the fall flops behind kit clock gates (the RTL of 0137cdf), none of the 170
 flops draws more than leakage in standby, and the three gate latches, the root buffer and
-ref's inverter are all that switch.
+ref's inverter are all that switch. One kit clock buffer (clkbuf_4) on ref stands for the
+clock tree's root, since the mapped netlist has no tree of its own.
+
+The Liberty figure for a gate latch is on the high side. A transistor run of one dlclkp_1
+from the kit's SPICE, GATE low and CLK at 50 MHz through a kit buffer, drew 0.64 uW at tt
+(design-time ngspice deck) against the 1.33 uW that OpenSTA reads from the tt Liberty.
 
 ## Other corners
 
