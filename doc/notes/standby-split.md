@@ -34,7 +34,10 @@ at tt (design-time op with device currents saved, schematic).
 Only XMD and the bias core are the plan's standby share (27 uW). The code units, the dump
 copy and the cascode copy (17.4 uA, 31.4 uW) stay on because ena cuts the band dump and the
 ip_ref dump but not the code dump. That is the open dac-standby item, and the row is met
-without it being mended.
+without it being mended. A design-time run on a copy of the DAC with an NMOS switch (W 2,
+L 0.15) on ena under XMDC read the DAC at 23.2 uW in standby at tt, and the analog top at
+about 43 uW; that copy's wake (the dac bench's wake_error_lsb) was not run, and the DAC is
+unchanged.
 
 ## Clock gates
 
