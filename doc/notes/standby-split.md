@@ -11,7 +11,7 @@ The blocks at tt draw the following.
 | block | uW | what draws it |
 |---|---|---|
 | txpll_dac | 48.34 | code units into their dump, XMD, XMLB and XMLC (below) |
-| txpll_bias | 17.39 | the core's four 2.0 uA branches, start-up and XMPI (9.66 uA) |
+| txpll_bias | 17.39 | XMP1 to XMP4 at 2.0 uA each, the DAC reference's two branches (XMPC1, XMPC2, 0.65 uA each), XMPI and the start-up switches (9.66 uA) |
 | txpll_bbpd | 2.94 | its resync flops on ref's fall, which run with pen low |
 | the other six | 0.09 | leakage |
 | logic | 9.31 | three clock-gate latches 3.98, the clock root 4.24, ref's inverter for the fall gate 1.09, leakage 0.005 |
