@@ -15,7 +15,7 @@ venv: .venv/ok
 
 # The machine's EDA tools; a missing one fails here rather than skipping a check later.
 tools:
-	@for t in ngspice iverilog vvp yosys signoff patch; do \
+	@for t in ngspice iverilog vvp yosys sta signoff patch; do \
 	  command -v $$t >/dev/null || { echo "missing tool: $$t"; exit 1; }; done
 	@test -d "$$PDK_ROOT/sky130A" || { echo "PDK_ROOT has no sky130A"; exit 1; }
 
