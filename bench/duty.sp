@@ -85,6 +85,12 @@ xob2  vdd 0 en ao strobe  txpll_outbuf
 * the operating point does not converge without them.
 .ic v(xdiv.p0)=0 v(xdiv.p1b)={vdd} v(xdiv.p2)=0 v(xdiv.pa)=0 v(xdiv.pb)={vdd} v(xdiv.rsb)={vdd}
 
+* Mismatch samples at ff_cold can still fail gmin and source stepping (the divider's other
+* dynamic nodes), after which ngspice's transient operating point takes many minutes. A
+* minimum conductance of 0.1 nS lets true gmin stepping converge, and moves no node that
+* matters here by more than microvolts.
+.option gmin=1e-10
+
 * ---- loads ----
 * the serializer's inputs
 Cser1 clk_out 0 50f
@@ -110,9 +116,10 @@ set num_threads=1
 
 * ---- ring at 600 MHz ----
 * The ring starts from the operating point with en high. Its frequency is read from two
-* ckdiv periods in the last 8 ns before each pause. Away from the sign-off corners the
-* preset can be far from 600 MHz, so the band is moved a step for every 5% of error, at most
-* eight times, and read again after 15 ns.
+* ckdiv periods in the last 8 ns before each pause. Mismatch moves it by up to about 12%,
+* and the samples run at the preset with no search. Away from the sign-off corners the
+* preset can be further off: beyond 15% the band is moved a step for every 5% of error, at
+* most eight times, and read again after 15 ns, until the ring is within 5% of 600 MHz.
 let ftarget = 600e6
 let band = -1
 let tpause = 16e-9
@@ -199,7 +206,11 @@ while inband = 0
     let inband = -1
   else
     let err = ln(fring/ftarget)
-    if (abs(err) < 0.05) | (moves >= 8)
+    let tol = 0.15
+    if moves > 0
+      let tol = 0.05
+    end
+    if (abs(err) < tol) | (moves >= 8)
       let inband = 1
     else
       let stepn = -floor(err/0.05 + 0.5)
