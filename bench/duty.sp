@@ -120,6 +120,8 @@ set num_threads=1
 * and the samples run at the preset with no search. Away from the sign-off corners the
 * preset can be further off: beyond 15% the band is moved a step for every 5% of error, at
 * most eight times, and read again after 15 ns, until the ring is within 5% of 600 MHz.
+* The step is at most 10 ps. At 33 ps the shortest pulse read 0.6% lower than at 10 ps, and
+* at 5 ps within 0.05% of it (tt, nominal).
 let ftarget = 600e6
 let band = -1
 let tpause = 16e-9
@@ -371,10 +373,14 @@ if ok = 1
   let s12_phase_deg = mean(360*(br[0,14] - ar[0,14])/(ar[1,15] - ar[0,14]))
 
   * ---- clk_out's edges, 10 to 90% of the supply, worst of four ----
+  * Rising edges are counted from the window's first fall and falling edges from its first
+  * rise, so that no edge is cut by the window's start.
   let v10 = 0.1*vhi
   let v90 = 0.9*vhi
   set v10s = "$&v10"
   set v90s = "$&v90"
+  let t3 = fv[0]
+  set tf0 = "$&t3"
   let er = vector(4)
   let ef = vector(4)
   let k = 0
@@ -383,10 +389,10 @@ if ok = 1
     set ns = "$&n"
     setplot $tpl
     let te = -1
-    meas tran te trig v(clk_out) val=$v10s rise=$ns td=$tws targ v(clk_out) val=$v90s rise=$ns td=$tws
+    meas tran te trig v(clk_out) val=$v10s rise=$ns td=$tf0 targ v(clk_out) val=$v90s rise=$ns td=$tf0
     set x1 = "$&te"
     let te = -1
-    meas tran te trig v(clk_out) val=$v90s fall=$ns td=$tws targ v(clk_out) val=$v10s fall=$ns td=$tws
+    meas tran te trig v(clk_out) val=$v90s fall=$ns td=$sr1 targ v(clk_out) val=$v10s fall=$ns td=$sr1
     set x2 = "$&te"
     setplot const
     let er[k] = $x1
