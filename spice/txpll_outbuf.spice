@@ -6,7 +6,7 @@
 * ---- gate, out = in AND en ----
 XMAN1 n1 in na vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ in on top, the fast input
 XMAN2 na en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ en at the bottom, static
-XMAP1 n1 in vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ 2.5 balances the chain's rise and fall, clk_out 50.0% at tt (osc bench run d1)
+XMAP1 n1 in vdd vdd sky130_fd_pr__pfet_01v8 w=2.25 l=0.15 nf=1 ad=0.6525 as=0.6525 pd=5.08 ps=5.08  $ 2.25 lengthens clk_out's high pulses by about 0.5% at ff_cold, whose XOR rises slower than it falls (design note "duty: XOR edges too slow at ff_cold")
 XMAP2 n1 en vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * ---- taper ----
