@@ -56,7 +56,7 @@ signoff/pending.
      - major
      - H2 budget; identical dummy buffer on stage 4.
      - duty bench, ten mismatch samples at three corners.
-     - partly: the dummy is in txpll_osc; the duty bench is later work.
+     - fixed on the schematic: duty bench, 45.55 to 54.90% over ten samples at each corner (`signoff sim` of 2db3f86); the extracted bench waits for the layout.
    * - R6
      - Bang-bang limit cycle of +-4 LSB makes the lock test read 0.
      - major

@@ -67,7 +67,7 @@ a row names another run. A row marked pending stands on signoff/pending.
 | ref_spur at 1.2 GHz | at most -35 dBc | -46.2 dBc (ff_cold); -51.4 tt, -59.2 ss_hot | schematic, behavioural oscillator | loop bench, settling run |
 | power at 1.2 GHz, tt | at most 14 mW | 4.83 mW analog (4.33 ss_hot, 5.38 ff_cold; pending: the logic's Liberty share is not built) | schematic | loop bench, transistor run |
 | model_agreement | at most 20% | 23.2% (ff_cold); 21.95 tt, 9.5 ss_hot, each against the transistor run; the settling run 5.2, 6.4 and 3.1 (pending) | model against schematic | loop bench |
-| xor_pulse_min, xor_pulse_max | 45 to 55% | pending (no duty bench yet) | extracted bench | |
+| xor_pulse_min, xor_pulse_max: every XOR pulse at clk_out, ten mismatch samples | 45 to 55% | 45.55% (ss_hot) and 54.90% (ff_cold); tt 46.38 to 53.81, ss_hot 45.55 to 54.55, ff_cold 46.14 to 54.90 | schematic (the extracted bench waits for the layout) | duty bench, `signoff sim` of 2db3f86 |
 | standby_power | at most 100 uW | pending (no standby bench yet) | transistors and Liberty | |
 | relock after 10 C | within 3 us | pending (no model bench yet); the model's design-time case reads 1.06, 1.46 and 1.30 us at tt, ss_hot and ff_cold on the measured drift (`make relock` of 4bb4c26, doc/notes/model-relock.md) | model | |
 | jitter, 10 kHz to 25 MHz (estimate) | at most 12 ps | pending (no jitter budget yet) | model, estimate | |
