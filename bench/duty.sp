@@ -116,7 +116,7 @@ set num_threads=1
 
 * ---- ring at 600 MHz ----
 * The ring starts from the operating point with en high. Its frequency is read from two
-* ckdiv periods in the last 8 ns before each pause. Mismatch moves it by up to about 12%,
+* ckdiv periods in the last 8 ns before each pause. Mismatch moves it by up to about 14%,
 * and the samples run at the preset with no search. Away from the sign-off corners the
 * preset can be further off: beyond 15% the band is moved a step for every 5% of error, at
 * most eight times, and read again after 15 ns, until the ring is within 5% of 600 MHz.
