@@ -31,7 +31,7 @@ from tools import measure  # noqa: E402
 from bench import cosim  # noqa: E402
 
 from bench.run import (BAND_BITS, CODE_BITS, F_REF, N_DIV, BEHAVIOURAL,  # noqa: E402
-                       BenchError, XTRTOL, corner, deck_head, local_corner,
+                       BenchError, WORKERS, XTRTOL, corner, deck_head, local_corner,
                        ngspice, together)
 
 
@@ -127,9 +127,9 @@ def ring_deck(c, temp, settings):
                       ".endc", ".end"]) + "\n"
 
 
-def ring_runs(c, runs, name):
+def ring_runs(c, runs, name, workers=WORKERS):
     """runs: [(temp, settings)], each one transient in the tune fixture from the operating
-    point of its first setting, run side by side (bench/run.py WORKERS). Returns one dict
+    point of its first setting, run side by side (workers at once). Returns one dict
     a run, {(band, code): (f_ring, itail)}, and the minutes."""
     t0 = time.time()
 
@@ -146,7 +146,7 @@ def ring_runs(c, runs, name):
                                 t_lo, t_hi, c["vdd"])
         return pts
 
-    out = together([lambda k=k, r=r: one(k, *r) for k, r in enumerate(runs)])
+    out = together([lambda k=k, r=r: one(k, *r) for k, r in enumerate(runs)], workers)
     return out, (time.time() - t0) / 60
 
 
@@ -199,14 +199,15 @@ def band_position(bands, freqs, target):
     return float(b[j - 1] + (x - f[j - 1]) * (b[j] - b[j - 1]) / (f[j] - f[j - 1]))
 
 
-def band_search(c, target):
+def band_search(c, target, workers=WORKERS):
     """The band whose mid code lies nearest target: held runs at mid code, first at
     SEARCH_BANDS, then each at the band that those measured place the target in, until
     that band has been measured. Returns the band, {band: (f_ring, itail)} and minutes."""
     top = 2 ** BAND_BITS - 1
     seen, minutes, todo = {}, 0.0, list(SEARCH_BANDS)
     for k in range(SEARCH_RUNS):
-        res, m = ring_runs(c, [(c["temp"], [(b, MID_CODE)]) for b in todo], f"ring_search{k}")
+        res, m = ring_runs(c, [(c["temp"], [(b, MID_CODE)]) for b in todo], f"ring_search{k}",
+                           workers)
         minutes += m
         seen.update({b: r[(b, MID_CODE)] for b, r in zip(todo, res)})
         bands = sorted(seen)
