@@ -35,7 +35,9 @@ from bench.run import (CODE_BITS, F_REF, N_DIV, BenchError, XTRTOL,  # noqa: E40
 
 PERIOD = 1 / F_REF
 DELAY_CELL = "sky130_fd_sc_hd__dlygate4sd3_1"
-PHASE_CELLS = (0, 1, 2)          # delay cells on en's path into the core, one run each
+# A delay cell holds en back 0.31 to 0.42 ns over the corners (0.19 to 0.25 of a ring cycle
+# at 600 MHz), so 0, 1 and 3 of them leave no gap over half a ring cycle between phases.
+PHASE_CELLS = (0, 1, 3)          # delay cells on en's path into the core, one run each
 WORKERS = 2                      # phase runs at once
 CYCLES = loop.FB_COUNT_CYCLES    # counted reference cycles from pen's rise
 DECISIONS = 4                    # valid decisions printed after pen
@@ -77,7 +79,13 @@ def preset(c, target):
 
 def wake_deck(c, band, code, cells, t_end, run):
     """The whole transistor deck from standby, with cells delay cells and a buffer between
-    the logic's en and the core's."""
+    the logic's en and the core's.
+
+    The logic's writes are the loop bench's: reset, BAND, CODE, then CTRL with restart. The
+    logic enters STANDBY by itself only at the end of its bias wait (1,024 cycles), which
+    this deck cannot afford; until then its outputs are standby's (en and pen low, div_rst
+    high, band and code inputs at zero), and a restart with the band kept takes the same
+    WAKE order as a wake write from STANDBY."""
     logic = cosim.logic_block(run_dir=c["dir"], root=ROOT, band=band, code=code,
                               ratio=N_DIV - 10, t_start_ns=T_START_NS, vss_net="0",
                               include_cells=False, dump=c["dir"] / f"{run}_state.txt")
@@ -175,6 +183,9 @@ def analyse(c, wave, states):
     if len(decided) < DECISIONS:
         raise BenchError(f"{len(decided)} valid decisions after pen, {DECISIONS} needed")
     return {
+        "ring_t": ck[1:] - t_en,
+        "ring_f": 1 / np.diff(ck),
+        "en_to_pen_ns": (t_pen - t_en) * 1e9,
         "en_to_release_ns": (t_rel - t_en) * 1e9,
         "ring_cycles_to_release": cycles_to_rel,
         "ring_phase": phase,
@@ -190,6 +201,9 @@ def analyse(c, wave, states):
         "phase_error_ps": pe * 1e12,
         "t_ref": t_ref,
         "decisions": decided,
+        "after": after,
+        "state_end": after[-1]["state"],
+        "code_end": after[-1]["code"],
     }
 
 
@@ -216,13 +230,38 @@ def phase_run(c, band, code, cells, t_end):
     return res
 
 
+def plot(c, runs, path):
+    """fb - ref at each ref rise from pen, and the ring's frequency from en, a line a phase."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, ax = plt.subplots(2, 1, figsize=(7, 5))
+    for k, r in enumerate(runs):
+        label = f"{r['cells']} delay cells, ring phase {r['ring_phase']:.2f}"
+        ax[0].plot(np.arange(r["phase_error_ps"].size), r["phase_error_ps"] / 1e3, ".-",
+                   ms=3, label=label)
+        ax[1].plot(r["ring_t"] * 1e9, r["ring_f"] / 1e6, lw=0.8, label=label)
+    ax[0].set_xlabel("reference cycle from pen's rise")
+    ax[0].set_ylabel("fb - ref (ns)")
+    ax[0].set_title(f"txpll wake from standby at {c['name']}, N = {N_DIV} (schematic)")
+    ax[0].legend(fontsize=7)
+    ax[1].set_xlabel("time from en at the core (ns); dashed: div_rst's release, pen")
+    ax[1].set_ylabel("ring (MHz)")
+    for r in runs[:1]:
+        for x in (r["en_to_release_ns"], r["en_to_pen_ns"]):
+            ax[1].axvline(x, color="gray", ls="--", lw=0.5)
+    fig.tight_layout()
+    fig.savefig(path, dpi=80)
+    plt.close(fig)
+
+
 def report(k, r):
     """One phase's lines: figures with the suffix _k, the counts and traces as notes."""
     out = [f"{name}_{k} = {r[name]:.6g}" for name in
            ("cells", "ring_phase", "ring_cycles_to_release", "en_to_release_ns",
             "f_ring_wake_mhz", "f_ring_release_mhz", "f_ring_pen_mhz", "f_ring_end_mhz",
             "first_fb_ns", "first_fb_after_fall_ns", "pen_after_fall_ns",
-            "slips", "cpu_minutes")]
+            "state_end", "code_end", "slips", "cpu_minutes")]
     out.append(f"note: phase {k}: fb edges a cycle from pen's rise (ref fall to ref fall): "
                + " ".join(str(int(n)) for n in r["counts"]))
     out.append(f"note: phase {k}: fb - ref at each ref rise from pen (ps): "
@@ -230,7 +269,10 @@ def report(k, r):
     dec = []
     for s in r["decisions"]:
         cycle = int(np.argmin(np.abs(r["t_ref"] - (s["time_ns"] * 1e-9 - 0.6e-9))))
-        dec.append(f"edge {cycle} sign {s['sign']} acc {s['acc']} gear {s['gear']}")
+        dec.append(f"edge {cycle} sign {s['sign']} acc {s['acc']} gear {s['gear']} "
+                   f"state {s['state']}")
+    out.append(f"note: phase {k}: the logic's state at each edge from pen's rise: "
+               + " ".join(str(s["state"]) for s in r["after"]))
     out.append(f"note: phase {k}: first valid decisions read by the logic (edge counted from "
                "the first ref rise after pen): " + "; ".join(dec))
     return out
@@ -274,6 +316,7 @@ def main(argv=None):
         t_end = (seq["pen"] + CYCLES * PERIOD * 1e9 + 5.0) * 1e-9
         runs = together([lambda n=n: phase_run(c, band, code, n, t_end) for n in phases],
                         workers=WORKERS)
+        plot(c, runs, c["dir"] / "wake.png")
         for k, r in enumerate(runs):
             for line in report(k, r):
                 print(line)
