@@ -35,8 +35,8 @@ from bench.run import (CODE_BITS, F_REF, N_DIV, BenchError, XTRTOL,  # noqa: E40
 
 PERIOD = 1 / F_REF
 DELAY_CELL = "sky130_fd_sc_hd__dlygate4sd3_1"
-# A delay cell holds en back 0.31 to 0.42 ns over the corners (0.19 to 0.25 of a ring cycle
-# at 600 MHz), so 0, 1 and 3 of them leave no gap over half a ring cycle between phases.
+# A delay cell moves the ring's phase at the release by 0.15 (ff_cold) to 0.23 (tt) of a ring
+# cycle, so 0, 1 and 3 of them spread the three phases over 0.45 to 0.7 of a cycle.
 PHASE_CELLS = (0, 1, 3)          # delay cells on en's path into the core, one run each
 WORKERS = 2                      # phase runs at once
 CYCLES = loop.FB_COUNT_CYCLES    # counted reference cycles from pen's rise
