@@ -207,7 +207,7 @@ def band_search(c, target, workers=WORKERS):
     seen, minutes, todo = {}, 0.0, list(SEARCH_BANDS)
     for k in range(SEARCH_RUNS):
         res, m = ring_runs(c, [(c["temp"], [(b, MID_CODE)]) for b in todo], f"ring_search{k}",
-                           workers)
+                           **({} if workers == WORKERS else {"workers": workers}))
         minutes += m
         seen.update({b: r[(b, MID_CODE)] for b, r in zip(todo, res)})
         bands = sorted(seen)
