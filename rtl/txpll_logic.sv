@@ -102,7 +102,6 @@ module txpll_logic (
   logic        window_end, window_pass, lost;
   logic        rev;
   logic [10:0] code_int, code_q;
-  logic [3:0]  gear;
 
   // ---------------------------------------------------------------- clock gates
 
@@ -124,9 +123,11 @@ module txpll_logic (
   //   1 BAND    [4:0] band
   //   2 CODE    [10:0] code preset, reads the accumulator's integer part
   //   3 STATUS  [3:0] state, [4] search_fail, [5] lock
+  // The search owns band and code while it runs, so BAND and CODE writes are dropped in
+  // SEARCH: a code off mid or a band it did not set would corrupt its counts.
   assign wr_ctrl = cfg_we && (cfg_addr == A_CTRL);
-  assign wr_band = cfg_we && (cfg_addr == A_BAND);
-  assign wr_code = cfg_we && (cfg_addr == A_CODE);
+  assign wr_band = cfg_we && (cfg_addr == A_BAND) && (state != ST_SEARCH);
+  assign wr_code = cfg_we && (cfg_addr == A_CODE) && (state != ST_SEARCH);
 
   always_ff @(posedge clk_reg or negedge rst_n) begin
     if (!rst_n) begin
@@ -172,7 +173,7 @@ module txpll_logic (
   //   k+3      TRACK at G_TOP, pen high on the next fall (k+3.5)
   //   k+4..k+7 code, gear and checks frozen
   //   k+8      first integration
-  // The divider's first fb edge comes DIV_LEAD (5.5) ring cycles after its release,
+  // The divider's first fb edge comes 5.5 ring cycles after its release,
   // near ref's rise at k+3, and the next near k+4: away from the falls on which the
   // fb count is sampled, and the PFD's first pair is ref k+4 with that second edge.
   // The sign taken on k+8 was decided on k+7 and resynchronised on ref's fall. The
@@ -217,12 +218,12 @@ module txpll_logic (
       band_kept   <= 1'b0;
     end else begin
       // band register
-      if (wr_band) begin
+      if (search_band_we)
+        band_q <= search_band;
+      else if (wr_band) begin
         band_q    <= cfg_wdata[4:0];
         band_kept <= 1'b1;
-      end else if (search_band_we)
-        band_q <= search_band;
-      else if (step_up)
+      end else if (step_up)
         band_q <= band_q + 5'd1;
       else if (step_dn)
         band_q <= band_q - 5'd1;
@@ -408,7 +409,7 @@ module txpll_logic (
     .valid     (valid),
     .code      (code_q),
     .code_int  (code_int),
-    .gear      (gear),
+    .gear      (),
     .rev       (rev)
   );
 endmodule
