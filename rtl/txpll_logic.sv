@@ -56,6 +56,11 @@ module txpll_logic (
   localparam int TRACK_MARGIN_LSB = 375;
   localparam int WAKE_MARGIN_LSB  = 64;
 
+  // A band step while locked leaves the integral up to 108 LSB to take up at the entry
+  // gear, which fails the span test of the windows that follow it. lock is held through
+  // that many failing windows; the fb count and rail checks stay on throughout.
+  localparam int STEP_HOLD_WINDOWS = 2;
+
   // The band unit over the code LSB is 676 at tt, 822 at ss_hot and 607 at ff_cold.
   // The midpoint leaves at most 108 LSB for the integral to take up after a band step.
   localparam int BAND_CODE_LSB    = 714;
@@ -94,6 +99,7 @@ module txpll_logic (
   logic        waiting, tracking, checks, enter_track;
   logic        step_up, step_dn;
   logic [10:0] margin;
+  logic [1:0]  hold;           // failing windows that a band step lets lock through
 
   logic [2:0]  delta;
   logic        delta_valid;
@@ -310,7 +316,8 @@ module txpll_logic (
               state     <= ST_LOCKED;
               lock      <= 1'b1;
               band_kept <= 1'b1;
-            end else if (window_end && !window_pass && !step_up && !step_dn) begin
+            end else if (window_end && !window_pass && !step_up && !step_dn
+                         && hold == 2'd0) begin
               state <= ST_TRACK;
               lock  <= 1'b0;
             end
@@ -320,6 +327,19 @@ module txpll_logic (
         endcase
       end
     end
+  end
+
+  // ---------------------------------------------------------------- lock through a band step
+
+  always_ff @(posedge clk_core or negedge rst_n) begin
+    if (!rst_n)
+      hold <= 2'd0;
+    else if (!lock)
+      hold <= 2'd0;
+    else if (step_up || step_dn)
+      hold <= 2'(STEP_HOLD_WINDOWS);
+    else if (window_end && hold != 2'd0)
+      hold <= hold - 2'd1;
   end
 
   // ---------------------------------------------------------------- ref's fall

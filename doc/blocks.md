@@ -154,7 +154,10 @@ last band step, or when the code's integer part stays on a rail for 32 cycles
 
 When the code's integer part comes within a margin of a rail, the band steps by one towards
 it and the accumulator moves 714 LSB (BAND_CODE_LSB) the other way on the same edge, the gear
-goes back to G_TOP and a new window starts; lock is held. The margin is 375 LSB
+goes back to G_TOP and a new window starts. lock is held through the two windows after a
+step taken while locked (STEP_HOLD_WINDOWS), since the integral takes up to 108 LSB of the
+band step's code equivalent at the entry gear and fails their span test; the fb count and
+rail checks stay on, and a third failing window clears lock. The margin is 375 LSB
 (TRACK_MARGIN_LSB) while locked and 64 LSB (WAKE_MARGIN_LSB) otherwise, so after a wake the
 band steps only near a rail until the next lock. Band 0 and band 31 do not step further.
 
