@@ -1,0 +1,156 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# bench/logic.py: the logic bench, cocotb around the plant
+# ---------------------------------------------------------------------------
+"""The logic bench of txpll: txpll_logic in Icarus under cocotb, closed around the plant of
+tests/cocotb/plant.py, and the reset test.
+
+signoff runs it once, in $SIGNOFF_DIR (the design-time form takes --dir). It prints one line
+a case, then failures (cases failed; a case without a result counts as failed),
+reset_unknown (unknown or high-impedance output bits after reset) and cpu_minutes. A build
+or simulator run that leaves no results file exits non-zero.
+"""
+
+from __future__ import annotations
+
+import argparse
+import json
+import os
+import re
+import resource
+import sys
+from pathlib import Path
+from xml.etree import ElementTree
+
+ROOT = Path(__file__).resolve().parents[1]
+COCOTB_DIR = ROOT / "tests" / "cocotb"
+sys.path.insert(0, str(COCOTB_DIR))
+
+TOPLEVEL = "txpll_logic"
+MODULE = "logic_cases"
+KIT_VERILOG = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A" / "libs.ref" \
+    / "sky130_fd_sc_hd" / "verilog"
+
+
+class BenchError(RuntimeError):
+    """The bench cannot give its figures."""
+
+
+def cpu_minutes():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    runs = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + runs.ru_utime + runs.ru_stime) / 60
+
+
+def sources():
+    """The RTL, and the kit's cell models when the RTL places kit cells."""
+    rtl = sorted((ROOT / "rtl").glob("*.sv"))
+    if not rtl:
+        raise BenchError("no rtl/*.sv")
+    text = "\n".join(p.read_text() for p in rtl)
+    defines = {}
+    if re.search(r"\bsky130_fd_sc_hd__\w+", text):
+        kit = [KIT_VERILOG / "primitives.v", KIT_VERILOG / "sky130_fd_sc_hd.v"]
+        for path in kit:
+            if not path.is_file():
+                raise BenchError(f"the RTL places kit cells and {path} is missing")
+        rtl = kit + rtl
+        defines = {"FUNCTIONAL": 1, "UNIT_DELAY": "#1"}
+    return rtl, defines
+
+
+def read_xml(path):
+    """Test name -> passed, from the simulator's results file."""
+    out = {}
+    for case in ElementTree.parse(path).getroot().iter("testcase"):
+        failed = any(child.tag in ("failure", "error") for child in case)
+        out[case.get("name")] = not failed
+    return out
+
+
+def read_lines(path):
+    out = {}
+    if path.is_file():
+        for line in path.read_text().splitlines():
+            if line.strip():
+                record = json.loads(line)
+                out[record["case"]] = record
+    return out
+
+
+def run(work):
+    from cocotb_tools.runner import get_runner
+
+    import logic_cases
+
+    names = list(logic_cases.CASES)
+    verilog, defines = sources()
+    results = work / "results.xml"
+    lines = work / "cases.jsonl"
+    for path in (results, lines):
+        if path.exists():
+            path.unlink()
+
+    runner = get_runner("icarus")
+    try:
+        runner.build(sources=verilog, hdl_toplevel=TOPLEVEL, build_dir=work / "sim_build",
+                     defines=defines, build_args=["-g2012"], timescale=("1ns", "1ps"),
+                     always=True, log_file=work / "build.log")
+        runner.test(test_module=MODULE, hdl_toplevel=TOPLEVEL, build_dir=work / "sim_build",
+                    test_dir=work, results_xml=str(results), seed=1,
+                    extra_env={"LOGIC_RESULTS": str(lines),
+                               "PYTHONPATH": os.pathsep.join([str(COCOTB_DIR), str(ROOT)])},
+                    log_file=work / "sim.log")
+    except (SystemExit, Exception) as exc:  # the runner exits on a failed build or run
+        print(f"note: build or simulator run stopped: {exc!r} (see build.log and sim.log)")
+    if not results.is_file():
+        raise BenchError(f"no results file {results}: the build or the simulator failed")
+    return names, read_xml(results), read_lines(lines)
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description="the logic bench")
+    ap.add_argument("--dir", help="work folder (default $SIGNOFF_DIR)")
+    args = ap.parse_args(argv)
+    work = Path(args.dir or os.environ.get("SIGNOFF_DIR") or "")
+    if not str(work):
+        print("logic: no --dir and no $SIGNOFF_DIR", file=sys.stderr)
+        return 2
+    work = work.resolve()
+    work.mkdir(parents=True, exist_ok=True)
+
+    try:
+        names, passed, lines = run(work)
+    except BenchError as exc:
+        print(f"logic: {exc}", file=sys.stderr)
+        print(f"cpu_minutes = {cpu_minutes():.4g}")
+        return 1
+
+    failures = 0
+    reset_unknown = None
+    for name in names:
+        record = lines.get(name)
+        ok = passed.get(name) is True and record is not None and record["pass"]
+        failures += not ok
+        if record is None:
+            why = "did not run" if name not in passed else "no result line"
+            print(f"case {name}: FAIL, {why}")
+        else:
+            print(f"case {name}: {'pass' if ok else 'FAIL'}, {record['figure']}")
+    count = lines.get("reset_unknown_count")
+    if count is not None:
+        reset_unknown = count["reset_unknown"]
+    print(f"failures = {failures}")
+    print(f"note: failures counts the {len(names)} cases of tests/cocotb/logic_cases.py; the "
+          f"plant runs on tests/cases/logic/band_table.json")
+    if reset_unknown is not None:
+        print(f"reset_unknown = {reset_unknown}")
+    print(f"cpu_minutes = {cpu_minutes():.4g}")
+    if reset_unknown is None:
+        print("logic: the reset test gave no count of unknown bits", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
