@@ -114,6 +114,12 @@ def parse_drift(items):
     return out
 
 
+def dump(table):
+    """JSON with one band a line."""
+    text = json.dumps(table, indent=1)
+    return re.sub(r"\[\s*([0-9.e+-]+),\s*([0-9.e+-]+)\s*\]", r"[\1, \2]", text) + "\n"
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--spec", required=True,
@@ -137,13 +143,14 @@ def main(argv=None):
         "generated": (f"by tools/band_table.py from the tune and loop benches of {args.run} "
                       f"(tune/CORNER/run.log and loop/CORNER/model_fit.json, schematic) and "
                       f"the ring's drift of {args.drift_run}; do not edit"),
+        "command": " ".join(["tools/band_table.py", *(argv if argv is not None else sys.argv[1:])]),
         "f_ref_hz": 50e6,
         "code_max": CODE_MAX,
         "ring_hz": "f(b, k) = f0 (1 + r k / 2047) ** code_exponent, "
                    "r = (f2047 / f0) ** (1 / code_exponent) - 1",
         "corners": corners,
     }
-    Path(args.out).write_text(json.dumps(table, indent=1) + "\n")
+    Path(args.out).write_text(dump(table))
     for c, e in corners.items():
         b = e["preset_band"]
         print(f"{c}: bands {e['bands_hz'][0][0] / 1e6:.1f} to {e['bands_hz'][-1][1] / 1e6:.1f} "
