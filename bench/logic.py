@@ -48,15 +48,16 @@ def sources():
     if not rtl:
         raise BenchError("no rtl/*.sv")
     text = "\n".join(p.read_text() for p in rtl)
-    defines = {}
+    args = ["-g2012"]
     if re.search(r"\bsky130_fd_sc_hd__\w+", text):
         kit = [KIT_VERILOG / "primitives.v", KIT_VERILOG / "sky130_fd_sc_hd.v"]
         for path in kit:
             if not path.is_file():
                 raise BenchError(f"the RTL places kit cells and {path} is missing")
-        rtl = kit + rtl
-        defines = {"FUNCTIONAL": 1, "UNIT_DELAY": "#1"}
-    return rtl, defines
+        rtl = rtl + kit
+        # the kit's functional models without unit delays, as `make build` compiles them
+        args += ["-DFUNCTIONAL", "-DUNIT_DELAY="]
+    return rtl, args
 
 
 def read_xml(path):
@@ -84,7 +85,7 @@ def run(work):
     import logic_cases
 
     names = list(logic_cases.CASES)
-    verilog, defines = sources()
+    verilog, build_args = sources()
     results = work / "results.xml"
     lines = work / "cases.jsonl"
     for path in (results, lines):
@@ -94,7 +95,7 @@ def run(work):
     runner = get_runner("icarus")
     try:
         runner.build(sources=verilog, hdl_toplevel=TOPLEVEL, build_dir=work / "sim_build",
-                     defines=defines, build_args=["-g2012"], timescale=("1ns", "1ps"),
+                     build_args=build_args, timescale=("1ns", "1ps"),
                      always=True, log_file=work / "build.log")
         runner.test(test_module=MODULE, hdl_toplevel=TOPLEVEL, build_dir=work / "sim_build",
                     test_dir=work, results_xml=str(results), seed=1,

@@ -260,22 +260,26 @@ async def ratio_write_standby(dut):
 
 # ---------------------------------------------------------------- no step before valid (W2)
 
-async def hold_until_valid(bench, limit=16):
-    """From the exit of SEARCH or STANDBY to the first edge that takes a valid sign: the
-    accumulator's integer part (CODE) and the DAC code hold. Returns (cycles, code, sign)."""
+async def hold_until_valid(bench, limit=24):
+    """From the exit of SEARCH or STANDBY to the first step of the accumulator's integer
+    part (CODE): while valid is low, CODE holds and the DAC code stays within the dither;
+    the step comes on an edge that takes a valid sign. Returns (cycles to the first valid
+    sign, cycles to the step, CODE before, sign taken, CODE after)."""
     kept = await bench.read(A_CODE)
     first_dac = bench.edges[-1].code
+    first_valid = None
     for i in range(limit):
         edge = await bench.cycles(1)
-        if edge.valid == 1:
-            after = await bench.read(A_CODE)
-            return i + 1, kept, edge.sign, after
         now = await bench.read(A_CODE)
+        if edge.valid == 1 and first_valid is None:
+            first_valid = i + 1
         if now != kept:
-            raise CaseError(f"CODE moved {kept} to {now} before a valid sign (W2)")
-        if edge.code is None or abs(edge.code - first_dac) > 1:
+            if edge.valid != 1:
+                raise CaseError(f"CODE moved {kept} to {now} on an edge without a valid sign (W2)")
+            return first_valid, i + 1, kept, edge.sign, now
+        if edge.valid != 1 and (edge.code is None or abs(edge.code - first_dac) > 1):
             raise CaseError(f"DAC code {edge.code} moved from {first_dac} before a valid sign (W2)")
-    raise CaseError(f"no valid sign within {limit} cycles")
+    raise CaseError(f"CODE did not move within {limit} cycles")
 
 
 def first_fb_late(bench):
@@ -301,14 +305,14 @@ async def valid_after_search(dut):
     await bench.until(lambda e: e.state != S["SEARCH"], search_bound(), "the search's end")
     if bench.edges[-1].sign != 0:
         raise CaseError("the forced sign did not reach the logic")
-    cycles, kept, sign, after = await hold_until_valid(bench)
+    valid, step, kept, sign, after = await hold_until_valid(bench)
     late = first_fb_late(bench)
     if not 9.0 <= late <= 10.0:
         raise CaseError(f"fb's first edge after pen came {late:.2f} ns after ref, not 9.5")
     if sign != 1 or after < kept:
-        raise CaseError(f"first valid sign {sign}, CODE {kept} to {after}: not a step up")
-    return (f"fb's first edge {late:.2f} ns late, sign held wrong, CODE {kept} held for {cycles} "
-            f"cycles until the first valid sign, then {after}")
+        raise CaseError(f"first step on sign {sign}, CODE {kept} to {after}: not up (W2)")
+    return (f"fb's first edge {late:.2f} ns late, sign held wrong until valid at cycle {valid} "
+            f"after SEARCH, CODE {kept} held to cycle {step}, then {after}")
 
 
 @case("valid_after_standby_tt")
@@ -326,14 +330,14 @@ async def valid_after_standby(dut):
     if bench.edges[-1].sign != 0:
         raise CaseError("the forced sign did not reach the logic")
     await bench.write_ctrl(standby=0)
-    cycles, kept, sign, after = await hold_until_valid(bench)
+    valid, step, kept, sign, after = await hold_until_valid(bench)
     late = first_fb_late(bench)
     if not 9.0 <= late <= 10.0:
         raise CaseError(f"fb's first edge after pen came {late:.2f} ns after ref, not 9.5")
     if sign != 1 or after < kept:
-        raise CaseError(f"first valid sign {sign}, CODE {kept} to {after}: not a step up")
-    return (f"fb's first edge {late:.2f} ns late, sign held wrong, CODE {kept} held for {cycles} "
-            f"cycles after wake until the first valid sign, then {after}")
+        raise CaseError(f"first step on sign {sign}, CODE {kept} to {after}: not up (W2)")
+    return (f"fb's first edge {late:.2f} ns late, sign held wrong until valid at cycle {valid} "
+            f"after wake, CODE {kept} held to cycle {step}, then {after}")
 
 
 # ---------------------------------------------------------------- loss of lock
@@ -364,8 +368,8 @@ def ramp_point(bench, margin, drift_40):
     """A ratio, band and lock code that a 40 C ramp carries past the tracking margin: the
     code within reach of the margin and clear of it. Returns (n_div, band, code, sign of the
     ramp in C)."""
-    best = None
     for n_div in (12, 10, 11, 13):
+        best = None
         for band in range(len(bench.ring.bands)):
             code = bench.ring.lock_code(band, n_div * bench.f_ref)
             for rail, gap in ((0, code - margin), (CODE_MAX, CODE_MAX - margin - code)):
@@ -374,9 +378,9 @@ def ramp_point(bench, margin, drift_40):
                     score = abs(gap - 0.4 * abs(drift_40))
                     if best is None or score < best[0]:
                         best = (score, n_div, band, code)
-    if best is None:
-        raise CaseError("no ratio and band whose lock code a 40 C ramp carries to the margin")
-    return best[1:]
+        if best is not None:
+            return best[1:]
+    raise CaseError("no ratio and band whose lock code a 40 C ramp carries to the margin")
 
 
 def band_ramp(corner):

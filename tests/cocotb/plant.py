@@ -193,17 +193,20 @@ class Plant:
 
     def _fb_edge(self, f_r):
         n = self.n_div()
+        high = 0.5 * n
         if self.inserted and self.theta == self.inserted[0]:
             self.inserted.pop(0)
+            high = 1.0
         else:
             self.next_fb += n
             if self.upset:
                 # a divider upset: extra edges two ring cycles apart after this one
                 self.inserted = [self.theta + 2 * (j + 1) for j in range(self.upset)]
                 self.upset = 0
+                high = 1.0
         self.fb_edges.append(self.t)
         self._pin(self.t, "fb", 1)
-        self._pin(self.t + 0.5 * n / f_r, "fb", 0)
+        self._pin(self.t + high / f_r, "fb", 0)
         if not (self.applied["pen"] and self.applied["en"]):
             return
 
