@@ -2,13 +2,10 @@
 # ---------------------------------------------------------------------------
 # bench/logic.py: the logic bench, cocotb around the plant
 # ---------------------------------------------------------------------------
-"""The logic bench of txpll: txpll_logic in Icarus under cocotb, closed around the plant of
-tests/cocotb/plant.py, and the reset test.
+"""txpll_logic in Icarus under cocotb, closed around the plant of tests/cocotb/plant.py.
 
-signoff runs it once, in $SIGNOFF_DIR (the design-time form takes --dir). It prints one line
-a case, then failures (cases failed; a case without a result counts as failed),
-reset_unknown (unknown or high-impedance output bits after reset) and cpu_minutes. A build
-or simulator run that leaves no results file exits non-zero.
+signoff runs it once in $SIGNOFF_DIR; the design-time form takes --dir. A case without a
+result counts as failed, and a run that leaves no results file exits non-zero.
 """
 
 from __future__ import annotations

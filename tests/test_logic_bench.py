@@ -145,12 +145,26 @@ def test_first_edge_placed_late():
 def test_upset_adds_edges_in_one_cycle():
     plant, band, code = locked_plant()
     outs = {"en": 1, "pen": 0, "div_rst": 0, "ratio": 2, "band": band, "code": code}
-    drive(plant, outs, 6)
-    plant.upset = 2
-    drive(plant, outs, 3, start=6)
+    pins = []
+    for n in range(9):
+        if n == 6:
+            plant.upset = 2
+        plant.logic(n * T, outs)
+        pins += plant.run_to(n * T + T / 2)
+        plant.logic(n * T + T / 2, outs)
+        pins += plant.run_to((n + 1) * T)
     edges = plant.fb_edges
     counts = [sum(n * T - T / 2 <= t < n * T + T / 2 for t in edges) for n in range(2, 9)]
     assert counts == [1, 1, 1, 1, 1, 3, 1]
+
+    # every edge is a rise of the fb pin, so the RTL's counter sees each one
+    level, rises = 0, []
+    for t, pin, value in pins:
+        if pin == "fb":
+            if value and not level:
+                rises.append(t)
+            level = value
+    assert rises == pytest.approx(edges)
 
 
 def test_closed_loop_settles_at_the_flip():

@@ -1,8 +1,8 @@
 # ---------------------------------------------------------------------------
 # harness.py: txpll_logic in Icarus, closed around the plant
 # ---------------------------------------------------------------------------
-"""The testbench around txpll_logic: the reference clock, the plant driven at every edge of
-it, the register port, and a record of every rising edge."""
+"""The testbench around txpll_logic. The plant is advanced at every edge of ref, and
+every rising edge is recorded as the logic showed it."""
 
 from __future__ import annotations
 

@@ -91,28 +91,28 @@ def states_between(bench, first, last):
 async def search_to_lock(bench, n_div, limit_to_search=BIAS_LIMIT):
     """SEARCH, its end and the lock after it; pen low and no decision through SEARCH (R1)."""
     bound = search_bound()
-    e0 = await bench.until(lambda e: e.state == S["SEARCH"], limit_to_search, "SEARCH")
-    e1 = await bench.until(lambda e: e.state != S["SEARCH"], bound, "the search's end")
-    window = bench.edges[e0.n:e1.n]
-    pen_high = [e.n - e0.n for e in window if e.pen]
+    entered = await bench.until(lambda e: e.state == S["SEARCH"], limit_to_search, "SEARCH")
+    left = await bench.until(lambda e: e.state != S["SEARCH"], bound, "the search's end")
+    window = bench.edges[entered.n:left.n]
+    pen_high = [e.n - entered.n for e in window if e.pen]
     if pen_high:
         raise CaseError(f"pen high in SEARCH at cycle {pen_high[0]} of it (R1)")
-    decided = [t for t, _ in bench.plant.decisions if e0.t * 1e-12 <= t <= e1.t * 1e-12]
+    decided = [t for t, _ in bench.plant.decisions if entered.t * 1e-12 <= t <= left.t * 1e-12]
     if decided:
         raise CaseError(f"{len(decided)} detector decisions during SEARCH: the pump was not at rest")
-    en_low = [e.n - e0.n for e in window[1:] if not e.en]
+    en_low = [e.n - entered.n for e in window[1:] if not e.en]
     if en_low:
         raise CaseError(f"en low in SEARCH at cycle {en_low[0]} of it")
     tried = next((e.band for e in window if e.en), None)
-    e2 = await bench.until(lambda e: e.lock == 1, LOCK_BOUND, "lock after SEARCH")
-    seen = states_between(bench, e1.n, e2.n + 1)
+    locked = await bench.until(lambda e: e.lock == 1, LOCK_BOUND, "lock after SEARCH")
+    seen = states_between(bench, left.n, locked.n + 1)
     if seen & {S["FAIL"], S["LOST"], S["SEARCH"]}:
         raise CaseError(f"states {sorted(seen)} between SEARCH and lock")
     ok, best = bench.nearest_bands(n_div)
-    if e2.band not in ok:
-        raise CaseError(f"locked in band {e2.band}, the nearest at mid code is {best} (R1)")
-    return {"search": e1.n - e0.n, "lock": e2.n - e1.n, "band": e2.band, "best": best,
-            "tried": tried, "bound": bound, "edge": e2}
+    if locked.band not in ok:
+        raise CaseError(f"locked in band {locked.band}, the nearest at mid code is {best} (R1)")
+    return {"search": left.n - entered.n, "lock": locked.n - left.n, "band": locked.band,
+            "best": best, "tried": tried, "bound": bound, "edge": locked}
 
 
 # ---------------------------------------------------------------- cold start (R1)
@@ -125,7 +125,8 @@ def cold_start(corner, n_div):
         if bench.ctrl["ratio"] != n_div - 10:
             await bench.write_ctrl(ratio=n_div - 10)
         r = await search_to_lock(bench, n_div)
-        return (f"band {r['band']} (nearest {r['best']}, first tried {r['tried']}), SEARCH "
+        return (f"band {r['band']} (nearest {r['best']}, first tried {r['tried']}, "
+                f"{abs(r['tried'] - r['best'])} bands from it), SEARCH "
                 f"{r['search']} cycles (bound {r['bound']}), lock {r['lock']} cycles after it "
                 f"(bound {LOCK_BOUND}), pen low through SEARCH")
 
@@ -362,6 +363,42 @@ async def lost_slip(dut):
             f"{r['edge'].n - upset} cycles after the slip")
 
 
+# Locked in the bottom band, the ring jumps 5% fast, beyond what code 0 reaches there: with
+# no band below, the code slews to its rail at the floor gear (1/8 LSB a cycle) and stays
+# there until LOST; the new search then finds no band. The plant's reference is moved so
+# that band 0 locks at code 600.
+JUMP = 1.05
+RAIL_CODE = 600
+RAIL_LIMIT = 6000
+
+
+@case("lost_rail_tt")
+async def lost_rail(dut):
+    probe = Bench(dut, "tt")
+    bench = Bench(dut, "tt", f_ref=probe.ring.rest(0, RAIL_CODE) / 12)
+    await after_reset(bench)
+    await preset_lock(bench, 12, 0, bench.ring.lock_code(0, 12 * bench.f_ref))
+    await bench.cycles(16)
+    reach = bench.ring.lock_code(0, 12 * bench.f_ref / JUMP)
+    if not reach < 0:
+        raise CaseError(f"the jump leaves a lock code of {reach:.0f}: no rail")
+    bench.plant.jump = JUMP
+    jumped = len(bench.edges)
+    lost = await bench.until(lambda e: e.state in (S["LOST"], S["SEARCH"]), RAIL_LIMIT,
+                             "LOST after the jump")
+    before = bench.edges[lost.n - 1]
+    if before.code != 0 or before.band != 0:
+        raise CaseError(f"LOST at band {before.band} code {before.code}, not on the rail of band 0")
+    failed = await bench.until(lambda e: e.search_fail == 1 or e.lock == 1, search_bound() + 8,
+                               "search_fail after LOST")
+    if failed.lock or failed.state != S["FAIL"]:
+        raise CaseError(f"{bench.state_name(failed)} with lock {failed.lock} after LOST, not FAIL")
+    return (f"band 0 at code {RAIL_CODE}, ring {100 * (JUMP - 1):.0f}% fast (lock code "
+            f"{reach:.0f}): code on its rail, {bench.state_name(lost)} {lost.n - jumped} cycles "
+            f"after the jump, SEARCH, search_fail {failed.n - lost.n} cycles later; plant f_ref "
+            f"{bench.f_ref / 1e6:.3f} MHz")
+
+
 # ---------------------------------------------------------------- tracking's band steps (F4)
 
 def ramp_point(bench, margin, drift_40):
@@ -422,12 +459,15 @@ def band_ramp(corner):
             raise CaseError(f"{figure}; SEARCH or LOST during the ramp")
         if bands != sorted({band, band + toward}):
             raise CaseError(f"{figure}; expected one step from {band} to {band + toward} (F4)")
+        step_at = next(e for e in run_edges if e.band != band)
+        shift = step_at.code - bench.edges[step_at.n - 1].code
+        figure += f", step at cycle {step_at.n - start} with the code {shift:+d}"
+        if abs(shift + toward * p["BAND_CODE_LSB"]) > 0.05 * p["BAND_CODE_LSB"]:
+            raise CaseError(f"{figure}, not {-toward * p['BAND_CODE_LSB']:+d} (F4)")
         if dropped:
             raise CaseError(f"{figure}; lock low in {len(dropped)} cycles from cycle "
                             f"{dropped[0]} of the ramp (F4)")
-        step_at = next(e for e in run_edges if e.band != band)
-        return (f"{figure}, band step at cycle {step_at.n - start}, lock held throughout; "
-                f"BAND_CODE_LSB {p['BAND_CODE_LSB']}")
+        return f"{figure}, lock held throughout"
 
 
 for _corner in CORNERS:
