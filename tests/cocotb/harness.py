@@ -67,7 +67,7 @@ def unknown_bits(handle):
     return sum(ch not in "01" for ch in str(handle.value).lower())
 
 
-class Edge:
+class Sample:
     """What the logic showed at one rising edge of ref."""
 
     __slots__ = ("n", "t", "state", "lock", "search_fail", "en", "pen", "div_rst", "band",
@@ -92,7 +92,7 @@ class Bench:
         self.period_ps = 2 * self.half_ps
         self.f_ref = 1e12 / self.period_ps
         self.plant = Plant(self.ring, self.period_ps * 1e-12, temp)
-        self.edges = []           # one Edge a rising edge
+        self.edges = []           # one Sample a rising edge
         self.falls = []           # (n, pen) at each falling edge
         self.ctrl = {"ratio": 2, "standby": 0}
         self.pins_live = False
@@ -169,7 +169,7 @@ class Bench:
     def _record(self, now_ps, outs):
         dut = self.dut
         status = bits(dut.cfg_rdata) if bits(dut.cfg_addr) == A_STATUS else None
-        self.edges.append(Edge(
+        self.edges.append(Sample(
             n=len(self.edges), t=now_ps, state=None if status is None else status & 0xF,
             lock=bits(dut.lock), search_fail=bits(dut.search_fail), en=outs["en"],
             pen=outs["pen"], div_rst=outs["div_rst"], band=outs["band"], code=outs["code"],

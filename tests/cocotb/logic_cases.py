@@ -10,7 +10,7 @@ import functools
 
 import cocotb
 
-from harness import (A_BAND, A_CODE, A_CTRL, CODE_MAX, CORNERS, F_REF, S, Bench, CaseError,
+from harness import (A_BAND, A_CODE, A_CTRL, CODE_MAX, CORNERS, S, Bench, CaseError,
                      localparams, report)
 
 # The model (model/loop.py on each corner's fit of the CI run of 1f42290) locks a 450 LSB
@@ -34,13 +34,13 @@ def search_bound():
     return 5 * (settle + p["SEARCH_SHORT_CYCLES"]) + 2 * (settle + p["SEARCH_LONG_CYCLES"]) + 16
 
 
-def case(name, **kw):
-    """A cocotb test named `name` running fn(dut, **kw), with its line in the results."""
+def case(name):
+    """A cocotb test named `name` running fn(dut), with its line in the results."""
     def wrap(fn):
         @functools.wraps(fn)
         async def run(dut):
             try:
-                figure = await fn(dut, **kw)
+                figure = await fn(dut)
             except Exception as exc:
                 report(name, False, f"{type(exc).__name__}: {exc}")
                 raise
@@ -594,4 +594,4 @@ async def reset_unknown(dut):
 
 
 
-__all__ = ["CASES", "F_REF"]
+__all__ = ["CASES"]
