@@ -64,6 +64,14 @@ def test_ring_drift_sign():
         ring.rest(32, 0)
 
 
+def test_dac_wake_error():
+    ring = Ring(entry(dac_wake_lsb=[[20e-9, 100.0], [100e-9, 20.0], [2e-6, 1.0]]))
+    assert ring.wake_lsb(0.0) == 100.0
+    assert ring.wake_lsb(60e-9) == pytest.approx(60.0)
+    assert ring.wake_lsb(1e-3) == 1.0
+    assert Ring(entry()).wake_lsb(0.0) == 0.0
+
+
 def test_table_file_reads():
     table = load_table(TABLE)
     assert "generated" in table and set(table["corners"]) == {"tt", "ss_hot", "ff_cold"}
@@ -210,6 +218,20 @@ def test_band_table_reads_half_of_clk_out(tmp_path):
     bands = band_table.read_tune(tune_log(tmp_path))
     assert bands[0] == pytest.approx([500e6, 560e6])
     assert bands[31][0] == pytest.approx(531e6)
+
+
+def test_band_table_wake(tmp_path):
+    log = tmp_path / "dac.log"
+    names = ["20ns", "50ns", "100ns", "200ns", "500ns", "1us", "2us"]
+    log.write_text("\n".join(f"wake_lsb_{n} = {10 - i}" for i, n in enumerate(names)) + "\n")
+    wake = band_table.read_wake(log)
+    assert wake[0] == [20e-9, 10.0] and wake[-1] == [2e-6, 4.0]
+    log.write_text("wake_lsb_20ns = 1\nwake_lsb_2us = x\n")
+    with pytest.raises(band_table.TableError):
+        band_table.read_wake(log)
+    log.write_text("wake_lsb_20ns = 1\n")
+    with pytest.raises(band_table.TableError):
+        band_table.read_wake(log)
 
 
 def test_band_table_missing_or_garbled(tmp_path):

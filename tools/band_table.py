@@ -8,8 +8,9 @@ The ring's frequency at each band comes from the tune bench's log (lines
 "band B code_pass P ghz = X": clk_out in GHz at code 0 for P = 0 and code 2047 for P = 1;
 the ring runs at half of it). The curvature over the code, the proportional path, the DAC's
 delay and the retiming flop's flip come from the loop bench's model_fit.json of the same run,
-fitted by model/fit.py. The ring's drift with temperature is given on the command line, in LSB
-of code per 10 C towards the inside of the range, as the loop bench prints ring_drift_lsb.
+fitted by model/fit.py, and the DAC's error after en from the dac bench's wake_lsb figures.
+The ring's drift with temperature is given on the command line, in LSB of code per 10 C
+towards the inside of the range, as the loop bench prints ring_drift_lsb.
 """
 
 from __future__ import annotations
@@ -29,6 +30,8 @@ CORNERS = ("tt", "ss_hot", "ff_cold")
 BANDS = 32
 CODE_MAX = 2047
 LINE = re.compile(r"^\s*band\s+(\d+)\s+code_pass\s+([01])\s+ghz\s*=\s*(\S+)\s*$")
+WAKE = re.compile(r"^\s*wake_lsb_(\d+)(ns|us)\s*=\s*(\S+)\s*$")
+WAKE_POINTS = 7
 
 
 class TableError(ValueError):
@@ -66,7 +69,24 @@ def read_tune(path):
     return bands
 
 
-def corner_entry(tune_log, fit_json, drift_inward):
+def read_wake(path):
+    """The DAC's error (LSB, positive for more current) against the time after en (s)."""
+    points = {}
+    for line in Path(path).read_text().splitlines():
+        m = WAKE.match(line)
+        if not m:
+            continue
+        t = float(f"{int(m.group(1)) * (1e-9 if m.group(2) == 'ns' else 1e-6):.3g}")
+        try:
+            points[t] = float(m.group(3))
+        except ValueError:
+            raise TableError(f"{path}: cannot read {line.strip()!r}") from None
+    if len(points) != WAKE_POINTS:
+        raise TableError(f"{path}: {len(points)} wake_lsb figures, expected {WAKE_POINTS}")
+    return [[t, points[t]] for t in sorted(points)]
+
+
+def corner_entry(tune_log, fit_json, dac_log, drift_inward):
     """One corner's entry: band ends, code exponent, loop constants and drift."""
     record = json.loads(Path(fit_json).read_text())
     params = fit(record["measurements"])
@@ -97,6 +117,7 @@ def corner_entry(tune_log, fit_json, drift_inward):
         "fit_gain_hz_per_lsb": float(x["k_ring_hz_per_a"] * dac["lsb_a"]),
         "table_gain_hz_per_lsb": (f1 - f0) / CODE_MAX,
         "drift_lsb_per_c": drift_inward * inward / 10.0,
+        "dac_wake_lsb": read_wake(dac_log),
     }
 
 
@@ -134,15 +155,17 @@ def main(argv=None):
         drift = parse_drift(args.drift)
         spec = Path(args.spec)
         corners = {c: corner_entry(spec / "tune" / c / "run.log",
-                                   spec / "loop" / c / "model_fit.json", drift[c])
+                                   spec / "loop" / c / "model_fit.json",
+                                   spec / "dac" / c / "run.log", drift[c])
                    for c in CORNERS}
     except (OSError, KeyError, TableError, ValueError) as exc:
         print(f"band_table: {exc}", file=sys.stderr)
         return 1
     table = {
-        "generated": (f"by tools/band_table.py from the tune and loop benches of {args.run} "
-                      f"(tune/CORNER/run.log and loop/CORNER/model_fit.json, schematic) and "
-                      f"the ring's drift of {args.drift_run}; do not edit"),
+        "generated": (f"by tools/band_table.py from the tune, loop and dac benches of "
+                      f"{args.run} (tune/CORNER/run.log, loop/CORNER/model_fit.json and "
+                      f"dac/CORNER/run.log, schematic) and the ring's drift of "
+                      f"{args.drift_run}; do not edit"),
         "command": " ".join(["tools/band_table.py", *(argv if argv is not None else sys.argv[1:])]),
         "f_ref_hz": 50e6,
         "code_max": CODE_MAX,

@@ -4,7 +4,8 @@
 """The analog side of the loop, as the logic bench drives it from the RTL's outputs.
 
 The ring runs at each corner's band table, f(b, k) = f0 (1 + r k / 2047) ** gamma, moved by
-the temperature as an offset of the code and by the proportional path as
+the temperature and the DAC's error after en as offsets of the code, and by the proportional
+path as
 f = f_rest (1 + alpha y), where y = (v_p - vref) / (I_p R) relaxes towards the PFD's state
 (+1 up, -1 dn, 0 at rest) with tau = R C_p, as in model/loop.py. The divider counts the ring
 from its release and gives its first fb edge DIV_LEAD ring cycles later, then one every N.
@@ -57,7 +58,21 @@ class Ring:
         self.flip = float(entry["flip_s"])
         self.temp0 = float(entry["temp_c"])
         self.lsb_per_c = float(entry["drift_lsb_per_c"])
+        self.wake = [tuple(point) for point in entry.get("dac_wake_lsb", [])]
         self.ratio = [(f1 / f0) ** (1 / self.gamma) - 1 for f0, f1 in self.bands]
+
+    def wake_lsb(self, age):
+        """The DAC's error after en (LSB): linear between the dac bench's points, held at the
+        first before it and at the last after it."""
+        w = self.wake
+        if not w:
+            return 0.0
+        if age <= w[0][0]:
+            return w[0][1]
+        for (t0, e0), (t1, e1) in zip(w, w[1:]):
+            if age <= t1:
+                return e0 + (e1 - e0) * (age - t0) / (t1 - t0)
+        return w[-1][1]
 
     def rest(self, band, code, temp=None):
         """The ring's frequency (Hz) with the pump at rest."""
@@ -108,6 +123,7 @@ class Plant:
         self.flop_valid = 0
         self.sync = (None, 0)
         self.first_fb_s = None    # place the first fb edge after a release this late after ref
+        self.t_en = -math.inf     # en's last rise at the blocks
         self.upset = 0            # fb edges the divider is to add after its next edge
         self.inserted = []        # the ring phases of those edges
         self.fb_edges = []
@@ -140,7 +156,8 @@ class Plant:
         if self.temp_at is not None:
             self.temp = self.temp_at(t)
         a = self.applied
-        return self.jump * self.ring.rest(a["band"], a["code"], self.temp)
+        code = a["code"] + self.ring.wake_lsb(t - self.t_en)
+        return self.jump * self.ring.rest(a["band"], code, self.temp)
 
     def _drive(self):
         return self.pfd if (self.applied["pen"] and self.applied["en"]) else 0
@@ -256,6 +273,8 @@ class Plant:
                 self._place_first_fb()
         elif name == "en" and not value:
             self.pfd = 0
+        elif name == "en" and value and not old:
+            self.t_en = self.t
 
     def _place_first_fb(self):
         """The divider's count set so that its fb edge comes first_fb_s after the first rise
