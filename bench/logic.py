@@ -23,6 +23,8 @@ ROOT = Path(__file__).resolve().parents[1]
 COCOTB_DIR = ROOT / "tests" / "cocotb"
 sys.path.insert(0, str(COCOTB_DIR))
 
+import logic_cases  # noqa: E402
+
 TOPLEVEL = "txpll_logic"
 MODULE = "logic_cases"
 KIT_VERILOG = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A" / "libs.ref" \
@@ -39,11 +41,11 @@ def cpu_minutes():
     return (own.ru_utime + own.ru_stime + runs.ru_utime + runs.ru_stime) / 60
 
 
-def sources():
+def sources(rtl_dir=ROOT / "rtl"):
     """The RTL, and the kit's cell models when the RTL places kit cells."""
-    rtl = sorted((ROOT / "rtl").glob("*.sv"))
+    rtl = sorted(Path(rtl_dir).glob("*.sv"))
     if not rtl:
-        raise BenchError("no rtl/*.sv")
+        raise BenchError(f"no *.sv in {rtl_dir}")
     text = "\n".join(p.read_text() for p in rtl)
     args = ["-g2012"]
     if re.search(r"\bsky130_fd_sc_hd__\w+", text):
@@ -76,39 +78,54 @@ def read_lines(path):
     return out
 
 
-def run(work):
+def run(work, rtl_dir=ROOT / "rtl", only=None):
     from cocotb_tools.runner import get_runner
 
-    import logic_cases
-
     names = list(logic_cases.CASES)
-    verilog, build_args = sources()
-    results = work / "results.xml"
+    if only:
+        unknown = set(only) - set(names)
+        if unknown:
+            raise BenchError(f"no case named {', '.join(sorted(unknown))}")
+        names = [n for n in names if n in only]
+    verilog, build_args = sources(rtl_dir)
     lines = work / "cases.jsonl"
-    for path in (results, lines):
+
+    # The reset test runs in a simulator of its own, so that every flop starts unknown
+    # rather than as the case before it left it.
+    runs = [("reset", [n for n in names if n == logic_cases.RESET_CASE]),
+            ("cases", [n for n in names if n != logic_cases.RESET_CASE])]
+    runs = [(run, cases) for run, cases in runs if cases]
+    for path in [lines] + [work / f"{run}.xml" for run, _ in runs]:
         if path.exists():
             path.unlink()
 
     runner = get_runner("icarus")
+    passed = {}
     try:
         runner.build(sources=verilog, hdl_toplevel=TOPLEVEL, build_dir=work / "sim_build",
                      build_args=build_args, timescale=("1ns", "1ps"),
                      always=True, log_file=work / "build.log")
-        runner.test(test_module=MODULE, hdl_toplevel=TOPLEVEL, build_dir=work / "sim_build",
-                    test_dir=work, results_xml=str(results), seed=1,
-                    extra_env={"LOGIC_RESULTS": str(lines),
-                               "PYTHONPATH": os.pathsep.join([str(COCOTB_DIR), str(ROOT)])},
-                    log_file=work / "sim.log")
-    except (SystemExit, Exception) as exc:  # the runner exits on a failed build or run
-        print(f"note: build or simulator run stopped: {exc!r} (see build.log and sim.log)")
-    if not results.is_file():
-        raise BenchError(f"no results file {results}: the build or the simulator failed")
-    return names, read_xml(results), read_lines(lines)
+    except (SystemExit, Exception) as exc:  # the runner exits on a failed build
+        raise BenchError(f"the build failed: {exc!r} (see build.log)") from None
+    for run, cases in runs:
+        results = work / f"{run}.xml"
+        try:
+            runner.test(test_module=MODULE, hdl_toplevel=TOPLEVEL, build_dir=work / "sim_build",
+                        test_dir=work, results_xml=str(results), seed=1, testcase=cases,
+                        extra_env={"LOGIC_RESULTS": str(lines)}, log_file=work / f"{run}.log")
+        except (SystemExit, Exception) as exc:  # the runner exits on a failed run
+            print(f"note: the simulator run of the {run} stopped: {exc!r} (see {run}.log)")
+        if not results.is_file():
+            raise BenchError(f"no results file {results}: the simulator failed")
+        passed.update(read_xml(results))
+    return names, passed, read_lines(lines)
 
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description="the logic bench")
     ap.add_argument("--dir", help="work folder (default $SIGNOFF_DIR)")
+    ap.add_argument("--rtl", default=str(ROOT / "rtl"), help="the RTL's folder (design time)")
+    ap.add_argument("--case", action="append", help="run only this case (design time)")
     args = ap.parse_args(argv)
     work = Path(args.dir or os.environ.get("SIGNOFF_DIR") or "")
     if not str(work):
@@ -118,7 +135,7 @@ def main(argv=None):
     work.mkdir(parents=True, exist_ok=True)
 
     try:
-        names, passed, lines = run(work)
+        names, passed, lines = run(work, args.rtl, args.case)
     except BenchError as exc:
         print(f"logic: {exc}", file=sys.stderr)
         print(f"cpu_minutes = {cpu_minutes():.4g}")
@@ -144,7 +161,7 @@ def main(argv=None):
     if reset_unknown is not None:
         print(f"reset_unknown = {reset_unknown}")
     print(f"cpu_minutes = {cpu_minutes():.4g}")
-    if reset_unknown is None:
+    if reset_unknown is None and (not args.case or logic_cases.RESET_CASE in args.case):
         print("logic: the reset test gave no count of unknown bits", file=sys.stderr)
         return 1
     return 0

@@ -3,6 +3,8 @@
 # ---------------------------------------------------------------------------
 
 import json
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -258,7 +260,7 @@ def test_results_read(tmp_path):
 
 
 def test_bench_without_results_fails(tmp_path, monkeypatch, capsys):
-    def broken(work):
+    def broken(work, *args):
         raise logic.BenchError("no results file")
     monkeypatch.setattr(logic, "run", broken)
     assert logic.main(["--dir", str(tmp_path)]) != 0
@@ -266,7 +268,7 @@ def test_bench_without_results_fails(tmp_path, monkeypatch, capsys):
 
 
 def test_bench_counts_cases_without_result(tmp_path, monkeypatch, capsys):
-    def partial(work):
+    def partial(work, *args):
         return (["a", "b", "c"], {"a": True, "b": True},
                 {"a": {"case": "a", "pass": True, "figure": "ok"},
                  "reset_unknown_count": {"case": "reset_unknown_count", "pass": True,
@@ -275,3 +277,24 @@ def test_bench_counts_cases_without_result(tmp_path, monkeypatch, capsys):
     assert logic.main(["--dir", str(tmp_path)]) == 0
     out = capsys.readouterr().out
     assert "failures = 2" in out and "reset_unknown = 3" in out
+
+
+# ---------------------------------------------------------------- the reset test, planted
+
+def test_reset_test_counts_an_unreset_flop(tmp_path):
+    patch = shutil.which("patch")
+    if patch is None:
+        pytest.fail("patch is not on PATH: the planted reset case cannot run")
+    shutil.copytree(ROOT / "rtl", tmp_path / "rtl")
+    applied = subprocess.run([patch, "-p1", "-d", str(tmp_path), "-i",
+                              str(ROOT / "tests" / "faults" / "logic_lock_unreset.patch")],
+                             capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    run = subprocess.run([sys.executable, str(ROOT / "bench" / "logic.py"), "--dir",
+                          str(tmp_path / "work"), "--rtl", str(tmp_path / "rtl"),
+                          "--case", "reset_unknown_tt"],
+                         capture_output=True, text=True, timeout=600)
+    counts = [int(line.split("=")[1]) for line in run.stdout.splitlines()
+              if line.startswith("reset_unknown =")]
+    assert counts and counts[0] > 0, run.stdout + run.stderr
+    assert "failures = 1" in run.stdout

@@ -568,9 +568,10 @@ async def standby_wake_order(dut):
 # ---------------------------------------------------------------- the reset test
 
 RESET_LIMIT = 2500
+RESET_CASE = "reset_unknown_tt"
 
 
-@case("reset_unknown_tt")
+@case(RESET_CASE)
 async def reset_unknown(dut):
     bench = Bench(dut, "tt")
     await bench.reset(unknown_inputs=True)
@@ -594,4 +595,4 @@ async def reset_unknown(dut):
 
 
 
-__all__ = ["CASES"]
+__all__ = ["CASES", "RESET_CASE"]

@@ -133,9 +133,11 @@ class Plant:
     # ---------------------------------------------------------------- inputs
 
     def start(self, t_ref0):
+        """The first rise of ref; the divider starts in reset, its output low."""
         self.t = self.t_ref0 = t_ref0
         self.next_rise = 0
         self.next_fall = 0
+        self._pin(t_ref0, "fb", 0)
 
     def n_div(self):
         return 10 + self.applied["ratio"]
