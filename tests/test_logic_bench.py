@@ -25,7 +25,8 @@ T = 20e-9
 
 def entry(**kw):
     """A made-up corner: bands 540 to 602 MHz at code 0, each 12% wide."""
-    e = {"temp_c": 27.0, "bands_hz": [[540e6 + 2e6 * b, 1.12 * (540e6 + 2e6 * b)] for b in range(32)],
+    bands = [[540e6 + 2e6 * b, 1.12 * (540e6 + 2e6 * b)] for b in range(32)]
+    e = {"temp_c": 27.0, "bands_hz": bands,
          "code_exponent": 1.3, "alpha": 0.4, "pump_tau_s": 20e-9, "dac_delay_s": 1.2e-9,
          "flip_s": -15e-12, "drift_lsb_per_c": -3.0}
     e.update(kw)

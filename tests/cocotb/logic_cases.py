@@ -99,7 +99,7 @@ async def search_to_lock(bench, n_div, limit_to_search=BIAS_LIMIT):
         raise CaseError(f"pen high in SEARCH at cycle {pen_high[0]} of it (R1)")
     decided = [t for t, _ in bench.plant.decisions if entered.t * 1e-12 <= t <= left.t * 1e-12]
     if decided:
-        raise CaseError(f"{len(decided)} detector decisions during SEARCH: the pump was not at rest")
+        raise CaseError(f"{len(decided)} detector decisions in SEARCH: the pump was not at rest")
     en_low = [e.n - entered.n for e in window[1:] if not e.en]
     if en_low:
         raise CaseError(f"en low in SEARCH at cycle {en_low[0]} of it")
@@ -250,7 +250,8 @@ async def ratio_write_standby(dut):
     if any(e.search_fail != 0 for e in held):
         raise CaseError("search_fail in standby after the ratio write (V4)")
     if any(e.state not in (S["STANDBY"], None) for e in held):
-        raise CaseError(f"left STANDBY before wake (states {sorted(states_between(bench, entered, len(bench.edges)))})")
+        seen = sorted(states_between(bench, entered, len(bench.edges)))
+        raise CaseError(f"left STANDBY before wake (states {seen})")
     await bench.write_ctrl(standby=0)
     woke = len(bench.edges)
     r = await search_to_lock(bench, 10, limit_to_search=16)
@@ -508,7 +509,8 @@ async def band_step_wake_margin(dut):
     figure = (f"band {band}, lock code {code:.0f} ({gap:.0f} LSB from the rail): held from wake "
               f"to lock, stepped to {step.band} {step.n - lock.n} cycles after lock")
     if dropped:
-        raise CaseError(f"{figure}; lock low in {len(dropped)} of the 64 cycles after the step (F4)")
+        raise CaseError(f"{figure}; lock low in {len(dropped)} of the 64 cycles after the step "
+                        f"(F4)")
     return f"{figure}, lock held 64 cycles"
 
 
@@ -549,7 +551,8 @@ async def standby_wake_order(dut):
     release = next((e.n for e in edges if e.div_rst == 0), None)
     pen_fall = next((n for n, pen in bench.falls if n >= woke and pen), None)
     if None in (en_on, release, pen_fall):
-        raise CaseError(f"en, div_rst or pen did not change after wake ({en_on}, {release}, {pen_fall})")
+        raise CaseError(f"en, div_rst or pen did not change after wake "
+                        f"({en_on}, {release}, {pen_fall})")
     if release - en_on < 2:
         raise CaseError(f"div_rst released {release - en_on} cycles after en, not 2 (R2)")
     # pen_fall counts the rising edges before that fall: the fall after edge pen_fall - 1

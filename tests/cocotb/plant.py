@@ -196,8 +196,8 @@ class Plant:
             need = edge - self.theta
             tc = need / gain * dt
             for _ in range(6):
-                f_now = f_r * (1 + self.ring.alpha * (u + (self.y - u) * math.exp(-tc / self.ring.tau)))
-                tc -= (self._phase(f_r, u, tc) - need) / f_now
+                y_now = u + (self.y - u) * math.exp(-tc / self.ring.tau)
+                tc -= (self._phase(f_r, u, tc) - need) / (f_r * (1 + self.ring.alpha * y_now))
                 tc = min(max(tc, 0.0), dt)
             self._relax(u, tc)
             self.t += tc
