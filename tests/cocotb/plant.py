@@ -4,11 +4,11 @@
 """The analog side of the loop, as the logic bench drives it from the RTL's outputs.
 
 The ring runs at each corner's band table, f(b, k) = f0 (1 + r k / 2047) ** gamma, moved by
-the temperature and the DAC's error after en as offsets of the code, and by the proportional
-path as
-f = f_rest (1 + alpha y), where y = (v_p - vref) / (I_p R) relaxes towards the PFD's state
-(+1 up, -1 dn, 0 at rest) with tau = R C_p, as in model/loop.py. The divider counts the ring
-from its release and gives its first fb edge DIV_LEAD ring cycles later, then one every N.
+the temperature and the DAC's error after en as offsets of the code. The proportional path
+makes it f = f_rest (1 + alpha y), where y = (v_p - vref) / (I_p R) relaxes towards the PFD's
+state (+1 up, -1 dn, 0 at rest) with tau = R C_p, as in model/loop.py. The divider counts
+the ring from its release and gives its first fb edge DIV_LEAD ring cycles later, then one
+every N.
 The tri-state PFD runs while pen and en are high. The retiming flop samples up at each rise
 of dn, so its decision is made on the fb edge, and valid is set by a decision and cleared
 while pen is low. Both are resynchronised on ref's fall.
