@@ -95,11 +95,9 @@ class Bench:
         self.edges = []           # one Sample a rising edge
         self.falls = []           # (n, pen) at each falling edge
         self.ctrl = {"ratio": 2, "standby": 0}
-        self.pins_live = False
         self.sample_unknown = False
         self.unknown = 0
         self.samples = 0
-        self.on_edge = []         # callables(bench, edge) run at each rising edge
         self.tick = Event()
 
     # ---------------------------------------------------------------- the run
@@ -124,7 +122,6 @@ class Bench:
         await Timer(self.period_ps, "ps")
         Clock(dut.clk, self.period_ps, unit="ps").start(start_high=True)
         self.plant.start(t0 * 1e-12)
-        self.pins_live = True
         cocotb.start_soon(self._plant_loop())
         await Timer(cycles * self.period_ps + self.half_ps // 2, "ps")
         dut.cfg_we.value = 0
@@ -174,8 +171,6 @@ class Bench:
             lock=bits(dut.lock), search_fail=bits(dut.search_fail), en=outs["en"],
             pen=outs["pen"], div_rst=outs["div_rst"], band=outs["band"], code=outs["code"],
             sign=bits(dut.sign), valid=bits(dut.valid), ratio=outs["ratio"]))
-        for hook in self.on_edge:
-            hook(self, self.edges[-1])
         self.tick.set()
 
     # ---------------------------------------------------------------- the register port
