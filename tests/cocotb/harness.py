@@ -234,12 +234,6 @@ class Bench:
     def state_name(edge):
         return STATES.get(edge.state, str(edge.state))
 
-    def first(self, test, start=0):
-        for e in self.edges[start:]:
-            if test(e):
-                return e
-        return None
-
     # ---------------------------------------------------------------- the table
 
     def nearest_bands(self, n_div, counts=256, temp=None):
