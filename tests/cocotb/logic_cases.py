@@ -542,10 +542,16 @@ async def standby_wake_order(dut):
     await bench.write_ctrl(standby=0)
     woke = len(bench.edges)
     track = await bench.until(lambda e: e.state == S["TRACK"], 16, "TRACK after wake")
-    codes = []
+
+    # the frozen edges follow TRACK's entry; a valid sign must reach one of them, else the
+    # freeze is not exercised
+    codes = [await bench.read(A_CODE)]
     for _ in range(frozen):
-        codes.append(await bench.read(A_CODE))
         await bench.cycles(1)
+        codes.append(await bench.read(A_CODE))
+    frozen_valid = [e.n - track.n for e in bench.edges[track.n + 1:] if e.valid == 1]
+    if not frozen_valid:
+        raise CaseError(f"no valid sign in the {frozen} frozen cycles: the freeze is not tried")
     edges = bench.edges[woke:]
     en_on = next((e.n for e in edges if e.en), None)
     release = next((e.n for e in edges if e.div_rst == 0), None)
@@ -564,8 +570,9 @@ async def standby_wake_order(dut):
     lock = await bench.until(lambda e: e.lock == 1, WAKE_BOUND, "lock after wake")
     return (f"band and code {kept} kept through {STANDBY_CYCLES} cycles of standby; en at edge "
             f"{en_on - woke}, div_rst released by edge {release - woke}, pen on the fall after "
-            f"edge {pen_fall - 1 - woke}, TRACK at {track.n - woke}, code held {frozen} cycles, "
-            f"lock at {lock.n - woke}")
+            f"edge {pen_fall - 1 - woke}, TRACK at {track.n - woke}, CODE held through {frozen} "
+            f"frozen cycles, valid signs from frozen cycle {frozen_valid[0]} on, lock at "
+            f"{lock.n - woke}")
 
 
 # ---------------------------------------------------------------- the reset test
