@@ -566,7 +566,8 @@ async def standby_wake_order(dut):
         raise CaseError(f"pen rose on the fall after edge {pen_fall - 1 - woke}, div_rst "
                         f"released by edge {release - woke} (R2)")
     if bench.edges[pen_fall - 1].pen != 0:
-        raise CaseError(f"pen high already at rising edge {pen_fall - 1 - woke}, not on a fall (R2)")
+        raise CaseError(f"pen high already at rising edge {pen_fall - 1 - woke}, not on a "
+                        f"fall (R2)")
     if len(set(codes)) != 1 or codes[0] != kept[1]:
         raise CaseError(f"CODE {codes} in the {frozen} frozen cycles, {kept[1]} kept (R2)")
     lock = await bench.until(lambda e: e.lock == 1, WAKE_BOUND, "lock after wake")
