@@ -32,19 +32,19 @@ signoff/pending.
      - blocking
      - pen low (PFD in reset, pump at rest) through SEARCH; nearest band wins.
      - cocotb case two bands from the target (logic bench).
-     - open: band search is later work (the logic).
+     - fixed: the logic bench's cold starts at N = 10, 11 and 12 on each corner's band table find the nearest band with pen low through SEARCH (section 6).
    * - R2
      - Wake with the PFD live while the divider is in reset latches a stale up.
      - blocking
      - div_rst released on a ref edge, pen on ref's fall after the next; 4 frozen cycles.
-     - Icarus case tb_start; wake bench on transistors at every corner.
-     - partly: tb_start passes; the wake bench is later work.
+     - Icarus cases tb_start, tb_standby; wake bench on transistors at every corner; the logic bench's wake-order case.
+     - fixed: slips 0 at three ring phases at tt, ss_hot and ff_cold (wake bench, CI run of a533ca4; section 6).
    * - R3
      - The search-failure case (N = 13) lies inside the bands.
      - major
      - Failure targets beyond the fitted band table by 5% at both ends.
      - cocotb cases above the top and below the bottom band.
-     - open: later work (the logic bench).
+     - fixed: search_fail 6.0% above and 5.7% below each corner's table, margin asserted first (logic bench; section 6).
    * - R4
      - The tune bench leaves out the pump's standing current.
      - major
@@ -74,7 +74,7 @@ signoff/pending.
      - major
      - Clock gates on every register; bias keeps only its core and the DAC reference.
      - standby bench.
-     - open: later work.
+     - fixed: 78.07 uW at tt, logic 9.31 uW behind three clock gates (standby bench, CI run of a533ca4; section 6).
    * - R9
      - Jitter: f_c falls with the tail current; the DAC mirror multiplies its noise.
      - major
@@ -152,7 +152,7 @@ signoff/pending.
      - major
      - Write in STANDBY marks band and code stale; WAKE enters SEARCH.
      - cocotb case (logic bench).
-     - open: later work (the logic).
+     - fixed: the logic bench's ratio write in standby keeps en low and search_fail clear, searches after the wake and locks at the new N (section 6).
    * - V5
      - The extracted ring runs at 0.45 to 0.8 of its schematic speed.
      - major
@@ -169,8 +169,8 @@ signoff/pending.
      - A sign kept through SEARCH or standby (or unknown after power-up) is integrated.
      - major
      - valid bit set by each decision, cleared while pen is low; accumulator moves on valid only.
-     - Icarus case tb_valid; cocotb case leaving SEARCH and STANDBY (later work).
-     - partly: valid in the RTL and in txpll_bbpd.
+     - Icarus case tb_valid; the logic bench's cases leaving SEARCH and STANDBY.
+     - fixed: no code step before a valid sign with the sign held wrong and fb 9.5 ns late (logic bench; section 6).
    * - W3
      - The block diagram and the static error split still named the old sampler.
      - minor
@@ -272,7 +272,7 @@ signoff/pending.
      - major
      - The settling run counts fb edges in every cycle from pen to 20 cycles after it.
      - loop bench's settle_fb_count row at every corner.
-     - open: the last fb edge before pen falls on the first counted cycle's boundary at every corner; section 5.
+     - fixed: the settling run counts one fb edge in each of the 20 cycles at every corner with the divider released on ref's fall (CI run of a533ca4; section 6).
    * - F3
      - The drift read from stepped ring runs is 1% off the held reading.
      - major
@@ -284,7 +284,7 @@ signoff/pending.
      - major
      - The band steps at 1.5 drifts from a rail (the logic, later work).
      - model relock at every corner; cocotb case.
-     - partly: the model bench's relock from TRACK_MARGIN_LSB is 2.06 us at every corner; the cocotb case is the logic bench's; section 5.
+     - fixed: relock from TRACK_MARGIN_LSB 2.06 us at every corner (model bench); the logic bench's band-step cases hold lock through the step (section 6).
    * - F5
      - Nothing bounds the core's ring against the settling run's fitted oscillator.
      - major
@@ -493,3 +493,46 @@ run): F5 is fixed. The settling run's fb count reads one cycle at every corner, 
 last fb edge before pen falls just after the ref fall that opens the first counted cycle
 (doc/notes/loop-settle-fb-boundary.md). F2 is open until the wake places fb away from
 that fall.
+
+6. Results of the logic
+-----------------------
+
+The logic was built whole in rtl/ (band search, fb Gray count, lock and LOST, band steps,
+standby behind clock gates, wake) and judged by the logic bench, cocotb around the model on
+each corner's band table from the tune bench, and by the whole transistor deck. "The CI run"
+is `.ci/run` of commit a533ca4 in a clean clone (schematic); the logic bench's figures come
+from `signoff sim` of 0de34d2, which adds it and the band-step change below.
+
+R1, R3. The search runs open loop with pen low and the code at 1024, five 64-cycle binary
+steps and two 256-cycle counts, 864 cycles in all. The cold starts at N = 10, 11 and 12 on
+each corner's table choose the nearest band and lock within 103 cycles of the search's end.
+With the reference moved so that N times f_ref lies 6.0% above the top band's highest ring
+or 5.7% below the bottom band's lowest, the margin asserted before the run, the search ends
+in search_fail at every corner.
+
+R2, F2. The divider is released on ref's fall after k+2, so its first fb edges land within
+1.7 ns of ref's rise and pen rises on the fall between them (doc/notes/logic-wake-release.md).
+The settling run counts one fb edge in each of the 20 cycles after pen at tt, ss_hot and
+ff_cold (CI run). The wake bench runs the whole transistor deck woken by the logic with the
+ring's phase at the release moved by 0, 1 and 3 kit delay cells on en: no slip in 20 cycles
+at any phase or corner (CI run; doc/notes/wake-release-on-rise.md gives the slip that the
+release on ref's rise left at tt).
+
+R8. In standby only the three clock-gate latches see ref. The standby bench reads 78.07 uW at
+tt, the analog top 68.75 uW on transistors (bias 17.39, DAC 48.34, retiming flop 2.94) and the
+mapped logic 9.31 uW from the kit's Liberty (CI run). The DAC's share stays over the plan's
+(pending: dac-standby).
+
+V4, W2. A ratio write while locked clears lock and searches, and in standby it keeps en low
+and search_fail clear and searches after the wake; both lock at the new N. Leaving SEARCH and
+STANDBY with the sign held wrong and fb's first edge 9.5 ns late, the code holds until the
+first valid sign (logic bench).
+
+F4. A band step taken while locked left the integral up to 108 LSB to take up, since the
+band unit is 676, 822 and 607 code LSB at tt, ss_hot and ff_cold against BAND_CODE_LSB's 714,
+and lock fell for one or two windows. lock is now held through two failing windows after such
+a step with the fb count and rail checks on (doc/notes/logic-band-step-lock.md): the 40 C
+ramps at each corner step the band with lock held. The model bench's relock from 375 LSB off a
+rail reads 2.06 us at every corner (CI run). The logic bench reads 0 failed cases of 33 and 0
+unknown output bits after reset.
+

@@ -53,25 +53,25 @@ which `make check` prints at its end.
 The table below gives every row with its limit, the figure at its worst corner, the source
 and the run that made it. "Schematic" means the transistor netlists of spice/ with junction
 areas and estimated wire loads, and no layout. The figures come from the `signoff run` of
-this tree's benches in a clean clone of commit 99e7f5c (`.ci/run`, 2026-12-22), except where
+this tree's benches in a clean clone of commit a533ca4 (`.ci/run`, 2026-12-22), except where
 a row names another run. A row marked pending stands on signoff/pending.
 
 | row | limit | figure (worst corner) | source | run |
 |---|---|---|---|---|
-| range_low: lowest clk_out | at most 1.0 GHz | 0.748 GHz (ff_cold); 0.653 tt, 0.628 ss_hot | schematic | tune bench |
-| range_high: highest clk_out | at least 1.2 GHz | 1.765 GHz (ss_hot); 2.303 tt, 2.959 ff_cold | schematic | tune bench |
-| band_overlap | at least 30% | 59.6% (ss_hot); 67.1 tt, 68.9 ff_cold | schematic | tune bench |
-| lock_typical, lock | 1 | 1 at tt, ss_hot and ff_cold, both runs; the transistor run's last five phase errors within 51 ps | schematic, behavioural oscillator in the settling run | loop bench, settling and transistor runs |
-| static_phase_error: settled mean | at most 100 ps | 30.3 ps (ff_cold); 27.3 tt, 19.4 ss_hot | schematic, behavioural oscillator | loop bench, settling run |
+| range_low: lowest clk_out | at most 1.0 GHz | 0.747 GHz (ff_cold); 0.653 tt, 0.628 ss_hot | schematic | tune bench |
+| range_high: highest clk_out | at least 1.2 GHz | 1.765 GHz (ss_hot); 2.307 tt, 2.959 ff_cold | schematic | tune bench |
+| band_overlap | at least 30% | 59.9% (ss_hot); 65.8 tt, 70.0 ff_cold | schematic | tune bench |
+| lock_typical, lock | 1 | 1 at tt, ss_hot and ff_cold, both runs; the transistor run's last five phase errors within 47 ps | schematic, behavioural oscillator in the settling run | loop bench, settling and transistor runs |
+| static_phase_error: settled mean | at most 100 ps | 25.6 ps (ff_cold); 24.9 tt, 22.2 ss_hot | schematic, behavioural oscillator | loop bench, settling run |
 | static_phase_error_mismatch: flip skew, 10 samples at tt | at most 100 ps | 50.5 ps (sample 8); samples 0.54 to 50.5 | schematic | pd bench |
-| ref_spur at 1.2 GHz | at most -35 dBc | -46.2 dBc (ff_cold); -51.4 tt, -59.2 ss_hot | schematic, behavioural oscillator | loop bench, settling run |
-| power at 1.2 GHz, tt | at most 14 mW | 4.83 mW analog (4.33 ss_hot, 5.38 ff_cold; pending: the logic's Liberty share is not built) | schematic | loop bench, transistor run |
-| model_agreement | at most 20% | 23.2% (ff_cold); 21.95 tt, 9.5 ss_hot, each against the transistor run; the settling run 5.2, 6.4 and 3.1 (pending) | model against schematic | loop bench |
-| xor_pulse_min, xor_pulse_max: every XOR pulse at clk_out, ten mismatch samples | 45 to 55% | 45.55% (ss_hot) and 54.90% (ff_cold); tt 46.38 to 53.81, ss_hot 45.55 to 54.55, ff_cold 46.14 to 54.90 | schematic (the extracted bench waits for the layout) | duty bench, `signoff sim` of 2db3f86 |
-| standby_power | at most 100 uW | pending (no standby bench yet) | transistors and Liberty | |
-| relock after 10 C | within 3 us | 2.06 us at tt, ss_hot and ff_cold on 250 LSB, the larger drift at each; 1.42, 2.06 and 2.06 us on the measured drift (signoff sim of 8ad0a84, doc/notes/model-relock.md) | model, fitted to schematic block runs | model bench |
+| ref_spur at 1.2 GHz | at most -35 dBc | -47.5 dBc (ff_cold); -50.1 tt, -57.7 ss_hot | schematic, behavioural oscillator | loop bench, settling run |
+| power at 1.2 GHz, tt | at most 14 mW | 4.90 mW analog (4.40 ss_hot, 5.45 ff_cold; pending: the logic's Liberty share is not built) | schematic | loop bench, transistor run |
+| model_agreement | at most 20% | 28.4% (ff_cold, pending); 14.5 tt, 6.0 ss_hot, each against the transistor run; the settling run 4.1, 3.6 and 4.1 | model against schematic | loop bench |
+| xor_pulse_min, xor_pulse_max: every XOR pulse at clk_out, ten mismatch samples | 45 to 55% | 45.55% (ss_hot) and 54.90% (ff_cold); tt 46.38 to 53.81, ss_hot 45.55 to 54.55, ff_cold 46.14 to 54.90; the stretch 47 to 53% missed | schematic (the extracted bench waits for the layout) | duty bench |
+| standby_power at tt | at most 100 uW | 78.07 uW: analog 68.75 (bias 17.39, DAC 48.34, retiming flop 2.94), logic 9.31 (three clock-gate latches, the clock root buffer, leakage) | transistors and the kit's Liberty | standby bench |
+| relock after 10 C | within 3 us | 2.06 us at tt, ss_hot and ff_cold on 250 LSB, the larger drift at each; 1.42 us at each on the measured drift (-28.9, +82.3 and +141.7 LSB) | model, fitted to schematic block runs | model bench |
 | jitter, 10 kHz to 25 MHz (estimate) | at most 12 ps | pending (no jitter budget yet) | model, estimate | |
-| logic_bench, logic_reset | 0 | pending (no cocotb bench or reset test yet) | logic | |
+| logic_bench, logic_reset | 0 | 0 failed cases of 33, 0 unknown output bits in 4,020 samples | logic RTL around the model | logic bench, `signoff sim` of 0de34d2 |
 | setup and hold slack, route violations | 0 ns, 0 | pending (no OpenROAD flow yet) | routed logic | |
 
 The project's own rows follow, each at tt, ss_hot and ff_cold.
@@ -85,11 +85,12 @@ The project's own rows follow, each at tt, ss_hot and ff_cold.
 | dac_wake: worst from 0.2 to 2 us after en | at most 30 LSB | 9.5, 7.1, 7.0 | schematic | dac bench |
 | dac_band_carry: band 15 to 16 and back, 20 ns to 2 us after each edge | at most 30 LSB | 0.73, 0.74, 0.70 | schematic | dac bench |
 | dac_band_step: each band carry against the mean band step | at most 0.5 band step | 0.030, 0.031, 0.028 | schematic | dacop bench |
-| ring_start: band 0 code 0 from en | at most 20 ns | 17.3, 16.6, 16.4 | schematic | start bench |
+| ring_start: band 0 code 0 from en | at most 20 ns | 14.1, 16.5, 16.4 | schematic | start bench |
 | sign_agreement: sign against the PFD | 0 ps | 0, 0, 0 | schematic | pdsweep bench |
-| ring_error: the core's ring against the settling run's fitted oscillator | at most 0.3% | 0.009, 0.016, 0.004 | schematic | loop bench, transistor run's pre-run |
-| ring_drift: per 10 C at a fixed band and code, held | at most 1.2% | 0.151, 0.315, 0.819 | schematic | loop bench, ring runs |
-| settle_fb_count: cycles from pen to 20 after it without exactly one fb edge | 0 | 1, 1, 1 (pending: the last edge before pen on the first cycle's boundary) | schematic, behavioural oscillator | loop bench, settling run |
+| ring_error: the core's ring against the settling run's fitted oscillator | at most 0.3% | 0.0001, 0.010, 0.033 | schematic | loop bench, transistor run's pre-run |
+| ring_drift: per 10 C at a fixed band and code, held | at most 1.2% | 0.157, 0.301, 0.905 | schematic | loop bench, ring runs |
+| settle_fb_count: cycles from pen to 20 after it without exactly one fb edge | 0 | 0, 0, 0 | schematic, behavioural oscillator | loop bench, settling run |
+| wake_slips: the whole transistor loop woken by the logic, cycles from pen to 20 after it without exactly one fb edge, three ring phases | 0 | 0, 0, 0 | schematic, logic RTL | wake bench |
 | pump_charge: net charge over I_p | at most 100 ps | no figure at tt (pending: time-step failure), 39.6, 63.6 | schematic | pump bench |
 
 The DAC's figures come from its fourth recorded attempt (doc/notes/dac-d1-d3-attempts.md),
@@ -102,8 +103,11 @@ band bit's current from operating points at code 0, and the planted fault
 tests/faults/dac_band1_ratio.patch (band 1 mirrored at four units instead of two) makes its
 row fail at every corner, as `signoff run` checks. The model-row fault
 tests/faults/pump_input_ratio.patch (the pump's input diode at four units, so its sources
-carry a quarter of ip_ref) makes the model bench's relock read 3.12, 5.68 and 3.76 us at tt,
-ss_hot and ff_cold in design-time runs, against the row's 3 us.
+carry a quarter of ip_ref) makes the model bench's relock read 3.12, 5.68 and 5.04 us at tt,
+ss_hot and ff_cold against the row's 3 us (the CI run's fault check). The logic fault
+tests/faults/logic_gear_wake.patch (the gear not re-armed on entering tracking) fails 9 of
+the logic bench's 33 cases: the six wakes after a drift, the two ratio writes and the loss of
+lock, each missing its lock bound (a design-time run of bench/logic.py on 44d8f23 with the patch).
 The settling run's lock transient at tt (the CI run of f00a730) is doc/plots/settle_tt.png, the tuning curves at tt (the tune
 bench's `signoff sim` run of 49fa2e7) doc/plots/tune_tt.png, both of earlier blocks, and the
 model's relock at ss_hot on the present blocks (the model bench's fit and wake runs,
@@ -130,22 +134,23 @@ The loop figures of the CI run are given below, by corner (loop bench, schematic
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| preset band, code | 15, 862 | 19, 650 | 10, 1169 |
-| settling run: locked, peak phase error over the last 20 cycles | 1, 38.3 ps | 1, 26.0 ps | 1, 40.3 ps |
-| settling run: cycle slips, code span | 0, 1 LSB | 0, 1 LSB | 0, 1 LSB |
+| preset band, code | 15, 860 | 19, 648 | 10, 1179 |
+| settling run: locked, peak phase error over the last 20 cycles | 1, 32.7 ps | 1, 25.8 ps | 1, 38.1 ps |
+| settling run: cycle slips, code span | 0, 2 LSB | 0, 3 LSB | 0, 2 LSB |
 | settling run: end, the model's lock | 1.62, 1.26 us | 1.62, 1.28 us | 1.62, 1.26 us |
-| retiming flop's flip in the model | -17.2 ps | -12.2 ps | -26.2 ps |
-| transistor run: ring against the fitted oscillator | -0.009% | +0.016% | +0.004% |
-| transistor run: correction | +2 LSB | -4 LSB | -1 LSB |
-| transistor run: phase error, cycles 0 to 9 (ps) | 200 128 39 -22 -32 -46 -50 -36 -48 -39 | 193 160 107 60 24 -8 -20 -25 -21 -18 | 195 113 35 -19 -18 -3 -34 -19 -12 13 |
-| transistor run: analog power | 4.83 mW | 4.33 mW | 5.38 mW |
-| model against the settling run, the transistor run | 5.2%, 21.95% | 6.4%, 9.5% | 3.1%, 23.2% |
-| bench CPU minutes (ring runs, block runs, settling run, transistor run) | 15.6 (4.1, 4.5, 3.6, 3.4) | 14.2 (3.9, 3.8, 3.5, 2.9) | 18.0 (5.1, 4.6, 3.9, 4.4) |
+| retiming flop's flip in the model | -21.7 ps | -12.2 ps | -26.2 ps |
+| transistor run: ring against the fitted oscillator | -0.0001% | +0.010% | -0.033% |
+| transistor run: correction | 0 LSB | -3 LSB | +5 LSB |
+| transistor run: phase error, cycles 0 to 9 (ps) | 196 133 62 -1 -42 -46 -40 -25 -22 -8 | 198 161 101 50 15 -9 -14 -13 -16 -14 | 206 99 3 -21 -34 -42 -32 -21 -29 -42 |
+| transistor run: analog power | 4.90 mW | 4.40 mW | 5.45 mW |
+| model against the settling run, the transistor run | 4.1%, 14.5% | 3.6%, 6.0% | 4.1%, 28.4% |
+| bench CPU minutes (ring runs, block runs, settling run, transistor run) | 13.5 (3.5, 3.8, 3.2, 3.0) | 12.7 (3.3, 3.9, 3.0, 2.5) | 17.0 (4.5, 4.6, 3.3, 4.5) |
 
-At tt the transistor run settles near -45 ps. The model's sign now flips at the retiming
-flop's flip, measured by the flip run at the preset band and code, but the run still sits 24
-to 36 ps earlier than the model, which lacks about 30 ps of the pump's charge a pair, so the
-model reads 21.95% against the run at tt and 23.2% at ff_cold (pending;
+The logic releases the divider on ref's fall, so its first fb edges land near ref's rise and
+pen's rise on the fall between them finds no fb edge beside it (doc/notes/logic-wake-release.md);
+the settling run's fb count reads one edge in each of the 20 cycles at every corner. At
+ff_cold the transistor run's phase error turns from -21 to -42 ps over cycles 3 to 9 where
+the model settles, so the model reads 28.4% against it there (pending;
 doc/notes/model-agreement-flip.md). The ring runs hold each setting from its own operating point and read an even number of clk_out
 periods (doc/notes/loop-ring-held.md). The transistor run's two decks run at trtol 7, as the
 tune fixture does, which roughly halves their time; a run made again at trtol 1 in an
@@ -219,28 +224,31 @@ children), and `make check` prints their sum by bench beside the run's wall time
 (tools/cpu_report.py). CI's limit is 120 minutes of wall time; the specification aims at 30
 minutes, 240 CPU minutes on 8 cores.
 
-`.ci/run` of commit 99e7f5c in a clean clone (HOME empty, the locked files beside it)
-passed in 15.7 minutes, with SIGNOFF OPEN: the sign-off run took 15.1 minutes of wall time
-and 106.4 CPU minutes. The table below gives its CPU minutes by bench against each bench's
+`.ci/run` of commit a533ca4 in a clean clone (HOME empty, the locked files beside it)
+passed in 38.1 minutes, with SIGNOFF OPEN: the sign-off run took 37.3 minutes of wall time
+and 212.2 CPU minutes. The table below gives its CPU minutes by bench against each bench's
 share in the plan's CI budget.
 
 | bench | tt | ss_hot | ff_cold | total | share |
 |---|---|---|---|---|---|
-| loop | 15.6 | 14.2 | 18.0 | 47.8 | 95 |
-| tune, start | 7.7, 0.4 | 7.1, 0.4 | 8.6, 0.5 | 24.6 | 45 |
-| pd (ten samples at tt), pump | 7.3, 4.6 | 2.5 | 3.3 | 17.7 | 40 |
-| pdsweep | 1.7 | 1.6 | 2.4 | 5.6 | 20 |
-| dac, dacop | 3.4, 0.0 | 3.4, 0.0 | 3.6, 0.1 | 10.6 | 12 |
-| planted fault (dacop) | 0.0 | 0.0 | 0.1 | 0.2 | 25 |
-| all | | | | 106.4 | 237 |
+| loop | 13.4 | 12.7 | 17.0 | 43.1 | 95 |
+| wake (three ring phases of 20 cycles each) | 18.8 | 16.7 | 25.0 | 60.5 | 8 |
+| duty (ten samples a corner) | | | | 24.3 | 30 |
+| tune, start | 7.1, 0.3 | 6.9, 0.3 | 8.4, 0.5 | 23.5 | 45 |
+| model | 4.0 | 4.2 | 5.3 | 13.5 | 18 |
+| pd (ten samples at tt), pump | 7.0, 4.6 | 2.5 | 3.3 | 17.4 | 40 |
+| pdsweep | 1.7 | 1.6 | 2.2 | 5.5 | 20 |
+| dac, dacop | 3.4, 0.0 | 3.2, 0.0 | 3.6, 0.1 | 10.4 | 12 |
+| standby | 0.2 | | | 0.2 | 13 with logic and flow |
+| planted faults (model, dacop) | 4.4 | 4.2 | 5.3 | 14.0 | 25 |
+| all | | | | 212.2 | 306 |
 
-The CPU minutes of one tree differ by up to a quarter between two runs on this machine (87.4
-and 115.4 for the same benches of an earlier revision), so a share is judged with that
-margin.
-
-The benches still to come (model, duty, wake, standby, logic and flow, and three faults) hold
-94 CPU minutes of the plan's shares, so the whole brief is planned at about 200. The CI run of
-the lock landing (commit 26242df, before these benches were trimmed) took 60.0 minutes.
+The wake bench is the whole transistor deck woken by the logic, three ring phases of 20
+cycles each, where the plan's share was set for a reduced deck of five cycles; it runs 52.5
+CPU minutes over that share (pending: wake-cpu-share), and the run as a whole stays within the
+240 aimed at. The logic bench (0.33 CPU minutes in `signoff sim` of 0de34d2) and its planted
+gear fault were merged after this run. The CPU minutes of one tree differ by up to a quarter
+between two runs on this machine, so a share is judged with that margin.
 
 ## 6. Repository
 
