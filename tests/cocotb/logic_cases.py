@@ -13,7 +13,7 @@ import cocotb
 from harness import (A_BAND, A_CODE, A_CTRL, CODE_MAX, CORNERS, S, Bench, CaseError,
                      localparams, report)
 
-# The model (model/loop.py on each corner's fit of the CI run of 1f42290) locks a 450 LSB
+# The model (model/loop.py on each corner's fit of the CI run of 99e7f5c) locks a 450 LSB
 # code error, more than the half band step of 317 to 412 LSB that a search can leave, within
 # 68 to 80 cycles by its own 20-cycle test. The flag's 32-cycle window, the wake order and
 # the frozen edges add about 44, so the flag must rise within 150 cycles.

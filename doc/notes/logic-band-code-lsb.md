@@ -3,7 +3,7 @@
 A band step in tracking moves the accumulator by BAND_CODE_LSB the other way, so that the
 ring's tail current stays put. The current a band adds over the code's LSB is 3.45 uA / 5.1
 nA = 676 at tt, 2.63 uA / 3.2 nA = 822 at ss_hot and 4.37 uA / 7.2 nA = 607 at ff_cold
-(dacop bench). The tune bench's band table (CI run of 1f42290, schematic) agrees at the
+(dacop bench). The tune bench's band table (CI run of 99e7f5c, schematic) agrees at the
 bands where each corner locks: from 620 to 757 LSB at tt (bands 14 to 17), 787 to 851 at
 ss_hot (18 to 20) and 573 to 685 at ff_cold (9 to 12), reading the step between bands at
 code 0 and at 2047 against each band's code span.

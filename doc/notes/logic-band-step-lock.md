@@ -4,7 +4,7 @@ Seen: the logic bench's band-step cases failed on the RTL that cleared lock at t
 failing window: a slow 40 C ramp that forces one band step dropped lock for 32 cycles at tt
 and ff_cold and for 64 cycles at ss_hot, and a wake 202 LSB from a rail, which steps one
 cycle after lock, dropped it for 32 cycles (logic bench, cocotb around the model on the
-band table of the CI run of 1f42290).
+band table of the CI run of 99e7f5c).
 
 Cause: a band step moves the accumulator by BAND_CODE_LSB (714) while the band unit is 676,
 822 and 607 LSB at tt, ss_hot and ff_cold, so the integral is left 38 to 108 LSB to take up

@@ -1,6 +1,6 @@
 # Wake: the divider's release put fb on ref's fall
 
-Seen: the settling run read settle_fb_miscount 1 at every corner in the CI run of 1f42290
+Seen: the settling run read settle_fb_miscount 1 at every corner in the CI run of 99e7f5c
 (schematic), its fb edges a cycle 2 1 1 ... 1 from pen (doc/notes/loop-settle-fb-boundary.md).
 The model's relock (model/relock.py on the loop bench's model_fit.json of that run, 250 LSB
 drift, the dac bench's wake table, seed 1) placed fb's first edge after pen 9.4 to 9.7 ns
