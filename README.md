@@ -246,8 +246,10 @@ share in the plan's CI budget.
 The wake bench is the whole transistor deck woken by the logic, three ring phases of 20
 cycles each, where the plan's share was set for a reduced deck of five cycles; it runs 52.5
 CPU minutes over that share (pending: wake-cpu-share), and the run as a whole stays within the
-240 aimed at. The logic bench (0.33 CPU minutes in `signoff sim` of 0de34d2) and its planted
-gear fault were merged after this run. The CPU minutes of one tree differ by up to a quarter
+240 aimed at. The logic bench and its planted gear fault were merged after this run. `.ci/run`
+of commit c58849e, which has them, passed in 40.6 minutes with SIGNOFF OPEN and 212.1 CPU
+minutes: the logic bench read 0 failed cases and 0 unknown bits (0.3 CPU minutes), the three
+planted faults failed their rows, and every other figure above read as in a533ca4. The CPU minutes of one tree differ by up to a quarter
 between two runs on this machine, so a share is judged with that margin.
 
 ## 6. Repository
