@@ -117,9 +117,10 @@ set num_threads=1
 * ---- ring at 600 MHz ----
 * The ring starts from the operating point with en high. Its frequency is read from two
 * ckdiv periods in the last 8 ns before each pause. Mismatch moves it by up to about 14%,
-* and the samples run at the preset with no search. Away from the sign-off corners the
-* preset can be further off: beyond 15% the band is moved a step for every 5% of error, at
-* most eight times, and read again after 15 ns, until the ring is within 5% of 600 MHz.
+* and the samples run at the preset with no search, so clk_out runs between about 1.05 and
+* 1.36 GHz over the samples. Beyond 15% (the crossings, and a rare sample at a sign-off
+* corner) the band is moved a step for every 5% of error, at most eight times, and read
+* again after 15 ns, until the ring is within 5% of 600 MHz.
 * The step is at most 10 ps. At 33 ps the shortest pulse read 0.6% lower than at 10 ps, and
 * at 5 ps within 0.05% of it (tt, nominal).
 let ftarget = 600e6

@@ -67,7 +67,7 @@ a row names another run. A row marked pending stands on signoff/pending.
 | ref_spur at 1.2 GHz | at most -35 dBc | -47.5 dBc (ff_cold); -50.1 tt, -57.7 ss_hot | schematic, behavioural oscillator | loop bench, settling run |
 | power at 1.2 GHz, tt | at most 14 mW | 4.90 mW analog (4.40 ss_hot, 5.45 ff_cold; pending: the logic's Liberty share is not built) | schematic | loop bench, transistor run |
 | model_agreement | at most 20% | 28.4% (ff_cold, pending); 14.5 tt, 6.0 ss_hot, each against the transistor run; the settling run 4.1, 3.6 and 4.1 | model against schematic | loop bench |
-| xor_pulse_min, xor_pulse_max: every XOR pulse at clk_out, ten mismatch samples | 45 to 55% | 45.55% (ss_hot) and 54.90% (ff_cold); tt 46.38 to 53.81, ss_hot 45.55 to 54.55, ff_cold 46.14 to 54.90; the stretch 47 to 53% missed | schematic (the extracted bench waits for the layout) | duty bench |
+| xor_pulse_min, xor_pulse_max: every XOR pulse at clk_out, ten mismatch samples | 45 to 55% | 45.55% (ss_hot) and 54.90% (ff_cold); tt 46.38 to 53.81, ss_hot 45.55 to 54.55, ff_cold 46.14 to 54.90; the stretch 47 to 53% missed; each sample at its corner's preset code, which mismatch moves to 1.05 to 1.36 GHz (pending: duty-ring-setting) | schematic (the extracted bench waits for the layout) | duty bench |
 | standby_power at tt | at most 100 uW | 78.07 uW: analog 68.75 (bias 17.39, DAC 48.34, retiming flop 2.94), logic 9.31 (three clock-gate latches, the clock root buffer, leakage) | transistors and the kit's Liberty | standby bench |
 | relock after 10 C | within 3 us | 2.06 us at tt, ss_hot and ff_cold on 250 LSB, the larger drift at each; 1.42 us at each on the measured drift (-28.9, +82.3 and +141.7 LSB) | model, fitted to schematic block runs | model bench |
 | jitter, 10 kHz to 25 MHz (estimate) | at most 12 ps | pending (no jitter budget yet) | model, estimate | |

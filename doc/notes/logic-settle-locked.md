@@ -9,12 +9,11 @@ loop bench stops before its transistor run.
 Cause: check_state was written when the logic had no LOCKED state. TRACK and LOCKED act alike
 on the integral path; LOCKED only raises lock and widens the band-step margin.
 
-Fix: check_state is to take TRACK or LOCKED. The bench wrapper deposits TRACK with lock low
-and a new window, whichever of the two the dump held. A copy of 4d4af69 with that one change
-ran the loop bench at tt: locked 1, settle_fb_miscount 0, model_error_pct 24.19%, phase_error_ps
-26.69, the same run that the pending rows cite.
-
-Its Icarus cases in tests/test_transistor_run.py also need two changes: the wrapper's compile
-takes the kit's clock gate model (bench/cosim.py's kit_verilog() and KIT_DEFINES), and
+Fix: check_state takes TRACK or LOCKED (commit 4b718f4). The bench wrapper deposits TRACK
+with lock low and a new window, whichever of the two the dump held. A copy of 4d4af69 with
+that one change ran the loop bench at tt: locked 1, settle_fb_miscount 0, model_error_pct
+24.19%, phase_error_ps 26.69. The wrapper's Icarus cases in tests/test_transistor_run.py now
+compile the kit's clock gate model (bench/cosim.py's kit_verilog() and KIT_DEFINES), and
 tests/cases/transistor/tb_deposit.sv drives fb once a cycle, since without fb edges the logic
-counts a count error in each cycle and takes LOST on the fifth edge.
+counts a count error in each cycle and takes LOST on the fifth edge. The CI run of 2eb8387
+locks at all three corners through this path.
