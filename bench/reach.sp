@@ -99,9 +99,9 @@ echo "reach: vdd = $&vhi V"
 let np = 10
 let tstart = 5e-9
 let tol = 0.002
-let tmax = 80e-9
+let tmax = 150e-9
 let tchunk = 10e-9
-let tcap = 130e-9
+let tcap = 200e-9
 let fset = vector(2)
 
 let s = 0
@@ -148,7 +148,7 @@ while s < 2
     stop when time > $&tstop
     if first = 1
       save $keep
-      tran 5p 200n 0 33p
+      tran 5p 250n 0 33p
       set tpl = "$curplot"
       let first = 0
     else
@@ -178,6 +178,9 @@ while s < 2
       if xe > tstart
         if tprev > 0
           let m = np/(xe - tprev)
+          let wg = m/1e9
+          let wt = tprev*1e9
+          echo "reach: $sname: window from $&wt ns, clk_out $&wg GHz"
           if (fprev > 0) & (abs(m - fprev) < tol*m)
             let f = m
             let tw = tprev - np/fprev
