@@ -166,7 +166,9 @@ XENK sk ena vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2
 * base: 16 units = 55 uA at tt, on whenever en is high: with the standing i_prop and the bias
 * floor the ring starts at band 0, code 0 at every corner (start bench)
 XMB0 db gp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=16
-XSB0 itail enab db vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
+* XSB0 W=6: at W=2 it dropped 0.3 V at ss, -40 C with itail at 1.05 V, most of the
+* base units' headroom. It switches only with ena.
+XSB0 itail enab db vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=1
 * band0: 1 unit(s); switch W=2 L=0.15, Vds under 20 mV
 XMB1 d0 gp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=1
 XSB1 itail gib0 d0 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
@@ -247,12 +249,12 @@ XMCD gc gc vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 p
 * Each level is an NMOS diode, since resistors alone let the operating point converge to a
 * false solution at ss_hot.
 XMLC vcas gp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=1
-* XMLM W=0.9 L=4 sets vcas near 1.0 V at ss_hot: the narrow cascodes of the low bits run
-* far below their threshold, so their sources sit only about 0.25 V above vcas, and at
-* W=2 L=2 (0.73 V) the bit 0 cascode kept 72 mV over VDSAT at band 0 and none at band 31.
-* W=0.9 rather than 1 gives the cascodes of bits 6 to 10, whose sources the saturated
-* switches hold high, over 100 mV at ff_cold.
-XMLM vcas vcas vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* XMLM W=2 L=4 sets vcas: the narrow cascodes of the low bits run far below their
+* threshold, so their sources sit only about 0.25 V above vcas, and at W=2 L=2 (0.73 V at
+* ss_hot) the bit 0 cascode kept 72 mV over VDSAT at band 0 and none at band 31. At W=0.9
+* the code units of bits 9 and 10 kept 33 mV at ss, 1.71 V, -40 C, band 31 code 2047 with
+* itail held at 1.05 V; at W=2 they keep about 125 mV and their cascodes about 180 mV.
+XMLM vcas vcas vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCVC vcas vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 * code dump: a band unit stands in it, so it stays within 60 mV of itail at every code
 * and band (at code 2047 it would otherwise carry nothing)
