@@ -30,8 +30,11 @@ XGDP gd cn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.243
 * diode's 0.7 V, so CLM makes a unit 3.45 uA of ib's 8.8 uA at tt, dacop bench): strong
 * inversion; at 2.0 uA per square pfet_01v8_tt.csv, L 1.0 gives gm/ID about 7.5
 XMD ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=2 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 m=1
-* XRF xhigh poly 200 kOhm, XCF MIM 63x63 um = 8.0 pF to vdd: pole about 100 kHz
-XRF ib gp vss sky130_fd_pr__res_xhigh_po_0p35 l=27
+* XRF xhigh poly 1 MOhm, XCF MIM 63x63 um = 8.0 pF to vdd, with the units' 5 pF: pole
+* about 12 kHz. At 200 kOhm (61 kHz) the bias put 75 nV/rtHz on vbn at 100 kHz, most of it
+* through ib_dac, and XRF itself 2.7 nV at 1 MHz (tt). Note that the kit's xhigh poly body is
+* noiseless in ngspice, so a .noise run on the kit cell does not show XRF's share.
+XRF ib gp vss sky130_fd_pr__res_xhigh_po_0p35 l=135
 XCF gf vdd sky130_fd_pr__cap_mim_m3_1 w=63 l=63
 * Wake: for the one-shot pw after each edge of en, XSF lifts the filter capacitor off gp and
 * XSW ties gp to the diode. The units' gates take the charge of the units starting or
