@@ -5,7 +5,7 @@ PY      := .venv/bin/python
 # Every sign-off configuration, named: a missing one fails `make configs`.
 CONFIGS := signoff/txpll.toml
 
-.PHONY: venv tools build test configs signoff pending check loop ring-table tune tune-held tables relock drift
+.PHONY: venv tools build test configs signoff pending check loop ring-table tune tune-held tables relock drift pn-plot
 
 venv: .venv/ok
 .venv/ok: requirements.txt
@@ -77,6 +77,11 @@ ring-table: venv
 tune: venv
 	signoff sim signoff/txpll.toml tune --corner tt
 	$(PY) tools/plot_tune.py build/signoff/txpll.sim.tune/spec/tune/tt/run.log doc/plots/tune_tt.png
+
+# L(f) by source from the pn bench's last run at tt; PN_RUN names that run in the title.
+PN_RUN ?= signoff sim of $(shell git rev-parse --short HEAD), schematic
+pn-plot: venv
+	$(PY) tools/plot_pn.py build/signoff/txpll.sim.pn/spec/pn/tt/pn.json doc/plots/pn_tt.png --run "$(PN_RUN)"
 
 # Held band and code settings, each from its own operating point, to compare with the tune
 # bench's slots at each corner (outside CI).

@@ -45,7 +45,7 @@ SIDE_CODES = (512, 1536)         # the second held code of the chosen band
 
 Q_KICK = 1e-15
 KICKS = 28
-KICKS_LINEARITY = 6              # at twice the charge, after the others
+KICKS_LINEARITY = 4              # at twice the charge, at the first kicks' times, own run
 KICK_EDGE = 1e-12                # trapezoid: 1 ps edges, 1 ps flat
 KICK_SPACING = 2.618             # periods: the golden fraction spreads the phases
 T_FIRST_KICK = 22e-9             # the ring has started and settled by then
@@ -55,7 +55,7 @@ LEAD = 4.0                       # periods of the windows before the first kick 
 DV_TAIL = 5e-3                   # the tail gate's steps for df/dvbn
 KV_HOLD = 6                      # periods a step is held
 KV_READ = 3                      # periods read at its end
-T_MAX_STEP = 20e-12                # 33 ps moves each kick's reading by up to 0.8 ps
+T_MAX_STEP = 20e-12              # 33 ps moves each kick's reading by up to 0.8 ps
 
 PHASES = 16                      # noise operating points over the cycle
 NOISE_SWEEP = "dec 10 1e3 1e9"
@@ -79,13 +79,16 @@ def setting(c, target=F_TARGET):
 
 # ---------------------------------------------------------------- the kick transient
 
-def kick_schedule(period):
-    """Kick times and charges: KICKS at Q_KICK, then KICKS_LINEARITY at twice it; then the
-    tail gate's two steps."""
-    n = KICKS + KICKS_LINEARITY
+def kick_schedule(period, linearity=False):
+    """Kick times and charges, then the tail gate's two steps. The linearity run repeats
+    the first kicks at twice the charge, so that its first kick meets the ring at exactly
+    the phase of the main run's first, and the others within the shifts before them."""
+    n, q = (KICKS_LINEARITY, 2 * Q_KICK) if linearity else (KICKS, Q_KICK)
     times = T_FIRST_KICK + KICK_SPACING * period * np.arange(n)
-    charges = np.where(np.arange(n) < KICKS, Q_KICK, 2 * Q_KICK)
+    charges = np.full(n, q)
     t_up = times[-1] + LEAD * period + period
+    if linearity:
+        return times, charges, t_up, t_up, t_up
     t_down = t_up + KV_HOLD * period
     return times, charges, t_up, t_down, t_down + KV_HOLD * period
 
@@ -99,12 +102,13 @@ def kick_pwl(times, charges):
     return " ".join(pts)
 
 
-def kick_deck(c, band, code, period):
+def kick_deck(c, band, code, period, name, linearity=False):
     """The tune fixture at band and code; the tail gate is held at its own operating point
     (the ring's noise group holds it too), then stepped by +-DV_TAIL."""
-    times, charges, t_up, t_down, t_end = kick_schedule(period)
+    times, charges, t_up, t_down, t_end = kick_schedule(period, linearity)
     edge = 50e-12
-    step = (f"0 0 {t_up:.6e} 0 {t_up + edge:.6e} {DV_TAIL:g} {t_down:.6e} {DV_TAIL:g} "
+    step = ("0 0" if linearity else
+            f"0 0 {t_up:.6e} 0 {t_up + edge:.6e} {DV_TAIL:g} {t_down:.6e} {DV_TAIL:g} "
             f"{t_down + edge:.6e} {-DV_TAIL:g}")
     nodes = [NODE.format(o) for o in OUTPUTS] + [TAIL_GATE]
     vecs = " ".join(f"v({n})" for n in nodes)
@@ -127,27 +131,38 @@ def kick_deck(c, band, code, period):
         f"tran 2p {t_end:.6e} 0 {T_MAX_STEP:g}",
         f"let t_last = time[length(time) - 1]",
         'echo "t_last = $&t_last"',
-        f"wrdata pn_kick.dat {vecs}",
+        f"wrdata {name}.dat {vecs}",
         ".endc", ".end"]) + "\n", (times, charges, t_up, t_down, t_end)
 
 
-def kick_analysis(c, wave, sched, period):
-    times, charges, t_up, t_down, t_end = sched
+def isf_samples(wave, sched, period):
+    """Gamma/q_max at each kick's phase, from the crossings of the four differential
+    outputs, rising and falling."""
+    times, charges, t_up, _, t_end = sched
     t = wave["scale"]
     if t[-1] < t_end * (1 - 1e-6):
-        raise BenchError(f"the kick transient stopped at {t[-1]:g} s, before {t_end:g} s")
+        raise BenchError(f"a kick transient stopped at {t[-1]:g} s, before {t_end:g} s")
     diff = {k: wave[f"v({NODE.format(k)}p)"] - wave[f"v({NODE.format(k)}n)"]
             for k in ("o1", "o2", "o3", "o4")}
     series = [measure.crossings(t, diff[k], 0.0, e) for k in diff for e in ("rise", "fall")]
     series = [s[s < t_up] for s in series]
     r = pn.kick_shifts(series, times, period, SETTLE * period, MARGIN * period, LEAD * period)
-    T = r["period"]
-    dphi = -pn.TWO_PI * r["shift"] / T
-    g = dphi / charges
-    one = charges == Q_KICK
-    c0, rms = pn.isf_terms(r["phase"][one], g[one])
-    fit2 = pn.periodic_interp(r["phase"][one], g[one], r["phase"][~one])
-    scale = float(np.sum(g[~one] * fit2) / np.sum(fit2 ** 2))
+    r["g"] = -pn.TWO_PI * r["shift"] / r["period"] / charges
+    r["diff"] = diff
+    return r
+
+
+def kick_analysis(wave, sched, wave2, sched2, period):
+    times, charges, t_up, t_down, t_end = sched
+    t = wave["scale"]
+    r = isf_samples(wave, sched, period)
+    T, g, diff = r["period"], r["g"], r["diff"]
+    c0, rms = pn.isf_terms(r["phase"], g)
+
+    # linearity: the 2 fC kicks against the 1 fC ISF at their own phases
+    r2 = isf_samples(wave2, sched2, period)
+    g1 = pn.periodic_interp(r["phase"], g, r2["phase"])
+    scale = float(np.sum(r2["g"] * g1) / np.sum(g1 ** 2))
 
     # the tail gate's steps: periods over the last KV_READ of each hold
     rise = measure.crossings(t, diff["o1"], 0.0, "rise")
@@ -173,11 +188,11 @@ def kick_analysis(c, wave, sched, period):
     delta = {o: (theta[o] - theta[KICKED]) % pn.TWO_PI for o in OUTPUTS}
     phases = np.arange(PHASES) / PHASES
     held = {n: np.interp(t0 + phases * T, t, wave[f"v({n})"]) for n in samples}
-    return {"period": T, "f_ring": 1 / T, "c0": c0, "rms": rms,
-            "isf": (r["phase"][one], g[one]),
+    return {"period": T, "f_ring": 1 / T, "c0": c0, "rms": rms, "isf": (r["phase"], g),
             "linearity_pct": (scale - 1) * 100, "kv": kv, "f_up": f_up,
             "f_down": f_down, "phase": r["phase"], "g": g, "charge": charges,
-            "residual": r["residual"], "delta": delta,
+            "phase2": r2["phase"], "g2": r2["g"], "phase_miss2": (r2["phase"][:2] - r["phase"][:2] + math.pi) % pn.TWO_PI - math.pi,
+            "residual": max(r["residual"], r2["residual"]), "delta": delta,
             "held": held, "noise_phase": pn.TWO_PI * phases}
 
 
@@ -322,11 +337,18 @@ def run_bench(c):
     else:
         band, code, held_f = setting(c)
     period = 1 / F_TARGET
-    text, sched = kick_deck(c, band, code, period)
-    ngspice(c, "pn_kick", text, timeout_min=30)
     nodes = [NODE.format(o) for o in OUTPUTS] + [TAIL_GATE]
-    wave = measure.read_wrdata(c["dir"] / "pn_kick.dat", [f"v({n})" for n in nodes])
-    kick = kick_analysis(c, wave, sched, period)
+    runs = {}
+
+    def transient(name, linearity):
+        text, sched = kick_deck(c, band, code, period, name, linearity)
+        ngspice(c, name, text, timeout_min=30)
+        runs[name] = (measure.read_wrdata(c["dir"] / f"{name}.dat", [f"v({n})" for n in nodes]),
+                      sched)
+
+    together([lambda: transient("pn_kick", False), lambda: transient("pn_linearity", True)],
+             WORKERS)
+    kick = kick_analysis(*runs["pn_kick"], *runs["pn_linearity"], period)
     noise = noise_points(c, band, code, kick)
     fig = figures(kick, noise)
 
@@ -357,8 +379,10 @@ def run_bench(c):
     print(f"gamma_dc_over_rms = {kick['c0'] / kick['rms']:.3g}")
     print(f"linearity_error_pct = {kick['linearity_pct']:.3g}")
     print(f"note: gamma_*: Gamma/q_max of {KICKED} over the cycle, {KICKS} kicks of "
-          f"{Q_KICK * 1e15:g} fC, linear between them; linearity_error_pct: {KICKS_LINEARITY} "
-          f"kicks of {2 * Q_KICK * 1e15:g} fC against that, least-squares scale minus one")
+          f"{Q_KICK * 1e15:g} fC, linear between them; linearity_error_pct: a run of "
+          f"{KICKS_LINEARITY} kicks of {2 * Q_KICK * 1e15:g} fC at the first kicks' times "
+          f"against that at their own phases (the second "
+          f"{kick['phase_miss2'][1]:+.3f} rad from the 1 fC one's), least-squares scale minus one")
     print(f"vbn_nv_100k = {fig['vbn_100k'] * 1e9:.4g}")
     print(f"vbn_nv_1m = {fig['vbn_1m'] * 1e9:.4g}")
     print(f"dfdvbn_ghz_per_v = {kick['kv'] / 1e9:.4g}")
@@ -376,7 +400,7 @@ def run_bench(c):
               "tail": fig["tail"].tolist(), "total": fig["total"].tolist(),
               "ring_white": fig["ring_white"].tolist(),
               "isf": {"phase": kick["phase"].tolist(), "g": kick["g"].tolist(),
-                      "charge": kick["charge"].tolist()},
+                      "phase2": kick["phase2"].tolist(), "g2": kick["g2"].tolist()},
               "vbn": {"f": fig["f_noise"].tolist(), "sv": fig["sv"].tolist()},
               "kv": kick["kv"], "kv_isf": fig["kv_isf"]}
     (c["dir"] / "pn.json").write_text(json.dumps(record, indent=1))

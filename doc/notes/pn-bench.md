@@ -1,0 +1,65 @@
+# The pn bench: the ring's phase noise from its ISF
+
+The pn bench (bench/pn.py, arithmetic in tools/phasenoise.py) estimates the ring's phase
+noise at its 600 MHz setting at the corner. It runs the tune fixture (bench/tune_fixture.spice
+with spice/txpll_osc.spice) and finds band and code as the loop bench does: the held band
+search at mid code, then the chosen band held at a second code on the target's side, and
+the code for 600 MHz interpolated between the two.
+
+## Impulse sensitivity function
+
+One transient holds the ring's tail gate (xosc.xr.vbn) by an ideal source at its own
+operating point and pushes 28 charge kicks of 1 fC, then 6 of 2 fC, into o1p (a 3 ps
+trapezoid of current from a bench source). The kicks are 2.618 periods apart, so their
+phases spread over the cycle whatever the period. Every zero crossing of the four
+differential outputs, rising and falling, is read in the windows from 2 periods after a
+kick to the next kick; one period and one offset a crossing kind over the whole run, and an
+intercept a window, give the unkicked phase, and each kick's phase shift is the step of the
+intercept across it. Gamma/q_max is that shift over the charge, positive for an advance. The
+ISF is taken linear between the 1 fC samples (a Fourier fit of five harmonics rang at the
+sharp lobes). The 2 fC kicks read against it give the linearity error. After the kicks the
+held gate steps by +5 mV and -5 mV for 6 periods each, and df/dvbn is read from the last 3
+periods of each.
+
+The transient runs at a 20 ps step limit. At 33 ps the kick readings moved by up to 0.8 ps
+against the 20 ps run (the forced small steps at each kick shift the numerical phase), the
+ISF's own check of df/dvbn (below) read 4.74 against 6.54 GHz/V, and the 2 fC kicks read
+8.6% off. At 20 ps the settle time of 2 periods moves no reading by more than 0.05 ps
+against 2.5 periods, and the fit's residual is a few tens of fs (design-time runs at tt,
+band 15 code 860, schematic).
+
+## Noise currents
+
+At 16 phases of one unkicked cycle before the first kick, the eight outputs and the tail
+gate are held by sources at their values from the transient. Each holding source's current
+is read by a current-controlled voltage source, so .noise gives the short-circuit noise
+current into the node with the ring's own devices alone. o1p is read at every phase and
+stands for all eight outputs: output i is o1p's waveform delayed by its phase lag (from the
+fundamentals of the sampled waveforms), so its L is o1p's, and the ring devices' L is eight
+times one node's. At the first phase every output is read, and each agrees with o1p at the
+phase it copies within about 0.2 dB at 1 MHz (symmetry_worst_db). The noise currents of
+the two sides of a stage are correlated, which the sum over nodes does not carry.
+
+Per node, with g = Gamma/q_max and S(phi, f) the one-sided noise current:
+
+    L(df) = 1 / (2 dw^2) * { [mean g sqrt(S(phi, df))]^2 + mean g^2 S(phi, f_w)
+                             - [mean g sqrt(S(phi, f_w))]^2 }
+
+Noise near dc (flicker and white) reaches the phase through the dc term of Gamma_eff, and
+white noise near the harmonics through the rest of its power; f_w is the ring frequency,
+well above the flicker corner. l1m_ring_white_dbc takes the white level at every offset.
+
+## Tail
+
+With the tail gate set free (its holding resistor at 1e12 ohm, noiseless) and the ring
+held, .noise gives the gate's noise voltage with the bias, DAC, pump at rest, XMD, XMC and
+the replica live, averaged over the 16 phases. The tail is one source on every stage, so
+its L is Kv^2 S_v / (2 df^2) with Kv = df/dvbn from the transient. As a check of the ISF's
+scale and sign, an ac run at each phase gives each output's current per volt of the gate,
+and mean over the phases of the sum of g times that current, over 2 pi, is the same Kv
+(dfdvbn_isf_ghz_per_v).
+
+## Jitter
+
+The ring's jitter term is the phase variance of 2 L(f) |f / (f + j 2 MHz)|^2 from 10 kHz to
+25 MHz, over 2 pi f_ring; clk_out's time jitter equals the ring's.
