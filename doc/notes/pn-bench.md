@@ -9,15 +9,20 @@ the code for 600 MHz interpolated between the two.
 ## Impulse sensitivity function
 
 One transient holds the ring's tail gate (xosc.xr.vbn) by an ideal source at its own
-operating point and pushes 28 charge kicks of 1 fC, then 6 of 2 fC, into o1p (a 3 ps
-trapezoid of current from a bench source). The kicks are 2.618 periods apart, so their
+operating point and pushes 28 charge kicks of 1 fC into o1p (a 3 ps trapezoid of current
+from a bench source). The kicks are 2.618 periods apart, so their
 phases spread over the cycle whatever the period. Every zero crossing of the four
 differential outputs, rising and falling, is read in the windows from 2 periods after a
 kick to the next kick; one period and one offset a crossing kind over the whole run, and an
 intercept a window, give the unkicked phase, and each kick's phase shift is the step of the
 intercept across it. Gamma/q_max is that shift over the charge, positive for an advance. The
 ISF is taken linear between the 1 fC samples (a Fourier fit of five harmonics rang at the
-sharp lobes). The 2 fC kicks read against it give the linearity error. After the kicks the
+sharp lobes). A second, short run repeats the first 4 kicks at 2 fC at the same times, so
+its first kick meets the ring at exactly the phase of the first 1 fC kick and the others
+within the shifts before them; read against the ISF at their own phases, they give the
+linearity error. Read instead against 2 fC kicks placed after the 1 fC ones in the same
+transient, the linearity error was set by the interpolation on the ISF's steep flanks
+(-5.7% in the signoff sim of 2c428a3 at tt, +1.2% with a Fourier fit). After the kicks the
 held gate steps by +5 mV and -5 mV for 6 periods each, and df/dvbn is read from the last 3
 periods of each.
 
