@@ -62,7 +62,9 @@ the replica live, averaged over the 16 phases. The tail is one source on every s
 its L is Kv^2 S_v / (2 df^2) with Kv = df/dvbn from the transient. As a check of the ISF's
 scale and sign, an ac run at each phase gives each output's current per volt of the gate,
 and mean over the phases of the sum of g times that current, over 2 pi, is the same Kv
-(dfdvbn_isf_ghz_per_v).
+(dfdvbn_isf_ghz_per_v). It agreed within 1.2% and 1.6% at tt and ss_hot and read 15% high at
+ff_cold (8.64 against 7.54 GHz/V, signoff sim of e5043d1, schematic), where the ISF's lobes
+are sharper than 28 kicks resolve, so ff_cold's ring figures carry about 0.6 dB more doubt.
 
 ## Jitter
 
