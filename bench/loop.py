@@ -38,7 +38,11 @@ from bench.run import (BAND_BITS, CODE_BITS, F_REF, N_DIV, BEHAVIOURAL,  # noqa:
 
 # ---------------------------------------------------------------- constants
 
-T0_STEP, T_STEP = 10e-9, 12e-9   # ring runs: ring start-up, then one setting every 12 ns
+T0_STEP, T_STEP = 14e-9, 12e-9   # ring runs: ring start-up, then one setting every 12 ns
+# The low-threshold ring leaves its balanced operating point slowly (first clk_out edge 13 ns
+# after the op at tt band 8, none by 30 ns at ss_hot band 20; bench/drift.sp, design-time,
+# schematic), and a ring still growing runs fast, so each ring run starts it unbalanced.
+RING_KICK = {"xosc.o1p": 1.5, "xosc.o1n": 0.3}
 SEARCH_BANDS = (6, 14)           # the band search's first held runs, at mid code
 SEARCH_RUNS = 8
 MIN_PERIODS = 6                  # clk_out periods a ring point needs (even)
@@ -119,6 +123,7 @@ def ring_deck(c, temp, settings):
     return "\n".join([deck_head(c, "ring run"),
                       f".include {ROOT}/bench/tune_fixture.spice",
                       step_sources(settings, c["vdd"]),
+                      ".ic " + " ".join(f"v({n})={v}" for n, v in RING_KICK.items()),
                       ".probe i(xosc,4)",
                       ".save v(clk_out)",
                       ".control", "set num_threads=1",
