@@ -85,6 +85,10 @@ xob2  vdd 0 en ao strobe  txpll_outbuf
 * the operating point does not converge without them.
 .ic v(xdiv.p0)=0 v(xdiv.p1b)={vdd} v(xdiv.p2)=0 v(xdiv.pa)=0 v(xdiv.pb)={vdd} v(xdiv.rsb)={vdd}
 
+* The ring leaves its balanced operating point slowly, and a ring still growing runs fast,
+* so the operating point holds stage 1 unbalanced and the ring starts at once.
+.ic v(xosc.o1p)=1.5 v(xosc.o1n)=0.3
+
 * Mismatch samples at ff_cold can still fail gmin and source stepping (the divider's other
 * dynamic nodes), after which ngspice's transient operating point takes many minutes. A
 * minimum conductance of 0.1 nS lets true gmin stepping converge, and moves no node that

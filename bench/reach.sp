@@ -46,6 +46,10 @@ Cw_fb fb 0 10f
 * The divider's TSPC nodes start in the reset state: held by leakage alone at the operating
 * point, they keep it from converging otherwise (as in the duty bench).
 .ic v(xdiv.p0)=0 v(xdiv.p1b)={vdd} v(xdiv.p2)=0 v(xdiv.pa)=0 v(xdiv.pb)={vdd} v(xdiv.rsb)={vdd}
+
+* The ring leaves its balanced operating point slowly, and a ring still growing runs fast,
+* so the operating point holds stage 1 unbalanced and the ring starts at once.
+.ic v(xosc.o1p)=1.5 v(xosc.o1n)=0.3
 .option gmin=1e-10
 
 .control

@@ -7,8 +7,12 @@ txpll tune: clk_out at every band, codes 0 and 2047, pump at rest (R4)
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 * The pump's output current into the tail node (simulator current probe, R4).
 .probe i(xpump,9)
-* Only what the measures read is kept (the run is several times faster in memory).
+* Only what the measures read is kept. delete all drops .save lines too, so the control
+* section gives the save again before the transient.
 .save v(clk_out) v(vdd)
+* The ring leaves its balanced operating point slowly, and a ring still growing runs fast,
+* so the operating point holds stage 1 unbalanced and the ring starts at once.
+.ic v(xosc.o1p)=1.5 v(xosc.o1n)=0.3
 
 * Band and code bits, set by alter while the transient is paused.
 vband0  band0_l  0 0
@@ -107,6 +111,7 @@ while c < 2
     delete all
     stop when time > $&tstop
     if i = 0
+      save v(clk_out) v(vdd)
       tran 5p 4u 0 33p
       set tpl = "$curplot"
     else
