@@ -25,10 +25,16 @@ vcode8  code8_l  0 0
 vcode9  code9_l  0 0
 vcode10 code10_l 0 0
 
+* start kick for the settled-period run
+ikick xosc.o1p 0 DC 0 PULSE(0 200u 0.5n 10p 10p 50p 1)
+
 .control
 set num_threads=1
 
 * ---- settled period, en high from the operating point ----
+* The ring leaves its balanced operating point slowly and runs fast while it grows, so a
+* 10 fC kick on o1p at 0.5 ns starts it, and the period is read from 24 ns in two windows of
+* five clk_out periods that must agree within 0.5%. The kick is taken out before the start run.
 op
 setplot const
 let vhi = op1.v(vdd)
@@ -36,16 +42,32 @@ let vm = vhi/2
 set vms = "$&vm"
 let ta = -1
 let tb = -1
-tran 5p 24n 0 33p
-meas tran ta when v(clk_out)=$vms rise=1 td=12n
-meas tran tb when v(clk_out)=$vms rise=6 td=12n
+let tc = -1
+tran 5p 44n 0 33p
+meas tran ta when v(clk_out)=$vms rise=1 td=24n
+meas tran tb when v(clk_out)=$vms rise=6 td=24n
+meas tran tc when v(clk_out)=$vms rise=11 td=24n
 set sa = "$&ta"
 set sb = "$&tb"
+set sc = "$&tc"
 setplot const
 let tset = -1
-if ($sa > 12e-9) & ($sb > $sa)
-  let tset = ($sb - $sa)/5
+if ($sa > 24e-9) & ($sb > $sa) & ($sc > $sb)
+  let pa = ($sb - $sa)/5
+  let pb = ($sc - $sb)/5
+  if abs(pb - pa) < 0.005*pb
+    let tset = pb
+  else
+    echo "start: the ring's period from the operating point is not settled by 44 ns"
+  end
 end
+let kick = vector(7)
+let kick[2] = 0.5e-9
+let kick[3] = 10e-12
+let kick[4] = 10e-12
+let kick[5] = 50e-12
+let kick[6] = 1
+alter @ikick[pulse] = kick
 echo "settled period ns = $&tset"
 
 * ---- en from standby ----
