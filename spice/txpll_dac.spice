@@ -165,7 +165,7 @@ XENK sk ena vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2
 * falling 1.8% per 10 C)
 * base: 16 units = 55 uA at tt, on whenever en is high: with the standing i_prop and the bias
 * floor the ring starts at band 0, code 0 at every corner (start bench)
-XMB0 db gp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=16
+XMB0 db gp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=11
 XSB0 itail enab db vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
 * band0: 1 unit(s); switch W=2 L=0.15, Vds under 20 mV
 XMB1 d0 gp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=1

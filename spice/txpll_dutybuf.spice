@@ -6,16 +6,16 @@
 * ---- bias ----
 XMPB ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 5 uA of the shared ib, L=1 to match the four buffers: pfet_01v8_tt.csv, L 1.0, 2.5 uA/um
 XMPM nb ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of ib
-XMNB nb nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ tail mirror unit: nfet_01v8_tt.csv, L 0.5, gm/ID 12 (5.15 uA/um)
-XMNT tl nb vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=8 ad=4.64 as=4.64 pd=36.64 ps=36.64  $ tail 16x, 80 uA slews the 5 fF MB node at 16 V/ns
+XMNB nb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ tail mirror unit: 2.5 uA/um, nfet_01v8_tt.csv, L 0.5, gm/ID 14.5; half the density of W=1 for a lower VDSAT at the ring's common mode
+XMNT tl nb vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=16 ad=9.28 as=9.28 pd=73.28 ps=73.28  $ tail 16x, 80 uA slews the 5 fF MB node at 16 V/ns
 
 * ---- input pair and PMOS pair ----
 * After the 50% duty cycle buffer of "A dual-band CMOS voltage-controlled oscillator of an
 * arithmetic functionality with a 50% duty cycle buffer" (fig. 3, eq. 5-9). MB equals MA
 * (eq. 9), so MB's drain rests at MA's drain voltage when the inputs cross, and the output
 * edge sits at the crossing.
-XM1 a inp tl vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ input pair, small to load the ring tap lightly
-XM2 y inn tl vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM1 a inp tl vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16  $ input pair on the ring's common mode, 0.96 V at ss, 1.71 V, -40 C, band 31: 5 uA/um, nfet_01v8_lvt_ss_cold.csv, L 0.15, VGS 0.75 V
+XM2 y inn tl vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 XMA a a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ MA, diode
 XMB y a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ MB, mirror
 

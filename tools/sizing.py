@@ -23,6 +23,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 
 LENGTHS_UM = (0.15, 0.3, 0.5, 1.0)
+# The kit's pfet_01v8_lvt starts at L 0.35 um.
+DEVICE_LENGTHS_UM = {
+    "nfet_01v8": LENGTHS_UM,
+    "pfet_01v8": LENGTHS_UM,
+    "nfet_01v8_lvt": LENGTHS_UM,
+    "pfet_01v8_lvt": (0.35, 0.5, 1.0),
+}
 VGS_STEP_V = 0.01
 INV_WN_UM = (0.5, 1.0, 2.0)
 INV_P_RATIO = 2.2
@@ -38,6 +45,8 @@ CORNERS = {
     "tt": ("tt", "nom", "typical", 27.0, 1.80),
     "ss_hot": ("ss", "high", "high", 125.0, 1.71),
     "ff_cold": ("ff", "low", "low", -40.0, 1.89),
+    # the ring's headroom case (slow, cold, low supply), outside the three sign-off corners
+    "ss_cold": ("ss", "high", "high", -40.0, 1.71),
 }
 
 
@@ -120,7 +129,8 @@ def _junction(w):
 
 def kit_device(name: str) -> Device:
     model = f"sky130_fd_pr__{name}"
-    pol = {"nfet_01v8": "n", "pfet_01v8": "p"}.get(name)
+    pol = {"nfet_01v8": "n", "pfet_01v8": "p",
+           "nfet_01v8_lvt": "n", "pfet_01v8_lvt": "p"}.get(name)
     if pol is None:
         raise SizingError(f"no sweep set up for device {name!r}")
     # ngspice reports BSIM4 [id] positive for a conducting device of either type
@@ -486,8 +496,8 @@ def main(argv=None):
         out = Path(args.out)
         out.mkdir(parents=True, exist_ok=True)
         if args.only in (None, "fets"):
-            for name in ("nfet_01v8", "pfet_01v8"):
-                sweeps = sweep_device(kit_device(name), header, vdd, LENGTHS_UM,
+            for name, lengths in DEVICE_LENGTHS_UM.items():
+                sweeps = sweep_device(kit_device(name), header, vdd, lengths,
                                       workdir / args.corner)
                 dest = out / f"{name}_{args.corner}.csv"
                 write_fet_csv(dest, args.corner, sweeps)
