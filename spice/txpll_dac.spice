@@ -166,7 +166,7 @@ XENK sk ena vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2
 * ---- base and band segments: band unit W=3 L=2 = 1/3 of XMD ----
 * (a ratio to XMD; 3.45 uA at tt, 2.63 at ss_hot and 4.37 at ff_cold, dacop bench, with ib
 * falling 1.8% per 10 C)
-* base: 16 units = 55 uA at tt, on whenever en is high: with the standing i_prop and the bias
+* base: 11 units = 38 uA at tt, on whenever en is high: with the standing i_prop and the bias
 * floor the ring starts at band 0, code 0 at every corner (start bench)
 XMB0 db gp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=11
 * XSB0 W=6: at W=2 it dropped 0.3 V at ss, -40 C with itail at 1.05 V, most of the
