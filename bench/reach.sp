@@ -55,11 +55,11 @@ set num_threads=1
 * The margins are read on the transient: BSIM4's vds and vdsat save there through the kit's
 * subcircuit wrappers. delete all also drops the saves, so they are given again before each
 * transient.
-set devs = ( xosc.xr.x1.xmt.msky130_fd_pr__nfet_01v8 xosc.xr.x2.xmt.msky130_fd_pr__nfet_01v8 )
-set devs = ( $devs xosc.xr.x3.xmt.msky130_fd_pr__nfet_01v8 xosc.xr.x4.xmt.msky130_fd_pr__nfet_01v8 )
-set devs = ( $devs xosc.xr.x1.xml.msky130_fd_pr__nfet_01v8 xosc.xr.x2.xml.msky130_fd_pr__nfet_01v8 )
-set devs = ( $devs xosc.xr.x3.xml.msky130_fd_pr__nfet_01v8 xosc.xr.x4.xml.msky130_fd_pr__nfet_01v8 )
-set devs = ( $devs xosc.xr.xrmt.msky130_fd_pr__nfet_01v8 xosc.xr.xrml.msky130_fd_pr__nfet_01v8 )
+set devs = ( xosc.xr.x1.xmt.msky130_fd_pr__nfet_01v8_lvt xosc.xr.x2.xmt.msky130_fd_pr__nfet_01v8_lvt )
+set devs = ( $devs xosc.xr.x3.xmt.msky130_fd_pr__nfet_01v8_lvt xosc.xr.x4.xmt.msky130_fd_pr__nfet_01v8_lvt )
+set devs = ( $devs xosc.xr.x1.xml.msky130_fd_pr__nfet_01v8_lvt xosc.xr.x2.xml.msky130_fd_pr__nfet_01v8_lvt )
+set devs = ( $devs xosc.xr.x3.xml.msky130_fd_pr__nfet_01v8_lvt xosc.xr.x4.xml.msky130_fd_pr__nfet_01v8_lvt )
+set devs = ( $devs xosc.xr.xrmt.msky130_fd_pr__nfet_01v8_lvt xosc.xr.xrml.msky130_fd_pr__nfet_01v8_lvt )
 set devs = ( $devs xdac.xmb0.msky130_fd_pr__pfet_01v8 xdac.xmb1.msky130_fd_pr__pfet_01v8 )
 set devs = ( $devs xdac.xmb2.msky130_fd_pr__pfet_01v8 xdac.xmb3.msky130_fd_pr__pfet_01v8 )
 set devs = ( $devs xdac.xmb4.msky130_fd_pr__pfet_01v8 xdac.xmb5.msky130_fd_pr__pfet_01v8 )

@@ -56,8 +56,8 @@ def test_copy_matches_the_ring():
 
 
 def test_a_resized_device_is_found():
-    text = COPY.read_text().replace("XMC  itail  rc    rd  vss sky130_fd_pr__nfet_01v8 w=16",
-                                    "XMC  itail  rc    rd  vss sky130_fd_pr__nfet_01v8 w=12")
+    text = COPY.read_text().replace("XMC  itail rc    rd  vss sky130_fd_pr__nfet_01v8_lvt w=28",
+                                    "XMC  itail rc    rd  vss sky130_fd_pr__nfet_01v8_lvt w=24")
     assert text != COPY.read_text()
     assert any(m.startswith("XMC") for m in mismatches(RING.read_text(), text))
 
