@@ -13,8 +13,8 @@
 * input pair and latch
 XM1  outn inp  tail  vss sky130_fd_pr__nfet_01v8_lvt w=42 l=0.3 nf=7 ad=12.18 as=12.18 pd=88.06 ps=88.06 $ 3 I(itail) a pair: 4.3 uA/um at 120 uA, nfet_01v8_lvt_tt.csv, L 0.3, gm/ID 15.4; VGS 0.72 V at ss_cold, band 31; twice the least L for flicker
 XM2  outp inn  tail  vss sky130_fd_pr__nfet_01v8_lvt w=42 l=0.3 nf=7 ad=12.18 as=12.18 pd=88.06 ps=88.06 $ as XM1
-XMN2 outn outp ltail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58    $ weak latch on 0.5 I(itail): a latch of 1.0 and 1.5 I(itail) made the ring 15 to 30% slower and widened its hot-to-cold spread
-XMN3 outp outn ltail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58    $ as XMN2
+XMN2 outn outp ltail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.3 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16  $ weak latch on 0.5 I(itail): a latch of 1.0 and 1.5 I(itail) made the ring 15 to 30% slower and widened its hot-to-cold spread; W 12: at W 6 its VGS left XML 94 mV over VDSAT at ss, 1.71 V, -40 C, band 31, and at ff, 1.89 V, -40 C band 31 gave no clk_out by 150 ns; W 12 reads 103 mV (XMT the least) and 2.365 GHz there (reach bench, schematic)
+XMN3 outp outn ltail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.3 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16  $ as XMN2
 
 * loads
 XMP2 outn outn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=84 l=0.42 nf=14 ad=24.36 as=24.36 pd=176.1 ps=176.1  $ 1.75 I(itail) each at balance: 3.0 uA/um at ss_cold band 31, pfet_01v8_lvt_ss_cold.csv, L 0.35, VSG 0.68 V; L 0.42 over the least 0.35, since L 0.5 put the tails under 100 mV of margin there
@@ -41,8 +41,8 @@ XMC  itail rc    rd  vss sky130_fd_pr__nfet_01v8_lvt w=28 l=0.3 nf=7 ad=8.12 as=
 * ring's, so it draws 1.75 I(itail) where a stage draws 3.5.
 XRM1  rc rc rt  vss sky130_fd_pr__nfet_01v8_lvt w=21 l=0.3 nf=7 ad=6.09 as=6.09 pd=46.06 ps=46.06      $ half of XM1
 XRM2  rc rc rt  vss sky130_fd_pr__nfet_01v8_lvt w=21 l=0.3 nf=7 ad=6.09 as=6.09 pd=46.06 ps=46.06      $ half of XM2
-XRMN2 rc rc rlt vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58         $ half of XMN2
-XRMN3 rc rc rlt vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58         $ half of XMN3
+XRMN2 rc rc rlt vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58        $ half of XMN2
+XRMN3 rc rc rlt vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58        $ half of XMN3
 XRMP2 rc rc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=42 l=0.42 nf=7 ad=12.18 as=12.18 pd=88.06 ps=88.06   $ half of XMP2
 XRMP3 rc rc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=42 l=0.42 nf=7 ad=12.18 as=12.18 pd=88.06 ps=88.06   $ half of XMP3
 XRMUP rc vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     $ copy of XMUP

@@ -13,8 +13,8 @@ XMD  rd    itail vss vss sky130_fd_pr__nfet_01v8_lvt w=22 l=0.5 nf=4 ad=6.38 as=
 XMC  itail rc    rd  vss sky130_fd_pr__nfet_01v8_lvt w=28 l=0.3 nf=7 ad=8.12 as=8.12 pd=60.06 ps=60.06
 XRM1  rc rc rt  vss sky130_fd_pr__nfet_01v8_lvt w=21 l=0.3 nf=7 ad=6.09 as=6.09 pd=46.06 ps=46.06
 XRM2  rc rc rt  vss sky130_fd_pr__nfet_01v8_lvt w=21 l=0.3 nf=7 ad=6.09 as=6.09 pd=46.06 ps=46.06
-XRMN2 rc rc rlt vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XRMN3 rc rc rlt vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XRMN2 rc rc rlt vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XRMN3 rc rc rlt vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XRMP2 rc rc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=42 l=0.42 nf=7 ad=12.18 as=12.18 pd=88.06 ps=88.06
 XRMP3 rc rc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=42 l=0.42 nf=7 ad=12.18 as=12.18 pd=88.06 ps=88.06
 XRMUP rc vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
