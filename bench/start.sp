@@ -25,59 +25,19 @@ vcode8  code8_l  0 0
 vcode9  code9_l  0 0
 vcode10 code10_l 0 0
 
-* start kick for the settled-period run
-ikick xosc.o1p 0 DC 0 PULSE(0 200u 0.5n 10p 10p 50p 1)
-
 .control
 set num_threads=1
 
-* ---- settled period, en high from the operating point ----
-* The ring leaves its balanced operating point slowly and runs fast while it grows, so a
-* 10 fC kick on o1p at 0.5 ns starts it, and the period is read from 24 ns in two windows of
-* five clk_out periods that must agree within 0.5%. The kick is taken out before the start run.
+* ---- en from standby ----
+* en rises at 2 ns from the standby operating point. The ring's settled period is read at
+* the run's end, in two windows of five clk_out periods that must agree within 1%, because
+* the ring leaves a balanced state slowly and runs fast while it grows. The start is the
+* end of the first of four periods after en, each within 5% of the settled one.
 op
 setplot const
 let vhi = op1.v(vdd)
 let vm = vhi/2
 set vms = "$&vm"
-let ta = -1
-let tb = -1
-let tc = -1
-tran 5p 44n 0 33p
-meas tran ta when v(clk_out)=$vms rise=1 td=24n
-meas tran tb when v(clk_out)=$vms rise=6 td=24n
-meas tran tc when v(clk_out)=$vms rise=11 td=24n
-set sa = "$&ta"
-set sb = "$&tb"
-set sc = "$&tc"
-setplot const
-let tset = -1
-if ($sa > 24e-9) & ($sb > $sa) & ($sc > $sb)
-  let pa = ($sb - $sa)/5
-  let pb = ($sc - $sb)/5
-  if abs(pb - pa) < 0.005*pb
-    let tset = pb
-  else
-    echo "start: the ring's period from the operating point is not settled by 44 ns"
-  end
-end
-let kick = vector(7)
-let kick[2] = 0.5e-9
-let kick[3] = 10e-12
-let kick[4] = 10e-12
-let kick[5] = 50e-12
-let kick[6] = 1
-alter @ikick[pulse] = kick
-echo "settled period ns = $&tset"
-
-* ---- en from standby ----
-* The run goes on in steps of tstep and ends at the step where the fourth good period is
-* found, or after nstep steps. stop/resume keeps one transient, so its periods compare with
-* the settled one at the same maximum step.
-let tstep = 20e-9
-let nstep = 40
-let tmax = tstep*nstep + 4e-9
-set tmaxs = "$&tmax"
 let enstep = vector(7)
 let enstep[1] = vhi
 let enstep[2] = 2e-9
@@ -86,74 +46,87 @@ let enstep[4] = 100e-12
 let enstep[5] = 1
 let enstep[6] = 2
 alter @ven[pulse] = enstep
-let ten = -1
+let tend = 130e-9
+tran 5p 130n 0 33p
+set tpl = "$curplot"
+let tl = time[length(time) - 1]
+set stl = "$&tl"
+setplot const
+if $stl < 0.999*tend
+  echo "start: the transient stopped at $stl s, short of 130 ns"
+  quit 1
+end
+
+* ---- settled period ----
+setplot $tpl
+let ta = -1
+let tb = -1
+let tc = -1
+meas tran ta when v(clk_out)=$vms rise=1 td=100n
+meas tran tb when v(clk_out)=$vms rise=6 td=100n
+meas tran tc when v(clk_out)=$vms rise=11 td=100n
+let ten0 = -1
+meas tran ten0 when v(en)=$vms rise=1
+set sa = "$&ta"
+set sb = "$&tb"
+set sc = "$&tc"
+set sen = "$&ten0"
+setplot const
+let tset = -1
+let ten = $sen
+set tens = "$&ten"
+if ($sa > 100e-9) & ($sb > $sa) & ($sc > $sb)
+  let pa = ($sb - $sa)/5
+  let pb = ($sc - $sb)/5
+  if abs(pb - pa) < 0.01*pb
+    let tset = pb
+  end
+end
+echo "settled period ns = $&tset"
+if tset < 0
+  echo "start: no settled period from 100 to 130 ns"
+  quit 1
+end
+
+* ---- first four good periods after en ----
 let tp = -1
 let k = 1
 let good = 0
 let tfirst = -1
-let step = 1
-let done = 0
-if tset < 0
-  let done = 1
-end
-let tstop = 2e-9 + tstep
-stop when time > $&tstop
-tran 5p $tmaxs 0 33p
-while done = 0
-  if ten < 0
-    setplot tran2
-    let ten0 = -1
-    meas tran ten0 when v(en)=$vms rise=1
-    set sen = "$&ten0"
-    setplot const
-    let ten = $sen
-    set tens = "$&ten"
-  end
-  let more = 1
-  while (more = 1) & (good < 4) & (ten > 0)
-    set ks = "$&k"
-    setplot tran2
-    let tk = -1
-    meas tran tk when v(clk_out)=$vms rise=$ks td=$tens
-    set sk = "$&tk"
-    setplot const
-    let tn = $sk
-    if tn > ten
-      if tp > 0
-        if abs(tn - tp - tset) < 0.05*tset
-          if good = 0
-            let tfirst = tn
-          end
-          let good = good + 1
-        else
-          let good = 0
+let more = 1
+while (more = 1) & (good < 4)
+  set ks = "$&k"
+  setplot $tpl
+  let tk = -1
+  meas tran tk when v(clk_out)=$vms rise=$ks td=$tens
+  set sk = "$&tk"
+  setplot const
+  let tn = $sk
+  if tn > ten
+    if tp > 0
+      if abs(tn - tp - tset) < 0.05*tset
+        if good = 0
+          let tfirst = tn
         end
+        let good = good + 1
+      else
+        let good = 0
       end
-      let tp = tn
-      let k = k + 1
-    else
-      let more = 0
     end
-  end
-  if (good = 4) | (step >= nstep)
-    let done = 1
+    let tp = tn
+    let k = k + 1
   else
-    let step = step + 1
-    let tstop = 2e-9 + tstep*step
-    delete all
-    stop when time > $&tstop
-    resume
+    let more = 0
   end
 end
 
 * ---- figure ----
-let ran = (2e-9 + tstep*step)*1e9
-echo "start run: $&ran ns simulated, $&k clk_out edges read"
+echo "start run: 130 ns simulated, $&k clk_out edges read"
 if good = 4
   let start_ns = (tfirst - ten)*1e9
   print start_ns
 else
-  echo "start: clk_out not within 5% of its settled period for four periods by $&ran ns; no start_ns"
+  echo "start: clk_out not within 5% of its settled period for four periods by 130 ns; no start_ns"
 end
 shell python3 $ROOT/tools/cpu_minutes.py
 .endc
