@@ -5,11 +5,18 @@ txpll drift: the ring's drift per 10 C at a held band and code
 .include $ROOT/spice/txpll_osc.spice
 .include $ROOT/bench/tune_fixture.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.save v(clk_out) v(vdd) v(tcorner) @m.xosc.xr.xmd.msky130_fd_pr__nfet_01v8[id]
+.save v(clk_out) v(vdd) v(tcorner) @m.xosc.xr.xmd.msky130_fd_pr__nfet_01v8_lvt[id]
++ @m.xbias.xmod.msky130_fd_pr__nfet_01v8[id]
 
 * The corner's temperature, read once from the first operating point.
 Btemp tcorner 0 V=temper
 Rtemp tcorner 0 1k
+
+* The low-threshold ring leaves its balanced operating point slowly (first clk_out edge at
+* 21 ns at ss_hot, band 14, and none by 30 ns at band 20), so o1p is held high in each
+* operating point and let go at the transient's start. Started so, ss_hot band 20 runs
+* steady from 11 ns.
+.ic v(xosc.o1p)={vdd}
 
 vband0  band0_l  0 0
 vband1  band1_l  0 0
@@ -30,6 +37,7 @@ vcode10 code10_l 0 0
 
 .control
 set num_threads=1
+set ng_nomodcheck
 op
 let vop = v(vdd)
 let top = v(tcorner)
@@ -40,30 +48,29 @@ let vhi = $vhis
 let vm = vhi/2
 let t0 = $t0s
 
-* ---- temperatures and the review's band ----
-* 10 C towards 27 C (upwards at tt); the band is the one each corner locked in before
-* the bias's temperature coefficient changed (12, 6, 14).
+* ---- temperatures ----
+* 10 C towards 27 C, upwards at 27 C, as the loop bench's ring_drift
 let t1 = t0 + 10
-let bfix = 12
 if t0 > 50
   let t1 = t0 - 10
-  let bfix = 6
-end
-if t0 < 0
-  let bfix = 14
 end
 
 * ---- held settings ----
-* Every setting is its own 22 ns transient from its own operating point, read from 12 to
-* 21.9 ns over an even number of clk_out periods. Jobs 0 and 1 place the band whose mid
-* code lies nearest 600 MHz, jobs 2 and 3 measure it and its neighbour, and jobs 4 to 8
-* give the drift and code slope there and the drift at the review's band.
+* Every setting is its own 40 ns transient from its own operating point, read from 16 to
+* 39.9 ns over an even number of clk_out periods, and each window's halves must agree
+* within 0.6% (at ff_cold clk_out's periods swing by 4% over a few periods, so 0.3% over
+* 14 ns windows failed there). Jobs 0 to 3 place the band whose mid code lies nearest
+* 600 MHz, and jobs 4 to 8 read it at codes 768 and 1280 at the corner's temperature and
+* at codes 1024, 768 and 1280 at t1.
 let ftarget = 600e6
+let tstop = 40e-9
+let twin = 16e-9
 let jb = vector(9)
 let jc = vector(9)
 let jt = vector(9)
 let jf = vector(9)
 let ji = vector(9)
+let jd = vector(9)
 let jb[0] = 6
 let jb[1] = 14
 let jc[0] = 1024
@@ -71,7 +78,6 @@ let jc[1] = 1024
 let jt[0] = t0
 let jt[1] = t0
 let nj = 2
-let bad = 0
 let j = 0
 while j < nj
   setplot const
@@ -111,18 +117,26 @@ while j < nj
   alter vcode10 dc = $&vc
   let tj = jt[j]
   option temp = $&tj
-  tran 5p 22n 0 33p
+  tran 5p 40n 0 33p
 
-  * rising edges of clk_out in the window, and the tail current between the outer ones
+  * a transient that stopped short leaves the last job's figures; stop at once
+  let tend = time[length(time) - 1]
+  if tend < const.tstop*0.999
+    echo "Error: band $&b code $&k at $&tj C stopped at $&tend s"
+    quit 1
+  end
+
+  * rising edges of clk_out in the window, and the tail and DAC currents between the outer ones
   let vv = v(clk_out) - const.vm
   let tw = time
-  let iw = @m.xosc.xr.xmd.msky130_fd_pr__nfet_01v8[id]
+  let iw = @m.xosc.xr.xmd.msky130_fd_pr__nfet_01v8_lvt[id]
+  let dw = @m.xbias.xmod.msky130_fd_pr__nfet_01v8[id]
   let np = length(tw)
-  let edges = vector(40)
+  let edges = vector(64)
   let nedge = 0
   let i = 1
   while i < np
-    if (vv[i-1] < 0) & (vv[i] >= 0) & (tw[i] > 12e-9) & (tw[i] < 21.9e-9) & (nedge < 40)
+    if (vv[i-1] < 0) & (vv[i] >= 0) & (tw[i] > const.twin) & (tw[i] < const.tstop - 0.1e-9) & (nedge < 64)
       let edges[nedge] = tw[i-1] + (tw[i] - tw[i-1])*(0 - vv[i-1])/(vv[i] - vv[i-1])
       let nedge = nedge + 1
     end
@@ -136,33 +150,50 @@ while j < nj
   end
   let fr = 0
   let ia = 0
-  if nu >= 7
+  let da = 0
+  let fhalf = 0
+  if nu >= 9
     let ea = edges[0]
     let eb = edges[nu-1]
     let fr = (nu - 1)/(eb - ea)/2
+    let nh = 2*floor((nu - 1)/4)
+    let fh1 = nh/(edges[nh] - ea)/2
+    let fh2 = nh/(edges[2*nh] - edges[nh])/2
+    let fhalf = 100*abs(fh2/fh1 - 1)
     let q = 0
+    let qd = 0
     let i = 1
     while i < np
       if (tw[i-1] >= ea) & (tw[i] <= eb)
         let q = q + (iw[i] + iw[i-1])/2*(tw[i] - tw[i-1])
+        let qd = qd + (dw[i] + dw[i-1])/2*(tw[i] - tw[i-1])
       end
       let i = i + 1
     end
     let ia = q/(eb - ea)
+    let da = qd/(eb - ea)
   end
   set frs = "$&fr"
   set ias = "$&ia"
+  set das = "$&da"
   set nedges = "$&nedge"
+  set fhalfs = "$&fhalf"
   destroy
   setplot const
   let jf[j] = $frs
   let ji[j] = $ias
+  let jd[j] = $das
   let fj = jf[j]
   let ij = ji[j]
-  echo "held band $&b code $&k temp $&tj: f_ring $&fj Hz itail $&ij A ($nedges edges)"
+  let dj = jd[j]
+  echo "held band $&b code $&k temp $&tj: f_ring $&fj Hz itail $&ij A ib_dac $&dj A ($nedges edges, halves $fhalfs %)"
   if jf[j] <= 0
     echo "Error: band $&b code $&k at $&tj C gave too few clk_out edges"
-    let bad = 1
+    quit 1
+  end
+  if $fhalfs > 0.6
+    echo "Error: band $&b code $&k at $&tj C had not settled: its halves part by $fhalfs %"
+    quit 1
   end
 
   let j = j + 1
@@ -181,11 +212,24 @@ while j < nj
     let jt[2] = t0
     let nj = 3
   end
-  * its neighbour on the target's side
+  * a second step along the secant from the nearer search band, or else the neighbour on
+  * the target's side: at ss_hot the band step shrinks from 3.5% to 2% between bands 6 and 20
   if (j = 3) & (nj = 3)
-    let jb[3] = jb[2] - 1
-    if jf[2] < ftarget
-      let jb[3] = jb[2] + 1
+    let jn = 0
+    if abs(jb[1] - jb[2]) < abs(jb[0] - jb[2])
+      let jn = 1
+    end
+    let next = jb[2]
+    if (jb[jn] <> jb[2]) & (jf[jn] <> jf[2])
+      let next = jb[2] + (jb[2] - jb[jn])*ln(ftarget/jf[2])/ln(jf[2]/jf[jn])
+      let next = floor(next + 0.5)
+    end
+    let jb[3] = next
+    if next = jb[2]
+      let jb[3] = jb[2] - 1
+      if jf[2] < ftarget
+        let jb[3] = jb[2] + 1
+      end
     end
     if jb[3] > 31
       let jb[3] = 30
@@ -202,10 +246,12 @@ while j < nj
     let block = jb[2]
     let flock = jf[2]
     let ilock = ji[2]
+    let dlock = jd[2]
     if abs(ln(jf[3]/ftarget)) < abs(ln(jf[2]/ftarget))
       let block = jb[3]
       let flock = jf[3]
       let ilock = ji[3]
+      let dlock = jd[3]
     end
     let jb[4] = block
     let jc[4] = 768
@@ -216,36 +262,38 @@ while j < nj
     let jb[6] = block
     let jc[6] = 1024
     let jt[6] = t1
-    let jb[7] = bfix
-    let jc[7] = 1024
-    let jt[7] = t0
-    let jb[8] = bfix
-    let jc[8] = 1024
+    let jb[7] = block
+    let jc[7] = 768
+    let jt[7] = t1
+    let jb[8] = block
+    let jc[8] = 1280
     let jt[8] = t1
     let nj = 9
   end
 end
 
 * ---- figures ----
-* Drift: f at t1 against f at t0, per 10 C. Slope: d ln f / d ln I from codes 768 and 1280.
-* At equal current: the drift less slope times the tail current's change. Needed: the tail
-* current's change that would cancel the drift.
+* Drift: f at t1 against f at t0, code 1024, per 10 C, and in LSB of the code gain from
+* codes 768 and 1280 at t0. Slope: d ln f / d ln I from codes 768 and 1280. At equal
+* current: f at t1 carried back to the tail current of t0 along the slope at t1. Needed:
+* the tail current's change that would cancel the drift.
 let lock_band = block
-let lock_drift_pct = 100*(jf[6]/flock - 1)
-let lock_slope = ln(jf[5]/jf[4])/ln(ji[5]/ji[4])
-let lock_itail_pct = 100*ln(ji[6]/ilock)
-let lock_ring_pct = 100*(ln(jf[6]/flock) - lock_slope*ln(ji[6]/ilock))
-let lock_needed_pct = 0 - lock_ring_pct/lock_slope
-let fixed_band = bfix
-let fixed_drift_pct = 100*(jf[8]/jf[7] - 1)
 let lock_f_mhz = flock/1e6
 let lock_itail_ua = ilock*1e6
-if bad = 0
-  echo "drift at the locking band, per 10 C from $&t0 C to $&t1 C, code 1024:"
-  print lock_band lock_f_mhz lock_itail_ua lock_drift_pct lock_slope lock_itail_pct lock_ring_pct lock_needed_pct
-  echo "drift at the review's band:"
-  print fixed_band fixed_drift_pct
-end
+let lock_ib_dac_ua = dlock*1e6
+let lock_drift_pct = 100*(jf[6]/flock - 1)
+let lock_gain_hz_per_lsb = (jf[5] - jf[4])/512
+let lock_drift_lsb = (jf[6] - flock)/lock_gain_hz_per_lsb
+let lock_slope = ln(jf[5]/jf[4])/ln(ji[5]/ji[4])
+let lock_slope_t1 = ln(jf[8]/jf[7])/ln(ji[8]/ji[7])
+let lock_itail_pct = 100*ln(ji[6]/ilock)
+let lock_ib_dac_pct = 100*ln(jd[6]/dlock)
+let lock_ring_pct = 100*(ln(jf[6]/flock) - lock_slope_t1*ln(ji[6]/ilock))
+let lock_needed_pct = 0 - lock_ring_pct/lock_slope
+echo "drift at the locking band, per 10 C from $&t0 C to $&t1 C, code 1024:"
+print lock_band lock_f_mhz lock_itail_ua lock_ib_dac_ua lock_drift_pct lock_drift_lsb
+print lock_gain_hz_per_lsb lock_slope lock_slope_t1 lock_itail_pct lock_ib_dac_pct
+print lock_ring_pct lock_needed_pct
 shell python3 $ROOT/tools/cpu_minutes.py
 .endc
 .end
