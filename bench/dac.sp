@@ -4,8 +4,8 @@ txpll dac: code steps, toggles at six bands, ramp history, band carry and wake o
 * ------------------------------------------------------------------------------
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/bench/behav/txpll_ring_input.spice
-.save v(itail) v(en) i(vdd) @m.xringin.xmd.msky130_fd_pr__nfet_01v8[id]
-+ @m.xringin.xmt1.msky130_fd_pr__nfet_01v8[id]
+.save v(itail) v(en) i(vdd) @m.xringin.xmd.msky130_fd_pr__nfet_01v8_lvt[id]
++ @m.xringin.xmt1.msky130_fd_pr__nfet_01v8_lvt[id]
 
 * ---- blocks ----
 * itail drives txpll_ring's own tail input (reference, follower, replica stage, enable and
@@ -210,8 +210,8 @@ while j < 28
     let k = k + 1
   end
   op
-  let ist[j] = 1e9*@m.xringin.xmd.msky130_fd_pr__nfet_01v8[id]
-  let ist[j+28] = 1e9*@m.xringin.xmt1.msky130_fd_pr__nfet_01v8[id]
+  let ist[j] = 1e9*@m.xringin.xmd.msky130_fd_pr__nfet_01v8_lvt[id]
+  let ist[j+28] = 1e9*@m.xringin.xmt1.msky130_fd_pr__nfet_01v8_lvt[id]
   if j = 1
     let supply_fs_ua = -1e6*vdd#branch
   end
@@ -313,9 +313,9 @@ tran 10p 1340n 0 50p
 let obs = 0
 while obs < 2
   if obs = 0
-    let iout = 1e9*@m.xringin.xmd.msky130_fd_pr__nfet_01v8[id]
+    let iout = 1e9*@m.xringin.xmd.msky130_fd_pr__nfet_01v8_lvt[id]
   else
-    let iout = 1e9*@m.xringin.xmt1.msky130_fd_pr__nfet_01v8[id]
+    let iout = 1e9*@m.xringin.xmt1.msky130_fd_pr__nfet_01v8_lvt[id]
   end
   let o = 28*obs
   let lo = lsb[obs]
@@ -373,7 +373,7 @@ while obs < 2
 end
 
 * history: 20 ns after the ramp's last step to 2047
-let iout = 1e9*@m.xringin.xmd.msky130_fd_pr__nfet_01v8[id]
+let iout = 1e9*@m.xringin.xmd.msky130_fd_pr__nfet_01v8_lvt[id]
 let ih = -1
 meas tran ih find iout at=1300n
 if ih < 0
@@ -420,9 +420,9 @@ while tb < 6
   let obs = 0
   while obs < 2
     if obs = 0
-      let iout = 1e9*@m.xringin.xmd.msky130_fd_pr__nfet_01v8[id]
+      let iout = 1e9*@m.xringin.xmd.msky130_fd_pr__nfet_01v8_lvt[id]
     else
-      let iout = 1e9*@m.xringin.xmt1.msky130_fd_pr__nfet_01v8[id]
+      let iout = 1e9*@m.xringin.xmt1.msky130_fd_pr__nfet_01v8_lvt[id]
     end
     let o = f + 28*obs
     let lo = (ist[o+1] - ist[o])/2047
@@ -486,7 +486,7 @@ alter @vbd2[pwl] = [ 0 $&vh 20n $&vh 20.1n 0 40n 0 2040n 0 2040.1n $&vh 2060n $&
 alter @vbd3[pwl] = [ 0 $&vh 20n $&vh 20.1n 0 40n 0 2040n 0 2040.1n $&vh 2060n $&vh 4040n $&vh ]
 alter @vbd4[pwl] = [ 0 0 20n 0 20.1n $&vh 40n $&vh 2040n $&vh 2040.1n 0 2060n 0 4040n 0 ]
 tran 100p 4040n 0 1n
-let iout = 1e9*@m.xringin.xmt1.msky130_fd_pr__nfet_01v8[id]
+let iout = 1e9*@m.xringin.xmt1.msky130_fd_pr__nfet_01v8_lvt[id]
 let ic0 = -1
 meas tran ic0 find iout at=19n
 if ic0 < 0
@@ -513,7 +513,7 @@ alter @vbd3[pwl] = [ 0 $&vh 20n $&vh 20.1n 0 1020n 0 1020.1n $&vh ]
 alter @vbd4[pwl] = [ 0 0 3040n 0 ]
 alter @ven[pwl]  = [ 0 $&vh 20n $&vh 20.1n 0 1020n 0 1020.1n $&vh 1220.1n $&vh 3040n $&vh ]
 tran 100p 3040n 0 2n
-let iout = 1e9*@m.xringin.xmt1.msky130_fd_pr__nfet_01v8[id]
+let iout = 1e9*@m.xringin.xmt1.msky130_fd_pr__nfet_01v8_lvt[id]
 let iw0 = -1
 meas tran iw0 find iout at=19n
 if iw0 < 0

@@ -65,7 +65,7 @@ while j < 6
     let k = k + 1
   end
   op
-  let ib[j] = 1e9*@m.xringin.xmd.msky130_fd_pr__nfet_01v8[id]
+  let ib[j] = 1e9*@m.xringin.xmd.msky130_fd_pr__nfet_01v8_lvt[id]
   let j = j + 1
 end
 

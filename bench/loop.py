@@ -880,7 +880,7 @@ WAKE_TIMES = (20e-9, 50e-9, 100e-9, 200e-9, 500e-9, 1e-6, 2e-6)
 WAKE_NAMES = [f"wake_lsb_{t * 1e9:.0f}ns" if t < 1e-6 else f"wake_lsb_{t * 1e6:.0f}us"
               for t in WAKE_TIMES]
 WAKE_END = 3040e-9
-WAKE_TAIL = "@m.xringin.xmt1.msky130_fd_pr__nfet_01v8[id]"
+WAKE_TAIL = "@m.xringin.xmt1.msky130_fd_pr__nfet_01v8_lvt[id]"
 
 
 def model_ring_step(c, target):
