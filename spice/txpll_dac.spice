@@ -164,13 +164,13 @@ XMDK dumpk dumpk sk vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=
 XENK sk ena vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
 
 * ---- base and band segments: band unit W=3 L=2 = 1/3 of XMD ----
-* (a ratio to XMD; 3.45 uA at tt, 2.63 at ss_hot and 4.37 at ff_cold, dacop bench, with ib
-* falling 1.8% per 10 C)
+* (a ratio to XMD; 3.45 uA at tt, 2.63 at ss_hot and 4.37 at ff_cold, dacop bench, on the
+* earlier bias; ib now rises about 0.9% per 10 C)
 * base: 10 units = 34.5 uA at tt, on whenever en is high. With the standing i_prop and the
 * bias floor, band 0 code 0 gives clk_out 0.956 GHz at ff, 1.89 V, 125 C, where ib_dac rises
-* with temperature (11 units read 1.054 GHz there; reach bench, schematic). At 9 units the
-* ring's common mode there rose past what the duty buffers follow, and clk_out fell to the
-* ring rate (0.460 GHz).
+* with temperature (11 units read 1.054 GHz there; reach bench, schematic). At 9 units
+* clk_out read 0.460 GHz there, about half the ring's expected rate: the ring's common mode
+* is highest at band 0 when hot, where the duty buffers' pairs leave saturation.
 XMB0 db gp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=10
 * XSB0 W=6: at W=2 it dropped 0.3 V at ss, -40 C with itail at 1.05 V, most of the
 * base units' headroom. It switches only with ena.
