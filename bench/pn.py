@@ -16,6 +16,7 @@ from __future__ import annotations
 import argparse
 import json
 import math
+import re
 import sys
 import time
 from pathlib import Path
@@ -28,8 +29,8 @@ sys.path.insert(0, str(ROOT))
 from tools import measure  # noqa: E402
 from tools import phasenoise as pn  # noqa: E402
 from bench.run import BenchError, corner, deck_head, local_corner, ngspice, together  # noqa: E402
-from bench.loop import (MID_CODE, band_search, code_for, cpu_minutes, ring_runs,  # noqa: E402
-                        step_sources)
+from bench.loop import (BAND_BITS, MID_CODE, SEARCH_BANDS, band_position, code_for,  # noqa: E402
+                        cpu_minutes, step_sources)
 
 
 # ---------------------------------------------------------------- constants
@@ -41,14 +42,19 @@ NODE = "xosc.{}"                 # a ring output in the fixture
 
 F_TARGET = 600e6
 WORKERS = 2                      # ngspice runs at once
-SIDE_CODES = (512, 1536)         # the second held code of the chosen band
+SIDE_CODES = (512, 1536)         # the chosen band's two held codes, rising
+SEARCH_STEPS = 4
 
 Q_KICK = 1e-15
 KICKS = 28
 KICKS_LINEARITY = 4              # at twice the charge, at the first kicks' times, own run
 KICK_EDGE = 1e-12                # trapezoid: 1 ps edges, 1 ps flat
 KICK_SPACING = 2.618             # periods: the golden fraction spreads the phases
-T_FIRST_KICK = 22e-9             # the ring has started and settled by then
+# The low-threshold ring stays at its balance from the operating point for about 16 ns
+# (band 8, tt), so a start kick sets it going and the first kick follows 13.5 ns later.
+Q_START, T_START = 5e-15, 0.5e-9
+T_FIRST_KICK = 14e-9             # the ring has started and settled by then
+T_HELD, HELD_PERIODS = 8e-9, 6   # a held run's periods, read from T_HELD
 SETTLE = 2.0                     # periods from a kick to its window
 MARGIN = 0.02                    # periods before a kick
 LEAD = 4.0                       # periods of the windows before the first kick and after the last
@@ -63,18 +69,195 @@ F_LO, F_HI, F_LOOP = 10e3, 25e6, 2e6
 OFFSETS = {"100k": 100e3, "1m": 1e6}
 
 
+# ---------------------------------------------------------------- poly stand-ins
+
+# The kit's xhigh poly body is a resistor whose value is an expression of its own voltage, and
+# ngspice gives such a resistor no thermal noise (its heads are plain and noisy). The noise
+# decks therefore run every xhigh instance as this bench cell: the kit's heads, its body
+# equation at the corner's sheet resistance as a plain resistor, and its parasitic caps. The
+# kit's voltage and substrate factors (under 0.1% here) are left out, and so is its body's tc,
+# which ngspice ignores on the kit cell as well, so the operating point stays the kit's.
+# The product netlist keeps the kit cells, and the kick transient runs them.
+STANDIN_CELLS = """\
+.subckt pn_xhigh_po r0 r1 sub mult=1 w=1 l=1
+.param leff = {l-0.0592}
++ weff = {w-0.056+2*sw_polycd}
++ wbody = {weff-0.0672*max(0.69-w,0)}
++ rhead = {188.2/(wbody+1.41)*sw_poly_head_res}
++ rbody = {sw_sky130_fd_pr__res_xhigh_po_rs*leff/wbody}
+rend1 r0 t1 pnhead r = {rhead}
+rend2 t2 r1 pnhead r = {rhead}
+rpnbody t1 t2 r = {rbody}
+xc0 r0 sub sky130_fd_pr__model__parasitic__cap_p2ps w = {weff} l = {l+2.08} m = 0.5
+xc1 r1 sub sky130_fd_pr__model__parasitic__cap_p2ps w = {weff} l = {l+2.08} m = 0.5
+.model pnhead r tc1 = -4.3e-4 tc2 = -1.3e-5 tnom = 25
+.ends pn_xhigh_po
+""" + "".join(f"""\
+.subckt pn_xhigh_po{suffix} r0 r1 sub mult=1 l=1
+x0 r0 r1 sub pn_xhigh_po l=l w={w} mult=mult
+.ends pn_xhigh_po{suffix}
+""" for suffix, w in (("_0p35", 0.35), ("_0p69", 0.69), ("_1p41", 1.41), ("_2p85", 2.85),
+                      ("_5p73", 5.73))) + """\
+.subckt pn_xhigh_po_w r0 r1 sub mult=1 w=1 l=1
+x0 r0 r1 sub pn_xhigh_po l=l w=w mult=mult
+.ends pn_xhigh_po_w
+"""
+XHIGH = re.compile(r"\bsky130_fd_pr__res_xhigh_po(_0p35|_0p69|_1p41|_2p85|_5p73)?\b", re.I)
+STANDIN_BODY = "x0.rpnbody"      # the body's path inside a stand-in
+# currents for the stand-ins' check: instance, its two nodes, from the fixture's top
+CHECKED = {"xbias.xrc": ("xbias.g", "0"), "xbias.xrb": ("xbias.ns", "0")}
+STANDIN_TOLERANCE = 0.005        # the kit's voltage and substrate factors are under 0.1%
+
+
+def joined_lines(text):
+    """The netlist's lines with continuations joined, comments dropped and 'a = b'
+    written 'a=b'."""
+    out = []
+    for raw in text.splitlines():
+        ln = raw.split("$", 1)[0].strip()
+        if not ln or ln.startswith("*"):
+            continue
+        if ln.startswith("+"):
+            if not out:
+                raise BenchError(f"netlist: a continuation with no line before it: {raw!r}")
+            out[-1] += " " + ln[1:].strip()
+        else:
+            out.append(ln)
+    return [re.sub(r"\s*=\s*", "=", ln) for ln in out]
+
+
+def standin_netlist(text):
+    """text with every xhigh poly instance on the bench's stand-in, and the count."""
+    count = 0
+
+    def one(m):
+        nonlocal count
+        count += 1
+        return "pn_xhigh_po" + (m.group(1).lower() if m.group(1) else "_w")
+
+    lines = []
+    for ln in text.splitlines():
+        if ln.lstrip().lower().startswith((".subckt", ".ends", ".model")) and XHIGH.search(ln):
+            raise BenchError(f"netlist defines a kit xhigh cell itself: {ln.strip()!r}")
+        lines.append(XHIGH.sub(one, ln))
+    return "\n".join(lines) + "\n", count
+
+
+def cell_paths(texts, cell_prefix):
+    """Hierarchical paths (lower case, from the deck's top) of every instance whose
+    subcircuit's name starts with cell_prefix. texts: the deck's own text first, then the
+    netlists it includes; lines outside any .subckt are the top. An instance of a cell
+    defined nowhere (a kit or library cell) is not entered; an instance line with no
+    subcircuit fails, and so does an unclosed .subckt."""
+    cells, top = {}, []
+    for text in texts:
+        body = top
+        for ln in joined_lines(text):
+            word = ln.split()
+            key = word[0].lower()
+            if key == ".subckt":
+                if len(word) < 2 or body is not top:
+                    raise BenchError(f"netlist: a .subckt line with no name or inside another: {ln!r}")
+                body = cells.setdefault(word[1].lower(), [])
+            elif key == ".ends":
+                body = top
+            elif not key.startswith("."):
+                body.append(ln)
+        if body is not top:
+            raise BenchError("netlist: a .subckt with no .ends")
+
+    paths = []
+
+    def walk(lines, prefix, depth):
+        if depth > 20:
+            raise BenchError("netlist: subcircuits nested over 20 deep")
+        for ln in lines:
+            word = ln.split()
+            if not word[0].lower().startswith("x"):
+                continue
+            names = [w for w in word[1:] if "=" not in w]
+            if not names:
+                raise BenchError(f"netlist: an instance with no subcircuit: {ln!r}")
+            path, cell = prefix + [word[0].lower()], names[-1].lower()
+            if cell.startswith(cell_prefix):
+                paths.append(".".join(path))
+            elif cell in cells:
+                walk(cells[cell], path, depth + 1)
+
+    walk(top, [], 0)
+    return paths
+
+
 # ---------------------------------------------------------------- the 600 MHz setting
 
+def held_deck(c, band, code, name):
+    """The tune fixture at band and code with every block live, started by the start kick,
+    to HELD_PERIODS periods after T_HELD; o1's crossings give f_ring."""
+    t_end = T_HELD + HELD_PERIODS / F_TARGET * 1.2
+    return "\n".join([
+        deck_head(c, "pn held run"),
+        f".include {ROOT}/bench/tune_fixture.spice",
+        step_sources([(band, code)], c["vdd"]),
+        f"Ikick 0 {NODE.format(KICKED)} PWL({kick_pwl([], [])})",
+        f".save v({NODE.format('o1p')}) v({NODE.format('o1n')})",
+        ".control", "set num_threads=1", f"option temp={c['temp']:g}",
+        f"tran 2p {t_end:.6e} 0 {T_MAX_STEP:g}",
+        "let t_last = time[length(time) - 1]", 'echo "t_last = $&t_last"',
+        f"wrdata {name}.dat v({NODE.format('o1p')}) v({NODE.format('o1n')})",
+        ".endc", ".end"]) + "\n", t_end
+
+
+def held_runs(c, settings, name):
+    """f_ring at each (band, code), one held run each, WORKERS at once."""
+    def one(k, band, code):
+        run = f"{name}_{k}"
+        text, t_end = held_deck(c, band, code, run)
+        ngspice(c, run, text, timeout_min=10)
+        cols = [f"v({NODE.format('o1p')})", f"v({NODE.format('o1n')})"]
+        w = measure.read_wrdata(c["dir"] / f"{run}.dat", cols)
+        t = w["scale"]
+        if t[-1] < t_end * (1 - 1e-6):
+            raise BenchError(f"{run}: stopped at {t[-1]:g} s, before {t_end:g} s")
+        rise = measure.crossings(t, w[cols[0]] - w[cols[1]], 0.0, "rise")
+        rise = rise[rise >= T_HELD]
+        if rise.size < HELD_PERIODS // 2 + 1:
+            raise BenchError(f"{run}: band {band} code {code}: {rise.size} rising crossings "
+                             f"after {T_HELD:g} s")
+        return (rise.size - 1) / (rise[-1] - rise[0])
+
+    return dict(zip(settings, together(
+        [lambda k=k, s=s: one(k, *s) for k, s in enumerate(settings)], WORKERS)))
+
+
 def setting(c, target=F_TARGET):
-    """Band and code for target: the loop bench's held band search at mid code, then the
-    chosen band held at a second code on the target's side, the code interpolated."""
-    band, seen, _ = band_search(c, target, workers=WORKERS)
-    f_mid = seen[band][0]
-    side = SIDE_CODES[0] if f_mid > target else SIDE_CODES[1]
-    res, _ = ring_runs(c, [(c["temp"], [(band, side)])], "pn_code", workers=WORKERS)
-    points = {(band, MID_CODE): seen[band], (band, side): res[0][(band, side)]}
-    code = code_for(points, band, target)
-    return band, code, {k[1]: v[0] for k, v in points.items()}
+    """Band and code for target from held runs: the search bands at mid code place the
+    target among the bands, then that band is held at both side codes at once and the code
+    interpolated. A target outside the band's codes moves it one band that way."""
+    top = 2 ** BAND_BITS - 1
+    seen = held_runs(c, [(b, MID_CODE) for b in SEARCH_BANDS], "pn_search")
+    mids = sorted(SEARCH_BANDS)
+    x = band_position(mids, [seen[(b, MID_CODE)] for b in mids], target)
+    band, tried = int(round(min(max(x, 0.0), top))), []
+    for step in range(SEARCH_STEPS):
+        seen.update(held_runs(c, [(band, k) for k in SIDE_CODES if (band, k) not in seen],
+                              f"pn_band{step}"))
+        tried.append(band)
+        points = {k: (v, 0.0) for k, v in seen.items() if k[0] == band}
+        f_side = [seen[(band, k)] for k in SIDE_CODES]
+        if f_side[0] >= f_side[1]:
+            raise BenchError(f"band {band}: {f_side[0]:g} Hz at code {SIDE_CODES[0]} and "
+                             f"{f_side[1]:g} Hz at code {SIDE_CODES[1]}")
+        try:
+            code = code_for(points, band, target)
+        except BenchError:
+            code = None
+        if code is not None:
+            return band, code, {k[1]: v[0] for k, v in points.items()}, seen
+        band += 1 if target > f_side[1] else -1
+        if not 0 <= band <= top or band in tried:
+            break
+    raise BenchError(f"no band and code for {target:g} Hz in bands {tried}: "
+                     + ", ".join(f"{k}: {v / 1e6:.5g} MHz" for k, v in sorted(seen.items())))
 
 
 # ---------------------------------------------------------------- the kick transient
@@ -95,7 +278,7 @@ def kick_schedule(period, linearity=False):
 
 def kick_pwl(times, charges):
     pts = ["0 0"]
-    for t, q in zip(times, charges):
+    for t, q in zip([T_START, *times], [Q_START, *charges]):
         i = q / (2 * KICK_EDGE)
         pts += [f"{t:.6e} 0", f"{t + KICK_EDGE:.6e} {i:.6e}",
                 f"{t + 2 * KICK_EDGE:.6e} {i:.6e}", f"{t + 3 * KICK_EDGE:.6e} 0"]
@@ -126,6 +309,7 @@ def kick_deck(c, band, code, period, name, linearity=False):
         "op",
         f"let vb = v({TAIL_GATE})",
         'echo "tail_gate_op = $&vb"',
+        *vi_lines("kit"),
         "alter vhold dc = $&vb",
         "alter rhold = 1e-3",
         f"tran 2p {t_end:.6e} 0 {T_MAX_STEP:g}",
@@ -198,11 +382,39 @@ def kick_analysis(wave, sched, wave2, sched2, period):
 
 # ---------------------------------------------------------------- the noise points
 
-def noise_deck(c, band, code, held, js, name):
+def vi_lines(tag):
+    """Echo each checked instance's V/I at the operating point, from its first head's
+    current (a plain resistor in the kit cell and the stand-in alike)."""
+    lines = []
+    for inst, (a, b) in CHECKED.items():
+        v = f"v({a})" if b == "0" else f"(v({a})-v({b}))"
+        key = inst.replace(".", "_")
+        lines += [f"let vi_{key} = {v}/@r.{inst}.x0.rend1[i]",
+                  f'echo "pn_vi {tag} {inst} = $&vi_{key}"']
+    return lines
+
+
+def read_vi(text, tag):
+    got = {}
+    for ln in text.splitlines():
+        if ln.startswith(f"pn_vi {tag} ") and "=" in ln:
+            key, val = ln[len(f"pn_vi {tag} "):].split("=", 1)
+            try:
+                got[key.strip()] = float(val)
+            except ValueError:
+                raise BenchError(f"unreadable V/I line {ln!r}") from None
+    missing = [k for k in CHECKED if k not in got]
+    if missing:
+        raise BenchError(f"no {tag} V/I for {', '.join(missing)}")
+    return got
+
+
+def noise_deck(c, band, code, held, js, name, bodies):
     """The fixture at band and code, every ring output held by a source at its value at
     each phase of js. With the tail gate held too: the gate's ac gain into each output
     (1 kHz) and the short-circuit noise current into o1p (and at the first phase into
-    every output). Then the gate set free: its own noise voltage."""
+    every output). Then the gate set free: its own noise voltage, with the stand-ins'
+    bodies' shares (bodies: their paths), and at the first phase the checked V/I."""
     nodes = [NODE.format(o) for o in OUTPUTS]
     lines = [deck_head(c, "pn noise points"),
              f".include {ROOT}/bench/tune_fixture.spice",
@@ -228,10 +440,13 @@ def noise_deck(c, band, code, held, js, name):
             count += 1
             spectra.append(f"noise{2 * count - 1}.onoise_spectrum")
             outs.setdefault(j, []).append(OUTPUTS[k])
-        lines += ["alter rhold = 1e12",
-                  f"noise v({TAIL_GATE}) vnin {NOISE_SWEEP}"]
+        lines.append("alter rhold = 1e12")
+        if j == 0:
+            lines += ["op"] + vi_lines("standin")
+        lines.append(f"noise v({TAIL_GATE}) vnin {NOISE_SWEEP} 1")
         count += 1
         spectra.append(f"noise{2 * count - 1}.onoise_spectrum")
+        spectra += [f"noise{2 * count - 1}.onoise_r.{b}.{STANDIN_BODY}" for b in bodies]
         lines.append(f"wrdata {name}_n{j}.dat " + " ".join(spectra))
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n", outs
@@ -253,26 +468,49 @@ def read_gains(text, js, count):
     return {j: np.array([got[(j, k)] for k in range(count)]) for j in js}
 
 
+def standin_corner(c):
+    """The noise decks' corner: the cells and the oscillator with every xhigh poly
+    instance on the stand-in, and the stand-ins' body paths."""
+    cells, n_cells = standin_netlist(Path(c["netlist"]).read_text())
+    osc_path = Path(c.get("osc", ROOT / "spice/txpll_osc.spice"))
+    osc, n_osc = standin_netlist(osc_path.read_text())
+    (c["dir"] / "pn_cells.spice").write_text(cells + "\n* pn noise stand-ins\n" + STANDIN_CELLS)
+    (c["dir"] / "pn_osc.spice").write_text(osc)
+    fixture = (ROOT / "bench/tune_fixture.spice").read_text()
+    bodies = cell_paths([fixture, cells, osc], "pn_xhigh_po")
+    if len(bodies) != n_cells + n_osc:
+        raise BenchError(f"{n_cells + n_osc} xhigh instances in the netlist, "
+                         f"{len(bodies)} placed in the fixture")
+    if not bodies:
+        raise BenchError("no xhigh poly instance in the netlist")
+    return dict(c, netlist=str(c["dir"] / "pn_cells.spice"),
+                osc=c["dir"] / "pn_osc.spice"), bodies
+
+
 def noise_points(c, band, code, kick):
     held = kick["held"]
     groups = [list(range(PHASES))[k::WORKERS] for k in range(WORKERS)]
+    c_noise, bodies = standin_corner(c)
 
     def one(k, js):
         name = f"pn_noise{k}"
-        text, outs = noise_deck(c, band, code, held, js, name)
+        text, outs = noise_deck(c_noise, band, code, held, js, name, bodies)
         stdout, _ = ngspice(c, name, text, timeout_min=20)
         gains = read_gains(stdout, js, len(OUTPUTS))
         res = {}
         for j in js:
-            cols = outs[j] + ["tail_gate"]
+            cols = outs[j] + ["tail_gate"] + bodies
             w = measure.read_wrdata(c["dir"] / f"{name}_n{j}.dat", cols)
             res[j] = {"gain": gains[j], "f": w["scale"],
                       "spectra": {n: w[n] ** 2 for n in cols}}
+            if j == 0:
+                res[j]["vi"] = read_vi(stdout, "standin")
         return res
 
     out = {}
     for r in together([lambda k=k, js=js: one(k, js) for k, js in enumerate(groups)], WORKERS):
         out.update(r)
+    out["bodies"] = bodies
     return out
 
 
@@ -307,24 +545,32 @@ def figures(kick, noise):
             b = pn.interp_loglog(f, s_node[j], 1e6)
             sym.append(10 * math.log10(a / b))
 
-    # tail: the gate's noise, averaged over the phases, times Kv
+    # tail: the gate's noise, averaged over the phases, times Kv, with and without the
+    # stand-ins' bodies (the kit cells' own noise is the latter)
     sv = np.mean(s_gate, axis=0)
+    bodies = {b: np.mean([noise[j]["spectra"][b] for j in range(PHASES)], axis=0)
+              for b in noise["bodies"]}
+    sv_kit = pn.without_shares(sv, list(bodies.values()))
     l_tail = pn.tail_l(kick["kv"], pn.interp_loglog(f, sv, grid), grid)
+    l_tail_kit = pn.tail_l(kick["kv"], pn.interp_loglog(f, sv_kit, grid), grid)
     g_nodes = np.array([pn.periodic_interp(*isf, phi - kick["delta"][o]) for o in OUTPUTS])
     gain = np.array([noise[j]["gain"] for j in range(PHASES)]).T
     kv_isf = pn.kv_from_isf(g_nodes, gain)
 
     l_total = l_ring + l_tail
-    out = {"f": grid, "ring": l_ring, "tail": l_tail, "total": l_total, "ring_white": l_white,
-           "kv_isf": kv_isf, "sv": sv, "f_noise": f, "symmetry_db": sym}
+    curves = {"ring": l_ring, "tail": l_tail, "total": l_total, "ring_white": l_white,
+              "tail_kit": l_tail_kit, "total_kit": l_ring + l_tail_kit}
+    out = dict(curves, f=grid, kv_isf=kv_isf, sv=sv, sv_kit=sv_kit, f_noise=f,
+               symmetry_db=sym)
     for key, fx in OFFSETS.items():
-        out[f"l{key}_ring"] = float(pn.dbc(pn.interp_loglog(grid, l_ring, fx)))
-        out[f"l{key}_tail"] = float(pn.dbc(pn.interp_loglog(grid, l_tail, fx)))
-        out[f"l{key}_total"] = float(pn.dbc(pn.interp_loglog(grid, l_total, fx)))
-        out[f"l{key}_ring_white"] = float(pn.dbc(pn.interp_loglog(grid, l_white, fx)))
+        for name, l_lin in curves.items():
+            out[f"l{key}_{name}"] = float(pn.dbc(pn.interp_loglog(grid, l_lin, fx)))
         out[f"vbn_{key}"] = float(math.sqrt(pn.interp_loglog(f, sv, fx)))
-    for key, l_lin in (("ring", l_ring), ("tail", l_tail), ("total", l_total)):
-        out[f"jitter_{key}"] = pn.jitter_s(grid, l_lin, f_ring, F_LOOP, F_LO, F_HI)
+        out[f"vbn_kit_{key}"] = float(math.sqrt(pn.interp_loglog(f, sv_kit, fx)))
+    out["body_nv_1m"] = {b: float(math.sqrt(np.interp(math.log(1e6), np.log(f), v)))
+                         for b, v in bodies.items()}
+    for key in ("ring", "tail", "total", "tail_kit", "total_kit"):
+        out[f"jitter_{key}"] = pn.jitter_s(grid, curves[key], f_ring, F_LOOP, F_LO, F_HI)
     return out
 
 
@@ -333,31 +579,38 @@ def figures(kick, noise):
 def run_bench(c):
     t_start = time.time()
     if c.get("preset"):
-        (band, code), held_f = c["preset"], {}
+        (band, code), held_f, seen = c["preset"], {}, {}
     else:
-        band, code, held_f = setting(c)
+        band, code, held_f, seen = setting(c)
     period = 1 / F_TARGET
     nodes = [NODE.format(o) for o in OUTPUTS] + [TAIL_GATE]
-    runs = {}
+    runs, vi_kit = {}, {}
 
     def transient(name, linearity):
         text, sched = kick_deck(c, band, code, period, name, linearity)
-        ngspice(c, name, text, timeout_min=30)
+        stdout, _ = ngspice(c, name, text, timeout_min=30)
         runs[name] = (measure.read_wrdata(c["dir"] / f"{name}.dat", [f"v({n})" for n in nodes]),
                       sched)
+        if not linearity:
+            vi_kit.update(read_vi(stdout, "kit"))
 
     together([lambda: transient("pn_kick", False), lambda: transient("pn_linearity", True)],
              WORKERS)
     kick = kick_analysis(*runs["pn_kick"], *runs["pn_linearity"], period)
     noise = noise_points(c, band, code, kick)
+    for inst in CHECKED:
+        if abs(noise[0]["vi"][inst] / vi_kit[inst] - 1) > STANDIN_TOLERANCE:
+            raise BenchError(f"{inst}: {noise[0]['vi'][inst]:.6g} ohm on the stand-in against "
+                             f"{vi_kit[inst]:.6g} ohm on the kit cell")
     fig = figures(kick, noise)
 
     print(f"band = {band}")
     print(f"code = {code}")
     print(f"f_ring_mhz = {kick['f_ring'] / 1e6:.5g}")
     print("note: band and code "
-          + ("from held runs at mid code and at code "
+          + (f"interpolated from held runs of band {band} at code "
              + " and ".join(f"{k} ({v / 1e6:.5g} MHz)" for k, v in sorted(held_f.items()))
+             + f", {len(seen)} held runs in all"
              if held_f else "given (design-time)")
           + "; f_ring from the kick transient's unkicked periods, tail gate held at its "
           "operating point")
@@ -368,6 +621,13 @@ def run_bench(c):
     print(f"l100k_dbc = {fig['l100k_total']:.4g}")
     print(f"l1m_dbc = {fig['l1m_total']:.4g}")
     print(f"l1m_ring_white_dbc = {fig['l1m_ring_white']:.4g}")
+    print(f"l100k_tail_kit_dbc = {fig['l100k_tail_kit']:.4g}")
+    print(f"l1m_tail_kit_dbc = {fig['l1m_tail_kit']:.4g}")
+    print(f"l1m_kit_dbc = {fig['l1m_total_kit']:.4g}")
+    print(f"jitter_tail_kit_ps = {fig['jitter_tail_kit'] * 1e12:.4g}")
+    print(f"note: *_kit: the tail without the thermal noise of the xhigh poly bodies, as the "
+          f"kit cells give it in ngspice; the other tail figures carry it through the noise "
+          f"decks' {len(noise['bodies'])} stand-ins")
     print(f"jitter_ring_ps = {fig['jitter_ring'] * 1e12:.4g}")
     print(f"jitter_tail_ps = {fig['jitter_tail'] * 1e12:.4g}")
     print(f"jitter_ps = {fig['jitter_total'] * 1e12:.4g}")
@@ -385,6 +645,15 @@ def run_bench(c):
           f"{kick['phase_miss2'][1]:+.3f} rad from the 1 fC one's), least-squares scale minus one")
     print(f"vbn_nv_100k = {fig['vbn_100k'] * 1e9:.4g}")
     print(f"vbn_nv_1m = {fig['vbn_1m'] * 1e9:.4g}")
+    print(f"vbn_kit_nv_1m = {fig['vbn_kit_1m'] * 1e9:.4g}")
+    print("note: xhigh poly bodies on vbn at 1 MHz (nV/rtHz): " + ", ".join(
+        f"{b} {v * 1e9:.3g}" for b, v in sorted(fig["body_nv_1m"].items(), key=lambda x: -x[1])))
+    for inst in CHECKED:
+        kit, standin = vi_kit[inst], noise[0]["vi"][inst]
+        print(f"note: {inst} V/I at the operating point {kit / 1e3:.5g} kOhm (kit cell, kick "
+              f"transient) and {standin / 1e3:.5g} kOhm (stand-in, noise deck)")
+    worst = max(abs(noise[0]["vi"][k] / vi_kit[k] - 1) for k in CHECKED)
+    print(f"standin_error_pct = {100 * worst:.3g}")
     print(f"dfdvbn_ghz_per_v = {kick['kv'] / 1e9:.4g}")
     print(f"dfdvbn_isf_ghz_per_v = {fig['kv_isf'] / 1e9:.4g}")
     print(f"note: dfdvbn from the tail gate held at +-{DV_TAIL * 1e3:g} mV in the kick "
@@ -398,10 +667,12 @@ def run_bench(c):
     record = {"run": c.get("form", "signoff"), "corner": c["name"], "band": band, "code": code,
               "f_ring": kick["f_ring"], "f": fig["f"].tolist(), "ring": fig["ring"].tolist(),
               "tail": fig["tail"].tolist(), "total": fig["total"].tolist(),
+              "tail_kit": fig["tail_kit"].tolist(),
               "ring_white": fig["ring_white"].tolist(),
               "isf": {"phase": kick["phase"].tolist(), "g": kick["g"].tolist(),
                       "phase2": kick["phase2"].tolist(), "g2": kick["g2"].tolist()},
-              "vbn": {"f": fig["f_noise"].tolist(), "sv": fig["sv"].tolist()},
+              "vbn": {"f": fig["f_noise"].tolist(), "sv": fig["sv"].tolist(),
+                      "sv_kit": fig["sv_kit"].tolist()},
               "kv": kick["kv"], "kv_isf": fig["kv_isf"]}
     (c["dir"] / "pn.json").write_text(json.dumps(record, indent=1))
     print(f"bench_minutes = {(time.time() - t_start) / 60:.3g}")

@@ -184,3 +184,83 @@ def test_worst_db_either_order():
 def test_bad_input_fails(bad):
     with pytest.raises(pn.PhaseNoiseError):
         bad()
+
+
+# ---------------------------------------------------------------- tail less the poly bodies
+
+def test_without_shares_known():
+    total = np.array([5e-18, 2e-18])
+    got = pn.without_shares(total, [np.array([1e-18, 0.5e-18]), np.array([2e-18, 0.0])])
+    assert got == pytest.approx([2e-18, 1.5e-18], rel=1e-12)
+    # powers subtract: 3 nV of 5 nV leaves 4 nV, not 2
+    assert math.sqrt(pn.without_shares([25e-18], [[9e-18]])[0]) == pytest.approx(4e-9, rel=1e-12)
+
+
+@pytest.mark.parametrize("total, shares", [
+    ([1e-18, 1e-18], [[1e-18, 0.5e-18]]),
+    ([1e-18, 1e-18], [[0.6e-18, 0.5e-18], [0.6e-18, 0.0]]),
+    ([1e-18, 1e-18], [[0.5e-18]]),
+    ([1e-18, 1e-18], [[-0.1e-18, 0.0]]),
+    ([1e-18, float("nan")], [[0.1e-18, 0.0]]),
+    ([0.0, 1e-18], []),
+])
+def test_without_shares_garbled_fails(total, shares):
+    with pytest.raises(pn.PhaseNoiseError):
+        pn.without_shares(total, shares)
+
+
+# ---------------------------------------------------------------- the bench's poly stand-ins
+
+from bench import pn as bench_pn  # noqa: E402
+from bench.run import BenchError  # noqa: E402
+
+NETLIST = """\
+.subckt blk vdd vss
+XR1 a vss vss sky130_fd_pr__res_xhigh_po_0p35 l=135
+XR2 a b vss SKY130_FD_PR__RES_XHIGH_PO w = 1.41
++ l = 20
+XR3 b vss vss sky130_fd_pr__res_high_po_0p35 l=2.4
+XI inner vss in2
+.ends
+.subckt in2 p q
+XR4 p q q sky130_fd_pr__res_xhigh_po_5p73 l=7   $ trailing comment
+.ends in2
+"""
+TOP = """\
+* deck
+xa vdd 0 blk
+xb vdd 0 blk
+xc a 0 sky130_fd_sc_hd__buf_2
+"""
+
+
+def test_standin_netlist_counts_and_names():
+    text, count = bench_pn.standin_netlist(NETLIST)
+    assert count == 3
+    assert "pn_xhigh_po_0p35 l=135" in text
+    assert "pn_xhigh_po_w w = 1.41" in text
+    assert "pn_xhigh_po_5p73 l=7" in text
+    assert "sky130_fd_pr__res_high_po_0p35" in text
+    assert "xhigh_po" not in text.replace("pn_xhigh_po", "")
+
+
+def test_cell_paths_nested():
+    text, _ = bench_pn.standin_netlist(NETLIST)
+    got = bench_pn.cell_paths([TOP, text], "pn_xhigh_po")
+    assert got == ["xa.xr1", "xa.xr2", "xa.xi.xr4", "xb.xr1", "xb.xr2", "xb.xi.xr4"]
+
+
+@pytest.mark.parametrize("texts", [
+    [TOP, ".subckt blk a\nXR1 a 0 0\n"],
+    [TOP, ".subckt blk a\nXR1 l=1 w=2\n.ends\n"],
+    [TOP, ".subckt\n.ends\n"],
+    ["+ l=1\nxa 0 blk\n"],
+])
+def test_cell_paths_garbled_fails(texts):
+    with pytest.raises(BenchError):
+        bench_pn.cell_paths(texts, "pn_xhigh_po")
+
+
+def test_standin_netlist_refuses_a_kit_definition():
+    with pytest.raises(BenchError):
+        bench_pn.standin_netlist(".subckt sky130_fd_pr__res_xhigh_po_0p35 r0 r1 b\n.ends\n")

@@ -48,6 +48,7 @@ __all__ = [
     "interp_loglog",
     "node_l",
     "tail_l",
+    "without_shares",
     "kv_from_isf",
     "jitter_s",
     "dbc",
@@ -245,6 +246,26 @@ def tail_l(kv, s_v, df):
     if np.any(df <= 0):
         raise PhaseNoiseError("offset: not positive")
     return kv ** 2 * s_v / (2 * df ** 2)
+
+
+def without_shares(total, shares, floor=1e-6):
+    """A noise spectrum less some of its sources: total - sum(shares), each in V^2/Hz on
+    one frequency grid. The sources are independent, so their powers add. A share above
+    the total (less floor of it) is not one of its parts and fails."""
+    total = _array(total, "total")
+    if np.any(total <= 0):
+        raise PhaseNoiseError("total: not positive")
+    rest = total.copy()
+    for k, share in enumerate(shares):
+        share = _array(share, f"share {k}")
+        if share.shape != total.shape:
+            raise PhaseNoiseError(f"share {k}: {share.size} points against {total.size}")
+        if np.any(share < 0):
+            raise PhaseNoiseError(f"share {k}: negative")
+        rest -= share
+    if np.any(rest <= floor * total):
+        raise PhaseNoiseError("the shares take the whole total")
+    return rest
 
 
 def kv_from_isf(g, gain):
