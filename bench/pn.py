@@ -46,7 +46,7 @@ SIDE_CODES = (512, 1536)         # the chosen band's two held codes, rising
 SEARCH_STEPS = 4
 
 Q_KICK = 1e-15
-KICKS = 28
+KICKS = 40
 KICKS_LINEARITY = 4              # at twice the charge, at the first kicks' times, own run
 KICK_EDGE = 1e-12                # trapezoid: 1 ps edges, 1 ps flat
 KICK_SPACING = 2.618             # periods: the golden fraction spreads the phases
@@ -107,6 +107,7 @@ STANDIN_BODY = "x0.rpnbody"      # the body's path inside a stand-in
 # currents for the stand-ins' check: instance, its two nodes, from the fixture's top
 CHECKED = {"xbias.xrc": ("xbias.g", "0"), "xbias.xrb": ("xbias.ns", "0")}
 STANDIN_TOLERANCE = 0.005        # the kit's voltage and substrate factors are under 0.1%
+KICK_DROPPED = ("xdac", "xpump")
 
 
 def joined_lines(text):
@@ -285,9 +286,31 @@ def kick_pwl(times, charges):
     return " ".join(pts)
 
 
-def kick_deck(c, band, code, period, name, linearity=False):
-    """The tune fixture at band and code; the tail gate is held at its own operating point
-    (the ring's noise group holds it too), then stepped by +-DV_TAIL."""
+def fixture_without(text, names):
+    """The fixture's text less the instances named (with their continuation lines)."""
+    out, drop, found = [], False, set()
+    for ln in text.splitlines():
+        word = ln.split()
+        if ln.startswith("+"):
+            if not drop:
+                out.append(ln)
+            continue
+        drop = bool(word) and word[0].lower() in names
+        if drop:
+            found.add(word[0].lower())
+        else:
+            out.append(ln)
+    missing = sorted(set(names) - found)
+    if missing:
+        raise BenchError(f"fixture: no instance {', '.join(missing)}")
+    return "\n".join(out) + "\n"
+
+
+def kick_deck(c, band, code, period, name, op, linearity=False):
+    """The tune fixture at band and code, the tail gate held at its operating point (the
+    ring's noise group holds it too), then stepped by +-DV_TAIL. Held so, the DAC and the
+    pump reach the ring no more, and they are left out, itail held at its own operating
+    point in their place: they were half the transient's devices."""
     times, charges, t_up, t_down, t_end = kick_schedule(period, linearity)
     edge = 50e-12
     step = ("0 0" if linearity else
@@ -295,28 +318,59 @@ def kick_deck(c, band, code, period, name, linearity=False):
             f"{t_down + edge:.6e} {-DV_TAIL:g}")
     nodes = [NODE.format(o) for o in OUTPUTS] + [TAIL_GATE]
     vecs = " ".join(f"v({n})" for n in nodes)
+    fixture = fixture_without((ROOT / "bench/tune_fixture.spice").read_text(), KICK_DROPPED)
+    (c["dir"] / "pn_kick_fixture.spice").write_text(fixture)
     return "\n".join([
         deck_head(c, "pn kick transient"),
-        f".include {ROOT}/bench/tune_fixture.spice",
+        f".include {c['dir'] / 'pn_kick_fixture.spice'}",
         step_sources([(band, code)], c["vdd"]),
-        f"Rhold {TAIL_GATE} hold 1e12",
-        "Vhold hold hstep dc 0",
+        f"Vitail itail 0 dc {op['itail']:.9g}",
+        f"Rhold {TAIL_GATE} hold 1e-3",
+        f"Vhold hold hstep dc {op['vbn']:.9g}",
         f"Vstep hstep 0 PWL({step})",
         f"Ikick 0 {NODE.format(KICKED)} PWL({kick_pwl(times, charges)})",
         f".save {vecs}",
         ".control", "set num_threads=1",
         f"option temp={c['temp']:g}",
-        "op",
-        f"let vb = v({TAIL_GATE})",
-        'echo "tail_gate_op = $&vb"',
-        *vi_lines("kit"),
-        "alter vhold dc = $&vb",
-        "alter rhold = 1e-3",
         f"tran 2p {t_end:.6e} 0 {T_MAX_STEP:g}",
         f"let t_last = time[length(time) - 1]",
         'echo "t_last = $&t_last"',
         f"wrdata {name}.dat {vecs}",
         ".endc", ".end"]) + "\n", (times, charges, t_up, t_down, t_end)
+
+
+def op_deck(c, band, code, tag):
+    """The whole fixture's operating point at band and code: the tail gate, itail and the
+    checked instances' V/I."""
+    return "\n".join([
+        deck_head(c, f"pn operating point, {tag}"),
+        f".include {ROOT}/bench/tune_fixture.spice",
+        step_sources([(band, code)], c["vdd"]),
+        ".control", "set num_threads=1", f"option temp={c['temp']:g}", "op",
+        f"let vb = v({TAIL_GATE})", f'echo "pn_op {tag} vbn = $&vb"',
+        "let vt = v(itail)", f'echo "pn_op {tag} itail = $&vt"',
+        *vi_lines(tag), ".endc", ".end"]) + "\n"
+
+
+def operating_points(c, c_noise, band, code):
+    """The operating point on the kit cells and on the stand-ins, side by side."""
+    def one(cc, tag):
+        stdout, _ = ngspice(c, f"pn_op_{tag}", op_deck(cc, band, code, tag), timeout_min=5)
+        got = {}
+        for ln in stdout.splitlines():
+            if ln.startswith(f"pn_op {tag} ") and "=" in ln:
+                key, val = ln[len(f"pn_op {tag} "):].split("=", 1)
+                try:
+                    got[key.strip()] = float(val)
+                except ValueError:
+                    raise BenchError(f"unreadable operating point line {ln!r}") from None
+        missing = [k for k in ("vbn", "itail") if k not in got]
+        if missing:
+            raise BenchError(f"no {tag} operating point of {', '.join(missing)}")
+        got["vi"] = read_vi(stdout, tag)
+        return got
+
+    return together([lambda: one(c, "kit"), lambda: one(c_noise, "standin")], WORKERS)
 
 
 def isf_samples(wave, sched, period):
@@ -414,7 +468,7 @@ def noise_deck(c, band, code, held, js, name, bodies):
     each phase of js. With the tail gate held too: the gate's ac gain into each output
     (1 kHz) and the short-circuit noise current into o1p (and at the first phase into
     every output). Then the gate set free: its own noise voltage, with the stand-ins'
-    bodies' shares (bodies: their paths), and at the first phase the checked V/I."""
+    bodies' shares (bodies: their paths)."""
     nodes = [NODE.format(o) for o in OUTPUTS]
     lines = [deck_head(c, "pn noise points"),
              f".include {ROOT}/bench/tune_fixture.spice",
@@ -441,8 +495,6 @@ def noise_deck(c, band, code, held, js, name, bodies):
             spectra.append(f"noise{2 * count - 1}.onoise_spectrum")
             outs.setdefault(j, []).append(OUTPUTS[k])
         lines.append("alter rhold = 1e12")
-        if j == 0:
-            lines += ["op"] + vi_lines("standin")
         lines.append(f"noise v({TAIL_GATE}) vnin {NOISE_SWEEP} 1")
         count += 1
         spectra.append(f"noise{2 * count - 1}.onoise_spectrum")
@@ -487,10 +539,9 @@ def standin_corner(c):
                 osc=c["dir"] / "pn_osc.spice"), bodies
 
 
-def noise_points(c, band, code, kick):
+def noise_points(c, c_noise, bodies, band, code, kick):
     held = kick["held"]
     groups = [list(range(PHASES))[k::WORKERS] for k in range(WORKERS)]
-    c_noise, bodies = standin_corner(c)
 
     def one(k, js):
         name = f"pn_noise{k}"
@@ -503,8 +554,6 @@ def noise_points(c, band, code, kick):
             w = measure.read_wrdata(c["dir"] / f"{name}_n{j}.dat", cols)
             res[j] = {"gain": gains[j], "f": w["scale"],
                       "spectra": {n: w[n] ** 2 for n in cols}}
-            if j == 0:
-                res[j]["vi"] = read_vi(stdout, "standin")
         return res
 
     out = {}
@@ -584,24 +633,24 @@ def run_bench(c):
         band, code, held_f, seen = setting(c)
     period = 1 / F_TARGET
     nodes = [NODE.format(o) for o in OUTPUTS] + [TAIL_GATE]
-    runs, vi_kit = {}, {}
+    c_noise, bodies = standin_corner(c)
+    op_kit, op_standin = operating_points(c, c_noise, band, code)
+    for inst in CHECKED:
+        if abs(op_standin["vi"][inst] / op_kit["vi"][inst] - 1) > STANDIN_TOLERANCE:
+            raise BenchError(f"{inst}: {op_standin['vi'][inst]:.6g} ohm on the stand-in "
+                             f"against {op_kit['vi'][inst]:.6g} ohm on the kit cell")
+    runs = {}
 
     def transient(name, linearity):
-        text, sched = kick_deck(c, band, code, period, name, linearity)
-        stdout, _ = ngspice(c, name, text, timeout_min=30)
+        text, sched = kick_deck(c, band, code, period, name, op_kit, linearity)
+        ngspice(c, name, text, timeout_min=30)
         runs[name] = (measure.read_wrdata(c["dir"] / f"{name}.dat", [f"v({n})" for n in nodes]),
                       sched)
-        if not linearity:
-            vi_kit.update(read_vi(stdout, "kit"))
 
     together([lambda: transient("pn_kick", False), lambda: transient("pn_linearity", True)],
              WORKERS)
     kick = kick_analysis(*runs["pn_kick"], *runs["pn_linearity"], period)
-    noise = noise_points(c, band, code, kick)
-    for inst in CHECKED:
-        if abs(noise[0]["vi"][inst] / vi_kit[inst] - 1) > STANDIN_TOLERANCE:
-            raise BenchError(f"{inst}: {noise[0]['vi'][inst]:.6g} ohm on the stand-in against "
-                             f"{vi_kit[inst]:.6g} ohm on the kit cell")
+    noise = noise_points(c, c_noise, bodies, band, code, kick)
     fig = figures(kick, noise)
 
     print(f"band = {band}")
@@ -649,11 +698,14 @@ def run_bench(c):
     print("note: xhigh poly bodies on vbn at 1 MHz (nV/rtHz): " + ", ".join(
         f"{b} {v * 1e9:.3g}" for b, v in sorted(fig["body_nv_1m"].items(), key=lambda x: -x[1])))
     for inst in CHECKED:
-        kit, standin = vi_kit[inst], noise[0]["vi"][inst]
-        print(f"note: {inst} V/I at the operating point {kit / 1e3:.5g} kOhm (kit cell, kick "
-              f"transient) and {standin / 1e3:.5g} kOhm (stand-in, noise deck)")
-    worst = max(abs(noise[0]["vi"][k] / vi_kit[k] - 1) for k in CHECKED)
+        kit, standin = op_kit["vi"][inst], op_standin["vi"][inst]
+        print(f"note: {inst} V/I at the operating point {kit / 1e3:.5g} kOhm on the kit cell "
+              f"and {standin / 1e3:.5g} kOhm on the stand-in")
+    worst = max(abs(op_standin["vi"][k] / op_kit["vi"][k] - 1) for k in CHECKED)
     print(f"standin_error_pct = {100 * worst:.3g}")
+    print(f"note: tail gate {op_kit['vbn']:.5g} V and itail {op_kit['itail']:.5g} V at the "
+          f"operating point on the kit cells, {op_standin['vbn']:.5g} V and "
+          f"{op_standin['itail']:.5g} V on the stand-ins")
     print(f"dfdvbn_ghz_per_v = {kick['kv'] / 1e9:.4g}")
     print(f"dfdvbn_isf_ghz_per_v = {fig['kv_isf'] / 1e9:.4g}")
     print(f"note: dfdvbn from the tail gate held at +-{DV_TAIL * 1e3:g} mV in the kick "

@@ -11,7 +11,8 @@ from pathlib import Path
 
 import numpy as np
 
-KEYS = ("f", "ring", "tail", "total", "corner", "band", "code", "f_ring")
+CURVES = ("f", "ring", "tail", "tail_kit", "total")
+KEYS = CURVES + ("corner", "band", "code", "f_ring")
 
 
 def read(path):
@@ -22,7 +23,7 @@ def read(path):
     missing = [k for k in KEYS if k not in rec]
     if missing:
         raise SystemExit(f"{path}: no {', '.join(missing)}")
-    curves = {k: np.asarray(rec[k], dtype=float) for k in ("f", "ring", "tail", "total")}
+    curves = {k: np.asarray(rec[k], dtype=float) for k in CURVES}
     n = curves["f"].size
     if n < 2 or any(v.size != n for v in curves.values()):
         raise SystemExit(f"{path}: curves of unequal or no length")
@@ -42,7 +43,9 @@ def main(argv=None):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     fig, ax = plt.subplots(figsize=(7, 4.2))
-    for key, label, style in (("ring", "ring devices", "-"), ("tail", "tail (bias, DAC, replica)", "--"),
+    for key, label, style in (("ring", "ring devices", "-"),
+                              ("tail", "tail (bias, DAC, pump, replica)", "--"),
+                              ("tail_kit", "tail without the xhigh poly bodies", ":"),
                               ("total", "total", "k-")):
         ax.semilogx(c["f"], 10 * np.log10(c[key]), style, lw=1.5, label=label)
     ax.axhline(-95, color="gray", lw=0.8, ls=":")

@@ -2,14 +2,18 @@
 
 The pn bench (bench/pn.py, arithmetic in tools/phasenoise.py) estimates the ring's phase
 noise at its 600 MHz setting at the corner. It runs the tune fixture (bench/tune_fixture.spice
-with spice/txpll_osc.spice) and finds band and code as the loop bench does: the held band
-search at mid code, then the chosen band held at a second code on the target's side, and
-the code for 600 MHz interpolated between the two.
+with spice/txpll_osc.spice) and finds band and code from its own held runs: bands 6 and 14
+at mid code place the target among the bands, then the band nearest it is held at codes 512
+and 1536 at once and the code is interpolated. A target outside those codes moves the band
+one step that way. Every held run and both kick transients start the ring with a 5 fC kick
+at 0.5 ns, because the low-threshold ring sits at its balance from the operating point for
+about 16 ns (band 8 code 400, tt), and the first bench's first kick at 22 ns found no
+crossing before it. A held run reads 6 periods from 8 ns.
 
 ## Impulse sensitivity function
 
 One transient holds the ring's tail gate (xosc.xr.vbn) by an ideal source at its own
-operating point and pushes 28 charge kicks of 1 fC into o1p (a 3 ps trapezoid of current
+operating point and pushes 28 charge kicks of 1 fC into o1p from 14 ns (a 3 ps trapezoid of current
 from a bench source). The kicks are 2.618 periods apart, so their
 phases spread over the cycle whatever the period. Every zero crossing of the four
 differential outputs, rising and falling, is read in the windows from 2 periods after a
@@ -62,9 +66,36 @@ the replica live, averaged over the 16 phases. The tail is one source on every s
 its L is Kv^2 S_v / (2 df^2) with Kv = df/dvbn from the transient. As a check of the ISF's
 scale and sign, an ac run at each phase gives each output's current per volt of the gate,
 and mean over the phases of the sum of g times that current, over 2 pi, is the same Kv
-(dfdvbn_isf_ghz_per_v). It agreed within 1.2% and 1.6% at tt and ss_hot and read 15% high at
-ff_cold (8.64 against 7.54 GHz/V, signoff sim of e5043d1, schematic), where the ISF's lobes
-are sharper than 28 kicks resolve, so ff_cold's ring figures carry about 0.6 dB more doubt.
+(dfdvbn_isf_ghz_per_v). On the first ring it agreed within 1.2% and 1.6% at tt and ss_hot
+and read 15% high at ff_cold (8.64 against 7.54 GHz/V, signoff sim of e5043d1, schematic).
+
+## Xhigh poly stand-ins
+
+The kit's xhigh poly body is a resistor whose value is an expression of its own voltage,
+and ngspice gives it no thermal noise, so a .noise run of the kit cell carries only its two
+heads (about 112 ohm each). The noise decks therefore run every xhigh instance of the cells
+(seven: XRB, XRC and XRRF of the bias, XRF, XRDR and XRDF of the DAC, XRP of the pump) as a
+bench cell that keeps the kit's heads and parasitic caps and makes the body a plain resistor
+of the kit's own equation at the corner,
+
+    R_body = rs (l - 0.0592) / (w - 0.056 - 0.0672 max(0.69 - w, 0))    (um, ohm)
+
+with rs = 2000, 2300 and 1700 ohm/sq at the nominal, high and low resistor corners, so
+7.38 kOhm/um at w = 0.35 and tt. The kit's voltage and substrate factors (under 0.1% here)
+are left out. The kit gives the body a temperature coefficient (tc1 about -2.5e-3/K), but
+ngspice drops it on the expression resistor: l = 135 reads 995.5 kOhm at tt and 1144.8
+kOhm at ss_hot (125 C), exactly the ratio of the sheet resistances. The stand-in leaves it
+out as well, so the operating point stays the kit cell's. The bench checks this on the two
+instances that carry current, XRC and XRB: their V/I at the operating point, from the first
+head's current, is read in the kick transient (kit cells) and in the noise deck (stand-ins)
+and must agree within 0.5%. The product netlist keeps the kit cells, and the kick
+transient and held runs run them.
+
+The gate's noise run also writes each stand-in body's share, so the tail is given with
+them (l1m_tail_dbc) and without them (l1m_tail_kit_dbc, what the kit cells give). The high
+poly resistor (res_high_po, the pump's XRS) is plain model resistors and noisy as it is
+(l = 2.4 reads 3351 ohm and 7.45 nV/rtHz, 4kTR), and the MIM capacitor is a plain linear
+capacitor.
 
 ## Jitter
 
