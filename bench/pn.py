@@ -108,6 +108,8 @@ STANDIN_BODY = "x0.rpnbody"      # the body's path inside a stand-in
 CHECKED = {"xbias.xrc": ("xbias.g", "0"), "xbias.xrb": ("xbias.ns", "0")}
 STANDIN_TOLERANCE = 0.005        # the kit's voltage and substrate factors are under 0.1%
 KICK_DROPPED = ("xdac", "xpump")
+# the nets they leave, held at their operating point (ip_ref would float)
+KICK_HELD = ("itail", "ip_ref", "ib_dac", "ib_pump")
 
 
 def joined_lines(text):
@@ -309,8 +311,8 @@ def fixture_without(text, names):
 def kick_deck(c, band, code, period, name, op, linearity=False):
     """The tune fixture at band and code, the tail gate held at its operating point (the
     ring's noise group holds it too), then stepped by +-DV_TAIL. Held so, the DAC and the
-    pump reach the ring no more, and they are left out, itail held at its own operating
-    point in their place: they were half the transient's devices."""
+    pump reach the ring no more, and they are left out, the nets they leave held at their
+    own operating point: they were half the transient's devices."""
     times, charges, t_up, t_down, t_end = kick_schedule(period, linearity)
     edge = 50e-12
     step = ("0 0" if linearity else
@@ -324,7 +326,7 @@ def kick_deck(c, band, code, period, name, op, linearity=False):
         deck_head(c, "pn kick transient"),
         f".include {c['dir'] / 'pn_kick_fixture.spice'}",
         step_sources([(band, code)], c["vdd"]),
-        f"Vitail itail 0 dc {op['itail']:.9g}",
+        *[f"Vheld_{n} {n} 0 dc {op[n]:.9g}" for n in KICK_HELD],
         f"Rhold {TAIL_GATE} hold 1e-3",
         f"Vhold hold hstep dc {op['vbn']:.9g}",
         f"Vstep hstep 0 PWL({step})",
@@ -348,7 +350,8 @@ def op_deck(c, band, code, tag):
         step_sources([(band, code)], c["vdd"]),
         ".control", "set num_threads=1", f"option temp={c['temp']:g}", "op",
         f"let vb = v({TAIL_GATE})", f'echo "pn_op {tag} vbn = $&vb"',
-        "let vt = v(itail)", f'echo "pn_op {tag} itail = $&vt"',
+        *[ln for n in KICK_HELD for ln in (f"let v_{n} = v({n})",
+                                             f'echo "pn_op {tag} {n} = $&v_{n}"')],
         *vi_lines(tag), ".endc", ".end"]) + "\n"
 
 
@@ -364,7 +367,7 @@ def operating_points(c, c_noise, band, code):
                     got[key.strip()] = float(val)
                 except ValueError:
                     raise BenchError(f"unreadable operating point line {ln!r}") from None
-        missing = [k for k in ("vbn", "itail") if k not in got]
+        missing = [k for k in ("vbn", *KICK_HELD) if k not in got]
         if missing:
             raise BenchError(f"no {tag} operating point of {', '.join(missing)}")
         got["vi"] = read_vi(stdout, tag)

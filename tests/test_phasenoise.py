@@ -264,3 +264,14 @@ def test_cell_paths_garbled_fails(texts):
 def test_standin_netlist_refuses_a_kit_definition():
     with pytest.raises(BenchError):
         bench_pn.standin_netlist(".subckt sky130_fd_pr__res_xhigh_po_0p35 r0 r1 b\n.ends\n")
+
+
+def test_fixture_without_drops_continuations():
+    text = "xa 1 2 blk\nxdac 1 2\n+ 3 4 dac\nxpump 5 6 pump\nCw 1 0 1f\n"
+    got = bench_pn.fixture_without(text, ("xdac", "xpump"))
+    assert got == "xa 1 2 blk\nCw 1 0 1f\n"
+
+
+def test_fixture_without_missing_instance_fails():
+    with pytest.raises(BenchError):
+        bench_pn.fixture_without("xa 1 2 blk\nxdac 1 2 dac\n", ("xdac", "xpump"))

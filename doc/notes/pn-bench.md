@@ -13,7 +13,7 @@ crossing before it. A held run reads 6 periods from 8 ns.
 ## Impulse sensitivity function
 
 One transient holds the ring's tail gate (xosc.xr.vbn) by an ideal source at its own
-operating point and pushes 28 charge kicks of 1 fC into o1p from 14 ns (a 3 ps trapezoid of current
+operating point and pushes 40 charge kicks of 1 fC into o1p from 14 ns (a 3 ps trapezoid of current
 from a bench source). The kicks are 2.618 periods apart, so their
 phases spread over the cycle whatever the period. Every zero crossing of the four
 differential outputs, rising and falling, is read in the windows from 2 periods after a
@@ -36,6 +36,14 @@ ISF's own check of df/dvbn (below) read 4.74 against 6.54 GHz/V, and the 2 fC ki
 8.6% off. At 20 ps the settle time of 2 periods moves no reading by more than 0.05 ps
 against 2.5 periods, and the fit's residual is a few tens of fs (design-time runs at tt,
 band 15 code 860, schematic).
+
+Held so, the DAC and the pump reach the ring no more (itail is a replica input, tied to
+the gate by the ring's pass gate), so both kick transients leave them out and hold itail at
+its operating point, read with vbn from an operating point of the whole fixture. They were
+half the transient's devices and most of its time: at tt, band 10 code 972, the kick
+transient took about 74 s against about 4.5 minutes with them, and its ISF read Gamma_rms
+0.3% and the dc term 0.8% lower, the two ISFs 2% rms apart where one is interpolated at the
+other's phases (the start moved the kicks' phases, design-time runs, schematic).
 
 ## Noise currents
 
@@ -101,3 +109,38 @@ capacitor.
 
 The ring's jitter term is the phase variance of 2 L(f) |f / (f + j 2 MHz)|^2 from 10 kHz to
 25 MHz, over 2 pi f_ring; clk_out's time jitter equals the ring's.
+
+## Figures
+
+The table gives the bench's figures at the three corners (signoff sim of 31d5c81,
+schematic, estimates from the ISF and .noise). Tail and total are given with the xhigh poly
+bodies' noise and, in parentheses, without it, as the kit cells give it.
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| band, code | 10, 972 | 22, 1642 | FF_BAND |
+| f_ring (MHz) | 600.09 | 599.92 | FF_F |
+| L(100 kHz) ring devices (dBc/Hz) | -73.52 | -73.21 | FF_R100 |
+| L(1 MHz) ring devices (dBc/Hz) | -93.65 | -93.30 | FF_R1M |
+| L(100 kHz) tail (dBc/Hz) | -55.84 (-56.16) | -58.42 (-58.81) | FF_T100 |
+| L(1 MHz) tail (dBc/Hz) | -81.88 (-82.20) | -84.23 (-84.54) | FF_T1M |
+| L(1 MHz) total (dBc/Hz) | -81.60 (-81.90) | -83.72 (-84.00) | FF_L1M |
+| jitter, ring devices (ps) | 6.733 | 7.008 | FF_JR |
+| jitter, tail (ps) | 29.88 (28.65) | 23.45 (22.43) | FF_JT |
+| Gamma_rms (rad/fC), dc over rms | 0.00835, -0.345 | 0.00696, -0.280 | FF_G |
+| linearity error (%) | 0.81 | 0.42 | FF_LIN |
+| vbn at 1 MHz (nV/rtHz) | 17.20 (16.57) | 20.22 (19.51) | FF_VBN |
+| df/dvbn, ISF check (GHz/V) | 6.620, 6.931 | 4.296, 4.549 | FF_KV |
+| CPU minutes | 5.68 | 5.39 | FF_CPU |
+
+Of the xhigh bodies, the pump's loop resistor XRP puts the most on vbn (4.08 nV/rtHz at 1
+MHz at tt, 4.86 at ss_hot), then the bias's XRB (2.0), the DAC's XRF (0.7 to 0.9), XRC
+(0.1) and XRRF (0.07); XRDR and XRDF, on the DAC's wake delay, put nothing there. Together
+they move the tail's L(1 MHz) by 0.3 dB, because vbn carries 16.6 nV/rtHz at 1 MHz at tt
+without them.
+
+The ISF's own check of df/dvbn reads 4.7% and 5.9% high at tt and ss_hot. With 28 kicks
+the same setting at tt read 4.2% high, so the kick count is not what sets it; the check's
+product of ISF and gate gain is sampled at only the 16 noise phases, which is the next
+suspect.
+
