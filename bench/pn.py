@@ -64,6 +64,7 @@ KV_READ = 3                      # periods read at its end
 T_MAX_STEP = 20e-12              # 33 ps moves each kick's reading by up to 0.8 ps
 
 PHASES = 16                      # noise operating points over the cycle
+TAIL_PHASES = (1,)               # the tail gate's noise moves by under 1e-6 dB over the 16 (tt)
 NOISE_SWEEP = "dec 10 1e3 1e9"
 F_LO, F_HI, F_LOOP = 10e3, 25e6, 2e6
 OFFSETS = {"100k": 100e3, "1m": 1e6}
@@ -497,11 +498,12 @@ def noise_deck(c, band, code, held, js, name, bodies):
             count += 1
             spectra.append(f"noise{2 * count - 1}.onoise_spectrum")
             outs.setdefault(j, []).append(OUTPUTS[k])
-        lines.append("alter rhold = 1e12")
-        lines.append(f"noise v({TAIL_GATE}) vnin {NOISE_SWEEP} 1")
-        count += 1
-        spectra.append(f"noise{2 * count - 1}.onoise_spectrum")
-        spectra += [f"noise{2 * count - 1}.onoise_r.{b}.{STANDIN_BODY}" for b in bodies]
+        if j in TAIL_PHASES:
+            lines.append("alter rhold = 1e12")
+            lines.append(f"noise v({TAIL_GATE}) vnin {NOISE_SWEEP} 1")
+            count += 1
+            spectra.append(f"noise{2 * count - 1}.onoise_spectrum")
+            spectra += [f"noise{2 * count - 1}.onoise_r.{b}.{STANDIN_BODY}" for b in bodies]
         lines.append(f"wrdata {name}_n{j}.dat " + " ".join(spectra))
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n", outs
@@ -553,7 +555,7 @@ def noise_points(c, c_noise, bodies, band, code, kick):
         gains = read_gains(stdout, js, len(OUTPUTS))
         res = {}
         for j in js:
-            cols = outs[j] + ["tail_gate"] + bodies
+            cols = outs[j] + (["tail_gate"] + bodies if j in TAIL_PHASES else [])
             w = measure.read_wrdata(c["dir"] / f"{name}_n{j}.dat", cols)
             res[j] = {"gain": gains[j], "f": w["scale"],
                       "spectra": {n: w[n] ** 2 for n in cols}}
@@ -574,7 +576,7 @@ def figures(kick, noise):
     phi = kick["noise_phase"]
     isf = kick["isf"]
     s_node = np.array([noise[j]["spectra"][KICKED] for j in range(PHASES)])
-    s_gate = np.array([noise[j]["spectra"]["tail_gate"] for j in range(PHASES)])
+    s_gate = np.array([noise[j]["spectra"]["tail_gate"] for j in TAIL_PHASES])
     if np.any(s_node <= 0) or np.any(s_gate <= 0):
         raise BenchError("a noise spectrum is not positive")
 
@@ -600,7 +602,7 @@ def figures(kick, noise):
     # tail: the gate's noise, averaged over the phases, times Kv, with and without the
     # stand-ins' bodies (the kit cells' own noise is the latter)
     sv = np.mean(s_gate, axis=0)
-    bodies = {b: np.mean([noise[j]["spectra"][b] for j in range(PHASES)], axis=0)
+    bodies = {b: np.mean([noise[j]["spectra"][b] for j in TAIL_PHASES], axis=0)
               for b in noise["bodies"]}
     sv_kit = pn.without_shares(sv, list(bodies.values()))
     l_tail = pn.tail_l(kick["kv"], pn.interp_loglog(f, sv, grid), grid)
