@@ -54,7 +54,7 @@ KICK_SPACING = 2.618             # periods: the golden fraction spreads the phas
 # (band 8, tt), so a start kick sets it going and the first kick follows 13.5 ns later.
 Q_START, T_START = 5e-15, 0.5e-9
 T_FIRST_KICK = 14e-9             # the ring has started and settled by then
-T_HELD, HELD_PERIODS = 8e-9, 6   # a held run's periods, read from T_HELD
+T_HELD, HELD_PERIODS = 5e-9, 5   # a held run's periods, read from T_HELD
 SETTLE = 2.0                     # periods from a kick to its window
 MARGIN = 0.02                    # periods before a kick
 LEAD = 4.0                       # periods of the windows before the first kick and after the last

@@ -8,7 +8,8 @@ and 1536 at once and the code is interpolated. A target outside those codes move
 one step that way. Every held run and both kick transients start the ring with a 5 fC kick
 at 0.5 ns, because the low-threshold ring sits at its balance from the operating point for
 about 16 ns (band 8 code 400, tt), and the first bench's first kick at 22 ns found no
-crossing before it. A held run reads 6 periods from 8 ns.
+crossing before it. A held run reads 5 periods from 5 ns, which read 600.14 MHz at tt
+against 599.99 MHz from 8 ns (the start kick has settled by then).
 
 ## Impulse sensitivity function
 
