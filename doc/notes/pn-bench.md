@@ -111,37 +111,56 @@ capacitor.
 The ring's jitter term is the phase variance of 2 L(f) |f / (f + j 2 MHz)|^2 from 10 kHz to
 25 MHz, over 2 pi f_ring; clk_out's time jitter equals the ring's.
 
+## CPU time
+
+On the first ring the bench took 6.68, 5.58 and 11.1 CPU minutes at tt, ss_hot and ff_cold
+(signoff sim of e5043d1). The low-threshold ring's kick transient alone took about 4.5
+minutes at tt with the whole fixture, so four changes bring the bench back within its
+share: the kick transients leave out the DAC and the pump (above); the held runs are the
+bench's own, 5 periods from 5 ns after the start kick, with both side codes of a band run
+at once; the tail gate's noise is read at one phase, since with the outputs held it moved by
+under 1e-6 dB over the 16 (tt); and the first kick comes at 14 ns. The 20 ps step and the
+2-period settle are kept: with the windows from 1 period after each kick, the readings moved
+by up to 0.057 ps and the ISF's dc term by 3% against 2 periods (the kick transient of the
+signoff sim of 5f91e97 at tt, band 10 code 972, read again with shorter windows).
+
 ## Figures
 
-The table gives the bench's figures at the three corners (signoff sim of 31d5c81,
+The table gives the bench's figures at the three corners (signoff sim of e35f857,
 schematic, estimates from the ISF and .noise). Tail and total are given with the xhigh poly
-bodies' noise and, in parentheses, without it, as the kit cells give it.
+bodies' noise and, in parentheses, without it, as the kit cells give it; the three runs
+took 19.0 CPU minutes in all.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| band, code | 10, 972 | 22, 1642 | FF_BAND |
-| f_ring (MHz) | 600.09 | 599.92 | FF_F |
-| L(100 kHz) ring devices (dBc/Hz) | -73.52 | -73.21 | FF_R100 |
-| L(1 MHz) ring devices (dBc/Hz) | -93.65 | -93.30 | FF_R1M |
-| L(100 kHz) tail (dBc/Hz) | -55.84 (-56.16) | -58.42 (-58.81) | FF_T100 |
-| L(1 MHz) tail (dBc/Hz) | -81.88 (-82.20) | -84.23 (-84.54) | FF_T1M |
-| L(1 MHz) total (dBc/Hz) | -81.60 (-81.90) | -83.72 (-84.00) | FF_L1M |
-| jitter, ring devices (ps) | 6.733 | 7.008 | FF_JR |
-| jitter, tail (ps) | 29.88 (28.65) | 23.45 (22.43) | FF_JT |
-| Gamma_rms (rad/fC), dc over rms | 0.00835, -0.345 | 0.00696, -0.280 | FF_G |
-| linearity error (%) | 0.81 | 0.42 | FF_LIN |
-| vbn at 1 MHz (nV/rtHz) | 17.20 (16.57) | 20.22 (19.51) | FF_VBN |
-| df/dvbn, ISF check (GHz/V) | 6.620, 6.931 | 4.296, 4.549 | FF_KV |
-| CPU minutes | 5.68 | 5.39 | FF_CPU |
+| band, code | 10, 958 | 22, 1602 | 2, 1517 |
+| f_ring (MHz) | 599.71 | 599.42 | 599.63 |
+| L(100 kHz) ring devices (dBc/Hz) | -73.54 | -73.34 | -73.62 |
+| L(1 MHz) ring devices (dBc/Hz) | -93.68 | -93.42 | -93.90 |
+| L(1 MHz) ring devices, white part (dBc/Hz) | -93.66 | -93.41 | -93.88 |
+| L(100 kHz) tail (dBc/Hz) | -55.85 (-56.16) | -58.42 (-58.81) | -52.20 (-52.39) |
+| L(1 MHz) tail (dBc/Hz) | -81.88 (-82.20) | -84.22 (-84.54) | -79.34 (-79.66) |
+| L(100 kHz) total (dBc/Hz) | -55.77 | -58.29 | -52.17 |
+| L(1 MHz) total (dBc/Hz) | -81.60 (-81.90) | -83.73 (-84.01) | -79.19 (-79.50) |
+| jitter, ring devices (ps) | 6.71 | 6.91 | 6.56 |
+| jitter, tail (ps) | 29.9 (28.7) | 23.5 (22.4) | 40.8 (39.4) |
+| jitter, both (ps) | 30.6 | 24.5 | 41.3 |
+| Gamma_rms (rad/fC), dc over rms | 0.008309, -0.349 | 0.006859, -0.281 | 0.009692, -0.415 |
+| linearity error (%) | 0.98 | 0.035 | 1.8 |
+| vbn at 100 kHz, 1 MHz (nV/rtHz) | 34.42, 17.20 (16.57) | 39.41, 20.24 (19.52) | 35.90, 15.78 (15.22) |
+| df/dvbn, ISF check (GHz/V) | 6.62, 6.948 (+5.0%) | 4.295, 4.453 (+3.7%) | 9.66, 10.33 (+6.9%) |
+| symmetry worst (dB) | 0.35 | 0.18 | 0.52 |
+| CPU minutes | 5.02 | 5.54 | 8.47 |
 
-Of the xhigh bodies, the pump's loop resistor XRP puts the most on vbn (4.08 nV/rtHz at 1
-MHz at tt, 4.86 at ss_hot), then the bias's XRB (2.0), the DAC's XRF (0.7 to 0.9), XRC
-(0.1) and XRRF (0.07); XRDR and XRDF, on the DAC's wake delay, put nothing there. Together
-they move the tail's L(1 MHz) by 0.3 dB, because vbn carries 16.6 nV/rtHz at 1 MHz at tt
-without them.
+Of the xhigh bodies, the pump's loop resistor XRP puts the most on vbn at 1 MHz (4.09, 4.87
+and 3.50 nV/rtHz at tt, ss_hot and ff_cold), then the bias's XRB (2.0 to 2.2), the DAC's XRF
+(0.5 to 0.9), XRC (0.1) and XRRF (0.07); XRDR and XRDF, on the DAC's wake delay, put nothing
+there. Together they move the tail's L(1 MHz) by 0.3 dB, because vbn carries 15.2 to 19.5
+nV/rtHz at 1 MHz without them. At 1 MHz the tail is 9 to 15 dB over the ring's own
+devices, whose L(1 MHz) lies within 0.03 dB of its white part, and whose jitter term is 6.6
+to 6.9 ps.
 
-The ISF's own check of df/dvbn reads 4.7% and 5.9% high at tt and ss_hot. With 28 kicks
-the same setting at tt read 4.2% high, so the kick count is not what sets it; the check's
-product of ISF and gate gain is sampled at only the 16 noise phases, which is the next
-suspect.
-
+The ISF's own check of df/dvbn reads 3.7% to 6.9% high. With 28 kicks the same setting at
+tt read 4.2% high (design-time run of 31d5c81's bench), so the kick count is not what sets
+it; the check's product of ISF and gate gain is sampled at only the 16 noise phases, which
+is the next suspect. The ring figures carry that doubt, about 0.3 to 0.6 dB.
