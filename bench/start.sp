@@ -30,9 +30,11 @@ set num_threads=1
 
 * ---- en from standby ----
 * en rises at 2 ns from the standby operating point. The ring's settled period is read at
-* the run's end, in two windows of five clk_out periods that must agree within 1%, because
-* the ring leaves a balanced state slowly and runs fast while it grows. The start is the
-* end of the first of four periods after en, each within 5% of the settled one.
+* the run's end, in two windows of six clk_out periods that must agree within 1%, because
+* the ring leaves a balanced state slowly and runs fast while it grows. Each window holds
+* whole ring periods: clk_out's periods alternate long and short (4.5% each way at ss,
+* 1.71 V, 125 C), so five-period windows differed by 1.8% on a settled ring. The start is
+* the end of the first of four periods after en, each within 5% of the settled one.
 op
 setplot const
 let vhi = op1.v(vdd)
@@ -63,8 +65,8 @@ let ta = -1
 let tb = -1
 let tc = -1
 meas tran ta when v(clk_out)=$vms rise=1 td=100n
-meas tran tb when v(clk_out)=$vms rise=6 td=100n
-meas tran tc when v(clk_out)=$vms rise=11 td=100n
+meas tran tb when v(clk_out)=$vms rise=7 td=100n
+meas tran tc when v(clk_out)=$vms rise=13 td=100n
 let ten0 = -1
 meas tran ten0 when v(en)=$vms rise=1
 set sa = "$&ta"
@@ -76,8 +78,8 @@ let tset = -1
 let ten = $sen
 set tens = "$&ten"
 if ($sa > 100e-9) & ($sb > $sa) & ($sc > $sb)
-  let pa = ($sb - $sa)/5
-  let pb = ($sc - $sb)/5
+  let pa = ($sb - $sa)/6
+  let pb = ($sc - $sb)/6
   if abs(pb - pa) < 0.01*pb
     let tset = pb
   end

@@ -76,5 +76,12 @@ XMND pm nb vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 
 * 16:16 mirror gave 13 uA standing at tt against 7.5 uA.
 XMPE pm pm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16
 XMPO itail pm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=15
-XMNB itail na vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=9
+XMNB itail ng vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=9
+* output mirror at the wake
+* In standby pm floats at vdd, and XMND alone took 8 to 10 ns to bring it down across about
+* 1 pF, while XMNB followed na at once and sank up to 74 uA from itail. wkb's fall now kicks
+* pm to its working level through XCM, and XRG gives XMNB's gate the lag of pm's node, so the
+* two halves come up together. XRG's pole (about 70 MHz) lies far above the ripple pole.
+XCM pm wkb sky130_fd_pr__cap_mim_m3_1 w=14 l=14                       $ about 0.4 pF
+XRG na ng vss sky130_fd_pr__res_high_po_0p35 l=2.0                    $ about 2.9 kOhm
 .ends txpll_pump

@@ -8,7 +8,7 @@
 * load (L 0.15) alone needs 0.94 to 0.99 V of VSG there (pfet_01v8_ss_cold.csv), so the loads
 * are pfet_01v8_lvt and the pair and latch nfet_01v8_lvt.
 
-.subckt txpll_ring_stage vdd vss vbn inp inn outp outn
+.subckt txpll_ring_stage vdd vss vbn inp inn outp outn hold
 
 * input pair and latch
 XM1  outn inp  tail  vss sky130_fd_pr__nfet_01v8_lvt w=42 l=0.3 nf=7 ad=12.18 as=12.18 pd=88.06 ps=88.06 $ 3 I(itail) a pair: 4.3 uA/um at 120 uA, nfet_01v8_lvt_tt.csv, L 0.3, gm/ID 15.4; VGS 0.72 V at ss_cold, band 31; twice the least L for flicker
@@ -19,7 +19,7 @@ XMN3 outp outn ltail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.3 nf=2 ad=3.48 as=
 * loads
 XMP2 outn outn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=84 l=0.42 nf=14 ad=24.36 as=24.36 pd=176.1 ps=176.1  $ 1.75 I(itail) each at balance: 3.0 uA/um at ss_cold band 31, pfet_01v8_lvt_ss_cold.csv, L 0.35, VSG 0.68 V; L 0.42 over the least 0.35, since L 0.5 put the tails under 100 mV of margin there
 XMP3 outp outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=84 l=0.42 nf=14 ad=24.36 as=24.36 pd=176.1 ps=176.1  $ as XMP2
-XMUP outp vss  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ always on, holds the low level up; standby pull-up
+XMUP outp hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ always on, holds the low level up; standby pull-up; gate on vss, in stage 1 on the start kick
 XMUN outn vss  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ as XMUP
 
 * tails
@@ -59,9 +59,17 @@ XMSD vbn enb vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0
 XMIP enb en  vdd   vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2:1 for equal edges
 XMIN enb en  vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 
+* start kick
+* From standby all eight outputs sit exactly at vdd, and only the loads' small differences
+* would break the balance. en's rise lifts the gate of o1p's pull-up for about 2 ns, so o1p
+* starts below o1n. No output carries an extra load: the taps and the duty buffers keep
+* their symmetry, and no standby current flows.
+XCK kick en  sky130_fd_pr__cap_mim_m3_1 w=4 l=4                       $ about 35 fF
+XRK kick vss vss sky130_fd_pr__res_xhigh_po_0p35 l=8                  $ about 58 kOhm, RC about 2 ns
+
 * ring, twisted at stage 1
-X1 vdd vss vbn o4n o4p o1p o1n txpll_ring_stage
-X2 vdd vss vbn o1p o1n o2p o2n txpll_ring_stage
-X3 vdd vss vbn o2p o2n o3p o3n txpll_ring_stage
-X4 vdd vss vbn o3p o3n o4p o4n txpll_ring_stage
+X1 vdd vss vbn o4n o4p o1p o1n kick txpll_ring_stage
+X2 vdd vss vbn o1p o1n o2p o2n vss txpll_ring_stage
+X3 vdd vss vbn o2p o2n o3p o3n vss txpll_ring_stage
+X4 vdd vss vbn o3p o3n o4p o4n vss txpll_ring_stage
 .ends txpll_ring
