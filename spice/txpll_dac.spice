@@ -247,18 +247,22 @@ XMCD gc gc vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 p
 
 
 * ---- code bias: cascode gate vcas and the code dump ----
-* vcas holds every code array's drain still while the switch nodes move, so it runs a band
-* unit into its diode and a 3.2 pF capacitor: a code edge moves it by a few tens of uV.
-* Each level is an NMOS diode, since resistors alone let the operating point converge to a
-* false solution at ss_hot.
-XMLC vcas gp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=1
-* XMLM W=2 L=4 sets vcas: the narrow cascodes of the low bits run far below their
-* threshold, so their sources sit only about 0.25 V above vcas, and at W=2 L=2 (0.73 V at
-* ss_hot) the bit 0 cascode kept 72 mV over VDSAT at band 0 and none at band 31. At W=0.9
-* the code units of bits 9 and 10 kept 33 mV at ss, 1.71 V, -40 C, band 31 code 2047 with
-* itail held at 1.05 V; at W=2 they keep about 125 mV and their cascodes about 180 mV.
-XMLM vcas vcas vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCVC vcas vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+* vcas sits one low-threshold PMOS diode below vdd, so every code unit's VSD is the
+* diode's VSG less its cascode's, two like devices that track over process, supply and
+* temperature. A ground-referenced vcas (an NMOS diode) moves against the cascodes' own
+* VSG, and no size of it kept both unit and cascode 100 mV over VDSAT at band 31 code 2047
+* from ss, 1.71 V, -40 C to ff, 1.89 V, 125 C. The cascode drains of bits 6 to 10 sit a
+* switch VSG above ground (1.06 to 1.32 V), not at itail.
+* XMLS: 8 copies of XMCN on cr, 2.9 uA at tt (the code reference itself, so no new
+* reference branch and the diode's current follows the code units')
+XMLS vcas cr vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
+* XMLD W=0.42 L=0.5: the cascodes' length and 20 times their current density (7.0 against
+* 0.35 uA/um at tt), so gm/ID 5.3 against their 15 and VSG 0.74 against 0.51 V. A sink of
+* 5 copies left the units 90 mV over VDSAT at ss -40 C and 8 balance unit and cascode there.
+XMLD vcas vcas vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* XCVC to vdd, since vcas follows it: with the diode's 64 kOhm a pole near 0.8 MHz, and a
+* code edge's charge lands on 3.2 pF
+XCVC vcas vdd sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 * code dump: a band unit stands in it, so it stays within 60 mV of itail at every code
 * and band (at code 2047 it would otherwise carry nothing)
 XMLB dumpc gp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=1
