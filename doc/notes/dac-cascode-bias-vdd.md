@@ -59,3 +59,23 @@ band 31 code 2047 (reach bench, signoff sim of 49dcc70, schematic).
 The reach_headroom row reads 103.04 mV in that run, set by the ring's tails at ss, 1.71 V,
 -40 C. The diode is small (W 0.42 L 0.5), and its own threshold mismatch moves every unit's
 VSD at once, so the 42 mV of slack at ss, -40 C is the margin against it.
+
+The dac and dacop benches on this tree stop at their first current reading, since they read
+the ring input's XMD and XMT1 as nfet_01v8 where the ring now uses nfet_01v8_lvt. Their
+figures below come from design-time copies of the decks that signoff sim wrote, with only
+those two device names corrected, run on this DAC and on the ground-referenced one
+(schematic). The standby figures are signoff sim runs of the standby bench at tt.
+
+| Figure | tt, vdd ref. | tt, ground ref. | ss_hot, vdd ref. | ss_hot, ground ref. |
+|---|---|---|---|---|
+| dac_settle (ns) | 16.08 | 16.08 | 21.43 | 22.13 |
+| dac_glitch (LSB ns) | 319.8 | 317.5 | 632.2 | 636.3 |
+| dac_toggle (LSB) | 6.99 | 7.29 | 13.73 | 14.31 |
+| dac_history (LSB) | 0.236 | 0.236 | 0.338 | 0.326 |
+| dac_wake (LSB) | 9.99 | 10.03 | 46.96 | 46.84 |
+| dac_band_carry (LSB) | 0.295 | 0.291 | 0.748 | 0.740 |
+| code_unit_headroom (mV) | 173.4 | 45.9 | 202.3 | 53.3 |
+| standby_power (uW) | 89.07 | 90.98 | | |
+
+The dacop copy reads band_dnl 0.031 at tt on the new bias. The ss_hot wake and the toggle at
+both corners are over their limits on either bias, so they are not set by vcas.
