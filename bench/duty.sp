@@ -31,11 +31,12 @@ xbr0    r0_l      0 0 vdd vdd r0      sky130_fd_sc_hd__buf_2
 xbr1    r1_l      0 0 vdd vdd r1      sky130_fd_sc_hd__buf_2
 
 * ---- preset band and code ----
-* The loop's preset at each corner of the sign-off (loop bench, CI run of 99e7f5c), told
-* apart by the supply: tt at 1.8 V, ss_hot at 1.71 V, ff_cold at 1.89 V. The control
-* section moves the band where the ring is not near 600 MHz, as at the crossings.
-.param pband = {vdd > 1.85 ? 10 : (vdd < 1.75 ? 19 : 15)}
-.param pcode = {vdd > 1.85 ? 1169 : (vdd < 1.75 ? 650 : 862)}
+* The loop's preset at each corner of the sign-off (loop bench at tt, model bench at ss_hot
+* and ff_cold, signoff sim of b798d90, schematic), told apart by the supply: tt at 1.8 V,
+* ss_hot at 1.71 V, ff_cold at 1.89 V. The control section moves the band where the ring is
+* not near 600 MHz, as at the crossings.
+.param pband = {vdd > 1.85 ? 6 : (vdd < 1.75 ? 24 : 13)}
+.param pcode = {vdd > 1.85 ? 1025 : (vdd < 1.75 ? 787 : 1106)}
 vband0  band0_l  0 {vdd*(pband - 2*floor(pband/2))}
 vband1  band1_l  0 {vdd*(floor(pband/2) - 2*floor(pband/4))}
 vband2  band2_l  0 {vdd*(floor(pband/4) - 2*floor(pband/8))}
