@@ -10,7 +10,8 @@ Design review
 
 The table below holds every case found in the reviews of the plan (R1 to R10), of the first
 landing (D1 to D7), of its revision (V1 to V5), of the D7 change (W1 to W3) and of the lock
-landing (E1 to E6, A1 to A3, H1, F1 to F5), and the four
+landing (E1 to E6, A1 to A3, H1, F1 to F5), of the logic landing (G1, G2, G10, G11, G13 to G15
+so far), and the four
 cases of the project's own second reading of the plan (P1 to P4, in section 2). Severity is
 "blocking" where the case stops lock or a binding row, "major" where it costs a row's
 margin, and "minor" otherwise. The state names the run or test that shows it and what it
@@ -291,6 +292,48 @@ signoff/pending.
      - A project row: within 0.3% at every corner.
      - loop bench's ring_error row.
      - fixed; section 5.
+   * - G1
+     - At ss, 1.71 V, -40 C the ring at band 31 code 2047 gave clk_out 0.843 GHz: load VSG, pair VGS and tail VDSAT exceeded the supply and the tails fell into triode.
+     - blocking
+     - Low-threshold pair, latch and loads (nfet_01v8_lvt, pfet_01v8_lvt) at twice the least length, tails at L 0.5; itail falls from 1.55 to 0.72 V there.
+     - reach bench at -40 and 125 C on every corner's process and supply (range_high_temp, reach_headroom).
+     - fixed: section 7.
+   * - G2
+     - At ff, 1.89 V, 125 C band 0 code 0 gave clk_out 1.005 GHz.
+     - blocking
+     - Base current set for fast-hot (10 base units), with ib_dac's new slope.
+     - reach bench (range_low_temp).
+     - fixed: 0.956 GHz; section 7.
+   * - G10
+     - At ss -40 C the DAC's units and cascodes and the pump's output device kept under 100 mV over VDSAT at itail's voltage.
+     - major
+     - itail lowered by the ring; the code cascodes' gate vcas referenced to vdd by a low-threshold PMOS diode, so unit and cascode share the stack at every corner.
+     - reach bench's margins at band 31 (reach_headroom).
+     - fixed: section 7.
+   * - G11
+     - The duty buffers' standard pairs could not follow the ring's common mode at slow-cold, and a dead ring met range_low's max.
+     - major
+     - Low-threshold buffer pairs; the reach bench exits with an error where no settled oscillation is seen.
+     - reach bench (buffer tails' margins, the divider's count); duty bench.
+     - open: the buffers work at both ends of the common mode, but their delay mismatch on the new ring's smaller swing widens the XOR pulses (section 7).
+   * - G13
+     - A new pair type moves the ring's own temperature coefficient, and the bias was trimmed against the old one.
+     - major
+     - Drift split again (the ring now slows by about 1.1% per 10 C at equal current), ib_dac made to rise with temperature.
+     - loop bench's ring_drift at every corner; bench/drift.sp at ss_res_low.
+     - fixed for ring_drift; open for tracking's margin (section 7).
+   * - G14
+     - The ring's own devices gave L(1 MHz) -84 to -86 dBc/Hz, flicker-dominated, against -95.
+     - major
+     - Twice the least length, larger devices, a symmetric stage.
+     - pn bench at every corner (pn_l1mhz, pn_jitter).
+     - open: the ring's devices now read -93.4 to -93.9 dBc/Hz, nearly white; section 7.
+   * - G15
+     - The tail current's noise put L(1 MHz) at -75 dBc/Hz through the tail gate.
+     - major
+     - Filtered bias and DAC reference gates, a larger ring reference; the pump's gm stage and loop resistor left as they are until the proportional path is redesigned.
+     - pn bench's tail term.
+     - open: -79 to -84 dBc/Hz; section 7.
 
 2. The project's second reading
 -------------------------------

@@ -16,7 +16,8 @@ tt, ss_hot and ff_cold); attempt 1 is a design-time .noise of the tail gate with
 outputs held. After attempt 3 the ring's devices are within 1.1 to 1.6 dB of the row and
 nearly white (L(1 MHz) within 0.03 dB of the white part), so the ring's current, not its
 flicker, now sets them. The tail is the larger term: at 1 MHz the tail gate carries 15.8 to
-20.2 nV/rtHz, of which the pump's loop resistor gives 3.5 to 4.9 nV/rtHz (times g_prop) and
-the pump's gm-stage loads most of the rest. Both are tied to the proportional path, whose step
+20.2 nV/rtHz, of which the pump's loop resistor gives 3.5 to 4.9 nV/rtHz (times g_prop). The pump's
+gm-stage loads were the largest share after XMD in the design-time .noise of the first tail
+(8.3 to 8.9 nV/rtHz each at tt); that split was not run again on the new ring. Both are tied to the proportional path, whose step
 is to be set by a ratio of like resistors with a smaller g_prop R. The rows stay pending with
 these figures.
