@@ -579,3 +579,46 @@ ramps at each corner step the band with lock held. The model bench's relock from
 rail reads 2.06 us at every corner (CI run). The logic bench reads 0 failed cases of 33 and 0
 unknown output bits after reset.
 
+
+7. Results of the oscillator's redesign
+---------------------------------------
+
+The ring, its input network, the duty buffers' pairs, the DAC's base and cascode bias, the
+bias's DAC reference and the pump's wake were redesigned together for range and noise. The
+figures name their runs; every one is schematic, and the phase-noise figures are estimates.
+
+G1, G2, G10. The stage is an nfet_01v8_lvt pair (W 42, L 0.3) and latch (W 12, L 0.3) on
+pfet_01v8_lvt diode loads (W 84, L 0.42), with nfet_01v8_lvt tails at L 0.5, so a stage needs
+load VSG, pair VGS and tail VDSAT of about 1.5 V at ss, 1.71 V, -40 C and itail sits at 0.72 V
+there (1.55 V before). The code cascodes' gate is now a low-threshold PMOS diode from vdd, so
+every unit and cascode keeps over 140 mV at all six cases of the reach bench, and the ring's
+tails 103 mV at the worst (doc/notes/dac-cascode-bias-vdd.md; reach bench, signoff sim of
+49dcc70). Band 0 runs on 10 base units: clk_out 0.956 GHz at ff, 1.89 V, 125 C (reach
+bench, design-time copy of 9d1e3c4).
+
+G11. The buffers' pairs are nfet_01v8_lvt W 8 and their tails keep over 100 mV at band 31 at
+every case. On the new ring's swing (272 mV single-ended at tt, 1.06 V/ns at the crossing)
+their delay mismatch sets the XOR pulses: 42.67 to 60.28% over ten samples at tt (duty bench,
+signoff sim of b798d90), while the ring's own taps stay within 89.1 to 89.3 degrees
+(doc/notes/duty-buffer-lvt-ring.md). Open, with the rows on signoff/pending.
+
+G13. At equal tail current the new ring slows by 0.65 to 1.18% per 10 C, where the old one
+sped up. ib_dac now takes XMPI's share of the core at XMC1's drain and rises 0.8 to 1.2% per
+10 C (doc/notes/bias-drift-lvt-ring.md). ring_drift reads 0.52, 0.68 and 0.07% per 10 C at tt,
+ss_hot and ff_cold (loop bench at tt and ss_hot, model bench at ff_cold; signoff sim of
+b798d90 and e3dc844), and the drift deck 0.23% at ss, 1.71 V, 125 C with res low. The drift
+is 349 LSB per 10 C at ss_hot, where the code gain is lowest (12.2 kHz a LSB), so tracking's
+375 LSB margin is 1.07 drifts there, not 1.5 (pending: tracking-margin).
+
+G14, G15. The pn bench (doc/notes/pn-bench.md) reads the ring's devices at -93.4 to -93.9
+dBc/Hz at 1 MHz (from -85.0 to -86.1) and its jitter term at 6.6 to 6.9 ps (from 17.2 to
+20.5), and the tail at -79.3 to -84.2 dBc/Hz (from -75.9), with the xhigh poly resistors'
+thermal noise carried by stand-ins, since ngspice gives the kit's xhigh body none (signoff sim
+of e35f857; doc/notes/pn-attempts.md lists the three attempts). Open.
+
+Start. The new ring leaves a balanced state slowly and runs fast while it grows, so every
+bench now starts it unbalanced or reads it settled (doc/notes/drift-held-start.md). From
+standby the ring starts in 16.40 ns at tt with a kick on stage 1's pull-up at en's rise and
+the pump's gm stage brought up without sinking itail; ss_hot and ff_cold read 27.13 and 72.23
+ns, where the pump's tail gate and the DAC still settle (doc/notes/ring-start-after-wake.md).
+Open.
