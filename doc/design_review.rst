@@ -588,9 +588,9 @@ bias's DAC reference and the pump's wake were redesigned together for range and 
 figures name their runs; every one is schematic, and the phase-noise figures are estimates.
 
 G1, G2, G10. The stage is an nfet_01v8_lvt pair (W 42, L 0.3) and latch (W 12, L 0.3) on
-pfet_01v8_lvt diode loads (W 84, L 0.42), with nfet_01v8_lvt tails at L 0.5, so a stage needs
-load VSG, pair VGS and tail VDSAT of about 1.5 V at ss, 1.71 V, -40 C and itail sits at 0.72 V
-there (1.55 V before). The code cascodes' gate is now a low-threshold PMOS diode from vdd, so
+pfet_01v8_lvt diode loads (W 84, L 0.42), with nfet_01v8_lvt tails at L 0.5: at ss, 1.71 V, -40 C, band 31 the loads take a VSG of
+about 0.68 V and the pair a VGS of about 0.72 V (the sizing tables, as the ring's comments
+give them), and itail sits at 0.72 V there (1.55 V before). The code cascodes' gate is now a low-threshold PMOS diode from vdd, so
 every unit and cascode keeps over 140 mV at all six cases of the reach bench, and the ring's
 tails 103 mV at the worst (doc/notes/dac-cascode-bias-vdd.md; reach bench, signoff sim of
 49dcc70). Band 0 runs on 10 base units: clk_out 0.956 GHz at ff, 1.89 V, 125 C (reach
@@ -605,8 +605,8 @@ signoff sim of b798d90), while the ring's own taps stay within 89.1 to 89.3 degr
 G13. At equal tail current the new ring slows by 0.65 to 1.18% per 10 C, where the old one
 sped up. ib_dac now takes XMPI's share of the core at XMC1's drain and rises 0.8 to 1.2% per
 10 C (doc/notes/bias-drift-lvt-ring.md). ring_drift reads 0.52, 0.68 and 0.07% per 10 C at tt,
-ss_hot and ff_cold (loop bench at tt and ss_hot, model bench at ff_cold; signoff sim of
-b798d90 and e3dc844), and the drift deck 0.23% at ss, 1.71 V, 125 C with res low. The drift
+ss_hot and ff_cold (loop bench at tt on 9d81cf3 and at ss_hot on e3dc844, model bench at
+ff_cold on b798d90; signoff sim), and the drift deck 0.23% at ss, 1.71 V, 125 C with res low. The drift
 is 349 LSB per 10 C at ss_hot, where the code gain is lowest (12.2 kHz a LSB), so tracking's
 375 LSB margin is 1.07 drifts there, not 1.5 (pending: tracking-margin).
 
