@@ -52,24 +52,28 @@ which `make check` prints at its end.
 
 The table below gives every row with its limit, the figure at its worst corner, the source
 and the run that made it. "Schematic" means the transistor netlists of spice/ with junction
-areas and estimated wire loads, and no layout. The figures come from the `signoff run` of
-this tree's benches in a clean clone of commit a533ca4 (`.ci/run`, 2026-12-22), except where
-a row names another run. A row marked pending stands on signoff/pending.
+areas and estimated wire loads, and no layout. The oscillator was redesigned on low-threshold devices after the
+`.ci/run` of commit a533ca4, so the rows of the oscillator, the DAC, the bias and the pump come
+from `signoff sim` runs of the named commits of the redesign (schematic), and the rows of the
+logic, the PFD and the retiming flop from that CI run, whose circuits they share. A row marked
+pending stands on signoff/pending.
 
 | row | limit | figure (worst corner) | source | run |
 |---|---|---|---|---|
-| range_low: lowest clk_out | at most 1.0 GHz | 0.747 GHz (ff_cold); 0.653 tt, 0.628 ss_hot | schematic | tune bench |
-| range_high: highest clk_out | at least 1.2 GHz | 1.765 GHz (ss_hot); 2.307 tt, 2.959 ff_cold | schematic | tune bench |
-| band_overlap | at least 30% | 59.9% (ss_hot); 65.8 tt, 70.0 ff_cold | schematic | tune bench |
+| range_low: lowest clk_out | at most 1.0 GHz | 0.627 GHz (tt); 0.565 ss_hot | schematic | tune bench, signoff sim of e3dc844 |
+| range_high: highest clk_out | at least 1.2 GHz | 1.364 GHz (ss_hot); 1.748 tt | schematic | tune bench, signoff sim of e3dc844 |
+| range_low_temp: lowest clk_out at -40 and 125 C | at most 1.0 GHz | 0.956 GHz (ff_cold's process and supply, 125 C); 0.327 to 0.760 at the other five cases | schematic | reach bench, `.ci/run` of 3c21419 |
+| range_high_temp: highest clk_out at -40 and 125 C | at least 1.2 GHz | 1.366 GHz (ss_hot's process and supply, 125 C); 1.569 to 2.265 at the other five cases | schematic | reach bench, `.ci/run` of 3c21419 |
+| band_overlap | at least 30% | 57.5% (ss_hot); 64.1 tt | schematic | tune bench, signoff sim of e3dc844 |
 | lock_typical, lock | 1 | 1 at tt, ss_hot and ff_cold, both runs; the transistor run's last five phase errors within 47 ps | schematic, behavioural oscillator in the settling run | loop bench, settling and transistor runs |
 | static_phase_error: settled mean | at most 100 ps | 25.6 ps (ff_cold); 24.9 tt, 22.2 ss_hot | schematic, behavioural oscillator | loop bench, settling run |
 | static_phase_error_mismatch: flip skew, 10 samples at tt | at most 100 ps | 50.5 ps (sample 8); samples 0.54 to 50.5 | schematic | pd bench |
 | ref_spur at 1.2 GHz | at most -35 dBc | -47.5 dBc (ff_cold); -50.1 tt, -57.7 ss_hot | schematic, behavioural oscillator | loop bench, settling run |
 | power at 1.2 GHz, tt | at most 14 mW | 4.90 mW analog (4.40 ss_hot, 5.45 ff_cold; pending: the logic's Liberty share is not built) | schematic | loop bench, transistor run |
 | model_agreement | at most 20% | 28.4% (ff_cold, pending); 14.5 tt, 6.0 ss_hot, each against the transistor run; the settling run 4.1, 3.6 and 4.1 | model against schematic | loop bench |
-| xor_pulse_min, xor_pulse_max: every XOR pulse at clk_out, ten mismatch samples | 45 to 55% | 45.55% (ss_hot) and 54.90% (ff_cold); tt 46.38 to 53.81, ss_hot 45.55 to 54.55, ff_cold 46.14 to 54.90; the stretch 47 to 53% missed; each sample at its corner's preset code, which mismatch moves to 1.05 to 1.36 GHz (pending: duty-ring-setting) | schematic (the extracted bench waits for the layout) | duty bench |
-| standby_power at tt | at most 100 uW | 78.07 uW: analog 68.75 (bias 17.39, DAC 48.34, retiming flop 2.94), logic 9.31 (three clock-gate latches, the clock root buffer, leakage) | transistors and the kit's Liberty | standby bench |
-| relock after 10 C | within 3 us | 2.06 us at tt, ss_hot and ff_cold on 250 LSB, the larger drift at each; 1.42 us at each on the measured drift (-28.9, +82.3 and +141.7 LSB) | model, fitted to schematic block runs | model bench |
+| xor_pulse_min, xor_pulse_max: every XOR pulse at clk_out, ten mismatch samples | 45 to 55% | 42.67 to 60.28% at tt (pending): the duty buffers' delay mismatch on the new ring's swing (doc/notes/duty-buffer-lvt-ring.md) | schematic (the extracted bench waits for the layout) | duty bench, signoff sim of b798d90 |
+| standby_power at tt | at most 100 uW | 89.07 uW: bias 24.5, DAC 54.1, logic 9.3 | transistors and the kit's Liberty | standby bench, signoff sim of 49dcc70 |
+| relock after 10 C | within 3 us | 2.98 us (ss_hot, on its measured drift of 349 LSB); 2.06 ff_cold | model, fitted to schematic block runs | model bench, signoff sim of b798d90 |
 | jitter, 10 kHz to 25 MHz (estimate) | at most 12 ps | pending (no jitter budget yet) | model, estimate | |
 | logic_bench, logic_reset | 0 | 0 failed cases of 33, 0 unknown output bits in 4,020 samples | logic RTL around the model | logic bench, `signoff sim` of 0de34d2 |
 | setup and hold slack, route violations | 0 ns, 0 | pending (no OpenROAD flow yet) | routed logic | |
@@ -78,17 +82,20 @@ The project's own rows follow, each at tt, ss_hot and ff_cold.
 
 | row | limit | figures tt, ss_hot, ff_cold | source | run |
 |---|---|---|---|---|
-| dac_settle: any code step to 1 LSB | at most 5 ns | 22.8, 24.4, 23.2 (pending) | schematic | dac bench |
-| dac_toggle: 1023/1024 mean error, worst of bands 6, 10, 12, 14, 15, 19 | at most 2 LSB | 1.78, 4.66, 0.86 (pending at ss_hot) | schematic | dac bench |
-| dac_glitch: area at each toggle edge, worst of the six bands | at most 32 LSB ns | 655, 828, 628 (pending) | schematic | dac bench |
-| dac_history: 20 ns after a ramp | at most 2 LSB | 0.05, 0.05, 0.27 | schematic | dac bench |
-| dac_wake: worst from 0.2 to 2 us after en | at most 30 LSB | 9.5, 7.1, 7.0 | schematic | dac bench |
-| dac_band_carry: band 15 to 16 and back, 20 ns to 2 us after each edge | at most 30 LSB | 0.73, 0.74, 0.70 | schematic | dac bench |
+| dac_settle: any code step to 1 LSB | at most 5 ns | 15.9, 20.6 (pending) | schematic | dac bench at tt and ss_hot, signoff sim of e3dc844 and 9d1e3c4 |
+| dac_toggle: 1023/1024 mean error, worst of bands 6, 10, 12, 14, 15, 19 | at most 2 LSB | 7.0, 13.3 (pending) | schematic | dac bench, as above |
+| dac_glitch: area at each toggle edge, worst of the six bands | at most 32 LSB ns | 317, 607 (pending) | schematic | dac bench, as above |
+| dac_history: 20 ns after a ramp | at most 2 LSB | 0.23, 0.30 | schematic | dac bench, as above |
+| dac_wake: worst from 0.2 to 2 us after en | at most 30 LSB | 12.0, 48.2 (pending: XKW not trimmed again on the new bias) | schematic | dac bench, as above |
+| dac_band_carry: band 15 to 16 and back, 20 ns to 2 us after each edge | at most 30 LSB | 0.30, 0.65 | schematic | dac bench, as above |
 | dac_band_step: each band carry against the mean band step | at most 0.5 band step | 0.030, 0.031, 0.028 | schematic | dacop bench |
-| ring_start: band 0 code 0 from en | at most 20 ns | 14.1, 16.5, 16.4 | schematic | start bench |
+| ring_start: band 0 code 0 from standby | at most 20 ns | 16.4, 27.1, 72.2 (pending) | schematic | start bench, signoff sim of 6d450c6 |
+| reach_headroom: least VDS - VDSAT at band 31 code 2047, -40 and 125 C | at least 100 mV | 128 (ss_hot's process and supply, -40 C); 143 to 222 at the other five cases | schematic | reach bench, `.ci/run` of 3c21419 |
+| pn_l1mhz: L(1 MHz) at 600 MHz, ring devices and tail (estimate) | at most -95 dBc/Hz | -81.6, -83.7, -79.2 (pending; ring devices -93.7, -93.4, -93.9) | schematic, estimate | pn bench, signoff sim of e35f857 |
+| pn_jitter: the ring's jitter term behind a 2 MHz loop (estimate) | at most 6 ps | 6.71, 6.91, 6.56 (pending) | schematic, estimate | pn bench, as above |
 | sign_agreement: sign against the PFD | 0 ps | 0, 0, 0 | schematic | pdsweep bench |
 | ring_error: the core's ring against the settling run's fitted oscillator | at most 0.3% | 0.0001, 0.010, 0.033 | schematic | loop bench, transistor run's pre-run |
-| ring_drift: per 10 C at a fixed band and code, held | at most 1.2% | 0.157, 0.301, 0.905 | schematic | loop bench, ring runs |
+| ring_drift: per 10 C at a fixed band and code, held | at most 1.2% | 0.52, 0.68, 0.07 | schematic | loop bench at tt (9d81cf3) and ss_hot (e3dc844), model bench at ff_cold (b798d90) |
 | settle_fb_count: cycles from pen to 20 after it without exactly one fb edge | 0 | 0, 0, 0 | schematic, behavioural oscillator | loop bench, settling run |
 | wake_slips: the whole transistor loop woken by the logic, cycles from pen to 20 after it without exactly one fb edge, three ring phases | 0 | 0, 0, 0 | schematic, logic RTL | wake bench |
 | pump_charge: net charge over I_p | at most 100 ps | no figure at tt (pending: time-step failure), 39.6, 63.6 | schematic | pump bench |
