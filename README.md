@@ -104,8 +104,8 @@ The DAC's figures come from its fourth recorded attempt (doc/notes/dac-d1-d3-att
 PMOS switch pairs that make before they break, run by the dac bench at each corner on
 txpll_ring's own tail input (doc/notes/dac-bench-ring-input.md). The code rows read the ring
 reference's current and the band carry and wake the stage tail's. The bias feeds the DAC
-from a VGS-over-R reference less an hvt copy of its core, so ib_dac falls about 1.8% per
-10 C against the ring's own drift (doc/notes/bias-drift-tc.md). The dacop bench reads each
+from a VGS-over-R reference plus an hvt copy of its core, so ib_dac rises 0.8 to 1.2% per
+10 C against the low-threshold ring's own slowing when hot (doc/notes/bias-drift-lvt-ring.md). The dacop bench reads each
 band bit's current from operating points at code 0, and the planted fault
 tests/faults/dac_band1_ratio.patch (band 1 mirrored at four units instead of two) makes its
 row fail at every corner, as `signoff run` checks. The model-row fault
@@ -137,7 +137,12 @@ every counted reference cycle, each cycle more than 50 ps off moving the accumul
 its way on the next edge, no en or div_rst edge, and every phase error of the last five
 cycles within 100 ps.
 
-The loop figures of the CI run are given below, by corner (loop bench, schematic).
+The loop figures of the CI run of a533ca4, on the first ring, are given below, by corner (loop
+bench, schematic). On the low-threshold ring the loop bench locked in both runs at tt and
+ss_hot (preset band 13 code 1106 and band 24 code 787; static phase error 25.9 and 20.8 ps,
+spur -56.4 and -56.1 dBc, settle_fb_count 0, ring_error 0.020 and 0.0001%; signoff sim of
+9d81cf3 at tt and e3dc844 at ss_hot), and the model read 7.7% against the transistor run at
+tt and 168.3% against the settling run at ss_hot (pending).
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
