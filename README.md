@@ -89,7 +89,7 @@ The project's own rows follow, each at tt, ss_hot and ff_cold.
 | dac_wake: worst from 0.2 to 2 us after en | at most 30 LSB | 12.0, 48.2 (pending: XKW not trimmed again on the new bias) | schematic | dac bench, as above |
 | dac_band_carry: band 15 to 16 and back, 20 ns to 2 us after each edge | at most 30 LSB | 0.30, 0.65 | schematic | dac bench, as above |
 | dac_band_step: each band carry against the mean band step | at most 0.5 band step | 0.030, 0.031, 0.028 | schematic | dacop bench |
-| ring_start: band 0 code 0 from standby | at most 20 ns | 16.4, 27.1, 72.2 (pending) | schematic | start bench, signoff sim of 6d450c6 |
+| ring_start: band 0 code 0 from standby | at most 20 ns | 17.5, 27.1, 81.2 (pending) | schematic | start bench, `.ci/run` of 3c21419 |
 | reach_headroom: least VDS - VDSAT at band 31 code 2047, -40 and 125 C | at least 100 mV | 128 (ss_hot's process and supply, -40 C); 143 to 222 at the other five cases | schematic | reach bench, `.ci/run` of 3c21419 |
 | pn_l1mhz: L(1 MHz) at 600 MHz, ring devices and tail (estimate) | at most -95 dBc/Hz | -81.6, -83.7, -79.2 (pending; ring devices -93.7, -93.4, -93.9) | schematic, estimate | pn bench, signoff sim of e35f857 |
 | pn_jitter: the ring's jitter term behind a 2 MHz loop (estimate) | at most 6 ps | 6.71, 6.91, 6.56 (pending) | schematic, estimate | pn bench, as above |
@@ -98,7 +98,7 @@ The project's own rows follow, each at tt, ss_hot and ff_cold.
 | ring_drift: per 10 C at a fixed band and code, held | at most 1.2% | 0.52, 0.68, 0.07 | schematic | loop bench at tt (9d81cf3) and ss_hot (e3dc844), model bench at ff_cold (b798d90) |
 | settle_fb_count: cycles from pen to 20 after it without exactly one fb edge | 0 | 0, 0, 0 | schematic, behavioural oscillator | loop bench, settling run |
 | wake_slips: the whole transistor loop woken by the logic, cycles from pen to 20 after it without exactly one fb edge, three ring phases | 0 | 0, 0, 0 | schematic, logic RTL | wake bench |
-| pump_charge: net charge over I_p | at most 100 ps | no figure at tt (pending: time-step failure), 39.6, 63.6 | schematic | pump bench |
+| pump_charge: net charge over I_p | at most 100 ps | 36.3, 51.3, 64.0 (tt has a figure again on the present bias and DAC) | schematic | pump bench, `.ci/run` of 3c21419 |
 
 The DAC's figures come from its fourth recorded attempt (doc/notes/dac-d1-d3-attempts.md),
 PMOS switch pairs that make before they break, run by the dac bench at each corner on
