@@ -53,7 +53,9 @@ module txpll_logic (
   localparam int LOCK_REVERSALS   = 2;
   localparam int LOST_COUNT_ERROR = 2;
   localparam int LOST_RAIL_CYCLES = 32;
-  localparam int TRACK_MARGIN_LSB = 375;
+  // The ring drifts up to 349 LSB per 10 C at ss_hot, where its code gain is lowest, so
+  // tracking keeps 1.5 drifts from a rail while locked.
+  localparam int TRACK_MARGIN_LSB = 524;
   localparam int WAKE_MARGIN_LSB  = 64;
 
   // A band step while locked leaves the integral up to 108 LSB to take up at the entry

@@ -728,7 +728,9 @@ def test_the_flag_is_the_lock_detectors(tmp_path, params, drift, rail, seed):
 
 def test_the_flag_after_a_band_step_is_the_lock_detectors(tmp_path, params):
     consts = relock.logic_constants()
-    r = relock.relock(params, consts, TIMING, 350, "high", n_cycles=500)
+    # a drift that leaves the code 25 LSB from the rail, so tracking steps the band
+    drift = consts["TRACK_MARGIN_LSB"] - 25
+    r = relock.relock(params, consts, TIMING, drift, "high", n_cycles=500)
     clears = [edge for edge, _ in r["band_steps"]]
     assert clears and r["flag_cycle"] is not None
     assert lockdet_flag(tmp_path, r["trace"], r["code_start"], consts, clears) == r["flag_cycle"]

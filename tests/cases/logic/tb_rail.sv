@@ -25,20 +25,20 @@ module tb_rail;
     #0.5 rst_n = 1'b0;
     #40 rst_n = 1'b1;
 
-    // locked: 376 LSB from the top rail holds, 375 steps the band up and the code down
+    // locked: 525 LSB from the top rail holds, 524 steps the band up and the code down
     lock_at(5'd14, 11'd1000);
-    code_to(11'd1671);
-    check(band == 5'd14 && dut.code_int >= 11'd1671, "locked, 376 LSB from the rail: no step");
-    code_to(11'd1672);
-    check(band == 5'd15, "locked, 375 LSB from the top rail: band up");
+    code_to(11'd1522);
+    check(band == 5'd14 && dut.code_int >= 11'd1522, "locked, 525 LSB from the rail: no step");
+    code_to(11'd1523);
+    check(band == 5'd15, "locked, 524 LSB from the top rail: band up");
     check(dut.code_int == code_before - 11'd714, $sformatf("code down by 714 (%0d to %0d)", code_before, dut.code_int));
     check(lock == 1, "lock held through the band step");
     check(dut.u_integ.gear == 4'd7, "gear back at G_TOP after the step");
 
     // and at the bottom rail
     lock_at(5'd14, 11'd1000);
-    code_to(11'd375);
-    check(band == 5'd13 && dut.code_int == code_before + 11'd714, "locked, 375 LSB from zero: band down, code up");
+    code_to(11'd524);
+    check(band == 5'd13 && dut.code_int == code_before + 11'd714, "locked, 524 LSB from zero: band down, code up");
     check(lock == 1, "lock held through the band step");
 
     // after a wake, until the next lock, only within 64 LSB of a rail

@@ -157,7 +157,7 @@ it and the accumulator moves 714 LSB (BAND_CODE_LSB) the other way on the same e
 goes back to G_TOP and a new window starts. lock is held through the two windows after a
 step taken while locked (STEP_HOLD_WINDOWS), since the integral takes up to 108 LSB of the
 band step's code equivalent at the entry gear and fails their span test; the fb count and
-rail checks stay on, and a third failing window clears lock. The margin is 375 LSB
+rail checks stay on, and a third failing window clears lock. The margin is 524 LSB
 (TRACK_MARGIN_LSB) while locked and 64 LSB (WAKE_MARGIN_LSB) otherwise, so after a wake the
 band steps only near a rail until the next lock. Band 0 and band 31 do not step further.
 
@@ -178,7 +178,7 @@ The constants that the model reads by name from `rtl/txpll_logic.sv` are these:
 | LOCK_REVERSALS | 2 | reversals |
 | LOST_COUNT_ERROR | 2 | fb edges |
 | LOST_RAIL_CYCLES | 32 | cycles |
-| TRACK_MARGIN_LSB | 375 | LSB |
+| TRACK_MARGIN_LSB | 524 | LSB |
 | WAKE_MARGIN_LSB | 64 | LSB |
 | FREEZE_CYCLES | 4 | cycles |
 | SEARCH_SETTLE_CYCLES | 4 | cycles |

@@ -6,7 +6,7 @@ and 10 C inward, the DAC, the pump and the retiming flop's flip, and the DAC's w
 standby at the two codes the relock starts from. It fits the model and runs the relock case
 (model/relock.py) alone.
 
-The loop was locked at the worst code that tracking can leave, TRACK_MARGIN_LSB (375) from a
+The loop was locked at the worst code that tracking can leave, TRACK_MARGIN_LSB (524) from a
 rail, and the 10 C drift moves its lock code towards that rail. Both rails are run. The
 drift is the larger of the corner's measured one (the ring at mid code, held at the two
 temperatures, over the code gain) and the plan's 250 LSB, and the relock on each is printed.
@@ -108,6 +108,19 @@ circuit: the pump's input diode at four units. The model bench with that cell (d
 form, `--cell`, schematic) reads alpha 0.124, 0.091 and 0.128 and relock_us 3.12, 5.68 and
 3.76 us at tt, ss_hot and ff_cold, each after a band step, so the row fails at every corner.
 Those runs took 5.2, 4.4 and 5.4 CPU minutes.
+
+## Tracking's margin
+
+On the low-threshold ring the model bench measured a drift of 349 LSB per 10 C at ss_hot,
+where the ring's code gain is lowest (12.2 kHz a LSB; signoff sim of b798d90, schematic), so
+the margin of 375 LSB left 1.07 drifts and the relock there started 26 LSB from the rail and
+took a band step (2.98 us). TRACK_MARGIN_LSB is now 524 LSB, 1.5 of that drift.
+model/relock.py on the same fits (schematic) reads 2.70 us at ss_hot with no band step and
+2.06 us at ff_cold as before. A band step still lands inside the margins, since 524 plus
+the step's 714 LSB stays under 2047 - 524. With the planted pump fault the model bench at
+ss_hot reads 6.94 us at 375 and model/relock.py on its fit 6.68 us at 524 (signoff sim of
+48702ee with the patch, schematic), so the fault still fails the row; at tt the faulty
+bench measures a ring drift of 83.9% per 10 C and stops before the relock.
 
 ## Earlier design-time runs
 
