@@ -133,7 +133,7 @@ def dac(c, band):
     t_step = settings[-1][0]
     t_end = t_step + STEP_SPAN
     ngspice(c, "model_dac", _deck(c, "model dac", settings, [(0.0, 0)], [(0.0, 0)], t_end,
-                                  20e-12), timeout_min=10)
+                                  20e-12), timeout_min=20)
     wave = _read(c["dir"] / "model_dac.dat")
     i_dac = -wave["i(xdac:itail)"]          # sourced out of the pin
     wave["i_dac"] = i_dac
@@ -163,7 +163,7 @@ def pump(c, band, code):
     ngspice(c, "model_pump", _deck(c, "model pump", [(0.0, band, code)],
                                    [(0.0, 0), (t_up, 1), (t_up + PUMP_HOLD, 0)],
                                    [(0.0, 0), (t_dn, 1), (t_dn + PUMP_HOLD, 0)],
-                                   t_end, 50e-12), timeout_min=10)
+                                   t_end, 50e-12), timeout_min=20)
     wave = _read(c["dir"] / "model_pump.dat")
     t = wave["t"]
     wave["x"] = wave["v(xpump.vp)"] - wave["v(vref)"]

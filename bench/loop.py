@@ -440,7 +440,7 @@ def phase_spur_dbc(t, dphi_cycles, t_from, t_to, f_offset=F_REF, samples=4096):
 def settle_run(c, band, code, fit, t_end, t_step):
     state_file = c["dir"] / "settle_state.txt"
     text = settle_deck(c, band, code, fit, t_end, t_step, STEP_S, dump=state_file)
-    _, minutes = ngspice(c, "settle", text, timeout_min=40)
+    _, minutes = ngspice(c, "settle", text, timeout_min=60)
     wave = measure.read_wrdata(c["dir"] / "settle.dat", list(SETTLE_SAVE))
     t = wave["scale"]
     if t[-1] < t_end * (1 - 1e-6):
@@ -823,7 +823,7 @@ def flip_run(c, band, code):
     ports) at which the retiming flop flips, bisected on bias, DAC, pump, PFD and retiming
     flop with their loads."""
     text = deck_head(c, "flip run") + "\n".join(pair_netlist(band, code)) + "\n"
-    out, _ = ngspice(c, "model_flip", text, timeout_min=15)
+    out, _ = ngspice(c, "model_flip", text, timeout_min=30)
     return {"flip_s": printed(out, ("flip_skew_ps",), "flip run")["flip_skew_ps"] * 1e-12}
 
 
@@ -981,7 +981,7 @@ def wake_deck(c, band, code):
 def wake_run(c, band, code, name):
     """The DAC's wake at band and code: [(time after en (s), tail error (LSB))]."""
     from model import relock
-    out, _ = ngspice(c, name, wake_deck(c, band, code), timeout_min=15)
+    out, _ = ngspice(c, name, wake_deck(c, band, code), timeout_min=30)
     levels = printed(out, ["wake_start"] + [f"w_{n}" for n in WAKE_NAMES], name)
     if min(levels.values()) <= 0:
         raise BenchError(f"{name}: a wake level did not measure")
@@ -1023,7 +1023,7 @@ def model_flip_run(c, band, code):
         "end",
         ".endc", ".end"]
     out, _ = ngspice(c, "model_flip", deck_head(c, "model flip run") + "\n".join(body) + "\n",
-                     timeout_min=15)
+                     timeout_min=30)
     flip_ps = printed(out, ("flip_skew_ps",), "model flip run")["flip_skew_ps"]
     if not abs(flip_ps) < 1000:
         raise BenchError(f"model flip run: the skew did not measure ({flip_ps:g} ps)")

@@ -216,7 +216,7 @@ def held_runs(c, settings, name):
     def one(k, band, code):
         run = f"{name}_{k}"
         text, t_end = held_deck(c, band, code, run)
-        ngspice(c, run, text, timeout_min=10)
+        ngspice(c, run, text, timeout_min=20)
         cols = [f"v({NODE.format('o1p')})", f"v({NODE.format('o1n')})"]
         w = measure.read_wrdata(c["dir"] / f"{run}.dat", cols)
         t = w["scale"]
@@ -359,7 +359,7 @@ def op_deck(c, band, code, tag):
 def operating_points(c, c_noise, band, code):
     """The operating point on the kit cells and on the stand-ins, side by side."""
     def one(cc, tag):
-        stdout, _ = ngspice(c, f"pn_op_{tag}", op_deck(cc, band, code, tag), timeout_min=5)
+        stdout, _ = ngspice(c, f"pn_op_{tag}", op_deck(cc, band, code, tag), timeout_min=10)
         got = {}
         for ln in stdout.splitlines():
             if ln.startswith(f"pn_op {tag} ") and "=" in ln:
@@ -551,7 +551,7 @@ def noise_points(c, c_noise, bodies, band, code, kick):
     def one(k, js):
         name = f"pn_noise{k}"
         text, outs = noise_deck(c_noise, band, code, held, js, name, bodies)
-        stdout, _ = ngspice(c, name, text, timeout_min=20)
+        stdout, _ = ngspice(c, name, text, timeout_min=40)
         gains = read_gains(stdout, js, len(OUTPUTS))
         res = {}
         for j in js:
@@ -648,7 +648,7 @@ def run_bench(c):
 
     def transient(name, linearity):
         text, sched = kick_deck(c, band, code, period, name, op_kit, linearity)
-        ngspice(c, name, text, timeout_min=30)
+        ngspice(c, name, text, timeout_min=60)
         runs[name] = (measure.read_wrdata(c["dir"] / f"{name}.dat", [f"v({n})" for n in nodes]),
                       sched)
 
