@@ -321,7 +321,7 @@ signoff/pending.
      - major
      - Drift split again (the ring now slows by about 1.1% per 10 C at equal current), ib_dac made to rise with temperature.
      - loop bench's ring_drift at every corner; bench/drift.sp at ss_res_low.
-     - fixed for ring_drift; open for tracking's margin (section 7).
+     - fixed: ring_drift met, and tracking's margin is 524 LSB, 1.5 of the measured drift (section 7).
    * - G14
      - The ring's own devices gave L(1 MHz) -84 to -86 dBc/Hz, flicker-dominated, against -95.
      - major
@@ -608,7 +608,9 @@ sped up. ib_dac now takes XMPI's share of the core at XMC1's drain and rises 0.8
 ss_hot and ff_cold (loop bench at tt on 9d81cf3 and at ss_hot on e3dc844, model bench at
 ff_cold on b798d90; signoff sim), and the drift deck 0.23% at ss, 1.71 V, 125 C with res low. The drift
 is 349 LSB per 10 C at ss_hot, where the code gain is lowest (12.2 kHz a LSB), so tracking's
-375 LSB margin is 1.07 drifts there, not 1.5 (pending: tracking-margin).
+margin (TRACK_MARGIN_LSB) is now 524 LSB, 1.5 drifts, where 375 left 1.07. On the same fits
+model/relock.py reads the relock at ss_hot in 2.70 us with no band step, from 2.98 us after
+one (doc/notes/model-relock.md, model, schematic).
 
 G14, G15. The pn bench (doc/notes/pn-bench.md) reads the ring's devices at -93.4 to -93.9
 dBc/Hz at 1 MHz (from -85.0 to -86.1) and its jitter term at 6.6 to 6.9 ps (from 17.2 to
