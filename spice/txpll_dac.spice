@@ -48,17 +48,19 @@ XSFD gf pw  gf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.121
 XSW  gp pw  ib vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSWD gp pwn gp vss sky130_fd_pr__nfet_01v8 w=0.58 l=0.15 nf=1 ad=0.1682 as=0.1682 pd=1.74 ps=1.74
 * Wake kick: as the units start, their drains fall from vdd and their channels leave the
-* triode region, which pulls gp down by about 0.1 V. XKW, a PMOS gate area of 155 um2 on gp
+* triode region, which pulls gp down by tens of mV. XKW, a PMOS gate area of 140 um2 on gp
 * whose source and drain rise with ena, forms its channel at the same moment and puts back
 * about that charge with the units' own overdrive, so it follows them over the corners.
-* L 15.5 by simulation on the bias whose DAC reference falls with temperature: L 15, 15.5,
-* 16 and 17 left the dac bench's tail +17, +8, -1 and -22 LSB at tt and +32, +7, -18 and
-* -73 LSB at ss_hot 0.2 us after en.
+* L 14 by simulation on the bias whose ib_dac rises with temperature: L 15.5, 14.5, 14 and
+* 13.5 left the dac bench's tail -10.6, +0.2, +5.1 and +9.7 LSB at tt and -47.5, -20.2,
+* -7.7 and +4.2 LSB at ss_hot 0.2 us after en (design-time copies of its wake run,
+* schematic). At ss_hot the tail stays about 10 LSB low until the one-shot ends, since XSW
+* ties gp to the diode, which settles 0.1 mV above gp there (a DC drop across XRF).
 XIWN wkb ena vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XIWP wkb ena vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XIKN wk  wkb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIKP wk  wkb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XKW wk   gp  wk  vdd sky130_fd_pr__pfet_01v8 w=10 l=15.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XKW wk   gp  wk  vdd sky130_fd_pr__pfet_01v8 w=10 l=14 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * ---- wake one-shot: pw high for about 0.35 us after each edge of en ----
 * Each edge has its own delay: xhigh poly about 460 kOhm into 30x30 um = 1.8 pF, crossing
