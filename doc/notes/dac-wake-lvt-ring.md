@@ -81,4 +81,8 @@ own wake (19.4 uA at 20 ns, 13.0 uA at 29 ns, 11.8 uA settled). With L 14 the DA
 alternation 4 to 5% under the settled period until 30 ns. The ring_start row fails at ss_hot
 and ff_cold either way.
 
-The model bench, whose relock carries the DAC's measured wake, has not been run on this fix.
+The model bench, whose relock carries the DAC's own wake at its two start codes, reads a relock
+of 2.48 us at ss_hot and 2.06 us at ff_cold with L 14 (signoff sim of f900a5c, schematic),
+against 2.98 and 2.06 us before (signoff sim of b798d90). Its wake runs at ss_hot, band 24,
+read the tail 16.8 and 17.0 LSB low 0.5 us after en (codes 375 and 1672), the same floor as at
+band 10 in a larger share. It was not run at tt.
