@@ -85,4 +85,4 @@ The model bench, whose relock carries the DAC's own wake at its two start codes,
 of 2.48 us at ss_hot and 2.06 us at ff_cold with L 14 (signoff sim of f900a5c, schematic),
 against 2.98 and 2.06 us before (signoff sim of b798d90). Its wake runs at ss_hot, band 24,
 read the tail 16.8 and 17.0 LSB low 0.5 us after en (codes 375 and 1672), the same floor as at
-band 10 in a larger share. It was not run at tt.
+band 10 (it ends with the one-shot), larger in LSB at that band. It was not run at tt.
