@@ -73,7 +73,7 @@ pending stands on signoff/pending.
 | model_agreement | at most 20% | 28.4% (ff_cold, pending); 14.5 tt, 6.0 ss_hot, each against the transistor run; the settling run 4.1, 3.6 and 4.1 | model against schematic | loop bench |
 | xor_pulse_min, xor_pulse_max: every XOR pulse at clk_out, ten mismatch samples | 45 to 55% | 42.67 to 60.28% at tt (pending): the duty buffers' delay mismatch on the new ring's swing (doc/notes/duty-buffer-lvt-ring.md) | schematic (the extracted bench waits for the layout) | duty bench, signoff sim of b798d90 |
 | standby_power at tt | at most 100 uW | 89.07 uW: bias 24.5, DAC 54.1, logic 9.3 | transistors and the kit's Liberty | standby bench, signoff sim of 49dcc70 |
-| relock after 10 C | within 3 us | 2.98 us (ss_hot, on its measured drift of 349 LSB); 2.06 ff_cold | model, fitted to schematic block runs | model bench, signoff sim of b798d90 |
+| relock after 10 C | within 3 us | 2.48 us (ss_hot, on its measured drift, tracking's margin 375 LSB); 2.06 ff_cold; 2.70 at ss_hot on b798d90's fit with the margin at 524 LSB (model/relock.py) | model, fitted to schematic block runs | model bench, signoff sim of f900a5c |
 | jitter, 10 kHz to 25 MHz (estimate) | at most 12 ps | pending (no jitter budget yet) | model, estimate | |
 | logic_bench, logic_reset | 0 | 0 failed cases of 33, 0 unknown output bits in 4,020 samples | logic RTL around the model | logic bench, `signoff sim` of 0de34d2 |
 | setup and hold slack, route violations | 0 ns, 0 | pending (no OpenROAD flow yet) | routed logic | |
@@ -82,14 +82,14 @@ The project's own rows follow, each at tt, ss_hot and ff_cold.
 
 | row | limit | figures tt, ss_hot, ff_cold | source | run |
 |---|---|---|---|---|
-| dac_settle: any code step to 1 LSB | at most 5 ns | 15.9, 20.6 (pending) | schematic | dac bench at tt and ss_hot, signoff sim of e3dc844 and 9d1e3c4 |
-| dac_toggle: 1023/1024 mean error, worst of bands 6, 10, 12, 14, 15, 19 | at most 2 LSB | 7.0, 13.3 (pending) | schematic | dac bench, as above |
-| dac_glitch: area at each toggle edge, worst of the six bands | at most 32 LSB ns | 317, 607 (pending) | schematic | dac bench, as above |
-| dac_history: 20 ns after a ramp | at most 2 LSB | 0.23, 0.30 | schematic | dac bench, as above |
-| dac_wake: worst from 0.2 to 2 us after en | at most 30 LSB | 12.0, 48.2 (pending: XKW not trimmed again on the new bias) | schematic | dac bench, as above |
-| dac_band_carry: band 15 to 16 and back, 20 ns to 2 us after each edge | at most 30 LSB | 0.30, 0.65 | schematic | dac bench, as above |
+| dac_settle: any code step to 1 LSB | at most 5 ns | 15.9, 20.6, 18.8 (pending) | schematic | dac bench, signoff sim of f900a5c |
+| dac_toggle: 1023/1024 mean error, worst of bands 6, 10, 12, 14, 15, 19 | at most 2 LSB | 7.0, 13.3, 2.6 (pending) | schematic | dac bench, as above |
+| dac_glitch: area at each toggle edge, worst of the six bands | at most 32 LSB ns | 317, 607, 204 (pending) | schematic | dac bench, as above |
+| dac_history: 20 ns after a ramp | at most 2 LSB | 0.23, 0.30, 0.24 | schematic | dac bench, as above |
+| dac_wake: worst from 0.2 to 2 us after en | at most 30 LSB | 5.1, 10.1, 1.7 (XKW at L 14) | schematic | dac bench, as above |
+| dac_band_carry: band 15 to 16 and back, 20 ns to 2 us after each edge | at most 30 LSB | 0.30, 0.65, 0.22 | schematic | dac bench, as above |
 | dac_band_step: each band carry against the mean band step | at most 0.5 band step | 0.030, 0.031, 0.028 | schematic | dacop bench |
-| ring_start: band 0 code 0 from standby | at most 20 ns | 17.5, 27.1, 81.2 (pending) | schematic | start bench, `.ci/run` of 3c21419 |
+| ring_start: band 0 code 0 from standby | at most 20 ns | 17.2, 30.1, 48.1 (pending) | schematic | start bench, signoff sim of f900a5c |
 | reach_headroom: least VDS - VDSAT at band 31 code 2047, -40 and 125 C | at least 100 mV | 128 (ss_hot's process and supply, -40 C); 143 to 222 at the other five cases | schematic | reach bench, `.ci/run` of 3c21419 |
 | pn_l1mhz: L(1 MHz) at 600 MHz, ring devices and tail (estimate) | at most -95 dBc/Hz | -81.6, -83.7, -79.2 (pending; ring devices -93.7, -93.4, -93.9) | schematic, estimate | pn bench, signoff sim of e35f857 |
 | pn_jitter: the ring's jitter term behind a 2 MHz loop (estimate) | at most 6 ps | 6.71, 6.91, 6.56 (pending) | schematic, estimate | pn bench, as above |
@@ -110,8 +110,10 @@ band bit's current from operating points at code 0, and the planted fault
 tests/faults/dac_band1_ratio.patch (band 1 mirrored at four units instead of two) makes its
 row fail at every corner, as `signoff run` checks. The model-row fault
 tests/faults/pump_input_ratio.patch (the pump's input diode at four units, so its sources
-carry a quarter of ip_ref) makes the model bench's relock read 3.12, 5.68 and 5.04 us at tt,
-ss_hot and ff_cold against the row's 3 us (the CI run's fault check). The logic fault
+carry a quarter of ip_ref) makes the model bench's relock read 6.94 us at ss_hot against the
+row's 3 us (signoff sim of 48702ee with the patch; model/relock.py on that fit reads 6.68 us
+with tracking's margin at 524 LSB), and at tt the faulty bench measures a ring drift of 83.9%
+per 10 C and stops before the relock, so the row has no figure there. The logic fault
 tests/faults/logic_gear_wake.patch (the gear not re-armed on entering tracking) fails 9 of
 the logic bench's 33 cases: the six wakes after a drift, the two ratio writes and the loss of
 lock, each missing its lock bound (a design-time run of bench/logic.py on 44d8f23 with the patch).
