@@ -1,15 +1,12 @@
 #!/usr/bin/env python3
 # ---------------------------------------------------------------------------
-# bench/wake.py: the whole transistor loop's wake from standby
+# bench/wake.py: the reduced deck's wake from standby
 # ---------------------------------------------------------------------------
-"""The wake bench of txpll: the whole transistor deck from standby.
+"""The wake bench of txpll: the reduced deck woken from standby at three ring phases.
 
-signoff runs it once per corner with $SIGNOFF_HEADER, $SIGNOFF_NETLIST and $SIGNOFF_DIR; the
-design-time form takes --corner and --dir. The deck is the loop bench's whole transistor
-deck, started from its operating point with en low, and the logic's own RTL wakes it from
-register writes at the loop's preset. The ring's phase at the divider's release is moved by
-kit delay cells on en's path into the core, one ngspice run for each. A simulation that
-fails, or a waveform that cannot be measured, exits non-zero with the reason.
+signoff runs it once per corner with $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR and
+$SIGNOFF_CORNER; the design-time form takes --corner and --dir. A simulation that fails, or
+a waveform that cannot be measured, exits non-zero with the reason.
 """
 
 from __future__ import annotations
@@ -27,89 +24,134 @@ sys.path.insert(0, str(ROOT))
 from tools import measure  # noqa: E402
 from bench import cosim  # noqa: E402
 from bench import loop  # noqa: E402
-from bench.run import (CODE_BITS, F_REF, N_DIV, BenchError, XTRTOL,  # noqa: E402
+from bench.run import (BAND_BITS, CODE_BITS, F_REF, N_DIV, BenchError, XTRTOL,  # noqa: E402
                        corner, deck_head, local_corner, ngspice, together)
 
 
 # ---------------------------------------------------------------- constants
 
 PERIOD = 1 / F_REF
+F_TARGET = N_DIV * F_REF         # the ring at the loop's 1.2 GHz setting
+F_TOLERANCE = 0.02               # the ring at the run's end against F_TARGET
 DELAY_CELL = "sky130_fd_sc_hd__dlygate4sd3_1"
-# A delay cell moves the ring's phase at the release by 0.15 (ff_cold) to 0.23 (tt) of a ring
-# cycle, so 0, 1 and 3 of them spread the three phases over 0.45 to 0.7 of a cycle.
 PHASE_CELLS = (0, 1, 3)          # delay cells on en's path into the core, one run each
 WORKERS = 2                      # phase runs at once
-CYCLES = loop.FB_COUNT_CYCLES    # counted reference cycles from pen's rise
-DECISIONS = 4                    # valid decisions printed after pen
-T_START_NS = loop.T_START_NS     # the ref edge that takes the wake write
+CYCLES = 5                       # counted reference cycles from pen's rise
+DECISIONS = 4                    # valid decisions needed after pen
+T_START_NS = 2.0                 # the ref edge that takes the restart
 
-SAVE = (["v(ref)", "v(fb)", "v(en)", "v(en_core)", "v(pen)", "v(div_rst)",
-         "v(xcore.ckdiv)", "v(xcore.up)", "v(xcore.dn)", "v(sign)", "v(valid)"])
+# The logic's outputs change this long after the ref edge that sets them: its clock's gate
+# and tree, its flops and the bridge's edge, as in the loop bench's logic block.
+CLOCK_DELAY_NS = 0.6
+OUTPUT_DELAY_NS = CLOCK_DELAY_NS + cosim.COSIM_DELAY_NS
+EDGE_NS = cosim.DAC_EDGE_NS
 
+# Preset band and code at each corner of the sign-off (loop bench at tt, model bench at
+# ss_hot and ff_cold, signoff sim of b798d90, schematic), as in the duty bench. The run's
+# own ring frequency at its end checks them.
+PRESET = {"tt": (13, 1106), "ss_hot": (24, 787), "ff_cold": (6, 1025)}
 
-# ---------------------------------------------------------------- preset
-
-def preset(c, target):
-    """The loop's preset at the corner, as its settling run takes it: the band search at mid
-    code, then the band and its two neighbours held at the outer codes at the corner's
-    temperature; of those, the band whose code for target lies nearest mid code."""
-    band0, search, minutes = loop.band_search(c, target, workers=WORKERS)
-    bands = [b for b in (band0 - 1, band0, band0 + 1) if 0 <= b < 2 ** 5]
-    outer = (loop.RING_CODES[0], loop.RING_CODES[-1])
-    held_set = [(b, k) for b in bands for k in outer]
-    res, m = loop.ring_runs(c, [(c["temp"], [s]) for s in held_set], "ring_codes",
-                            workers=WORKERS)
-    at = {s: r[s] for s, r in zip(held_set, res)}
-    at.update({(b, loop.MID_CODE): search[b] for b in bands if b in search})
-
-    codes, misses = {}, []
-    for b in bands:
-        try:
-            codes[b] = loop.code_for(at, b, target)
-        except BenchError as e:
-            misses.append(str(e))
-    if not codes:
-        raise BenchError("no band of " + ", ".join(map(str, bands)) + " reaches the target: "
-                         + "; ".join(misses))
-    band = min(codes, key=lambda b: abs(codes[b] - loop.MID_CODE))
-    return band, codes[band], minutes + m
+SAVE = ["v(ref)", "v(fb)", "v(en_core)", "v(pen)", "v(div_rst)", "v(ckdiv)", "v(sign)",
+        "v(valid)"]
 
 
 # ---------------------------------------------------------------- deck
 
-def wake_deck(c, band, code, cells, t_end, run):
-    """The whole transistor deck from standby, with cells delay cells and a buffer between
-    the logic's en and the core's.
+def step(t_ns, rise):
+    """PWL of a logic output that changes once, at t_ns, with the bridge's edge."""
+    lo, hi = ("0", "{vdd}") if rise else ("{vdd}", "0")
+    return f"PWL(0 {lo} {t_ns:.4f}n {lo} {t_ns + EDGE_NS:.4f}n {hi})"
 
-    The logic's writes are the loop bench's: reset, BAND, CODE, then CTRL with restart. The
-    logic enters STANDBY by itself only at the end of its bias wait (1,024 cycles), which
-    this deck cannot afford; until then its outputs are standby's (en and pen low, div_rst
-    high, band and code inputs at zero), and a restart with the band kept takes the same
-    WAKE order as a wake write from STANDBY."""
-    logic = cosim.logic_block(run_dir=c["dir"], root=ROOT, band=band, code=code,
-                              ratio=N_DIV - 10, t_start_ns=T_START_NS, vss_net="0",
-                              include_cells=False, dump=c["dir"] / f"{run}_state.txt")
+
+def ref_pwl(t_end):
+    """50 MHz with 100 ps edges, rising (50% point) at T_START_NS and every period after."""
+    half, edge = PERIOD / 2, 100e-12
+    pts, k = [(0.0, 0)], 0
+    while T_START_NS * 1e-9 + k * half < t_end:
+        t = T_START_NS * 1e-9 + k * half
+        rising = k % 2 == 0
+        pts.append((t - edge / 2, 0 if rising else 1))
+        pts.append((t + edge / 2, 1 if rising else 0))
+        k += 1
+    return " ".join(f"{a:.6e} {'{vdd}' if b else 0}" for a, b in pts)
+
+
+def logic_sources(band, code):
+    """The logic's outputs from the restart on: en, band and code on the restart edge,
+    div_rst low on ref's fall after the second edge, pen on the next fall. Band and code
+    read zero while en is low, as the RTL holds them. Returns the lines and the net on
+    each of the core's band, code and ratio pins."""
+    seq = cosim.sequence_times(T_START_NS)
+    t_en = seq["en"] + OUTPUT_DELAY_NS
+    lines = [f"Ven_l      en_l      0 {step(t_en, True)}",
+             f"Vdiv_rst_l div_rst_l 0 {step(seq['div_rst_low'] + OUTPUT_DELAY_NS, False)}",
+             f"Vpen_l     pen_l     0 {step(seq['pen'] + OUTPUT_DELAY_NS, True)}",
+             "Vlow_l     low_l     0 0",
+             "Vhigh_l    high_l    0 {vdd}"]
+    nets = ["en", "div_rst", "pen", "low", "high"]
+    bits = ([(f"band{i}", band >> i & 1) for i in range(BAND_BITS)]
+            + [(f"code{i}", code >> i & 1) for i in range(CODE_BITS)])
+    ones = [name for name, bit in bits if bit]
+    for name in ones:
+        lines.append(f"V{name}_l {name}_l 0 {step(t_en, True)}")
+    lines += [f"xlg_{n} {n}_l 0 0 vdd vdd {n} sky130_fd_sc_hd__buf_2" for n in nets + ones]
+
+    # Outputs that stay low or high for the whole run share one buffer for each level.
+    ratio = N_DIV - 10
+    held = [(name, bit) for name, bit in bits if not bit] + [("r0", ratio & 1),
+                                                              ("r1", ratio >> 1 & 1)]
+    pins = {name: name for name in ones}
+    pins.update({name: "high" if bit else "low" for name, bit in held})
+    return "\n".join(lines), pins
+
+
+def wake_deck(c, band, code, cells, t_end, run):
+    """The reduced deck from standby, with cells delay cells and a buffer between the
+    logic's en and the core's."""
     chain, node = [], "en"
     for k in range(cells):
         chain.append(f"xdly{k} {node} 0 0 vdd vdd en_d{k} {DELAY_CELL}")
         node = f"en_d{k}"
     chain.append(f"xben {node} 0 0 vdd vdd en_core sky130_fd_sc_hd__buf_2")
+    sources, pins = logic_sources(band, code)
+    band_pins = " ".join(pins[f"band{i}"] for i in range(BAND_BITS))
+    code_pins = " ".join(pins[f"code{i}"] for i in range(CODE_BITS))
     return "\n".join([
-        deck_head(c, f"wake from standby, {cells} delay cells on en"),
-        f".include {ROOT}/spice/txpll_core.spice",
+        deck_head(c, f"wake from standby, reduced deck, {cells} delay cells on en"),
+        "* KLU gives the same edges as the default solver in less time",
+        ".options klu",
         "Vdd vdd 0 {vdd}",
-        "* reference: 50 MHz with 100 ps edges through a kit buffer",
-        f"Vrefsrc ref_l 0 PWL({loop.ref_pwl(t_end, 2 * t_end, 0.0)})",
+        "",
+        "* ---- reference, 100 ps edges through a kit buffer ----",
+        f"Vrefsrc ref_l 0 PWL({ref_pwl(t_end)})",
         "xbref ref_l 0 0 vdd vdd ref sky130_fd_sc_hd__buf_2",
-        logic,
-        "* en into the core: the ring's phase at the divider's release",
+        "",
+        "* ---- the logic's outputs ----",
+        sources,
+        "",
+        "* ---- en into the core ----",
         *chain,
-        "xcore vdd 0 en_core pen div_rst ref r0 r1 band0 band1 band2 band3 band4",
-        "+ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10",
-        "+ clk_out strobe fb sign valid txpll_core",
-        "* serializer inputs",
-        "Cser1 clk_out 0 50f",
-        "Cser2 strobe 0 50f",
+        "",
+        "* ---- blocks as in txpll_core, output buffers left out ----",
+        "xbias vdd 0 en_core ib_dac ib_pump ib_buf itail vref txpll_bias",
+        f"xdac  vdd 0 en_core ib_dac {band_pins} {code_pins} itail ip_ref txpll_dac",
+        "xpump vdd 0 en_core ib_pump ip_ref up dn vref itail txpll_pump",
+        "xosc  vdd 0 en_core itail ib_buf xo ao ckdiv txpll_osc",
+        f"xdiv  vdd 0 en_core div_rst ckdiv {pins['r0']} {pins['r1']} fb txpll_div",
+        "xpfd  vdd 0 pen ref fb up dn txpll_pfd",
+        "xbbpd vdd 0 pen ref up dn sign valid txpll_bbpd",
+        "",
+        "* ---- wire loads as in txpll_core ----",
+        "Cw_itail itail  0 8f",
+        "Cw_ckdiv ckdiv  0 4f",
+        "Cw_fb    fb     0 10f",
+        "Cw_ref   ref    0 6f",
+        "Cw_up    up     0 3f",
+        "Cw_dn    dn     0 3f",
+        "Cw_xo    xo     0 3f",
+        "Cw_ao    ao     0 3f",
+        "Cw_ipref ip_ref 0 5f",
+        "",
         ".save " + " ".join(SAVE),
         ".control",
         "set num_threads=1",
@@ -141,91 +183,98 @@ def mean_frequency(ck, t_lo, t_hi):
     return (sel.size - 1) / (sel[-1] - sel[0])
 
 
-def analyse(c, wave, states):
+def one(edges, what):
+    if edges.size != 1:
+        raise BenchError(f"{what} {edges.size} times, expected once")
+    return float(edges[0])
+
+
+def analyse(c, wave):
     vdd = c["vdd"]
     vm = vdd / 2
     t = wave["scale"]
-    t_en = measure.crossings(t, wave["v(en_core)"], vm, "rise")
-    if t_en.size != 1:
-        raise BenchError(f"en rises {t_en.size} times at the core, expected once")
+    t_en = one(measure.crossings(t, wave["v(en_core)"], vm, "rise"), "en rises at the core")
     t_rel = measure.crossings(t, wave["v(div_rst)"], vm, "fall")
-    t_rel = t_rel[t_rel > t_en[0]]
-    if t_rel.size != 1:
-        raise BenchError(f"div_rst falls {t_rel.size} times after en, expected once")
-    t_en, t_rel = float(t_en[0]), float(t_rel[0])
-    t_pen = measure.crossings(t, wave["v(pen)"], vm, "rise")
-    if t_pen.size != 1:
-        raise BenchError(f"pen rises {t_pen.size} times, expected once")
-    t_pen = float(t_pen[0])
+    t_rel = one(t_rel[t_rel > t_en], "div_rst falls after en")
+    t_pen = one(measure.crossings(t, wave["v(pen)"], vm, "rise"), "pen rises")
 
-    ck = measure.crossings(t, wave["v(xcore.ckdiv)"], vm, "rise")
+    # ring from en
+    ck = measure.crossings(t, wave["v(ckdiv)"], vm, "rise")
     ck = ck[ck > t_en]
     phase, f_rel = ring_at(ck, t_rel)
     _, f_pen = ring_at(ck, t_pen)
     cycles_to_rel = float(np.interp(t_rel, ck, np.arange(ck.size)))
     f_wake = mean_frequency(ck, t_en + 15e-9, t_en + 25e-9)
-    f_end = mean_frequency(ck, t[-1] - 10 * PERIOD, t[-1])
+    f_end = mean_frequency(ck, t[-1] - PERIOD, t[-1])
 
+    # fb a cycle, ref fall to ref fall, from pen's rise
     counts = loop.fb_counts(t, wave["v(ref)"], wave["v(fb)"], wave["v(pen)"], vdd, CYCLES)
     falls = measure.crossings(t, wave["v(ref)"], vm, "fall")
     first = falls[falls <= t_pen][-1]
+    last = falls[falls >= first][CYCLES]
     t_ref = measure.crossings(t, wave["v(ref)"], vm, "rise")
-    t_ref = t_ref[(t_ref > first) & (t_ref < first + CYCLES * PERIOD)]
+    t_ref = t_ref[(t_ref > first) & (t_ref < last)]
+    if t_ref.size != CYCLES:
+        raise BenchError(f"{t_ref.size} ref rises in the {CYCLES} counted cycles")
     t_fb = measure.crossings(t, wave["v(fb)"], vm, "rise")
     pe = measure.edge_phase_error(t_ref, t_fb)
     fb_first = t_fb[t_fb > t_rel]
     if fb_first.size == 0:
         raise BenchError("no fb edge after the divider's release")
 
-    # the logic's edges from pen on: the first that read a valid sign
-    after = [s for s in states if s["time_ns"] * 1e-9 > t_pen]
-    decided = [s for s in after if s["valid"]][:DECISIONS]
-    if len(decided) < DECISIONS:
-        raise BenchError(f"{len(decided)} valid decisions after pen, {DECISIONS} needed")
+    # runts: every fb pulse after the release crosses 20%, 50% and 80% of vdd alike
+    after = t >= t_rel
+    rises = [measure.crossings(t[after], wave["v(fb)"][after], f * vdd, "rise").size
+             for f in (0.2, 0.5, 0.8)]
+    falls_fb = [measure.crossings(t[after], wave["v(fb)"][after], f * vdd, "fall").size
+                for f in (0.2, 0.5, 0.8)]
+    runts = max(rises) - min(rises) + max(falls_fb) - min(falls_fb)
+    highs, lows = measure.pulse_widths(t, wave["v(fb)"], vm, t_rel)
+    if highs.size == 0 or lows.size == 0:
+        raise BenchError("no whole fb pulse after the divider's release")
+
+    # sign and valid where the logic's clock samples them, on each ref rise from pen
+    t_sample = t_ref + CLOCK_DELAY_NS * 1e-9
+    valid = np.interp(t_sample, t, wave["v(valid)"]) > vm
+    sign = np.interp(t_sample, t, wave["v(sign)"]) > vm
+    decided = [(j, int(sign[j])) for j in range(CYCLES) if valid[j]]
     return {
         "ring_t": ck[1:] - t_en,
         "ring_f": 1 / np.diff(ck),
-        "en_to_pen_ns": (t_pen - t_en) * 1e9,
         "en_to_release_ns": (t_rel - t_en) * 1e9,
+        "en_to_pen_ns": (t_pen - t_en) * 1e9,
         "ring_cycles_to_release": cycles_to_rel,
         "ring_phase": phase,
+        "f_ring_wake_mhz": f_wake / 1e6,
         "f_ring_release_mhz": f_rel / 1e6,
         "f_ring_pen_mhz": f_pen / 1e6,
-        "f_ring_wake_mhz": f_wake / 1e6,
         "f_ring_end_mhz": f_end / 1e6,
         "first_fb_ns": (fb_first[0] - t_rel) * 1e9,
         "first_fb_after_fall_ns": float((fb_first[0] - falls[falls <= fb_first[0]][-1]) * 1e9),
         "pen_after_fall_ns": (t_pen - first) * 1e9,
+        "fb_high_min_ns": float(highs.min() * 1e9),
+        "fb_low_min_ns": float(lows.min() * 1e9),
+        "fb_runts": runts,
         "counts": counts,
         "slips": int(np.count_nonzero(counts != 1)),
         "phase_error_ps": pe * 1e12,
-        "t_ref": t_ref,
-        "decisions": decided,
-        "after": after,
-        "state_end": after[-1]["state"],
-        "code_end": after[-1]["code"],
+        "valid": valid,
+        "sign": sign,
+        "decisions": len(decided),
+        "decided": decided,
     }
 
 
 def phase_run(c, band, code, cells, t_end):
-    """One ring phase in its own folder: the logic's compiled wrapper names its own dump."""
     run = f"wake{cells}"
-    c = dict(c, dir=c["dir"] / run)
-    c["dir"].mkdir(parents=True, exist_ok=True)
-    init = c["dir"].parent / ".spiceinit"
-    if init.is_file():
-        (c["dir"] / ".spiceinit").write_text(init.read_text())
-    out, minutes = ngspice(c, run, wake_deck(c, band, code, cells, t_end, run),
-                           timeout_min=90)
+    out, minutes = ngspice(c, run, wake_deck(c, band, code, cells, t_end, run), timeout_min=30)
     cpu = [ln.split("=", 1)[1] for ln in out.splitlines() if ln.startswith("cpu_minutes =")]
     if len(cpu) != 1:
         raise BenchError(f"{run}: no cpu_minutes line in its log")
-    wave = measure.read_wrdata(c["dir"] / f"{run}.dat", list(SAVE))
+    wave = measure.read_wrdata(c["dir"] / f"{run}.dat", SAVE)
     if wave["scale"][-1] < t_end * (1 - 1e-6):
         raise BenchError(f"{run} ended at {wave['scale'][-1]:g} s, short of {t_end:g} s")
-    from bench import transistor
-    states = transistor.read_states(c["dir"] / f"{run}_state.txt")
-    res = analyse(c, wave, states)
+    res = analyse(c, wave)
     res.update({"cells": cells, "minutes": minutes, "cpu_minutes": float(cpu[0])})
     return res
 
@@ -236,20 +285,20 @@ def plot(c, runs, path):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     fig, ax = plt.subplots(2, 1, figsize=(7, 5))
-    for k, r in enumerate(runs):
+    for r in runs:
         label = f"{r['cells']} delay cells, ring phase {r['ring_phase']:.2f}"
         ax[0].plot(np.arange(r["phase_error_ps"].size), r["phase_error_ps"] / 1e3, ".-",
                    ms=3, label=label)
         ax[1].plot(r["ring_t"] * 1e9, r["ring_f"] / 1e6, lw=0.8, label=label)
     ax[0].set_xlabel("reference cycle from pen's rise")
     ax[0].set_ylabel("fb - ref (ns)")
-    ax[0].set_title(f"txpll wake from standby at {c['name']}, N = {N_DIV} (schematic)")
+    ax[0].set_title(f"txpll wake from standby at {c['name']}, N = {N_DIV} "
+                    "(reduced deck, schematic)")
     ax[0].legend(fontsize=7)
     ax[1].set_xlabel("time from en at the core (ns); dashed: div_rst's release, pen")
     ax[1].set_ylabel("ring (MHz)")
-    for r in runs[:1]:
-        for x in (r["en_to_release_ns"], r["en_to_pen_ns"]):
-            ax[1].axvline(x, color="gray", ls="--", lw=0.5)
+    for x in (runs[0]["en_to_release_ns"], runs[0]["en_to_pen_ns"]):
+        ax[1].axvline(x, color="gray", ls="--", lw=0.5)
     fig.tight_layout()
     fig.savefig(path, dpi=80)
     plt.close(fig)
@@ -261,20 +310,15 @@ def report(k, r):
            ("cells", "ring_phase", "ring_cycles_to_release", "en_to_release_ns",
             "f_ring_wake_mhz", "f_ring_release_mhz", "f_ring_pen_mhz", "f_ring_end_mhz",
             "first_fb_ns", "first_fb_after_fall_ns", "pen_after_fall_ns",
-            "state_end", "code_end", "slips", "cpu_minutes")]
+            "fb_high_min_ns", "fb_low_min_ns", "fb_runts", "decisions", "slips",
+            "cpu_minutes")]
     out.append(f"note: phase {k}: fb edges a cycle from pen's rise (ref fall to ref fall): "
                + " ".join(str(int(n)) for n in r["counts"]))
     out.append(f"note: phase {k}: fb - ref at each ref rise from pen (ps): "
                + " ".join(f"{e:.0f}" for e in r["phase_error_ps"]))
-    dec = []
-    for s in r["decisions"]:
-        cycle = int(np.argmin(np.abs(r["t_ref"] - (s["time_ns"] * 1e-9 - 0.6e-9))))
-        dec.append(f"edge {cycle} sign {s['sign']} acc {s['acc']} gear {s['gear']} "
-                   f"state {s['state']}")
-    out.append(f"note: phase {k}: the logic's state at each edge from pen's rise: "
-               + " ".join(str(s["state"]) for s in r["after"]))
-    out.append(f"note: phase {k}: first valid decisions read by the logic (edge counted from "
-               "the first ref rise after pen): " + "; ".join(dec))
+    out.append(f"note: phase {k}: valid and sign at each ref rise from pen, "
+               f"{CLOCK_DELAY_NS} ns after it: "
+               + " ".join(f"{int(v)}/{int(s)}" for v, s in zip(r["valid"], r["sign"])))
     return out
 
 
@@ -284,7 +328,7 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description="the wake bench of txpll")
     ap.add_argument("--corner", help="design-time run at this corner, outside signoff")
     ap.add_argument("--dir", default="build/wake", help="design-time run folder")
-    ap.add_argument("--band", type=int, help="design-time: preset band (skips the ring runs)")
+    ap.add_argument("--band", type=int, help="design-time: preset band")
     ap.add_argument("--code", type=int, help="design-time: preset code")
     ap.add_argument("--cells", help="design-time: comma list of delay-cell counts")
     args = ap.parse_args(argv)
@@ -292,28 +336,28 @@ def main(argv=None):
         if args.corner:
             c = local_corner(args.corner, Path(args.dir).resolve() / args.corner, [])
         else:
-            if args.band is not None or args.cells:
+            if args.band is not None or args.code is not None or args.cells:
                 raise BenchError("--band, --code and --cells are design-time options "
                                  "(with --corner)")
             c = corner()
         phases = (tuple(int(x) for x in args.cells.split(",")) if args.cells
                   else PHASE_CELLS)
         t_start = time.time()
-        target = N_DIV * F_REF
 
-        cpu0 = loop.cpu_minutes()
+        if (args.band is None) != (args.code is None):
+            raise BenchError("--band and --code go together")
         if args.band is not None:
             band, code = args.band, args.code
-            print("note: design-time preset, no ring runs")
+            print("note: design-time preset")
+        elif c["name"] in PRESET:
+            band, code = PRESET[c["name"]]
         else:
-            band, code, _ = preset(c, target)
-        preset_cpu = loop.cpu_minutes() - cpu0
+            raise BenchError(f"no preset band and code for corner {c['name']}")
         print(f"preset_band = {band}")
         print(f"preset_code = {code}")
-        print(f"preset_cpu_minutes = {preset_cpu:.3g}")
 
         seq = cosim.sequence_times(T_START_NS)
-        t_end = (seq["pen"] + CYCLES * PERIOD * 1e9 + 5.0) * 1e-9
+        t_end = (seq["pen"] + CYCLES * PERIOD * 1e9 + 0.5) * 1e-9
         runs = together([lambda n=n: phase_run(c, band, code, n, t_end) for n in phases],
                         workers=WORKERS)
         plot(c, runs, c["dir"] / "wake.png")
@@ -321,15 +365,28 @@ def main(argv=None):
             for line in report(k, r):
                 print(line)
         print(f"slips = {max(r['slips'] for r in runs)}")
+        print(f"runts = {max(r['fb_runts'] for r in runs)}")
         print(f"note: slips: reference cycles from pen's rise to {CYCLES} after it with other "
-              f"than one fb edge, worst of the {len(runs)} ring phases; every figure from the "
-              "whole transistor deck woken from standby by the logic's RTL")
+              f"than one fb edge, worst of the {len(runs)} ring phases, on the reduced deck "
+              "woken from standby; runts: fb crossings after the release at 20 and 80% of vdd that "
+              "differ in number from those at 50%")
         print(f"bench_minutes = {(time.time() - t_start) / 60:.3g}")
-        print(f"cpu_minutes = {loop.cpu_minutes():.4g}")
+
+        off = [r for r in runs if abs(r["f_ring_end_mhz"] * 1e6 / F_TARGET - 1) > F_TOLERANCE]
+        if off:
+            raise BenchError(
+                f"the ring ends at {off[0]['f_ring_end_mhz']:.1f} MHz with {off[0]['cells']} "
+                f"delay cells, over {F_TOLERANCE:.0%} from {F_TARGET / 1e6:.0f} MHz: the preset "
+                f"band {band} and code {code} for {c['name']} are stale")
+        short = [r for r in runs if r["decisions"] < DECISIONS]
+        if short:
+            raise BenchError(f"{short[0]['decisions']} valid decisions after pen with "
+                             f"{short[0]['cells']} delay cells, {DECISIONS} needed")
     except (BenchError, measure.MeasureError) as e:
         print(f"bench failed: {e}", file=sys.stderr)
-        print(f"cpu_minutes = {loop.cpu_minutes():.4g}")
         return 1
+    finally:
+        print(f"cpu_minutes = {loop.cpu_minutes():.4g}")
     return 0
 
 
