@@ -51,7 +51,11 @@ after it and one rise of pen, or the bench exits with an error. It prints for ea
 slips is the worst count over the three phases of cycles with other than one fb edge. The
 preset band and code come from a table by corner (tt 13/1106, ss_hot 24/787, ff_cold
 6/1025, those of the duty bench), and the bench fails where the ring's frequency over the
-last reference period is more than 2% from 600 MHz, so a stale table cannot pass.
+reference period before pen's rise is more than 2% from 600 MHz, so a stale table cannot
+pass. The check is made before pen because from pen on the pump pulls the ring towards
+600 MHz: a design-time run at tt with band 11 in place of 13 (0 delay cells) ran at
+559.9 MHz before pen and read 602.6 MHz over its last reference period, and with the end
+frequency checked it would have passed.
 
 ## 3. Results
 
@@ -76,7 +80,9 @@ ff_cold (5.96, 5.62 and 7.42 minutes of wall time). Every run read no runt and f
 9.76 ns or more at 50% of vdd. valid was low at the first ref rise after pen and high at the
 four after it, each with a sign of 1 (fb late), as fb - ref says. At ss_hot the ring runs
 2.3% fast 15 to 25 ns after en and at ff_cold 4% slow, and at every corner it is within 1.7%
-of 600 MHz by the release. fb is then 0.5 to 1.8 ns late at pen and is pulled in by 0.16 to
+of 600 MHz by the release. Before pen it runs at 593.7 to 593.9 MHz at tt, 591.6 to 591.7
+at ss_hot and 593.6 to 593.7 at ff_cold (-1.0 to -1.4%), still rising with the DAC's wake
+(read again from the same waveforms by the bench of the commit after 591fb4f). fb is then 0.5 to 1.8 ns late at pen and is pulled in by 0.16 to
 1.21 ns over the five cycles, while the ring reads 0.3 to 1.2% above 600 MHz at the end.
 
 ## 4. Cost
