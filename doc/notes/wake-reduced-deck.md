@@ -76,13 +76,15 @@ fb - ref at the first ref rise after pen.
 | ff_cold | 3 | 0.15 | 576.0, 590.9, 594.5, 603.7 | 1376 | 1 1 1 1 1 | 4.30 |
 
 slips is 0 at every corner. The bench took 9.13, 8.74 and 10.54 CPU minutes at tt, ss_hot and
-ff_cold (5.96, 5.62 and 7.42 minutes of wall time). Every run read no runt and fb pulses of
+ff_cold (5.96, 5.62 and 7.42 minutes of wall time). Run again as `signoff sim` of 9c3a356,
+with the machine's load average between 0.4 and 1.5, it gave the same waveforms and took
+6.02, 5.55 and 7.75 CPU minutes (4.00, 3.67 and 5.23 of wall time). Every run read no runt and fb pulses of
 9.76 ns or more at 50% of vdd. valid was low at the first ref rise after pen and high at the
 four after it, each with a sign of 1 (fb late), as fb - ref says. At ss_hot the ring runs
 2.3% fast 15 to 25 ns after en and at ff_cold 4% slow, and at every corner it is within 1.7%
 of 600 MHz by the release. Before pen it runs at 593.7 to 593.9 MHz at tt, 591.6 to 591.7
 at ss_hot and 593.6 to 593.7 at ff_cold (-1.0 to -1.4%), still rising with the DAC's wake
-(read again from the same waveforms by the bench of the commit after 591fb4f). fb is then 0.5 to 1.8 ns late at pen and is pulled in by 0.16 to
+(signoff sim of 9c3a356, which prints it). fb is then 0.5 to 1.8 ns late at pen and is pulled in by 0.16 to
 1.21 ns over the five cycles, while the ring reads 0.3 to 1.2% above 600 MHz at the end.
 
 ## 4. Cost
@@ -104,7 +106,7 @@ without dropping a block that it must keep. What was tried:
 | only the 8 vectors read saved, no output buffers or 50 fF loads | | yes |
 | held logic outputs on one buffer a level | 54 of about 1,020 devices at tt | yes |
 
-The three corners together take 28.4 CPU minutes against the share of 8 core-minutes. The
-reduced deck is about five times cheaper than the whole deck and still over its share by
-about 3.6 times: the share needs about 0.9 CPU minutes a phase run, about 0.3 s a simulated
-nanosecond, where these runs took about 1.0 s.
+The three corners together take 28.4 CPU minutes on the loaded machine and 19.3 on the quiet
+one, against the share of 8 core-minutes. The reduced deck is about five times cheaper than
+the whole deck and still over its share by 2.4 to 3.6 times: the share needs about 0.9 CPU
+minutes a phase run, about 0.3 s a simulated nanosecond, where these runs took 0.6 to 1.4 s.
