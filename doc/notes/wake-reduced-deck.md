@@ -109,4 +109,4 @@ without dropping a block that it must keep. What was tried:
 The three corners together take 28.4 CPU minutes on the loaded machine and 19.3 on the quiet
 one, against the share of 8 core-minutes. The reduced deck is about five times cheaper than
 the whole deck and still over its share by 2.4 to 3.6 times: the share needs about 0.9 CPU
-minutes a phase run, about 0.3 s a simulated nanosecond, where these runs took 0.6 to 1.4 s.
+minutes a phase run, about 0.3 s a simulated nanosecond, where these runs took 0.6 to 1.5 s.
