@@ -43,8 +43,8 @@ after it and one rise of pen, or the bench exits with an error. It prints for ea
 - the ring's phase at the release (cycles of ckdiv since its last rise) and its frequency
   15 to 25 ns after en, around the release, around pen and over the last reference period;
 - fb's edges in each counted cycle (ref fall to ref fall), and fb - ref at each ref rise;
-- runts: fb's crossings of 20% and 80% of vdd after the release, which must equal those of
-  50%, and fb's narrowest high and low pulses;
+- runts: how far fb's crossings of 20% and 80% of vdd after the release differ in number
+  from those of 50% (0 when every pulse is whole), and fb's narrowest high and low pulses;
 - valid and sign at each ref rise from pen, sampled 0.6 ns after it, where the logic's
   clock takes them; the bench fails with fewer than 4 valid decisions.
 
