@@ -304,6 +304,12 @@ signoff/pending.
      - Base current set for fast-hot (10 base units), with ib_dac's new slope.
      - reach bench (range_low_temp).
      - fixed: 0.956 GHz; section 7.
+   * - G7
+     - CI ran over its CPU aim; the wake bench was the whole transistor deck woken by the logic, about 48 CPU minutes a corner on the low-threshold ring.
+     - major
+     - The reduced deck: oscillator core, divider, PFD, retiming flop, pump, bias and DAC from standby, the logic's outputs from kit buffers in the RTL's order, three ring phases, five counted cycles, the preset from a table checked on the ring's frequency before pen.
+     - wake bench (wake_slips); the settling run's count over 20 cycles (settle_fb_count).
+     - open: slips 0 at every corner at 8.7 to 10.5 CPU minutes a corner (signoff sim of 591fb4f, doc/notes/wake-reduced-deck.md), over the share of 8 for three corners; pending: wake-cpu-share, ci-cpu.
    * - G10
      - At ss -40 C the DAC's units and cascodes and the pump's output device kept under 100 mV over VDSAT at itail's voltage.
      - major

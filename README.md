@@ -97,7 +97,7 @@ The project's own rows follow, each at tt, ss_hot and ff_cold.
 | ring_error: the core's ring against the settling run's fitted oscillator | at most 0.3% | 0.0001, 0.010, 0.033 | schematic | loop bench, transistor run's pre-run |
 | ring_drift: per 10 C at a fixed band and code, held | at most 1.2% | 0.52, 0.68, 0.07 | schematic | loop bench at tt (9d81cf3) and ss_hot (e3dc844), model bench at ff_cold (b798d90) |
 | settle_fb_count: cycles from pen to 20 after it without exactly one fb edge | 0 | 0, 0, 0 | schematic, behavioural oscillator | loop bench, settling run |
-| wake_slips: the whole transistor loop woken by the logic, cycles from pen to 20 after it without exactly one fb edge, three ring phases | 0 | 0, 0, 0 | schematic, logic RTL | wake bench |
+| wake_slips: the reduced deck woken from standby in the logic's order, cycles from pen to 5 after it without exactly one fb edge, three ring phases | 0 | 0, 0, 0 | schematic | wake bench, signoff sim of 591fb4f (doc/notes/wake-reduced-deck.md) |
 | pump_charge: net charge over I_p | at most 100 ps | 36.3, 51.3, 64.0 (tt has a figure again on the present bias and DAC) | schematic | pump bench, `.ci/run` of 3c21419 |
 
 The DAC's figures come from its fourth recorded attempt (doc/notes/dac-d1-d3-attempts.md),
@@ -257,10 +257,12 @@ share in the plan's CI budget.
 | planted faults (model, dacop) | 4.4 | 4.2 | 5.3 | 14.0 | 25 |
 | all | | | | 212.2 | 306 |
 
-The wake bench is the whole transistor deck woken by the logic, three ring phases of 20
-cycles each, where the plan's share was set for a reduced deck of five cycles; it runs 52.5
-CPU minutes over that share (pending: wake-cpu-share), and the run as a whole stays within the
-240 aimed at. The logic bench and its planted gear fault were merged after this run. `.ci/run`
+The wake bench in that run was the whole transistor deck woken by the logic. It is now the
+reduced deck of five counted cycles at three ring phases, 28.4 CPU minutes for the three
+corners on a loaded machine (signoff sim of 591fb4f) against its share of 8 (pending:
+wake-cpu-share). Every deck now costs about three times the CPU minutes of that run on this
+machine, the unchanged duty deck included, so the run as a whole is far over the 240 aimed
+at (pending: ci-cpu). The logic bench and its planted gear fault were merged after this run. `.ci/run`
 of commit c58849e, which has them, passed in 40.6 minutes with SIGNOFF OPEN and 212.1 CPU
 minutes: the logic bench read 0 failed cases and 0 unknown bits (0.3 CPU minutes), the three
 planted faults failed their rows, and every other figure above read as in a533ca4. The CPU minutes of one tree differ by up to a quarter
