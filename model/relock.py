@@ -319,8 +319,18 @@ def bench_figures(params, drift_lsb, wake, consts, timing):
     drift. wake: {"low": table, "high": table} at the two start codes."""
     drifts = {"measured": abs(drift_lsb), "plan": PLAN_DRIFT_LSB}
     row = max(drifts, key=drifts.get)
+    margin = consts["TRACK_MARGIN_LSB"]
+    run_us = (timing["cycles"] + RELOCK_CYCLES) / params["f_ref"] * 1e6
     lines, cases = [], {}
     for tag, drift in drifts.items():
+        # A drift past the rail from tracking's margin leaves no lock code in the band, so
+        # no relock is run and the figure reads the relock run's length, as for a run that
+        # never raises the flag.
+        if drift >= margin:
+            lines += [f"note: {tag} drift {drift:.4g} LSB reaches past the rail from tracking's "
+                      f"margin of {margin} LSB: no lock code in the band, no relock run",
+                      f"relock_{tag}_us = {run_us:.4g}"]
+            continue
         rows, worse = case(params, consts, timing, drift, wake)
         cases[tag] = (rows, worse)
         for rail, r in rows.items():
@@ -334,12 +344,30 @@ def bench_figures(params, drift_lsb, wake, consts, timing):
                 f"slips {n['slips']}")
         lines.append(f"relock_{tag}_us = {us(rows[worse]['noisy']):.4g}")
 
+    d = params["derived"]
+    tail = [
+        f"entry_gear = {loop.G_TOP}",
+        f"note: entry gear {loop.G_TOP} ({2 ** loop.G_TOP / 8:g} LSB a step), floor "
+        f"{loop.G_FLOOR}, from rtl/txpll_integ.sv; lock flag over {consts['LOCK_WINDOW']} cycles, "
+        f"+-{consts['LOCK_SPAN_LSB']} LSB, {consts['LOCK_REVERSALS']} reversals, tracking margin "
+        f"{margin} LSB, band step after a wake within "
+        f"{consts['WAKE_MARGIN_LSB']} LSB of a rail ({consts['BAND_CODE_LSB']} LSB), "
+        f"{consts['FREEZE_CYCLES']} frozen edges, from rtl/txpll_logic.sv",
+        f"alpha = {d['alpha']:.4g}",
+        f"f_c_mhz = {d['f_c_hz'] / 1e6:.4g}",
+    ]
+    if row not in cases:
+        return lines + [
+            f"relock_us = {run_us:.4g}",
+            f"note: relock_us: the {row} drift ({drifts[row]:.4g} LSB, the larger) reaches past "
+            f"the rail from tracking's margin, so the figure reads the relock run's length "
+            f"({RELOCK_CYCLES} cycles from en)"] + tail
+
     rows, worse = cases[row]
     r = rows[worse]["noisy"]
     closest = min(rail_distance(v["noisy"]) for v in rows.values())
     swept, phase = phase_sweep(params, consts, timing, drifts[row], worse, wake[worse],
                                r["phase_start_s"])
-    d = params["derived"]
     if r["flag_s"] is None:
         lines.append(f"note: no lock flag within {RELOCK_CYCLES} cycles: relock_us and the "
                      "figures of runs without a flag read the run's length")
@@ -370,18 +398,7 @@ def bench_figures(params, drift_lsb, wake, consts, timing):
             f"{RELOCK_CYCLES} cycles, the larger of the two rails; rms of fb - ref about its "
             f"mean ({rms[rail_rms][0] * 1e12:.3g} ps at the {rail_rms} rail) and the span of the "
             "dithered DAC code"]
-    lines += [
-        f"entry_gear = {loop.G_TOP}",
-        f"note: entry gear {loop.G_TOP} ({2 ** loop.G_TOP / 8:g} LSB a step), floor "
-        f"{loop.G_FLOOR}, from rtl/txpll_integ.sv; lock flag over {consts['LOCK_WINDOW']} cycles, "
-        f"+-{consts['LOCK_SPAN_LSB']} LSB, {consts['LOCK_REVERSALS']} reversals, tracking margin "
-        f"{consts['TRACK_MARGIN_LSB']} LSB, band step after a wake within "
-        f"{consts['WAKE_MARGIN_LSB']} LSB of a rail ({consts['BAND_CODE_LSB']} LSB), "
-        f"{consts['FREEZE_CYCLES']} frozen edges, from rtl/txpll_logic.sv",
-        f"alpha = {d['alpha']:.4g}",
-        f"f_c_mhz = {d['f_c_hz'] / 1e6:.4g}",
-    ]
-    return lines
+    return lines + tail
 
 
 # ---------------------------------------------------------------- reading a run
@@ -473,6 +490,9 @@ def main(argv=None):
             drift = max(abs(record["ring_drift_lsb"]), PLAN_DRIFT_LSB)
             for line in bench_figures(params, record["ring_drift_lsb"], wake, consts, timing):
                 print(line)
+        if drift >= consts["TRACK_MARGIN_LSB"] and args.drift is None and not args.plot:
+            print(f"cpu_minutes = {cpu_minutes():.4g}")
+            return 0
         rows, worse = case(params, consts, timing, drift, wake)
         if args.drift is not None:
             print(f"relock_us = {us(rows[worse]['noisy']):.4g}")

@@ -796,3 +796,18 @@ def test_the_benchs_figures(params):
     assert figures["entry_gear"] == loop.G_TOP
     assert 0 < figures["limit_cycle_rms_ps"] < 1.5
     assert figures["relock_rail_lsb"] > CONSTS["WAKE_MARGIN_LSB"]
+
+
+def test_a_drift_past_the_rail_reads_the_run_length(params):
+    """A measured drift beyond tracking's margin leaves no lock code in the band: no relock
+    is run, and the row's figure reads the relock run's length, which fails the row."""
+    wake = {"low": [(20e-9, 100.0), (2e-6, 1.0)], "high": [(20e-9, 120.0), (2e-6, 2.0)]}
+    drift = CONSTS["TRACK_MARGIN_LSB"] + 1
+    lines = relock.bench_figures(params, drift, wake, CONSTS, TIMING)
+    figures = dict(ln.split(" = ") for ln in lines if not ln.startswith("note:"))
+    run_us = (TIMING["cycles"] + relock.RELOCK_CYCLES) / params["f_ref"] * 1e6
+    assert float(figures["relock_us"]) == pytest.approx(run_us, rel=1e-3)
+    assert float(figures["relock_us"]) > 3
+    assert float(figures["relock_measured_us"]) == float(figures["relock_us"])
+    assert float(figures["relock_plan_us"]) < run_us
+    assert {"alpha", "f_c_mhz", "entry_gear"} <= set(figures)

@@ -112,8 +112,10 @@ row fail at every corner, as `signoff run` checks. The model-row fault
 tests/faults/pump_input_ratio.patch (the pump's input diode at four units, so its sources
 carry a quarter of ip_ref) makes the model bench's relock read 6.94 us at ss_hot against the
 row's 3 us (signoff sim of 48702ee with the patch; model/relock.py on that fit reads 6.68 us
-with tracking's margin at 524 LSB), and at tt the faulty bench measures a ring drift of 83.9%
-per 10 C and stops before the relock, so the row has no figure there. The logic fault
+with tracking's margin at 524 LSB; 7.14 us at ss_hot and 3.98 at ff_cold in the fault check of
+`.ci/run` of e0b5726), and at tt the faulty bench measures a ring drift of 20,905 LSB per
+10 C, past the rail from tracking's margin, where relock_us reads the relock run's length
+(8.08 us, model/relock.py on that run's fit). The logic fault
 tests/faults/logic_gear_wake.patch (the gear not re-armed on entering tracking) fails 9 of
 the logic bench's 33 cases: the six wakes after a drift, the two ratio writes and the loss of
 lock, each missing its lock bound (a design-time run of bench/logic.py on 44d8f23 with the patch).

@@ -119,8 +119,14 @@ model/relock.py on the same fits (schematic) reads 2.70 us at ss_hot with no ban
 2.06 us at ff_cold as before. A band step still lands inside the margins, since 524 plus
 the step's 714 LSB stays under 2047 - 524. With the planted pump fault the model bench at
 ss_hot reads 6.94 us at 375 and model/relock.py on its fit 6.68 us at 524 (signoff sim of
-48702ee with the patch, schematic), so the fault still fails the row; at tt the faulty
-bench measures a ring drift of 83.9% per 10 C and stops before the relock.
+48702ee with the patch, schematic), so the fault still fails the row. At tt the faulty
+bench measures a ring drift of 20,905 LSB (83.9%) per 10 C, past the rail from any margin.
+The bench stopped there with an error, and the sign-off's fault check read the row as not
+run rather than failed (`.ci/run` of e0b5726, where ss_hot and ff_cold read 7.14 and 3.98
+us). A drift past the rail from tracking's margin leaves no lock code in the band, so the
+model bench now runs no relock for it and prints relock_us as the relock run's length, as
+for a run that never raises the flag: 8.08 us on that run's fit at tt (model/relock.py,
+schematic).
 
 ## Earlier design-time runs
 
