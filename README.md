@@ -52,28 +52,28 @@ which `make check` prints at its end.
 
 The table below gives every row with its limit, the figure at its worst corner, the source
 and the run that made it. "Schematic" means the transistor netlists of spice/ with junction
-areas and estimated wire loads, and no layout. The oscillator was redesigned on low-threshold devices after the
-`.ci/run` of commit a533ca4, so the rows of the oscillator, the DAC, the bias and the pump come
-from `signoff sim` runs of the named commits of the redesign (schematic), and the rows of the
-logic, the PFD and the retiming flop from that CI run, whose circuits they share. A row marked
-pending stands on signoff/pending.
+areas and estimated wire loads, and no layout. Unless a row names another run, its figures
+come from the `.ci/run` of commit e0b5726 in a clean clone (schematic), the first whole run on
+the low-threshold ring; the commit after it changes only how the model bench reports a drift
+past the rail, which no row of the design reaches. A row marked pending stands on
+signoff/pending.
 
 | row | limit | figure (worst corner) | source | run |
 |---|---|---|---|---|
-| range_low: lowest clk_out | at most 1.0 GHz | 0.627 GHz (tt); 0.565 ss_hot | schematic | tune bench, signoff sim of e3dc844 |
-| range_high: highest clk_out | at least 1.2 GHz | 1.364 GHz (ss_hot); 1.748 tt | schematic | tune bench, signoff sim of e3dc844 |
-| range_low_temp: lowest clk_out at -40 and 125 C | at most 1.0 GHz | 0.956 GHz (ff_cold's process and supply, 125 C); 0.327 to 0.760 at the other five cases | schematic | reach bench, `.ci/run` of 3c21419 |
-| range_high_temp: highest clk_out at -40 and 125 C | at least 1.2 GHz | 1.366 GHz (ss_hot's process and supply, 125 C); 1.569 to 2.265 at the other five cases | schematic | reach bench, `.ci/run` of 3c21419 |
-| band_overlap | at least 30% | 57.5% (ss_hot); 64.1 tt | schematic | tune bench, signoff sim of e3dc844 |
+| range_low: lowest clk_out | at most 1.0 GHz | 0.758 GHz (ff_cold); 0.627 tt, 0.565 ss_hot | schematic | tune bench |
+| range_high: highest clk_out | at least 1.2 GHz | 1.364 GHz (ss_hot); 1.747 tt, 2.261 ff_cold | schematic | tune bench |
+| range_low_temp: lowest clk_out at -40 and 125 C | at most 1.0 GHz | 0.956 GHz (ff_cold's process and supply, 125 C) | schematic | reach bench |
+| range_high_temp: highest clk_out at -40 and 125 C | at least 1.2 GHz | 1.366 GHz (ss_hot's process and supply, 125 C) | schematic | reach bench |
+| band_overlap | at least 30% | 57.3% (ss_hot); 65.2 tt, 67.4 ff_cold | schematic | tune bench |
 | lock_typical, lock | 1 | 1 at tt, ss_hot and ff_cold, both runs; the transistor run's last five phase errors within 47 ps | schematic, behavioural oscillator in the settling run | loop bench, settling and transistor runs |
-| static_phase_error: settled mean | at most 100 ps | 25.6 ps (ff_cold); 24.9 tt, 22.2 ss_hot | schematic, behavioural oscillator | loop bench, settling run |
+| static_phase_error: settled mean | at most 100 ps | 33.2 ps (ff_cold); 25.9 tt, 21.8 ss_hot | schematic, behavioural oscillator | loop bench, settling run |
 | static_phase_error_mismatch: flip skew, 10 samples at tt | at most 100 ps | 50.5 ps (sample 8); samples 0.54 to 50.5 | schematic | pd bench |
-| ref_spur at 1.2 GHz | at most -35 dBc | -47.5 dBc (ff_cold); -50.1 tt, -57.7 ss_hot | schematic, behavioural oscillator | loop bench, settling run |
-| power at 1.2 GHz, tt | at most 14 mW | 4.90 mW analog (4.40 ss_hot, 5.45 ff_cold; pending: the logic's Liberty share is not built) | schematic | loop bench, transistor run |
-| model_agreement | at most 20% | 28.4% (ff_cold, pending); 14.5 tt, 6.0 ss_hot, each against the transistor run; the settling run 4.1, 3.6 and 4.1 | model against schematic | loop bench |
-| xor_pulse_min, xor_pulse_max: every XOR pulse at clk_out, ten mismatch samples | 45 to 55% | 42.67 to 60.28% at tt (pending): the duty buffers' delay mismatch on the new ring's swing (doc/notes/duty-buffer-lvt-ring.md) | schematic (the extracted bench waits for the layout) | duty bench, signoff sim of b798d90 |
-| standby_power at tt | at most 100 uW | 89.07 uW: bias 24.5, DAC 54.1, logic 9.3 | transistors and the kit's Liberty | standby bench, signoff sim of 49dcc70 |
-| relock after 10 C | within 3 us | 2.48 us (ss_hot, on its measured drift, tracking's margin 375 LSB); 2.06 ff_cold; 2.70 at ss_hot on b798d90's fit with the margin at 524 LSB (model/relock.py) | model, fitted to schematic block runs | model bench, signoff sim of f900a5c |
+| ref_spur at 1.2 GHz | at most -35 dBc | -48.9 dBc (ff_cold); -57.5 tt, -59.0 ss_hot | schematic, behavioural oscillator | loop bench, settling run |
+| power at 1.2 GHz, tt | at most 14 mW | 6.19 mW analog (6.50 ss_hot, 6.31 ff_cold; pending: the logic's Liberty share is not built) | schematic | loop bench, transistor run |
+| model_agreement | at most 20% | 30.4% (ff_cold, pending); 13.4 tt, 5.7 ss_hot | model against schematic | loop bench |
+| xor_pulse_min, xor_pulse_max: every XOR pulse at clk_out, ten mismatch samples | 45 to 55% | 42.69 to 56.55% (ff_cold, pending); 43.91 to 55.10 tt, 44.03 to 54.99 ss_hot: the duty buffers' delay mismatch on the new ring's swing (doc/notes/duty-buffer-lvt-ring.md) | schematic (the extracted bench waits for the layout) | duty bench |
+| standby_power at tt | at most 100 uW | 88.32 uW | transistors and the kit's Liberty | standby bench |
+| relock after 10 C | within 3 us | 2.70 us (ss_hot, on its measured drift, tracking's margin 524 LSB); 2.06 tt and ff_cold | model, fitted to schematic block runs | model bench |
 | jitter, 10 kHz to 25 MHz (estimate) | at most 12 ps | pending (no jitter budget yet) | model, estimate | |
 | logic_bench, logic_reset | 0 | 0 failed cases of 33, 0 unknown output bits in 4,020 samples | logic RTL around the model | logic bench, `signoff sim` of 0de34d2 |
 | setup and hold slack, route violations | 0 ns, 0 | pending (no OpenROAD flow yet) | routed logic | |
@@ -90,15 +90,15 @@ The project's own rows follow, each at tt, ss_hot and ff_cold.
 | dac_band_carry: band 15 to 16 and back, 20 ns to 2 us after each edge | at most 30 LSB | 0.30, 0.65, 0.22 | schematic | dac bench, as above |
 | dac_band_step: each band carry against the mean band step | at most 0.5 band step | 0.030, 0.031, 0.028 | schematic | dacop bench |
 | ring_start: band 0 code 0 from standby | at most 20 ns | 17.2, 30.1, 48.1 (pending) | schematic | start bench, signoff sim of f900a5c |
-| reach_headroom: least VDS - VDSAT at band 31 code 2047, -40 and 125 C | at least 100 mV | 128 (ss_hot's process and supply, -40 C); 143 to 222 at the other five cases | schematic | reach bench, `.ci/run` of 3c21419 |
-| pn_l1mhz: L(1 MHz) at 600 MHz, ring devices and tail (estimate) | at most -95 dBc/Hz | -81.6, -83.7, -79.2 (pending; ring devices -93.7, -93.4, -93.9) | schematic, estimate | pn bench, signoff sim of e35f857 |
-| pn_jitter: the ring's jitter term behind a 2 MHz loop (estimate) | at most 6 ps | 6.71, 6.91, 6.56 (pending) | schematic, estimate | pn bench, as above |
+| reach_headroom: least VDS - VDSAT at band 31 code 2047, -40 and 125 C | at least 100 mV | 128 (ss_hot's process and supply, -40 C) | schematic | reach bench |
+| pn_l1mhz: L(1 MHz) at 600 MHz, ring devices and tail (estimate) | at most -95 dBc/Hz | -81.9, -84.1, -79.6 (pending; ring devices -93.7, -93.4, -93.9 in the signoff sim of e35f857) | schematic, estimate | pn bench |
+| pn_jitter: the ring's jitter term behind a 2 MHz loop (estimate) | at most 6 ps | 6.27, 6.22, 6.26 (pending) | schematic, estimate | pn bench |
 | sign_agreement: sign against the PFD | 0 ps | 0, 0, 0 | schematic | pdsweep bench |
-| ring_error: the core's ring against the settling run's fitted oscillator | at most 0.3% | 0.0001, 0.010, 0.033 | schematic | loop bench, transistor run's pre-run |
-| ring_drift: per 10 C at a fixed band and code, held | at most 1.2% | 0.52, 0.68, 0.07 | schematic | loop bench at tt (9d81cf3) and ss_hot (e3dc844), model bench at ff_cold (b798d90) |
+| ring_error: the core's ring against the settling run's fitted oscillator | at most 0.3% | 0.007, 0.001, 0.042 | schematic | loop bench, transistor run's pre-run |
+| ring_drift: per 10 C at a fixed band and code, held | at most 1.2% | 0.52, 0.68, 0.08 | schematic | loop bench |
 | settle_fb_count: cycles from pen to 20 after it without exactly one fb edge | 0 | 0, 0, 0 | schematic, behavioural oscillator | loop bench, settling run |
-| wake_slips: the reduced deck woken from standby in the logic's order, cycles from pen to 5 after it without exactly one fb edge, three ring phases | 0 | 0, 0, 0 | schematic | wake bench, signoff sim of 591fb4f (doc/notes/wake-reduced-deck.md) |
-| pump_charge: net charge over I_p | at most 100 ps | 36.3, 51.3, 64.0 (tt has a figure again on the present bias and DAC) | schematic | pump bench, `.ci/run` of 3c21419 |
+| wake_slips: the reduced deck woken from standby in the logic's order, cycles from pen to 5 after it without exactly one fb edge, three ring phases | 0 | 0, 0, 0 | schematic | wake bench (doc/notes/wake-reduced-deck.md) |
+| pump_charge: net charge over I_p | at most 100 ps | 36.3, 51.3, 64.0 | schematic | pump bench |
 
 The DAC's figures come from its fourth recorded attempt (doc/notes/dac-d1-d3-attempts.md),
 PMOS switch pairs that make before they break, run by the dac bench at each corner on
@@ -240,31 +240,38 @@ children), and `make check` prints their sum by bench beside the run's wall time
 (tools/cpu_report.py). CI's limit is 120 minutes of wall time; the specification aims at 30
 minutes, 240 CPU minutes on 8 cores.
 
-`.ci/run` of commit a533ca4 in a clean clone (HOME empty, the locked files beside it)
-passed in 38.1 minutes, with SIGNOFF OPEN: the sign-off run took 37.3 minutes of wall time
-and 212.2 CPU minutes. The table below gives its CPU minutes by bench against each bench's
-share in the plan's CI budget.
+`.ci/run` of commit e0b5726 in a clean clone (HOME empty, the locked files beside it) took
+88.3 minutes: the sign-off run took 86.5 minutes of wall time and 580.2 CPU minutes, with
+SIGNOFF FAIL, since the planted pump fault's bench stopped at tt without a relock figure
+(mended in the next commit, doc/notes/model-relock.md) and every other failed row was on
+signoff/pending. The table below gives its CPU minutes by bench against each bench's share
+in the plan's CI budget, beside those of the `.ci/run` of a533ca4 (212.2 in all, 37.3 minutes).
 
-| bench | tt | ss_hot | ff_cold | total | share |
-|---|---|---|---|---|---|
-| loop | 13.4 | 12.7 | 17.0 | 43.1 | 95 |
-| wake (three ring phases of 20 cycles each) | 18.8 | 16.7 | 25.0 | 60.5 | 8 |
-| duty (ten samples a corner) | | | | 24.3 | 30 |
-| tune, start | 7.1, 0.3 | 6.9, 0.3 | 8.4, 0.5 | 23.5 | 45 |
-| model | 4.0 | 4.2 | 5.3 | 13.5 | 18 |
-| pd (ten samples at tt), pump | 7.0, 4.6 | 2.5 | 3.3 | 17.4 | 40 |
-| pdsweep | 1.7 | 1.6 | 2.2 | 5.5 | 20 |
-| dac, dacop | 3.4, 0.0 | 3.2, 0.0 | 3.6, 0.1 | 10.4 | 12 |
-| standby | 0.2 | | | 0.2 | 13 with logic and flow |
-| planted faults (model, dacop) | 4.4 | 4.2 | 5.3 | 14.0 | 25 |
-| all | | | | 212.2 | 306 |
+| bench | tt | ss_hot | ff_cold | total | share | a533ca4 |
+|---|---|---|---|---|---|---|
+| loop | 49.1 | 50.3 | 62.0 | 161.4 | 95 | 43.1 |
+| duty (ten samples a corner) | | | | 84.2 | 30 | 24.3 |
+| tune | 24.4 | 26.2 | 29.9 | 80.5 | 45 with start | 22.4 |
+| model | 15.7 | 16.2 | 19.0 | 51.0 | 18 | 13.5 |
+| wake (reduced deck, three ring phases of five cycles) | 9.4 | 9.1 | 12.3 | 30.8 | 8 | 60.5 (whole deck) |
+| dac, dacop | 9.7, 0.1 | 9.8, 0.2 | 10.3, 0.3 | 30.4 | 12 | 10.4 |
+| pump | 9.0 | 8.1 | 9.6 | 26.7 | 15 | 4.6 (tt) |
+| pn | 5.2 | 7.0 | 10.4 | 22.5 | 20 | |
+| pd (ten samples at tt) | 20.8 | | | 20.8 | 25 | 7.0 |
+| pdsweep | 4.9 | 5.1 | 6.8 | 16.9 | 15 | 5.5 |
+| reach (-40 and 125 C a corner) | 5.0 | 4.6 | 4.8 | 14.4 | 15 | |
+| start | 1.9 | 1.8 | 2.5 | 6.3 | with tune | 1.1 |
+| standby, logic | 0.4, 0.9 | | | 1.3 | 13 with flow | 0.2 |
+| planted faults (model, dacop, logic) | 10.4 | 10.9 | 11.3 | 33.1 | 25 | 14.0 |
+| all | | | | 580.2 | 240 aim | 212.2 |
 
-The wake bench in that run was the whole transistor deck woken by the logic. It is now the
-reduced deck of five counted cycles at three ring phases, 28.4 CPU minutes for the three
-corners on a loaded machine (signoff sim of 591fb4f) against its share of 8 (pending:
-wake-cpu-share). Every deck now costs about three times the CPU minutes of that run on this
-machine, the unchanged duty deck included, so the run as a whole is far over the 240 aimed
-at (pending: ci-cpu). The logic bench and its planted gear fault were merged after this run. `.ci/run`
+The unchanged duty deck read 0.66 to 1.17 CPU minutes a run in the signoff sim of 2db3f86
+and 2.2 to 4.1 in this run, so the machine gives about a third of the speed that the
+budget was set on, and each ngspice run spends about 25 s expanding the kit's device
+subcircuits before it starts. The wake bench is now the reduced deck, about half its
+earlier cost on the slower machine, still over its share (pending: wake-cpu-share), and
+the run as a whole is far over the 240 aimed at (pending: ci-cpu). The benches' time
+limits were doubled for the loaded machine. The logic bench and its planted gear fault were merged after this run. `.ci/run`
 of commit c58849e, which has them, passed in 40.6 minutes with SIGNOFF OPEN and 212.1 CPU
 minutes: the logic bench read 0 failed cases and 0 unknown bits (0.3 CPU minutes), the three
 planted faults failed their rows, and every other figure above read as in a533ca4. The CPU minutes of one tree differ by up to a quarter
