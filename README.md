@@ -251,17 +251,17 @@ in the plan's CI budget, beside those of the `.ci/run` of a533ca4 (212.2 in all,
 |---|---|---|---|---|---|---|
 | loop | 49.1 | 50.3 | 62.0 | 161.4 | 95 | 43.1 |
 | duty (ten samples a corner) | | | | 84.2 | 30 | 24.3 |
-| tune | 24.4 | 26.2 | 29.9 | 80.5 | 45 with start | 22.4 |
+| tune | 24.4 | 26.2 | 29.9 | 80.5 | 45 | 22.4 |
 | model | 15.7 | 16.2 | 19.0 | 51.0 | 18 | 13.5 |
 | wake (reduced deck, three ring phases of five cycles) | 9.4 | 9.1 | 12.3 | 30.8 | 8 | 60.5 (whole deck) |
 | dac, dacop | 9.7, 0.1 | 9.8, 0.2 | 10.3, 0.3 | 30.4 | 12 | 10.4 |
 | pump | 9.0 | 8.1 | 9.6 | 26.7 | 15 | 4.6 (tt) |
 | pn | 5.2 | 7.0 | 10.4 | 22.5 | 20 | |
-| pd (ten samples at tt) | 20.8 | | | 20.8 | 25 | 7.0 |
-| pdsweep | 4.9 | 5.1 | 6.8 | 16.9 | 15 | 5.5 |
+| pd (ten samples at tt) | 20.8 | | | 20.8 | 40 with pdsweep | 7.0 |
+| pdsweep | 4.9 | 5.1 | 6.8 | 16.9 | with pd | 5.5 |
 | reach (-40 and 125 C a corner) | 5.0 | 4.6 | 4.8 | 14.4 | 15 | |
-| start | 1.9 | 1.8 | 2.5 | 6.3 | with tune | 1.1 |
-| standby, logic | 0.4, 0.9 | | | 1.3 | 13 with flow | 0.2 |
+| start | 1.9 | 1.8 | 2.5 | 6.3 | 13 with standby, logic and flow | 1.1 |
+| standby, logic | 0.4, 0.9 | | | 1.3 | with start | 0.2 |
 | planted faults (model, dacop, logic) | 10.4 | 10.9 | 11.3 | 33.1 | 25 | 14.0 |
 | all | | | | 580.2 | 240 aim | 212.2 |
 
