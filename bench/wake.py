@@ -48,7 +48,7 @@ EDGE_NS = cosim.DAC_EDGE_NS
 
 # Preset band and code at each corner of the sign-off (loop bench at tt, model bench at
 # ss_hot and ff_cold, signoff sim of b798d90, schematic), as in the duty bench. The run's
-# own ring frequency at its end checks them.
+# own ring frequency over the reference period before pen checks them.
 PRESET = {"tt": (13, 1106), "ss_hot": (24, 787), "ff_cold": (6, 1025)}
 
 SAVE = ["v(ref)", "v(fb)", "v(en_core)", "v(pen)", "v(div_rst)", "v(ckdiv)", "v(sign)",
