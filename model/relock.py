@@ -11,8 +11,8 @@ DAC's wake error is carried the same way, as a table of its error in LSB against
 from en. The logic wakes as the loop bench's start sequence has it: en on a ref edge, the
 divider released at release_time(), pen at the sequence's pen, and the model's edge 0 is
 the first ref edge after pen, with FREEZE_CYCLES frozen edges. Relock is timed from en to
-the edge that ends the first window of the logic's lock flag, whose constants, like the
-margin and the freeze, are read from rtl/txpll_logic.sv by name.
+the edge on which the logic's lock flag rises, whose constants, like the margin and the
+freeze, are read from rtl/txpll_logic.sv by name.
 """
 
 from __future__ import annotations
@@ -160,7 +160,7 @@ def relock(params, consts, timing, drift_lsb, rail, wake=(), noise=True, seed=SE
 
     A band step of the logic (the code within WAKE_MARGIN_LSB of a rail) starts the model
     again from that edge: the band moves by one, the accumulator by BAND_CODE_LSB the other
-    way, the gear returns to G_TOP without a last sign, and the lock windows start again.
+    way, the gear returns to G_TOP without a last sign, and the lock count starts again.
     v_p, fb's phase and the resynchronised sign are carried over; up to the edge the DAC
     holds the old band's current, as a code of the new band."""
     period = 1 / params["f_ref"]
@@ -204,7 +204,10 @@ def relock(params, consts, timing, drift_lsb, rail, wake=(), noise=True, seed=SE
         rest = loop.simulate(p, part, n_cycles - edge, noise=noise, seed=seed + 1000 * len(steps),
                              i_extra=lambda t, t0=edge * period: i_extra(t + t0))
         rest["t_ref"] = rest["t_ref"] + edge * period
+        kept = trace["fb_edges"][trace["fb_edges"] < (edge - 0.5) * period]
+        fb_edges = np.concatenate([kept, rest["fb_edges"] + edge * period])
         trace = {key: np.concatenate([trace[key][:edge], rest[key]]) for key in TRACE_KEYS}
+        trace["fb_edges"] = fb_edges
         first = edge + 1
     until = len(trace["code_int"]) if k is None else k + 1
     if np.any(trace["slips"][:until]):
@@ -237,28 +240,41 @@ def reversals(trace, freeze, clears=()):
 
 
 def flag_cycle(trace, consts, clears=()):
-    """The edge on which the logic's lock flag rises: the last edge of the first passing
-    window. Windows of LOCK_WINDOW edges follow one another from the first edge after the
-    freeze, and start again after each band step's edge (clears); a window that a band step
-    cuts is void. Each edge reads the code's integer part as the edge before left it, the
-    fb count of the cycle two before it (the count's two flops on ref's fall) and its own
-    reversal. A window passes with no count error, LOCK_REVERSALS reversals, the code
-    within 2 LOCK_SPAN_LSB from its least to its largest, and off both rails."""
+    """The edge on which the logic's lock flag rises: the LOCK_WINDOW-th passing edge in a
+    row from the first edge after the freeze. Each edge reads the code's integer part as
+    the edge before left it, the fb count of the cycle two before it (the count's two flops
+    on ref's fall) and its own reversal. An edge fails on a count error, a code on a rail,
+    or a code that takes the span since the count began past 2 LOCK_SPAN_LSB; it is not
+    counted, and the count, span and reversals start again on the next edge. The
+    LOCK_WINDOW-th edge passes only with LOCK_REVERSALS reversals in the count, else the
+    count starts again after it. A band step's edge (clears) counts nothing and starts the
+    count again after it."""
     width, freeze = consts["LOCK_WINDOW"], consts["FREEZE_CYCLES"]
+    span, turns_needed = 2 * consts["LOCK_SPAN_LSB"], consts["LOCK_REVERSALS"]
     if freeze < 2:
-        raise loop.ModelError("the flag's first window needs two frozen edges before it")
+        raise loop.ModelError("the flag's first count needs two frozen edges before it")
     code, slips = trace["code_int"], trace["slips"]
     rev = reversals(trace, freeze, clears)
-    bounds = [freeze - 1] + sorted(clears) + [len(code)]
-    for begin, stop in zip(bounds, bounds[1:]):
-        for start in range(begin + 1, stop - width + 1, width):
-            end = start + width - 1
-            seen = code[start - 1:end]
-            if (not np.any(slips[start - 2:end - 1])
-                    and rev[start:end + 1].sum() >= consts["LOCK_REVERSALS"]
-                    and seen.max() - seen.min() <= 2 * consts["LOCK_SPAN_LSB"]
-                    and seen.min() > 0 and seen.max() < CODE_MAX):
-                return end
+    count = turns = 0
+    low = high = None
+    for n in range(freeze, len(code)):
+        if n in clears:
+            count = 0
+            continue
+        seen = int(code[n - 1])
+        if count == 0:
+            low = high = seen
+            turns = 0
+        low, high = min(low, seen), max(high, seen)
+        if slips[n - 2] or seen in (0, CODE_MAX) or high - low > span:
+            count = 0
+            continue
+        count += 1
+        turns += int(rev[n])
+        if count == width:
+            if turns >= turns_needed:
+                return n
+            count = 0
     return None
 
 
@@ -348,9 +364,9 @@ def bench_figures(params, drift_lsb, wake, consts, timing):
     tail = [
         f"entry_gear = {loop.G_TOP}",
         f"note: entry gear {loop.G_TOP} ({2 ** loop.G_TOP / 8:g} LSB a step), floor "
-        f"{loop.G_FLOOR}, from rtl/txpll_integ.sv; lock flag over {consts['LOCK_WINDOW']} cycles, "
-        f"+-{consts['LOCK_SPAN_LSB']} LSB, {consts['LOCK_REVERSALS']} reversals, tracking margin "
-        f"{margin} LSB, band step after a wake within "
+        f"{loop.G_FLOOR}, from rtl/txpll_integ.sv; lock flag at {consts['LOCK_WINDOW']} passing "
+        f"cycles in a row, +-{consts['LOCK_SPAN_LSB']} LSB, {consts['LOCK_REVERSALS']} reversals, "
+        f"tracking margin {margin} LSB, band step after a wake within "
         f"{consts['WAKE_MARGIN_LSB']} LSB of a rail ({consts['BAND_CODE_LSB']} LSB), "
         f"{consts['FREEZE_CYCLES']} frozen edges, from rtl/txpll_logic.sv",
         f"alpha = {d['alpha']:.4g}",

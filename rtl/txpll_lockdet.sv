@@ -13,6 +13,7 @@ module txpll_lockdet #(
   input  logic        rst_n,
   input  logic        clear,        // entering tracking, or a band step: new window
   input  logic        run,          // checks on (tracking, not frozen)
+  input  logic        locked,       // the lock flag
   input  logic [2:0]  delta,        // fb edges a cycle
   input  logic        delta_valid,
   input  logic        rev,          // a sign reversal taken on this edge
@@ -37,6 +38,7 @@ module txpll_lockdet #(
   logic signed [3:0] slip_d;
   logic [3:0]  slip_abs;
   logic        on_rail;
+  logic        cycle_fail, restart;
 
   assign error_now   = !delta_valid || (delta != 3'd1);
   assign bad_d       = bad || error_now;
@@ -51,6 +53,15 @@ module txpll_lockdet #(
                      : slip_sum[3:0];
   assign slip_abs    = slip_d[3] ? 4'(-slip_d) : 4'(slip_d);
   assign on_rail     = (code_int == 11'd0) || (code_int == CODE_MAX);
+
+  // Before the flag, a cycle fails on an fb count other than one, a code on a rail, or a
+  // code that takes the span since the count began past 2 SPAN_LSB. It is not counted, and
+  // count, span and reversals start again on the next cycle, so the flag rises on the
+  // WINDOW-th passing cycle in a row. Reversals are judged on that cycle alone: with fewer
+  // than REVERSALS the count starts again there too.
+  // From the flag's rise on, windows of WINDOW cycles run on from it and pass or fail whole.
+  assign cycle_fail  = error_now || on_rail || (max_d - min_d > 11'(2 * SPAN_LSB));
+  assign restart     = run && !locked && cycle_fail;
 
   assign window_end  = run && (count == 5'(WINDOW - 1));
   assign window_pass = !bad_d && (reversals_d >= 2'(REVERSALS))
@@ -78,13 +89,13 @@ module txpll_lockdet #(
       rail      <= 6'd0;
     end else if (run) begin
       rail <= on_rail ? rail + 6'd1 : 6'd0;
-      if (window_end) begin
+      if (window_end || restart) begin
         count     <= 5'd0;
         bad       <= 1'b0;
         reversals <= 2'd0;
         code_min  <= CODE_MAX;
         code_max  <= 11'd0;
-        slip      <= window_pass ? 4'sd0 : slip_d;
+        slip      <= (window_end && window_pass) ? 4'sd0 : slip_d;
       end else begin
         count     <= count + 5'd1;
         bad       <= bad_d;

@@ -399,6 +399,7 @@ module txpll_logic (
     .rst_n       (rst_n),
     .clear       (enter_track || step_up || step_dn),
     .run         (checks),
+    .locked      (lock),
     .delta       (delta),
     .delta_valid (delta_valid),
     .rev         (rev),

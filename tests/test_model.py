@@ -530,35 +530,39 @@ def flag_trace(n=80, code=1000, slip_at=None):
             "slips": np.array([int(k == slip_at) for k in range(n)])}
 
 
-def test_flag_ends_the_first_window_after_the_freeze():
+def test_flag_rises_on_the_32nd_passing_edge_after_the_freeze():
     end = CONSTS["FREEZE_CYCLES"] + CONSTS["LOCK_WINDOW"] - 1
     assert relock.flag_cycle(flag_trace(), CONSTS) == end
     later = dict(CONSTS, FREEZE_CYCLES=10)
     assert relock.flag_cycle(flag_trace(), later) == end + 6
 
 
-def test_flag_windows_follow_one_another():
-    # a trace that turns good on edge 20 passes only at the end of the second window
+def test_a_failing_edge_starts_the_count_again():
+    # a trace that turns good on edge 20: edge 21 reads the code's jump, fails, and the
+    # flag rises on the 32nd edge after it
     t = flag_trace(n=120)
     t["code_int"][:20] = 900
-    end = CONSTS["FREEZE_CYCLES"] + 2 * CONSTS["LOCK_WINDOW"] - 1
-    assert relock.flag_cycle(t, CONSTS) == end
+    assert relock.flag_cycle(t, CONSTS) == 21 + CONSTS["LOCK_WINDOW"]
 
-    # each edge reads the code its previous edge left: a jump on the window's last edge is
-    # seen by the next window alone
+    # each edge reads the code its previous edge left: a jump on the count's last edge is
+    # seen by the edge after the flag alone
     t = flag_trace(n=120)
     first = CONSTS["FREEZE_CYCLES"] + CONSTS["LOCK_WINDOW"] - 1
     t["code_int"][first:] = 1100
     assert relock.flag_cycle(t, CONSTS) == first
 
+    # a jump one edge earlier fails the count's last edge, and the count starts after it
+    t = flag_trace(n=120)
+    t["code_int"][first - 1:] = 1100
+    assert relock.flag_cycle(t, CONSTS) == first + CONSTS["LOCK_WINDOW"]
+
 
 def test_flag_needs_every_condition():
     end = CONSTS["FREEZE_CYCLES"] + CONSTS["LOCK_WINDOW"] - 1
 
-    # a slip fails the window that reads its count two edges later
-    two = CONSTS["FREEZE_CYCLES"] + 2 * CONSTS["LOCK_WINDOW"] - 1
-    assert relock.flag_cycle(flag_trace(slip_at=20), CONSTS) == two
-    assert relock.flag_cycle(flag_trace(slip_at=end - 2), CONSTS) == two
+    # a slip fails the edge that reads its count two edges later
+    assert relock.flag_cycle(flag_trace(slip_at=20), CONSTS) == 22 + CONSTS["LOCK_WINDOW"]
+    assert relock.flag_cycle(flag_trace(slip_at=end - 2), CONSTS) == end + CONSTS["LOCK_WINDOW"]
     assert relock.flag_cycle(flag_trace(slip_at=end - 1), CONSTS) == end
 
     # one reversal short
@@ -581,6 +585,22 @@ def test_flag_needs_every_condition():
     # on either rail
     assert relock.flag_cycle(flag_trace(code=0), CONSTS) is None
     assert relock.flag_cycle(flag_trace(code=2047), CONSTS) is None
+
+
+def test_reversals_are_judged_on_the_counts_last_edge():
+    # Reversals only up to edge 12, then one sign: the first count of 32 passing edges ends
+    # on edge 35 with its two reversals; moved so that they fall before a count error, the
+    # count that follows has none, fails on its last edge and the flag waits for reversals.
+    t = flag_trace(n=200)
+    t["sign"][12:] = 1
+    end = CONSTS["FREEZE_CYCLES"] + CONSTS["LOCK_WINDOW"] - 1
+    assert relock.flag_cycle(t, CONSTS) == end
+    t["slips"][13] = 1
+    restart = 15
+    assert relock.flag_cycle(t, CONSTS) is None
+    t["sign"][restart + 2 * CONSTS["LOCK_WINDOW"] - 10:] = 0
+    t["sign"][restart + 2 * CONSTS["LOCK_WINDOW"] - 5:] = 1
+    assert relock.flag_cycle(t, CONSTS) == restart + 2 * CONSTS["LOCK_WINDOW"]
 
 
 def test_wake_timing_follows_the_start_sequence(monkeypatch):
@@ -675,7 +695,7 @@ def lockdet_flag(tmp_path, trace, code0, consts, clears=()):
     bench = tmp_path / "tb_flag.sv"
     bench.write_text(f"""`timescale 1ns/1ps
 module tb_flag;
-  logic clk = 0, rst_n = 0, clear = 0, run = 0, rev = 0;
+  logic clk = 0, rst_n = 0, clear = 0, run = 0, rev = 0, locked = 0;
   logic [2:0] delta = 3'd1;
   logic [10:0] code_int = 11'd0;
   logic window_end, window_pass, lost;
@@ -684,7 +704,8 @@ module tb_flag;
   integer n, fd, flag = -1;
   txpll_lockdet #(.WINDOW({consts['LOCK_WINDOW']}), .SPAN_LSB({consts['LOCK_SPAN_LSB']}),
                   .REVERSALS({consts['LOCK_REVERSALS']})) dut (
-    .clk(clk), .rst_n(rst_n), .clear(clear), .run(run), .delta(delta), .delta_valid(1'b1),
+    .clk(clk), .rst_n(rst_n), .clear(clear), .run(run), .locked(locked), .delta(delta),
+    .delta_valid(1'b1),
     .rev(rev), .code_int(code_int), .window_end(window_end), .window_pass(window_pass),
     .lost(lost));
   initial begin
@@ -737,8 +758,8 @@ def test_the_flag_after_a_band_step_is_the_lock_detectors(tmp_path, params):
 
 
 def boundary_traces():
-    """Traces whose pass turns on one edge at a window's ends: a code step, a reversal and
-    a slip just inside or just outside the first window."""
+    """Traces whose pass turns on one edge at a count's ends: a code step, a reversal and a
+    slip just inside or just outside the first count, and failures inside a count."""
     end = CONSTS["FREEZE_CYCLES"] + CONSTS["LOCK_WINDOW"] - 1
     out = {}
     for k in (end - 1, end):
@@ -757,6 +778,16 @@ def boundary_traces():
     t["sign"][end + 1:] = 0
     t["sign"][end + 15:] = 1
     out["a reversal on the second window's first edge"] = t
+    out["a slip inside the count"] = flag_trace(n=120, slip_at=20)
+    t = flag_trace(n=120)
+    t["code_int"][30:] = 1006
+    t["code_int"][50:] = 1010
+    out["the span passed inside the count"] = t
+    t = flag_trace(n=200)
+    t["sign"][12:] = 1
+    t["slips"][13] = 1
+    t["sign"][69:74] = 0
+    out["a count without reversals"] = t
     return out
 
 
@@ -774,6 +805,111 @@ def test_a_band_step_starts_the_windows_again(tmp_path, clear, flag):
     trace = flag_trace(n=120)
     assert relock.flag_cycle(trace, consts, [clear]) == flag
     assert lockdet_flag(tmp_path, trace, 1000, consts, [clear]) == flag
+
+
+def logic_run(tmp_path, trace, band, code0, n_edges):
+    """The whole logic in Icarus, preset to band and code0 through its register port and
+    woken into tracking by a restart, with the model's fb edges at its fb pin and the
+    model's resynchronised sign and valid on ref's fall before each edge. The model's edge
+    0 is the logic's fourth edge after the one that takes the restart. Per model edge: the
+    code's integer part (CODE), the lock pin, the band, the lock count and the state after
+    it."""
+    from bench import cosim
+    period_ns = 20.0
+    fb_ns = [t * 1e9 for t in trace["fb_edges"]]
+    (tmp_path / "fb.txt").write_text("".join(f"{t:.3f}\n" for t in fb_ns))
+    (tmp_path / "sign.txt").write_text("".join(
+        f"{int(trace['sign'][n])} {int(trace['valid'][n])}\n" for n in range(n_edges)))
+    bench = tmp_path / "tb_trace.sv"
+    bench.write_text(f"""`timescale 1ns/1ps
+module tb_trace;
+  logic clk = 1'b0, rst_n = 1'b1, fb = 1'b0, sign = 1'b0, valid = 1'b0, cfg_we = 1'b0;
+  logic [1:0] cfg_addr = 2'd0;
+  logic [15:0] cfg_wdata = 16'd0;
+  logic [15:0] cfg_rdata;
+  logic en, pen, div_rst, r0, r1, lock, search_fail;
+  logic [4:0] band;
+  logic [10:0] code;
+  real fb_at [0:{len(fb_ns) - 1}];
+  integer s_at [0:{n_edges - 1}], v_at [0:{n_edges - 1}];
+  integer fd, n, k, i_fb, i_sign, i_edge;
+  real t0;
+  txpll_logic dut (.*);
+  always #{period_ns / 2} clk = ~clk;
+
+  task automatic write_reg(input logic [1:0] addr, input logic [15:0] data);
+    @(negedge clk);
+    cfg_we = 1'b1; cfg_addr = addr; cfg_wdata = data;
+    @(posedge clk); #1;
+    cfg_we = 1'b0; cfg_wdata = 16'd0;
+  endtask
+
+  initial begin
+    fd = $fopen("{tmp_path / 'fb.txt'}", "r");
+    for (n = 0; n < {len(fb_ns)}; n++) k = $fscanf(fd, "%f", fb_at[n]);
+    $fclose(fd);
+    fd = $fopen("{tmp_path / 'sign.txt'}", "r");
+    for (n = 0; n < {n_edges}; n++) k = $fscanf(fd, "%d %d", s_at[n], v_at[n]);
+    $fclose(fd);
+    #0.5 rst_n = 1'b0;
+    #40 rst_n = 1'b1;
+    write_reg(2'd1, 16'd{band});
+    write_reg(2'd2, 16'd{code0});
+    write_reg(2'd0, 16'h000A);
+    t0 = $realtime - 1 + 4 * {period_ns};
+    fork
+      for (i_fb = 0; i_fb < {len(fb_ns)}; i_fb++) begin
+        #(t0 + fb_at[i_fb] - $realtime) fb = 1'b1;
+        #0.5 fb = 1'b0;
+      end
+      for (i_sign = 0; i_sign < {n_edges}; i_sign++) begin
+        #(t0 + (i_sign - 0.5) * {period_ns} + 0.3 - $realtime);
+        sign = s_at[i_sign][0]; valid = v_at[i_sign][0];
+      end
+      for (i_edge = 0; i_edge < {n_edges}; i_edge++) begin
+        #(t0 + i_edge * {period_ns} + 1 - $realtime);
+        $display("EDGE %0d %0d %0d %0d %0d %0d", i_edge, dut.code_int, lock, band,
+                 dut.u_lockdet.count, dut.state);
+      end
+    join
+    $finish;
+  end
+endmodule
+""")
+    srcs = [str(ROOT / "rtl" / f) for f in cosim.RTL_FILES] + [str(p) for p in cosim.kit_verilog()]
+    out = tmp_path / "tb_trace.vvp"
+    comp = subprocess.run(["iverilog", "-g2012", *cosim.KIT_DEFINES, "-s", "tb_trace", "-o",
+                           str(out), str(bench), *srcs], capture_output=True, text=True,
+                          timeout=120)
+    assert comp.returncode == 0, comp.stdout + comp.stderr
+    run = subprocess.run(["vvp", "-n", str(out)], capture_output=True, text=True, timeout=120)
+    rows = [list(map(int, ln.split()[1:])) for ln in run.stdout.splitlines()
+            if ln.startswith("EDGE ")]
+    assert [r[0] for r in rows] == list(range(n_edges)), run.stdout + run.stderr
+    return {key: np.array([r[i + 1] for r in rows])
+            for i, key in enumerate(("code_int", "lock", "band", "count", "state"))}
+
+
+@pytest.mark.parametrize("case", ["250 LSB", "band step"])
+def test_the_logic_raises_lock_on_the_models_flag_cycle(tmp_path, params, case):
+    """A noisy relock of the model, its fb edges, signs and valid bits fed to the whole
+    logic: the logic's code follows the model's edge for edge, its band steps where the
+    model's does, its lock count starts again at least once after counting, and its lock
+    pin rises on the edge of the model's flag."""
+    consts = relock.logic_constants()
+    drift = 250.0 if case == "250 LSB" else consts["TRACK_MARGIN_LSB"] - 25
+    r = relock.relock(params, consts, TIMING, drift, "high", n_cycles=300)
+    k = r["flag_cycle"]
+    assert k is not None and (case == "250 LSB") == (not r["band_steps"])
+    rtl = logic_run(tmp_path, r["trace"], params["dac"]["band"], r["code_start"], k + 2)
+    model = r["trace"]
+    assert list(rtl["code_int"][:k + 1]) == [int(c) for c in model["code_int"][:k + 1]]
+    steps = [n for n in range(1, k + 1) if rtl["band"][n] != rtl["band"][n - 1]]
+    assert steps == [edge for edge, _ in r["band_steps"]]
+    counted = [n for n in range(1, k) if rtl["count"][n] == 0 and rtl["count"][n - 1] > 0]
+    assert counted, "the lock count never started again after counting"
+    assert not np.any(rtl["state"][:k + 1] == 5), "LOST before the flag"
+    assert not rtl["lock"][:k].any() and rtl["lock"][k] == 1
 
 
 def test_the_benchs_figures(params):
