@@ -10,7 +10,7 @@ import functools
 
 import cocotb
 
-from harness import (A_BAND, A_CODE, A_CTRL, CODE_MAX, CORNERS, S, Bench, CaseError,
+from harness import (A_BAND, A_CODE, A_CTRL, CODE_MAX, CORNERS, S, Bench, CaseError, bits,
                      localparams, report)
 
 # The model (model/loop.py on each corner's fit of the CI run of 99e7f5c) locks a 450 LSB
@@ -362,6 +362,121 @@ async def lost_slip(dut):
     return (f"{count} extra fb edges in one cycle: {bench.state_name(lost)} after "
             f"{lost.n - upset} cycles, SEARCH, band {r['band']} (nearest {r['best']}), lock "
             f"{r['edge'].n - upset} cycles after the slip")
+
+
+# ---------------------------------------------------------------- the lock count (G3, G9)
+
+async def counted_edge(bench, record):
+    """One edge on: (edge, the lock detector's count after it, lock after it)."""
+    edge = await bench.cycles(1)
+    count = bits(bench.dut.u_lockdet.count)
+    if count is None or edge.lock is None:
+        raise CaseError(f"lock count or lock unknown after edge {edge.n}")
+    record.append((edge.n, count, edge.lock))
+    if edge.state == S["LOST"]:
+        raise CaseError(f"LOST at edge {edge.n}")
+    return record[-1]
+
+
+async def count_to_flag(bench, record, limit=LOCK_BOUND):
+    """Edges until lock rises; returns the flag's edge and the last edge before it whose
+    count is 0 (the last that failed, or the last clear)."""
+    for _ in range(limit):
+        n, _, lock = await counted_edge(bench, record)
+        if lock == 1:
+            zeros = [m for m, count, _ in record if m < n and count == 0]
+            if not zeros:
+                raise CaseError("no edge with the count at 0 before the flag")
+            return n, zeros[-1]
+    raise CaseError(f"no lock within {limit} cycles")
+
+
+async def extra_fb_edge(bench, record):
+    """One extra fb edge from the divider; returns the edge that reads its count error and
+    how many edges after the upset that is. The error is read 100 ps after the edge, while
+    the count it used still stands (the count's flops move on ref's fall)."""
+    upset = len(bench.edges)
+    bench.plant.upset = 1
+    for _ in range(6):
+        n, _, _ = await counted_edge(bench, record)
+        error = bits(bench.dut.u_lockdet.error_now)
+        if error is None:
+            raise CaseError(f"the count error unknown at edge {n}")
+        if error:
+            return n, n - upset
+    raise CaseError("no count error within 6 edges of the extra fb edge")
+
+
+@case("lock_count_restart_tt")
+async def lock_count_restart(dut):
+    bench = Bench(dut, "tt")
+    window = localparams(["LOCK_WINDOW"])["LOCK_WINDOW"]
+    await after_reset(bench)
+    band, code = lock_point(bench, 12)
+    await bench.write(A_BAND, band)
+    await bench.write(A_CODE, int(round(code)))
+    await bench.write_ctrl(restart=True)
+    woke = len(bench.edges)
+    record = []
+    for _ in range(LOCK_BOUND):
+        n, count, lock = await counted_edge(bench, record)
+        if lock:
+            raise CaseError(f"lock at edge {n - woke} before the count reached half a window")
+        if count >= window // 2:
+            break
+    else:
+        raise CaseError(f"the count did not reach {window // 2} within {LOCK_BOUND} cycles")
+    held = count
+    failed, late = await extra_fb_edge(bench, record)
+    if record[-1][1] != 0 or record[-1][2]:
+        raise CaseError(f"the count error at edge {failed - woke} left the count at "
+                        f"{record[-1][1]}, lock {record[-1][2]}: no restart before the flag")
+    flag, last = await count_to_flag(bench, record)
+    figure = (f"count {held} when fb gave one extra edge, its count error {late} edges later "
+              f"(edge {failed - woke} after wake) restarted the count, lock at edge "
+              f"{flag - woke}, {flag - failed} edges after it")
+    if flag - last != window:
+        raise CaseError(f"{figure}; the last failing edge was {last - woke}, {flag - last} "
+                        f"edges before lock, not {window}")
+    if flag - failed < window:
+        raise CaseError(f"{figure}; fewer than {window} passing edges")
+    return f"{figure}, {flag - last} after the last failing edge"
+
+
+@case("lock_window_after_flag_tt")
+async def lock_window_after_flag(dut):
+    bench = Bench(dut, "tt")
+    window = localparams(["LOCK_WINDOW"])["LOCK_WINDOW"]
+    await after_reset(bench)
+    band, code = lock_point(bench, 12)
+    await bench.write(A_BAND, band)
+    await bench.write(A_CODE, int(round(code)))
+    await bench.write_ctrl(restart=True)
+    record = []
+    flag, _ = await count_to_flag(bench, record)
+    for _ in range(5):
+        await counted_edge(bench, record)
+    failed, _ = await extra_fb_edge(bench, record)
+    if record[-1][2] != 1:
+        raise CaseError(f"lock fell at the count error ({failed - flag} edges after the flag), "
+                        "not at the window's end")
+    fell = None
+    for _ in range(2 * window):
+        n, _, lock = await counted_edge(bench, record)
+        if not lock:
+            fell = n
+            break
+    if fell is None:
+        raise CaseError(f"lock held through {2 * window} edges after a failing window")
+    figure = (f"a count error {failed - flag} edges after the flag, lock fell {fell - flag} "
+              f"edges after it")
+    if fell - flag != window:
+        raise CaseError(f"{figure}, not at the first window's end ({window}) (G9)")
+    again, last = await count_to_flag(bench, record)
+    if again - last != window:
+        raise CaseError(f"{figure}; lock again {again - last} edges after the last failing "
+                        f"edge, not {window}")
+    return f"{figure}, at the first window's end, lock again {again - fell} edges after the fall"
 
 
 # Locked in the bottom band, the ring jumps 5% fast, beyond what code 0 reaches there: with
