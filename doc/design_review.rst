@@ -10,8 +10,8 @@ Design review
 
 The table below holds every case found in the reviews of the plan (R1 to R10), of the first
 landing (D1 to D7), of its revision (V1 to V5), of the D7 change (W1 to W3) and of the lock
-landing (E1 to E6, A1 to A3, H1, F1 to F5), of the logic landing (G1, G2, G10, G11, G13 to G15
-so far), and the four
+landing (E1 to E6, A1 to A3, H1, F1 to F5), of the logic landing (G1 to G3, G7, G9 to G11,
+G13 to G15 so far), and the four
 cases of the project's own second reading of the plan (P1 to P4, in section 2). Severity is
 "blocking" where the case stops lock or a binding row, "major" where it costs a row's
 margin, and "minor" otherwise. The state names the run or test that shows it and what it
@@ -304,12 +304,24 @@ signoff/pending.
      - Base current set for fast-hot (10 base units), with ib_dac's new slope.
      - reach bench (range_low_temp).
      - fixed: 0.956 GHz; section 7.
+   * - G3
+     - The proportional step was 0.48, 0.35 and 0.48 of f_ring (f_c 2.8 to 3.9 MHz), set by an xhigh poly resistor against a device's gm; and the lock flag could rise only at the ends of fixed 32-cycle windows, so the relock moved in 0.64 us steps.
+     - blocking
+     - i_prop = I_p·R/R_S with R_S of the same poly as R. Before the flag the lock count starts again at a failing cycle, so lock rises on the 32nd passing cycle in a row.
+     - model bench (loop_bandwidth, relock); Icarus case tb_restart; the logic bench's lock_count_restart_tt; the whole logic's lock edge against the model's flag on relock traces (tests/test_model.py).
+     - open: the restarting count is built, and model/relock.py on the present fits reads the relock in 2.00 to 2.04, 2.40 and 1.58 us at tt, ss_hot and ff_cold, from 2.06, 2.70 and 2.06 (model, schematic; doc/notes/logic-lock-count-restart.md); the resistor ratio is not built (pending: loop_bandwidth, loop-alpha).
    * - G7
      - CI ran over its CPU aim; the wake bench was the whole transistor deck woken by the logic, about 48 CPU minutes a corner on the low-threshold ring.
      - major
      - The reduced deck: oscillator core, divider, PFD, retiming flop, pump, bias and DAC from standby, the logic's outputs from kit buffers in the RTL's order, three ring phases, five counted cycles, the preset from a table checked on the ring's frequency before pen.
      - wake bench (wake_slips); the settling run's count over 20 cycles (settle_fb_count).
      - open: slips 0 at every corner at 8.7 to 10.5 CPU minutes a corner (signoff sim of 591fb4f, doc/notes/wake-reduced-deck.md), over the share of 8 for three corners; pending: wake-cpu-share, ci-cpu.
+   * - G9
+     - A lock count that restarts at every failing cycle never ends a failing window, so lock could fall only through LOST and the band step's hold would never count down.
+     - major
+     - The count restarts only while lock is low; from its rise, windows of 32 cycles run on from it, lock falls at a failing one and the hold counts them.
+     - Icarus cases tb_lock and tb_restart; the logic bench's lock_window_after_flag_tt and band-step ramps.
+     - fixed: a count error after the flag clears lock at the end of its window, 32 edges after the flag, in tb_restart and the logic bench, and the band-step ramps keep lock through the hold (logic bench, 0 failures of 35, signoff sim of 0c2e521).
    * - G10
      - At ss -40 C the DAC's units and cascodes and the pump's output device kept under 100 mV over VDSAT at itail's voltage.
      - major

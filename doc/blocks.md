@@ -100,7 +100,7 @@ The states and their outputs are these (STATUS[3:0] gives the code):
 | 1 | BIAS_WAIT | 0 | 0 | 1 | SEARCH after 1024 cycles (20.5 us), or STANDBY if standby was written |
 | 2 | SEARCH | 1 | 0 | released after 2.5 cycles | WAKE with the band found, or FAIL |
 | 8 | WAKE | 1 | on the fall after k+3 | released on the fall after k+2 | TRACK on k+3 |
-| 3 | TRACK | 1 | 1 | 0 | LOCKED at a passing window, LOST |
+| 3 | TRACK | 1 | 1 | 0 | LOCKED on the 32nd passing cycle in a row, LOST |
 | 4 | LOCKED | 1 | 1 | 0 | TRACK at a failing window, LOST |
 | 5 | LOST | 1 | 0 | 1 | SEARCH on the next edge |
 | 6 | FAIL | 0 | 0 | 1 | SEARCH on a restart or a new ratio |
@@ -108,7 +108,7 @@ The states and their outputs are these (STATUS[3:0] gives the code):
 
 A CTRL write acts in every state. Standby set enters STANDBY (in BIAS_WAIT it is kept until
 the wait ends). A restart enters WAKE when a band is kept and SEARCH when none is. A band is
-kept once BAND is written, a search ends on a band or a window passes, and it turns stale when
+kept once BAND is written, a search ends on a band or lock rises, and it turns stale when
 a search starts or a CTRL write changes the ratio. A write that changes the ratio also clears
 lock and search_fail and enters SEARCH (outside BIAS_WAIT and STANDBY). Band and code are held
 through STANDBY, whose outputs are as in the table, with lock low.
@@ -141,12 +141,19 @@ counts only once three samples have been taken since reset.
 
 ### Lock and LOST
 
-The checks run in TRACK and LOCKED once the freeze is over, over windows of 32 cycles
-(LOCK_WINDOW). A window passes with one fb edge in every cycle, at least 2 valid sign
-reversals (LOCK_REVERSALS), the code's integer part spanning at most 8 LSB (max - min, twice
-LOCK_SPAN_LSB) and never on a rail (0 or 2047). lock rises at the end of a passing window and
-falls at the end of a failing one. LOST is taken when fb's edges less the cycles reach 2
-either way (LOST_COUNT_ERROR), summed since tracking began, the last passing window or the
+The checks run in TRACK and LOCKED once the freeze is over. Before lock every cycle is judged
+on its own. A cycle passes with one fb edge in it, the code's integer part off both rails (0
+and 2047), and the code within 8 LSB (twice LOCK_SPAN_LSB) from its least to its largest since
+the count began. A cycle that fails is not counted, and the count, the span and the reversals
+start again on the next cycle. lock rises on the 32nd passing cycle in a row (LOCK_WINDOW) if
+at least 2 valid sign reversals (LOCK_REVERSALS) fell in those cycles. Reversals can only be
+judged over the whole count, so with fewer the count starts again after that cycle.
+
+From the rise on, windows of 32 cycles run on from it. A window passes with all four
+conditions over its cycles, and lock falls at the end of a failing one, after which the count
+restarts as before lock. A single count error after the flag therefore clears lock only at
+the window's end. LOST is taken when fb's edges less the cycles reach 2 either way
+(LOST_COUNT_ERROR), summed since tracking began, lock's rise, the last passing window or the
 last band step, or when the code's integer part stays on a rail for 32 cycles
 (LOST_RAIL_CYCLES).
 
@@ -154,12 +161,13 @@ last band step, or when the code's integer part stays on a rail for 32 cycles
 
 When the code's integer part comes within a margin of a rail, the band steps by one towards
 it and the accumulator moves 714 LSB (BAND_CODE_LSB) the other way on the same edge, the gear
-goes back to G_TOP and a new window starts. lock is held through the two windows after a
-step taken while locked (STEP_HOLD_WINDOWS), since the integral takes up to 108 LSB of the
-band step's code equivalent at the entry gear and fails their span test; the fb count and
-rail checks stay on, and a third failing window clears lock. The margin is 524 LSB
-(TRACK_MARGIN_LSB) while locked and 64 LSB (WAKE_MARGIN_LSB) otherwise, so after a wake the
-band steps only near a rail until the next lock. Band 0 and band 31 do not step further.
+goes back to G_TOP and the count, or while locked the window, starts again. lock is held
+through the two windows after a step taken while locked (STEP_HOLD_WINDOWS), since the
+integral takes up to 108 LSB of the band step's code equivalent at the entry gear and fails
+their span test; the fb count and rail checks stay on, and a third failing window clears
+lock. The margin is 524 LSB (TRACK_MARGIN_LSB) while locked and 64 LSB (WAKE_MARGIN_LSB)
+otherwise, so after a wake the band steps only near a rail until the next lock. Band 0 and
+band 31 do not step further.
 
 ### Clock gates
 
