@@ -36,7 +36,7 @@ module tb_restart;
 
     // The first check edge steps the code 16 LSB down and the next reads that step: it fails,
     // and the gear's descent keeps the code within 4 LSB from then on, so the flag rises on
-    // the 32nd edge after it, not at a window's end (k = 31 or 63).
+    // the 32nd edge after it. Windows fixed from entry would have ended at k = 31 and 63.
     track_from(5'd14, 11'd1000);
     dither_until_lock(0, 200);
     check(first_lock == 33, $sformatf("flag at edge %0d from entry, not 33", first_lock));
