@@ -22,8 +22,10 @@ from xml.etree import ElementTree
 ROOT = Path(__file__).resolve().parents[1]
 COCOTB_DIR = ROOT / "tests" / "cocotb"
 sys.path.insert(0, str(COCOTB_DIR))
+sys.path.insert(0, str(ROOT))
 
 import logic_cases  # noqa: E402
+from tools import band_table  # noqa: E402
 
 TOPLEVEL = "txpll_logic"
 MODULE = "logic_cases"
@@ -134,6 +136,14 @@ def main(argv=None):
     work = work.resolve()
     work.mkdir(parents=True, exist_ok=True)
 
+    # the plant's table must come from the present circuits, so it is read before any case
+    try:
+        table = band_table.load_present(band_table.TABLE)
+    except band_table.TableError as exc:
+        print(f"logic: {exc}", file=sys.stderr)
+        print(f"cpu_minutes = {cpu_minutes():.4g}")
+        return 1
+
     try:
         names, passed, lines = run(work, args.rtl, args.case)
     except BenchError as exc:
@@ -157,7 +167,8 @@ def main(argv=None):
         reset_unknown = count["reset_unknown"]
     print(f"failures = {failures}")
     print(f"note: failures counts the {len(names)} cases of tests/cocotb/logic_cases.py; the "
-          f"plant runs on tests/cases/logic/band_table.json")
+          f"plant runs on tests/cases/logic/band_table.json, circuits_sha256 "
+          f"{table['circuits_sha256'][:12]} as spice/ gives now, made by {table['command']}")
     if reset_unknown is not None:
         print(f"reset_unknown = {reset_unknown}")
     print(f"cpu_minutes = {cpu_minutes():.4g}")

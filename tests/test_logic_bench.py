@@ -20,6 +20,7 @@ from plant import DIV_LEAD, Plant, PlantError, Ring, load_table  # noqa: E402
 from tools import band_table  # noqa: E402
 
 TABLE = ROOT / "tests" / "cases" / "logic" / "band_table.json"
+CORNERS = band_table.CORNERS
 T = 20e-9
 
 
@@ -78,6 +79,8 @@ def test_dac_wake_error():
 def test_table_file_reads():
     table = load_table(TABLE)
     assert "generated" in table and set(table["corners"]) == {"tt", "ss_hot", "ff_cold"}
+    assert table["circuits_sha256"] == band_table.fingerprint(), \
+        "the band table was made from other circuits: " + band_table.REGENERATE
     for e in table["corners"].values():
         ring = Ring(e)
         lo, hi = ring.reach()
@@ -242,8 +245,260 @@ def test_band_table_missing_or_garbled(tmp_path):
         band_table.read_tune(tune_log(tmp_path, drop=(7, 1)))
     with pytest.raises(band_table.TableError):
         band_table.read_tune(tune_log(tmp_path, garble=(3, 0)))
+    for items in (["tt"], ["tt="], ["tc=run"], ["tt=a", "tt=b"]):
+        with pytest.raises(band_table.TableError):
+            band_table.parse_folders("tune", items)
+
+
+# ---------------------------------------------------------------- the table's circuits
+
+NETLIST = """* ----
+* cell.spice: a cell
+* ----
+* pair
+.subckt cell vdd vss a
++ b
+XM1 a b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 $ gm/ID 12
+XM2  b a  vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+
+.ends cell
+"""
+
+
+def spice_dir(tmp_path, text=NETLIST):
+    folder = tmp_path / "spice"
+    folder.mkdir(exist_ok=True)
+    (folder / "cell.spice").write_text(text)
+    return folder
+
+
+def test_fingerprint_ignores_comments_only(tmp_path):
+    base = band_table.fingerprint(spice_dir(tmp_path))
+    edits = [NETLIST.replace("* pair", "* the input pair"),
+             NETLIST.replace("$ gm/ID 12", "$ gm/ID 14, L 0.15"),
+             NETLIST.replace("XM2  b a  vss", "XM2 b a vss"),
+             NETLIST.replace("a\n+ b", "a b"),
+             NETLIST + "\n* a trailing note\n"]
+    for text in edits:
+        assert band_table.fingerprint(spice_dir(tmp_path, text)) == base, text
+    for text in (NETLIST.replace("w=1 l=0.15 $", "w=2 l=0.15 $"),
+                 NETLIST.replace("XM2  b a ", "XM2  a b ")):
+        assert band_table.fingerprint(spice_dir(tmp_path, text)) != base, text
+    (tmp_path / "spice" / "other.spice").write_text(".subckt other a\nR1 a 0 1k\n.ends\n")
+    assert band_table.fingerprint(tmp_path / "spice") != base
     with pytest.raises(band_table.TableError):
-        band_table.parse_drift(["tt=-31.2", "ss_hot=85.5"])
+        band_table.fingerprint(tmp_path / "none")
+
+
+def written_table(**corner):
+    """A table as the generator writes it, on the present circuits."""
+    e = entry(preset_band=15, fit_gain_hz_per_lsb=3e4, table_gain_hz_per_lsb=3e4,
+              dac_wake_lsb=[[t, 1.0] for t in (2e-8, 5e-8, 1e-7, 2e-7, 5e-7, 1e-6, 2e-6)])
+    e.update(corner)
+    runs = {"tune": "tune/C", "fit": "model: model/C", "dac": "dac/C"}
+    return {"generated": "by tools/band_table.py", "command": "tools/band_table.py --spec S",
+            "circuits_sha256": band_table.fingerprint(), "runs": {c: dict(runs) for c in CORNERS},
+            "f_ref_hz": 50e6, "code_max": 2047, "ring_hz": "f", "corners": {
+                c: json.loads(json.dumps(e)) for c in CORNERS}}
+
+
+def write(tmp_path, table, name="band_table.json"):
+    path = tmp_path / name
+    path.write_text(json.dumps(table))
+    return path
+
+
+def test_table_of_the_present_circuits_is_taken(tmp_path):
+    table = band_table.load_present(write(tmp_path, written_table()))
+    assert set(table["corners"]) == set(CORNERS)
+
+
+def test_table_of_other_circuits_is_refused(tmp_path):
+    table = written_table()
+    table["circuits_sha256"] = "0" * 64
+    path = write(tmp_path, table)
+    with pytest.raises(band_table.TableError) as err:
+        band_table.load_present(path)
+    text = str(err.value)
+    assert str(path) in text and "0" * 64 in text and band_table.fingerprint() in text
+    assert "tools/band_table.py --spec" in text and "signoff sim" in text
+    # the plant's reader checks the format alone
+    assert load_table(path)["circuits_sha256"] == "0" * 64
+
+
+def test_table_with_a_missing_key_or_corner_is_refused(tmp_path):
+    cases = []
+    for key in band_table.TOP_KEYS:
+        table = written_table()
+        del table[key]
+        cases.append(table)
+    for key in band_table.ENTRY_KEYS:
+        table = written_table()
+        del table["corners"]["ss_hot"][key]
+        cases.append(table)
+    table = written_table()
+    del table["corners"]["ff_cold"]
+    cases.append(table)
+    table = written_table()
+    del table["runs"]["tt"]["dac"]
+    cases.append(table)
+    cases.append(written_table(bands_hz=entry()["bands_hz"][:31]))
+    cases.append(written_table(alpha="0.25"))
+    cases.append(written_table(dac_wake_lsb=[[2e-8, 1.0]]))
+    for n, table in enumerate(cases):
+        path = write(tmp_path, table, f"table_{n}.json")
+        with pytest.raises(band_table.TableError):
+            band_table.load_present(path)
+        with pytest.raises(PlantError):
+            load_table(path)
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text('{"corners": ')
+    with pytest.raises(band_table.TableError):
+        band_table.load_present(garbled)
+    with pytest.raises(band_table.TableError):
+        band_table.load_present(tmp_path / "none.json")
+
+
+def test_bench_refuses_a_table_of_other_circuits(tmp_path, monkeypatch, capsys):
+    table = written_table()
+    table["circuits_sha256"] = "f" * 64
+    monkeypatch.setattr(band_table, "TABLE", write(tmp_path, table))
+    ran = []
+    monkeypatch.setattr(logic, "run", lambda *args: ran.append(args))
+    assert logic.main(["--dir", str(tmp_path / "work")]) == 1
+    captured = capsys.readouterr()
+    assert ran == [] and "failures =" not in captured.out
+    assert "f" * 64 in captured.err and band_table.fingerprint() in captured.err
+    assert "tools/band_table.py" in captured.err
+
+
+def test_bench_refuses_a_table_without_a_corner(tmp_path, monkeypatch, capsys):
+    table = written_table()
+    del table["corners"]["tt"]
+    monkeypatch.setattr(band_table, "TABLE", write(tmp_path, table))
+    ran = []
+    monkeypatch.setattr(logic, "run", lambda *args: ran.append(args))
+    assert logic.main(["--dir", str(tmp_path / "work")]) == 1
+    assert ran == [] and "corners" in capsys.readouterr().err
+
+
+# ---------------------------------------------------------------- the generator's inputs
+
+def cells_text(names):
+    """The present spice/ subcircuits as a signoff run folder's cells.spice holds them."""
+    tree = band_table.tree_subcircuits()
+    return "* the cells\n" + "\n".join("\n".join(tree[n]) for n in names) + "\n"
+
+
+def run_folder(root, bench, corner, cells=("txpll_dac_drive", "txpll_dac"), text=None):
+    folder = root / "spec" / bench / corner
+    folder.mkdir(parents=True)
+    (folder / "cells.spice").write_text(cells_text(cells) if text is None else text)
+    return folder
+
+
+def test_run_on_the_present_circuits_is_taken(tmp_path):
+    tree = band_table.tree_subcircuits()
+    folder = run_folder(tmp_path, "tune", "tt")
+    (folder / "run.sp").write_text(f"title\n.include {ROOT}/spice/txpll_ring.spice\n"
+                                   ".include cells.spice\n.end\n")
+    band_table.check_run(folder, tree)
+
+
+def test_run_on_other_circuits_is_refused(tmp_path):
+    tree = band_table.tree_subcircuits()
+    text = cells_text(["txpll_dac_drive", "txpll_dac"])
+    changed = text.replace("w=1.26 l=0.15", "w=1.5 l=0.15", 1)
+    assert changed != text
+    folder = run_folder(tmp_path, "dac", "tt", text=changed)
+    with pytest.raises(band_table.TableError) as err:
+        band_table.check_run(folder, tree)
+    assert "txpll_dac_drive" in str(err.value)
+
+    # an included level that differs, or that is gone, is refused too
+    folder = run_folder(tmp_path, "model", "tt")
+    level = tmp_path / "old" / "spice" / "txpll_osc.spice"
+    level.parent.mkdir(parents=True)
+    level.write_text((ROOT / "spice" / "txpll_osc.spice").read_text().replace(" 3f", " 4f", 1))
+    (folder / "model_dac.sp").write_text(f"title\n.include {level}\n.end\n")
+    with pytest.raises(band_table.TableError):
+        band_table.check_run(folder, tree)
+    level.unlink()
+    with pytest.raises(band_table.TableError):
+        band_table.check_run(folder, tree)
+
+    # a folder whose circuits cannot be read is refused
+    empty = tmp_path / "spec" / "tune" / "ss_hot"
+    empty.mkdir(parents=True)
+    with pytest.raises(band_table.TableError):
+        band_table.check_run(empty, tree)
+    foreign = run_folder(tmp_path, "tune", "ff_cold", text=".subckt x a\nR1 a 0 1k\n.ends\n")
+    with pytest.raises(band_table.TableError):
+        band_table.check_run(foreign, tree)
+
+
+def generator(tmp_path, monkeypatch):
+    """Run folders of every bench at every corner, and corner_entry recording its inputs."""
+    for root in ("whole", "single"):
+        for bench in ("tune", "model", "loop", "dac"):
+            for c in CORNERS:
+                run_folder(tmp_path / root, bench, c)
+    seen = {}
+
+    def fake_entry(tune_dir, fit_dir, dac_dir):
+        seen[tune_dir.name] = (tune_dir, fit_dir, dac_dir)
+        return written_table()["corners"]["tt"]
+    monkeypatch.setattr(band_table, "corner_entry", fake_entry)
+    return seen
+
+
+def test_generator_takes_single_bench_runs(tmp_path, monkeypatch):
+    seen = generator(tmp_path, monkeypatch)
+    single = tmp_path / "single"
+    out = tmp_path / "table.json"
+    argv = ["--spec", str(tmp_path / "whole" / "spec"),
+            "--tune", f"tt={single}", f"ss_hot={single / 'spec' / 'tune' / 'ss_hot'}",
+            "--loop", f"tt={single}", "--model", f"ff_cold={single}",
+            "--dac", f"ff_cold={single}", "--run", "runs of one bench", "--out", str(out)]
+    assert band_table.main(argv) == 0
+    whole = tmp_path / "whole" / "spec"
+    assert seen["tt"] == (single / "spec" / "tune" / "tt", single / "spec" / "loop" / "tt",
+                          whole / "dac" / "tt")
+    assert seen["ss_hot"] == (single / "spec" / "tune" / "ss_hot", whole / "model" / "ss_hot",
+                              whole / "dac" / "ss_hot")
+    assert seen["ff_cold"] == (whole / "tune" / "ff_cold", single / "spec" / "model" / "ff_cold",
+                               single / "spec" / "dac" / "ff_cold")
+    table = band_table.load_present(out)
+    assert table["runs"]["tt"]["fit"].startswith("loop: ")
+    assert table["runs"]["ss_hot"]["fit"].startswith("model: ")
+    assert "'runs of one bench'" in table["command"]
+
+
+def test_generator_refuses_unclear_inputs(tmp_path, monkeypatch, capsys):
+    generator(tmp_path, monkeypatch)
+    single = tmp_path / "single"
+    out = tmp_path / "table.json"
+    cases = [
+        # no --spec, and ss_hot and ff_cold have no runs
+        ["--tune", f"tt={single}", "--model", f"tt={single}", "--dac", f"tt={single}"],
+        # two fits at one corner
+        ["--spec", str(single / "spec"), "--model", f"tt={single}", "--loop", f"tt={single}"],
+        # a run at another corner, or of another bench
+        ["--spec", str(single / "spec"), "--tune", f"tt={single / 'spec' / 'tune' / 'ss_hot'}"],
+        ["--spec", str(single / "spec"), "--dac", f"tt={single / 'spec' / 'tune' / 'tt'}"],
+        ["--spec", str(tmp_path / "none")],
+    ]
+    for argv in cases:
+        assert band_table.main(argv + ["--run", "r", "--out", str(out)]) == 1, argv
+        assert "band_table:" in capsys.readouterr().err
+    assert not out.exists()
+
+    # a run on other circuits
+    (single / "spec" / "dac" / "ss_hot" / "cells.spice").write_text(
+        cells_text(["txpll_dac_drive", "txpll_dac"]).replace("w=1.26", "w=1.5", 1))
+    assert band_table.main(["--spec", str(single / "spec"), "--run", "r",
+                            "--out", str(out)]) == 1
+    assert "dac/ss_hot" in capsys.readouterr().err and not out.exists()
 
 
 # ---------------------------------------------------------------- the bench's results
@@ -260,9 +515,14 @@ def test_results_read(tmp_path):
     assert logic.read_lines(tmp_path / "none.jsonl") == {}
 
 
+def present_table(monkeypatch, tmp_path):
+    monkeypatch.setattr(band_table, "TABLE", write(tmp_path, written_table()))
+
+
 def test_bench_without_results_fails(tmp_path, monkeypatch, capsys):
     def broken(work, *args):
         raise logic.BenchError("no results file")
+    present_table(monkeypatch, tmp_path)
     monkeypatch.setattr(logic, "run", broken)
     assert logic.main(["--dir", str(tmp_path)]) != 0
     assert "failures =" not in capsys.readouterr().out
@@ -274,6 +534,7 @@ def test_bench_counts_cases_without_result(tmp_path, monkeypatch, capsys):
                 {"a": {"case": "a", "pass": True, "figure": "ok"},
                  "reset_unknown_count": {"case": "reset_unknown_count", "pass": True,
                                          "figure": "", "reset_unknown": 3}})
+    present_table(monkeypatch, tmp_path)
     monkeypatch.setattr(logic, "run", partial)
     assert logic.main(["--dir", str(tmp_path)]) == 0
     out = capsys.readouterr().out

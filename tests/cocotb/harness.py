@@ -19,10 +19,13 @@ from cocotb.utils import get_sim_time
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from plant import CODE_MAX, Plant, Ring, load_table  # noqa: E402
+from plant import CODE_MAX, Plant, Ring  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
-TABLE = ROOT / "tests" / "cases" / "logic" / "band_table.json"
+sys.path.insert(0, str(ROOT))
+
+from tools.band_table import TABLE, TableError, load_present  # noqa: E402
+
 RTL_LOGIC = ROOT / "rtl" / "txpll_logic.sv"
 CORNERS = ("tt", "ss_hot", "ff_cold")
 F_REF = 50e6
@@ -84,7 +87,10 @@ class Bench:
     def __init__(self, dut, corner, f_ref=F_REF, temp=None):
         self.dut = dut
         self.corner = corner
-        self.table = load_table(TABLE)
+        try:
+            self.table = load_present(TABLE)
+        except TableError as exc:
+            raise CaseError(str(exc)) from None
         if corner not in self.table["corners"]:
             raise CaseError(f"no band table for corner {corner}")
         self.ring = Ring(self.table["corners"][corner])

@@ -30,6 +30,7 @@ sys.path.insert(0, str(ROOT))
 
 from bench.loop import DIV_LEAD  # noqa: E402  ring cycles from release to the first fb edge
 from model.fit import T_LOGIC_S  # noqa: E402  ref to the logic's outputs at the blocks
+from tools.band_table import TableError, check_table  # noqa: E402
 
 T_SYNC_S = 0.3e-9        # ref's fall to the resynchronised sign and valid
 CODE_MAX = 2047
@@ -40,10 +41,15 @@ class PlantError(ValueError):
 
 
 def load_table(path):
-    table = json.loads(Path(path).read_text())
-    if "corners" not in table or "generated" not in table:
-        raise PlantError(f"{path}: not a band table")
-    return table
+    """A band table in its generator's format; the circuits it names are not compared."""
+    try:
+        table = json.loads(Path(path).read_text())
+    except (OSError, ValueError) as exc:
+        raise PlantError(f"{path}: cannot read the band table: {exc}") from None
+    try:
+        return check_table(table, str(path))
+    except TableError as exc:
+        raise PlantError(str(exc)) from None
 
 
 class Ring:
