@@ -45,7 +45,7 @@ WAKE_POINTS = 7
 SPICE_DIR = ROOT / "spice"
 TABLE = ROOT / "tests" / "cases" / "logic" / "band_table.json"
 REGENERATE = ("signoff sim signoff/txpll.toml tune model dac --corner tt,ss_hot,ff_cold -j 2 "
-              "--out build/table, then .venv/bin/python tools/band_table.py --spec "
+              "--out build/table; .venv/bin/python tools/band_table.py --spec "
               "build/table/spec --run 'the signoff sim of COMMIT'")
 
 # table format

@@ -232,6 +232,23 @@ loop bench with the corner's header from tools/sizing.py), with `--settle-only`,
 `--table`, or `--behav ring,dac,pump,div,pfd,bbpd` (blocks replaced by bench aids in
 bench/behav/, which never stand in a signoff row's deck).
 
+The logic bench's plant runs on tests/cases/logic/band_table.json, which tools/band_table.py
+generates from the tune, model and dac benches at tt, ss_hot and ff_cold. The table holds
+circuits_sha256, a hash of the statements of spice/*.spice with comments left out, and the
+run folders it was read from. The generator refuses a run whose subcircuits differ from
+spice/, and the logic bench refuses, before any case, a table whose hash differs from
+spice/ or that lacks a key or a corner. After a circuit changes, the table is made again
+from runs on the new circuits by the line below. The sim exits non-zero when a row is missed,
+so the two commands are joined by a semicolon, and the generator refuses a run that is
+missing or incomplete. Separate `signoff sim` folders serve too, with `--tune`, `--model`,
+`--loop` or `--dac CORNER=DIR`.
+
+    signoff sim signoff/txpll.toml tune model dac --corner tt,ss_hot,ff_cold -j 2 --out build/table; .venv/bin/python tools/band_table.py --spec build/table/spec --run 'the signoff sim of COMMIT'
+
+The committed table comes from the CI run of eddd738 (schematic, the circuits of spice/ as
+they stand), on which the bench reads 3 failed cases of 33 (`signoff sim` of b21d758;
+doc/notes/logic-table-present-circuits.md).
+
 `signoff run` starts the benches in the order of the rows that need them, as many at once as
 the machine has cores, so its time is about the sum of the benches' CPU minutes over the
 cores. Every bench prints its CPU minutes (`cpu_minutes`: a deck's ngspice process, read from
