@@ -48,19 +48,22 @@ XSFD gf pw  gf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.121
 XSW  gp pw  ib vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSWD gp pwn gp vss sky130_fd_pr__nfet_01v8 w=0.58 l=0.15 nf=1 ad=0.1682 as=0.1682 pd=1.74 ps=1.74
 * Wake kick: as the units start, their drains fall from vdd and their channels leave the
-* triode region, which pulls gp down by tens of mV. XKW, a PMOS gate area of 140 um2 on gp
-* whose source and drain rise with ena, forms its channel at the same moment and puts back
-* about that charge with the units' own overdrive, so it follows them over the corners.
-* L 14 by simulation on the bias whose ib_dac rises with temperature: L 15.5, 14.5, 14 and
-* 13.5 left the dac bench's tail -10.6, +0.2, +5.1 and +9.7 LSB at tt and -47.5, -20.2,
-* -7.7 and +4.2 LSB at ss_hot 0.2 us after en (design-time copies of its wake run,
-* schematic). At ss_hot the tail stays about 10 LSB low until the one-shot ends, since XSW
-* ties gp to the diode, which settles 0.1 mV above gp there (a DC drop across XRF).
+* triode region, which pulls gp down by tens of mV. XKW, a PMOS gate area on gp whose source
+* and drain rise with ena, forms its channel at the same moment and puts back about that
+* charge with the units' own overdrive, so it follows them over the corners. XKW at W 10 L 14
+* balanced the band units with the earlier narrow ip_ref copies; it now takes the band units'
+* share alone (W 6), and XKWK and XKWH, of the ip units' own width, take the ip copies' share
+* in their own bin. With W 10 alone the tail stood 7022 LSB high 20 ns after en at ss_hot;
+* with XKWK at 11.5 units 389, 62 and -22 LSB at ss_hot, tt and ff_cold; at 11.75 (XKWH at
+* L 7.3) 179, -41 and -78, and 36, 4 and -3 LSB 0.2 us after en (model wake runs at the
+* preset band, code 1523, design-time, schematic).
 XIWN wkb ena vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XIWP wkb ena vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XIKN wk  wkb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIKP wk  wkb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XKW wk   gp  wk  vdd sky130_fd_pr__pfet_01v8 w=10 l=14 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XKW  wk  gp  wk  vdd sky130_fd_pr__pfet_01v8 w=6 l=14 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XKWK wk  gp  wk  vdd sky130_fd_pr__pfet_01v8 w=1 l=9.7 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=11
+XKWH wk  gp  wk  vdd sky130_fd_pr__pfet_01v8 w=1 l=7.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
 
 * ---- wake one-shot: pw high for about 0.35 us after each edge of en ----
 * Each edge has its own delay: xhigh poly about 460 kOhm into 30x30 um = 1.8 pF, crossing
