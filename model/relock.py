@@ -33,17 +33,20 @@ sys.path.insert(0, str(ROOT))
 from bench.loop import DIV_LEAD, T_START_NS, release_time  # noqa: E402
 from bench import cosim  # noqa: E402
 from model import loop  # noqa: E402
-from model.fit import fit  # noqa: E402
+from model.fit import derived, fit  # noqa: E402
 
 RTL_LOGIC = ROOT / "rtl" / "txpll_logic.sv"
 LOGIC_NAMES = ("LOCK_WINDOW", "LOCK_SPAN_LSB", "LOCK_REVERSALS", "TRACK_MARGIN_LSB",
-               "WAKE_MARGIN_LSB", "BAND_CODE_LSB", "FREEZE_CYCLES")
+               "WAKE_MARGIN_LSB", "BAND_CODE_LSB", "STEP_HOLD_WINDOWS", "FREEZE_CYCLES")
 CODE_MAX = 2047
 PLAN_DRIFT_LSB = 250.0     # the plan's drift per 10 C (1.2%)
 RELOCK_CYCLES = 400
 LIMIT_CYCLES = 100         # the last cycles of a noiseless run, for the limit cycle
 PHASE_STEPS = 8            # start phases of the sweep, a period apart by eighths
 SEED = 1
+STEP_WINDOWS = 8           # lock windows judged before and after a band step in tracking
+STEP_OFFSETS = range(0, 24, 4)  # cycles the step is moved by, across the limit cycle
+STEP_RAMP_LSB = 1 / 12     # the logic bench's ramp, lock code a cycle
 
 
 # ---------------------------------------------------------------- the logic's constants
@@ -302,6 +305,113 @@ def phase_sweep(params, consts, timing, drift_lsb, rail, wake, nominal_s, steps=
     return worst
 
 
+# ---------------------------------------------------------------- tracking's band step
+
+def window_results(trace, consts, first, count, clears=()):
+    """Pass (True) or fail of count fixed lock windows of LOCK_WINDOW edges, the first
+    starting on edge first, as the lock detector judges them with the flag high: no fb
+    count error, LOCK_REVERSALS reversals, the code's integer part within 2 LOCK_SPAN_LSB
+    and off its rails. Each edge reads the code as the edge before left it and the fb count
+    of the cycle two before it."""
+    width = consts["LOCK_WINDOW"]
+    code, slips = trace["code_int"], trace["slips"]
+    rev = reversals(trace, 0, clears)
+    out = []
+    for w in range(count):
+        edges = range(first + w * width, first + (w + 1) * width)
+        if edges[0] < 2 or edges[-1] >= len(code):
+            raise loop.ModelError(f"window {w + 1} from edge {edges[0]} lies outside the run")
+        seen = [int(code[n - 1]) for n in edges]
+        out.append(not any(slips[n - 2] for n in edges)
+                   and sum(int(rev[n]) for n in edges) >= consts["LOCK_REVERSALS"]
+                   and max(seen) - min(seen) <= 2 * consts["LOCK_SPAN_LSB"]
+                   and min(seen) > 0 and max(seen) < CODE_MAX)
+    return out
+
+
+def band_step_windows(params, consts, equivalent_lsb, move, ramp_lsb=0.0, noise=False,
+                      seed=SEED, offset=0):
+    """The lock windows before and after a band step taken in tracking, on the loop model.
+
+    The loop runs locked at mid code on the fit's preset band, its lock code moving by
+    ramp_lsb a cycle (a temperature ramp, carried as the tail current of that many LSB).
+    The step moves the band by move (+1 up) and the accumulator by BAND_CODE_LSB the other
+    way, while the current moves by a band worth equivalent_lsb codes, so it is carried as
+    the code error it leaves, move (equivalent_lsb - BAND_CODE_LSB), on the present band's
+    line. The gear returns to G_TOP without a last sign and the step's edge integrates
+    nothing. Windows run from the edge after the step, as the lock detector's clear starts
+    them. The step comes offset cycles later than its first edge, for another phase of the
+    limit cycle. Returns the windows {"before": [...], "after": [...]}, STEP_WINDOWS each,
+    the step's edge and the trace."""
+    width = consts["LOCK_WINDOW"]
+    period = 1 / params["f_ref"]
+    band = params["dac"]["band"]
+    code = CODE_MAX // 2 + 1
+    p = loop.anchored(params, band, code, params["n_div"] * params["f_ref"])
+    lsb = params["dac"]["lsb_a"]
+
+    def i_ramp(t):
+        return -ramp_lsb * t / period * lsb
+
+    edge = (8 + STEP_WINDOWS) * width + offset
+    before = loop.simulate(p, {"band": band, "code": code, "gear": loop.G_FLOOR}, edge,
+                           noise=noise, seed=seed, i_extra=i_ramp)
+    error = move * (equivalent_lsb - consts["BAND_CODE_LSB"])
+    part = {"band": band, "code": int(before["code"][edge - 1]),
+            "acc_eighths": int(before["acc_eighths"][edge - 1]) + int(round(8 * error)),
+            "gear": loop.G_TOP, "err": sdm_error(before["acc_eighths"]), "last": None,
+            "v_p": float(before["v_p"][edge - 1]), "phase_s": float(before["phase_s"][edge - 1]),
+            "freeze": 1, "sign": int(before["sign"][edge - 1]),
+            "valid": bool(before["valid"][edge - 1])}
+    after = loop.simulate(p, part, (STEP_WINDOWS + 1) * width, noise=noise, seed=seed + 1000,
+                          i_extra=lambda t: i_ramp(t + edge * period))
+    trace = {key: np.concatenate([before[key], after[key]]) for key in TRACE_KEYS}
+    return {"before": window_results(trace, consts, edge - STEP_WINDOWS * width, STEP_WINDOWS),
+            "after": window_results(trace, consts, edge + 1, STEP_WINDOWS, clears=(edge,)),
+            "edge": edge, "trace": trace}
+
+
+def hold_needed(windows):
+    """The windows a band step must hold lock through: the last failing one after it."""
+    return max((k + 1 for k, ok in enumerate(windows["after"]) if not ok), default=0)
+
+
+def band_step_lines(params, consts, equivalents, seeds=(1, 2)):
+    """The band step's lines at each equivalent (LSB), both ways, with the logic bench's
+    ramp towards the step's rail and without it: the windows of the noiseless runs at each
+    of STEP_OFFSETS and of the noisy seeds, and the hold they need against
+    STEP_HOLD_WINDOWS."""
+    lines, worst = [], 0
+    for equivalent in equivalents:
+        for move in (1, -1):
+            for ramp in (move * STEP_RAMP_LSB, 0.0):
+                quiet = [band_step_windows(params, consts, equivalent, move, ramp, offset=k)
+                         for k in STEP_OFFSETS]
+                if not all(all(w["before"]) for w in quiet):
+                    raise loop.ModelError(f"band step at {equivalent:g} LSB: the noiseless loop "
+                                          "fails a window before the step")
+                noisy = [band_step_windows(params, consts, equivalent, move, ramp, True, s)
+                         for s in seeds]
+                need = max(hold_needed(w) for w in quiet)
+                worst = max(worst, need)
+                marks = " ".join("".join("." if ok else "x" for ok in w["after"])
+                                 for w in quiet + noisy)
+                steady = sum(not ok for w in noisy for ok in w["before"])
+                lines.append(
+                    f"note: band step {'up' if move > 0 else 'down'} worth {equivalent:g} LSB "
+                    f"(error {move * (equivalent - consts['BAND_CODE_LSB']):+g} LSB), ramp "
+                    f"{ramp:+.4g} LSB a cycle: windows after it {marks} (noiseless at "
+                    f"{len(quiet)} offsets, then seeds {', '.join(map(str, seeds))}; x fails), "
+                    f"hold needed {need} noiseless, {max(hold_needed(w) for w in noisy)} noisy; "
+                    f"{steady} of {len(seeds) * STEP_WINDOWS} noisy windows before the step fail")
+    lines.append(f"step_hold_needed = {worst}")
+    lines.append(f"note: step_hold_needed: the noiseless runs' last failing window after the "
+                 f"step, against STEP_HOLD_WINDOWS {consts['STEP_HOLD_WINDOWS']} and "
+                 f"BAND_CODE_LSB {consts['BAND_CODE_LSB']} of rtl/txpll_logic.sv, alpha "
+                 f"{params['derived']['alpha']:.3g}")
+    return lines
+
+
 # ---------------------------------------------------------------- the figures
 
 def us(result):
@@ -495,10 +605,23 @@ def main(argv=None):
                                                 "larger of the measured one and the plan's")
     ap.add_argument("--rtl", help="the logic's file (rtl/txpll_logic.sv by default)")
     ap.add_argument("--plot", help="PNG of the worse rail")
+    ap.add_argument("--band-step", help="band step equivalents in LSB, comma-separated: "
+                                        "tracking's band step at each in place of the relock")
+    ap.add_argument("--alpha", type=float, help="the proportional path scaled to this alpha "
+                                                "(a pump not yet measured)")
     args = ap.parse_args(argv)
     try:
         params, record = read_fit(args.fit)
         consts = logic_constants(args.rtl)
+        if args.alpha is not None:
+            params["pump"]["g_prop"] *= args.alpha / params["derived"]["alpha"]
+            params["derived"] = derived(params)
+        if args.band_step:
+            equivalents = [float(x) for x in args.band_step.split(",")]
+            for line in band_step_lines(params, consts, equivalents):
+                print(line)
+            print(f"cpu_minutes = {cpu_minutes():.4g}")
+            return 0
         timing = wake_timing(params["f_ref"])
         wake = {rail: [tuple(p) for p in record["wake"][rail]] for rail in ("low", "high")}
         drift = args.drift

@@ -424,7 +424,8 @@ def test_an_rtl_without_a_constant_fails_clearly(cut, match):
 
 # the logic's constants as typed in here; the RTL's own are read in the cases further down
 CONSTS = {"LOCK_WINDOW": 32, "LOCK_SPAN_LSB": 4, "LOCK_REVERSALS": 2, "TRACK_MARGIN_LSB": 375,
-          "WAKE_MARGIN_LSB": 64, "BAND_CODE_LSB": 714, "FREEZE_CYCLES": 4}
+          "WAKE_MARGIN_LSB": 64, "BAND_CODE_LSB": 714, "STEP_HOLD_WINDOWS": 2,
+          "FREEZE_CYCLES": 4}
 TIMING = {"cycles": 4, "pen_s": -0.5 / F_REF, "release_s": 41.1e-9}
 
 
@@ -519,6 +520,7 @@ def test_relock_reads_the_model_benchs_record(tmp_path, params):
     with pytest.raises(loop.ModelError, match="T_US:LSB"):
         relock.parse_wake("0.5")
     assert relock.main([str(tmp_path / "missing.json")]) == 1
+    assert relock.main([str(path), "--band-step", "727,n/a"]) == 1
 
 
 # ---------------------------------------------------------------- the logic's lock flag
@@ -603,6 +605,49 @@ def test_reversals_are_judged_on_the_counts_last_edge():
     assert relock.flag_cycle(t, CONSTS) == restart + 2 * CONSTS["LOCK_WINDOW"]
 
 
+# ---------------------------------------------------------------- tracking's band step
+
+def test_windows_are_judged_whole_from_their_first_edge():
+    t = flag_trace(n=140)
+    assert relock.window_results(t, CONSTS, 4, 4) == [True] * 4
+
+    # a 9 LSB jump that edge 40 reads fails the second window (edges 36 to 67) alone
+    t["code_int"][39:] = 1009
+    assert relock.window_results(t, CONSTS, 4, 4) == [True, False, True, True]
+
+    # a slip is read two edges later, by edge 72 of the third window
+    assert relock.window_results(flag_trace(n=140, slip_at=70), CONSTS, 4, 4) == \
+        [True, True, False, True]
+
+    # one sign over the second window: no reversal in it
+    one = flag_trace(n=140)
+    one["sign"][35:68] = 1
+    assert relock.window_results(one, CONSTS, 4, 4) == [True, False, True, True]
+
+    # on a rail, and a window past the run's end
+    assert relock.window_results(flag_trace(n=140, code=0), CONSTS, 4, 1) == [False]
+    with pytest.raises(loop.ModelError, match="outside the run"):
+        relock.window_results(t, CONSTS, 4, 5)
+
+
+def test_a_band_step_is_carried_as_the_code_error_it_leaves(params):
+    matched = relock.band_step_windows(params, CONSTS, CONSTS["BAND_CODE_LSB"], 1)
+    edge, trace = matched["edge"], matched["trace"]
+    assert all(matched["before"])
+    assert trace["acc_eighths"][edge] == trace["acc_eighths"][edge - 1]
+    assert trace["gear"][edge] == loop.G_TOP
+    assert 1 <= relock.hold_needed(matched) <= 2
+
+    # a band worth 400 LSB more leaves the code that much high after a step up and low
+    # after a step down, and the gear's descent then fails more windows
+    for move in (1, -1):
+        off = relock.band_step_windows(params, CONSTS, CONSTS["BAND_CODE_LSB"] + 400, move)
+        edge, trace = off["edge"], off["trace"]
+        assert trace["acc_eighths"][edge] - trace["acc_eighths"][edge - 1] == move * 8 * 400
+        assert relock.hold_needed(off) > relock.hold_needed(matched)
+        assert all(off["after"][relock.hold_needed(off):])
+
+
 def test_wake_timing_follows_the_start_sequence(monkeypatch):
     period = 1 / F_REF
     t = relock.wake_timing(F_REF)
@@ -629,6 +674,7 @@ LOGIC_TEXT = """module m;
   localparam logic [10:0] TRACK_MARGIN_LSB = 11'h177;
   localparam int WAKE_MARGIN_LSB  = 64;
   localparam int BAND_CODE_LSB = 714;
+  localparam logic [2:0] STEP_HOLD_WINDOWS = 3'd2;
 endmodule
 """
 
