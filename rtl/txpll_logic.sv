@@ -58,14 +58,17 @@ module txpll_logic (
   localparam int TRACK_MARGIN_LSB = 524;
   localparam int WAKE_MARGIN_LSB  = 64;
 
-  // A band step while locked leaves the integral up to 108 LSB to take up at the entry
-  // gear, which fails the span test of the windows that follow it. lock is held through
-  // that many failing windows; the fb count and rail checks stay on throughout.
-  localparam int STEP_HOLD_WINDOWS = 2;
+  // A band is worth 577 to 877 codes over every corner and band of the tune bench (CI run
+  // of eddd738, schematic), so no one shift fits them all. The middle leaves the integral
+  // at most 150 LSB.
+  localparam int BAND_CODE_LSB    = 727;
 
-  // The band unit over the code LSB is 676 at tt, 822 at ss_hot and 607 at ff_cold.
-  // The midpoint leaves at most 108 LSB for the integral to take up after a band step.
-  localparam int BAND_CODE_LSB    = 714;
+  // After a band step the gear starts again at G_TOP. Its descent, with up to 150 LSB to
+  // take up and the lock code moving 1/12 LSB a cycle, fails up to 4 lock windows in the
+  // loop model (model/relock.py --band-step on the model bench's fits, alpha 0.22 to
+  // 0.45), so lock is held through 4 windows after a step. The fb count and rail checks
+  // stay on.
+  localparam int STEP_HOLD_WINDOWS = 4;
 
   // search
   localparam int SEARCH_SETTLE_CYCLES = 4;
@@ -101,7 +104,7 @@ module txpll_logic (
   logic        waiting, tracking, checks, enter_track;
   logic        step_up, step_dn;
   logic [10:0] margin;
-  logic [1:0]  hold;           // failing windows that a band step lets lock through
+  logic [2:0]  hold;           // windows after a band step that lock is held through
 
   logic [2:0]  delta;
   logic        delta_valid;
@@ -319,7 +322,7 @@ module txpll_logic (
               lock      <= 1'b1;
               band_kept <= 1'b1;
             end else if (window_end && !window_pass && !step_up && !step_dn
-                         && hold == 2'd0) begin
+                         && hold == 3'd0) begin
               state <= ST_TRACK;
               lock  <= 1'b0;
             end
@@ -335,13 +338,13 @@ module txpll_logic (
 
   always_ff @(posedge clk_core or negedge rst_n) begin
     if (!rst_n)
-      hold <= 2'd0;
+      hold <= 3'd0;
     else if (!lock)
-      hold <= 2'd0;
+      hold <= 3'd0;
     else if (step_up || step_dn)
-      hold <= 2'(STEP_HOLD_WINDOWS);
-    else if (window_end && hold != 2'd0)
-      hold <= hold - 2'd1;
+      hold <= 3'(STEP_HOLD_WINDOWS);
+    else if (window_end && hold != 3'd0)
+      hold <= hold - 3'd1;
   end
 
   // ---------------------------------------------------------------- ref's fall

@@ -31,14 +31,24 @@ module tb_rail;
     check(band == 5'd14 && dut.code_int >= 11'd1522, "locked, 525 LSB from the rail: no step");
     code_to(11'd1523);
     check(band == 5'd15, "locked, 524 LSB from the top rail: band up");
-    check(dut.code_int == code_before - 11'd714, $sformatf("code down by 714 (%0d to %0d)", code_before, dut.code_int));
+    check(dut.code_int == code_before - 11'd727, $sformatf("code down by 727 (%0d to %0d)", code_before, dut.code_int));
     check(lock == 1, "lock held through the band step");
     check(dut.u_integ.gear == 4'd7, "gear back at G_TOP after the step");
+
+    // with no valid sign every window fails, and lock falls at the first window's end
+    // after the hold
+    valid = 1'b0;
+    for (k = 1; k <= 400 && lock; k++) step(1'b1);
+    check(k - 1 == (dut.STEP_HOLD_WINDOWS + 1) * dut.LOCK_WINDOW,
+          $sformatf("lock held %0d edges after the step, not %0d windows", k - 1,
+                    dut.STEP_HOLD_WINDOWS + 1));
+    check(band == 5'd15 && dut.state == 4'd3, "back to TRACK in the new band");
+    valid = 1'b1;
 
     // and at the bottom rail
     lock_at(5'd14, 11'd1000);
     code_to(11'd524);
-    check(band == 5'd13 && dut.code_int == code_before + 11'd714, "locked, 524 LSB from zero: band down, code up");
+    check(band == 5'd13 && dut.code_int == code_before + 11'd727, "locked, 524 LSB from zero: band down, code up");
     check(lock == 1, "lock held through the band step");
 
     // after a wake, until the next lock, only within 64 LSB of a rail
@@ -50,7 +60,7 @@ module tb_rail;
     code_to(11'd1900);
     check(band == 5'd14, "after a wake, 147 LSB from the rail: no step");
     code_to(11'd1983);
-    check(band == 5'd15 && dut.code_int == code_before - 11'd714, "after a wake, 64 LSB from the rail: band up");
+    check(band == 5'd15 && dut.code_int == code_before - 11'd727, "after a wake, 64 LSB from the rail: band up");
 
     // the end bands do not step further
     track_from(5'd31, 11'd1000);
