@@ -22,7 +22,7 @@ LOCK_BOUND = 150
 WAKE_BOUND = 150
 STANDBY_CYCLES = 40
 RAMP_LSB_PER_CYCLE = 1 / 12   # below the floor gear's 1/8 LSB a cycle, so tracking follows
-RAMP_C = 40.0
+TEMP_RANGE_C = (-40.0, 125.0)
 BIAS_LIMIT = 4000             # reset to SEARCH, at most
 
 CASES = []
@@ -479,26 +479,47 @@ async def lock_window_after_flag(dut):
     return f"{figure}, at the first window's end, lock again {again - fell} edges after the fall"
 
 
-# Locked in the bottom band, the ring jumps 5% fast, beyond what code 0 reaches there: with
-# no band below, the code slews to its rail at the floor gear (1/8 LSB a cycle) and stays
-# there until LOST; the new search then finds no band. The plant's reference is moved so
-# that band 0 locks at code 600.
-JUMP = 1.05
+# Locked in the bottom band, the ring jumps fast, beyond what code 0 reaches there: with no
+# band below, the code slews to its rail at the floor gear (1/8 LSB a cycle) and stays there
+# until LOST; the new search then finds no band. The plant's reference is moved so that band
+# 0 locks at RAIL_CODE, and the jump is sized from the table so that the lock code lies
+# RAIL_BEYOND_LSB past the rail, as band 0's span differs from corner to corner.
 RAIL_CODE = 600
+RAIL_BEYOND_LSB = 100
 RAIL_LIMIT = 6000
+
+
+def rail_jump(ring, n_div, f_ref, counts):
+    """The jump that leaves band 0's lock code RAIL_BEYOND_LSB below its rail. It must stay
+    under half the proportional step, so that fb keeps its count while the code slews, and
+    band 0 at mid code must then miss N f_ref by more than the search's fail count."""
+    target = n_div * f_ref
+    jump = target / ring.rest(0, -RAIL_BEYOND_LSB)
+    if not jump - 1 < ring.alpha / 2:
+        raise CaseError(f"a jump of {100 * (jump - 1):.1f}% is needed to take band 0's lock "
+                        f"code {RAIL_BEYOND_LSB} LSB past its rail, over half the proportional "
+                        f"step ({100 * ring.alpha:.1f}%): the case cannot be set up")
+    miss = 256 * (jump * ring.rest(0, CODE_MAX // 2 + 1) / target - 1)
+    if not miss > counts:
+        raise CaseError(f"after a jump of {100 * (jump - 1):.1f}% band 0 at mid code misses N "
+                        f"f_ref by {miss:.1f} counts of 256, within the search's {counts}: the "
+                        "case cannot be set up")
+    return jump
 
 
 @case("lost_rail_tt")
 async def lost_rail(dut):
     probe = Bench(dut, "tt")
     bench = Bench(dut, "tt", f_ref=probe.ring.rest(0, RAIL_CODE) / 12)
+    counts = localparams(["SEARCH_FAIL_COUNT"])["SEARCH_FAIL_COUNT"]
+    jump = rail_jump(bench.ring, 12, bench.f_ref, counts)
     await after_reset(bench)
     await preset_lock(bench, 12, 0, bench.ring.lock_code(0, 12 * bench.f_ref))
     await bench.cycles(16)
-    reach = bench.ring.lock_code(0, 12 * bench.f_ref / JUMP)
+    reach = bench.ring.lock_code(0, 12 * bench.f_ref / jump)
     if not reach < 0:
         raise CaseError(f"the jump leaves a lock code of {reach:.0f}: no rail")
-    bench.plant.jump = JUMP
+    bench.plant.jump = jump
     jumped = len(bench.edges)
     lost = await bench.until(lambda e: e.state in (S["LOST"], S["SEARCH"]), RAIL_LIMIT,
                              "LOST after the jump")
@@ -509,7 +530,7 @@ async def lost_rail(dut):
                                "search_fail after LOST")
     if failed.lock or failed.state != S["FAIL"]:
         raise CaseError(f"{bench.state_name(failed)} with lock {failed.lock} after LOST, not FAIL")
-    return (f"band 0 at code {RAIL_CODE}, ring {100 * (JUMP - 1):.0f}% fast (lock code "
+    return (f"band 0 at code {RAIL_CODE}, ring {100 * (jump - 1):.2f}% fast (lock code "
             f"{reach:.0f}): code on its rail, {bench.state_name(lost)} {lost.n - jumped} cycles "
             f"after the jump, SEARCH, search_fail {failed.n - lost.n} cycles later; plant f_ref "
             f"{bench.f_ref / 1e6:.3f} MHz")
@@ -517,49 +538,57 @@ async def lost_rail(dut):
 
 # ---------------------------------------------------------------- tracking's band steps (F4)
 
-def ramp_point(bench, margin, drift_40):
-    """A ratio, band and lock code that a 40 C ramp carries past the tracking margin: the
-    code within reach of the margin and clear of it. Returns (n_div, band, code, sign of the
-    ramp in C)."""
-    for n_div in (12, 10, 11, 13):
-        best = None
-        for band in range(len(bench.ring.bands)):
-            code = bench.ring.lock_code(band, n_div * bench.f_ref)
-            for rail, gap in ((0, code - margin), (CODE_MAX, CODE_MAX - margin - code)):
-                moves_to_rail = (drift_40 < 0) == (rail == 0)
-                if moves_to_rail and 0.2 * abs(drift_40) < gap < 0.6 * abs(drift_40):
-                    score = abs(gap - 0.4 * abs(drift_40))
-                    if best is None or score < best[0]:
-                        best = (score, n_div, band, code)
-        if best is not None:
-            return best[1:]
-    raise CaseError("no ratio and band whose lock code a 40 C ramp carries to the margin")
+# The ramp moves the lock code RAMP_LSB, over as many C as the table's drift needs for it,
+# towards the end of the temperature range with more room. The lock starts RAMP_GAP_LSB short
+# of tracking's margin, so the code crosses it once, and the rest of the ramp runs on for more
+# lock windows than the band step's hold.
+RAMP_LSB = 96
+RAMP_GAP_LSB = 32
+
+
+def ramp_setup(bench, margin):
+    """The ramp's direction and span in C, the rail it carries the lock code towards (+1 the
+    top), and the code the lock starts from. A table whose drift cannot move the code
+    RAMP_LSB within the temperature range fails the case."""
+    per_c = -bench.ring.lsb_per_c            # lock code per C
+    temp0 = bench.ring.temp0
+    room = {1.0: TEMP_RANGE_C[1] - temp0, -1.0: temp0 - TEMP_RANGE_C[0]}
+    direction = max(room, key=room.get)
+    if not abs(per_c) * room[direction] >= RAMP_LSB:
+        raise CaseError(f"the table's drift of {per_c:+.3g} LSB per C moves the lock code "
+                        f"{abs(per_c) * room[direction]:.0f} LSB over the {room[direction]:g} C "
+                        f"that the range leaves from {temp0:g} C, short of the {RAMP_LSB} LSB "
+                        "the case needs: it cannot be set up")
+    toward = 1 if per_c * direction > 0 else -1
+    start = CODE_MAX - margin - RAMP_GAP_LSB if toward > 0 else margin + RAMP_GAP_LSB
+    return direction, RAMP_LSB / abs(per_c), toward, start
 
 
 def band_ramp(corner):
     @case(f"band_step_ramp_{corner}")
     async def run(dut):
-        bench = Bench(dut, corner)
+        probe = Bench(dut, corner)
         p = localparams(["TRACK_MARGIN_LSB", "BAND_CODE_LSB"])
-        per_c = -bench.ring.lsb_per_c            # lock code per C
-        direction = 1.0
-        drift_40 = per_c * RAMP_C
-        try:
-            n_div, band, code = ramp_point(bench, p["TRACK_MARGIN_LSB"], drift_40)
-        except CaseError:
-            direction, drift_40 = -1.0, -drift_40
-            n_div, band, code = ramp_point(bench, p["TRACK_MARGIN_LSB"], drift_40)
+        direction, span_c, toward, start_code = ramp_setup(probe, p["TRACK_MARGIN_LSB"])
+        n_div = 12
+        band = probe.nearest_bands(n_div)[1]
+        if not 0 <= band + toward < len(probe.ring.bands):
+            raise CaseError(f"band {band} has no band beyond it towards the ramp's rail")
+
+        # the plant's reference is moved so that the band locks at the start code
+        bench = Bench(dut, corner, f_ref=probe.ring.rest(band, start_code) / n_div)
+        code = bench.ring.lock_code(band, n_div * bench.f_ref)
         await after_reset(bench)
         await preset_lock(bench, n_div, band, code)
         await bench.cycles(40)
 
-        cycles = int(abs(drift_40) / RAMP_LSB_PER_CYCLE)
+        cycles = int(RAMP_LSB / RAMP_LSB_PER_CYCLE)
         t0 = bench.edges[-1].t * 1e-12
         span = cycles * bench.plant.period
         temp0 = bench.ring.temp0
 
         def temp_at(t):
-            return temp0 + direction * RAMP_C * min(max((t - t0) / span, 0.0), 1.0)
+            return temp0 + direction * span_c * min(max((t - t0) / span, 0.0), 1.0)
 
         bench.plant.temp_at = temp_at
         start = len(bench.edges)
@@ -568,9 +597,9 @@ def band_ramp(corner):
         bands = sorted({e.band for e in run_edges})
         dropped = [e.n - start for e in run_edges if e.lock != 1]
         seen = states_between(bench, start, len(bench.edges))
-        toward = -1 if (drift_40 < 0) else 1
-        figure = (f"N {n_div}, band {band}, lock code {code:.0f}, {direction * RAMP_C:+g} C over "
-                  f"{cycles} cycles ({drift_40:+.0f} LSB): bands {bands}")
+        figure = (f"N {n_div}, band {band}, lock code {code:.0f}, {direction * span_c:+.3g} C "
+                  f"from {temp0:g} C over {cycles} cycles ({toward * RAMP_LSB:+d} LSB); plant "
+                  f"f_ref {bench.f_ref / 1e6:.3f} MHz: bands {bands}")
         if S["SEARCH"] in seen or S["LOST"] in seen:
             raise CaseError(f"{figure}; SEARCH or LOST during the ramp")
         if bands != sorted({band, band + toward}):
