@@ -160,12 +160,15 @@ last band step, or when the code's integer part stays on a rail for 32 cycles
 ### Band steps in tracking
 
 When the code's integer part comes within a margin of a rail, the band steps by one towards
-it and the accumulator moves 714 LSB (BAND_CODE_LSB) the other way on the same edge, the gear
-goes back to G_TOP and the count, or while locked the window, starts again. lock is held
-through the two windows after a step taken while locked (STEP_HOLD_WINDOWS), since the
-integral takes up to 108 LSB of the band step's code equivalent at the entry gear and fails
-their span test; the fb count and rail checks stay on, and a third failing window clears
-lock. The margin is 524 LSB (TRACK_MARGIN_LSB) while locked and 64 LSB (WAKE_MARGIN_LSB)
+it and the accumulator moves 727 LSB (BAND_CODE_LSB) the other way on the same edge, the gear
+goes back to G_TOP and the count, or while locked the window, starts again. A band is worth
+577 to 877 LSB of code over the corners and bands of the tune bench (CI run of eddd738,
+schematic), and BAND_CODE_LSB is the middle of that range, so the integral is left up to 150
+LSB. lock is held through the four windows after a step taken while locked
+(STEP_HOLD_WINDOWS), because the gear's descent from G_TOP fails up to four of them in the
+loop model while the lock code moves 1/12 LSB a cycle (model/relock.py --band-step on the
+model bench's fits of b798d90 and 9d81cf3, schematic). The fb count and rail checks stay on,
+and a failing window after the fourth clears lock. The margin is 524 LSB (TRACK_MARGIN_LSB) while locked and 64 LSB (WAKE_MARGIN_LSB)
 otherwise, so after a wake the band steps only near a rail until the next lock. Band 0 and
 band 31 do not step further.
 
@@ -192,4 +195,5 @@ The constants that the model reads by name from `rtl/txpll_logic.sv` are these:
 | SEARCH_SETTLE_CYCLES | 4 | cycles |
 | SEARCH_SHORT_CYCLES | 64 | cycles |
 | SEARCH_LONG_CYCLES | 256 | cycles |
-| BAND_CODE_LSB | 714 | LSB |
+| BAND_CODE_LSB | 727 | LSB |
+| STEP_HOLD_WINDOWS | 4 | windows |

@@ -15,3 +15,5 @@ Fix: lock is held through STEP_HOLD_WINDOWS (2) failing windows after a band ste
 while locked; a third failing window clears it, and the fb count and rail checks stay on
 throughout. With it the four band-step cases pass and the bench reads 0 failures of 33.
 The residual itself remains: a per-corner band step equivalent would need a measured ratio.
+On the table of the present circuits the hold was too short at ss_hot, and STEP_HOLD_WINDOWS
+is 4 and BAND_CODE_LSB 727 since (the note on tracking's band step).

@@ -30,7 +30,10 @@ samples (`signoff sim signoff/txpll.toml logic` of b21d758). These cases stay fa
 | lost_rail_tt | the case cannot be set up | band 0 at tt spans 313.5 to 378.3 MHz (20.7%), so a 5% jump leaves a lock code of 107, inside the range |
 
 The first is a finding on the logic's band step at ss_hot. The other two were sized from the
-old table's wider drift and narrower band 0, and must be sized from the table itself.
+old table's wider drift and narrower band 0, and must be sized from the table itself. All
+three pass since BAND_CODE_LSB 727 and STEP_HOLD_WINDOWS 4 (the note on tracking's band step)
+and the two cases' setup from their table (the note on the ramp and rail cases), with 0
+failures of 35 cases (`signoff sim signoff/txpll.toml logic --out build/lg2` of b958a86).
 
 With the planted gear fault (tests/faults/logic_gear_wake.patch on a copy of the RTL) the
 bench on this table reads 10 failed cases of 33, the three above and seven of the fault's own:

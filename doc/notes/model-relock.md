@@ -117,7 +117,7 @@ the margin of 375 LSB left 1.07 drifts and the relock there started 26 LSB from 
 took a band step (2.98 us). TRACK_MARGIN_LSB is now 524 LSB, 1.5 of that drift.
 model/relock.py on the same fits (schematic) reads 2.70 us at ss_hot with no band step and
 2.06 us at ff_cold as before. A band step still lands inside the margins, since 524 plus
-the step's 714 LSB stays under 2047 - 524. With the planted pump fault the model bench at
+the step's 714 LSB (727 since) stays under 2047 - 524. With the planted pump fault the model bench at
 ss_hot reads 6.94 us at 375 and model/relock.py on its fit 6.68 us at 524 (signoff sim of
 48702ee with the patch, schematic), so the fault still fails the row. At tt the faulty
 bench measures a ring drift of 20,905 LSB (83.9%) per 10 C, past the rail from any margin.
