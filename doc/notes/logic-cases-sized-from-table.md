@@ -22,7 +22,9 @@ On the present table the ramps run +7.43 C from 27 C at tt, -2.8 C from 125 C at
 +81.1 C from -40 C at ff_cold, and each steps its band once with lock held. The rail case
 jumps 7.28% and reaches LOST on the rail 4,830 cycles later, then FAIL. The bench reads 0
 failures of 35 cases (`signoff sim signoff/txpll.toml logic --out build/lg2` of b958a86).
-A drift down to 0.59 LSB per C still sets up the ramp at ff_cold.
+A drift down to 0.59 LSB per C still sets up the ramp at ff_cold. On a copy of the table
+with alpha set to 0.25, 0.23 and 0.28, as expected of the next pump, the bench also read 0
+failures of 35 (a design-time run of bench/logic.py on 8ec409b; the copy was not kept).
 
 The ramp at ss_hot now cools from 125 C, where the earlier case warmed to 165 C, outside the
 temperature range. It steps the band down, and the RTL of 036ad93 holds lock through that
