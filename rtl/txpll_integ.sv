@@ -3,7 +3,7 @@
 // txpll_integ.sv: bang-bang integral path with gear shifting
 // ---------------------------------------------------------------------------
 module txpll_integ #(
-  parameter logic [13:0] SHIFT = 14'd5712  // a band step's code equivalent, 1/8 LSB
+  parameter logic [13:0] SHIFT = 14'd5816  // a band step's code equivalent, 1/8 LSB
 ) (
   input  logic        clk,
   input  logic        rst_n,
