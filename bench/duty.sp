@@ -125,7 +125,7 @@ set num_threads=1
 * ---- ring to 600 MHz ----
 * The ring starts from the operating point with en high, at the preset, and is read at each
 * pause from its last whole ckdiv periods (two at the preset, one after a correction).
-* Mismatch moves it by up to about 14% at the preset, so band and code are then moved by the
+* Mismatch moves it by up to about 12% at the preset, so band and code are then moved by the
 * ring's gain until it is within 0.3% of 600 MHz, at most four times. The first correction
 * takes the gain as gain_ppm of the sample's own frequency an LSB, the later ones from the
 * sample's last two readings. The code is kept within 128 to 1920, and the band takes a step
