@@ -10,8 +10,8 @@ Design review
 
 The table below holds every case found in the reviews of the plan (R1 to R10), of the first
 landing (D1 to D7), of its revision (V1 to V5), of the D7 change (W1 to W3) and of the lock
-landing (E1 to E6, A1 to A3, H1, F1 to F5), of the logic landing (G1 to G3, G7, G9 to G11,
-G13 to G15 so far), and the four
+landing (E1 to E6, A1 to A3, H1, F1 to F5), of the logic landing (G1 to G4, G7, G9 to G15
+so far), and the four
 cases of the project's own second reading of the plan (P1 to P4, in section 2). Severity is
 "blocking" where the case stops lock or a binding row, "major" where it costs a row's
 margin, and "minor" otherwise. The state names the run or test that shows it and what it
@@ -309,7 +309,13 @@ signoff/pending.
      - blocking
      - i_prop = I_p·R/R_S with R_S of the same poly as R. Before the flag the lock count starts again at a failing cycle, so lock rises on the 32nd passing cycle in a row.
      - model bench (loop_bandwidth, relock); Icarus case tb_restart; the logic bench's lock_count_restart_tt; the whole logic's lock edge against the model's flag on relock traces (tests/test_model.py).
-     - open: the restarting count is built, and model/relock.py on the present fits reads the relock in 2.00 to 2.04, 2.40 and 1.58 us at tt, ss_hot and ff_cold, from 2.06, 2.70 and 2.06 (model, schematic; doc/notes/logic-lock-count-restart.md); the resistor ratio is not built (pending: loop_bandwidth, loop-alpha).
+     - fixed: R_S is eleven strings of three units of R and the ip_ref copies copy every DAC unit, base included; f_c 1.966, 1.798 and 2.186 MHz and relock 2.12, 2.26 and 2.12 us at tt, ss_hot and ff_cold (model bench, signoff sim of 392bdf9, schematic); section 8.
+   * - G4
+     - The duty bench's samples ran at the preset band and code, which mismatch moved to clk_out 1.05 to 1.36 GHz, while the pulse rows name the 1.2 GHz setting.
+     - major
+     - Each sample is moved to a 600 MHz ring by band and code from its measured frequency and the ring's gain, read again until within 0.3%, then measured over 30 periods.
+     - duty bench (duty_fout_error, every sample's clk_out frequency).
+     - fixed: clk_out within 0.28, 0.30 and 0.25% of 1.2 GHz over the ten samples at tt, ss_hot and ff_cold (signoff sim of e0dcd9e, schematic); the pulse rows stay open (section 8).
    * - G7
      - CI ran over its CPU aim; the wake bench was the whole transistor deck woken by the logic, about 48 CPU minutes a corner on the low-threshold ring.
      - major
@@ -334,6 +340,12 @@ signoff/pending.
      - Low-threshold buffer pairs; the reach bench exits with an error where no settled oscillation is seen.
      - reach bench (buffer tails' margins, the divider's count); duty bench.
      - open: the buffers work at both ends of the common mode, but their delay mismatch on the new ring's smaller swing widens the XOR pulses (section 7).
+   * - G12
+     - The logic bench's plant read alpha from a table frozen from an earlier fit, so its cases would keep passing on an old loop.
+     - major
+     - The table is made by tools/band_table.py from signoff runs of the tune, model and dac benches and names the circuits it was taken on; the logic bench refuses a table of other circuits before any case.
+     - logic bench on the regenerated table; its refusal in tests/test_logic_bench.py; pump_charge at every corner.
+     - fixed: the table comes from the signoff sim of 392bdf9; pump_charge reads 36.6, 45.0 and 25.6 ps at tt, ss_hot and ff_cold (pump bench, signoff sim of 020cafe, schematic); section 8.
    * - G13
      - A new pair type moves the ring's own temperature coefficient, and the bias was trimmed against the old one.
      - major
@@ -642,3 +654,33 @@ standby the ring starts in 16.40 ns at tt with a kick on stage 1's pull-up at en
 the pump's gm stage brought up without sinking itail; ss_hot and ff_cold read 27.13 and 72.23
 ns, where the pump's tail gate and the DAC still settle (doc/notes/ring-start-after-wake.md).
 Open.
+
+8. Results of the 2 MHz loop
+----------------------------
+
+The proportional path, the lock count and the two benches that read the loop were revised
+together. The figures name their runs; every one is schematic, and the relock figures come
+from the model.
+
+G3. The fits split alpha as S k g_prop R, the ring's relative gain, I_p against itail and the
+gm stage. g_prop R was already 6.21 to 6.27 over the corners, and the spread came from k: the
+narrow ip_ref copies gave 0.80 to 1.13 of their share and the base was copied as 16 units
+against its 10, so I_p followed the band. The copies are now W 1 L 9.7 of every unit, and R_S
+is eleven strings of three units of R, so R/R_S = 11/3. The larger copies' gates upset the
+DAC's wake (the tail stood 7022 LSB high 20 ns after en at ss_hot), so the wake kick is split
+between XKW for the band units and units of the copies' own size for the copies
+(doc/notes/loop-alpha-resistor-ratio.md). The model bench reads alpha 0.247, 0.226 and 0.275,
+f_c 1.966, 1.798 and 2.186 MHz and relock 2.12, 2.26 and 2.12 us at tt, ss_hot and ff_cold,
+the worst start phase 2.54 us (signoff sim of 392bdf9). ring_start moved to 17.03, 29.92 and
+58.65 ns (start bench, same tree), and stays open.
+
+G9. Before the flag the count starts again at a failing cycle; from its rise, windows run on
+from it as before (doc/notes/logic-lock-count-restart.md). Tracking's band step shifts the
+code by 727 LSB, the middle of 577 to 877 LSB over the table's bands and corners, and lock is
+held through four windows after it (doc/notes/logic-band-code-lsb.md).
+
+G4, G12. Every duty sample now runs at 1.2 GHz within 0.30%; the pulse rows read 43.03 to
+56.87% there and stay open (doc/notes/duty-correction-gain.md). The logic bench's table is
+made from the signoff sim of 392bdf9 and is refused on other circuits
+(doc/notes/logic-table-present-circuits.md).
+
