@@ -267,8 +267,7 @@ while j < 28
   let hk[4] = abs(@m.xdac.xmk4.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdac.xmk4.msky130_fd_pr__pfet_01v8[vdsat])
   let hk[5] = abs(@m.xdac.xmk5.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdac.xmk5.msky130_fd_pr__pfet_01v8[vdsat])
   let hk[6] = abs(@m.xdac.xmk6.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdac.xmk6.msky130_fd_pr__pfet_01v8[vdsat])
-  * code9's copy is two devices in series; the drain-side one sets its saturation
-  let hk[7] = abs(@m.xdac.xmk7b.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdac.xmk7b.msky130_fd_pr__pfet_01v8[vdsat])
+  let hk[7] = abs(@m.xdac.xmk7.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdac.xmk7.msky130_fd_pr__pfet_01v8[vdsat])
   if vecmin(hk) < headroom[4]
     let headroom[4] = vecmin(hk)
   end

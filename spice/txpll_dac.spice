@@ -48,22 +48,19 @@ XSFD gf pw  gf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.121
 XSW  gp pw  ib vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSWD gp pwn gp vss sky130_fd_pr__nfet_01v8 w=0.58 l=0.15 nf=1 ad=0.1682 as=0.1682 pd=1.74 ps=1.74
 * Wake kick: as the units start, their drains fall from vdd and their channels leave the
-* triode region, which pulls gp down by tens of mV. XKW, a PMOS gate area on gp whose source
-* and drain rise with ena, forms its channel at the same moment and puts back about that
-* charge with the units' own overdrive, so it follows them over the corners. XKW at W 10 L 14
-* balanced the band units with the earlier narrow ip_ref copies; it now takes the band units'
-* share alone (W 6), and XKWK and XKWH, of the ip units' own width, take the ip copies' share
-* in their own bin. With W 10 alone the tail stood 7022 LSB high 20 ns after en at ss_hot;
-* with XKWK at 11.5 units 389, 62 and -22 LSB at ss_hot, tt and ff_cold; at 11.75 (XKWH at
-* L 7.3) 179, -41 and -78, and 36, 4 and -3 LSB 0.2 us after en (model wake runs at the
-* preset band, code 1523, design-time, schematic).
+* triode region, which pulls gp down by tens of mV. XKW, a PMOS gate area of 140 um2 on gp
+* whose source and drain rise with ena, forms its channel at the same moment and puts back
+* about that charge with the units' own overdrive, so it follows them over the corners.
+* L 14 by simulation on the bias whose ib_dac rises with temperature: L 15.5, 14.5, 14 and
+* 13.5 left the dac bench's tail -10.6, +0.2, +5.1 and +9.7 LSB at tt and -47.5, -20.2,
+* -7.7 and +4.2 LSB at ss_hot 0.2 us after en (design-time copies of its wake run,
+* schematic). At ss_hot the tail stays about 10 LSB low until the one-shot ends, since XSW
+* ties gp to the diode, which settles 0.1 mV above gp there (a DC drop across XRF).
 XIWN wkb ena vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XIWP wkb ena vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XIKN wk  wkb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIKP wk  wkb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XKW  wk  gp  wk  vdd sky130_fd_pr__pfet_01v8 w=6 l=14 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XKWK wk  gp  wk  vdd sky130_fd_pr__pfet_01v8 w=1 l=9.7 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=11
-XKWH wk  gp  wk  vdd sky130_fd_pr__pfet_01v8 w=1 l=7.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XKW wk   gp  wk  vdd sky130_fd_pr__pfet_01v8 w=10 l=14 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * ---- wake one-shot: pw high for about 0.35 us after each edge of en ----
 * Each edge has its own delay: xhigh poly about 460 kOhm into 30x30 um = 1.8 pF, crossing
@@ -162,10 +159,10 @@ XDRb4 vdd vss cb4 gib4 gdb4 txpll_dac_drive
 XMDD dump dump sd vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32
 * XEND: ena cuts the dump in standby; W=8 L=0.15 drops under 10 mV at 130 uA (a switch)
 XEND sd ena vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=9.16 ps=9.16 m=1
-* dumpk: the ip_ref copies are steered too (the earlier W=0.42 copies, 3.4 um2 of gate a unit, kicked gp as much as
+* dumpk: the ip_ref copies are steered too (their gates, 3.4 um2 a unit, kicked gp as much as
 * the band units did); a diode-connected NMOS as the pump's ip_ref input (txpll_pump XMNR), a copy
 XMDK dumpk dumpk sk vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
-* XENK: ena cuts the ip_ref dump in standby (a switch, under 13 uA)
+* XENK: ena cuts the ip_ref dump in standby (a switch, under 10 uA)
 XENK sk ena vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
 
 * ---- base and band segments: band unit W=3 L=2 = 1/3 of XMD ----
@@ -201,35 +198,31 @@ XMB5 d4 gp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 
 XSB5 itail gib4 d4 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
 XDB5 dump gdb4 d4 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
 
-* ---- ip_ref: copies of every unit, base included, so I_p is a fixed share of the DAC ----
-* ip unit W=1 L=9.7: about 1/10.7 of a band unit (I_p 8.09, 10.36 and 6.80 uA at tt, ss_hot and
-* ff_cold at the preset, pump block runs, schematic). The old W=0.42 L=8 copies read 0.80 to
-* 1.13 of their nominal share over the corners, and a base copy of 16 units against the base's
-* 10 made I_p follow the band, so alpha moved 2.1 times over the corners. W=1.5 tracks within
-* 0.3% but doubles the copies' gate area on gp.
-XMK0 kb gp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=9.7 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10
+* ---- ip_ref: k = 1/16 copies; ip unit W=0.42 L=8 (L=4.5 gave 1/8.8 of a band unit: the narrow
+* pfet conducts more than its W/L says; L=8 gives 1/15.6 at tt, by simulation, since
+* W 0.42 and L 8 lie outside the tables' W 1, L 0.15 to 1.0) ----
+XMK0 kb gp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16
 XSK0 ip_ref enab kb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
-XMK1 k0 gp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=9.7 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XMK1 k0 gp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
 XSK1 ip_ref gib0 k0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
 XDK1 dumpk gdb0 k0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
-XMK2 k1 gp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=9.7 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
+XMK2 k1 gp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2
 XSK2 ip_ref gib1 k1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
 XDK2 dumpk gdb1 k1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
-XMK3 k2 gp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=9.7 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
+XMK3 k2 gp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4
 XSK3 ip_ref gib2 k2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
 XDK3 dumpk gdb2 k2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
-XMK4 k3 gp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=9.7 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
+XMK4 k3 gp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8
 XSK4 ip_ref gib3 k3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
 XDK4 dumpk gdb3 k3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
-XMK5 k4 gp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=9.7 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16
+XMK5 k4 gp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16
 XSK5 ip_ref gib4 k4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
 XDK5 dumpk gdb4 k4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
-* code10 (1024 LSB = Ib) and code9 (Ib/2, two in series)
-XMK6 kc10 gp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=9.7 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+* code10 (1024 LSB = Ib) and code9 (Ib/2, L doubled)
+XMK6 kc10 gp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
 XSK6 ip_ref gi10 kc10 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
 XDK6 dumpk gd10 kc10 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
-XMK7A kc9a gp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=9.7 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-XMK7B kc9 gp kc9a vdd sky130_fd_pr__pfet_01v8 w=1 l=9.7 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XMK7 kc9 gp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
 XSK7 ip_ref gi9 kc9 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
 XDK7 dumpk gd9 kc9 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
 

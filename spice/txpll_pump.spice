@@ -17,7 +17,7 @@ XIU2 upd vss vss vdd vdd upb sky130_fd_sc_hd__inv_1           $ up v_p gate: win
 XGD  dn en vss vss vdd vdd dnb sky130_fd_sc_hd__nand2_1       $ dn dump gate: window opens on its fall
 XID1 dnb vss vss vdd vdd dnon sky130_fd_sc_hd__inv_1          $ dn v_p gate: window closes on its fall
 
-* ---- current sources, 1:1 from ip_ref (about 4 to 18 uA over the bands and corners)
+* ---- current sources, 1:1 from ip_ref (4 to 12 uA over the bands)
 * W=4 L=1 NMOS: 1 to 3 uA/um, nfet_01v8_tt.csv row L 1.0 (VGS 0.66 to 0.75 V); L=1 for
 * matching of the up and dn copies. At W=4 the dn source stays 60 mV over VDSAT with v_p at
 * its lowest (band 31, dn held, ff_hot_low), where W=2 left 4 mV.
@@ -58,42 +58,9 @@ XCW ib wkb sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 * tails' VDSAT is 0.19 V at ss_hot (0.33 V at 2.5 uA/um left them in triode there with up held).
 XMTA csa ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=32
 XMTB csb ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=32
-* R_S: eleven strings of three units of R (xhigh poly w=0.35 l=3), so R/R_S = 11/3 by
-* like resistors and alpha does not move with the res corner. g_prop R reads 3.66 at
-* R/3 and 4.50 at R/4 (tt, pump block run); 11/3 centres f_c between ss_hot and ff_cold.
-XRS1A csa  rs1a vss sky130_fd_pr__res_xhigh_po_0p35 l=3
-XRS1B rs1a rs1b vss sky130_fd_pr__res_xhigh_po_0p35 l=3
-XRS1C rs1b csb  vss sky130_fd_pr__res_xhigh_po_0p35 l=3
-XRS2A csa  rs2a vss sky130_fd_pr__res_xhigh_po_0p35 l=3
-XRS2B rs2a rs2b vss sky130_fd_pr__res_xhigh_po_0p35 l=3
-XRS2C rs2b csb  vss sky130_fd_pr__res_xhigh_po_0p35 l=3
-XRS3A csa  rs3a vss sky130_fd_pr__res_xhigh_po_0p35 l=3
-XRS3B rs3a rs3b vss sky130_fd_pr__res_xhigh_po_0p35 l=3
-XRS3C rs3b csb  vss sky130_fd_pr__res_xhigh_po_0p35 l=3
-XRS4A csa  rs4a vss sky130_fd_pr__res_xhigh_po_0p35 l=3
-XRS4B rs4a rs4b vss sky130_fd_pr__res_xhigh_po_0p35 l=3
-XRS4C rs4b csb  vss sky130_fd_pr__res_xhigh_po_0p35 l=3
-XRS5A csa  rs5a vss sky130_fd_pr__res_xhigh_po_0p35 l=3
-XRS5B rs5a rs5b vss sky130_fd_pr__res_xhigh_po_0p35 l=3
-XRS5C rs5b csb  vss sky130_fd_pr__res_xhigh_po_0p35 l=3
-XRS6A csa  rs6a vss sky130_fd_pr__res_xhigh_po_0p35 l=3
-XRS6B rs6a rs6b vss sky130_fd_pr__res_xhigh_po_0p35 l=3
-XRS6C rs6b csb  vss sky130_fd_pr__res_xhigh_po_0p35 l=3
-XRS7A csa  rs7a vss sky130_fd_pr__res_xhigh_po_0p35 l=3
-XRS7B rs7a rs7b vss sky130_fd_pr__res_xhigh_po_0p35 l=3
-XRS7C rs7b csb  vss sky130_fd_pr__res_xhigh_po_0p35 l=3
-XRS8A csa  rs8a vss sky130_fd_pr__res_xhigh_po_0p35 l=3
-XRS8B rs8a rs8b vss sky130_fd_pr__res_xhigh_po_0p35 l=3
-XRS8C rs8b csb  vss sky130_fd_pr__res_xhigh_po_0p35 l=3
-XRS9A csa  rs9a vss sky130_fd_pr__res_xhigh_po_0p35 l=3
-XRS9B rs9a rs9b vss sky130_fd_pr__res_xhigh_po_0p35 l=3
-XRS9C rs9b csb  vss sky130_fd_pr__res_xhigh_po_0p35 l=3
-XRS10A csa  rs10a vss sky130_fd_pr__res_xhigh_po_0p35 l=3
-XRS10B rs10a rs10b vss sky130_fd_pr__res_xhigh_po_0p35 l=3
-XRS10C rs10b csb  vss sky130_fd_pr__res_xhigh_po_0p35 l=3
-XRS11A csa  rs11a vss sky130_fd_pr__res_xhigh_po_0p35 l=3
-XRS11B rs11a rs11b vss sky130_fd_pr__res_xhigh_po_0p35 l=3
-XRS11C rs11b csb  vss sky130_fd_pr__res_xhigh_po_0p35 l=3
+* XRS high poly w=0.35 l=2.4 (about 3.5 kOhm): sets g_prop at 291 uA/V (tt, band 16), as
+* with the narrower pair before (the wide pair with XRS at l=0.8 gave 386 uA/V)
+XRS csa csb vss sky130_fd_pr__res_high_po_0p35 l=2.4
 * pair W=56 L=0.5, lvt: the wide pair lowers VSG, so the sources sit 0.13 V lower and leave
 * the tails their headroom; the regular pfet needs Vsg ~ 1.25 V and would leave none
 XMA na vp csa vdd sky130_fd_pr__pfet_01v8_lvt w=56 l=0.5 nf=1 ad=16.24 as=16.24 pd=112.58 ps=112.58 m=1
