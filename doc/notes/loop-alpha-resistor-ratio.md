@@ -36,9 +36,10 @@ ff_cold; pump_charge read 36.6, 45.0 and 25.6 ps (signoff sim of 020cafe); dac_w
 In the `.ci/run` of 3f820bd the loop bench stopped at ss_hot on a ring run's operating point
 ("-3.6446e+154, 2 out of range for ^ in line b.xpump.xrs6b.x0.brbody"), and duty samples 4
 and 7 at ss_hot printed the same error. The kit's xhigh poly cell makes its body a
-resistor whose value is an expression in the voltage across it (a linear and a square term),
-and the strings' inner nodes, tied only through resistors, wander far enough during the
-operating point's iterations at 125 C for that expression to overflow. The run was stopped and the pump and DAC went back to the earlier tree.
+resistor whose value is an expression in the voltage across it (a linear and a square term).
+The likely cause, not yet shown in a run of its own, is that the strings' inner nodes, tied
+only through resistors, wander far enough during the operating point's iterations at 125 C
+for that expression to overflow. The run was stopped and the pump and DAC went back to the earlier tree.
 
 ## Next
 
