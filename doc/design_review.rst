@@ -309,7 +309,7 @@ signoff/pending.
      - blocking
      - i_prop = I_p·R/R_S with R_S of the same poly as R. Before the flag the lock count starts again at a failing cycle, so lock rises on the 32nd passing cycle in a row.
      - model bench (loop_bandwidth, relock); Icarus case tb_restart; the logic bench's lock_count_restart_tt; the whole logic's lock edge against the model's flag on relock traces (tests/test_model.py).
-     - fixed: R_S is eleven strings of three units of R and the ip_ref copies copy every DAC unit, base included; f_c 1.966, 1.798 and 2.186 MHz and relock 2.12, 2.26 and 2.12 us at tt, ss_hot and ff_cold (model bench, signoff sim of 392bdf9, schematic); section 8.
+     - open: the restarting count is built; the resistor ratio met f_c at every corner in the model bench but its resistor strings failed the loop bench's operating point at ss_hot in CI, and it is not in this tree (section 8; pending: loop_bandwidth, loop-alpha).
    * - G4
      - The duty bench's samples ran at the preset band and code, which mismatch moved to clk_out 1.05 to 1.36 GHz, while the pulse rows name the 1.2 GHz setting.
      - major
@@ -345,7 +345,7 @@ signoff/pending.
      - major
      - The table is made by tools/band_table.py from signoff runs of the tune, model and dac benches and names the circuits it was taken on; the logic bench refuses a table of other circuits before any case.
      - logic bench on the regenerated table; its refusal in tests/test_logic_bench.py; pump_charge at every corner.
-     - fixed: the table comes from the signoff sim of 392bdf9; pump_charge reads 36.6, 45.0 and 25.6 ps at tt, ss_hot and ff_cold (pump bench, signoff sim of 020cafe, schematic); section 8.
+     - fixed: the committed table comes from the CI run of eddd738, whose circuits these are, and the logic bench reads 0 failed cases of 35 on it (signoff sim of 943098a); pump_charge is run again with alpha's change (section 8).
    * - G13
      - A new pair type moves the ring's own temperature coefficient, and the bias was trimmed against the old one.
      - major
@@ -658,29 +658,28 @@ Open.
 8. Results of the 2 MHz loop
 ----------------------------
 
-The proportional path, the lock count and the two benches that read the loop were revised
-together. The figures name their runs; every one is schematic, and the relock figures come
-from the model.
+The lock count and the two benches that read the loop were revised, and the proportional
+path's resistor ratio was tried. The figures name their runs; every one is schematic, and the
+relock figures come from the model.
 
 G3. The fits split alpha as S k g_prop R, the ring's relative gain, I_p against itail and the
-gm stage. g_prop R was already 6.21 to 6.27 over the corners, and the spread came from k: the
-narrow ip_ref copies gave 0.80 to 1.13 of their share and the base was copied as 16 units
-against its 10, so I_p followed the band. The copies are now W 1 L 9.7 of every unit, and R_S
-is eleven strings of three units of R, so R/R_S = 11/3. The larger copies' gates upset the
-DAC's wake (the tail stood 7022 LSB high 20 ns after en at ss_hot), so the wake kick is split
-between XKW for the band units and units of the copies' own size for the copies
-(doc/notes/loop-alpha-resistor-ratio.md). The model bench reads alpha 0.247, 0.226 and 0.275,
-f_c 1.966, 1.798 and 2.186 MHz and relock 2.12, 2.26 and 2.12 us at tt, ss_hot and ff_cold,
-the worst start phase 2.54 us (signoff sim of 392bdf9). ring_start moved to 17.03, 29.92 and
-58.65 ns (start bench, same tree), and stays open.
+gm stage. g_prop R is already 6.21 to 6.27 over the corners, and the spread comes from k: the
+narrow ip_ref copies give 0.80 to 1.13 of their share and the base is copied as 16 units
+against its 10, so I_p follows the band. With ip_ref copies of W 1 L 9.7 of every unit, R_S as
+eleven strings of three units of R and the DAC's wake kick split to match, the model bench
+read f_c 1.966, 1.798 and 2.186 MHz and relock 2.12, 2.26 and 2.12 us at tt, ss_hot and
+ff_cold (signoff sim of 392bdf9). In the `.ci/run` of 3f820bd the strings' xhigh cells
+overflowed their body expression in operating points at ss_hot (the loop bench's ring run,
+two duty samples), so that pump and DAC are not in this tree; the next form of R_S has no
+inner nodes (doc/notes/loop-alpha-resistor-ratio.md). On the present pump the model bench's
+relock with the restarting count is given in README section 3.
 
 G9. Before the flag the count starts again at a failing cycle; from its rise, windows run on
 from it as before (doc/notes/logic-lock-count-restart.md). Tracking's band step shifts the
-code by 727 LSB, the middle of 577 to 877 LSB over the table's bands and corners, and lock is
+code by 727 LSB, the middle of the band steps over the table's bands and corners, and lock is
 held through four windows after it (doc/notes/logic-band-code-lsb.md).
 
 G4, G12. Every duty sample now runs at 1.2 GHz within 0.30%; the pulse rows read 43.03 to
-56.87% there and stay open (doc/notes/duty-correction-gain.md). The logic bench's table is
-made from the signoff sim of 392bdf9 and is refused on other circuits
+56.87% there and stay open (signoff sims of e0dcd9e, doc/notes/duty-correction-gain.md). The
+logic bench's table names the circuits it was made on and is refused on others
 (doc/notes/logic-table-present-circuits.md).
-
