@@ -116,9 +116,11 @@ with tracking's margin at 524 LSB; 7.14 us at ss_hot and 3.98 at ff_cold in the 
 `.ci/run` of e0b5726), and at tt the faulty bench measures a ring drift of 20,905 LSB per
 10 C, past the rail from tracking's margin, where relock_us reads the relock run's length
 (8.08 us, model/relock.py on that run's fit). The logic fault
-tests/faults/logic_gear_wake.patch (the gear not re-armed on entering tracking) fails 9 of
-the logic bench's 33 cases: the six wakes after a drift, the two ratio writes and the loss of
-lock, each missing its lock bound (a design-time run of bench/logic.py on 44d8f23 with the patch).
+tests/faults/logic_gear_wake.patch (the gear not re-armed on entering tracking) fails 7 of
+the logic bench's 35 cases: the four wakes after a drift at tt and ss_hot, the two ratio
+writes and the loss of lock, each missing its lock bound (a design-time run of bench/logic.py
+on 943098a with the patch); the wakes at ff_cold, where the table's drift is 1.2 LSB per C,
+hold their bound with the fault.
 The settling run's lock transient at tt (the CI run of f00a730) is doc/plots/settle_tt.png, the tuning curves at tt (the tune
 bench's `signoff sim` run of 49fa2e7) doc/plots/tune_tt.png, both of earlier blocks, and the
 model's relock at ss_hot on the present blocks (the model bench's fit and wake runs,
@@ -246,8 +248,12 @@ missing or incomplete. Separate `signoff sim` folders serve too, with `--tune`, 
     signoff sim signoff/txpll.toml tune model dac --corner tt,ss_hot,ff_cold -j 2 --out build/table; .venv/bin/python tools/band_table.py --spec build/table/spec --run 'the signoff sim of COMMIT'
 
 The committed table comes from the CI run of eddd738 (schematic, the circuits of spice/ as
-they stand), on which the bench reads 3 failed cases of 33 (`signoff sim` of b21d758;
-doc/notes/logic-table-present-circuits.md).
+they stand). On it the bench read 3 failed cases of 33 (`signoff sim` of b21d758;
+doc/notes/logic-table-present-circuits.md) until the ramp and rail cases were sized from the
+table they run on and tracking's band step was designed again in the model (BAND_CODE_LSB
+727, lock held through four windows after a step; doc/notes/logic-band-code-lsb.md and
+logic-cases-sized-from-table.md), and it now reads 0 failed cases of 35 (`signoff sim` of
+943098a).
 
 `signoff run` starts the benches in the order of the rows that need them, as many at once as
 the machine has cores, so its time is about the sum of the benches' CPU minutes over the
