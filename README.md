@@ -73,9 +73,10 @@ signoff/pending.
 | model_agreement | at most 20% | 30.4% (ff_cold, pending); 13.4 tt, 5.7 ss_hot | model against schematic | loop bench |
 | xor_pulse_min, xor_pulse_max: every XOR pulse at clk_out, ten mismatch samples | 45 to 55% | 42.69 to 56.55% (ff_cold, pending); 43.91 to 55.10 tt, 44.03 to 54.99 ss_hot: the duty buffers' delay mismatch on the new ring's swing (doc/notes/duty-buffer-lvt-ring.md) | schematic (the extracted bench waits for the layout) | duty bench |
 | standby_power at tt | at most 100 uW | 88.32 uW | transistors and the kit's Liberty | standby bench |
-| relock after 10 C | within 3 us | 2.70 us (ss_hot, on its measured drift, tracking's margin 524 LSB); 2.06 tt and ff_cold | model, fitted to schematic block runs | model bench |
+| relock after 10 C | within 3 us | 2.28 us (ss_hot, on its measured drift, tracking's margin 524 LSB, the lock count restarting before the flag); 1.86 tt, 1.56 ff_cold | model, fitted to schematic block runs | model bench, `.ci/run` of 943098a |
 | jitter, 10 kHz to 25 MHz (estimate) | at most 12 ps | pending (no jitter budget yet) | model, estimate | |
-| logic_bench, logic_reset | 0 | 0 failed cases of 33, 0 unknown output bits in 4,020 samples | logic RTL around the model | logic bench, `signoff sim` of 0de34d2 |
+| logic_bench, logic_reset | 0 | 0 failed cases of 35, 0 unknown output bits | logic RTL around the model, on the band table of the present circuits | logic bench, `signoff sim` of 943098a |
+| loop_bandwidth | 1.6 to 2.4 MHz | 3.659 MHz (ff_cold, pending); 2.677 tt, 1.741 ss_hot: the resistor ratio is not in this tree (doc/notes/loop-alpha-resistor-ratio.md) | model, fitted to schematic block runs | model bench, `.ci/run` of 943098a |
 | setup and hold slack, route violations | 0 ns, 0 | pending (no OpenROAD flow yet) | routed logic | |
 
 The project's own rows follow, each at tt, ss_hot and ff_cold.
@@ -99,6 +100,7 @@ The project's own rows follow, each at tt, ss_hot and ff_cold.
 | settle_fb_count: cycles from pen to 20 after it without exactly one fb edge | 0 | 0, 0, 0 | schematic, behavioural oscillator | loop bench, settling run |
 | wake_slips: the reduced deck woken from standby in the logic's order, cycles from pen to 5 after it without exactly one fb edge, three ring phases | 0 | 0, 0, 0 | schematic | wake bench (doc/notes/wake-reduced-deck.md) |
 | pump_charge: net charge over I_p | at most 100 ps | 36.3, 51.3, 64.0 | schematic | pump bench |
+| duty_fout_error: clk_out against 1.2 GHz, ten mismatch samples | at most 0.5% | 0.28, 0.30, 0.25 | schematic | duty bench, signoff sims of e0dcd9e |
 
 The DAC's figures come from its fourth recorded attempt (doc/notes/dac-d1-d3-attempts.md),
 PMOS switch pairs that make before they break, run by the dac bench at each corner on
