@@ -198,11 +198,13 @@ end
 
 * ---- net charge of the second pair at the flip
 * Integral of v_p - vref from 21.9 ns, less the first pair's rest, on to 140 ns (6 R C_p
-* after the pair). A max step of 50 ps reads within 1 ps of 10 ps (tt, skew 0).
+* after the pair). Max step 10 ps: at tt the net charge read 16.6, 18.5, 10.7 and 32.1 ps at
+* 5, 10, 20 and 50 ps, and at 50 ps the PFD fired a second up pulse 0.5 ns after the first
+* pair's reset at ff_cold with the kit buffers extracted, which 10 to 40 ps steps do not.
 let sk = (lo + hi)/2
 alterparam skew = $&sk
 reset
-tran 5p 140n 0 50p
+tran 5p 140n 0 10p
 meas tran pskew trig v(ref) val=$vm td=20n rise=1 targ v(fb) val=$vm td=20n rise=1
 let ep = v(xpump.vp) - v(vref)
 meas tran qa integ ep from=21.9n to=140n
