@@ -2,11 +2,11 @@
 # ---------------------------------------------------------------------------
 # bench/pdlate.py: retiming flop decisions on single ref/fb pairs
 # ---------------------------------------------------------------------------
-"""PFD and retiming flop as in the pd bench, with the kit's cells from their extracted
-layouts, fed one ref/fb pair at a time. Each tested pair follows a pair of the opposite
-order (fb 300 ps late or early), so the flop holds the other sign when the tested pair
-arrives. The figures count the tested pairs on which the sampling clock never rose, and
-those at 100 ps or more from zero skew whose sign came out wrong.
+"""PFD and retiming flop as in the pd bench, with the kit cells of the retiming flop and its
+loads from their extracted layouts, fed one ref/fb pair at a time. Each tested pair follows
+a pair of the opposite order (fb 300 ps late or early), so the flop holds the other sign
+when the tested pair arrives. The figures count the tested pairs on which the sampling clock
+never rose, and those at 100 ps or more from zero skew whose sign came out wrong.
 
 signoff runs it once per corner with $SIGNOFF_HEADER, $SIGNOFF_NETLIST and $SIGNOFF_DIR;
 the netlist carries the kit cells that the bench's entry lists, extracted, ahead of the
@@ -175,7 +175,7 @@ def run_bench(c):
     print(f"wrong_beyond = {len(wrong)}")
     print(f"note: {len(SKEWS_PS) * 2} tested pairs at +-{SKEWS_PS} ps (sources), each after "
           f"a pair {SET_PS} ps the other way; missed: {missed or 'none'}; wrong at "
-          f"{FLIP_BOUND_PS} ps or more: {wrong or 'none'} (schematic, kit cells extracted)")
+          f"{FLIP_BOUND_PS} ps or more: {wrong or 'none'} (schematic, the detectors' kit cells extracted)")
     print(f"cpu_minutes = {cpu_minutes():.4g}")
 
 

@@ -1,9 +1,10 @@
 # Sampling one-shot passes no late-fb pulse with the kit cells as laid out
 
 Run: the pdlate bench through `signoff sim signoff/txpll.toml pdlate`, PFD and retiming flop
-with every kit cell of the two and of their fixture from its extracted layout (Magic, by
-signoff's `parasitics = "c"`), at tt, ss_hot and ff_cold; then at the four crossings of
-signoff/crossings.toml. Each tested ref/fb pair (10 to 300 ps either way) follows a pair
+with the kit cells of the retiming flop, the pump's switch drives and the logic's input
+flops from their extracted layouts (Magic, by signoff's `parasitics = "c"`), at tt, ss_hot
+and ff_cold; then at the four crossings of signoff/crossings.toml and in ten mismatch
+samples at tt. Each tested ref/fb pair (10 to 300 ps either way) follows a pair
 300 ps the other way.
 
 Failure: at ss_hot the sampling clock ck never rose on a pair with fb late, at any skew
