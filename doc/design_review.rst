@@ -11,8 +11,9 @@ Design review
 The table below holds every case found in the reviews of the plan (R1 to R10), of the first
 landing (D1 to D7), of its revision (V1 to V5), of the D7 change (W1 to W3) and of the lock
 landing (E1 to E6, A1 to A3, H1, F1 to F5), of the logic landing (G1 to G4, G7, G9 to G15
-so far), and the four
-cases of the project's own second reading of the plan (P1 to P4, in section 2). Severity is
+so far), the four
+cases of the project's own second reading of the plan (P1 to P4, in section 2), and the
+project's later finds (P5). Severity is
 "blocking" where the case stops lock or a binding row, "major" where it costs a row's
 margin, and "minor" otherwise. The state names the run or test that shows it and what it
 gave; "open" means that run or test does not show it fixed yet, and such a case stands on
@@ -364,6 +365,12 @@ signoff/pending.
      - Filtered bias and DAC reference gates, a larger ring reference; the pump's gm stage and loop resistor left as they are until the proportional path is redesigned.
      - pn bench's tail term.
      - open: -79 to -84 dBc/Hz; section 7.
+   * - P5
+     - With extracted kit cells, the one-shot's maj3_1 passed no late-fb dn pulse at ss_hot.
+     - blocking
+     - o21a set arc; chain from ck | dn.
+     - pdlate bench (bbpd_decisions, bbpd_sign_beyond).
+     - fixed: 0 missed at every corner and crossing.
 
 2. The project's second reading
 -------------------------------
@@ -433,8 +440,9 @@ D6. The pump's sources run all the time and are steered between v_p and vref. Th
 read charge_skew_ps 36.5, 45.2 and 1.8 at tt, ss_hot and ff_cold (met); the pump bench that
 now carries the row reads 36.5, 49.4 and 26.1 (section 4, A1).
 
-D7, W1, W2. txpll_bbpd samples the PFD's up at dn's rise with a majority-gate one-shot (high
-1,481, 1,440 and 1,061 ps against a kit minimum of 300, 570 and 210 ps), and a valid bit
+D7, W1, W2. txpll_bbpd samples the PFD's up at dn's rise with a one-shot set through one
+o21a arc (high 1,027, 1,378 and 783 ps against a kit minimum of 300, 570 and 210 ps; pdsweep,
+signoff sims of 65aa141), and a valid bit
 cleared while pen is low travels with the sign through the resync. The pdsweep bench (54
 points over a whole period, both branches, each from the opposite sign) reads disagree_ps 0
 at every corner; the logic moves the code only on a valid sign (Icarus case tb_valid). The

@@ -18,7 +18,9 @@ sampled loop model (model/) is fitted at each corner to the loop bench's own blo
 ## 1. Block diagram
 
 The retiming flop takes the integral's sign from the PFD's own decision (up sampled at dn's
-rise), so the proportional and integral paths push the same way at every skew.
+rise). Its sampling clock is a one-shot that dn's rise sets through a single o21a arc, so a
+decision is taken on every reference pair, also when fb is late and dn lasts only the PFD's
+reset pulse, and the proportional and integral paths push the same way at every skew.
 
 ```
 ref 50 MHz ─┬─> PFD ──up/dn──> PUMP: I_p steered into R || C_p ──v_p──> gm ──> i_prop ─┐
@@ -65,12 +67,12 @@ signoff/pending.
 | range_low_temp: lowest clk_out at -40 and 125 C | at most 1.0 GHz | 0.956 GHz (ff_cold's process and supply, 125 C) | schematic | reach bench |
 | range_high_temp: highest clk_out at -40 and 125 C | at least 1.2 GHz | 1.366 GHz (ss_hot's process and supply, 125 C) | schematic | reach bench |
 | band_overlap | at least 30% | 57.3% (ss_hot); 65.2 tt, 67.4 ff_cold | schematic | tune bench |
-| lock_typical, lock | 1 | 1 at tt, ss_hot and ff_cold, both runs; the transistor run's last five phase errors within 47 ps | schematic, behavioural oscillator in the settling run | loop bench, settling and transistor runs |
-| static_phase_error: settled mean | at most 100 ps | 33.2 ps (ff_cold); 25.9 tt, 21.8 ss_hot | schematic, behavioural oscillator | loop bench, settling run |
-| static_phase_error_mismatch: flip skew, 10 samples at tt | at most 100 ps | 50.5 ps (sample 8); samples 0.54 to 50.5 | schematic | pd bench |
-| ref_spur at 1.2 GHz | at most -35 dBc | -48.9 dBc (ff_cold); -57.5 tt, -59.0 ss_hot | schematic, behavioural oscillator | loop bench, settling run |
+| lock_typical, lock | 1 | 1 at tt, ss_hot and ff_cold, both runs | schematic, behavioural oscillator in the settling run | loop bench, settling and transistor runs, signoff sims of 65aa141 |
+| static_phase_error: settled mean | at most 100 ps | 33.2 ps (ff_cold); 24.3 tt, 9.3 ss_hot | schematic, behavioural oscillator | loop bench, settling run, signoff sims of 65aa141 |
+| static_phase_error_mismatch: flip skew, 10 mismatch samples | at most 100 ps | 36.9 ps (ss_hot, sample 1); 2.1 to 20.2 tt, 2.0 to 36.9 ss_hot, 2.7 to 25.2 ff_cold | schematic | pd bench, signoff sims of 65aa141 |
+| ref_spur at 1.2 GHz | at most -35 dBc | -44.8 dBc (ff_cold); -51.7 tt, -58.8 ss_hot | schematic, behavioural oscillator | loop bench, settling run, signoff sims of 65aa141 |
 | power at 1.2 GHz, tt | at most 14 mW | 6.19 mW analog (6.50 ss_hot, 6.31 ff_cold; pending: the logic's Liberty share is not built) | schematic | loop bench, transistor run |
-| model_agreement | at most 20% | 30.4% (ff_cold, pending); 13.4 tt, 5.7 ss_hot | model against schematic | loop bench |
+| model_agreement | at most 20% | 25.7% (ff_cold, pending); 11.7 tt, 16.7 ss_hot | model against schematic | loop bench, signoff sims of 65aa141 |
 | xor_pulse_min, xor_pulse_max: every XOR pulse at clk_out, ten mismatch samples | 45 to 55% | 42.69 to 56.55% (ff_cold, pending); 43.91 to 55.10 tt, 44.03 to 54.99 ss_hot: the duty buffers' delay mismatch on the new ring's swing (doc/notes/duty-buffer-lvt-ring.md) | schematic (the extracted bench waits for the layout) | duty bench |
 | standby_power at tt | at most 100 uW | 88.32 uW | transistors and the kit's Liberty | standby bench |
 | relock after 10 C | within 3 us | 2.28 us (ss_hot, on its measured drift, tracking's margin 524 LSB, the lock count restarting before the flag); 1.86 tt, 1.56 ff_cold | model, fitted to schematic block runs | model bench, `.ci/run` of 943098a |
@@ -94,12 +96,14 @@ The project's own rows follow, each at tt, ss_hot and ff_cold.
 | reach_headroom: least VDS - VDSAT at band 31 code 2047, -40 and 125 C | at least 100 mV | 128 (ss_hot's process and supply, -40 C) | schematic | reach bench |
 | pn_l1mhz: L(1 MHz) at 600 MHz, ring devices and tail (estimate) | at most -95 dBc/Hz | -81.9, -84.1, -79.6 (pending; ring devices -93.7, -93.4, -93.9 in the signoff sim of e35f857) | schematic, estimate | pn bench |
 | pn_jitter: the ring's jitter term behind a 2 MHz loop (estimate) | at most 6 ps | 6.27, 6.22, 6.26 (pending) | schematic, estimate | pn bench |
-| sign_agreement: sign against the PFD | 0 ps | 0, 0, 0 | schematic | pdsweep bench |
+| sign_agreement: sign against the PFD | 0 ps | 0, 0, 0 | schematic | pdsweep bench, signoff sims of 65aa141 |
+| bbpd_decisions: single pairs 10 to 300 ps either way without a sampling-clock edge | 0 | 0, 0, 0; 0 at the four crossings and in ten mismatch samples at tt | schematic, the detectors' kit cells extracted | pdlate bench, signoff sims of 5202779 |
+| bbpd_sign_beyond: those pairs at 100 ps or more with the wrong sign | 0 | 0, 0, 0; the sign reads right from 10 to 40 ps either way at every corner, crossing and sample | schematic, the detectors' kit cells extracted | pdlate bench, as above |
 | ring_error: the core's ring against the settling run's fitted oscillator | at most 0.3% | 0.007, 0.001, 0.042 | schematic | loop bench, transistor run's pre-run |
 | ring_drift: per 10 C at a fixed band and code, held | at most 1.2% | 0.52, 0.68, 0.08 | schematic | loop bench |
 | settle_fb_count: cycles from pen to 20 after it without exactly one fb edge | 0 | 0, 0, 0 | schematic, behavioural oscillator | loop bench, settling run |
 | wake_slips: the reduced deck woken from standby in the logic's order, cycles from pen to 5 after it without exactly one fb edge, three ring phases | 0 | 0, 0, 0 | schematic | wake bench (doc/notes/wake-reduced-deck.md) |
-| pump_charge: net charge over I_p | at most 100 ps | 36.3, 51.3, 64.0 | schematic | pump bench |
+| pump_charge: net charge over I_p | at most 100 ps | 13.0, 4.6, 23.6 | schematic | pump bench, signoff sims of 5202779 |
 | duty_fout_error: clk_out against 1.2 GHz, ten mismatch samples | at most 0.5% | 0.28, 0.30, 0.25 | schematic | duty bench, signoff sims of e0dcd9e |
 
 The DAC's figures come from its fourth recorded attempt (doc/notes/dac-d1-d3-attempts.md),
@@ -282,7 +286,7 @@ in the plan's CI budget, beside those of the `.ci/run` of a533ca4 (212.2 in all,
 | dac, dacop | 9.7, 0.1 | 9.8, 0.2 | 10.3, 0.3 | 30.4 | 12 | 10.4 |
 | pump | 9.0 | 8.1 | 9.6 | 26.7 | 15 | 4.6 (tt) |
 | pn | 5.2 | 7.0 | 10.4 | 22.5 | 20 | |
-| pd (ten samples at tt) | 20.8 | | | 20.8 | 40 with pdsweep | 7.0 |
+| pd (ten samples at tt) | 20.8 | | | 20.8 | 40 with pdsweep and pdlate | 7.0 |
 | pdsweep | 4.9 | 5.1 | 6.8 | 16.9 | with pd | 5.5 |
 | reach (-40 and 125 C a corner) | 5.0 | 4.6 | 4.8 | 14.4 | 15 | |
 | start | 1.9 | 1.8 | 2.5 | 6.3 | 13 with standby, logic and flow | 1.1 |

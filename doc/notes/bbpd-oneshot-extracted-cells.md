@@ -33,11 +33,13 @@ dummy or2_1 input, so up and dn keep equal loads and delays.
 | ss_hot      | 8                             | 0     | 10 ps                       | 10 ps             |
 | ff_cold     | 0                             | 0     | 10 ps                       | 20 ps             |
 | ss_cold     | not run                       | 0     | 10 ps                       | 20 ps             |
-| ff_hot_low  | not run                       | 0     | 10 ps                       | 20 ps             |
+| ff_hot_low  | not run                       | 0     | 10 ps                       | 10 ps             |
 | ff_res_high | not run                       | 0     | 10 ps                       | 20 ps             |
 | ss_res_low  | not run                       | 0     | 10 ps                       | 10 ps             |
 
-"Before" is the signoff sim on add347f with the pdlate bench added, "after" the signoff
-sims of the o21a tree (schematic, kit cells extracted, nominal sample). The tested skews
+"Before" is the signoff sim on add347f with the pdlate bench added (buf_2 extracted too),
+"after" the signoff sims of 5202779 (schematic, nominal sample). In ten mismatch samples
+at tt every pair decided and the sign read right from 10 ps late and from 10 to 40 ps
+early (signoff sim of 5202779). The tested skews
 are 10, 20, 40, 60, 100, 150, 200 and 300 ps at the sources, so the flip lies within the
 bracket given, not at it.
