@@ -18,8 +18,8 @@ runs one way.
 Cause: with fb late, dn lasts only the PFD's reset pulse, 150 to 170 ps at ss_hot. The
 one-shot's set gate XCK was a maj3_1, whose first stage pulls its inner node down through
 two 0.42 um NMOS in series onto a node with six drains. With the layout's parasitics it
-did not carry ck past the feedback's threshold within that pulse. A maj3_4 there did worse,
-since its larger inputs also slowed dn.
+did not carry ck past the feedback's threshold within that pulse. A maj3_4 there passed
+no late pair either (ck stayed under 60 mV).
 
 Fix: the set gate is an o21a_1, ck = (dn | ck) & ckr, whose 0.65 um stack passes the
 pulse. The maj3's third term, which held ck while dn was high, is replaced by running the
