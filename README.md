@@ -77,7 +77,7 @@ signoff/pending.
 | standby_power at tt | at most 100 uW | 88.32 uW | transistors and the kit's Liberty | standby bench |
 | relock after 10 C | within 3 us | 2.28 us (ss_hot, on its measured drift, tracking's margin 524 LSB, the lock count restarting before the flag); 1.86 tt, 1.56 ff_cold | model, fitted to schematic block runs | model bench, `.ci/run` of 943098a |
 | jitter, 10 kHz to 25 MHz (estimate) | at most 12 ps | pending (no jitter budget yet) | model, estimate | |
-| logic_bench, logic_reset | 0 | 0 failed cases of 35, 0 unknown output bits | logic RTL around the model, on the band table of the present circuits | logic bench, `signoff sim` of 943098a |
+| logic_bench, logic_reset | 0 | 0 failed cases of 35, 0 unknown output bits | logic RTL around the model, on the band table of the present circuits | logic bench, `signoff sim` on a0d8772 with its regenerated table |
 | loop_bandwidth | 1.6 to 2.4 MHz | 3.659 MHz (ff_cold, pending); 2.677 tt, 1.741 ss_hot: the resistor ratio is not in this tree (doc/notes/loop-alpha-resistor-ratio.md) | model, fitted to schematic block runs | model bench, `.ci/run` of 943098a |
 | setup and hold slack, route violations | 0 ns, 0 | pending (no OpenROAD flow yet) | routed logic | |
 
@@ -122,11 +122,10 @@ with tracking's margin at 524 LSB; 7.14 us at ss_hot and 3.98 at ff_cold in the 
 `.ci/run` of e0b5726), and at tt the faulty bench measures a ring drift of 20,905 LSB per
 10 C, past the rail from tracking's margin, where relock_us reads the relock run's length
 (8.08 us, model/relock.py on that run's fit). The logic fault
-tests/faults/logic_gear_wake.patch (the gear not re-armed on entering tracking) fails 7 of
-the logic bench's 35 cases: the four wakes after a drift at tt and ss_hot, the two ratio
-writes and the loss of lock, each missing its lock bound (a design-time run of bench/logic.py
-on 943098a with the patch); the wakes at ff_cold, where the table's drift is 1.2 LSB per C,
-hold their bound with the fault.
+tests/faults/logic_gear_wake.patch (the gear not re-armed on entering tracking) fails 9 of
+the logic bench's 35 cases: the six wakes after a drift, the two ratio writes and the loss of
+lock, each missing its lock bound (a design-time run of bench/logic.py with the patch on the
+band table of a0d8772's circuits).
 The settling run's lock transient at tt (the CI run of f00a730) is doc/plots/settle_tt.png, the tuning curves at tt (the tune
 bench's `signoff sim` run of 49fa2e7) doc/plots/tune_tt.png, both of earlier blocks, and the
 model's relock at ss_hot on the present blocks (the model bench's fit and wake runs,
