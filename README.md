@@ -67,12 +67,12 @@ signoff/pending.
 | range_low_temp: lowest clk_out at -40 and 125 C | at most 1.0 GHz | 0.956 GHz (ff_cold's process and supply, 125 C) | schematic | reach bench |
 | range_high_temp: highest clk_out at -40 and 125 C | at least 1.2 GHz | 1.366 GHz (ss_hot's process and supply, 125 C) | schematic | reach bench |
 | band_overlap | at least 30% | 57.3% (ss_hot); 65.2 tt, 67.4 ff_cold | schematic | tune bench |
-| lock_typical, lock | 1 | 1 at tt, ss_hot and ff_cold, both runs | schematic, behavioural oscillator in the settling run | loop bench, settling and transistor runs, signoff sims of 65aa141 |
-| static_phase_error: settled mean | at most 100 ps | 33.2 ps (ff_cold); 24.3 tt, 9.3 ss_hot | schematic, behavioural oscillator | loop bench, settling run, signoff sims of 65aa141 |
-| static_phase_error_mismatch: flip skew, 10 mismatch samples | at most 100 ps | 36.9 ps (ss_hot, sample 1); 2.1 to 20.2 tt, 2.0 to 36.9 ss_hot, 2.7 to 25.2 ff_cold | schematic | pd bench, signoff sims of 65aa141 |
-| ref_spur at 1.2 GHz | at most -35 dBc | -44.8 dBc (ff_cold); -51.7 tt, -58.8 ss_hot | schematic, behavioural oscillator | loop bench, settling run, signoff sims of 65aa141 |
+| lock_typical, lock | 1 | 1 at tt, ss_hot and ff_cold, both runs | schematic, behavioural oscillator in the settling run | loop bench, settling and transistor runs, signoff run of the `.ci/run` of b41104d |
+| static_phase_error: settled mean | at most 100 ps | 30.9 ps (ff_cold); 24.3 tt, 12.2 ss_hot | schematic, behavioural oscillator | loop bench, settling run, signoff run of the `.ci/run` of b41104d |
+| static_phase_error_mismatch: flip skew, 10 mismatch samples at tt | at most 100 ps | 20.0 ps (sample 8); samples 0.72 to 20.0 | schematic | pd bench, signoff run of the `.ci/run` of b41104d |
+| ref_spur at 1.2 GHz | at most -35 dBc | -45.0 dBc (ff_cold); -52.0 tt, -58.4 ss_hot | schematic, behavioural oscillator | loop bench, settling run, signoff run of the `.ci/run` of b41104d |
 | power at 1.2 GHz, tt | at most 14 mW | 6.19 mW analog (6.50 ss_hot, 6.31 ff_cold; pending: the logic's Liberty share is not built) | schematic | loop bench, transistor run |
-| model_agreement | at most 20% | 25.7% (ff_cold, pending); 11.7 tt, 16.7 ss_hot | model against schematic | loop bench, signoff sims of 65aa141 |
+| model_agreement | at most 20% | 15.6% (tt); 12.6 ss_hot, 11.4 ff_cold | model against schematic | loop bench, signoff run of the `.ci/run` of b41104d |
 | xor_pulse_min, xor_pulse_max: every XOR pulse at clk_out, ten mismatch samples | 45 to 55% | 42.69 to 56.55% (ff_cold, pending); 43.91 to 55.10 tt, 44.03 to 54.99 ss_hot: the duty buffers' delay mismatch on the new ring's swing (doc/notes/duty-buffer-lvt-ring.md) | schematic (the extracted bench waits for the layout) | duty bench |
 | standby_power at tt | at most 100 uW | 88.32 uW | transistors and the kit's Liberty | standby bench |
 | relock after 10 C | within 3 us | 2.28 us (ss_hot, on its measured drift, tracking's margin 524 LSB, the lock count restarting before the flag); 1.86 tt, 1.56 ff_cold | model, fitted to schematic block runs | model bench, `.ci/run` of 943098a |
@@ -96,7 +96,7 @@ The project's own rows follow, each at tt, ss_hot and ff_cold.
 | reach_headroom: least VDS - VDSAT at band 31 code 2047, -40 and 125 C | at least 100 mV | 128 (ss_hot's process and supply, -40 C) | schematic | reach bench |
 | pn_l1mhz: L(1 MHz) at 600 MHz, ring devices and tail (estimate) | at most -95 dBc/Hz | -81.9, -84.1, -79.6 (pending; ring devices -93.7, -93.4, -93.9 in the signoff sim of e35f857) | schematic, estimate | pn bench |
 | pn_jitter: the ring's jitter term behind a 2 MHz loop (estimate) | at most 6 ps | 6.27, 6.22, 6.26 (pending) | schematic, estimate | pn bench |
-| sign_agreement: sign against the PFD | 0 ps | 0, 0, 0 | schematic | pdsweep bench, signoff sims of 65aa141 |
+| sign_agreement: sign against the PFD | 0 ps | 0, 0, 0 | schematic | pdsweep bench, signoff run of the `.ci/run` of b41104d |
 | bbpd_decisions: single pairs 10 to 300 ps either way without a sampling-clock edge | 0 | 0, 0, 0; 0 at the four crossings and in ten mismatch samples at tt | schematic, the detectors' kit cells extracted | pdlate bench, signoff sims of 5202779 |
 | bbpd_sign_beyond: those pairs at 100 ps or more with the wrong sign | 0 | 0, 0, 0; the sign reads right from 10 to 40 ps either way at every corner, crossing and sample | schematic, the detectors' kit cells extracted | pdlate bench, as above |
 | ring_error: the core's ring against the settling run's fitted oscillator | at most 0.3% | 0.007, 0.001, 0.042 | schematic | loop bench, transistor run's pre-run |
@@ -153,7 +153,7 @@ bench, schematic). On the low-threshold ring the loop bench locked in both runs 
 ss_hot (preset band 13 code 1106 and band 24 code 787; static phase error 25.9 and 20.8 ps,
 spur -56.4 and -56.1 dBc, settle_fb_count 0, ring_error 0.020 and 0.0001%; signoff sim of
 9d81cf3 at tt and e3dc844 at ss_hot), and the model read 7.7% against the transistor run at
-tt and 168.3% against the settling run at ss_hot (pending).
+tt and 168.3% against the settling run at ss_hot.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -173,8 +173,8 @@ The logic releases the divider on ref's fall, so its first fb edges land near re
 pen's rise on the fall between them finds no fb edge beside it (doc/notes/logic-wake-release.md);
 the settling run's fb count reads one edge in each of the 20 cycles at every corner. At
 ff_cold the transistor run's phase error turns from -21 to -42 ps over cycles 3 to 9 where
-the model settles, so the model reads 28.4% against it there (pending;
-doc/notes/model-agreement-flip.md). The ring runs hold each setting from its own operating point and read an even number of clk_out
+the model settles, so the model read 28.4% against it there in that run
+(doc/notes/model-agreement-flip.md). The ring runs hold each setting from its own operating point and read an even number of clk_out
 periods (doc/notes/loop-ring-held.md). The transistor run's two decks run at trtol 7, as the
 tune fixture does, which roughly halves their time; a run made again at trtol 1 in an
 earlier revision parted from the trtol 7 one by up to 40 ps of phase error over the ten
