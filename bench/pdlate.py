@@ -114,7 +114,7 @@ def deck(c, pairs):
 def measured(text, name):
     """One measure's value; a measure that failed or is missing fails the bench."""
     m = re.search(rf"(?m)^{name}\s*=\s*(\S+)", text)
-    if not m or re.search(rf"(?mi)^{name}\s*=?.*fail", text):
+    if not m or re.search(rf"(?mi)^{name}\b.*fail", text):
         raise BenchError(f"measure {name} gave no value")
     return float(m.group(1))
 

@@ -68,3 +68,13 @@ def test_missing_or_failed_measure_fails():
         pdlate.judge(text.replace("ck1 ", "cx1 "), pairs, VDD)
     with pytest.raises(BenchError):
         pdlate.judge(text + "sg1 failed\n", pairs, VDD)
+
+
+def test_failed_measure_of_a_longer_name_is_not_taken_for_this_one():
+    pairs = pdlate.sequence()
+    skews = [round(s * 1e12) for s, t in pairs if t]
+    text = output(pairs, {k: True for k in skews}, {k: k > 0 for k in skews})
+    assert pdlate.measured(text + "sg100 failed\n", "sg1") > 0.9
+    with pytest.raises(BenchError):
+        pdlate.measured(text + "sg1 failed\n", "sg1")
+
