@@ -303,7 +303,12 @@ limits were doubled for the loaded machine. The logic bench and its planted gear
 of commit c58849e, which has them, passed in 40.6 minutes with SIGNOFF OPEN and 212.1 CPU
 minutes: the logic bench read 0 failed cases and 0 unknown bits (0.3 CPU minutes), the three
 planted faults failed their rows, and every other figure above read as in a533ca4. The CPU minutes of one tree differ by up to a quarter
-between two runs on this machine, so a share is judged with that margin.
+between two runs on this machine, so a share is judged with that margin. `.ci/run` of f6c4bd2, with the pdlate
+bench and the o21a one-shot, passed with SIGNOFF OPEN in 37.6 minutes of sign-off wall time
+and 248.0 CPU minutes: loop 61.4, duty 36.5, tune 26.6, model 22.6, the planted faults 17.1,
+pump 15.6, wake 15.5, dac 15.0, pn 9.8, pd 8.0, pdsweep 7.5, reach 4.4, pdlate 4.0, start 3.3
+and the rest under 1 each. The detector benches together (pd, pdsweep, pdlate) use 19.5 of
+their share of 40; pump, at a 10 ps step in its charge run, is 0.6 over its 15.
 
 ## 6. Repository
 
