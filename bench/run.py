@@ -97,8 +97,9 @@ def deck_head(c, title):
     ]) + "\n"
 
 
-def ngspice(c, name, text, timeout_min):
-    """Run one deck in the corner's folder; a non-zero exit or an error line fails."""
+def ngspice(c, name, text, timeout_min, allowed=None):
+    """Run one deck in the corner's folder; a non-zero exit or an error line fails. allowed,
+    a compiled pattern, names error lines that the caller reads and judges itself."""
     deck = c["dir"] / f"{name}.sp"
     log = c["dir"] / f"{name}.log"
     deck.write_text(text)
@@ -110,7 +111,8 @@ def ngspice(c, name, text, timeout_min):
         raise BenchError(f"{deck}: ngspice ran past {timeout_min} minutes") from None
     log.write_text(done.stdout + done.stderr)
     bad = [ln for ln in (done.stdout + done.stderr).splitlines()
-           if ln.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in ln.lower()]
+           if (ln.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in ln.lower())
+           and not (allowed is not None and allowed.fullmatch(ln.strip()))]
     if done.returncode != 0 or bad:
         raise BenchError(f"{deck}: ngspice failed (exit {done.returncode}): "
                          f"{'; '.join(bad[:3]) or 'see ' + str(log)}")
