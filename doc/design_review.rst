@@ -13,7 +13,7 @@ landing (D1 to D7), of its revision (V1 to V5), of the D7 change (W1 to W3) and 
 landing (E1 to E6, A1 to A3, H1, F1 to F5), of the logic landing (G1 to G4, G7, G9 to G15
 so far), the four
 cases of the project's own second reading of the plan (P1 to P4, in section 2), and the
-project's later finds (P5). Severity is
+project's later finds (P5, P6). Severity is
 "blocking" where the case stops lock or a binding row, "major" where it costs a row's
 margin, and "minor" otherwise. The state names the run or test that shows it and what it
 gave; "open" means that run or test does not show it fixed yet, and such a case stands on
@@ -371,6 +371,12 @@ signoff/pending.
      - o21a set arc; chain from ck | dn.
      - pdlate bench (bbpd_decisions, bbpd_sign_beyond).
      - fixed: 0 missed at every corner and crossing.
+   * - P6
+     - From power-up the search ran on XCF still charging through XRF, and failed.
+     - blocking
+     - XSP ties gp to the diode while en is low; BIAS_WAIT 4096 cycles.
+     - powerup bench (powerup_search, powerup_band, powerup_tail).
+     - fixed at every corner and crossing.
 
 2. The project's second reading
 -------------------------------

@@ -41,10 +41,12 @@ module txpll_logic (
   localparam logic [1:0] A_CODE   = 2'd2;
   localparam logic [1:0] A_STATUS = 2'd3;
 
-  // The bias starts within 3.9 us of the supply and the DAC reference settles to 95%
-  // within 4.5 us (ss_hot); the DAC's 1.6 us mirror filter then needs ten time
-  // constants before a 64-cycle count can tell a band from its neighbour.
-  localparam int BIAS_WAIT_CYCLES = 1024;
+  // From the supply's rise, the slowest filtered gate of the tail's references, pr of the
+  // bias's 4 uA floor into itail (1 MOhm, 8 pF), comes within 2 mV of its settled value
+  // (0.05% of the tail) by 70 us at ss_cold; the code units' gate gc by 41 us at ss_hot and
+  // the band units' gate gp by 6 us (powerup bench, schematic). The search starts after
+  // 4096 cycles (81.9 us).
+  localparam int BIAS_WAIT_CYCLES = 4096;
 
   // tracking
   localparam int FREEZE_CYCLES    = 4;
@@ -93,7 +95,7 @@ module txpll_logic (
   logic        standby;
   logic [4:0]  band_q;
   logic        band_kept;      // BAND written, or left by a search or a lock, since the ratio
-  logic [9:0]  wait_count;
+  logic [11:0] wait_count;
   logic [1:0]  wcnt;           // WAKE and SEARCH cycle count
   logic [2:0]  frz;            // tracking freeze count
   logic        pen_arm;        // pen follows on ref's fall
@@ -199,7 +201,7 @@ module txpll_logic (
                         && (restart ? !(band_kept && !ratio_new)
                            : ratio_new ? !waiting
                            : wake_write ? !band_kept
-                           : (state == ST_BIAS_WAIT && wait_count == 10'(BIAS_WAIT_CYCLES - 1)
+                           : (state == ST_BIAS_WAIT && wait_count == 12'(BIAS_WAIT_CYCLES - 1)
                               && !standby)
                              || state == ST_LOST);
 
@@ -222,7 +224,7 @@ module txpll_logic (
       div_hold    <= 1'b1;
       wcnt        <= 2'd0;
       frz         <= 3'd0;
-      wait_count  <= 10'd0;
+      wait_count  <= 12'd0;
       lock        <= 1'b0;
       search_fail <= 1'b0;
       band_q      <= 5'd16;
@@ -271,12 +273,12 @@ module txpll_logic (
         case (state)
           ST_RESET: begin
             state      <= ST_BIAS_WAIT;
-            wait_count <= 10'd0;
+            wait_count <= 12'd0;
           end
 
           ST_BIAS_WAIT: begin
-            wait_count <= wait_count + 10'd1;
-            if (wait_count == 10'(BIAS_WAIT_CYCLES - 1) && standby)
+            wait_count <= wait_count + 12'd1;
+            if (wait_count == 12'(BIAS_WAIT_CYCLES - 1) && standby)
               state <= ST_STANDBY;
           end
 

@@ -23,7 +23,8 @@ WAKE_BOUND = 150
 STANDBY_CYCLES = 40
 RAMP_LSB_PER_CYCLE = 1 / 12   # below the floor gear's 1/8 LSB a cycle, so tracking follows
 TEMP_RANGE_C = (-40.0, 125.0)
-BIAS_LIMIT = 4000             # reset to SEARCH, at most
+# reset to SEARCH, at most: the RTL's wait and a few cycles of reset
+BIAS_LIMIT = localparams(["BIAS_WAIT_CYCLES"])["BIAS_WAIT_CYCLES"] + 8
 
 CASES = []
 
