@@ -44,8 +44,8 @@ module txpll_logic (
   // From the supply's rise, the slowest filtered gate of the tail's references, pr of the
   // bias's 4 uA floor into itail (1 MOhm, 8 pF), comes within 2 mV of its settled value
   // (0.05% of the tail) by 70 us at ss_cold; the code units' gate gc by 41 us at ss_hot and
-  // the band units' gate gp by 6 us (powerup bench, schematic). The search starts after
-  // 4096 cycles (81.9 us).
+  // the band units' gate gp by 6 us (powerup bench, signoff sims of a492289 at the three
+  // corners and four crossings, schematic). The search starts after 4096 cycles (81.9 us).
   localparam int BIAS_WAIT_CYCLES = 4096;
 
   // tracking

@@ -84,7 +84,7 @@ running; the logic then holds en low through BIAS_WAIT, 4096 reference cycles (8
 counted from the release, before the band search. From the supply's rise the tail's
 references settle within it: gp within 6 us, gc within 41 us (ss_hot) and pr, the bias's
 floor into itail, within 70 us (ss_cold), each to a 0.05% step of the tail (powerup bench,
-schematic, at the three corners and the four crossings). A release during a slower rise
+signoff sims of a492289 at the three corners and the four crossings, schematic). A release during a slower rise
 starts the wait early by the rest of the rise, so it is held until the supply is in range.
 
 The register block holds four registers:

@@ -19,12 +19,15 @@ Attempts, each a signoff sim of the powerup bench on the working tree, schematic
    0.52.
 2. The same switch as an NMOS, XSP, its gate on enab (high while en is low), like XSW: gp
    within 0.07 mV of settled by 3.7 to 5.6 us at every corner and crossing. The search then
-   landed, but one band off at tt (13 for 12) and ss_hot (25 for 24): the tail still read
-   4.4% and 6.3% low in the first count and 0.6 to 1.1% low in the last. Two more gates of
-   the tail come up slowly from the supply, both running in standby so that a wake finds
+   landed, but one band off at tt (13 for 12) and ss_hot (25 for 24), with the tail 4.4%
+   and 6.3% low in the first count and 0.6 to 1.1% low in the last (the bench's first form,
+   whose logic buffers still had the floating ground described below). Bias, DAC and pump
+   alone from the supply with en held low (design-time decks, no logic) showed why: two
+   more gates of the tail come up slowly, both running in standby so that a wake finds
    them settled: gc, the code units' common gate (about 30 pF of gates on the 234 nA code
-   diode), and pr, the gate of the bias's 4 uA floor into itail (XRRF 1 MOhm, XCRF 8 pF,
-   behind the core's own start).
+   diode), 50 mV off at 20.5 us at tt and 123 mV at ss_hot, and pr, the gate of the bias's
+   4 uA floor into itail (XRRF 1 MOhm, XCRF 8 pF, behind the core's own start), 104 and
+   160 mV off.
 3. XSP, and BIAS_WAIT at 4096 cycles (81.9 us). pr comes within 2 mV (0.05% of the tail)
    by 69.6 us at ss_cold, the latest, and gc within 0.5 mV by 40.9 us at ss_hot. Over every
    count the tail reads within 0.07% of settled, and the search leaves the band of least
