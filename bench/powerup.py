@@ -237,7 +237,8 @@ def powerup_deck(c, curve, t_end):
              ".control",
              "set num_threads=1",
              f"tran 1n {t_end:.4e} 0 {MAX_STEP:.4e}",
-             f"meas tran tend find time at={t_end - 1e-12:.6e}",
+             "let tend = time[length(time) - 1]",
+             "print tend",
              "wrdata powerup.dat " + " ".join(WAVE),
              ".endc", ".end"]
     return "\n".join(lines) + "\n"

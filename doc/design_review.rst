@@ -374,7 +374,7 @@ signoff/pending.
    * - P6
      - From power-up the search ran on XCF still charging through XRF, and failed.
      - blocking
-     - XSP ties gp to the diode while en is low; BIAS_WAIT 4096 cycles.
+     - BIAS_WAIT 8192 cycles, past XCF's charge from vdd through XRF.
      - powerup bench (powerup_search, powerup_band, powerup_tail).
      - fixed at every corner and crossing.
 

@@ -41,12 +41,12 @@ module txpll_logic (
   localparam logic [1:0] A_CODE   = 2'd2;
   localparam logic [1:0] A_STATUS = 2'd3;
 
-  // From the supply's rise, the slowest filtered gate of the tail's references, pr of the
-  // bias's 4 uA floor into itail (1 MOhm, 8 pF), comes within 2 mV of its settled value
-  // (0.05% of the tail) by 70 us at ss_cold; the code units' gate gc by 41 us at ss_hot and
-  // the band units' gate gp by 6 us (powerup bench, signoff sims of a492289 at the three
-  // corners and four crossings, schematic). The search starts after 4096 cycles (81.9 us).
-  localparam int BIAS_WAIT_CYCLES = 4096;
+  // From the supply's rise the DAC's mirror filter (XCF 8 pF, starting near vdd, through XRF
+  // 1 MOhm) brings gp within 0.07 mV of its settled value (0.05% of the tail) by 145 us at
+  // ss_cold, the code units' gate gc within 0.5 mV by 103 us and the bias's floor gate pr
+  // within 2 mV by 70 us (powerup bench, schematic). The search starts after 8192 cycles
+  // (163.8 us).
+  localparam int BIAS_WAIT_CYCLES = 8192;
 
   // tracking
   localparam int FREEZE_CYCLES    = 4;
@@ -95,7 +95,7 @@ module txpll_logic (
   logic        standby;
   logic [4:0]  band_q;
   logic        band_kept;      // BAND written, or left by a search or a lock, since the ratio
-  logic [11:0] wait_count;
+  logic [12:0] wait_count;
   logic [1:0]  wcnt;           // WAKE and SEARCH cycle count
   logic [2:0]  frz;            // tracking freeze count
   logic        pen_arm;        // pen follows on ref's fall
@@ -201,7 +201,7 @@ module txpll_logic (
                         && (restart ? !(band_kept && !ratio_new)
                            : ratio_new ? !waiting
                            : wake_write ? !band_kept
-                           : (state == ST_BIAS_WAIT && wait_count == 12'(BIAS_WAIT_CYCLES - 1)
+                           : (state == ST_BIAS_WAIT && wait_count == 13'(BIAS_WAIT_CYCLES - 1)
                               && !standby)
                              || state == ST_LOST);
 
@@ -224,7 +224,7 @@ module txpll_logic (
       div_hold    <= 1'b1;
       wcnt        <= 2'd0;
       frz         <= 3'd0;
-      wait_count  <= 12'd0;
+      wait_count  <= 13'd0;
       lock        <= 1'b0;
       search_fail <= 1'b0;
       band_q      <= 5'd16;
@@ -273,12 +273,12 @@ module txpll_logic (
         case (state)
           ST_RESET: begin
             state      <= ST_BIAS_WAIT;
-            wait_count <= 12'd0;
+            wait_count <= 13'd0;
           end
 
           ST_BIAS_WAIT: begin
-            wait_count <= wait_count + 12'd1;
-            if (wait_count == 12'(BIAS_WAIT_CYCLES - 1) && standby)
+            wait_count <= wait_count + 13'd1;
+            if (wait_count == 13'(BIAS_WAIT_CYCLES - 1) && standby)
               state <= ST_STANDBY;
           end
 

@@ -47,13 +47,6 @@ XSF  gp pwn gf vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.243
 XSFD gf pw  gf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSW  gp pw  ib vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSWD gp pwn gp vss sky130_fd_pr__nfet_01v8 w=0.58 l=0.15 nf=1 ad=0.1682 as=0.1682 pd=1.74 ps=1.74
-* Power-up and standby: while en is low (BIAS_WAIT, STANDBY), XSP ties gp to the diode past
-* XRF, so XCF charges through the diode (about 30 kOhm with 13 pF, 0.4 us a time constant)
-* and not through XRF's 13 us, and the search's en edge finds it settled. NMOS like XSW, as
-* gp sits 1.3 V under vdd; its gate enab follows en through five of ena's six slow
-* inverters, so it lets go after pw, two gates from en, has tied gp to the diode through
-* XSW. Off while running, so XRF alone sets the pole and the noise.
-XSP  gp enab ib vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * Wake kick: as the units start, their drains fall from vdd and their channels leave the
 * triode region, which pulls gp down by tens of mV. XKW, a PMOS gate area of 140 um2 on gp
 * whose source and drain rise with ena, forms its channel at the same moment and puts back

@@ -46,7 +46,7 @@ module tb_search;
       cycles++;
       if (dut.state == 4'd1) check(en == 0, "en low while the bias settles");
     end
-    check(cycles == 4096, $sformatf("BIAS_WAIT lasted %0d cycles, not 4096", cycles));
+    check(cycles == 8192, $sformatf("BIAS_WAIT lasted %0d cycles, not 8192", cycles));
     check(dut.state == 4'd2 && en == 1, "SEARCH with en high");
     check(dut.band_kept == 0, "no band kept entering SEARCH");
     cycles = 0;

@@ -20,7 +20,7 @@ module tb_unknown;
     #20;
     cfg_we = 1'b0; cfg_addr = 2'd3; cfg_wdata = 16'd0; valid = 1'b0; fb = 1'b0;
     #20 rst_n = 1'b1;
-    for (k = 0; k < 4172; k++) begin
+    for (k = 0; k < 8268; k++) begin
       @(posedge clk); #1;
       all_known("outputs in BIAS_WAIT and SEARCH");
     end

@@ -80,12 +80,14 @@ which the logic and the PFD act. Its ports are these:
 | lock, search_fail | out | 1, 1 | flags, also in STATUS |
 
 rst_n may be released once the supply has reached its range (1.71 V or more) and ref is
-running; the logic then holds en low through BIAS_WAIT, 4096 reference cycles (81.9 us)
+running; the logic then holds en low through BIAS_WAIT, 8192 reference cycles (163.8 us)
 counted from the release, before the band search. From the supply's rise the tail's
-references settle within it: gp within 6 us, gc within 41 us (ss_hot) and pr, the bias's
-floor into itail, within 70 us (ss_cold), each to a 0.05% step of the tail (powerup bench,
-signoff sims of a492289 at the three corners and the four crossings, schematic). A release during a slower rise
-starts the wait early by the rest of the rise, so it is held until the supply is in range.
+references settle within it, each to a 0.05% step of the tail: gp, the DAC's mirror gate,
+whose filter capacitor comes up near vdd and charges through the filter's 1 MOhm, within
+145 us (ss_cold); gc, the code units' gate, within 103 us (ss_hot); pr, the bias's floor
+into itail, within 70 us (ss_cold) (powerup bench, schematic, at the three
+corners and the four crossings). A release during a slower rise starts the wait
+early by the rest of the rise, so it is held until the supply is in range.
 
 The register block holds four registers:
 
@@ -105,7 +107,7 @@ The states and their outputs are these (STATUS[3:0] gives the code):
 | code | state | en | pen | div_rst | left for |
 |---|---|---|---|---|---|
 | 0 | RESET | 0 | 0 | 1 | BIAS_WAIT on the first edge after reset |
-| 1 | BIAS_WAIT | 0 | 0 | 1 | SEARCH after 4096 cycles (81.9 us), or STANDBY if standby was written |
+| 1 | BIAS_WAIT | 0 | 0 | 1 | SEARCH after 8192 cycles (163.8 us), or STANDBY if standby was written |
 | 2 | SEARCH | 1 | 0 | released after 2.5 cycles | WAKE with the band found, or FAIL |
 | 8 | WAKE | 1 | on the fall after k+3 | released on the fall after k+2 | TRACK on k+3 |
 | 3 | TRACK | 1 | 1 | 0 | LOCKED on the 32nd passing cycle in a row, LOST |

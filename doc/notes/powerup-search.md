@@ -28,18 +28,29 @@ Attempts, each a signoff sim of the powerup bench on the working tree, schematic
    diode), 50 mV off at 20.5 us at tt and 123 mV at ss_hot, and pr, the gate of the bias's
    4 uA floor into itail (XRRF 1 MOhm, XCRF 8 pF, behind the core's own start), 104 and
    160 mV off.
-3. XSP, and BIAS_WAIT at 4096 cycles (81.9 us). pr comes within 2 mV (0.05% of the tail)
-   by 69.6 us at ss_cold, the latest, and gc within 0.5 mV by 40.9 us at ss_hot. Over every
-   count the tail reads within 0.07% of settled, and the search leaves the band of least
-   settled count error at tt, ss_hot and ff_cold and at ss_cold, ff_hot_low, ff_res_high
-   and ss_res_low (at ss_cold band 17, 0.2 of a count behind band 18, a tie within the
-   count's step that the search gives to the lower band).
+3. XSP and BIAS_WAIT at 4096 cycles (81.9 us): the search landed on the band of least
+   settled count error at the three corners and the four crossings, the tail within 0.07%
+   of settled in every count (signoff sims of a492289). In its `.ci/run` (of 443d17d) the
+   loop bench's model_agreement failed at ss_hot, 23.9% against 20 (12.6% before). XSP lets
+   go of its channel onto gp as enab falls at the wake: the settling run's tail read 0.22 uA
+   high 10 ns after en and 0.08 uA at 50 ns against the same run without XSP, enough to
+   move the bang-bang decisions that follow, and the row compares the run's settling time
+   into 100 ps with the model's (8.9 cycles at ss_hot), which moves by whole decisions.
+   Design-time copies of that settling run on the CI's own fit read 9.6% without XSP, 23.9%
+   with XSP, 24.9% with XSP at W 0.42, 19.2% with W 0.42 and a dummy of the same size on
+   ena, and 20.0% with XSP at W 1 and a half-width dummy XSPD; the whole loop bench at
+   ss_hot with XSPD then read 34.6%.
+4. No switch, and BIAS_WAIT at 8192 cycles (163.8 us), past XCF's own charge: from the
+   supply with en held low, gp comes within 0.07 mV of settled (0.05% of the tail) by
+   145.1 us at ss_cold and 141.2 us at ss_hot, gc within 0.5 mV by 103.1 us at ss_hot and
+   pr within 2 mV by 69.6 us at ss_cold (design-time decks, no logic).
 
-Fix: attempt 3. XSP is off while en is high, so XRF alone sets the filter's pole and noise
-as before; in standby it holds gp on the diode as XRF did. The lock after the search is run
-on the model: the logic bench's cold starts (reset, the 4096-cycle wait, the search and the
-lock, N 10 to 12) on the table of the present circuits at tt, ss_hot and ff_cold. At the
-crossings the search lands and the lock after it is not run (signoff/pending).
+Fix: attempt 4. The circuits are those before the fault was found, so the filter's noise,
+the wake, the relock and every row on transistors read as they did; a start from the supply
+now reaches the search's end about 183 us after the supply's rise. The lock after the search is run on the
+model: the logic bench's cold starts (reset, the wait, the search and the lock, N 10 to 12)
+on the present circuits' table at tt, ss_hot and ff_cold. At the crossings the search lands
+and the lock after it is not run (signoff/pending).
 
 The bench itself, on the way: the logic block's output buffers first had their ground on a
 net of that name that the deck never tied to 0, so their low outputs drifted to 0.7 V once
