@@ -44,8 +44,8 @@ module txpll_logic (
   // From the supply's rise the DAC's mirror filter (XCF 8 pF, starting near vdd, through XRF
   // 1 MOhm) brings gp within 0.07 mV of its settled value (0.05% of the tail) by 145 us at
   // ss_cold, the code units' gate gc within 0.5 mV by 103 us and the bias's floor gate pr
-  // within 2 mV by 70 us (powerup bench, schematic). The search starts after 8192 cycles
-  // (163.8 us).
+  // within 2 mV by 70 us (powerup bench, signoff sims of e5a7b5f, schematic). The search
+  // starts after 8192 cycles (163.8 us).
   localparam int BIAS_WAIT_CYCLES = 8192;
 
   // tracking

@@ -75,9 +75,9 @@ signoff/pending.
 | model_agreement | at most 20% | 15.6% (tt); 12.6 ss_hot, 11.4 ff_cold | model against schematic | loop bench, signoff run of the `.ci/run` of b41104d |
 | xor_pulse_min, xor_pulse_max: every XOR pulse at clk_out, ten mismatch samples | 45 to 55% | 42.69 to 56.55% (ff_cold, pending); 43.91 to 55.10 tt, 44.03 to 54.99 ss_hot: the duty buffers' delay mismatch on the new ring's swing (doc/notes/duty-buffer-lvt-ring.md) | schematic (the extracted bench waits for the layout) | duty bench |
 | standby_power at tt | at most 100 uW | 88.32 uW | transistors and the kit's Liberty | standby bench |
-| relock after 10 C | within 3 us | 2.32 us (ss_hot, on its measured drift, tracking's margin 524 LSB, the lock count restarting before the flag); 2.00 tt, 1.56 ff_cold | model, fitted to schematic block runs | model bench, signoff sim of a492289 |
+| relock after 10 C | within 3 us | 2.28 us (ss_hot, on its measured drift, tracking's margin 524 LSB, the lock count restarting before the flag); 1.86 tt, 1.56 ff_cold | model, fitted to schematic block runs | model bench, `.ci/run` of 943098a |
 | jitter, 10 kHz to 25 MHz (estimate) | at most 12 ps | pending (no jitter budget yet) | model, estimate | |
-| logic_bench, logic_reset | 0 | 0 failed cases of 35, 0 unknown output bits | logic RTL around the model, on the band table of the present circuits | logic bench, `signoff sim` on a492289 with the table regenerated from it |
+| logic_bench, logic_reset | 0 | 0 failed cases of 35, 0 unknown output bits | logic RTL around the model, on the band table of the present circuits | logic bench, `signoff sim` on e5a7b5f, on the table regenerated on b41104d, whose circuits these are |
 | loop_bandwidth | 1.6 to 2.4 MHz | 3.659 MHz (ff_cold, pending); 2.677 tt, 1.741 ss_hot: the resistor ratio is not in this tree (doc/notes/loop-alpha-resistor-ratio.md) | model, fitted to schematic block runs | model bench, `.ci/run` of 943098a |
 | setup and hold slack, route violations | 0 ns, 0 | pending (no OpenROAD flow yet) | routed logic | |
 
@@ -89,7 +89,7 @@ The project's own rows follow, each at tt, ss_hot and ff_cold.
 | dac_toggle: 1023/1024 mean error, worst of bands 6, 10, 12, 14, 15, 19 | at most 2 LSB | 7.0, 13.3, 2.6 (pending) | schematic | dac bench, as above |
 | dac_glitch: area at each toggle edge, worst of the six bands | at most 32 LSB ns | 317, 607, 204 (pending) | schematic | dac bench, as above |
 | dac_history: 20 ns after a ramp | at most 2 LSB | 0.23, 0.30, 0.24 | schematic | dac bench, as above |
-| dac_wake: worst from 0.2 to 2 us after en | at most 30 LSB | 5.7, 12.2, 2.0 (XKW at L 14, XSP) | schematic | dac bench, signoff sim of a492289 |
+| dac_wake: worst from 0.2 to 2 us after en | at most 30 LSB | 5.1, 10.1, 1.7 (XKW at L 14) | schematic | dac bench, as above |
 | dac_band_carry: band 15 to 16 and back, 20 ns to 2 us after each edge | at most 30 LSB | 0.30, 0.65, 0.22 | schematic | dac bench, as above |
 | dac_band_step: each band carry against the mean band step | at most 0.5 band step | 0.030, 0.031, 0.028 | schematic | dacop bench |
 | ring_start: band 0 code 0 from standby | at most 20 ns | 17.2, 30.1, 48.1 (pending) | schematic | start bench, signoff sim of f900a5c |
@@ -99,9 +99,9 @@ The project's own rows follow, each at tt, ss_hot and ff_cold.
 | sign_agreement: sign against the PFD | 0 ps | 0, 0, 0 | schematic | pdsweep bench, signoff run of the `.ci/run` of b41104d |
 | bbpd_decisions: single pairs 10 to 300 ps either way without a sampling-clock edge | 0 | 0, 0, 0; 0 at the four crossings and in ten mismatch samples at tt | schematic, the detectors' kit cells extracted | pdlate bench, signoff sims of 5202779 |
 | bbpd_sign_beyond: those pairs at 100 ps or more with the wrong sign | 0 | 0, 0, 0; the sign reads right from 10 to 40 ps either way at every corner, crossing and sample | schematic, the detectors' kit cells extracted | pdlate bench, as above |
-| powerup_search: the band search from a 20 ns supply rise, rst_n released at its end, no write | 0 (no FAIL) | 0, 0, 0; 0 at the four crossings | schematic, ring and divider behavioural | powerup bench, signoff sims of a492289 |
-| powerup_band: the long count's error at the band left, less the least of any band, at settled currents | at most 1 count | 0, 0, 0; 0.20 at ss_cold (a tie given to the lower band), 0 at the other crossings | schematic, ring and divider behavioural | powerup bench, as above |
-| powerup_tail: the tail over each of the search's counts against settled | at most 0.4% | 0.004, 0.069, 0.029; 0.005 to 0.030 at the crossings | schematic | powerup bench, as above |
+| powerup_search: the band search from a 20 ns supply rise, rst_n released at its end, no write | 0 (no FAIL) | 0, 0, 0; 0 at the four crossings | schematic, ring and divider behavioural | powerup bench, signoff sims of e5a7b5f |
+| powerup_band: the long count's error at the band left, less the least of any band, at settled currents | at most 1 count | 0, 0, 0; 0 at the four crossings | schematic, ring and divider behavioural | powerup bench, as above |
+| powerup_tail: the tail over each of the search's counts against settled | at most 0.4% | 0.007, 0.023, 0.027; 0.004 to 0.014 at the crossings | schematic | powerup bench, as above |
 | ring_error: the core's ring against the settling run's fitted oscillator | at most 0.3% | 0.007, 0.001, 0.042 | schematic | loop bench, transistor run's pre-run |
 | ring_drift: per 10 C at a fixed band and code, held | at most 1.2% | 0.52, 0.68, 0.08 | schematic | loop bench |
 | settle_fb_count: cycles from pen to 20 after it without exactly one fb edge | 0 | 0, 0, 0 | schematic, behavioural oscillator | loop bench, settling run |

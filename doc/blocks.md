@@ -85,8 +85,8 @@ counted from the release, before the band search. From the supply's rise the tai
 references settle within it, each to a 0.05% step of the tail: gp, the DAC's mirror gate,
 whose filter capacitor comes up near vdd and charges through the filter's 1 MOhm, within
 145 us (ss_cold); gc, the code units' gate, within 103 us (ss_hot); pr, the bias's floor
-into itail, within 70 us (ss_cold) (powerup bench, schematic, at the three
-corners and the four crossings). A release during a slower rise starts the wait
+into itail, within 70 us (ss_cold) (powerup bench, signoff sims of e5a7b5f at the three
+corners and the four crossings, schematic). A release during a slower rise starts the wait
 early by the rest of the rise, so it is held until the supply is in range.
 
 The register block holds four registers:
