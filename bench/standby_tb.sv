@@ -4,7 +4,7 @@
 `timescale 1ns/1ps
 module tb;
   localparam real HALF_NS    = 10.0;
-  localparam int  WAIT_MAX   = 4096;  // past the bias wait, which holds a standby write
+  localparam int  WAIT_MAX   = 16384; // past the bias wait (8192 cycles), which holds a standby write
   localparam int  WINDOW     = 16;
   localparam int  ST_STANDBY = 7;
 
