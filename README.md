@@ -76,7 +76,7 @@ signoff/pending.
 | xor_pulse_min, xor_pulse_max: every XOR pulse at clk_out, ten mismatch samples | 45 to 55% | 42.69 to 56.55% (ff_cold, pending); 43.91 to 55.10 tt, 44.03 to 54.99 ss_hot: the duty buffers' delay mismatch on the new ring's swing (doc/notes/duty-buffer-lvt-ring.md) | schematic (the extracted bench waits for the layout) | duty bench |
 | standby_power at tt | at most 100 uW | 88.32 uW | transistors and the kit's Liberty | standby bench |
 | relock after 10 C | within 3 us | 2.28 us (ss_hot, on its measured drift, tracking's margin 524 LSB, the lock count restarting before the flag); 1.86 tt, 1.56 ff_cold | model, fitted to schematic block runs | model bench, `.ci/run` of 943098a |
-| jitter, 10 kHz to 25 MHz (estimate) | at most 12 ps | pending (no jitter budget yet) | model, estimate | |
+| jitter, 10 kHz to 25 MHz (estimate) | at most 12 ps | 38.77 ps (ff_cold, pending); 29.25 tt, 22.59 ss_hot: the pn bench's jitter_ps, the ring devices and the tail alone behind a first-order 2 MHz loop, which already miss 12 ps before the pump, the bias and the reference are added; the model's budget by source is not built | schematic, estimate | pn bench, `.ci/run` of 4680233 |
 | logic_bench, logic_reset | 0 | 0 failed cases of 35, 0 unknown output bits | logic RTL around the model, on the band table of the present circuits | logic bench, `signoff sim` on e5a7b5f, on the table regenerated on b41104d, whose circuits these are |
 | loop_bandwidth | 1.6 to 2.4 MHz | 3.659 MHz (ff_cold, pending); 2.677 tt, 1.741 ss_hot: the resistor ratio is not in this tree (doc/notes/loop-alpha-resistor-ratio.md) | model, fitted to schematic block runs | model bench, `.ci/run` of 943098a |
 | setup and hold slack, route violations | 0 ns, 0 | pending (no OpenROAD flow yet) | routed logic | |
