@@ -311,7 +311,10 @@ bench and the o21a one-shot, passed with SIGNOFF OPEN in 37.6 minutes of sign-of
 and 248.0 CPU minutes: loop 61.4, duty 36.5, tune 26.6, model 22.6, the planted faults 17.1,
 pump 15.6, wake 15.5, dac 15.0, pn 9.8, pd 8.0, pdsweep 7.5, reach 4.4, pdlate 4.0, start 3.3
 and the rest under 1 each. The detector benches together (pd, pdsweep, pdlate) use 19.5 of
-their share of 40; pump, at a 10 ps step in its charge run, is 0.6 over its 15.
+their share of 40; pump, at a 10 ps step in its charge run, is 0.6 over its 15. The powerup bench, added
+since, read 1.4, 1.2 and 2.3 CPU minutes at tt, ss_hot and ff_cold (4.9 in all) in the
+`.ci/run` of 4680233; the plan's budget holds no share for it, so it adds to the excess
+listed under ci-cpu.
 
 ## 6. Repository
 
